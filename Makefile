@@ -1,0 +1,23 @@
+CORNERS := tt_1v20_25c ss_1v14_125c ff_1v26_m40c
+
+.PHONY: all lane serialiser channel signoff test
+
+all: model
+
+include model/model.mk
+
+lane: model
+	signoff sim signoff/lane.toml lane --corner tt_1v20_25c
+
+serialiser:
+	for corner in $(CORNERS); do signoff sim signoff/lane.toml serialiser --corner $$corner || exit 1; done
+
+channel:
+	python3 channel/generate.py
+
+signoff: model
+	signoff run signoff/lane.toml
+
+test: build/model/test_eye build/model/lane_measure
+	@mkdir -p build/model/scratch
+	tests/run_tests.sh

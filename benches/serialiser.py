@@ -1,0 +1,277 @@
+"""Serialiser bench: clk_div and the serialiser level with PRBS7 bytes, main and post checked bit by bit."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy
+
+UI = 400e-12
+PERIOD = 2 * UI
+BYTE_PERIOD = 8 * UI
+EDGE = 40e-12
+CLOCK_DELAY = 0.2e-9
+
+BYTES = 40
+RESET_CYCLES = 4
+FIRST_LAUNCH_AFTER_RESET = 4
+SETTLE_BYTES = 2
+LATENCY_MAX = 25e-9
+LAUNCH_GUARD = 0.4e-9
+
+TRAN_STEP = 10e-12
+TRAN_MAX = 20e-12
+
+MAIN_LOAD = "20f"
+MAIN_WIRE = "15f"
+
+ROOT = pathlib.Path.cwd()
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+LEVELS = ["ip/serialiser.sp"]
+SIGNALS = ["v(ckp)", "v(ckn)", "v(main)", "v(post)", "v(c312p)", "v(c625p)", "i(vserialiser)", "i(vdivider)"]
+
+
+def fail(message):
+    print(f"serialiser: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def rising_edge_time(index):
+    """Ideal time of the index-th rising edge of the clock sources (index 0 is the first)."""
+    return CLOCK_DELAY + EDGE / 2 + index * PERIOD
+
+
+def reset_release():
+    """Half a period before a rising edge, so the synchroniser sees no race."""
+    return rising_edge_time(RESET_CYCLES) - UI
+
+
+def predicted_launch():
+    """clk_div's c312p first rises on the fourth rising ckp edge after rst falls."""
+    return rising_edge_time(RESET_CYCLES + FIRST_LAUNCH_AFTER_RESET - 1)
+
+
+def data_sources(words, vdd):
+    first = predicted_launch()
+    lines = []
+    for bit in range(8):
+        points = [(0.0, words[0][bit])]
+        for index in range(1, len(words)):
+            change = first + (index - 0.5) * BYTE_PERIOD
+            points.append((change, words[index - 1][bit]))
+            points.append((change + EDGE, words[index][bit]))
+        pwl = " ".join(f"{time:.5e} {value * vdd:g}" for time, value in points)
+        lines.append(f"vbyte{bit} byte{bit} 0 pwl({pwl})")
+        lines.append(f"xlaunch{bit} launched{bit} launched_b{bit} c312p byte{bit} vdd_logic vdd_logic 0 sg13g2_dfrbp_1")
+        lines.append(f"xbuffer{bit} b{bit} launched{bit} vdd_logic 0 sg13g2_buf_1")
+    return lines
+
+
+def deck(corner, vdd, words, stop):
+    includes = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    includes += [f'.include "{ROOT / path}"' for path in LEVELS] + [f'.include "{STDCELLS}"']
+    high = PERIOD / 2 - EDGE
+    release = reset_release()
+    return "\n".join([
+        f"* serialiser and divider at {corner}",
+        *includes,
+        "",
+        ".subckt bench_inverter a y vdd vss wn=1u wp=2u",
+        "xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1",
+        "xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1",
+        ".ends bench_inverter",
+        "",
+        "* supplies",
+        f"vserialiser vdd_serialiser 0 {vdd}",
+        f"vdivider vdd_divider 0 {vdd}",
+        f"vclock vdd_clock 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        "",
+        "* 1.25 ghz clocks through two inverters each, as the corrector's output stage",
+        f"vckp_source ckp_source 0 pulse(0 {vdd} {CLOCK_DELAY} {EDGE} {EDGE} {high:.4e} {PERIOD})",
+        f"vckn_source ckn_source 0 pulse({vdd} 0 {CLOCK_DELAY} {EDGE} {EDGE} {high:.4e} {PERIOD})",
+        "xckp1 ckp_source ckp_b vdd_clock 0 bench_inverter wn=2u wp=4u",
+        "xckp2 ckp_b ckp vdd_clock 0 bench_inverter wn=6u wp=12u",
+        "xckn1 ckn_source ckn_b vdd_clock 0 bench_inverter wn=2u wp=4u",
+        "xckn2 ckn_b ckn vdd_clock 0 bench_inverter wn=6u wp=12u",
+        "xwckp ckp 0 cparasitic c=10f",
+        "xwckn ckn 0 cparasitic c=10f",
+        "",
+        "* reset from lane-supply logic",
+        f"vreset reset_source 0 pwl(0 {vdd} {release:.5e} {vdd} {release + EDGE:.5e} 0)",
+        "xreset1 reset_source reset_b vdd_clock 0 bench_inverter wn=0.5u wp=1u",
+        "xreset2 reset_b rst vdd_clock 0 bench_inverter wn=0.5u wp=1u",
+        "",
+        "* prbs7 bytes launched on c312p as the logic would",
+        *data_sources(words, vdd),
+        "",
+        "xdivider ckp ckn rst c625p c625n c312p c312n vdd_divider 0 clk_div",
+        "xserialiser b0 b1 b2 b3 b4 b5 b6 b7 ckp ckn c625p c625n c312p c312n main post vdd_serialiser 0 serialiser",
+        "",
+        "* five segment selects on each stream",
+        f"cmain main 0 {MAIN_LOAD}",
+        f"xwmain main 0 cparasitic c={MAIN_WIRE}",
+        f"cpost post 0 {MAIN_LOAD}",
+        f"xwpost post 0 cparasitic c={MAIN_WIRE}",
+        "",
+        f".tran {TRAN_STEP:g} {stop:.5e} 0 {TRAN_MAX:g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata waves.txt {' '.join(SIGNALS)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def load_waves(path):
+    if not path.exists():
+        fail(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    if len(rows) < 100 or names[1:] != SIGNALS:
+        fail(f"{path.name} holds no usable waveform")
+    data = numpy.array(rows)
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(SIGNALS)}
+
+
+def crossings(time, value, level, direction=0):
+    """Interpolated times where value crosses level; direction +1 rising, -1 falling, 0 both."""
+    above = value > level
+    change = numpy.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        change = change[above[change + 1]]
+    elif direction < 0:
+        change = change[~above[change + 1]]
+    t0, t1 = time[change], time[change + 1]
+    v0, v1 = value[change], value[change + 1]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
+def sample(time, value, instants):
+    return numpy.interp(instants, time, value)
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+
+    bits = prbs7(8 * BYTES)
+    words = [bits[8 * index:8 * index + 8] for index in range(BYTES)]
+    stop = predicted_launch() + (BYTES + 3) * BYTE_PERIOD
+    (work / "serialiser.sp").write_text(deck(corner, vdd, words, stop))
+    with open(work / "serialiser.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", "serialiser.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        fail(f"ngspice failed at {corner}, see serialiser.log")
+    time, waves = load_waves(work / "waves.txt")
+    if time[-1] < 0.999 * stop:
+        fail(f"the transient stopped at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    half = vdd / 2
+
+    # launch edges and the bytes they launch
+    launches = crossings(time, waves["v(c312p)"], half, +1)
+    captures = crossings(time, waves["v(c312p)"], half, -1)
+    changes = predicted_launch() + (numpy.arange(1, BYTES) - 0.5) * BYTE_PERIOD
+    if len(launches) < BYTES - 1:
+        fail(f"only {len(launches)} rising edges of c312p")
+    closest = numpy.min(numpy.abs(launches[:, None] - changes[None, :]))
+    if closest < LAUNCH_GUARD:
+        fail(f"a byte changes {closest * 1e12:.0f} ps from a c312p launch edge; the divider left reset off its phase")
+    index = numpy.searchsorted(changes, launches)
+    launched = [(edge, words[min(position, BYTES - 1)]) for edge, position in zip(launches, index)]
+
+    # ui boundaries from the differential clock, delay to main from its crossings
+    clock = crossings(time, waves["v(ckp)"] - waves["v(ckn)"], 0.0)
+    main_edges = crossings(time, waves["v(main)"], half)
+    post_edges = crossings(time, waves["v(post)"], half)
+    start = launches[SETTLE_BYTES] if len(launches) > SETTLE_BYTES else launches[-1]
+    main_edges = main_edges[main_edges > start]
+    if len(main_edges) < 10:
+        fail("main does not toggle")
+    previous = numpy.searchsorted(clock, main_edges) - 1
+    delay = main_edges - clock[previous]
+    if numpy.any(delay > UI):
+        fail("a main crossing follows its clock edge by more than one ui")
+    clock_to_main = float(numpy.mean(delay))
+
+    boundaries = clock[clock > start] + clock_to_main
+    centres = 0.5 * (boundaries[:-1] + boundaries[1:])
+    received_main = sample(time, waves["v(main)"], centres) > half
+    received_post = sample(time, waves["v(post)"], centres) > half
+
+    # expected stream and its latency
+    sent = numpy.array([bit for _, word in launched for bit in word], dtype=bool)
+    sent_time = numpy.array([edge for edge, _ in launched for _ in range(8)])
+    best = None
+    for offset in range(-len(sent), len(centres)):
+        first = max(0, offset)
+        last = min(len(centres), len(sent) + offset)
+        if last - first < 64:
+            continue
+        positions = numpy.arange(first, last)
+        latency = centres[first] - sent_time[first - offset]
+        if latency <= 0 or latency > LATENCY_MAX:
+            continue
+        mismatches = int(numpy.sum(received_main[positions] != sent[positions - offset]))
+        if best is None or mismatches < best[0] or (mismatches == best[0] and last - first > best[2]):
+            best = (mismatches, offset, last - first)
+    if best is None:
+        fail("no bits could be compared")
+    order_errors, offset, compared = best
+    first = max(0, offset)
+    positions = numpy.arange(first, first + compared)
+
+    # post against main one ui earlier
+    post_errors = int(numpy.sum(received_post[positions[1:]] != received_main[positions[1:] - 1]))
+    lags = []
+    for position in positions[1:-1]:
+        if received_main[position] == received_main[position - 1]:
+            continue
+        nominal = boundaries[position]
+        main_time = main_edges[numpy.argmin(numpy.abs(main_edges - nominal))]
+        post_time = post_edges[numpy.argmin(numpy.abs(post_edges - nominal - UI))]
+        lags.append(post_time - main_time - UI)
+    if not lags:
+        fail("no main transition to compare with post")
+
+    # latency from the capturing c312p falling edge to b0 at main
+    firsts = [position for position in positions if (position - offset) % 8 == 0]
+    latencies = []
+    for position in firsts:
+        launch = sent_time[position - offset]
+        capture = captures[captures > launch][0]
+        latencies.append(boundaries[position] - capture)
+
+    # supply power over the compared bits
+    window = (time > boundaries[positions[0]]) & (time < boundaries[positions[-1]])
+    span = time[window][-1] - time[window][0]
+    serialiser_power = -numpy.trapezoid(waves["i(vserialiser)"][window], time[window]) / span * vdd
+    divider_power = -numpy.trapezoid(waves["i(vdivider)"][window], time[window]) / span * vdd
+
+    print(f"ser_bits = {compared}")
+    print(f"ser_order_errors = {order_errors}")
+    print(f"post_errors = {post_errors}")
+    print(f"post_lag_error_ps = {max(abs(lag) for lag in lags) * 1e12:.2f}")
+    print(f"clk_to_main_ps = {clock_to_main * 1e12:.2f}")
+    print(f"ser_latency_ps = {numpy.mean(latencies) * 1e12:.1f}")
+    print(f"ser_power_mw = {serialiser_power * 1e3:.3f}")
+    print(f"div_power_mw = {divider_power * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

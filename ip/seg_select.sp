@@ -1,0 +1,37 @@
+.subckt seg_select main post sel d vdd vss
+* junction areas are the model's pre-layout estimate from w and ng
+
+* select decode
+xselp selb sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
+xseln selb sel vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* main path, two fast inverters
+xmainp1 mainb main vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ same input as the post path
+xmainn1 mainb main vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmainp2 maind mainb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fanout near 1 keeps it fast
+xmainn2 maind mainb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* post path, one inverter
+* The post inverter carries extra gate load so that its one stage takes as long as the two of the
+* main path, which keeps the post-cursor tap one ui behind the main tap.
+xpostp1 postb post vdd vdd sg13_lv_pmos w=0.51u l=0.13u ng=1 $ same input as the main path
+xpostn1 postb post vss vss sg13_lv_nmos w=0.27u l=0.13u ng=1
+xpostloadp vdd postb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ delay match, see above
+xpostloadn vss postb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+
+* nand-nand mux
+xmainnandp1 mainsel maind vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 $ fanout 2 into the output nand
+xmainnandp2 mainsel selb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+xmainnandn1 mainsel maind mainstack vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, twice the inverter width
+xmainnandn2 mainstack selb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpostnandp1 postsel postb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 $ same as the main nand
+xpostnandp2 postsel sel vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+xpostnandn1 postsel postb poststack vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpostnandn2 poststack sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoutp1 d mainsel vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ drives the predriver's levelled 17-unit input
+xoutp2 d postsel vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xoutn1 d mainsel outstack1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two half stacks in swapped order
+xoutn2 outstack1 postsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ give main and post the same delay
+xoutn3 d postsel outstack2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoutn4 outstack2 mainsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends seg_select
