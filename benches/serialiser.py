@@ -12,16 +12,21 @@ PERIOD = 2 * UI
 BYTE_PERIOD = 8 * UI
 EDGE = 40e-12
 CLOCK_DELAY = 0.2e-9
+CLOCK_SERIES = 85
 
-BYTES = 40
+BYTES = 36
 RESET_CYCLES = 4
 FIRST_LAUNCH_AFTER_RESET = 4
 SETTLE_BYTES = 2
 LATENCY_MAX = 25e-9
 LAUNCH_GUARD = 0.4e-9
 
-TRAN_STEP = 10e-12
-TRAN_MAX = 20e-12
+TRAN_STEP = 5e-12
+TRAN_MAX = 10e-12
+
+CAPTURE_EDGE = 3
+SAMPLE_RANGE = 400e-12
+SAMPLE_STEPS = 8
 
 MAIN_LOAD = "20f"
 MAIN_WIRE = "15f"
@@ -29,7 +34,9 @@ MAIN_WIRE = "15f"
 ROOT = pathlib.Path.cwd()
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LEVELS = ["ip/serialiser.sp"]
-SIGNALS = ["v(ckp)", "v(ckn)", "v(main)", "v(post)", "v(c312p)", "v(c625p)", "i(vserialiser)", "i(vdivider)"]
+SIGNALS = ["v(ckp)", "v(ckn)", "v(main)", "v(post)", "v(c312p)", "v(c312n)", "v(c625p)", "v(c625n)",
+           "v(xserialiser.even)", "v(xserialiser.odd)",
+           "v(xserialiser.main_odd)", "i(vserialiser)", "i(vdivider)"]
 
 
 def fail(message):
@@ -72,18 +79,18 @@ def data_sources(words, vdd):
             points.append((change + EDGE, words[index][bit]))
         pwl = " ".join(f"{time:.5e} {value * vdd:g}" for time, value in points)
         lines.append(f"vbyte{bit} byte{bit} 0 pwl({pwl})")
-        lines.append(f"xlaunch{bit} launched{bit} launched_b{bit} c312p byte{bit} vdd_logic vdd_logic 0 sg13g2_dfrbp_1")
+        lines.append(f"xlaunch{bit} launched{bit} launched_b{bit} logic_clock byte{bit} vdd_logic vdd_logic 0 sg13g2_dfrbp_1")
         lines.append(f"xbuffer{bit} b{bit} launched{bit} vdd_logic 0 sg13g2_buf_1")
     return lines
 
 
-def deck(corner, vdd, words, stop):
+def preamble(title, vdd, stdcells):
     includes = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    includes += [f'.include "{ROOT / path}"' for path in LEVELS] + [f'.include "{STDCELLS}"']
+    if stdcells:
+        includes += [f'.include "{ROOT / path}"' for path in LEVELS] + [f'.include "{STDCELLS}"']
     high = PERIOD / 2 - EDGE
-    release = reset_release()
-    return "\n".join([
-        f"* serialiser and divider at {corner}",
+    return [
+        title,
         *includes,
         "",
         ".subckt bench_inverter a y vdd vss wn=1u wp=2u",
@@ -97,22 +104,32 @@ def deck(corner, vdd, words, stop):
         f"vclock vdd_clock 0 {vdd}",
         f"vlogic vdd_logic 0 {vdd}",
         "",
-        "* 1.25 ghz clocks through two inverters each, as the corrector's output stage",
+        "* 1.25 ghz clocks through two inverters and a route each, as the corrector's output stage",
         f"vckp_source ckp_source 0 pulse(0 {vdd} {CLOCK_DELAY} {EDGE} {EDGE} {high:.4e} {PERIOD})",
         f"vckn_source ckn_source 0 pulse({vdd} 0 {CLOCK_DELAY} {EDGE} {EDGE} {high:.4e} {PERIOD})",
-        "xckp1 ckp_source ckp_b vdd_clock 0 bench_inverter wn=2u wp=4u",
-        "xckp2 ckp_b ckp vdd_clock 0 bench_inverter wn=6u wp=12u",
-        "xckn1 ckn_source ckn_b vdd_clock 0 bench_inverter wn=2u wp=4u",
-        "xckn2 ckn_b ckn vdd_clock 0 bench_inverter wn=6u wp=12u",
+        "xckp1 ckp_source ckp_b vdd_clock 0 bench_inverter wn=10u wp=14u",
+        "xckp2 ckp_b ckp_drive vdd_clock 0 bench_inverter wn=9u wp=58u",
+        f"rckp ckp_drive ckp {CLOCK_SERIES}",
+        "xckn1 ckn_source ckn_b vdd_clock 0 bench_inverter wn=10u wp=14u",
+        "xckn2 ckn_b ckn_drive vdd_clock 0 bench_inverter wn=9u wp=58u",
+        f"rckn ckn_drive ckn {CLOCK_SERIES}",
         "xwckp ckp 0 cparasitic c=10f",
         "xwckn ckn 0 cparasitic c=10f",
         "",
+    ]
+
+
+def deck(corner, vdd, words, stop):
+    release = reset_release()
+    return "\n".join([
+        *preamble(f"* serialiser and divider at {corner}", vdd, True),
         "* reset from lane-supply logic",
         f"vreset reset_source 0 pwl(0 {vdd} {release:.5e} {vdd} {release + EDGE:.5e} 0)",
         "xreset1 reset_source reset_b vdd_clock 0 bench_inverter wn=0.5u wp=1u",
         "xreset2 reset_b rst vdd_clock 0 bench_inverter wn=0.5u wp=1u",
         "",
-        "* prbs7 bytes launched on c312p as the logic would",
+        "* prbs7 bytes launched on c312p as the logic would, through the root of its clock tree",
+        "xclock_tree logic_clock c312p vdd_logic 0 sg13g2_buf_2",
         *data_sources(words, vdd),
         "",
         "xdivider ckp ckn rst c625p c625n c312p c312n vdd_divider 0 clk_div",
@@ -133,6 +150,67 @@ def deck(corner, vdd, words, stop):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def flop_deck(corner, vdd, offset, rising):
+    """One main 2:1 cell whose inputs change offset after the capturing rising edge of ckp."""
+    edge = rising_edge_time(CAPTURE_EDGE) + offset - EDGE / 2
+    old, new = (0, vdd) if rising else (vdd, 0)
+    return "\n".join([
+        *preamble(f"* latch_mux sampling point at {corner}", vdd, False),
+        f"vdata data_source 0 pwl(0 {old} {edge:.5e} {old} {edge + EDGE:.5e} {new})",
+        "xdata1 data_source data_b vdd_clock 0 bench_inverter wn=1u wp=2u",
+        "xdata2 data_b data vdd_clock 0 bench_inverter wn=1u wp=2u",
+        "xflop data data ckp ckn q q_odd vdd_serialiser 0 latch_mux drive=3",
+        f"cq q 0 {MAIN_LOAD}",
+        f"xwq q 0 cparasitic c={MAIN_WIRE}",
+        "",
+        f".tran {TRAN_STEP:g} {rising_edge_time(CAPTURE_EDGE + 1):.5e} 0 {TRAN_MAX:g}",
+        ".control",
+        "run",
+        f"meas tran clock_edge when v(ckp)=v(ckn) rise={CAPTURE_EDGE + 1}",
+        f"meas tran data_edge when v(data)={vdd / 2} cross=1",
+        f"meas tran captured find v(xflop.even) at={rising_edge_time(CAPTURE_EDGE) + UI:.5e}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def measure(log, name):
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    fail(f"measure {name} failed")
+
+
+def flop_capture(work, corner, vdd, offset, rising):
+    """Whether the new value is captured, and the data edge less the clock edge."""
+    path = work / "flop.sp"
+    path.write_text(flop_deck(corner, vdd, offset, rising))
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    (work / "flop.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        fail(f"ngspice failed on the flip-flop deck at {corner}, see flop.log")
+    captured = measure(run.stdout, "captured") > vdd / 2
+    return captured == rising, measure(run.stdout, "data_edge") - measure(run.stdout, "clock_edge")
+
+
+def sampling_point(work, corner, vdd):
+    """Latest data edge, before the crossing of ckp and ckn, that the flip-flop still captures."""
+    worst = 0.0
+    for rising in (True, False):
+        early, late = -SAMPLE_RANGE, 0.5 * SAMPLE_RANGE
+        if not flop_capture(work, corner, vdd, early, rising)[0] or flop_capture(work, corner, vdd, late, rising)[0]:
+            fail("the flip-flop sweep does not bracket its sampling point")
+        for _ in range(SAMPLE_STEPS):
+            middle = 0.5 * (early + late)
+            if flop_capture(work, corner, vdd, middle, rising)[0]:
+                early = middle
+            else:
+                late = middle
+        worst = max(worst, -flop_capture(work, corner, vdd, early, rising)[1])
+    return worst
 
 
 def load_waves(path):
@@ -257,6 +335,33 @@ def main():
         capture = captures[captures > launch][0]
         latencies.append(boundaries[position] - capture)
 
+    # flip-flop timing in the 2:1 stages
+    rising = crossings(time, waves["v(ckp)"] - waves["v(ckn)"], 0.0, +1)
+    stop_compare = boundaries[positions[-1]]
+    inputs = numpy.concatenate([crossings(time, waves[name], half) for name in ("v(xserialiser.even)", "v(xserialiser.odd)")])
+    inputs = inputs[(inputs > start) & (inputs < stop_compare)]
+    launch_edge = numpy.searchsorted(rising, inputs) - 1
+    arrival = inputs - rising[launch_edge]
+    capture_edge = rising[launch_edge + 1]
+    odd_latch = crossings(time, waves["v(xserialiser.main_odd)"], half)
+    odd_latch = odd_latch[(odd_latch > start) & (odd_latch < stop_compare)]
+    odd_next = rising[numpy.searchsorted(rising, odd_latch)]
+    if len(arrival) == 0 or len(odd_latch) == 0:
+        fail("the 2:1 inputs do not toggle")
+    sample_point = sampling_point(work, corner, vdd)
+
+    # divider delay and skew of its complementary outputs
+    delays, skews = [], []
+    for true, complement in (("v(c625p)", "v(c625n)"), ("v(c312p)", "v(c312n)")):
+        edges = crossings(time, waves[true], half)
+        edges = edges[(edges > start) & (edges < stop_compare)]
+        others = crossings(time, waves[complement], half)
+        if len(edges) == 0 or len(others) == 0:
+            fail(f"{true} does not toggle")
+        delays.append(edges - rising[numpy.searchsorted(rising, edges) - 1])
+        skews.append(edges - others[numpy.argmin(numpy.abs(others[None, :] - edges[:, None]), axis=1)])
+    delays, skews = numpy.concatenate(delays), numpy.concatenate(skews)
+
     # supply power over the compared bits
     window = (time > boundaries[positions[0]]) & (time < boundaries[positions[-1]])
     span = time[window][-1] - time[window][0]
@@ -271,6 +376,12 @@ def main():
     print(f"ser_latency_ps = {numpy.mean(latencies) * 1e12:.1f}")
     print(f"ser_power_mw = {serialiser_power * 1e3:.3f}")
     print(f"div_power_mw = {divider_power * 1e3:.3f}")
+    print(f"div_delay_ps = {numpy.max(delays) * 1e12:.1f}")
+    print(f"div_skew_ps = {numpy.max(numpy.abs(skews)) * 1e12:.1f}")
+    print(f"flop_sample_ps = {sample_point * 1e12:.1f}")
+    print(f"main_setup_slack_ps = {numpy.min(capture_edge - sample_point - inputs) * 1e12:.1f}")
+    print(f"main_hold_slack_ps = {(numpy.min(arrival) + sample_point) * 1e12:.1f}")
+    print(f"post_setup_slack_ps = {numpy.min(odd_next - sample_point - odd_latch) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -28,15 +28,17 @@ xwireoffp voff_p vss cparasitic c=20f
 .subckt bridge_segment dp dn von_n voff_n von_p voff_p padp padn vdd vss weight=1
 
 * padp side
+* The last stage pmos sit in wells at their own sources, which lowers their threshold where the
+* source is only a replica level.
 xsourcep padp gate_pp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={weight} $ unit size shared with the replica
 xsinkp padp gate_np vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={weight} $ unit size shared with the replica
-xupperpp gate_pp dp voff_p voff_p sg13_lv_pmos w=1u l=0.13u ng=1 m={weight}
+xupperpp gate_pp dp voff_p voff_p sg13_lv_pmos w=1u l=0.13u ng=1 m={weight} $ with xlowerpp, sets the 70 ps pad edge
 xlowerpp gate_pp dp von_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m={weight} $ wide, source at von_p leaves little overdrive
-xuppernp gate_np dp von_n von_n sg13_lv_pmos w=1u l=0.13u ng=1 m={weight}
-xlowernp gate_np dp voff_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={weight}
+xuppernp gate_np dp von_n von_n sg13_lv_pmos w=1u l=0.13u ng=1 m={weight} $ vsg only von_n, so as wide as xupperpp
+xlowernp gate_np dp voff_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={weight} $ full overdrive into a 2 um gate
 
 * padn side
-xsourcen padn gate_pn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={weight}
+xsourcen padn gate_pn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={weight} $ mirror of the padp side
 xsinkn padn gate_nn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={weight}
 xupperpn gate_pn dn voff_p voff_p sg13_lv_pmos w=1u l=0.13u ng=1 m={weight}
 xlowerpn gate_pn dn von_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m={weight}
@@ -58,7 +60,7 @@ xcanceluppernn gate_nn dp gate_nn von_n sg13_lv_pmos w=0.5u l=0.13u ng=1 m={weig
 xcancellowernn gate_nn dp gate_nn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m={weight}
 
 * gate wires
-xwirepp gate_pp vss cparasitic c={1f+0.5f*weight} $ 5 um of gate strap a unit
+xwirepp gate_pp vss cparasitic c={1f+0.5f*weight} $ short feed plus 5 um of strap a unit
 xwirenp gate_np vss cparasitic c={1f+0.5f*weight}
 xwirepn gate_pn vss cparasitic c={1f+0.5f*weight}
 xwirenn gate_nn vss cparasitic c={1f+0.5f*weight}

@@ -6,7 +6,7 @@ xselp selb sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static, minimum
 xseln selb sel vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * main path, two fast inverters
-xmainp1 mainb main vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ same input as the post path
+xmainp1 mainb main vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ with xpostp1, sizes that give main and post equal delay
 xmainn1 mainb main vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xmainp2 maind mainb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fanout near 1 keeps it fast
 xmainn2 maind mainb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -14,10 +14,12 @@ xmainn2 maind mainb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * post path, one inverter
 * The post inverter carries extra gate load so that its one stage takes as long as the two of the
 * main path, which keeps the post-cursor tap one ui behind the main tap.
-xpostp1 postb post vdd vdd sg13_lv_pmos w=0.51u l=0.13u ng=1 $ same input as the main path
+xpostp1 postb post vdd vdd sg13_lv_pmos w=0.51u l=0.13u ng=1 $ see xmainp1
 xpostn1 postb post vss vss sg13_lv_nmos w=0.27u l=0.13u ng=1
-xpostloadp vdd postb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ delay match, see above
-xpostloadn vss postb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xpostloadp vdd postb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 $ delay match, see above
+xpostloadn vss postb vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+xpostinputp vdd post vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ evens the post input with main's
+xpostinputn vss post vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * nand-nand mux
 xmainnandp1 mainsel maind vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 $ fanout 2 into the output nand

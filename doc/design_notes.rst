@@ -1,0 +1,98 @@
+Design notes
+============
+
+Each failure met while the lane was designed, with its cause and the fix.
+
+Channel
+-------
+
+Pulse error of 50% on the first run
+   S21 is twice the voltage gain into a matched load, and the reference pulse had not been halved. The channel
+   bench now scales the inverse FFT by 0.5.
+
+First netlist at 14.29 dB instead of 14.15 dB
+   The bulk delay was fitted as a free term beside the R-L branches, and the highest R-L branch acts as a plain
+   inductor in band, so the two traded off by up to 150 ps each round. The fit has no free delay term now, and the
+   delay comes from a bounded two-stage grid search on the fit error.
+
+Poor fits from the non-negative least-squares solver
+   Its columns differed in scale by about 1e11. The columns are normalised before the solve.
+
+Eye measurement
+---------------
+
+Latency off by 0.0005 UI in a closed eye
+   The zero crossings were taken around the search's best delay, which in a closed eye lies near a bit boundary,
+   so one crossing fell in or out of the window. The crossings are now taken again around the centre derived from
+   them until the set stops changing.
+
+An eye width that could not close
+   The first width was one UI less the spread of the crossings folded into one UI. Folding keeps that spread under
+   one UI, so a closed eye still showed a width of 0.72 UI. The width is now the opening at zero volts around the
+   eye centre, inside which every compared bit lies on its own side, and an error at the centre gives a width of 0.
+
+Lane bench
+----------
+
+Stand-in divider dividing by four
+   The behavioural divider that stood in for clk_div while the bench was debugged toggled on every second clock
+   edge, so c312p ran at half its rate and the bench found too few launch edges. The stand-in was dropped for the
+   transistor divider, which was already working at the typical corner.
+
+Launch phase guessed from the divider's reset
+   The data sources were first timed from an assumed divider phase after reset, which the transistor divider did
+   not have. The bench now runs the clock path alone for a few nanoseconds first, reads the first c312p edge after
+   reset, and times the launch flip-flops' data half a word away from every edge. It fails if any edge comes
+   within a quarter of a word of a data change.
+
+Waveform shorter than the sent bits
+   The bits file listed every launched byte, including those still in flight when the transient ends, and the
+   measurement refused the waveform. Only the bits that have left the near end before the end of the run are
+   written to the bits file now.
+
+Output stage
+------------
+
+Gate kick from the last stage
+   The last stage's input swings the whole supply while its output moves less than 0.4 V, so for most of the
+   input edge neither of its devices conducts, and the input edge couples straight onto the bridge gate. The gate
+   nets were kicked by about 0.15 V, which put spikes of 170 mV on the pads at every edge. Half-width devices with
+   drain and source on each gate net, driven from the opposite phase, now cancel the kick.
+
+Dummy loads as plain gate capacitors
+   The dummies that give every seg_select the load of the largest segment carried no Miller charge, so segment 16
+   arrived 13 ps late. Dummy inverters overshot by 10 ps the other way. The dummies now copy the slow stage as a
+   capacitor and the fast stage as a loaded inverter, and the five segments lie within 3 ps at tt.
+
+Skew between dp and dn
+   The single slow inverter on dp, even at minimum width, was faster than the two fast inverters on dn, a skew of
+   19 ps. Longer channels on it and on its dummies bring the crossings within 2 ps at tt and 8 ps at ss.
+
+Skew between main and post
+   The post path was 14 ps late on the rising edge, then 2 to 3 ps off once the two input capacitances were made
+   equal. The first inverters, the post load and a small dummy on post were resized, and main and post reach d
+   within 0.5 ps at tt and 3 ps at ss.
+
+A larger predriver did not speed the pad edge
+   Doubling the predriver's output stage left the pad's 72 ps rise time unchanged, because the last stage on the
+   replica's levels sets the edge. Doubling the last stage gave 62 ps for 40% more level charge, so it was kept at
+   one unit.
+
+Transient aborted by transmission-line breakpoints
+   A development bench at ff stopped at 19.2 ns with a time step too small, caused by the breakpoints of lossless
+   line elements. Giving the line elements rel=10 cured it.
+
+Level drivers drooping under switching
+   With the first replica, the bridge's last stage drew an average of about 95 uA from each n level and 168 uA from
+   each p level at PRBS, and the ON levels drifted by 13 to 14 mV over 50 ns, which cut the amplitude to 179 mV and
+   lifted the common mode to 0.63 V. The fast ripple stayed under 6 mV, so the decoupling was large enough, and the
+   fault was the drivers' DC output impedance.
+
+Lane operating point
+--------------------
+
+Operating-point hints that stopped convergence
+   The whole lane's operating point failed through gmin and source stepping while the deck set the replica's four
+   levels and the centre tap by .nodeset, although the clock path with the serialiser and the driver with the line
+   each converged alone. Without the hints the whole lane converges by dynamic gmin stepping, so the hints were
+   removed.
