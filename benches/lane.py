@@ -153,8 +153,16 @@ def deck(corner, vdd, bytes_sent, first_edge, stop):
 def columns(path):
     rows = []
     for line in path.read_text().split("\n"):
-        if line.strip():
-            rows.append(tuple(float(word) for word in line.split()[:2]))
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            fail(f"{path.name}: a row that is not a time and a value: {line.strip()[:60]}")
+        if not (math.isfinite(time) and math.isfinite(value)) or rows and time <= rows[-1][0]:
+            fail(f"{path.name}: a non-finite value or a time out of order at {line.strip()[:60]}")
+        rows.append((time, value))
     if len(rows) < 2:
         fail(f"{path.name} holds no waveform")
     return rows
@@ -165,11 +173,17 @@ def rising_edges(rows, level):
 
 
 def energy_per_bit(rows, vdd, start, stop):
+    if rows[0][0] > start or rows[-1][0] < stop:
+        fail("the supply current does not cover the energy window")
+
+    def current(time, t0, i0, t1, i1):
+        return i0 + (i1 - i0) * (time - t0) / (t1 - t0)
+
     total = 0.0
     for (t0, i0), (t1, i1) in zip(rows, rows[1:]):
         low, high = max(t0, start), min(t1, stop)
         if high > low:
-            total += -0.5 * (i0 + i1) * (high - low)
+            total += -0.5 * (current(low, t0, i0, t1, i1) + current(high, t0, i0, t1, i1)) * (high - low)
     return total * vdd / ((stop - start) / UI)
 
 

@@ -242,6 +242,82 @@ def sample(time, value, instants):
     return numpy.interp(instants, time, value)
 
 
+def clock_to_main_delay(clock, main_edges):
+    """Mean delay of each main crossing after the last crossing of ckp and ckn before it."""
+    previous = numpy.searchsorted(clock, main_edges) - 1
+    delay = main_edges - clock[previous]
+    if numpy.any(delay > UI):
+        fail("a main crossing follows its clock edge by more than one ui")
+    return float(numpy.mean(delay))
+
+
+def ui_centres(clock, start, clock_to_main):
+    """Bit boundaries at main after start, and the centres between them."""
+    boundaries = clock[clock > start] + clock_to_main
+    return boundaries, 0.5 * (boundaries[:-1] + boundaries[1:])
+
+
+def bit_order(received, sent, sent_time, centres):
+    """Fewest mismatches of the received bits against the sent stream, over the latencies allowed.
+
+    Returns the mismatches, the index of a received bit less that of its sent bit, and the bits compared.
+    """
+    best = None
+    for offset in range(-len(sent), len(centres)):
+        first = max(0, offset)
+        last = min(len(centres), len(sent) + offset)
+        if last - first < 64:
+            continue
+        positions = numpy.arange(first, last)
+        latency = centres[first] - sent_time[first - offset]
+        if latency <= 0 or latency > LATENCY_MAX:
+            continue
+        mismatches = int(numpy.sum(received[positions] != sent[positions - offset]))
+        if best is None or mismatches < best[0] or (mismatches == best[0] and last - first > best[2]):
+            best = (mismatches, offset, last - first)
+    if best is None:
+        fail("no bits could be compared")
+    return best
+
+
+def post_errors(received_post, received_main, positions):
+    """Bits of post that differ from main one ui earlier."""
+    return int(numpy.sum(received_post[positions[1:]] != received_main[positions[1:] - 1]))
+
+
+def post_lag_error(received_main, boundaries, positions, main_edges, post_edges):
+    """Largest departure of post's lag behind main from one ui, over main's transitions."""
+    lags = []
+    for position in positions[1:-1]:
+        if received_main[position] == received_main[position - 1]:
+            continue
+        nominal = boundaries[position]
+        main_time = main_edges[numpy.argmin(numpy.abs(main_edges - nominal))]
+        post_time = post_edges[numpy.argmin(numpy.abs(post_edges - nominal - UI))]
+        lags.append(post_time - main_time - UI)
+    if not lags:
+        fail("no main transition to compare with post")
+    return max(abs(lag) for lag in lags)
+
+
+def byte_latency(positions, offset, sent_time, captures, boundaries):
+    """Mean time from the capturing c312p falling edge to the start of b0 at main."""
+    firsts = [position for position in positions if (position - offset) % 8 == 0]
+    latencies = []
+    for position in firsts:
+        launch = sent_time[position - offset]
+        capture = captures[captures > launch][0]
+        latencies.append(boundaries[position] - capture)
+    return numpy.mean(latencies)
+
+
+def supply_power(time, current, start, stop, vdd):
+    """Mean power a supply delivers between start and stop, from its ngspice current."""
+    window = (time > start) & (time < stop)
+    span = time[window][-1] - time[window][0]
+    return -numpy.trapezoid(current[window], time[window]) / span * vdd
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -281,59 +357,25 @@ def main():
     main_edges = main_edges[main_edges > start]
     if len(main_edges) < 10:
         fail("main does not toggle")
-    previous = numpy.searchsorted(clock, main_edges) - 1
-    delay = main_edges - clock[previous]
-    if numpy.any(delay > UI):
-        fail("a main crossing follows its clock edge by more than one ui")
-    clock_to_main = float(numpy.mean(delay))
+    clock_to_main = clock_to_main_delay(clock, main_edges)
 
-    boundaries = clock[clock > start] + clock_to_main
-    centres = 0.5 * (boundaries[:-1] + boundaries[1:])
+    boundaries, centres = ui_centres(clock, start, clock_to_main)
     received_main = sample(time, waves["v(main)"], centres) > half
     received_post = sample(time, waves["v(post)"], centres) > half
 
     # expected stream and its latency
     sent = numpy.array([bit for _, word in launched for bit in word], dtype=bool)
     sent_time = numpy.array([edge for edge, _ in launched for _ in range(8)])
-    best = None
-    for offset in range(-len(sent), len(centres)):
-        first = max(0, offset)
-        last = min(len(centres), len(sent) + offset)
-        if last - first < 64:
-            continue
-        positions = numpy.arange(first, last)
-        latency = centres[first] - sent_time[first - offset]
-        if latency <= 0 or latency > LATENCY_MAX:
-            continue
-        mismatches = int(numpy.sum(received_main[positions] != sent[positions - offset]))
-        if best is None or mismatches < best[0] or (mismatches == best[0] and last - first > best[2]):
-            best = (mismatches, offset, last - first)
-    if best is None:
-        fail("no bits could be compared")
-    order_errors, offset, compared = best
+    order_errors, offset, compared = bit_order(received_main, sent, sent_time, centres)
     first = max(0, offset)
     positions = numpy.arange(first, first + compared)
 
     # post against main one ui earlier
-    post_errors = int(numpy.sum(received_post[positions[1:]] != received_main[positions[1:] - 1]))
-    lags = []
-    for position in positions[1:-1]:
-        if received_main[position] == received_main[position - 1]:
-            continue
-        nominal = boundaries[position]
-        main_time = main_edges[numpy.argmin(numpy.abs(main_edges - nominal))]
-        post_time = post_edges[numpy.argmin(numpy.abs(post_edges - nominal - UI))]
-        lags.append(post_time - main_time - UI)
-    if not lags:
-        fail("no main transition to compare with post")
+    post_mismatches = post_errors(received_post, received_main, positions)
+    post_lag = post_lag_error(received_main, boundaries, positions, main_edges, post_edges)
 
     # latency from the capturing c312p falling edge to b0 at main
-    firsts = [position for position in positions if (position - offset) % 8 == 0]
-    latencies = []
-    for position in firsts:
-        launch = sent_time[position - offset]
-        capture = captures[captures > launch][0]
-        latencies.append(boundaries[position] - capture)
+    latency = byte_latency(positions, offset, sent_time, captures, boundaries)
 
     # flip-flop timing in the 2:1 stages
     rising = crossings(time, waves["v(ckp)"] - waves["v(ckn)"], 0.0, +1)
@@ -363,17 +405,16 @@ def main():
     delays, skews = numpy.concatenate(delays), numpy.concatenate(skews)
 
     # supply power over the compared bits
-    window = (time > boundaries[positions[0]]) & (time < boundaries[positions[-1]])
-    span = time[window][-1] - time[window][0]
-    serialiser_power = -numpy.trapezoid(waves["i(vserialiser)"][window], time[window]) / span * vdd
-    divider_power = -numpy.trapezoid(waves["i(vdivider)"][window], time[window]) / span * vdd
+    compared_start, compared_stop = boundaries[positions[0]], boundaries[positions[-1]]
+    serialiser_power = supply_power(time, waves["i(vserialiser)"], compared_start, compared_stop, vdd)
+    divider_power = supply_power(time, waves["i(vdivider)"], compared_start, compared_stop, vdd)
 
     print(f"ser_bits = {compared}")
     print(f"ser_order_errors = {order_errors}")
-    print(f"post_errors = {post_errors}")
-    print(f"post_lag_error_ps = {max(abs(lag) for lag in lags) * 1e12:.2f}")
+    print(f"post_errors = {post_mismatches}")
+    print(f"post_lag_error_ps = {post_lag * 1e12:.2f}")
     print(f"clk_to_main_ps = {clock_to_main * 1e12:.2f}")
-    print(f"ser_latency_ps = {numpy.mean(latencies) * 1e12:.1f}")
+    print(f"ser_latency_ps = {latency * 1e12:.1f}")
     print(f"ser_power_mw = {serialiser_power * 1e3:.3f}")
     print(f"div_power_mw = {divider_power * 1e3:.3f}")
     print(f"div_delay_ps = {numpy.max(delays) * 1e12:.1f}")

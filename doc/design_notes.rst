@@ -50,6 +50,31 @@ Waveform shorter than the sent bits
    measurement refused the waveform. Only the bits that have left the near end before the end of the run are
    written to the bits file now.
 
+Serialiser
+----------
+
+Two-stage output mux too slow
+   A tri-state mux followed by an inverter took 120 to 145 ps from clock to output at ss with 42 ps clock edges.
+   A one-stage mux with its clock devices next to q takes 77 ps.
+
+Slow divider
+   ckp to c625p took 500 ps at ss, because the clear gate sat in the slave's forward path, the slave input was
+   small, the first buffer drove a fanout of twelve against a fighting cross-coupled pair, and every stage used
+   the full-size mux as its clock load. The slave is now cleared by a pull-up on its storage node, its input and
+   the output splitter are larger, and the 8:4 and 4:2 stages use a smaller mux (drive 1). ckp to c312p is 433 ps
+   at ss.
+
+Skewed divider outputs
+   The complements were taken one gate earlier than the true outputs, and c312p carried eight flip-flop clock pins
+   directly, a skew of 20 to 45 ps. A matched splitter, and a kit clock buffer as the root of the logic's clock
+   tree in the benches, bring it to 10 ps.
+
+Separate half-UI retimer does not fit at ss
+   The plan's retimer latch between the main 2:1's odd latch and the post 2:1 put six gate stages into a 400 ps half
+   period, and the post stream had 70 errors at ss. The post 2:1's first flip-flop now samples q_odd directly, its
+   master latch doing the retimer's work, and the separate retimer block was removed. The post stream is still
+   timed by the 1.25 GHz clock alone (doc/serialiser_timing.rst).
+
 Output stage
 ------------
 

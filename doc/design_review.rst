@@ -21,9 +21,11 @@ last two rows. Where the covering part is not built yet, the row names it, and t
        pre-cursor, and at code 10 the far-end eye falls from about 90 mV to about 20 mV.
      - Blocking
      - The post stream's odd bit is taken from the main 2:1's odd latch and passes one latch on the 1.25 GHz clock,
-       so its delay is set by that clock alone. Every stage's capture edge is stated in the serialiser timing table.
-     - Serialiser bench at tt, ss and ff (post equal to main one UI earlier, crossing lag against 400 ps). The
-       de-emphasis rows wait for the nearend bench.
+       so its delay is set by that clock alone. That latch is the master of the post 2:1's input flip-flop, because a
+       separate latch did not fit the half period at ss. Every stage's capture edge is stated in
+       doc/serialiser_timing.rst.
+     - Serialiser bench at tt, ss and ff, run by make serialiser and recorded in doc/serialiser_timing.rst (post
+       equal to main one UI earlier, crossing lag against 400 ps). The de-emphasis rows wait for the nearend bench.
    * - 2
      - A 6-bit corrector spanning 42 to 58% at ff has a code step of 6.5 to 9.6 ps at ss, and the midpoint of two
        flips can be one code off, giving 11.5 ps or more of even-odd residue.

@@ -74,8 +74,9 @@ the main cell's odd latch on the rising edge of ckp, half a period after that la
 master latch of this flip-flop is the half-UI retimer. Its second flip-flop captures the main cell's even input on
 the same edge as the main flip-flop. Both bits are therefore timed by ckp alone, and the lag of post behind main does
 not depend on the delay of the divider or of the 4:2 stage. A separate latch between q_odd and the post flip-flop
-does not fit at ss: q_odd settles 170 ps after the falling edge of ckp, such a latch adds 150 ps, and the flip-flop
-samples 145 ps before the rising edge, which is more than the 400 ps half period.
+does not fit at ss (schematic, serialiser bench deck with its inner nets written out): q_odd settles 170 ps after
+the falling edge of ckp, such a latch adds 150 ps, and the flip-flop samples 145 ps before the rising edge, which is
+more than the 400 ps half period.
 
 Byte path
 ---------
@@ -138,8 +139,9 @@ inverter path and a matched pass-gate path with a weak cross-coupled pair.
 
 rst is asynchronous and comes from logic on the lane supply. While it is high, every flip-flop of clk_div is
 cleared, whether ckp runs or not. When it falls, a two-stage synchroniser on the rising edge of ckp releases the
-counter two edges later. A fall of rst less than RSTWINDOW ps before a rising edge of ckp can be seen one edge later,
-which delays both outputs by one ckp period but never changes their phase to each other or to ckp, so the byte order
+counter two edges later. A fall of rst less than about 40 ps before a rising edge of ckp is seen one edge later
+(schematic, clk_div with its clock loads and rst moved in 10 ps steps, 25 ps at tt and 40 ps at ss). This delays
+both outputs by one ckp period but never changes their phase to each other or to ckp, so the byte order
 is the same in every run.
 
 Bench
@@ -199,4 +201,62 @@ at each corner:
      - tt_1v20_25c
      - ss_1v14_125c
      - ff_1v26_m40c
-RESULTS
+   * - ser_bits
+     - 294
+     - 294
+     - 294
+   * - ser_order_errors
+     - 0
+     - 0
+     - 0
+   * - post_errors
+     - 0
+     - 0
+     - 0
+   * - post_lag_error_ps
+     - 4.45
+     - 5.34
+     - 3.37
+   * - clk_to_main_ps
+     - 54.43
+     - 77.43
+     - 39.03
+   * - ser_latency_ps
+     - 4145.5
+     - 4050
+     - 4215.3
+   * - ser_power_mw
+     - 0.538
+     - 0.486
+     - 0.606
+   * - div_power_mw
+     - 0.392
+     - 0.348
+     - 0.443
+   * - div_delay_ps
+     - 313.7
+     - 433
+     - 227.8
+   * - div_skew_ps
+     - 8.8
+     - 10.3
+     - 6.4
+   * - flop_sample_ps
+     - 105.1
+     - 145.5
+     - 74.1
+   * - main_setup_slack_ps
+     - 335.8
+     - 158.7
+     - 467.7
+   * - main_hold_slack_ps
+     - 400.8
+     - 564.9
+     - 294.3
+   * - post_setup_slack_ps
+     - 168.7
+     - 82.2
+     - 234.3
+
+The smallest margin is the post flip-flop's setup slack at ss. The clock-to-output delay of the 2:1 stages at ss
+(clk_to_main_ps) is inside the 120 ps budget of the plan.

@@ -15,14 +15,28 @@ bridge segments. A half-rate static CMOS serialiser and a duty-cycle corrector f
      v                                                   |
    8:4 (clk312) --> 4:2 (clk625) --> main 2:1 ----------------> main --+--> seg_select x5 --> predriver x5 --> bridge --> pads --> line
                                        | odd latch                     |         ^ sel0..4                    ^ levels   | ct
-                                       +--> retimer --> post 2:1 -----> post --+                              replica <--+
- clock 1.25 GHz, 45% --> clk_in --> dcc (code7..0) --> ckp, ckn --> 2:1 stages, retimer
+                                       +--> post 2:1 (flip-flop) -----> post --+                              replica <--+
+ clock 1.25 GHz, 45% --> clk_in --> dcc (code7..0) --> ckp, ckn --> 2:1 stages
                                                           +--> clk_div --> clk625, clk312
 ```
 
 ## Results
 
-FIGURES_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by the run named.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 bit errors at the far end | 0 of 172 bits | 0, at least 127 bits | lane bench, tt_1v20_25c |
+| Far-end eye height at eye centre | 41.95 mV | at least 40 mV (slow corner, extracted bridge) | lane bench, tt_1v20_25c |
+| Far-end eye width at zero volts | 0.533 UI | at least 0.45 UI (slow corner, extracted bridge) | lane bench, tt_1v20_25c |
+| Energy per bit, clock input to pad | 3.72 pJ/bit | at most 10 pJ/bit | lane bench, tt_1v20_25c |
+| Line loss at 1.25 GHz | 14.15 dB | 14.0 to 14.3 dB | channel bench (line model) |
+| Line pulse against the FFT of S21 | 0.59% | at most 5% | channel bench (line model) |
+| 18 dB line loss at 1.25 GHz | 18.15 dB | 18.0 to 18.3 dB | channel bench (line model) |
+
+The lane runs with the de-emphasis code fixed at 9 (9 of 31 units on the inverted post-cursor, 7.6 dB) and the
+corrector code fixed at 128 until the logic trains both on the model. The lane figures at the slow and fast corners
+come from CI's sign-off run and are listed in signoff/pending where a row is not met.
 
 ## Commands
 
