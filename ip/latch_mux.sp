@@ -1,6 +1,6 @@
 .subckt latch_mux d0 d1 ckp ckn q q_odd vdd vss drive=3
-* drive scales the output mux: 3 for the 2:1 stages into the segment selects, 1 for the 8:4 and
-* 4:2 stages, which drive one flip-flop and keep their clock load small
+* drive sets the size of the output mux, 3 in the 2:1 stages that drive the segment selects and 1 in
+* the 8:4 and 4:2 stages, which drive one flip-flop and so keep their clock load small
 * junction areas and perimeters are left at zero, so the kit computes its pre-layout estimate from w and ng
 
 * even path, flip-flop on the rising edge of ckp
