@@ -27,6 +27,14 @@ ENERGY_SETTLE = 10e-9
 ROOT = pathlib.Path.cwd()
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LEVELS = ["ip/clocking.sp", "ip/serialiser.sp", "ip/driver.sp", "ip/lane.sp", "channel/line_14db.sp"]
+FAR_END = [
+    "xline padp padn farp farn line_14db",
+    "xfarp farp farp_core vdd_far 0 pad",
+    "xfarn farn farn_core vdd_far 0 pad",
+    "rterm farp_core farn_core 100",
+]
+SETTLED_PREFIXES = ("xlane.xdriver.", "xline.", "xfarp.", "xfarn.")
+SETTLED_NETS = ("padp", "padn", "farp", "farn", "farp_core", "farn_core")
 
 
 def fail(message):
@@ -96,6 +104,49 @@ def first_launch_edge(run, corner, vdd):
     return edges[0]
 
 
+def driver_operating_point(run, corner, vdd):
+    """The driver and the line settled alone, as initial conditions for the whole lane.
+
+    The whole lane's operating point does not always converge, because the serialiser's latches and the replica's
+    loops are solved together. The driver converges alone, and the lane's transient then starts from its solution
+    with every latch at zero, which the clock sorts out within a few cycles."""
+    select_pins = " ".join(f"sel{bit}_pin" for bit in range(5))
+    simulate(run, "settled", "\n".join([
+        f"* driver and line at {corner}",
+        *includes(["ip/driver.sp", "channel/line_14db.sp"]),
+        ".subckt lane_bias main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss",
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss driver",
+        ".ends lane_bias",
+        f"vlane vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        f"vfar vdd_far 0 {vdd}",
+        "vmain main 0 0",
+        "vpost post 0 0",
+        "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
+        *[f"vsel{bit} sel{bit}_pin 0 {vdd * ((FFE_CODE >> bit) & 1):g}" for bit in range(5)],
+        f"xlane main post {select_pins} en padp padn bias_ok vdd 0 lane_bias",
+        *FAR_END,
+        ".control",
+        "op",
+        "print all > settled.txt",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    settled = []
+    for line in (run / "settled.txt").read_text().split("\n"):
+        if " = " not in line:
+            continue
+        name, value = (word.strip() for word in line.split(" = ", 1))
+        if "#" in name or not (name.startswith(SETTLED_PREFIXES) or name in SETTLED_NETS):
+            continue
+        if not math.isfinite(float(value)):
+            fail(f"the driver's operating point gives {name} = {value}")
+        settled.append(f".ic v({name})={value}")
+    if not any(name.startswith(".ic v(xlane.xdriver.") for name in settled):
+        fail("the driver's operating point names none of the driver's nets")
+    return settled
+
+
 def data_sources(bytes_sent, first_edge, vdd):
     lines = []
     for bit in range(8):
@@ -111,7 +162,7 @@ def data_sources(bytes_sent, first_edge, vdd):
     return lines
 
 
-def deck(corner, vdd, bytes_sent, first_edge, stop):
+def deck(corner, vdd, bytes_sent, first_edge, stop, settled):
     code_pins = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
     select_pins = " ".join(f"sel{bit}_pin" for bit in range(5))
     return "\n".join([
@@ -133,12 +184,11 @@ def deck(corner, vdd, bytes_sent, first_edge, stop):
         f"xlane ck_pad rst en b0 b1 b2 b3 b4 b5 b6 b7 {code_pins} {select_pins} padp padn bias_ok c312p vdd 0 lane",
         "",
         "* line, far-end pads and termination",
-        "xline padp padn farp farn line_14db",
-        "xfarp farp farp_core vdd_far 0 pad",
-        "xfarn farn farn_core vdd_far 0 pad",
-        "rterm farp_core farn_core 100",
+        *FAR_END,
         "",
-        f".tran 2p {stop:.4e} 0 10p",
+        "* the driver and line start settled, every latch at zero",
+        *settled,
+        f".tran 2p {stop:.4e} 0 10p uic",
         ".control",
         "run",
         "wrdata far.txt v(farp_core)-v(farn_core)",
@@ -198,7 +248,8 @@ def main():
 
     covered = math.floor((stop - first_edge) / UI) - 1
     (run / "sent.txt").write_text("".join(map(str, bits[:covered])) + "\n")
-    simulate(run, "lane", deck(corner, vdd, bytes_sent, first_edge, stop))
+    settled = driver_operating_point(run, corner, vdd)
+    simulate(run, "lane", deck(corner, vdd, bytes_sent, first_edge, stop, settled))
 
     # the launch flip-flops must see settled data at every c312p edge
     edges = [edge for edge in rising_edges(columns(run / "launch.txt"), vdd / 2) if edge > RESET_RELEASE]

@@ -9,7 +9,7 @@ xf2 code2 fclk q2 qn2 vdd vss dcc_flop
 xf1 code1 fclk q1 qn1 vdd vss dcc_flop
 xf0 code0 fclk q0 qn0 vdd vss dcc_flop
 
-xr1 vdd refn vss rppd w=0.5u l=28u
+xr1 vdd refn vss rppd w=0.5u l=41.0u
 xmr refn refn vss vss sg13_lv_nmos w=0.3u l=2u m=256
 xmf refp refn vss vss sg13_lv_nmos w=0.3u l=2u m=256
 xpr refp refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=256
@@ -54,12 +54,12 @@ xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1
 xt0 dump q0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1
 xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=1
 xct0 dump qn0 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=1
-xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=255
-xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=255
-xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=255
-xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=255
-xuc ac refn vss vss sg13_lv_nmos w=0.3u l=2u m=340
-xsc vbpf vdd ac vss sg13_lv_nmos w=0.3u l=0.13u m=340
+xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400
+xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=400
+xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400
+xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=400
+xuc ac refn vss vss sg13_lv_nmos w=0.3u l=2u m=590
+xsc vbpf vdd ac vss sg13_lv_nmos w=0.3u l=0.13u m=590
 
 xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=4
 xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=4
@@ -77,13 +77,17 @@ xd9 d8 d9 vbpf vdd vss dcc_rise
 xd10 d9 d10 vbnv vdd vss dcc_fall
 xd11 d10 d11 vbpf vdd vss dcc_rise
 xd12 d11 d12 vbnv vdd vss dcc_fall
+xd13 d12 d13 vbpf vdd vss dcc_rise
+xd14 d13 d14 vbnv vdd vss dcc_fall
 
-xp9 r1 d12 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn9 r1 d12 vss vss sg13_lv_nmos w=2u l=0.13u
-xp10 ap r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xn10 ap r1 vss vss sg13_lv_nmos w=3u l=0.13u
-xp11 an vss r1 vdd sg13_lv_pmos w=3u l=0.13u
-xn11 an vdd r1 vss sg13_lv_nmos w=3u l=0.13u
+xp8 r0 d14 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn8 r0 d14 vss vss sg13_lv_nmos w=1u l=0.13u
+xp9 r1 r0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xn9 r1 r0 vss vss sg13_lv_nmos w=3u l=0.13u
+xp10 an r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xn10 an r1 vss vss sg13_lv_nmos w=3u l=0.13u
+xp11 ap vss r1 vdd sg13_lv_pmos w=3u l=0.13u
+xn11 ap vdd r1 vss sg13_lv_nmos w=3u l=0.13u
 
 xp12 bp an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xn12 bp an vss vss sg13_lv_nmos w=6u l=0.13u ng=2

@@ -107,10 +107,10 @@ xwirevoffp voff_p vss cparasitic c=10f
 
 * window comparators
 * each output is low while its condition holds
-xctlow ct tap560 ctabove_b en_b bias_n vdd vss replica_compare
-xcthigh tap640 ct ctbelow_b en_b bias_n vdd vss replica_compare
-xonlow unitp tap685 tap515 unitn onabove_b en_b bias_n vdd vss replica_compare_difference
-xonhigh tap715 unitp unitn tap485 onbelow_b en_b bias_n vdd vss replica_compare_difference
+xctlow ct tap560 ctabove_b bias_n vdd vss replica_compare
+xcthigh tap640 ct ctbelow_b bias_n vdd vss replica_compare
+xonlow unitp tap685 tap515 unitn onabove_b bias_n vdd vss replica_compare_difference
+xonhigh tap715 unitp unitn tap485 onbelow_b bias_n vdd vss replica_compare_difference
 
 * bias_ok
 xctgood ctabove_b ctbelow_b ctgood vdd vss replica_nor
@@ -208,7 +208,8 @@ xholdp out en start vdd sg13_lv_pmos w=1u l=0.13u
 .subckt replica_source set out en bias vdd vss passes=4 biasm=1
 xsense x set degen degen sg13_lv_pmos w=8u l=0.13u $ weak inversion for a low vsg
 xdegen out degen vss rppd w=1u l=3.62u $ 1 kohm
-xbias x bias vss vss sg13_lv_nmos w=1u l=1u m={8*biasm} $ 20 ua a bias step
+xbias x bias biasfoot vss sg13_lv_nmos w=1u l=1u m={8*biasm} $ 20 ua a bias step
+xbiasswitch biasfoot en vss vss sg13_lv_nmos w=4u l=0.13u $ off while en is low, when the level is held at a rail
 xload x loadac vss rppd w=0.5u l=43.1u $ 22 kohm
 xloadac vdd loadac vdd vdd sg13_lv_pmos w=10u l=10u m=4 $ 6 pf of gate, zero well below the crossover
 xshift shiftsw x gate gate sg13_lv_pmos w=8u l=0.13u $ well at the source keeps x clear of the bias device
@@ -222,7 +223,8 @@ xpass out gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={passes} $ 0.5 ma of swi
 .subckt replica_sink set out en_b bias vdd vss passes=4 biasm=1 loadl=29.3u
 xsense x set degen vss sg13_lv_nmos w=8u l=0.13u $ weak inversion for a low vgs
 xdegen degen out vss rppd w=1u l=1.67u $ 500 ohm
-xbias x bias vdd vdd sg13_lv_pmos w=2u l=1u m={8*biasm} $ 20 ua a bias step
+xbias x bias biastop vdd sg13_lv_pmos w=2u l=1u m={8*biasm} $ 20 ua a bias step
+xbiasswitch biastop en_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ off while en is low
 xload x loadac vss rppd w=0.5u l={loadl} $ 15 kohm at 29.3 um
 xloadac vss loadac vss vss sg13_lv_nmos w=10u l=10u m=4 $ 6 pf of gate
 xshift shiftsw x gate vss sg13_lv_nmos w=8u l=0.13u $ wide, so x stays below the bias device's limit
@@ -234,17 +236,15 @@ xpass out gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={passes} $ 0.5 ma of swi
 
 * comparator, out_b low while plus is above minus
 * the second stage gives full swing whatever the input common mode, which the amplifier alone does not.
-.subckt replica_compare plus minus out_b en_b bias_n vdd vss
+.subckt replica_compare plus minus out_b bias_n vdd vss
 xamp plus minus first bias_n vdd vss replica_amplifier
-xclear first en_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ starts out_b high, so nothing passes as en rises
 xgain out_b first vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsink out_b bias_n vss vss sg13_lv_nmos w=1u l=2u $ 1.25 ua
 .ends replica_compare
 
 * comparator, out_b low while (plus1 - minus1) + (plus2 - minus2) is above zero
-.subckt replica_compare_difference plus1 minus1 plus2 minus2 out_b en_b bias_n vdd vss
+.subckt replica_compare_difference plus1 minus1 plus2 minus2 out_b bias_n vdd vss
 xamp plus1 minus1 plus2 minus2 first bias_n vdd vss replica_difference_amplifier
-xclear first en_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ starts out_b high
 xgain out_b first vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsink out_b bias_n vss vss sg13_lv_nmos w=1u l=2u $ 1.25 ua
 .ends replica_compare_difference
