@@ -27,13 +27,13 @@ ENERGY_SETTLE = 10e-9
 ROOT = pathlib.Path.cwd()
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LEVELS = ["ip/clocking.sp", "ip/serialiser.sp", "ip/driver.sp", "ip/lane.sp", "channel/line_14db.sp"]
+LAUNCH_LOAD = [f"xload{bit} load{bit} load_n{bit} c312p 0 vdd_logic vdd_logic 0 sg13g2_dfrbp_1" for bit in range(8)]
 FAR_END = [
     "xline padp padn farp farn line_14db",
     "xfarp farp farp_core vdd_far 0 pad",
     "xfarn farn farn_core vdd_far 0 pad",
     "rterm farp_core farn_core 100",
 ]
-SETTLED_PREFIXES = ("xlane.xdriver.", "xline.", "xfarp.", "xfarn.")
 SETTLED_NETS = ("padp", "padn", "farp", "farn", "farp_core", "farn_core")
 
 
@@ -80,20 +80,42 @@ def simulate(run, name, text):
         fail(f"ngspice failed, see {run / name}.log")
 
 
-def first_launch_edge(run, corner, vdd):
-    """The divider's phase after reset, from a short run of the clock path alone."""
+def operating_point(run, name, prefixes):
+    """Node voltages of an operating point written by 'print all', as .ic lines for the nets under prefixes."""
+    found = []
+    for line in (run / f"{name}.txt").read_text().split("\n"):
+        if " = " not in line:
+            continue
+        node, value = (word.strip() for word in line.split(" = ", 1))
+        if "#" in node or not (node.startswith(prefixes) or node in SETTLED_NETS):
+            continue
+        if not math.isfinite(float(value)):
+            fail(f"the operating point in {name}.txt gives {node} = {value}")
+        found.append(f".ic v({node})={value}")
+    for prefix in prefixes:
+        if prefix.startswith("xlane.") and not any(line.startswith(f".ic v({prefix}") for line in found):
+            fail(f"the operating point in {name}.txt names no net under {prefix}")
+    return found
+
+
+def clock_path(run, corner, vdd):
+    """The divider's phase after reset and the clock path's operating point, from a short run of the clock path alone."""
     code_pins = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
     simulate(run, "phase", "\n".join([
         f"* clock path at {corner}",
         *includes(["ip/clocking.sp"]),
+        ".subckt lane_clock ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst c312p vdd vss",
+        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vss clocking",
+        ".ends lane_clock",
         f"vlane vdd 0 {vdd}",
         f"vlogic vdd_logic 0 {vdd}",
         *clock_sources(vdd),
-        f"xclocking ck_pad {code_pins} rst ckp ckn c625p c625n c312p c312n vdd 0 clocking",
-        *[f"xload{bit} load{bit} load_n{bit} c312p 0 vdd_logic vdd_logic 0 sg13g2_dfrbp_1" for bit in range(8)],
-        f".tran 2p {RESET_RELEASE + 2 * WORD_PERIOD:.4e}",
+        f"xlane ck_pad {code_pins} rst c312p vdd 0 lane_clock",
+        *LAUNCH_LOAD,
         ".control",
-        "run",
+        "op",
+        "print all > clock_settled.txt",
+        f"tran 2p {RESET_RELEASE + 2 * WORD_PERIOD:.4e}",
         "wrdata phase.txt v(c312p)",
         ".endc",
         ".end",
@@ -101,22 +123,23 @@ def first_launch_edge(run, corner, vdd):
     edges = [edge for edge in rising_edges(columns(run / "phase.txt"), vdd / 2) if edge > RESET_RELEASE]
     if not edges:
         fail("c312p never rose after reset in the clock path's run")
-    return edges[0]
+    return edges[0], operating_point(run, "clock_settled", ("xlane.",))
 
 
-def driver_operating_point(run, corner, vdd):
-    """The driver and the line settled alone, as initial conditions for the whole lane.
+def driver_path(run, corner, vdd):
+    """The driver and the line settled alone, main and post held low.
 
-    The whole lane's operating point does not always converge, because the serialiser's latches and the replica's
-    loops are solved together. The driver converges alone, and the lane's transient then starts from its solution
-    with every latch at zero, which the clock sorts out within a few cycles."""
+    The whole lane's operating point does not always converge, because the serialiser's latches, the corrector and
+    the replica's loops are solved together. The clock path and the driver each converge alone, and the lane's
+    transient starts from their two solutions with every serialiser latch at zero, which the clock sorts out within
+    a few cycles."""
     select_pins = " ".join(f"sel{bit}_pin" for bit in range(5))
-    simulate(run, "settled", "\n".join([
+    simulate(run, "driver_settled", "\n".join([
         f"* driver and line at {corner}",
         *includes(["ip/driver.sp", "channel/line_14db.sp"]),
-        ".subckt lane_bias main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss",
+        ".subckt lane_driver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss",
         "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss driver",
-        ".ends lane_bias",
+        ".ends lane_driver",
         f"vlane vdd 0 {vdd}",
         f"vlogic vdd_logic 0 {vdd}",
         f"vfar vdd_far 0 {vdd}",
@@ -124,27 +147,15 @@ def driver_operating_point(run, corner, vdd):
         "vpost post 0 0",
         "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
         *[f"vsel{bit} sel{bit}_pin 0 {vdd * ((FFE_CODE >> bit) & 1):g}" for bit in range(5)],
-        f"xlane main post {select_pins} en padp padn bias_ok vdd 0 lane_bias",
+        f"xlane main post {select_pins} en padp padn bias_ok vdd 0 lane_driver",
         *FAR_END,
         ".control",
         "op",
-        "print all > settled.txt",
+        "print all > driver_settled.txt",
         ".endc",
         ".end",
     ]) + "\n")
-    settled = []
-    for line in (run / "settled.txt").read_text().split("\n"):
-        if " = " not in line:
-            continue
-        name, value = (word.strip() for word in line.split(" = ", 1))
-        if "#" in name or not (name.startswith(SETTLED_PREFIXES) or name in SETTLED_NETS):
-            continue
-        if not math.isfinite(float(value)):
-            fail(f"the driver's operating point gives {name} = {value}")
-        settled.append(f".ic v({name})={value}")
-    if not any(name.startswith(".ic v(xlane.xdriver.") for name in settled):
-        fail("the driver's operating point names none of the driver's nets")
-    return settled
+    return operating_point(run, "driver_settled", ("xlane.xdriver.", "xline.", "xfarp.", "xfarn."))
 
 
 def data_sources(bytes_sent, first_edge, vdd):
@@ -186,7 +197,7 @@ def deck(corner, vdd, bytes_sent, first_edge, stop, settled):
         "* line, far-end pads and termination",
         *FAR_END,
         "",
-        "* the driver and line start settled, every latch at zero",
+        "* the clock path, driver and line start settled, every serialiser latch at zero",
         *settled,
         f".tran 2p {stop:.4e} 0 10p uic",
         ".control",
@@ -240,7 +251,7 @@ def energy_per_bit(rows, vdd, start, stop):
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    first_edge = first_launch_edge(run, corner, vdd)
+    first_edge, clock_settled = clock_path(run, corner, vdd)
     stop = first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN
     count = math.ceil((stop - first_edge) / WORD_PERIOD) + 1
     bits = prbs7(8 * count)
@@ -248,7 +259,7 @@ def main():
 
     covered = math.floor((stop - first_edge) / UI) - 1
     (run / "sent.txt").write_text("".join(map(str, bits[:covered])) + "\n")
-    settled = driver_operating_point(run, corner, vdd)
+    settled = clock_settled + driver_path(run, corner, vdd)
     simulate(run, "lane", deck(corner, vdd, bytes_sent, first_edge, stop, settled))
 
     # the launch flip-flops must see settled data at every c312p edge

@@ -113,11 +113,75 @@ Level drivers drooping under switching
    lifted the common mode to 0.63 V. The fast ripple stayed under 6 mV, so the decoupling was large enough, and the
    fault was the drivers' DC output impedance.
 
+Replica
+-------
+
+bias_ok glitch as en rose
+   The comparators' outputs were undefined while the bias ramped, and a single-stage comparator's low output sits
+   at its tail voltage, so with ct near 1 V and en low it read as true. Two-stage comparators and a 120 ns dwell
+   filter fixed it.
+
+Integrator offset
+   A single-stage integrator's output sits 0.1 to 0.2 V from its mirror, and sg13_lv devices give a gain of only
+   about 30 at microamp currents whatever their length, which left ct 7 mV high and the ON current 2% high. The
+   integrators are two-stage Miller stages, the second stage at the mirror's current density.
+
+Integrator output at the rail when en rose
+   The first stage floated while the bias ramped, voff_n went to 0.63 V and ct collapsed. The bias now stays on
+   while en is low, the first stage is tied to its mirror and the output is held at a start tap. The second stage
+   is switched off while en is low, because its current pulled the high-impedance ladder taps off value.
+
+Levels moved 50 to 80 mV under load
+   The follower drivers had a resistor at their internal node, so the load current changed the sense device's
+   current. A current-source bias with a resistor-capacitor branch for the high-frequency gain replaced it.
+
+Nested loops with 31 to 45 degrees of margin
+   The driver loop's compensation zero sat at 5 MHz, close to the outer loops at 3 to 5 MHz. A 6 pF MOS capacitor,
+   the OFF sense attenuated by two and more driver bias moved the inner loops to 16 to 39 MHz at tt, and every loop
+   now has at least 55 degrees.
+
+Driver bias off by three
+   Mirrors with unequal channel lengths gave three times and a third of the intended current. They now share one
+   geometry, and m sets the ratio.
+
+Driver headroom under load
+   The drivers' internal node sat at 0.16 to 0.2 V and put the bias device in triode. Wider, well-tied shift
+   followers and wider pass devices fixed it.
+
+Common-mode loop too slow, then a right-half-plane zero
+   Slowing the ct integrator cut its slew to 0.1 V/us and ct wandered by 0.3 V, so that change was undone. At ss
+   the 36 kohm zero resistor was below 1/gm of a 1.25 uA second stage, and the loop had 42 degrees. A 5 uA second
+   stage and an 8 kohm resistor give 55 degrees.
+
+OFF-N loop stuck at start-up
+   With the OFF current far below its target the sense node sat at vdd, the first stage could not turn on the
+   second, and voff_n stayed at 0.06 to 0.25 V for microseconds. A level shift on both inputs and a start from
+   above the target fixed it.
+
+Ripple from ground-only decoupling
+   Capacitors from each level to ground alone left 20 mV of ripple under PRBS. Each transition moves charge from
+   one level of a pair to the other, so most of the capacitance now sits between von_n and voff_n (15 pF) and
+   between voff_p and von_p (30 pF), with 2.5 to 5 pF to ground.
+
+Standby current
+   With en low, 0.46 mW flowed, because the comparator clear switches shorted their input pairs and two drivers'
+   bias went into the safe switches. The clears were removed and bias switches added, and standby is 0.05 mW.
+
+OFF-sense drains on the wrong pad level
+   The plan puts the OFF-sense NMOS at the low pad level and the PMOS at the high one, but the bridge's OFF NMOS
+   sits on the pad that is high and its OFF PMOS on the pad that is low. The sense devices' drains were moved to
+   those levels.
+
 Lane operating point
 --------------------
 
 Operating-point hints that stopped convergence
    The whole lane's operating point failed through gmin and source stepping while the deck set the replica's four
    levels and the centre tap by .nodeset, although the clock path with the serialiser and the driver with the line
-   each converged alone. Without the hints the whole lane converges by dynamic gmin stepping, so the hints were
-   removed.
+   each converged alone. Without the hints the lane converged with one version of the replica and failed with the
+   next, at tt only.
+
+Lane started from the driver's own solution
+   The lane bench now solves the driver with the line and the far-end pads alone (main and post held low), and
+   starts the whole lane's transient from that solution with every other node at zero. The clock path and the
+   serialiser settle within a few cycles of the bench clock, long before the first compared bit.

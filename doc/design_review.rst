@@ -60,8 +60,9 @@ last two rows. Where the covering part is not built yet, the row names it, and t
        125 C the ON loop raises I_ON and eats the 0.47 V of headroom.
      - Risk
      - OFF-sense devices at voff_n and voff_p with loops of their own (built into the replica).
-     - The replica's currents and headroom per corner, simulated while designing (doc/design_notes.rst). A replica
-       bench in CI waits for the nearend bench.
+     - The replica's currents and headroom, simulated at the three corners while designing (schematic, static
+       data): ON current 128, 109 and 149 uA a unit at tt, ss and ff, OFF currents 0.81 to 1.19 uA, ON-device
+       headroom at least 0.16 V at ss. A replica bench in CI waits for the nearend bench.
    * - 7
      - The parallel word has no clock toward its sender, which then mixes two words in about half of its start-ups.
      - Risk
@@ -104,4 +105,6 @@ last two rows. Where the covering part is not built yet, the row names it, and t
      - Blocking
      - The nearend bench raises en with the supply up at every corner and sample, and fails unless bias_ok rises
        within the time-out and stays high. The measured delay goes to the model.
-     - The replica's start-up simulated at three corners while designing. The nearend bench is not built yet.
+     - The replica's start-up from en, simulated at three corners while designing (schematic): bias_ok rises
+       1.15 us after en at tt, 1.46 us at ss and 0.93 us at ff, so the sequencer's time-out must exceed 1.5 us with
+       margin. The nearend bench is not built yet.
