@@ -99,23 +99,26 @@ def operating_point(run, name, prefixes):
 
 
 def clock_path(run, corner, vdd):
-    """The divider's phase after reset and the clock path's operating point, from a short run of the clock path alone."""
+    """The divider's phase after reset, from a short run of the clock path and the serialiser alone."""
     code_pins = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
+    bytes_low = " ".join(["0"] * 8)
     simulate(run, "phase", "\n".join([
         f"* clock path at {corner}",
-        *includes(["ip/clocking.sp"]),
+        *includes(["ip/clocking.sp", "ip/serialiser.sp"]),
         ".subckt lane_clock ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst c312p vdd vss",
         "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vss clocking",
+        f"xserialiser {bytes_low} ckp ckn c625p c625n c312p c312n main post vdd vss serialiser",
+        "xmain main vss cparasitic c=25f",
+        "xpost post vss cparasitic c=25f",
         ".ends lane_clock",
         f"vlane vdd 0 {vdd}",
         f"vlogic vdd_logic 0 {vdd}",
         *clock_sources(vdd),
         f"xlane ck_pad {code_pins} rst c312p vdd 0 lane_clock",
         *LAUNCH_LOAD,
+        f".tran 2p {RESET_RELEASE + 2 * WORD_PERIOD:.4e} 0 10p",
         ".control",
-        "op",
-        "print all > clock_settled.txt",
-        f"tran 2p {RESET_RELEASE + 2 * WORD_PERIOD:.4e}",
+        "run",
         "wrdata phase.txt v(c312p)",
         ".endc",
         ".end",
@@ -123,16 +126,15 @@ def clock_path(run, corner, vdd):
     edges = [edge for edge in rising_edges(columns(run / "phase.txt"), vdd / 2) if edge > RESET_RELEASE]
     if not edges:
         fail("c312p never rose after reset in the clock path's run")
-    return edges[0], operating_point(run, "clock_settled", ("xlane.",))
+    return edges[0]
 
 
 def driver_path(run, corner, vdd):
     """The driver and the line settled alone, main and post held low.
 
-    The whole lane's operating point does not always converge, because the serialiser's latches, the corrector and
-    the replica's loops are solved together. The clock path and the driver each converge alone, and the lane's
-    transient starts from their two solutions with every serialiser latch at zero, which the clock sorts out within
-    a few cycles."""
+    The whole lane's operating point does not always converge, because the serialiser's latches and the replica's
+    loops are solved together. The driver converges alone, and its solution is held as initial conditions while
+    the lane's operating point is found, then released for the transient."""
     select_pins = " ".join(f"sel{bit}_pin" for bit in range(5))
     simulate(run, "driver_settled", "\n".join([
         f"* driver and line at {corner}",
@@ -197,9 +199,9 @@ def deck(corner, vdd, bytes_sent, first_edge, stop, settled):
         "* line, far-end pads and termination",
         *FAR_END,
         "",
-        "* the clock path, driver and line start settled, every serialiser latch at zero",
+        "* the driver and line held at their own operating point while the lane's is found",
         *settled,
-        f".tran 2p {stop:.4e} 0 10p uic",
+        f".tran 2p {stop:.4e} 0 10p",
         ".control",
         "run",
         "wrdata far.txt v(farp_core)-v(farn_core)",
@@ -251,7 +253,7 @@ def energy_per_bit(rows, vdd, start, stop):
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    first_edge, clock_settled = clock_path(run, corner, vdd)
+    first_edge = clock_path(run, corner, vdd)
     stop = first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN
     count = math.ceil((stop - first_edge) / WORD_PERIOD) + 1
     bits = prbs7(8 * count)
@@ -259,7 +261,7 @@ def main():
 
     covered = math.floor((stop - first_edge) / UI) - 1
     (run / "sent.txt").write_text("".join(map(str, bits[:covered])) + "\n")
-    settled = clock_settled + driver_path(run, corner, vdd)
+    settled = driver_path(run, corner, vdd)
     simulate(run, "lane", deck(corner, vdd, bytes_sent, first_edge, stop, settled))
 
     # the launch flip-flops must see settled data at every c312p edge
