@@ -181,7 +181,14 @@ Operating-point hints that stopped convergence
    each converged alone. Without the hints the lane converged with one version of the replica and failed with the
    next, at tt only.
 
-Lane started from the driver's own solution
+Lane started from a partial solution
+   The bench first solved the clock path and the driver each alone and started the lane's transient from those
+   solutions with every other node at zero (uic). The corrector then took up to 12 ns at ff before its output
+   toggled, the divider left reset later than in the clock path's own run, and the bench's launch-phase check
+   failed at every corner.
+
+Driver held at its own operating point
    The lane bench now solves the driver with the line and the far-end pads alone (main and post held low), and
-   starts the whole lane's transient from that solution with every other node at zero. The clock path and the
-   serialiser settle within a few cycles of the bench clock, long before the first compared bit.
+   holds those node voltages as initial conditions while the whole lane's operating point is found. They are
+   released for the transient, and the clock path starts from a true operating point, as in the bench's short run
+   that finds the divider's phase.
