@@ -1,5 +1,8 @@
 .subckt dcc ck code7 code6 code5 code4 code3 code2 code1 code0 ckp ckn vdd vss
 
+* junction areas are left at zero, so the kit model derives them from w and ng (pre-layout estimate)
+* code register
+* The flops load on the falling edge of ckp, which the code never moves.
 xf7 code7 fclk q7 qn7 vdd vss dcc_flop
 xf6 code6 fclk q6 qn6 vdd vss dcc_flop
 xf5 code5 fclk q5 qn5 vdd vss dcc_flop
@@ -9,62 +12,72 @@ xf2 code2 fclk q2 qn2 vdd vss dcc_flop
 xf1 code1 fclk q1 qn1 vdd vss dcc_flop
 xf0 code0 fclk q0 qn0 vdd vss dcc_flop
 
-xr1 vdd refn vss rppd w=0.5u l=41.0u
-xmr refn refn vss vss sg13_lv_nmos w=0.3u l=2u m=256
-xmf refp refn vss vss sg13_lv_nmos w=0.3u l=2u m=256
-xpr refp refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=256
+* reference current
+xr1 vdd refn vss rppd w=0.5u l=41.0u $ 21 kohm sets about 44 ua, 0.17 ua a reference unit
+xmr refn refn vss vss sg13_lv_nmos w=0.3u l=2u m=256 $ 256 units of 0.17 ua, moderate gate area for matching
+xmf refp refn vss vss sg13_lv_nmos w=0.3u l=2u m=256 $ copies the reference to the pmos units
+xpr refp refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=256 $ pmos unit diode, 0.17 ua per unit
 
-xu7 b7 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=128
-xs7 vbnv qn7 b7 vdd sg13_lv_pmos w=0.6u l=0.13u m=128
-xt7 dump q7 b7 vdd sg13_lv_pmos w=0.6u l=0.13u m=128
-xcs7 vbnv q7 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=128
-xct7 dump qn7 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=128
-xu6 b6 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=64
-xs6 vbnv qn6 b6 vdd sg13_lv_pmos w=0.6u l=0.13u m=64
-xt6 dump q6 b6 vdd sg13_lv_pmos w=0.6u l=0.13u m=64
-xcs6 vbnv q6 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=64
-xct6 dump qn6 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=64
-xu5 b5 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=32
-xs5 vbnv qn5 b5 vdd sg13_lv_pmos w=0.6u l=0.13u m=32
-xt5 dump q5 b5 vdd sg13_lv_pmos w=0.6u l=0.13u m=32
-xcs5 vbnv q5 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=32
-xct5 dump qn5 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=32
-xu4 b4 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=16
-xs4 vbnv qn4 b4 vdd sg13_lv_pmos w=0.6u l=0.13u m=16
-xt4 dump q4 b4 vdd sg13_lv_pmos w=0.6u l=0.13u m=16
-xcs4 vbnv q4 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=16
-xct4 dump qn4 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=16
-xu3 b3 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=8
-xs3 vbnv qn3 b3 vdd sg13_lv_pmos w=0.6u l=0.13u m=8
-xt3 dump q3 b3 vdd sg13_lv_pmos w=0.6u l=0.13u m=8
-xcs3 vbnv q3 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=8
-xct3 dump qn3 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=8
-xu2 b2 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=4
-xs2 vbnv qn2 b2 vdd sg13_lv_pmos w=0.6u l=0.13u m=4
-xt2 dump q2 b2 vdd sg13_lv_pmos w=0.6u l=0.13u m=4
-xcs2 vbnv q2 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=4
-xct2 dump qn2 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=4
-xu1 b1 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=2
-xs1 vbnv qn1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u m=2
-xt1 dump q1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u m=2
-xcs1 vbnv q1 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=2
-xct1 dump qn1 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=2
-xu0 b0 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=1
-xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1
-xt0 dump q0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1
-xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=1
-xct0 dump qn0 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=1
-xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400
-xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=400
-xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400
-xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=400
-xuc ac refn vss vss sg13_lv_nmos w=0.3u l=2u m=590
-xsc vbpf vdd ac vss sg13_lv_nmos w=0.3u l=0.13u m=590
+* code current
+* Each bit steers its units between vbnv and dump instead of switching them off, and dump carries the
+* same base current as vbnv, so the steering nodes keep their voltage across a carry and a code step
+* injects almost no charge into vbnv. The half-size dummies cancel the switch gate charge.
+xu7 b7 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=128 $ 128 units for bit 7
+xs7 vbnv qn7 b7 vdd sg13_lv_pmos w=0.6u l=0.13u m=128 $ to vbnv when bit 7 is set
+xt7 dump q7 b7 vdd sg13_lv_pmos w=0.6u l=0.13u m=128 $ to dump when bit 7 is clear
+xcs7 vbnv q7 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ half of xs7, opposite gate
+xct7 dump qn7 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ half of xt7, opposite gate
+xu6 b6 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=64 $ 64 units for bit 6
+xs6 vbnv qn6 b6 vdd sg13_lv_pmos w=0.6u l=0.13u m=64 $ to vbnv when bit 6 is set
+xt6 dump q6 b6 vdd sg13_lv_pmos w=0.6u l=0.13u m=64 $ to dump when bit 6 is clear
+xcs6 vbnv q6 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ half of xs6, opposite gate
+xct6 dump qn6 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ half of xt6, opposite gate
+xu5 b5 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=32 $ 32 units for bit 5
+xs5 vbnv qn5 b5 vdd sg13_lv_pmos w=0.6u l=0.13u m=32 $ to vbnv when bit 5 is set
+xt5 dump q5 b5 vdd sg13_lv_pmos w=0.6u l=0.13u m=32 $ to dump when bit 5 is clear
+xcs5 vbnv q5 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ half of xs5, opposite gate
+xct5 dump qn5 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ half of xt5, opposite gate
+xu4 b4 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=16 $ 16 units for bit 4
+xs4 vbnv qn4 b4 vdd sg13_lv_pmos w=0.6u l=0.13u m=16 $ to vbnv when bit 4 is set
+xt4 dump q4 b4 vdd sg13_lv_pmos w=0.6u l=0.13u m=16 $ to dump when bit 4 is clear
+xcs4 vbnv q4 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ half of xs4, opposite gate
+xct4 dump qn4 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ half of xt4, opposite gate
+xu3 b3 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=8 $ 8 units for bit 3
+xs3 vbnv qn3 b3 vdd sg13_lv_pmos w=0.6u l=0.13u m=8 $ to vbnv when bit 3 is set
+xt3 dump q3 b3 vdd sg13_lv_pmos w=0.6u l=0.13u m=8 $ to dump when bit 3 is clear
+xcs3 vbnv q3 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ half of xs3, opposite gate
+xct3 dump qn3 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ half of xt3, opposite gate
+xu2 b2 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=4 $ 4 units for bit 2
+xs2 vbnv qn2 b2 vdd sg13_lv_pmos w=0.6u l=0.13u m=4 $ to vbnv when bit 2 is set
+xt2 dump q2 b2 vdd sg13_lv_pmos w=0.6u l=0.13u m=4 $ to dump when bit 2 is clear
+xcs2 vbnv q2 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ half of xs2, opposite gate
+xct2 dump qn2 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ half of xt2, opposite gate
+xu1 b1 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=2 $ 2 units for bit 1
+xs1 vbnv qn1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u m=2 $ to vbnv when bit 1 is set
+xt1 dump q1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u m=2 $ to dump when bit 1 is clear
+xcs1 vbnv q1 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ half of xs1, opposite gate
+xct1 dump qn1 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ half of xt1, opposite gate
+xu0 b0 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=1 $ 1 unit for bit 0
+xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1 $ to vbnv when bit 0 is set
+xt0 dump q0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1 $ to dump when bit 0 is clear
+xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ half of xs0, opposite gate
+xct0 dump qn0 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ half of xt0, opposite gate
+xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400 $ base current, code 255 adds 64 percent
+xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=400 $ always on, matches the bit switches
+xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400 $ same base current into dump
+xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=400 $ always on, matches the bit switches
 
-xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=4
-xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=4
-xpf vbpf vbpf vdd vdd sg13_lv_pmos w=1u l=0.3u m=4
+* fixed-edge current
+xuc ac refn vss vss sg13_lv_nmos w=0.3u l=2u m=590 $ sets zero correction near mid-code
+xsc vbpf vdd ac vss sg13_lv_nmos w=0.3u l=0.13u m=590 $ always on, same stack as the code units
 
+xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=4 $ same as one stage source, 68 to 111 ua
+xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=4 $ same as xnv, keeps dump at the vbnv level
+xpf vbpf vbpf vdd vdd sg13_lv_pmos w=1u l=0.3u m=4 $ same as one stage source, 100 ua
+
+* delay chain
+* Each dcc_rise stage delays the falling edge of ck with the fixed current, and each dcc_fall stage
+* delays the rising edge with the code current, so only the rising edge of ckp moves with the code.
 xd1 ck d1 vbpf vdd vss dcc_rise
 xd2 d1 d2 vbnv vdd vss dcc_fall
 xd3 d2 d3 vbpf vdd vss dcc_rise
@@ -80,85 +93,94 @@ xd12 d11 d12 vbnv vdd vss dcc_fall
 xd13 d12 d13 vbpf vdd vss dcc_rise
 xd14 d13 d14 vbnv vdd vss dcc_fall
 
-xp8 r0 d14 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn8 r0 d14 vss vss sg13_lv_nmos w=1u l=0.13u
-xp9 r1 r0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xn9 r1 r0 vss vss sg13_lv_nmos w=3u l=0.13u
-xp10 an r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xn10 an r1 vss vss sg13_lv_nmos w=3u l=0.13u
-xp11 ap vss r1 vdd sg13_lv_pmos w=3u l=0.13u
-xn11 ap vdd r1 vss sg13_lv_nmos w=3u l=0.13u
+* buffer and complement
+xp8 r0 d14 vdd vdd sg13_lv_pmos w=2u l=0.13u $ same load as a stage input
+xn8 r0 d14 vss vss sg13_lv_nmos w=1u l=0.13u $ same load as a stage input
+xp9 r1 r0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout 3
+xn9 r1 r0 vss vss sg13_lv_nmos w=3u l=0.13u $ fanout 3
+xp10 an r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp and the dummy
+xn10 an r1 vss vss sg13_lv_nmos w=3u l=0.13u $ drives bp and the dummy
+xp11 ap vss r1 vdd sg13_lv_pmos w=3u l=0.13u $ pass gate matching the inverter delay of xp10 and xn10
+xn11 ap vdd r1 vss sg13_lv_nmos w=3u l=0.13u $ pass gate matching the inverter delay of xp10 and xn10
 
-xp12 bp an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xn12 bp an vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xp13 bn ap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xn13 bn ap vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xp14 bp bn vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn14 bp bn vss vss sg13_lv_nmos w=1u l=0.13u
-xp15 bn bp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn15 bn bp vss vss sg13_lv_nmos w=1u l=0.13u
+* predrivers
+xp12 bp an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
+xn12 bp an vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
+xp13 bn ap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
+xn13 bn ap vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
+xp14 bp bn vdd vdd sg13_lv_pmos w=2u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
+xn14 bp bn vss vss sg13_lv_nmos w=1u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
+xp15 bn bp vdd vdd sg13_lv_pmos w=2u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
+xn15 bn bp vss vss sg13_lv_nmos w=1u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
 
-xp16 ckp bn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
-xn16 ckp bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xp17 ckn bp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
-xn17 ckn bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xp18 ckp ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn18 ckp ckn vss vss sg13_lv_nmos w=2u l=0.13u
-xp19 ckn ckp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn19 ckn ckp vss vss sg13_lv_nmos w=2u l=0.13u
+* output stage
+xp16 ckp bn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ 80 ff load, edges under 40 ps at tt
+xn16 ckp bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
+xp17 ckn bp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ 80 ff load, edges under 40 ps at tt
+xn17 ckn bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
+xp18 ckp ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ weak cross-coupling, aligns the ckp and ckn crossings
+xn18 ckp ckn vss vss sg13_lv_nmos w=2u l=0.13u $ weak cross-coupling, aligns the ckp and ckn crossings
+xp19 ckn ckp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ weak cross-coupling, aligns the ckp and ckn crossings
+xn19 ckn ckp vss vss sg13_lv_nmos w=2u l=0.13u $ weak cross-coupling, aligns the ckp and ckn crossings
 
-xp20 fclk ap vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn20 fclk ap vss vss sg13_lv_nmos w=1u l=0.13u
-xp21 dummy an vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn21 dummy an vss vss sg13_lv_nmos w=1u l=0.13u
+* flop clock
+xp20 fclk ap vdd vdd sg13_lv_pmos w=2u l=0.13u $ eight flop clock inputs
+xn20 fclk ap vss vss sg13_lv_nmos w=1u l=0.13u $ eight flop clock inputs
+xp21 dummy an vdd vdd sg13_lv_pmos w=2u l=0.13u $ dummy load, matches an to ap
+xn21 dummy an vss vss sg13_lv_nmos w=1u l=0.13u $ dummy load, matches an to ap
 .ends dcc
 
 .subckt dcc_rise in out bias vdd vss
-xp2 ps bias vdd vdd sg13_lv_pmos w=1u l=0.3u m=4
-xp1 slow in ps vdd sg13_lv_pmos w=2u l=0.13u
-xn1 slow in vss vss sg13_lv_nmos w=1u l=0.13u
-xp3 slow out vdd vdd sg13_lv_pmos w=0.3u l=0.2u
-xp4 out slow vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn4 out slow vss vss sg13_lv_nmos w=1u l=0.13u
+xp2 ps bias vdd vdd sg13_lv_pmos w=1u l=0.3u m=4 $ current source, copy of xpf
+xp1 slow in ps vdd sg13_lv_pmos w=2u l=0.13u $ switch, wide so that xp2 sets the current
+xn1 slow in vss vss sg13_lv_nmos w=1u l=0.13u $ fast falling edge
+xp3 slow out vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ keeper, finishes the ramp after out falls
+xp4 out slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores the ramp, input of the next stage
+xn4 out slow vss vss sg13_lv_nmos w=1u l=0.13u $ restores the ramp, input of the next stage
 .ends dcc_rise
 
 .subckt dcc_fall in out bias vdd vss
-xn2 ns bias vss vss sg13_lv_nmos w=0.5u l=0.3u m=4
-xn1 slow in ns vss sg13_lv_nmos w=1u l=0.13u
-xp1 slow in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn3 slow out vss vss sg13_lv_nmos w=0.15u l=0.2u
-xp4 out slow vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn4 out slow vss vss sg13_lv_nmos w=1u l=0.13u
+xn2 ns bias vss vss sg13_lv_nmos w=0.5u l=0.3u m=4 $ current source, copy of xnv
+xn1 slow in ns vss sg13_lv_nmos w=1u l=0.13u $ switch, wide so that xn2 sets the current
+xp1 slow in vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rising edge
+xn3 slow out vss vss sg13_lv_nmos w=0.15u l=0.2u $ keeper, finishes the ramp after out rises
+xp4 out slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores the ramp, input of the next stage
+xn4 out slow vss vss sg13_lv_nmos w=1u l=0.13u $ restores the ramp, input of the next stage
 .ends dcc_fall
 
 .subckt dcc_flop d clk q qn vdd vss
-xp1 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp2 clkd clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn2 clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp1 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ local clock, small
+xn1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ local clock, small
+xp2 clkd clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ local clock, small
+xn2 clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ local clock, small
 
-xp3 m clkd d vdd sg13_lv_pmos w=0.6u l=0.13u
-xn3 m clkb d vss sg13_lv_nmos w=0.3u l=0.13u
-xp4 mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn4 mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp5 mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn5 mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp6 m clkb mf vdd sg13_lv_pmos w=0.6u l=0.13u
-xn6 m clkd mf vss sg13_lv_nmos w=0.3u l=0.13u
-xp7 mt mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn7 mt mb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* master, open while clk is low
+xp3 m clkd d vdd sg13_lv_pmos w=0.6u l=0.13u $ input pass gate
+xn3 m clkb d vss sg13_lv_nmos w=0.3u l=0.13u $ input pass gate
+xp4 mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the slave
+xn4 mb m vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the slave
+xp5 mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak feedback
+xn5 mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak feedback
+xp6 m clkb mf vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback pass gate
+xn6 m clkd mf vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pass gate
+xp7 mt mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ true copy for the slave
+xn7 mt mb vss vss sg13_lv_nmos w=0.3u l=0.13u $ true copy for the slave
 
-xp8 s clkb mb vdd sg13_lv_pmos w=0.6u l=0.13u
-xn8 s clkd mb vss sg13_lv_nmos w=0.3u l=0.13u
-xp9 st clkb mt vdd sg13_lv_pmos w=0.6u l=0.13u
-xn9 st clkd mt vss sg13_lv_nmos w=0.3u l=0.13u
-xp10 st s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn10 st s vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp11 s st vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn11 s st vss vss sg13_lv_nmos w=0.15u l=0.13u
+* slave, open while clk is high
+* Both slave nodes are written at once, so q and qn switch together and the dummies in the
+* code current cancel the switch gate charge.
+xp8 s clkb mb vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
+xn8 s clkd mb vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+xp9 st clkb mt vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
+xn9 st clkd mt vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+xp10 st s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
+xn10 st s vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
+xp11 s st vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
+xn11 s st vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
 
-xp12 q s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn12 q s vss vss sg13_lv_nmos w=2u l=0.13u
-xp13 qn st vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn13 qn st vss vss sg13_lv_nmos w=2u l=0.13u
+* outputs
+xp12 q s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 256 switch and dummy gates of bit 7
+xn12 q s vss vss sg13_lv_nmos w=2u l=0.13u $ drives the 256 switch and dummy gates of bit 7
+xp13 qn st vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 256 switch and dummy gates of bit 7
+xn13 qn st vss vss sg13_lv_nmos w=2u l=0.13u $ drives the 256 switch and dummy gates of bit 7
 .ends dcc_flop
