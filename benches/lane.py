@@ -254,7 +254,7 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     first_edge = clock_path(run, corner, vdd)
-    stop = first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN
+    stop = float(f"{first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN:.4e}")
     count = math.ceil((stop - first_edge) / WORD_PERIOD) + 1
     bits = prbs7(8 * count)
     bytes_sent = [bits[8 * index:8 * index + 8] for index in range(count)]
