@@ -22,21 +22,28 @@ bridge segments. A half-rate static CMOS serialiser and a duty-cycle corrector f
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by the run named.
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by the sign-off run of
+signoff/lane.toml (`make signoff`, which CI runs). The lane figures come from its lane bench, and the line figures from
+its channel bench.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 bit errors at the far end | 0 of 172 bits | 0, at least 127 bits | lane bench, tt_1v20_25c |
-| Far-end eye height at eye centre | 41.95 mV | at least 40 mV (slow corner, extracted bridge) | lane bench, tt_1v20_25c |
-| Far-end eye width at zero volts | 0.533 UI | at least 0.45 UI (slow corner, extracted bridge) | lane bench, tt_1v20_25c |
-| Energy per bit, clock input to pad | 3.72 pJ/bit | at most 10 pJ/bit | lane bench, tt_1v20_25c |
-| Line loss at 1.25 GHz | 14.15 dB | 14.0 to 14.3 dB | channel bench (line model) |
-| Line pulse against the FFT of S21 | 0.59% | at most 5% | channel bench (line model) |
-| 18 dB line loss at 1.25 GHz | 18.15 dB | 18.0 to 18.3 dB | channel bench (line model) |
+| Figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors at the far end | 0 of 172 | 0 of 172 | 0 of 172 | 0, at least 127 bits |
+| Far-end eye height at eye centre | 71.6 mV | 53.1 mV | 83.1 mV | at least 40 mV at ss |
+| Far-end eye width at zero volts | 0.858 UI | 0.773 UI | 0.852 UI | at least 0.45 UI at ss |
+| Energy per bit, clock input to pad | 3.90 pJ/bit | | | at most 10 pJ/bit at tt |
 
+| Line figure (channel bench, line model) | Value | Limit |
+|---|---|---|
+| Loss at 1.25 GHz | 14.15 dB | 14.0 to 14.3 dB |
+| Pulse against the inverse FFT of S21 | 0.59% | at most 5% |
+| 18 dB line, loss at 1.25 GHz | 18.15 dB | 18.0 to 18.3 dB |
+
+The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn
+yet, so these rows are met on the schematic only, which the sign-off tool notes for a configuration of kind models.
 The lane runs with the de-emphasis code fixed at 9 (9 of 31 units on the inverted post-cursor, 7.6 dB) and the
-corrector code fixed at 128 until the logic trains both on the model. The lane figures at the slow and fast corners
-come from CI's sign-off run and are listed in signoff/pending where a row is not met.
+corrector code fixed at 128 until the logic trains both on the model. The serialiser's own figures at the three
+corners are in doc/serialiser_timing.rst, and the far-end eye at tt is doc/eye_typical.png.
 
 ## Commands
 
