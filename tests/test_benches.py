@@ -9,6 +9,9 @@ import warnings
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from tally import check, check_near, summary  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -22,23 +25,6 @@ def load(name, path):
 
 serialiser = load("serialiser_bench", ROOT / "benches" / "serialiser.py")
 lane = load("lane_bench", ROOT / "benches" / "lane.py")
-
-passed = 0
-failed = 0
-
-
-def check(condition, name):
-    global passed, failed
-    if condition:
-        passed += 1
-        return
-    failed += 1
-    print(f"failed: {name}")
-
-
-def check_near(measured, expected, tolerance, name):
-    check(abs(measured - expected) <= tolerance, f"{name} ({measured:.9g} against {expected:.9g})")
-
 
 def check_fails(action, name):
     # a bench fails by exiting non-zero with a message, or by raising on a file it cannot read
@@ -57,13 +43,11 @@ def check_fails(action, name):
 
 
 def guarded(name, body):
-    global failed
     try:
         with contextlib.redirect_stderr(io.StringIO()):
             body()
     except (Exception, SystemExit) as error:
-        failed += 1
-        print(f"failed: {name} stopped on {type(error).__name__} '{error}'")
+        check(False, f"{name} stopped on {type(error).__name__} '{error}'")
 
 
 # prbs7
@@ -395,8 +379,7 @@ def main():
         guarded("bit order", test_bit_order)
         guarded("post", test_post)
         guarded("waveform files", lambda: test_waveform_files(folder))
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return summary()
 
 
 if __name__ == "__main__":

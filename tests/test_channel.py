@@ -8,6 +8,9 @@ import warnings
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from tally import check, check_near, summary  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -15,43 +18,22 @@ specification = importlib.util.spec_from_file_location("channel_bench", ROOT / "
 bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(bench)
 
-passed = 0
-failed = 0
-
-
-def check(condition, name):
-    global passed, failed
-    if condition:
-        passed += 1
-        return
-    failed += 1
-    print(f"failed: {name}")
-
-
-def check_near(measured, expected, tolerance, name):
-    check(abs(measured - expected) <= tolerance, f"{name} ({measured:.9g} against {expected:.9g})")
-
-
 def check_fails(action, name):
-    global passed, failed
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
             result = action()
     except bench.BenchError:
-        passed += 1
+        check(True, name)
         return
-    failed += 1
-    print(f"failed: {name} (no error, gave {result!r:.60})")
+    check(False, f"{name} (no error, gave {result!r:.60})")
 
 
 def guarded(name, body):
-    global failed
     try:
         body()
     except Exception as error:
-        failed += 1
-        print(f"failed: {name} stopped on '{error}'")
+        check(False, f"{name} stopped on '{error}'")
 
 
 # synthetic far-end pulse
@@ -255,8 +237,7 @@ def main():
         guarded("broken files", lambda: test_broken_files(folder))
         guarded("pulse source", test_pulse_source)
         guarded("matched line", test_matched_line)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return summary()
 
 
 if __name__ == "__main__":
