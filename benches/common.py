@@ -1,0 +1,107 @@
+"""Helpers shared by the benches: decks through ngspice, wrdata files, threshold crossings and PRBS7."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path.cwd()
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def fail(message):
+    print(f"{pathlib.Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def includes(levels=(), stdcells=False):
+    """The corner's header and the signoff netlist, then the levels above the leaf blocks."""
+    found = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    found += [f'.include "{ROOT / path}"' for path in levels]
+    if stdcells:
+        found.append(f'.include "{STDCELLS}"')
+    return found
+
+
+def simulate(run, name, text):
+    """Writes NAME.sp in run, runs it in batch mode and fails on any ngspice error; returns the log."""
+    run = pathlib.Path(run)
+    (run / f"{name}.sp").write_text(text)
+    with open(run / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    log = (run / f"{name}.log").read_text(errors="replace")
+    if done.returncode or "Error" in log or "error:" in log or "aborted" in log:
+        fail(f"ngspice failed, see {run / name}.log")
+    return log
+
+
+def measured(log, name):
+    """A '.meas' or 'print' result 'name = value' from an ngspice log; a missing or failed one fails."""
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                break
+            if math.isfinite(value):
+                return value
+            break
+    fail(f"the measure {name} is missing or failed")
+
+
+def table(path, count=1):
+    """Rows of a wrdata file as (time, value 1 .. value count); wrdata repeats the time before each value."""
+    path = pathlib.Path(path)
+    rows = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            fail(f"{path.name}: a row that is not numbers: {line.strip()[:60]}")
+        if len(numbers) != 2 * count:
+            fail(f"{path.name}: a row of {len(numbers)} numbers where {2 * count} were expected")
+        row = (numbers[0], *numbers[1::2])
+        if not all(math.isfinite(number) for number in row) or rows and row[0] <= rows[-1][0]:
+            fail(f"{path.name}: a non-finite value or a time out of order at {line.strip()[:60]}")
+        rows.append(row)
+    if len(rows) < 2:
+        fail(f"{path.name} holds no waveform")
+    return rows
+
+
+def columns(path):
+    """A wrdata file of one vector as (time, value) rows."""
+    return table(path, 1)
+
+
+def crossings(rows, level, rising=True):
+    """Times at which the (time, value) rows cross level in one direction, by linear interpolation."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def rising_edges(rows, level):
+    return crossings(rows, level, True)
+
+
+def falling_edges(rows, level):
+    return crossings(rows, level, False)
+
+
+def prbs7(count, state=0x7F):
+    """x^7 + x^6 + 1, the new bit shifted in at the bottom, first bit first."""
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
