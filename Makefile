@@ -2,8 +2,9 @@ CORNERS := tt_1v20_25c ss_1v14_125c ff_1v26_m40c
 
 .PHONY: all lane serialiser channel signoff test
 
-all: model
+all: model logic logic-bench build/logic/test_plant
 
+include rtl/logic.mk
 include model/model.mk
 
 lane: model
@@ -18,6 +19,6 @@ channel:
 signoff: model
 	signoff run signoff/lane.toml
 
-test: build/model/test_eye build/model/lane_measure
+test: build/model/test_eye build/model/lane_measure build/logic/test_plant logic-lint
 	@mkdir -p build/model/scratch
 	tests/run_tests.sh
