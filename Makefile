@@ -1,5 +1,3 @@
-CORNERS := tt_1v20_25c ss_1v14_125c ff_1v26_m40c
-
 .PHONY: all lane serialiser channel signoff test
 
 all: model logic logic-bench build/logic/test_plant
@@ -11,7 +9,7 @@ lane: model
 	signoff sim signoff/lane.toml lane --corner tt_1v20_25c
 
 serialiser:
-	for corner in $(CORNERS); do signoff sim signoff/lane.toml serialiser --corner $$corner || exit 1; done
+	signoff sim signoff/lane.toml serialiser --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c --at duty=0.42,0.5,0.58
 
 channel:
 	python3 channel/generate.py

@@ -1,57 +1,70 @@
-"""Transistor lane: PRBS7 bytes through the serialiser, driver, pads and the 14 dB line, bits checked at the far end."""
+"""Transistor lane: bytes through the serialiser, driver, pads and the 14 dB line, bits checked at the far end."""
 
+import argparse
+import importlib.util
 import math
 import os
 import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from common import ROOT, columns, fail, falling_edges, includes, prbs7, rising_edges, simulate  # noqa: E402
+
 UI = 400e-12
 PERIOD = 2 * UI
 INPUT_DUTY = 0.45
 EDGE = 40e-12
 
-# fixed codes until the logic trains them on the model
+# codes while the model does not set them
 DCC_CODE = 128
 FFE_CODE = 9
 
 # reset and launch timing
 RESET_RELEASE = 3.05e-9
 WORD_PERIOD = 8 * UI
+LAUNCH_DELAY = 200e-12
+
+# The line's pulse response with de-emphasis falls below 0.5% of its main cursor 16 UI after it. A bit's far-end
+# sample and the same bit's 127 UI later differ by 33 mV at the first bit and by no more than the even-odd spread,
+# about 5 mV, from the twentieth on, so 127 bits are compared after 24 skipped ones. The latency from launch to the
+# far end is 35.5 to 36.5 UI at the three corners, and the margin leaves 3 UI over that.
 SKIP_BITS = 24
+COMPARED_BITS = 127
 MAX_LATENCY_BITS = 64
-MEASURE_BYTES = 24
-LATENCY_MARGIN = 16e-9
+MEASURE_BYTES = math.ceil((SKIP_BITS + COMPARED_BITS + 1) / 8)
+LATENCY_MARGIN = 38 * UI
 ENERGY_SETTLE = 10e-9
 
-ROOT = pathlib.Path.cwd()
-STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+# The step is bound by the clock path's timing, not by the truncation error. Against a 2 ps run the crossings of ckp
+# and ckn move by 3.2 to 4.3 ps at a 10 ps step, 4.9 to 9.0 ps at 15 ps and 8 to 19 ps at 20 ps. At 15 ps the
+# far-end eye at tt is within 0.2 mV and 0.005 UI of the 10 ps run, for a fifth less CPU.
+TRANSIENT = "10p {stop:.4e} 0 15p"
+
+LOGIC_BYTES = ROOT / "build/logic/logic_bytes"
+MODEL = ROOT / "benches/model.py"
 LEVELS = ["ip/clocking.sp", "ip/serialiser.sp", "ip/driver.sp", "ip/lane.sp", "channel/line_14db.sp"]
-LAUNCH_LOAD = [f"xload{bit} load{bit} load_n{bit} c312p 0 vdd_logic vdd_logic 0 sg13g2_dfrbp_1" for bit in range(8)]
+CODE_PINS = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
+SELECT_PINS = " ".join(f"sel{bit}_pin" for bit in range(5))
+BYTE_PINS = " ".join(f"b{bit}" for bit in range(8))
 FAR_END = [
     "xline padp padn farp farn line_14db",
     "xfarp farp farp_core vdd_far 0 pad",
     "xfarn farn farn_core vdd_far 0 pad",
     "rterm farp_core farn_core 100",
 ]
-SETTLED_NETS = ("padp", "padn", "farp", "farn", "farp_core", "farn_core")
 
 
-def fail(message):
-    print(f"lane: {message}", file=sys.stderr)
-    sys.exit(1)
+def supplies(vdd):
+    return [
+        "* supplies: the lane, the logic's buffers, the far end",
+        f"vlane vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        f"vfar vdd_far 0 {vdd}",
+    ]
 
 
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
-
-
-def clock_sources(vdd):
+def clock_sources(vdd, dcc_code):
     high = (INPUT_DUTY * PERIOD) - EDGE
     return [
         "* bench clock through 50 ohm and a pad",
@@ -59,180 +72,205 @@ def clock_sources(vdd):
         "rclock clock_source ck_pad 50",
         "cclock ck_pad 0 150f",
         "",
-        "* reset and fixed codes from the logic",
+        "* reset and codes from the logic",
         f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + EDGE} 0)",
         "xreset rst reset_source vdd_logic 0 sg13g2_buf_1",
-        *[f"vcode{bit} code{bit}_pin 0 {vdd * ((DCC_CODE >> bit) & 1):g}" for bit in range(8)],
+        *[f"vcode{bit} code{bit}_pin 0 {vdd * ((dcc_code >> bit) & 1):g}" for bit in range(8)],
+        "xlogicclock c312p 0 cparasitic c=24f $ the clock pins of the logic's eight launch flip-flops",
     ]
 
 
-def includes(levels):
-    found = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    return found + [f'.include "{ROOT / path}"' for path in levels] + [f'.include "{STDCELLS}"']
+def select_sources(vdd, ffe_code):
+    return [
+        "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
+        *[f"vsel{bit} sel{bit}_pin 0 {vdd * ((ffe_code >> bit) & 1):g}" for bit in range(5)],
+    ]
 
 
-def simulate(run, name, text):
-    (run / f"{name}.sp").write_text(text)
-    with open(run / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    log = (run / f"{name}.log").read_text(errors="replace")
-    if done.returncode or "Error" in log or "error:" in log or "aborted" in log:
-        fail(f"ngspice failed, see {run / name}.log")
+def byte_changes(bytes_sent, first_edge):
+    """The times at which the logic's outputs change, as its flip-flops launch each byte on a rising edge of c312p,
+    the first byte on the first edge after reset."""
+    return [first_edge + index * WORD_PERIOD + LAUNCH_DELAY for index in range(len(bytes_sent))]
 
 
-def operating_point(run, name, prefixes):
-    """Node voltages of an operating point written by 'print all', as .ic lines for the nets under prefixes."""
-    found = []
-    for line in (run / f"{name}.txt").read_text().split("\n"):
-        if " = " not in line:
+def data_sources(bytes_sent, first_edge, vdd):
+    """Each bit of the byte sequence through a kit buffer, as the logic drives the 8:4 inputs, low until the first
+    byte is launched.
+
+    What the lane sends before the first byte stays in the far-end samples for longer than the bits skipped, since
+    the line's pulse response keeps 6.8% of its main cursor beyond 24 UI: a start with the serialiser's latches high
+    moved every compared sample by 3 to 10 mV. The bytes are low before the first launch, as the logic's reset
+    leaves them."""
+    lines = []
+    changes = byte_changes(bytes_sent, first_edge)
+    for bit in range(8):
+        points = [(0.0, 0)]
+        for index, change in enumerate(changes):
+            before = bytes_sent[index - 1][bit] if index else 0
+            if bytes_sent[index][bit] != before:
+                points += [(change, before), (change + EDGE, bytes_sent[index][bit])]
+        pwl = " ".join(f"{time:.4e} {value * vdd:g}" for time, value in points)
+        source = f"pwl({pwl})" if len(points) > 1 else f"{points[0][1] * vdd:g}"
+        lines += [f"vbyte{bit} byte{bit} 0 {source}", f"xbuffer{bit} b{bit} byte{bit} vdd_logic 0 sg13g2_buf_1"]
+    return lines
+
+
+def initial_solution(log):
+    """The node voltages of a transient's operating point, from the table ngspice prints before it starts."""
+    found = {}
+    lines = [line.strip() for line in log.split("\n")]
+    if "Initial Transient Solution" not in lines:
+        fail("the clock path's log holds no initial transient solution")
+    start = lines.index("Initial Transient Solution")
+    header = [index for index in range(start, len(lines)) if lines[index].split()[:2] == ["Node", "Voltage"]]
+    if not header:
+        fail("the clock path's initial transient solution has no table of node voltages")
+    for line in lines[header[0] + 2:]:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            fail(f"the initial transient solution holds a line that is not a node and a voltage: {line[:60]}")
+        if "#" in words[0]:
             continue
-        node, value = (word.strip() for word in line.split(" = ", 1))
-        if "#" in node or not (node.startswith(prefixes) or node in SETTLED_NETS):
-            continue
-        if not math.isfinite(float(value)):
-            fail(f"the operating point in {name}.txt gives {node} = {value}")
-        found.append(f".ic v({node})={value}")
-    for prefix in prefixes:
-        if prefix.startswith("xlane.") and not any(line.startswith(f".ic v({prefix}") for line in found):
-            fail(f"the operating point in {name}.txt names no net under {prefix}")
+        try:
+            voltage = float(words[1])
+        except ValueError:
+            fail(f"the initial transient solution gives {words[0]} = {words[1]}")
+        if not math.isfinite(voltage):
+            fail(f"the initial transient solution gives {words[0]} = {words[1]}")
+        found[words[0]] = voltage
     return found
 
 
-def clock_path(run, corner, vdd):
-    """The divider's phase after reset, from a short run of the clock path and the serialiser alone."""
-    code_pins = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
-    bytes_low = " ".join(["0"] * 8)
-    simulate(run, "phase", "\n".join([
-        f"* clock path at {corner}",
-        *includes(["ip/clocking.sp", "ip/serialiser.sp"]),
-        ".subckt lane_clock ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst c312p vdd vss",
-        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vss clocking",
-        f"xserialiser {bytes_low} ckp ckn c625p c625n c312p c312n main post vdd vss serialiser",
-        "xmain main vss cparasitic c=25f",
-        "xpost post vss cparasitic c=25f",
-        ".ends lane_clock",
-        f"vlane vdd 0 {vdd}",
-        f"vlogic vdd_logic 0 {vdd}",
-        *clock_sources(vdd),
-        f"xlane ck_pad {code_pins} rst c312p vdd 0 lane_clock",
-        *LAUNCH_LOAD,
-        f".tran 2p {RESET_RELEASE + 2 * WORD_PERIOD:.4e} 0 10p",
-        ".control",
-        "run",
-        "wrdata phase.txt v(c312p)",
-        ".endc",
-        ".end",
-    ]) + "\n")
+def solution(path):
+    """Node voltages of an operating point written by 'print all', device-internal nodes and branches left out."""
+    found = {}
+    for line in path.read_text().split("\n"):
+        if " = " not in line:
+            continue
+        node, value = (word.strip() for word in line.split(" = ", 1))
+        if "#" in node:
+            continue
+        try:
+            voltage = float(value)
+        except ValueError:
+            fail(f"{path.name}: a node voltage that is not a number: {line.strip()[:60]}")
+        if not math.isfinite(voltage):
+            fail(f"the operating point in {path.name} gives {node} = {value}")
+        found[node] = voltage
+    return found
+
+
+def clock_path(run, corner, vdd, dcc_code):
+    """The divider's phase after reset, from a short run of the clock path and the serialiser alone with the 8:4
+    inputs low, and the operating point that run starts from."""
+    log = simulate(run, "phase", clock_deck(corner, vdd, dcc_code))
     edges = [edge for edge in rising_edges(columns(run / "phase.txt"), vdd / 2) if edge > RESET_RELEASE]
     if not edges:
         fail("c312p never rose after reset in the clock path's run")
-    return edges[0]
+    held = initial_solution(log)
+    for net in ("xlane.main", "xlane.post", "xlane.xclocking.xdivider.quarter"):
+        if net not in held:
+            fail(f"the clock path's operating point names no {net}")
+        if held[net] > 0.1 * vdd:
+            fail(f"the clock path starts with {net} at {held[net]:.3f} V, not low as its inputs and reset hold it")
+    return edges[0], held
 
 
-def driver_path(run, corner, vdd):
-    """The driver and the line settled alone, main and post held low.
+def clock_deck(corner, vdd, dcc_code):
+    stop = RESET_RELEASE + WORD_PERIOD + 1e-9
+    return "\n".join([
+        f"* clock path at {corner}",
+        *includes(["ip/clocking.sp", "ip/serialiser.sp"], stdcells=True),
+        f".subckt lane_clock ck_pad rst {BYTE_PINS} {CODE_PINS.replace('_pin', '')} c312p vdd vss",
+        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vss clocking",
+        f"xserialiser {BYTE_PINS} ckp ckn c625p c625n c312p c312n main post vdd vss serialiser",
+        "xmain main vss cparasitic c=25f $ the five selects and their feed",
+        "xpost post vss cparasitic c=25f",
+        ".ends lane_clock",
+        *supplies(vdd),
+        *clock_sources(vdd, dcc_code),
+        *data_sources([], 0.0, vdd),
+        f"xlane ck_pad rst {BYTE_PINS} {CODE_PINS} c312p vdd 0 lane_clock",
+        "",
+        "* Gmin stepping fails here at tt and leaves held latches high at ss and ff. Source stepping alone converges",
+        "* in about 200 iterations at every corner with every latch low.",
+        ".option gminsteps=0",
+        f".tran {TRANSIENT.format(stop=stop)}",
+        ".control",
+        "run",
+        "wrdata phase.txt v(c312p)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
-    The whole lane's operating point does not always converge, because the serialiser's latches and the replica's
-    loops are solved together. The driver converges alone, and its solution is held as initial conditions while
-    the lane's operating point is found, then released for the transient."""
-    select_pins = " ".join(f"sel{bit}_pin" for bit in range(5))
+
+def driver_path(run, corner, vdd, ffe_code, main, post):
+    """The driver, the line and the far end settled alone, main and post held where the serialiser leaves them."""
     simulate(run, "driver_settled", "\n".join([
         f"* driver and line at {corner}",
-        *includes(["ip/driver.sp", "channel/line_14db.sp"]),
-        ".subckt lane_driver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss",
+        *includes(["ip/driver.sp", "channel/line_14db.sp"], stdcells=True),
+        f".subckt lane_driver en {SELECT_PINS.replace('_pin', '')} padp padn bias_ok vdd vss",
+        f"vmain main vss {main:.6g}",
+        f"vpost post vss {post:.6g}",
         "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss driver",
         ".ends lane_driver",
-        f"vlane vdd 0 {vdd}",
-        f"vlogic vdd_logic 0 {vdd}",
-        f"vfar vdd_far 0 {vdd}",
-        "vmain main 0 0",
-        "vpost post 0 0",
-        "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
-        *[f"vsel{bit} sel{bit}_pin 0 {vdd * ((FFE_CODE >> bit) & 1):g}" for bit in range(5)],
-        f"xlane main post {select_pins} en padp padn bias_ok vdd 0 lane_driver",
+        *supplies(vdd),
+        *select_sources(vdd, ffe_code),
+        f"xlane en {SELECT_PINS} padp padn bias_ok vdd 0 lane_driver",
         *FAR_END,
         ".control",
         "op",
         "print all > driver_settled.txt",
+        "rusage all",
         ".endc",
         ".end",
     ]) + "\n")
-    return operating_point(run, "driver_settled", ("xlane.xdriver.", "xline.", "xfarp.", "xfarn."))
+    held = solution(run / "driver_settled.txt")
+    for net in ("xlane.xdriver.ct", "xlane.xdriver.von_n", "farp_core"):
+        if net not in held:
+            fail(f"the driver's operating point names no {net}")
+    return held
 
 
-def data_sources(bytes_sent, first_edge, vdd):
-    lines = []
-    for bit in range(8):
-        points = [(0.0, bytes_sent[0][bit])]
-        for index in range(1, len(bytes_sent)):
-            change = first_edge + (index - 0.5) * WORD_PERIOD
-            points.append((change, bytes_sent[index - 1][bit]))
-            points.append((change + EDGE, bytes_sent[index][bit]))
-        pwl = " ".join(f"{time:.4e} {value * vdd:g}" for time, value in points)
-        lines.append(f"vbyte{bit} byte{bit} 0 pwl({pwl})")
-        lines.append(f"xlaunch{bit} launched{bit} launched_n{bit} c312p byte{bit} vdd_logic vdd_logic 0 sg13g2_dfrbp_1")
-        lines.append(f"xbuffer{bit} b{bit} launched{bit} vdd_logic 0 sg13g2_buf_1")
-    return lines
-
-
-def deck(corner, vdd, bytes_sent, first_edge, stop, settled):
-    code_pins = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
-    select_pins = " ".join(f"sel{bit}_pin" for bit in range(5))
+def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start):
+    ffe_code, dcc_code = codes
     return "\n".join([
         f"* transistor lane at {corner}",
-        *includes(LEVELS),
+        *includes(LEVELS, stdcells=True),
         "",
-        "* supplies: the lane, the logic's buffers, the far end",
-        f"vlane vdd 0 {vdd}",
-        f"vlogic vdd_logic 0 {vdd}",
-        f"vfar vdd_far 0 {vdd}",
+        *supplies(vdd),
         "",
-        *clock_sources(vdd),
-        "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
-        *[f"vsel{bit} sel{bit}_pin 0 {vdd * ((FFE_CODE >> bit) & 1):g}" for bit in range(5)],
+        *clock_sources(vdd, dcc_code),
+        *select_sources(vdd, ffe_code),
         "",
-        "* prbs7 bytes launched on c312p as the logic would",
+        "* bytes launched on c312p as the logic would",
         *data_sources(bytes_sent, first_edge, vdd),
         "",
-        f"xlane ck_pad rst en b0 b1 b2 b3 b4 b5 b6 b7 {code_pins} {select_pins} padp padn bias_ok c312p vdd 0 lane",
+        f"xlane ck_pad rst en {BYTE_PINS} {CODE_PINS} {SELECT_PINS} padp padn bias_ok c312p vdd 0 lane",
         "",
         "* line, far-end pads and termination",
         *FAR_END,
         "",
-        "* the driver and line held at their own operating point while the lane's is found",
-        *settled,
-        f".tran 2p {stop:.4e} 0 10p",
+        "* the clock path's and the driver's own operating points as the start of the lane's",
+        "* nodesets, not initial conditions: held nodes left the line's delay sections with another wave, and the far",
+        "* end sat 36 mV off its operating point for the line's delay, which moved the compared samples by 1 to 2 mV",
+        *[f".nodeset v({node})={value:.10g}" for node, value in start.items()],
+        "",
+        ".save v(farp_core) v(farn_core) vlane#branch v(c312p) v(bias_ok)",
+        f".tran {TRANSIENT.format(stop=stop)}",
         ".control",
         "run",
         "wrdata far.txt v(farp_core)-v(farn_core)",
         "wrdata supply.txt i(vlane)",
         "wrdata launch.txt v(c312p)",
         "wrdata bias.txt v(bias_ok)",
+        "rusage all",
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def columns(path):
-    rows = []
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            time, value = float(words[0]), float(words[1])
-        except (IndexError, ValueError):
-            fail(f"{path.name}: a row that is not a time and a value: {line.strip()[:60]}")
-        if not (math.isfinite(time) and math.isfinite(value)) or rows and time <= rows[-1][0]:
-            fail(f"{path.name}: a non-finite value or a time out of order at {line.strip()[:60]}")
-        rows.append((time, value))
-    if len(rows) < 2:
-        fail(f"{path.name} holds no waveform")
-    return rows
-
-
-def rising_edges(rows, level):
-    return [t0 + (t1 - t0) * (level - v0) / (v1 - v0) for (t0, v0), (t1, v1) in zip(rows, rows[1:]) if v0 < level <= v1]
 
 
 def energy_per_bit(rows, vdd, start, stop):
@@ -250,37 +288,89 @@ def energy_per_bit(rows, vdd, start, stop):
     return total * vdd / ((stop - start) / UI)
 
 
+def logic_bytes(count):
+    """The first count bytes that the logic hands the 8:4 stage in PRBS mode, b0 first."""
+    if not LOGIC_BYTES.exists():
+        fail(f"{LOGIC_BYTES} is not built, so the lane has no bytes from the logic")
+    done = subprocess.run([str(LOGIC_BYTES), str(count)], capture_output=True, text=True)
+    if done.returncode:
+        fail(f"{LOGIC_BYTES} failed: {done.stderr.strip()[:200]}")
+    found = done.stdout.split()
+    if len(found) != count or any(len(word) != 8 or set(word) - {"0", "1"} for word in found):
+        fail(f"{LOGIC_BYTES} did not print {count} bytes of eight 0s and 1s")
+    return [[int(bit) for bit in word] for word in found]
+
+
+def load_model():
+    if not MODEL.exists():
+        fail(f"{MODEL} does not exist, so the lane has no codes from the model")
+    specification = importlib.util.spec_from_file_location("model_bench", MODEL)
+    model = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(model)
+    for name in ("train", "predict"):
+        if not callable(getattr(model, name, None)):
+            fail(f"{MODEL} has no function {name}")
+    return model
+
+
+def lane_inputs(run, corner, vdd, count, model):
+    """The de-emphasis and corrector codes and the bytes the lane runs with: the model's trained codes and the
+    logic's bytes where the model is asked for, otherwise the fixed codes and the bench's own PRBS7."""
+    if model is None:
+        bits = prbs7(8 * count)
+        return FFE_CODE, DCC_CODE, [bits[8 * index:8 * index + 8] for index in range(count)]
+    bytes_sent = logic_bytes(count)
+    trained = model.train(run, corner, vdd)
+    codes = []
+    for name, top in (("ffe_code", 31), ("dcc_code", 255)):
+        code = trained.get(name) if isinstance(trained, dict) else None
+        if not isinstance(code, int) or not 0 <= code <= top:
+            fail(f"the model's training gave {name} = {code!r}")
+        codes.append(code)
+    return codes[0], codes[1], bytes_sent
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", action="store_true",
+                        help="train the model first, run at its codes with the logic's bytes and compare the eyes")
+    arguments = parser.parse_args()
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    first_edge = clock_path(run, corner, vdd)
-    stop = float(f"{first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN:.4e}")
-    count = math.ceil((stop - first_edge) / WORD_PERIOD) + 1
-    bits = prbs7(8 * count)
-    bytes_sent = [bits[8 * index:8 * index + 8] for index in range(count)]
+    model = load_model() if arguments.model else None
+    count = MEASURE_BYTES + math.ceil(LATENCY_MARGIN / WORD_PERIOD) + 1
+    ffe_code, dcc_code, bytes_sent = lane_inputs(run, corner, vdd, count, model)
 
+    # operating points of the blocks that converge alone, then the lane from them
+    first_edge, clock_held = clock_path(run, corner, vdd, dcc_code)
+    stop = float(f"{first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN:.4e}")
+    bits = [bit for byte in bytes_sent for bit in byte]
     covered = math.floor((stop - first_edge) / UI) - 1
     (run / "sent.txt").write_text("".join(map(str, bits[:covered])) + "\n")
-    settled = driver_path(run, corner, vdd)
-    simulate(run, "lane", deck(corner, vdd, bytes_sent, first_edge, stop, settled))
+    driver_held = driver_path(run, corner, vdd, ffe_code, clock_held["xlane.main"], clock_held["xlane.post"])
+    simulate(run, "lane", deck(corner, vdd, (ffe_code, dcc_code), bytes_sent, first_edge, stop,
+                               {**clock_held, **driver_held}))
 
-    # the launch flip-flops must see settled data at every c312p edge
-    edges = [edge for edge in rising_edges(columns(run / "launch.txt"), vdd / 2) if edge > RESET_RELEASE]
-    if len(edges) < MEASURE_BYTES:
+    # the 8:4 stage captures on the falling edge of c312p, which must lie clear of every change of the bytes
+    launch = columns(run / "launch.txt")
+    edges = [edge for edge in rising_edges(launch, vdd / 2) if edge > RESET_RELEASE]
+    captures = [edge for edge in falling_edges(launch, vdd / 2) if edge > RESET_RELEASE]
+    if len(edges) < MEASURE_BYTES or len(captures) < MEASURE_BYTES:
         fail(f"c312p rose {len(edges)} times after reset, fewer than {MEASURE_BYTES} bytes need")
-    changes = [first_edge + (index - 0.5) * WORD_PERIOD for index in range(1, count)]
-    closest = min(abs(edge - change) for edge in edges for change in changes)
-    if closest < 0.25 * WORD_PERIOD:
-        fail(f"a c312p edge lies {closest * 1e12:.0f} ps from a data change; the launch phase is wrong")
     if abs(edges[0] - first_edge) > 0.25 * WORD_PERIOD:
         fail(f"the first c312p edge after reset is at {edges[0] * 1e9:.3f} ns, not near {first_edge * 1e9:.3f} ns")
+    closest = min(abs(capture - change) for capture in captures for change in byte_changes(bytes_sent, first_edge))
+    if closest < 0.25 * WORD_PERIOD:
+        fail(f"a falling edge of c312p lies {closest * 1e12:.0f} ps from a change of the bytes; "
+             "the launch phase is wrong")
 
     bias = columns(run / "bias.txt")
     if min(value for time, value in bias if time > first_edge) < vdd / 2:
         fail("bias_ok is low during the run")
 
-    measure = subprocess.run([str(ROOT / "build/model/lane_measure"), "--wave", str(run / "far.txt"), "--bits", str(run / "sent.txt"),
-                              "--ui", repr(UI), "--first", repr(edges[0]), "--skip", str(SKIP_BITS), "--max-latency-ui", str(MAX_LATENCY_BITS)],
+    measure = subprocess.run([str(ROOT / "build/model/lane_measure"), "--wave", str(run / "far.txt"),
+                              "--bits", str(run / "sent.txt"), "--ui", repr(UI), "--first", repr(edges[0]),
+                              "--skip", str(SKIP_BITS), "--max-latency-ui", str(MAX_LATENCY_BITS)],
                              capture_output=True, text=True)
     (run / "measure.log").write_text(measure.stdout + measure.stderr)
     if measure.returncode:
@@ -291,8 +381,16 @@ def main():
     for name in ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "latency_ui"):
         print(f"{name} = {figures[name]}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"ffe_code = {FFE_CODE}")
-    print(f"dcc_code = {DCC_CODE}")
+    print(f"ffe_code = {ffe_code}")
+    print(f"dcc_code = {dcc_code}")
+
+    if model is not None:
+        predicted = model.predict(run, corner, vdd, bits[:covered], ffe_code, dcc_code, edges[0])
+        lane_height = float(figures["eye_height_mv"])
+        if not lane_height > 0:
+            fail(f"the lane's eye height is {lane_height} mV, so the model can't be compared with it")
+        print(f"model_eye_height_mv = {predicted['height_mv']}")
+        print(f"model_error_pct = {100 * abs(float(predicted['height_mv']) - lane_height) / lane_height:.3f}")
 
 
 if __name__ == "__main__":

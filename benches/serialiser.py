@@ -1,11 +1,11 @@
-"""Serialiser bench: clk_div and the serialiser level with PRBS7 bytes, main and post checked bit by bit."""
-
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from common import crossings, fail, includes, measured, prbs7, simulate, table  # noqa: E402
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -13,49 +13,60 @@ BYTE_PERIOD = 8 * UI
 EDGE = 40e-12
 CLOCK_DELAY = 0.2e-9
 CLOCK_SERIES = 85
+DUTY_RANGE = (0.3, 0.7)
 
-BYTES = 36
+BYTES = 20
 RESET_CYCLES = 4
 FIRST_LAUNCH_AFTER_RESET = 4
 SETTLE_BYTES = 2
 LATENCY_MAX = 25e-9
-LAUNCH_GUARD = 0.4e-9
+LAUNCH_GUARD = 0.6e-9
+LAUNCH_DELAY = 0.8e-9
+BITS_MIN = 64
+STRAY_LIMIT = UI / 4
 
-TRAN_STEP = 5e-12
-TRAN_MAX = 10e-12
+# 25 ps steps halve the long run's cost; against 10 ps the slacks at ss moved by 2 ps and the retimer's hold
+# slack by 7 ps
+TRANSIENT = "5p {stop:.5e} 0 25p"
+SAMPLE_TRANSIENT = "5p {stop:.5e} 0 10p"
 
-CAPTURE_EDGE = 3
-SAMPLE_RANGE = 400e-12
-SAMPLE_STEPS = 8
+# sampling decks: one capture edge, data edges swept by bisection
+CAPTURE_EDGE = 1
+SAMPLE_STEPS = 7
+SAMPLE_SETTLE = 200e-12
+PUSH_OUT = 10e-12
+SAMPLE_RANGES = {"flop": (-300e-12, 100e-12), "retimer": (-200e-12, 200e-12), "mux": (-200e-12, 100e-12)}
 
 MAIN_LOAD = "20f"
 MAIN_WIRE = "15f"
 
-ROOT = pathlib.Path.cwd()
-STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LEVELS = ["ip/serialiser.sp"]
 SIGNALS = ["v(ckp)", "v(ckn)", "v(main)", "v(post)", "v(c312p)", "v(c312n)", "v(c625p)", "v(c625n)",
-           "v(xserialiser.even)", "v(xserialiser.odd)",
-           "v(xserialiser.main_odd)", "i(vserialiser)", "i(vdivider)"]
+           "v(xserialiser.even)", "v(xserialiser.odd)", "v(xserialiser.xmain.even)", "v(xserialiser.main_odd)",
+           "v(xserialiser.retimed)", "v(xserialiser.post_odd)", "i(vserialiser)", "i(vdivider)"]
 
 
-def fail(message):
-    print(f"serialiser: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
+def clock_duty(environment):
+    """Duty of ckp from SIGNOFF_DUTY, 0.5 when a row sets none."""
+    text = environment.get("SIGNOFF_DUTY")
+    if text is None:
+        return 0.5
+    try:
+        duty = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_DUTY is not a number: {text!r}")
+    if not DUTY_RANGE[0] <= duty <= DUTY_RANGE[1]:
+        fail(f"SIGNOFF_DUTY {duty} lies outside {DUTY_RANGE[0]} to {DUTY_RANGE[1]}")
+    return duty
 
 
 def rising_edge_time(index):
-    """Ideal time of the index-th rising edge of the clock sources (index 0 is the first)."""
+    """Crossing of the ideal clock sources at the index-th rising edge of ckp (index 0 is the first)."""
     return CLOCK_DELAY + EDGE / 2 + index * PERIOD
+
+
+def falling_edge_time(index, duty):
+    return rising_edge_time(index) + duty * PERIOD
 
 
 def reset_release():
@@ -68,30 +79,31 @@ def predicted_launch():
     return rising_edge_time(RESET_CYCLES + FIRST_LAUNCH_AFTER_RESET - 1)
 
 
+def byte_changes():
+    """Times at which the byte pins take each word, LAUNCH_DELAY after the ideal clock edge that raises c312p."""
+    return predicted_launch() + LAUNCH_DELAY + (numpy.arange(BYTES) - 1) * BYTE_PERIOD
+
+
 def data_sources(words, vdd):
-    first = predicted_launch()
+    changes = byte_changes()
     lines = []
     for bit in range(8):
         points = [(0.0, words[0][bit])]
         for index in range(1, len(words)):
-            change = first + (index - 0.5) * BYTE_PERIOD
-            points.append((change, words[index - 1][bit]))
-            points.append((change + EDGE, words[index][bit]))
+            points.append((changes[index] - EDGE / 2, words[index - 1][bit]))
+            points.append((changes[index] + EDGE / 2, words[index][bit]))
         pwl = " ".join(f"{time:.5e} {value * vdd:g}" for time, value in points)
         lines.append(f"vbyte{bit} byte{bit} 0 pwl({pwl})")
-        lines.append(f"xlaunch{bit} launched{bit} launched_b{bit} logic_clock byte{bit} vdd_logic vdd_logic 0 sg13g2_dfrbp_1")
-        lines.append(f"xbuffer{bit} b{bit} launched{bit} vdd_logic 0 sg13g2_buf_1")
+        lines.append(f"xbyte{bit}_1 byte{bit} byte_b{bit} vdd_logic 0 bench_inverter wn=0.5u wp=1u")
+        lines.append(f"xbyte{bit}_2 byte_b{bit} b{bit} vdd_logic 0 bench_inverter wn=1u wp=2u")
     return lines
 
 
-def preamble(title, vdd, stdcells):
-    includes = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    if stdcells:
-        includes += [f'.include "{ROOT / path}"' for path in LEVELS] + [f'.include "{STDCELLS}"']
-    high = PERIOD / 2 - EDGE
+def preamble(title, vdd, duty):
+    high = duty * PERIOD - EDGE
     return [
         title,
-        *includes,
+        *includes(LEVELS),
         "",
         ".subckt bench_inverter a y vdd vss wn=1u wp=2u",
         "xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1",
@@ -119,17 +131,16 @@ def preamble(title, vdd, stdcells):
     ]
 
 
-def deck(corner, vdd, words, stop):
+def deck(corner, vdd, duty, words, stop):
     release = reset_release()
     return "\n".join([
-        *preamble(f"* serialiser and divider at {corner}", vdd, True),
+        *preamble(f"* serialiser and divider at {corner}, ckp duty {duty}", vdd, duty),
         "* reset from lane-supply logic",
         f"vreset reset_source 0 pwl(0 {vdd} {release:.5e} {vdd} {release + EDGE:.5e} 0)",
         "xreset1 reset_source reset_b vdd_clock 0 bench_inverter wn=0.5u wp=1u",
         "xreset2 reset_b rst vdd_clock 0 bench_inverter wn=0.5u wp=1u",
         "",
-        "* prbs7 bytes launched on c312p as the logic would, through the root of its clock tree",
-        "xclock_tree logic_clock c312p vdd_logic 0 sg13g2_buf_2",
+        "* prbs7 bytes, each a fixed time after a rising edge of c312p as the logic launches them",
         *data_sources(words, vdd),
         "",
         "xdivider ckp ckn rst c625p c625n c312p c312n vdd_divider 0 clk_div",
@@ -141,10 +152,8 @@ def deck(corner, vdd, words, stop):
         f"cpost post 0 {MAIN_LOAD}",
         f"xwpost post 0 cparasitic c={MAIN_WIRE}",
         "",
-        f".tran {TRAN_STEP:g} {stop:.5e} 0 {TRAN_MAX:g}",
+        f".tran {TRANSIENT.format(stop=stop)}",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
         "run",
         f"wrdata waves.txt {' '.join(SIGNALS)}",
         ".endc",
@@ -152,102 +161,182 @@ def deck(corner, vdd, words, stop):
     ]) + "\n"
 
 
-def flop_deck(corner, vdd, offset, rising):
-    """One main 2:1 cell whose inputs change offset after the capturing rising edge of ckp."""
-    edge = rising_edge_time(CAPTURE_EDGE) + offset - EDGE / 2
-    old, new = (0, vdd) if rising else (vdd, 0)
-    return "\n".join([
-        *preamble(f"* latch_mux sampling point at {corner}", vdd, False),
-        f"vdata data_source 0 pwl(0 {old} {edge:.5e} {old} {edge + EDGE:.5e} {new})",
-        "xdata1 data_source data_b vdd_clock 0 bench_inverter wn=1u wp=2u",
-        "xdata2 data_b data vdd_clock 0 bench_inverter wn=1u wp=2u",
-        "xflop data data ckp ckn q q_odd vdd_serialiser 0 latch_mux drive=3",
-        f"cq q 0 {MAIN_LOAD}",
-        f"xwq q 0 cparasitic c={MAIN_WIRE}",
-        "",
-        f".tran {TRAN_STEP:g} {rising_edge_time(CAPTURE_EDGE + 1):.5e} 0 {TRAN_MAX:g}",
-        ".control",
-        "run",
-        f"meas tran clock_edge when v(ckp)=v(ckn) rise={CAPTURE_EDGE + 1}",
-        f"meas tran data_edge when v(data)={vdd / 2} cross=1",
-        f"meas tran captured find v(xflop.even) at={rising_edge_time(CAPTURE_EDGE) + UI:.5e}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+def sample_edge(stage, duty):
+    """The clock crossing that a sampling deck's stage takes its data on."""
+    if stage == "flop":
+        return rising_edge_time(CAPTURE_EDGE)
+    return falling_edge_time(CAPTURE_EDGE, duty)
 
 
-def measure(log, name):
-    for line in log.split("\n"):
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    fail(f"measure {name} failed")
+def sample_deck(corner, vdd, duty, offsets):
+    """One copy of each stage for each data polarity, its data edge offsets[(stage, rising)] after its clock edge.
+
+    flop is the 2:1 flip-flop (latch_mux), read at the next falling crossing, where the mux selects it; retimer is
+    the half-UI retimer loaded by the post mux's output stage, read at the next rising crossing, where it opens
+    again; mux is that output stage selecting the retimer's side on the falling edge of ckp.
+    """
+    lines = [*preamble(f"* sampling points at {corner}, ckp duty {duty}", vdd, duty)]
+    measures = [f"meas tran rise_edge when v(ckp)=v(ckn) rise={CAPTURE_EDGE + 1}",
+                f"meas tran fall_edge when v(ckp)=v(ckn) fall={CAPTURE_EDGE + 1}"]
+    for (stage, rising), offset in sorted(offsets.items()):
+        name = f"{stage}_{'rise' if rising else 'fall'}"
+        old, new = (0, vdd) if rising else (vdd, 0)
+        edge = sample_edge(stage, duty) + offset - EDGE / 2
+        drive = "wn=2u wp=4u" if stage == "mux" else "wn=1.5u wp=3u"
+        lines += [
+            f"* {name}",
+            f"v{name} {name}_source 0 pwl(0 {old} {edge:.5e} {old} {edge + EDGE:.5e} {new})",
+            f"x{name}_1 {name}_source {name}_b vdd_clock 0 bench_inverter {drive}",
+            f"x{name}_2 {name}_b {name} vdd_clock 0 bench_inverter {drive}",
+        ]
+        held = "vdd_serialiser" if old else "0"
+        if stage == "flop":
+            lines.append(f"x{name}_cell {name} {name} ckp ckn {name}_q {name}_odd vdd_serialiser 0 latch_mux drive=3")
+            probe = f"v(x{name}_cell.even) when v(ckp)=v(ckn) fall={CAPTURE_EDGE + 1}"
+        elif stage == "retimer":
+            lines += [f"x{name}_cell {name} ckp ckn {name}_q vdd_serialiser 0 retimer",
+                      f"x{name}_load {name}_q {held} ckp ckn {name}_post vdd_serialiser 0 latch_mux_output drive=3"]
+            probe = f"v({name}_q) when v(ckp)=v(ckn) rise={CAPTURE_EDGE + 2}"
+        else:
+            lines.append(f"x{name}_cell {name} {held} ckp ckn {name}_post vdd_serialiser 0 latch_mux_output drive=3")
+            probe = None
+        lines += [f"c{name} {name}_{'q' if stage == 'flop' else 'post'} 0 {MAIN_LOAD}",
+                  f"xw{name} {name}_{'q' if stage == 'flop' else 'post'} 0 cparasitic c={MAIN_WIRE}", ""]
+        measures.append(f"meas tran {name}_data when v({name})={vdd / 2} cross=1")
+        if probe:
+            measures.append(f"meas tran {name}_value find {probe}")
+        else:
+            measures.append(f"meas tran {name}_output when v({name}_post)={vdd / 2} cross=1")
+    stop = rising_edge_time(CAPTURE_EDGE + 2) + SAMPLE_SETTLE
+    return "\n".join([*lines, f".tran {SAMPLE_TRANSIENT.format(stop=stop)}", ".control", "run", *measures, ".endc", ".end"]) + "\n"
 
 
-def flop_capture(work, corner, vdd, offset, rising):
-    """Whether the new value is captured, and the data edge less the clock edge."""
-    path = work / "flop.sp"
-    path.write_text(flop_deck(corner, vdd, offset, rising))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
-    (work / "flop.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"ngspice failed on the flip-flop deck at {corner}, see flop.log")
-    captured = measure(run.stdout, "captured") > vdd / 2
-    return captured == rising, measure(run.stdout, "data_edge") - measure(run.stdout, "clock_edge")
+def sample_results(log, offsets, vdd, reference=None):
+    """For each stage and polarity: whether it took the new value, and the data crossing less the clock crossing.
+
+    The mux takes its data when the post crossing is no more than PUSH_OUT later after the clock crossing than
+    with early data (reference, the output delays of the first, early run)."""
+    edges = {"flop": measured(log, "rise_edge"), "retimer": measured(log, "fall_edge"), "mux": measured(log, "fall_edge")}
+    results, delays = {}, {}
+    for stage, rising in offsets:
+        name = f"{stage}_{'rise' if rising else 'fall'}"
+        offset = measured(log, f"{name}_data") - edges[stage]
+        if stage == "mux":
+            delays[(stage, rising)] = measured(log, f"{name}_output") - edges[stage]
+            base = delays[(stage, rising)] if reference is None else reference[(stage, rising)]
+            taken = delays[(stage, rising)] <= base + PUSH_OUT
+        else:
+            taken = (measured(log, f"{name}_value") > vdd / 2) == rising
+        results[(stage, rising)] = (taken, offset)
+    return results, delays
 
 
-def sampling_point(work, corner, vdd):
-    """Latest data edge, before the crossing of ckp and ckn, that the flip-flop still captures."""
-    worst = 0.0
-    for rising in (True, False):
-        early, late = -SAMPLE_RANGE, 0.5 * SAMPLE_RANGE
-        if not flop_capture(work, corner, vdd, early, rising)[0] or flop_capture(work, corner, vdd, late, rising)[0]:
-            fail("the flip-flop sweep does not bracket its sampling point")
-        for _ in range(SAMPLE_STEPS):
-            middle = 0.5 * (early + late)
-            if flop_capture(work, corner, vdd, middle, rising)[0]:
-                early = middle
+def bisect(decide, early, late, steps):
+    """Latest point that decide takes, between early (taken) and late (not taken), by steps halvings.
+
+    decide(points) takes a dict of points and returns a dict of (taken, measured offset); all keys are searched at
+    once. Returns the measured offset of the latest point taken, for each key."""
+    lows, highs = dict(early), dict(late)
+    first = decide(lows)
+    last = decide(highs)
+    for key in lows:
+        if not first[key][0] or last[key][0]:
+            fail(f"the sweep of {key[0]} does not bracket its sampling point")
+    best = {key: first[key][1] for key in lows}
+    for _ in range(steps):
+        middles = {key: 0.5 * (lows[key] + highs[key]) for key in lows}
+        found = decide(middles)
+        for key, (taken, offset) in found.items():
+            if taken:
+                lows[key], best[key] = middles[key], offset
             else:
-                late = middle
-        worst = max(worst, -flop_capture(work, corner, vdd, early, rising)[1])
-    return worst
+                highs[key] = middles[key]
+    return best
+
+
+def sampling_points(work, corner, vdd, duty):
+    """Latest data crossing, after the clock crossing, that each stage still takes, for each data polarity."""
+    keys = [(stage, rising) for stage in SAMPLE_RANGES for rising in (True, False)]
+    reference = {}
+    runs = {"count": 0}
+
+    def decide(points):
+        log = simulate(work, f"sample{runs['count']}", sample_deck(corner, vdd, duty, points))
+        runs["count"] += 1
+        results, delays = sample_results(log, points, vdd, reference or None)
+        if not reference:
+            reference.update(delays)
+        return results
+
+    early = {key: SAMPLE_RANGES[key[0]][0] for key in keys}
+    late = {key: SAMPLE_RANGES[key[0]][1] for key in keys}
+    return bisect(decide, early, late, SAMPLE_STEPS)
 
 
 def load_waves(path):
+    path = pathlib.Path(path)
     if not path.exists():
         fail(f"{path.name} was not written")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    if len(rows) < 100 or names[1:] != SIGNALS:
-        fail(f"{path.name} holds no usable waveform")
+    rows = table(path, len(SIGNALS))
+    if len(rows) < 100:
+        fail(f"{path.name} holds only {len(rows)} rows")
     data = numpy.array(rows)
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(SIGNALS)}
 
 
-def crossings(time, value, level, direction=0):
-    """Interpolated times where value crosses level; direction +1 rising, -1 falling, 0 both."""
-    above = value > level
-    change = numpy.nonzero(above[1:] != above[:-1])[0]
+def edges(time, value, level, direction=0):
+    """Crossing times of value through level as an array; direction +1 rising, -1 falling, 0 both in order."""
+    rows = list(zip(time, value))
     if direction > 0:
-        change = change[above[change + 1]]
-    elif direction < 0:
-        change = change[~above[change + 1]]
-    t0, t1 = time[change], time[change + 1]
-    v0, v1 = value[change], value[change + 1]
-    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+        return numpy.array(crossings(rows, level, True))
+    if direction < 0:
+        return numpy.array(crossings(rows, level, False))
+    return numpy.array(sorted(crossings(rows, level, True) + crossings(rows, level, False)))
 
 
-def sample(time, value, instants):
-    return numpy.interp(instants, time, value)
+def measured_duty(rising, falling):
+    """Mean share of the period from each rising crossing to the falling crossing after it."""
+    after = numpy.searchsorted(falling, rising)
+    keep = after < len(falling)
+    highs = falling[after[keep]] - rising[keep]
+    if len(rising) < 3 or len(highs) < 2:
+        fail("too few clock crossings to find the duty")
+    return float(numpy.mean(highs) / numpy.mean(numpy.diff(rising)))
+
+
+def launching(times, clock):
+    """The last clock edge at or before each time, the edge that launched a crossing with less than a period of
+    delay; a late crossing is paired with its own launch edge, not with the capture edge it missed."""
+    index = numpy.searchsorted(clock, times, side="right") - 1
+    if len(times) == 0 or numpy.any(index < 0):
+        fail("a crossing has no clock edge before it")
+    return clock[index]
+
+
+def following(times, clock):
+    """The first clock edge after each time."""
+    index = numpy.searchsorted(clock, times, side="right")
+    if len(times) == 0 or numpy.any(index >= len(clock)):
+        fail("a crossing has no clock edge after it")
+    return clock[index]
+
+
+def setup_slack(data, launch, captures, point):
+    """Capture edge after each launch edge, plus the latest data offset the stage takes, less each data crossing."""
+    return following(launch, captures) + point - data
+
+
+def hold_slack(data, launch, point):
+    """Each data crossing after its launch edge, less the latest data offset at which the stage still takes it."""
+    return data - launch - point
 
 
 def clock_to_main_delay(clock, main_edges):
     """Mean delay of each main crossing after the last crossing of ckp and ckn before it."""
-    previous = numpy.searchsorted(clock, main_edges) - 1
-    delay = main_edges - clock[previous]
-    if numpy.any(delay > UI):
-        fail("a main crossing follows its clock edge by more than one ui")
+    previous = launching(main_edges, clock)
+    delay = main_edges - previous
+    if numpy.any(delay > numpy.min(numpy.diff(clock))):
+        fail("a main crossing follows its clock edge by more than the shorter half period")
     return float(numpy.mean(delay))
 
 
@@ -266,7 +355,7 @@ def bit_order(received, sent, sent_time, centres):
     for offset in range(-len(sent), len(centres)):
         first = max(0, offset)
         last = min(len(centres), len(sent) + offset)
-        if last - first < 64:
+        if last - first < BITS_MIN:
             continue
         positions = numpy.arange(first, last)
         latency = centres[first] - sent_time[first - offset]
@@ -286,18 +375,29 @@ def post_errors(received_post, received_main, positions):
 
 
 def post_lag_error(received_main, boundaries, positions, main_edges, post_edges):
-    """Largest departure of post's lag behind main from one ui, over main's transitions."""
+    """Worst signed departure of post's crossing from main's next crossing, over main's transitions.
+
+    Post copies main's bit at boundary p on the clock crossing of boundary p + 1, so its crossing is compared with
+    the time main would cross there: boundary p + 1 plus main's own delay after boundary p."""
     lags = []
     for position in positions[1:-1]:
         if received_main[position] == received_main[position - 1]:
             continue
-        nominal = boundaries[position]
-        main_time = main_edges[numpy.argmin(numpy.abs(main_edges - nominal))]
-        post_time = post_edges[numpy.argmin(numpy.abs(post_edges - nominal - UI))]
-        lags.append(post_time - main_time - UI)
+        main_time = main_edges[numpy.argmin(numpy.abs(main_edges - boundaries[position]))]
+        post_time = post_edges[numpy.argmin(numpy.abs(post_edges - boundaries[position + 1]))]
+        lags.append((post_time - boundaries[position + 1]) - (main_time - boundaries[position]))
     if not lags:
         fail("no main transition to compare with post")
-    return max(abs(lag) for lag in lags)
+    return max(lags, key=abs)
+
+
+def stray_edges(crossings, boundaries, limit):
+    """Crossings further than limit from every ui boundary: runts, and edges that follow no clock crossing."""
+    if len(boundaries) < 2:
+        fail("too few ui boundaries to place the crossings")
+    after = numpy.clip(numpy.searchsorted(boundaries, crossings), 1, len(boundaries) - 1)
+    nearest = numpy.minimum(numpy.abs(crossings - boundaries[after - 1]), numpy.abs(boundaries[after] - crossings))
+    return int(numpy.sum(nearest > limit))
 
 
 def byte_latency(positions, offset, sent_time, captures, boundaries):
@@ -318,111 +418,132 @@ def supply_power(time, current, start, stop, vdd):
     return -numpy.trapezoid(current[window], time[window]) / span * vdd
 
 
+def window(times, start, stop):
+    times = times[(times > start) & (times < stop)]
+    if len(times) == 0:
+        fail("a stage does not toggle over the compared bits")
+    return times
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    duty = clock_duty(os.environ)
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
     bits = prbs7(8 * BYTES)
     words = [bits[8 * index:8 * index + 8] for index in range(BYTES)]
     stop = predicted_launch() + (BYTES + 3) * BYTE_PERIOD
-    (work / "serialiser.sp").write_text(deck(corner, vdd, words, stop))
-    with open(work / "serialiser.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "serialiser.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        fail(f"ngspice failed at {corner}, see serialiser.log")
+    simulate(work, "serialiser", deck(corner, vdd, duty, words, stop))
     time, waves = load_waves(work / "waves.txt")
     if time[-1] < 0.999 * stop:
         fail(f"the transient stopped at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
     half = vdd / 2
 
     # launch edges and the bytes they launch
-    launches = crossings(time, waves["v(c312p)"], half, +1)
-    captures = crossings(time, waves["v(c312p)"], half, -1)
-    changes = predicted_launch() + (numpy.arange(1, BYTES) - 0.5) * BYTE_PERIOD
-    if len(launches) < BYTES - 1:
-        fail(f"only {len(launches)} rising edges of c312p")
-    closest = numpy.min(numpy.abs(launches[:, None] - changes[None, :]))
+    launches = edges(time, waves["v(c312p)"], half, +1)
+    captures = edges(time, waves["v(c312p)"], half, -1)
+    changes = byte_changes()
+    if len(launches) < BYTES - 1 or len(captures) < BYTES - 1:
+        fail(f"only {len(launches)} rising and {len(captures)} falling edges of c312p")
+    closest = numpy.min(numpy.abs(captures[:, None] - changes[None, 1:]))
     if closest < LAUNCH_GUARD:
-        fail(f"a byte changes {closest * 1e12:.0f} ps from a c312p launch edge; the divider left reset off its phase")
-    index = numpy.searchsorted(changes, launches)
-    launched = [(edge, words[min(position, BYTES - 1)]) for edge, position in zip(launches, index)]
+        fail(f"a byte changes {closest * 1e12:.0f} ps from a c312p capture edge; the divider left reset off its phase")
+    launched = list(zip(changes, words))
 
     # ui boundaries from the differential clock, delay to main from its crossings
-    clock = crossings(time, waves["v(ckp)"] - waves["v(ckn)"], 0.0)
-    main_edges = crossings(time, waves["v(main)"], half)
-    post_edges = crossings(time, waves["v(post)"], half)
-    start = launches[SETTLE_BYTES] if len(launches) > SETTLE_BYTES else launches[-1]
+    differential = waves["v(ckp)"] - waves["v(ckn)"]
+    clock = edges(time, differential, 0.0)
+    rising = edges(time, differential, 0.0, +1)
+    falling = edges(time, differential, 0.0, -1)
+    main_edges = edges(time, waves["v(main)"], half)
+    post_edges = edges(time, waves["v(post)"], half)
+    start = launches[SETTLE_BYTES]
     main_edges = main_edges[main_edges > start]
     if len(main_edges) < 10:
         fail("main does not toggle")
     clock_to_main = clock_to_main_delay(clock, main_edges)
 
     boundaries, centres = ui_centres(clock, start, clock_to_main)
-    received_main = sample(time, waves["v(main)"], centres) > half
-    received_post = sample(time, waves["v(post)"], centres) > half
+    received_main = numpy.interp(centres, time, waves["v(main)"]) > half
+    received_post = numpy.interp(centres, time, waves["v(post)"]) > half
 
-    # expected stream and its latency
+    # main against the bytes sent, post against main
     sent = numpy.array([bit for _, word in launched for bit in word], dtype=bool)
     sent_time = numpy.array([edge for edge, _ in launched for _ in range(8)])
-    order_errors, offset, compared = bit_order(received_main, sent, sent_time, centres)
+    main_mismatches, offset, compared = bit_order(received_main, sent, sent_time, centres)
     first = max(0, offset)
     positions = numpy.arange(first, first + compared)
-
-    # post against main one ui earlier
     post_mismatches = post_errors(received_post, received_main, positions)
     post_lag = post_lag_error(received_main, boundaries, positions, main_edges, post_edges)
-
-    # latency from the capturing c312p falling edge to b0 at main
     latency = byte_latency(positions, offset, sent_time, captures, boundaries)
+    compared_start, compared_stop = boundaries[positions[0]], boundaries[positions[-1]]
+    main_strays = stray_edges(window(main_edges, compared_start, compared_stop), boundaries, STRAY_LIMIT)
+    post_strays = stray_edges(window(post_edges, compared_start, compared_stop), boundaries, STRAY_LIMIT)
 
-    # flip-flop timing in the 2:1 stages
-    rising = crossings(time, waves["v(ckp)"] - waves["v(ckn)"], 0.0, +1)
+    # sampling points of the 2:1 flip-flop, the retimer and the post mux
+    points = sampling_points(work, corner, vdd, duty)
+    flop = (min(points[("flop", True)], points[("flop", False)]), max(points[("flop", True)], points[("flop", False)]))
+    retimer = (min(points[("retimer", True)], points[("retimer", False)]),
+               max(points[("retimer", True)], points[("retimer", False)]))
+    mux = min(points[("mux", True)], points[("mux", False)])
+
+    # slacks, each crossing paired with the edge that launched it and then the next capture edge
     stop_compare = boundaries[positions[-1]]
-    inputs = numpy.concatenate([crossings(time, waves[name], half) for name in ("v(xserialiser.even)", "v(xserialiser.odd)")])
-    inputs = inputs[(inputs > start) & (inputs < stop_compare)]
-    launch_edge = numpy.searchsorted(rising, inputs) - 1
-    arrival = inputs - rising[launch_edge]
-    capture_edge = rising[launch_edge + 1]
-    odd_latch = crossings(time, waves["v(xserialiser.main_odd)"], half)
-    odd_latch = odd_latch[(odd_latch > start) & (odd_latch < stop_compare)]
-    odd_next = rising[numpy.searchsorted(rising, odd_latch)]
-    if len(arrival) == 0 or len(odd_latch) == 0:
-        fail("the 2:1 inputs do not toggle")
-    sample_point = sampling_point(work, corner, vdd)
+    c625 = edges(time, waves["v(c625p)"] - waves["v(c625n)"], 0.0)
+    inputs = numpy.sort(numpy.concatenate([edges(time, waves[name], half)
+                                           for name in ("v(xserialiser.even)", "v(xserialiser.odd)")]))
+    inputs = window(inputs, start, stop_compare)
+    input_launch = launching(launching(inputs, c625), rising)
+    main_even = window(edges(time, waves["v(xserialiser.xmain.even)"], half), start, stop_compare)
+    main_odd = window(edges(time, waves["v(xserialiser.main_odd)"], half), start, stop_compare)
+    retimed = window(edges(time, waves["v(xserialiser.retimed)"], half), start, stop_compare)
+    post_odd = window(edges(time, waves["v(xserialiser.post_odd)"], half), start, stop_compare)
+    slacks = {
+        "main_setup_slack_ps": setup_slack(inputs, input_launch, rising, flop[0]),
+        "main_hold_slack_ps": hold_slack(inputs, input_launch, flop[1]),
+        "main_even_slack_ps": setup_slack(main_even, launching(main_even, rising), falling, mux),
+        "main_odd_slack_ps": setup_slack(main_odd, launching(main_odd, falling), rising, mux),
+        "retimer_setup_slack_ps": setup_slack(main_odd, launching(main_odd, falling), falling, retimer[0]),
+        "retimer_hold_slack_ps": hold_slack(main_odd, launching(main_odd, falling), retimer[1]),
+        "post_setup_slack_ps": setup_slack(retimed, launching(retimed, rising), falling, mux),
+        "post_even_slack_ps": setup_slack(post_odd, launching(post_odd, falling), rising, mux),
+    }
 
     # divider delay and skew of its complementary outputs
     delays, skews = [], []
     for true, complement in (("v(c625p)", "v(c625n)"), ("v(c312p)", "v(c312n)")):
-        edges = crossings(time, waves[true], half)
-        edges = edges[(edges > start) & (edges < stop_compare)]
-        others = crossings(time, waves[complement], half)
-        if len(edges) == 0 or len(others) == 0:
-            fail(f"{true} does not toggle")
-        delays.append(edges - rising[numpy.searchsorted(rising, edges) - 1])
-        skews.append(edges - others[numpy.argmin(numpy.abs(others[None, :] - edges[:, None]), axis=1)])
+        outputs = window(edges(time, waves[true], half), start, stop_compare)
+        others = edges(time, waves[complement], half)
+        delays.append(outputs - launching(outputs, rising))
+        skews.append(outputs - others[numpy.argmin(numpy.abs(others[None, :] - outputs[:, None]), axis=1)])
     delays, skews = numpy.concatenate(delays), numpy.concatenate(skews)
 
     # supply power over the compared bits
-    compared_start, compared_stop = boundaries[positions[0]], boundaries[positions[-1]]
     serialiser_power = supply_power(time, waves["i(vserialiser)"], compared_start, compared_stop, vdd)
     divider_power = supply_power(time, waves["i(vdivider)"], compared_start, compared_stop, vdd)
 
     print(f"ser_bits = {compared}")
-    print(f"ser_order_errors = {order_errors}")
+    print(f"main_errors = {main_mismatches}")
     print(f"post_errors = {post_mismatches}")
-    print(f"post_lag_error_ps = {post_lag * 1e12:.2f}")
+    print(f"main_stray_edges = {main_strays}")
+    print(f"post_stray_edges = {post_strays}")
+    print(f"clock_duty_pct = {100 * measured_duty(rising, falling):.2f}")
+    print(f"post_lag_error_ps = {abs(post_lag) * 1e12:.2f}")
+    print(f"post_lag_signed_ps = {post_lag * 1e12:.2f}")
     print(f"clk_to_main_ps = {clock_to_main * 1e12:.2f}")
     print(f"ser_latency_ps = {latency * 1e12:.1f}")
     print(f"ser_power_mw = {serialiser_power * 1e3:.3f}")
     print(f"div_power_mw = {divider_power * 1e3:.3f}")
     print(f"div_delay_ps = {numpy.max(delays) * 1e12:.1f}")
     print(f"div_skew_ps = {numpy.max(numpy.abs(skews)) * 1e12:.1f}")
-    print(f"flop_sample_ps = {sample_point * 1e12:.1f}")
-    print(f"main_setup_slack_ps = {numpy.min(capture_edge - sample_point - inputs) * 1e12:.1f}")
-    print(f"main_hold_slack_ps = {(numpy.min(arrival) + sample_point) * 1e12:.1f}")
-    print(f"post_setup_slack_ps = {numpy.min(odd_next - sample_point - odd_latch) * 1e12:.1f}")
+    print(f"flop_sample_ps = {-flop[0] * 1e12:.1f}")
+    print(f"retimer_sample_ps = {-retimer[0] * 1e12:.1f}")
+    print(f"mux_sample_ps = {-mux * 1e12:.1f}")
+    for name, values in slacks.items():
+        print(f"{name} = {numpy.min(values) * 1e12:.1f}")
+    print(f"slack_min_ps = {min(numpy.min(values) for values in slacks.values()) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,16 +7,36 @@
 xeven_master d0 ckn ckp even_master vdd vss latch_mux_latch
 xeven_slave even_master ckp ckn even vdd vss latch_mux_latch
 
+xrest even d1 ckp ckn q q_odd vdd vss latch_mux_post drive={drive}
+
+* clock wiring to the even flip-flop
+xw1 ckp vss cparasitic c=1f $ 5 um of clock wire to two latches
+xw2 ckn vss cparasitic c=1f $ 5 um of clock wire to two latches
+.ends latch_mux
+
+.subckt latch_mux_post d0 d1 ckp ckn q q_odd vdd vss drive=3
+* the post-cursor 2:1, and latch_mux after its even flip-flop
+* d0 must already be held through the low phase of ckp, so it drives the mux with no flip-flop; in the post
+* 2:1 it comes from the half-UI retimer
+
 * odd path, flip-flop then latch open while ckp is low
 xodd_master d1 ckn ckp odd_master vdd vss latch_mux_latch
 xodd_slave odd_master ckp ckn odd vdd vss latch_mux_latch
 xodd_latch odd ckn ckp q_odd vdd vss latch_mux_latch
 
-* mux data drivers
+xoutput d0 q_odd ckp ckn q vdd vss latch_mux_output drive={drive}
+
+* clock wiring across the cell
+xw1 ckp vss cparasitic c=2f $ 10 um of clock wire to three latches and the mux
+xw2 ckn vss cparasitic c=2f $ 10 um of clock wire to three latches and the mux
+.ends latch_mux_post
+
+.subckt latch_mux_output even odd ckp ckn q vdd vss drive=3
+* data drivers
 xm1 even_b even vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fanout 3 into the mux data gates at drive 3
 xm2 even_b even vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the nmos for equal edges
-xm3 odd_b q_odd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fanout 3 into the mux data gates at drive 3
-xm4 odd_b q_odd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the nmos for equal edges
+xm3 odd_b odd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fanout 3 into the mux data gates at drive 3
+xm4 odd_b odd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the nmos for equal edges
 
 * output mux, even while ckp is low and odd while ckp is high
 * the clock devices sit next to q, so a clock edge finds the inner nodes already settled and q
@@ -29,11 +49,7 @@ xm9 odd_p odd_b vdd vdd sg13_lv_pmos w={4u*drive} l=0.13u ng={drive} $ as the ev
 xm10 q ckn odd_p vdd sg13_lv_pmos w={4u*drive} l=0.13u ng={drive} $ as the even side
 xm11 q ckp odd_n vss sg13_lv_nmos w={2u*drive} l=0.13u ng={drive} $ as the even side
 xm12 odd_n odd_b vss vss sg13_lv_nmos w={2u*drive} l=0.13u ng={drive} $ as the even side
-
-* clock wiring across the cell
-xw1 ckp vss cparasitic c=3f $ 15 um of clock wire to five latches and the mux
-xw2 ckn vss cparasitic c=3f $ 15 um of clock wire to five latches and the mux
-.ends latch_mux
+.ends latch_mux_output
 
 .subckt latch_mux_latch d en enb q vdd vss
 * input stage, open while en is high

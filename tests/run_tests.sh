@@ -25,7 +25,8 @@ run() {
 
 run build/model/test_eye tests/cases build/model/scratch build/model/lane_measure
 run python3 tests/test_channel.py
-run python3 tests/test_benches.py
+run python3 tests/test_lane.py
+run python3 tests/test_serialiser.py
 run build/logic/test_plant
 
 echo "$passed passed, $failed failed"

@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+import contextlib
+import importlib.util
+import io
+import pathlib
+import sys
+import tempfile
+import warnings
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from tally import check, check_near, summary  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name, path):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+lane = load("lane_bench", ROOT / "benches" / "lane.py")
+common = load("common_bench", ROOT / "benches" / "common.py")
+
+def check_fails(action, name):
+    # a bench fails by exiting non-zero with a message, or by raising on a file it cannot read
+    message = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(message), warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            result = action()
+    except SystemExit as error:
+        check(error.code not in (0, None) and message.getvalue().strip(), f"{name}: exit {error.code} with a message")
+        return
+    except (ValueError, OSError):
+        check(True, name)
+        return
+    check(False, f"{name} (no error, gave {result!r:.60})")
+
+
+def guarded(name, body):
+    try:
+        with contextlib.redirect_stderr(io.StringIO()):
+            body()
+    except (Exception, SystemExit) as error:
+        check(False, f"{name} stopped on {type(error).__name__} '{error}'")
+
+
+# prbs7
+
+# x^7 + x^6 + 1: each bit is the xor of the bits six and seven before it. From seven ones the first six bits are
+# 1 xor 1, the seventh is 0 xor 1, and so on by hand
+PRBS7_START = "0000001" "00000" "11" "0000" "1" "0" "1" "000" "1111" "00" "1" "0"
+
+
+def test_prbs7():
+    bits = lane.prbs7(3 * 127)
+    check("".join(map(str, bits[:len(PRBS7_START)])) == PRBS7_START, "lane prbs7: first 32 bits from seven ones")
+    check(bits[127:] == bits[:-127], "lane prbs7: repeats after 127 bits")
+    windows = {tuple(bits[index:index + 7]) for index in range(127)}
+    check(len(windows) == 127 and (0,) * 7 not in windows, "lane prbs7: 127 distinct non-zero states in a period")
+    check(sum(bits[:127]) == 64, "lane prbs7: 64 ones in a period")
+    check(lane.prbs7(300) == common.prbs7(300), "lane prbs7: the sequence of benches/common.py")
+
+
+# crossing times
+
+# a trapezoid and a pulse with unequal edges, crossed at 0.3 v of 1.2 v, on ngspice's uneven time points
+PIECES = [(0.0, 0.0), (1.0e-9, 0.0), (1.1e-9, 1.2), (2.0e-9, 1.2), (2.2e-9, 0.0), (3.0e-9, 0.0),
+          (3.05e-9, 1.2), (3.5e-9, 1.2), (3.6e-9, 0.0), (4.0e-9, 0.0)]
+LEVEL = 0.3
+RISING = [1.025e-9, 3.0125e-9]
+FALLING = [2.15e-9, 3.575e-9]
+
+
+def check_times(found, expected, name):
+    found = list(found)
+    check(len(found) == len(expected), f"{name}: {len(found)} crossings, {len(expected)} expected")
+    for index, (time, target) in enumerate(zip(found, expected)):
+        check_near(time * 1e12, target * 1e12, 1e-3, f"{name}: crossing {index} in ps")
+
+
+def test_crossings():
+    time = np.array([point[0] for point in PIECES])
+    value = np.array([point[1] for point in PIECES])
+    check_times(lane.rising_edges(PIECES, LEVEL), RISING, "lane rising edges")
+
+    # samples exactly at the level, each crossing counted once
+    exact = sorted(PIECES + [(crossing, LEVEL) for crossing in RISING + FALLING])
+    check_times(lane.rising_edges(exact, LEVEL), RISING, "lane rising edges with samples at the level")
+
+    # the same waveform on a 1 ps grid
+    grid = np.arange(4001) * 1e-12
+    fine = np.interp(grid, time, value)
+    check_times(lane.rising_edges(list(zip(grid, fine)), LEVEL), RISING, "lane rising edges on a 1 ps grid")
+
+
+# supply current: 3 ma with a 10 ma pulse every 800 ps (20 ps edges, 60 ps flat, so 0.8 pc a pulse), drawn from
+# the supply, so negative as ngspice gives a source's current
+
+def supply_current():
+    rows = [(0.0, -3e-3)]
+    for index in range(10):
+        begin = 0.2e-9 + index * 0.8e-9
+        rows += [(begin, -3e-3), (begin + 20e-12, -13e-3), (begin + 80e-12, -13e-3), (begin + 100e-12, -3e-3)]
+    return rows + [(8.4e-9, -3e-3)]
+
+
+def test_energy():
+    rows = supply_current()
+
+    # 1.5 to 5.5 ns cuts the flat 3 ma segments from 1.1 to 1.8 ns and from 5.1 to 5.8 ns; it holds 12 pc of the
+    # base current and five whole pulses, 4 pc, over 10 bits
+    check_near(lane.energy_per_bit(rows, 1.2, 1.5e-9, 5.5e-9) * 1e12, 1.2 * 16.0 / 10, 1e-9,
+               "energy per bit over 10 bits in pj")
+
+    # 1.5 to 5.05 ns stops on the flat top of the pulse at 5.0 ns: 10.65 pc of base, four pulses, and 0.1 pc of the
+    # rising edge with 0.3 pc of the top, over 8.875 bits
+    check_near(lane.energy_per_bit(rows, 1.2, 1.5e-9, 5.05e-9) * 1e12, 1.2 * 14.25 / 8.875, 1e-9,
+               "energy per bit to the middle of a pulse in pj")
+
+    # a constant current gives its power times the unit interval, at any window
+    constant = [(0.0, -5e-3), (1e-9, -5e-3), (9e-9, -5e-3)]
+    check_near(lane.energy_per_bit(constant, 1.2, 0.3e-9, 7.7e-9) * 1e12, 1.2 * 5e-3 * 400e-12 * 1e12, 1e-9,
+               "energy per bit of a constant 5 ma in pj")
+
+
+def test_waveform_files(folder):
+    # good files first, so a refused broken file is known to be refused for its fault
+    pairs = folder / "supply.txt"
+    rows = supply_current()
+    pairs.write_text("".join(f" {time:.8e} {value: .8e} \n" for time, value in rows))
+    check(lane.columns(pairs) == [(float(f"{t:.8e}"), float(f"{v:.8e}")) for t, v in rows], "lane file: rows read")
+    check_near(lane.energy_per_bit(lane.columns(pairs), 1.2, 1.5e-9, 5.5e-9) * 1e12, 1.92, 1e-6,
+               "lane file: energy per bit in pj")
+    wide = folder / "two_vectors.txt"
+    wide.write_text("".join(f" {t:.8e} {v: .8e} {t:.8e} {-v: .8e} \n" for t, v in rows))
+    check_fails(lambda: lane.columns(wide), "lane file of two vectors where one is expected")
+
+    # broken lane files, through the reading and the figure the bench makes of them
+    check_fails(lambda: lane.columns(folder / "absent.txt"), "lane: missing waveform file")
+    for name in ("empty", "one_row", "garbled", "header", "short_row"):
+        path = CASES / f"bench_lane_{name}.txt"
+        check_fails(lambda: lane.energy_per_bit(lane.columns(path), 1.2, 0.0, 30e-12), f"lane: energy from {path.name}")
+        check_fails(lambda: lane.rising_edges(lane.columns(path), 0.6), f"lane: edges from {path.name}")
+
+
+# the lane's start: the clock path's initial transient solution as ngspice prints it, and the driver's op
+
+INITIAL_SOLUTION = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xlane.main                         1.69291e-09
+xlane.xclocking.xdivider.quarter         1.1999
+vlane#branch                      -0.000410537
+
+
+No. of Data Rows : 856
+"""
+
+
+def test_lane_start(folder):
+    found = lane.initial_solution(INITIAL_SOLUTION)
+    check(found == {"vdd": 1.2, "xlane.main": 1.69291e-09, "xlane.xclocking.xdivider.quarter": 1.1999},
+          f"lane initial solution: nodes read, branch left out ({found})")
+    check_fails(lambda: lane.initial_solution(INITIAL_SOLUTION.replace("1.1999", "1.1.999")),
+                "lane initial solution with a garbled voltage")
+    check_fails(lambda: lane.initial_solution(INITIAL_SOLUTION.replace("1.1999", "nan")),
+                "lane initial solution with a voltage that is not finite")
+    check_fails(lambda: lane.initial_solution(INITIAL_SOLUTION.replace("Initial Transient", "Final")),
+                "lane log without an initial solution")
+
+    printed = folder / "settled.txt"
+    printed.write_text("farp_core = 5.6686164637e-01\nn.xlane.xp0.nsg13_lv_pmos#gp = 1.2e+00\n"
+                       "l.xline.ln0s1#branch = 8.0e-04\nxlane.xdriver.ct = 6.0e-01\n")
+    check(lane.solution(printed) == {"farp_core": 0.56686164637, "xlane.xdriver.ct": 0.6},
+          "lane operating point: node voltages read, device nodes and branches left out")
+    printed.write_text("farp_core = 5.6686164637e-01\nxlane.xdriver.ct = O.6\n")
+    check_fails(lambda: lane.solution(printed), "lane operating point with a garbled voltage")
+
+
+# the bytes at the 8:4 inputs: low until the first launch, then one ramp for each change, LAUNCH_DELAY after each
+# rising edge of c312p from the first one after reset
+
+def test_lane_bytes():
+    bytes_sent = [[0] * 5 + [1, 0, 0], [1] + [0] * 7, [1] + [0] * 6 + [1], [0] * 8]
+    first = 6e-9
+    changes = lane.byte_changes(bytes_sent, first)
+    check(len(changes) == 4, "lane byte changes: one for each byte")
+    check_near(changes[0] * 1e12, (first + lane.LAUNCH_DELAY) * 1e12, 1e-6, "lane byte changes: the first in ps")
+    check_near(changes[2] * 1e12, (first + 2 * lane.WORD_PERIOD + lane.LAUNCH_DELAY) * 1e12, 1e-6,
+               "lane byte changes: the third in ps")
+    lines = lane.data_sources(bytes_sent, first, 1.2)
+
+    def ramps(bit):
+        source = next(line for line in lines if line.startswith(f"vbyte{bit} "))
+        words = source.split("pwl(")[1].rstrip(")").split()
+        return [(float(time), float(value)) for time, value in zip(words[0::2], words[1::2])]
+
+    expected = {0: [(0.0, 0), (changes[1], 0), (changes[1] + lane.EDGE, 1.2), (changes[3], 1.2),
+                    (changes[3] + lane.EDGE, 0)],
+                5: [(0.0, 0), (changes[0], 0), (changes[0] + lane.EDGE, 1.2), (changes[1], 1.2),
+                    (changes[1] + lane.EDGE, 0)]}
+    for bit, points in expected.items():
+        found = ramps(bit)
+        check(len(found) == len(points) and all(abs(a[0] - b[0]) < 1e-13 and a[1] == b[1]
+                                                for a, b in zip(found, points)),
+              f"lane b{bit} source: low, then a ramp at each of its changes ({found})")
+    check(next(line for line in lines if line.startswith("vbyte3 ")) == "vbyte3 byte3 0 0",
+          "lane b3 source: a bit that never changes is a constant")
+    check(sum(line.startswith("xbuffer") and "sg13g2_buf_1" in line for line in lines) == 8,
+          "lane byte sources: each through a kit buffer")
+
+
+# the model's codes and the logic's bytes are used only when asked for, and fail plainly when missing
+
+def test_lane_inputs(folder):
+    ffe, dcc, bytes_sent = lane.lane_inputs(folder, "tt", 1.2, 4, None)
+    check((ffe, dcc) == (lane.FFE_CODE, lane.DCC_CODE), "lane without the model: the fixed codes")
+    check([bit for byte in bytes_sent for bit in byte] == lane.prbs7(32), "lane without the model: prbs7 bytes")
+
+    saved = lane.MODEL, lane.LOGIC_BYTES
+    try:
+        lane.MODEL = folder / "absent_model.py"
+        check_fails(lane.load_model, "lane with the model asked for and no model bench")
+        script = folder / "logic_bytes"
+        script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt $1 ]; do echo 10000001; i=$((i+1)); done\n")
+        script.chmod(0o755)
+        lane.LOGIC_BYTES = script
+        check(lane.logic_bytes(3) == [[1, 0, 0, 0, 0, 0, 0, 1]] * 3, "lane: the logic's bytes read, b0 first")
+        script.write_text("#!/bin/sh\necho 1000000\necho 10000001\n")
+        check_fails(lambda: lane.logic_bytes(2), "lane: a byte of seven bits from the logic")
+        lane.LOGIC_BYTES = folder / "absent_logic_bytes"
+        check_fails(lambda: lane.logic_bytes(2), "lane: the logic's bytes asked for and not built")
+
+        class Trained:
+            def __init__(self, codes):
+                self.codes = codes
+
+            def train(self, run, corner, vdd):
+                return self.codes
+
+        lane.LOGIC_BYTES = script
+        script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt $1 ]; do echo 01000000; i=$((i+1)); done\n")
+        ffe, dcc, bytes_sent = lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12, "dcc_code": 131}))
+        check((ffe, dcc, bytes_sent) == (12, 131, [[0, 1, 0, 0, 0, 0, 0, 0]] * 2),
+              "lane with the model: its codes and the logic's bytes")
+        check_fails(lambda: lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12})),
+                    "lane with a model that gives no corrector code")
+        check_fails(lambda: lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 40, "dcc_code": 131})),
+                    "lane with a de-emphasis code past 31")
+    finally:
+        lane.MODEL, lane.LOGIC_BYTES = saved
+
+
+def main():
+    with tempfile.TemporaryDirectory() as name:
+        folder = pathlib.Path(name)
+        guarded("prbs7", test_prbs7)
+        guarded("crossings", test_crossings)
+        guarded("energy", test_energy)
+        guarded("waveform files", lambda: test_waveform_files(folder))
+        guarded("lane start", lambda: test_lane_start(folder))
+        guarded("lane bytes", test_lane_bytes)
+        guarded("lane inputs", lambda: test_lane_inputs(folder))
+    return summary()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
