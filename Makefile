@@ -17,6 +17,6 @@ channel:
 signoff: model
 	signoff run signoff/lane.toml
 
-test: build/model/test_eye build/model/lane_measure build/logic/test_plant logic-lint
+test: build/model/test_eye build/model/lane_measure build/model/test_model build/model/link build/logic/test_plant logic-lint
 	@mkdir -p build/model/scratch
 	tests/run_tests.sh

@@ -54,7 +54,11 @@ double Waveform::at(double t) const
         return value.front();
     if (t >= time.back())
         return value.back();
-    const size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+
+    // a first guess from even spacing, which holds on the link model's own grid
+    size_t i = static_cast<size_t>((t - time.front()) / (time.back() - time.front()) * (time.size() - 1)) + 1;
+    if (!(i < time.size() && time[i - 1] <= t && t < time[i]))
+        i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
     const double weight = (t - time[i - 1]) / (time[i] - time[i - 1]);
     return value[i - 1] + weight * (value[i] - value[i - 1]);
 }

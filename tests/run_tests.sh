@@ -24,6 +24,8 @@ run() {
 }
 
 run build/model/test_eye tests/cases build/model/scratch build/model/lane_measure
+run build/model/test_model tests/cases build/model/scratch build/model/link
+run python3 tests/test_model.py
 run python3 tests/test_channel.py
 run python3 tests/test_lane.py
 run python3 tests/test_serialiser.py

@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+import contextlib
+import importlib.util
+import io
+import math
+import os
+import pathlib
+import sys
+import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from tally import check, check_near, summary  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+def load(name, path):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+model = load("model_bench", ROOT / "benches" / "model.py")
+
+
+def check_fails(action, name):
+    message = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(message):
+            result = action()
+    except SystemExit as error:
+        check(error.code not in (0, None) and message.getvalue().strip(), f"{name}: exit {error.code} with a message")
+        return
+    except (ValueError, OSError):
+        check(True, name)
+        return
+    check(False, f"{name} (no error, gave {result!r:.60})")
+
+
+def guarded(name, body):
+    try:
+        with contextlib.redirect_stderr(io.StringIO()):
+            body()
+    except (Exception, SystemExit) as error:
+        check(False, f"{name} stopped on {type(error).__name__} '{error}'")
+
+
+# a synthetic driver: each unit moves the far end by STEP with a first-order edge DELAY after the input edge
+STEP = 0.01
+DELAY = 2e-9
+TAU = 1e-9
+OFFSET = 0.001
+VDD = 1.2
+GRID = 5e-12
+
+
+def unit(time):
+    return STEP * (1 - math.exp(-(time - DELAY) / TAU)) if time > DELAY else 0.0
+
+
+def input_edges():
+    return [model.EDGE_START + index * model.EDGE_SPACING + 50e-12 for index in range(4)]
+
+
+def logic(time, rise, fall):
+    """An input from 0 to VDD and back, crossing half the supply at rise and fall with 20 ps ramps."""
+    def ramp(edge):
+        return min(1.0, max(0.0, (time - edge) / 20e-12 + 0.5))
+    return VDD * (ramp(rise) - ramp(fall))
+
+
+def write_edge_run(folder, line, main_crossings=None, bias=VDD):
+    main_rise, main_fall, post_rise, post_fall = input_edges()
+    stop = model.EDGE_START + 3 * model.EDGE_SPACING + DELAY + model.EDGE_SPACING
+    start = model.MAIN_UNITS * -0.5 * STEP + model.POST_UNITS * 0.5 * STEP + model.UNITS * OFFSET
+    rows = []
+    for index in range(round(stop / GRID) + 1):
+        time = index * GRID
+        far = (start + model.MAIN_UNITS * (unit(time - main_rise) - unit(time - main_fall))
+               + model.POST_UNITS * (-unit(time - post_rise) + unit(time - post_fall)))
+        main = logic(time, main_rise, main_fall)
+        if main_crossings:
+            main = max(main, logic(time, *main_crossings))
+        values = (far, main, logic(time, post_rise, post_fall), bias)
+        rows.append(" ".join(f"{time:.6e} {value:.9e}" for value in values))
+    (folder / f"edges_{line}.txt").write_text("\n".join(rows) + "\n")
+
+    tail = []
+    for index in range(round(model.TAIL_STOP / 20e-12) + 1):
+        time = index * 20e-12
+        tail.append(f"{time:.6e} {-0.1 + 0.2 * unit(time - model.EDGE_START) / STEP:.9e}")
+    (folder / f"tail_{line}.txt").write_text("\n".join(tail) + "\n")
+
+
+def read_responses(path):
+    lines = path.read_text().split("\n")
+    levels = {words[0]: float(words[1]) for words in (line.split() for line in lines[:3])}
+    rows = [[float(word) for word in line.split()] for line in lines[4:] if line.strip()]
+    return levels, rows
+
+
+def response_at(rows, column, time):
+    return min(rows, key=lambda row: abs(row[0] - time))[column]
+
+
+def test_driver_responses(folder):
+    model.simulate = lambda run, name, text: ""
+    model.line_delay = lambda line: DELAY
+    write_edge_run(folder, "line_test")
+    responses = model.driver_responses(folder, "test", VDD, "line_test")
+    check_near(responses["main_low"], OFFSET - 0.5 * STEP, 2e-6, "main level with the data low")
+    check_near(responses["post_low"], OFFSET + 0.5 * STEP, 2e-6, "post level with the data low")
+    check_near(responses["far_step_mv"], 1e3 * model.UNITS * STEP, 0.05, "far-end step of every unit")
+
+    # written with a gain of 0.5 and 31 mV of offset, 1 mV a unit
+    levels, rows = read_responses(model.write_responses(folder / "responses_test.txt", responses, 0.5, 0.031))
+    check_near(levels["units"], 31, 0, "units")
+    check_near(levels["main_low_v"], 0.5 * (OFFSET - 0.5 * STEP) + 0.001, 2e-6, "main level scaled and shifted")
+    check_near(levels["post_low_v"], 0.5 * (OFFSET + 0.5 * STEP) + 0.001, 2e-6, "post level scaled and shifted")
+    for time in (DELAY + 0.3e-9, DELAY + 1e-9, DELAY + 3e-9, DELAY + 10e-9, 40e-9):
+        expected = 0.5 * unit(time)
+        check_near(response_at(rows, 1, time), expected, 1e-6, f"main rise per unit at {time * 1e9:.1f} ns")
+        check_near(response_at(rows, 2, time), -expected, 1e-6, f"main fall per unit at {time * 1e9:.1f} ns")
+        check_near(response_at(rows, 3, time), -expected, 1e-6, f"post rise per unit, inverted, at {time * 1e9:.1f} ns")
+        check_near(response_at(rows, 4, time), expected, 1e-6, f"post fall per unit at {time * 1e9:.1f} ns")
+    check_near(response_at(rows, 1, DELAY - 0.1e-9), 0, 1e-9, "nothing before the line's delay")
+    check(rows[-1][1] == -rows[-1][2] and rows[-1][3] == -rows[-1][1], "every response ends on one step")
+
+
+def write_activity_run(folder, gain, offset, bias=VDD):
+    """A PRBS run whose far end is the synthetic driver's, scaled by gain and shifted by offset."""
+    # input edges half way between rows, where a crossing read from the rows falls
+    bits = model.prbs7(model.ACTIVITY_BITS)
+    delay = 52.5e-12
+    main = [time + model.EDGE / 2 + delay for time in model.toggles(bits, model.EDGE_START)]
+    post = [time + model.EDGE / 2 + delay for time in model.toggles([0] + bits, model.EDGE_START)]
+    start = model.MAIN_UNITS * -0.5 * STEP + model.POST_UNITS * 0.5 * STEP + model.UNITS * OFFSET
+    stop = model.EDGE_START + model.ACTIVITY_BITS * model.UI + DELAY + model.UI
+    rows = []
+    for index in range(round(stop / GRID) + 1):
+        time = index * GRID
+        far = start
+        for edges, units, sign in ((main, model.MAIN_UNITS, 1), (post, model.POST_UNITS, -1)):
+            for count, edge in enumerate(edges):
+                far += sign * units * unit(time - edge) * (1 if count % 2 == 0 else -1)
+        level = [sum(1 for edge in edges if edge <= time) % 2 for edges in (main, post)]
+        values = (gain * far + offset, VDD * level[0], VDD * level[1], bias)
+        rows.append(" ".join(f"{time:.6e} {value:.9e}" for value in values))
+    (folder / "activity.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_activity(folder):
+    model.simulate = lambda run, name, text: ""
+    model.line_delay = lambda line: DELAY
+    write_edge_run(folder, "line_test")
+    responses = model.driver_responses(folder, "test", VDD, "line_test")
+    write_activity_run(folder, 0.9, -0.005)
+    gain, offset, figures = model.activity(folder, "test", VDD, responses)
+    check_near(gain, 0.9, 1e-4, "gain under PRBS")
+    check_near(offset, -0.005, 2e-5, "offset under PRBS")
+    check(figures["activity_rms_after_mv"] < 0.05, f"fit residual ({figures['activity_rms_after_mv']:.4f} mV)")
+    write_activity_run(folder, 1.1, 0.002)
+    gain, offset, _ = model.activity(folder, "test", VDD, responses)
+    check_near(gain, 1.1, 1e-4, "gain above one")
+    check_near(offset, 0.002, 2e-5, "positive offset")
+    write_activity_run(folder, 0.9, 0, bias=0.1)
+    check_fails(lambda: model.activity(folder, "test", VDD, responses), "bias_ok low in the PRBS run")
+
+
+def test_driver_failures(folder):
+    model.simulate = lambda run, name, text: ""
+    model.line_delay = lambda line: DELAY
+    main_fall = input_edges()[1]
+    write_edge_run(folder, "line_twice", main_crossings=(main_fall + 1e-9, main_fall + 1.5e-9))
+    check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_twice"), "main crossing twice")
+    write_edge_run(folder, "line_bias", bias=0.2)
+    check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_bias"), "bias_ok low in the edge run")
+    write_edge_run(folder, "line_garbled")
+    with open(folder / "tail_line_garbled.txt", "a") as tail:
+        tail.write("7.0e-08 0.1x\n")
+    check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_garbled"), "garbled tail")
+    write_edge_run(folder, "line_short")
+    (folder / "edges_line_short.txt").write_text("0 0 0 0 0 0 0 1.2\n")
+    check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_short"), "edge run of one row")
+
+
+def test_extended():
+    # a window that has reached 0.8 of a first-order edge goes on along the tail to the final value given
+    tail_rows = [(index * 10e-12, unit(index * 10e-12 - model.EDGE_START) / STEP) for index in range(6001)]
+    tail, half = model.normalised_tail(tail_rows)
+    check_near(half, DELAY + TAU * math.log(2), 1e-11, "the tail's half-way time")
+    end = DELAY + TAU * math.log(5)
+    window = [(index * 5e-12, 3 * unit(index * 5e-12)) for index in range(round(end / 5e-12) + 1)]
+    values, times = model.extended(window, tail, half, 3 * STEP)
+    later = DELAY + 4 * TAU
+    check_near(values[round((later + model.RESPONSE_LEAD) / model.RESPONSE_STEP)], 3 * unit(later), 1e-6,
+               "carried along the tail")
+    check_near(values[-1], 3 * STEP, 1e-12, "ends on the final value")
+    check_near(model.natural_final(window, tail, half), 3 * unit(model.RESPONSE_LENGTH), 1e-6,
+               "natural final value of a first-order edge")
+    check_fails(lambda: model.normalised_tail([(0, 0.1), (1e-9, 0.1)]), "a tail that does not move")
+
+
+def fake_link(folder, text, status=0):
+    script = folder / "fake_link"
+    (folder / "fake_output.txt").write_text(text)
+    script.write_text(f"#!/bin/sh\ncat {folder / 'fake_output.txt'}\nexit {status}\n")
+    script.chmod(0o755)
+    model.LINK = script
+
+
+def test_link_output(folder):
+    fake_link(folder, "eye_height_mv = 81.5\nstrobed codes: 128 64 96\nassumption: a note\n")
+    figures, notes = model.link(folder, "fake", [])
+    check(figures == {"eye_height_mv": 81.5}, "figures of the link model")
+    check(model.strobed_codes(notes) == [128, 64, 96], "strobed codes of the link model")
+    check_fails(lambda: model.strobed_codes(["assumption: a note"]), "no strobed codes")
+    fake_link(folder, "eye_height_mv = 81.5x\n")
+    check_fails(lambda: model.link(folder, "fake", []), "garbled figure")
+    fake_link(folder, "eye_height_mv = nan\n")
+    check_fails(lambda: model.link(folder, "fake", []), "figure that is not finite")
+    fake_link(folder, "eye height 81.5\n")
+    check_fails(lambda: model.link(folder, "fake", []), "unreadable line")
+    fake_link(folder, "eye_height_mv = 81.5\n", status=1)
+    check_fails(lambda: model.link(folder, "fake", []), "the link model failing")
+
+    fake_link(folder, "training_failures = 0\nffe_code = 9\n")
+    model.made[(str(folder), "test", VDD)] = {"parameters": folder / "p", "responses": folder / "r",
+                                                "responses_18db": folder / "r", "corrector": {0: 0.3, 255: 0.7}}
+    check_fails(lambda: model.train(folder, "test", VDD), "training output without its figures")
+    check_fails(lambda: model.predict(folder, "test", VDD, [0, 1], 9, 256, 0.0), "a corrector code above 255")
+    check_fails(lambda: model.predict(folder, "test", VDD, [0, 2], 9, 0, 0.0), "a bit of 2")
+    check_fails(lambda: model.predict(folder, "test", VDD, [], 9, 0, 0.0), "no bits")
+
+
+def test_parameters(folder):
+    detector = {"tau1_ns": 8.0, "tau2_ns": 19.0, "ripple_mv": -0.3, "offset_mv_swap0": 0.2, "offset_mv_swap1": -0.1}
+    path = folder / "parameters.txt"
+    model.write_parameters(path, VDD, {255: 0.56, 0: 0.30, 128: 0.48}, detector, 1.4e-6, 0.0)
+    lines = dict(line.split(" ", 1) for line in path.read_text().strip().split("\n"))
+    check(lines["corrector_codes"] == "0 128 255", "corrector codes in rising order")
+    check(lines["corrector_duties"] == "0.300000 0.480000 0.560000", "corrector duties with their codes")
+    check_near(float(lines["detector_tau2_s"]), 19e-9, 1e-15, "detector pole in seconds")
+    check_near(float(lines["detector_offset_swap1_v"]), -1e-4, 1e-12, "detector offset in volts")
+    model.write_parameters(path, VDD, {0: 0.30, 128: 0.48}, detector, None, 0.0)
+    check(path.read_text().count("startup_delay_s -1") == 1, "a bias_ok that never rises")
+    check_fails(lambda: model.write_parameters(path, VDD, {0: 0.30, 188: 0.53, 192: 0.506, 255: 0.56}, detector,
+                                               1.4e-6, 0.0), "a corrector duty that falls with code")
+
+
+def main():
+    with tempfile.TemporaryDirectory() as name:
+        folder = pathlib.Path(name)
+        os.environ.setdefault("SIGNOFF_HEADER", str(folder / "header.spice"))
+        os.environ.setdefault("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+        guarded("driver responses", lambda: test_driver_responses(folder))
+        guarded("driver failures", lambda: test_driver_failures(folder))
+        guarded("gain under PRBS", lambda: test_activity(folder))
+        guarded("tail extension", test_extended)
+        guarded("parameters", lambda: test_parameters(folder))
+        guarded("link output", lambda: test_link_output(folder))
+    return summary()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
