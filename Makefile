@@ -1,11 +1,12 @@
 .PHONY: all lane serialiser channel signoff test
 
-all: model logic logic-bench build/logic/test_plant
+all: model logic logic-bench build/logic/test_plant duty
 
 include rtl/logic.mk
 include model/model.mk
+include benches/duty/duty.mk
 
-lane: model
+lane: all
 	signoff sim signoff/lane.toml lane --corner tt_1v20_25c
 
 serialiser:
@@ -14,9 +15,9 @@ serialiser:
 channel:
 	python3 channel/generate.py
 
-signoff: model
+signoff: all
 	signoff run signoff/lane.toml
 
-test: build/model/test_eye build/model/lane_measure build/model/test_model build/model/link build/logic/test_plant logic-lint
+test: build/model/test_eye build/model/lane_measure build/model/test_model build/model/link build/logic/test_plant build/duty/test_duty logic-lint
 	@mkdir -p build/model/scratch
 	tests/run_tests.sh

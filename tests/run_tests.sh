@@ -30,6 +30,8 @@ run python3 tests/test_channel.py
 run python3 tests/test_lane.py
 run python3 tests/test_serialiser.py
 run build/logic/test_plant
+run build/duty/test_duty tests/cases
+run python3 tests/test_detector.py
 
 echo "$passed passed, $failed failed"
 [ "$status" -eq 0 ] && [ "$failed" -eq 0 ]

@@ -1,0 +1,587 @@
+#include "loop.hpp"
+#include "measure.hpp"
+#include "spice.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace {
+
+constexpr double period = 800e-12;
+constexpr double edge = 40e-12;
+constexpr double strobe_period = 4 * period;
+constexpr double strobe_phase = 200e-12;
+constexpr double settle_band = 1e-3;
+constexpr int final_strobes = 10;
+constexpr double min_step = 0.1;
+constexpr double replay_start = 0.5e-9;
+constexpr double replay_stop = 300e-9;
+constexpr double ramp_span = 40e-3;
+constexpr double ramp_stop = 0.5e-6;
+
+// a 0.2 ns step once stopped a ramp at ss with a time step too small on ckp
+constexpr double ramp_step = 0.1e-9;
+
+// each code holds until the mean of ckp less ckn moves by less than settle_step in each of two
+// periods; the corrector's bias settles with a time constant of about 2 ns at tt
+constexpr int min_settle_periods = 4;
+constexpr int max_settle_periods = 30;
+constexpr double settle_step = 0.25e-3;
+constexpr double settle_ratio = 0.75;
+constexpr double clear_margin = 6e-3;
+constexpr int min_clear_periods = 5;
+constexpr int shape_settle_periods = 12;
+constexpr double first_stop = 3.2e-9;
+constexpr int shape_periods = 2;
+constexpr int even_odd_periods = 5;
+constexpr int shape_codes[2] = {0, 128};
+constexpr long max_cycles = 8192;
+
+std::string environment(const char *name)
+{
+    const char *value = std::getenv(name);
+    if (!value || !*value)
+        throw std::runtime_error(std::string(name) + " is not set");
+    return value;
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(7);
+    text << value;
+    return text.str();
+}
+
+struct Settings {
+    std::string header, netlist, root, run;
+    double vdd = 0;
+    double input_duty = 0;
+};
+
+// clock path, detector, both 2:1 stages with static inputs for a 1010 stream, and the segment selects
+std::vector<std::string> path_circuit(const Settings &settings)
+{
+    std::string vdd = number(settings.vdd);
+    double high = settings.input_duty * period - edge;
+    std::vector<std::string> lines = {
+        "* duty path",
+        ".include \"" + settings.header + "\"",
+        ".include \"" + settings.netlist + "\"",
+        ".include \"" + settings.root + "/ip/clocking.sp\"",
+        "vsupply vdd 0 " + vdd,
+        "vclock clock_source 0 pulse(0 " + vdd + " 0.2n " + number(edge) + " " + number(edge) + " " + number(high) +
+            " " + number(period) + ")",
+        "rclock clock_source ck_pad 50",
+        "cclock ck_pad 0 150f",
+        "vlow low 0 0",
+        "vhigh high 0 " + vdd,
+        "rreset low rst 1k",
+        "rswap low swap 1k",
+        "rstrobe low strobe 1k",
+        "reven high even 1k",
+        "rodd low odd 1k",
+        "rselect low select 1k",
+        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd 0 clocking",
+        "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
+        "xmain even odd ckp ckn main main_odd vdd 0 latch_mux drive=3",
+        "xpost main_odd even ckp ckn post post_unused vdd 0 latch_mux drive=3",
+        "xwireckp ckp 0 cparasitic c=6f",
+        "xwireckn ckn 0 cparasitic c=6f",
+        "xwiremain main 0 cparasitic c=15f",
+        "xwirepost post 0 cparasitic c=15f",
+    };
+    for (int bit = 0; bit < 8; ++bit) {
+        std::string name = std::to_string(bit);
+        lines.push_back("vcode" + name + " code" + name + "_source 0 0");
+        lines.push_back("rcode" + name + " code" + name + "_source code" + name + " 1k");
+        lines.push_back("xwirecode" + name + " code" + name + " 0 cparasitic c=20f");
+    }
+    // one of the driver's five segment selects, the other four as the gate load they put on main
+    // and post (about 1.6 fF each), which saves a seventh of the devices in every time step
+    lines.push_back("xselect main post select d vdd 0 seg_select");
+    lines.push_back("xwired d 0 cparasitic c=2f");
+    lines.push_back("xgatesmain main 0 cparasitic c=6.4f");
+    lines.push_back("xgatespost post 0 cparasitic c=6.4f");
+    lines.push_back(".end");
+    return lines;
+}
+
+// the detector alone, for its filter and its comparator
+std::vector<std::string> detector_circuit(const Settings &settings)
+{
+    std::string vdd = number(settings.vdd);
+    return {
+        "* duty detector",
+        ".include \"" + settings.header + "\"",
+        ".include \"" + settings.netlist + "\"",
+        "vsupply vdd 0 " + vdd,
+        "vckpwave ckp_wave 0 pulse(0 0 1n 50p 50p 1n 2n)",
+        "vckplevel ckp_source ckp_wave pwl(0 0 1 0)",
+        "rckp ckp_source ckp 50",
+        "vcknwave ckn_wave 0 pulse(0 0 1n 50p 50p 1n 2n)",
+        "vcknlevel ckn_source ckn_wave pwl(0 0 1 0)",
+        "rckn ckn_source ckn 50",
+        "vswap swap_source 0 0",
+        "rswap swap_source swap 1k",
+        "vstrobe strobe_source 0 pulse(0 0 1n 50p 50p 1n 2n)",
+        "rstrobe strobe_source strobe 50",
+        "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
+        ".end",
+    };
+}
+
+struct Shape {
+    double rise = 0, high = 0, rise_time = 0, fall_time = 0;
+};
+
+// mean crossings and 20 to 80% edge times of one clock over whole periods of ckp
+Shape clock_shape(const duty::Trace &clock, const duty::Trace &reference, double vdd, double from, int count)
+{
+    std::vector<double> starts;
+    for (double time : duty::crossings(reference, vdd / 2, true))
+        if (time >= from)
+            starts.push_back(time);
+    if (int(starts.size()) < count + 1)
+        throw std::runtime_error("too few periods for the clock shape");
+    Shape shape;
+    auto first_after = [&](double level, bool rising, double after) {
+        for (double time : duty::crossings(clock, level, rising))
+            if (time >= after)
+                return time;
+        throw std::runtime_error("a clock edge is missing");
+    };
+    for (int k = 0; k < count; ++k) {
+        double start = starts[k];
+        double rise = first_after(vdd / 2, true, start - period / 8);
+        double fall = first_after(vdd / 2, false, rise);
+        shape.rise += rise - start;
+        shape.high += fall - rise;
+        shape.rise_time += (first_after(0.8 * vdd, true, rise - period / 4) - first_after(0.2 * vdd, true, rise - period / 4)) / 0.6;
+        shape.fall_time += (first_after(0.2 * vdd, false, fall - period / 4) - first_after(0.8 * vdd, false, fall - period / 4)) / 0.6;
+    }
+    shape.rise /= count;
+    shape.high /= count;
+    shape.rise_time /= count;
+    shape.fall_time /= count;
+    if (!(shape.rise_time > 0 && shape.fall_time > 0 && shape.high > (shape.rise_time + shape.fall_time) / 2))
+        throw std::runtime_error("a clock edge is too slow for the period");
+    return shape;
+}
+
+// pulse parameters with the shape's crossings, ckp's rising crossing at start
+std::string pulse(const Shape &shape, double vdd, double start)
+{
+    double flat = shape.high - (shape.rise_time + shape.fall_time) / 2;
+    return "0 " + number(vdd) + " " + number(start + shape.rise - shape.rise_time / 2) + " " + number(shape.rise_time) +
+           " " + number(shape.fall_time) + " " + number(flat) + " " + number(period);
+}
+
+double shape_mean(const Shape &shape, double vdd) { return vdd * shape.high / period; }
+
+struct Setting {
+    double difference = 0;
+    double ckp_duty = 0;
+    int periods = 0;
+    bool settled = false;
+};
+
+// the path circuit's transient runs on from code to code
+class Path {
+public:
+    Path(duty::Spice &spice_in, int circuit_in, double vdd_in) : spice(spice_in), circuit(circuit_in), vdd(vdd_in) {}
+
+    // holds code until the clocks' mean difference settles, period by period; a code whose
+    // difference lies well clear of both comparator thresholds ends early, because only its side
+    // of the threshold matters to the search
+    Setting settle_at(int code, int most = max_settle_periods, bool may_end_early = true)
+    {
+        start_code(code);
+        std::vector<double> means;
+        for (int k = 0; k < most; ++k) {
+            run_to(boundary + period);
+            auto ckp = trace("ckp"), ckn = trace("ckn");
+            means.push_back(duty::mean_between(ckp, boundary - period, boundary) -
+                            duty::mean_between(ckn, boundary - period, boundary));
+            int n = int(means.size());
+            if (n < min_settle_periods)
+                continue;
+            double step = means[n - 1] - means[n - 2];
+            bool settled = std::fabs(step) < settle_step && std::fabs(means[n - 2] - means[n - 3]) < settle_step;
+            double left = std::fabs(step) * settle_ratio / (1 - settle_ratio);
+            bool clear = may_end_early && !thresholds.empty() && n >= min_clear_periods && step * (means[n - 2] - means[n - 3]) > 0 &&
+                         std::fabs(step) <= std::fabs(means[n - 2] - means[n - 3]);
+            for (double threshold : thresholds)
+                clear = clear && std::fabs(means[n - 1] - threshold) > left + clear_margin;
+            if (settled || clear || k == most - 1) {
+                if (!settled && !clear && most == max_settle_periods)
+                    break;
+                Setting setting;
+                setting.difference = settled ? (means[n - 1] + means[n - 2]) / 2 : means[n - 1] + step * settle_ratio / (1 - settle_ratio);
+                setting.ckp_duty = duty::duty_cycle(ckp, vdd / 2, boundary - 2.9 * period, 2);
+                setting.periods = n;
+                setting.settled = settled;
+                current_settled = settled;
+                return setting;
+            }
+        }
+        throw std::runtime_error("the clocks did not settle within " + std::to_string(most) + " periods at code " +
+                                 std::to_string(code));
+    }
+
+    // the averaged differences at which the comparator flips, once known
+    std::vector<double> thresholds;
+
+    // ckp and ckn of the code just run
+    std::pair<duty::Trace, duty::Trace> clocks() { return {trace("ckp"), trace("ckn")}; }
+
+    // the even-odd difference of main over even_odd_periods after code settles
+    double even_odd_at(int code)
+    {
+        if (!(code == current_code && current_settled))
+            settle_at(code);
+        double from = boundary;
+        run_to(boundary + even_odd_periods * period);
+        return duty::even_odd(trace("main"), vdd / 2, from, true);
+    }
+
+    double boundary = 0;
+    int codes_run = 0;
+
+private:
+    duty::Spice &spice;
+    int circuit;
+    double vdd;
+    bool started = false;
+    std::string plot;
+    int current_code = -1;
+    bool current_settled = false;
+
+    duty::Trace trace(const std::string &name)
+    {
+        duty::Trace found{spice.vector(plot + ".time"), spice.vector(plot + "." + name)};
+        duty::check_trace(found);
+        return found;
+    }
+
+    void run_to(double time)
+    {
+        spice.command("delete all");
+        spice.command("stop when time > " + number(time));
+        spice.command("resume");
+        boundary = time;
+        double reached = spice.last(plot + ".time");
+        if (reached < time - period / 4)
+            throw std::runtime_error("the path transient stopped at " + number(reached * 1e9) + " ns");
+    }
+
+    // codes change just after a falling edge of ckp, which the code does not move, so the
+    // flops load each new code a whole period later
+    void start_code(int code)
+    {
+        spice.select(circuit);
+        for (int bit = 0; bit < 8; ++bit)
+            spice.command("alter vcode" + std::to_string(bit) + " dc = " + number((code >> bit) & 1 ? vdd : 0.0));
+        ++codes_run;
+        current_code = code;
+        current_settled = false;
+        if (started)
+            return;
+
+        // the time step is held to 10 ps: at 100 ps the current-starved ramps of the corrector
+        // came out up to 18 ps off and jittered by 15 ps from period to period
+        spice.command("save ckp ckn main");
+        spice.command("stop when time > " + number(first_stop));
+        spice.command("tran 10p 4u");
+        plot = spice.current_plot();
+        boundary = first_stop;
+        auto falling = duty::crossings(trace("ckp"), vdd / 2, false);
+        for (int k = 0; k < 16 && falling.size() < 2; ++k) {
+            run_to(boundary + period);
+            falling = duty::crossings(trace("ckp"), vdd / 2, false);
+        }
+        if (falling.size() < 2)
+            throw std::runtime_error("ckp does not run");
+        run_to(falling.back() + 150e-12 + period);
+        started = true;
+    }
+};
+
+double cpu_seconds()
+{
+    rusage children{};
+    getrusage(RUSAGE_CHILDREN, &children);
+    return double(std::clock()) / CLOCKS_PER_SEC + children.ru_utime.tv_sec + children.ru_utime.tv_usec * 1e-6 +
+           children.ru_stime.tv_sec + children.ru_stime.tv_usec * 1e-6;
+}
+
+void report(int code, const Setting &setting)
+{
+    std::cerr << "code " << code << ": ckp duty " << setting.ckp_duty * 100 << "%, mean ckp less ckn "
+              << setting.difference * 1e3 << " mV after " << setting.periods << " periods"
+              << (setting.settled ? "" : ", not settled") << ", " << cpu_seconds() << " CPU s\n";
+}
+
+struct Filter {
+    double tau1 = 0, tau2 = 0, settling = 0, ripple = 0;
+};
+
+// the detector filter stepped from the mean of one code's clocks to the other's
+Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], double vdd)
+{
+    Filter filter;
+    double ripple_worst = 0;
+    int runs = 0;
+    for (int direction = 0; direction < 2; ++direction) {
+        const auto &before = shapes[direction];
+        const auto &after = shapes[1 - direction];
+        // the filter settles on the first code's means, then the second code's clocks start
+        double wave_start = replay_start + period / 2;
+        double start_p = shape_mean(before[0], vdd), start_n = shape_mean(before[1], vdd);
+
+        // a corrector that has lost control gives the same clocks at both codes, so the filter
+        // then starts from the second code's difference negated
+        double step = (shape_mean(after[0], vdd) - shape_mean(after[1], vdd)) - (start_p - start_n);
+        if (std::fabs(step) < min_step) {
+            start_p = shape_mean(after[1], vdd);
+            start_n = shape_mean(after[0], vdd);
+        }
+        spice.select(circuit);
+        spice.command("alter vswap dc = 0");
+        spice.command("alter @vckpwave[pulse] = [ " + pulse(after[0], vdd, wave_start) + " ]");
+        spice.command("alter @vcknwave[pulse] = [ " + pulse(after[1], vdd, wave_start) + " ]");
+        spice.command("alter @vckplevel[pwl] = [ 0 " + number(start_p) + " " + number(replay_start) + " " +
+                      number(start_p) + " " + number(replay_start + 1e-12) + " 0 ]");
+        spice.command("alter @vcknlevel[pwl] = [ 0 " + number(start_n) + " " + number(replay_start) + " " +
+                      number(start_n) + " " + number(replay_start + 1e-12) + " 0 ]");
+        spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " " + number(wave_start + strobe_phase) +
+                      " 50p 50p " + number(strobe_period / 2 - 50e-12) + " " + number(strobe_period) + " ]");
+        spice.command("tran 0.2n " + number(replay_stop));
+        duty::Trace difference{spice.vector("time"), {}};
+        auto plus = spice.vector("xdetector.inp");
+        auto minus = spice.vector("xdetector.inn");
+        for (std::size_t i = 0; i < plus.size(); ++i)
+            difference.value.push_back(plus[i] - minus[i]);
+        duty::check_trace(difference);
+
+        auto samples = duty::strobe_samples(difference, wave_start + strobe_phase, strobe_period);
+        if (int(samples.size()) < 2 * final_strobes)
+            throw std::runtime_error("too few strobes in the filter step");
+        double final_value = 0;
+        for (int k = int(samples.size()) - final_strobes; k < int(samples.size()); ++k)
+            final_value += samples[k].second / final_strobes;
+        double initial = difference.value.front();
+        filter.settling = std::max(filter.settling, duty::settling_time(samples, replay_start, final_value, settle_band, final_strobes));
+        auto [tau1, tau2] = duty::fit_poles(samples, replay_start, initial, final_value);
+        filter.tau1 += tau1 / 2;
+        filter.tau2 += tau2 / 2;
+
+        // ripple: the strobed value against the mean over whole periods of the same window
+        double from = samples[samples.size() - final_strobes].first - strobe_phase;
+        double to = from + (final_strobes - 1) * strobe_period;
+        double mean = 0;
+        int points = 64 * int(std::round((to - from) / period));
+        for (int k = 0; k < points; ++k)
+            mean += duty::value_at(difference, from + (to - from) * (k + 0.5) / points) / points;
+        double ripple = final_value - mean;
+        if (runs == 0 || std::fabs(ripple) > std::fabs(ripple_worst))
+            ripple_worst = ripple;
+        ++runs;
+        spice.command("destroy " + spice.current_plot());
+    }
+    filter.ripple = ripple_worst;
+    return filter;
+}
+
+// the averaged difference at which det_out flips in each order, from a slow differential ramp
+std::pair<double, double> offsets(duty::Spice &spice, int circuit, double vdd)
+{
+    double found[2];
+    double middle = vdd / 2;
+    for (int swap = 0; swap < 2; ++swap) {
+        spice.select(circuit);
+        spice.command("alter vswap dc = " + number(swap ? vdd : 0.0));
+        spice.command("alter @vckpwave[pulse] = [ 0 0 1n 50p 50p 1n 2n ]");
+        spice.command("alter @vcknwave[pulse] = [ 0 0 1n 50p 50p 1n 2n ]");
+        spice.command("alter @vckplevel[pwl] = [ 0 " + number(middle - ramp_span / 4) + " " + number(ramp_stop) + " " +
+                      number(middle + ramp_span / 4) + " ]");
+        spice.command("alter @vcknlevel[pwl] = [ 0 " + number(middle + ramp_span / 4) + " " + number(ramp_stop) + " " +
+                      number(middle - ramp_span / 4) + " ]");
+        spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " 1n 50p 50p " +
+                      number(strobe_period / 2 - 50e-12) + " " + number(strobe_period) + " ]");
+        spice.command("tran " + number(ramp_step) + " " + number(ramp_stop));
+        auto time = spice.vector("time");
+        auto plus = spice.vector("xdetector.avgp");
+        auto minus = spice.vector("xdetector.avgn");
+        duty::Trace difference{time, {}}, decision{time, spice.vector("det_out")};
+        for (std::size_t i = 0; i < plus.size(); ++i)
+            difference.value.push_back(plus[i] - minus[i]);
+        auto [value, output] = duty::flip_point(difference, decision, 1e-9 + 25e-12, strobe_period, strobe_period / 2);
+        if (output != (swap == 0))
+            throw std::runtime_error("det_out flipped the wrong way with swap " + std::to_string(swap));
+        found[swap] = value;
+        spice.command("destroy " + spice.current_plot());
+    }
+    return {found[0], found[1]};
+}
+
+struct Figures {
+    double offset[2] = {0, 0};
+    Filter filter;
+};
+
+
+// The detector's own circuit runs in a forked copy of the session, because loading a second circuit
+// ends the path's paused transient, and restarting that one costs its operating point and about 20
+// periods of the corrector's bias settling. With no shapes only the comparator's offsets are found.
+Figures characterise(duty::Spice &spice, const Settings &settings, const Shape (*shapes)[2])
+{
+    std::fflush(nullptr);
+    std::cerr.flush();
+    int channel[2];
+    if (pipe(channel) != 0)
+        throw std::runtime_error("no pipe for the detector's run");
+    pid_t child = fork();
+    if (child < 0)
+        throw std::runtime_error("no fork for the detector's run");
+    if (child == 0) {
+        close(channel[0]);
+        int status = 1;
+        try {
+            Figures figures;
+            int circuit = spice.load(detector_circuit(settings));
+            if (shapes) {
+                figures.filter = filter_steps(spice, circuit, shapes, settings.vdd);
+            } else {
+                auto [low, high] = offsets(spice, circuit, settings.vdd);
+                figures.offset[0] = low;
+                figures.offset[1] = high;
+            }
+            if (write(channel[1], &figures, sizeof figures) == ssize_t(sizeof figures))
+                status = 0;
+        } catch (const std::exception &error) {
+            std::cerr << "duty: " << error.what() << '\n';
+        }
+        std::cerr.flush();
+        _exit(status);
+    }
+    close(channel[1]);
+    Figures figures;
+    ssize_t got = read(channel[0], &figures, sizeof figures);
+    close(channel[0]);
+    int status = 0;
+    waitpid(child, &status, 0);
+    if (got != ssize_t(sizeof figures) || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error("the detector's simulations failed");
+    return figures;
+}
+}
+
+int main()
+{
+    try {
+        Settings settings;
+        settings.header = environment("SIGNOFF_HEADER");
+        settings.netlist = environment("SIGNOFF_NETLIST");
+        settings.run = environment("SIGNOFF_DIR");
+        settings.vdd = std::stod(environment("SIGNOFF_VDD"));
+        settings.input_duty = std::stod(environment("SIGNOFF_DUTY"));
+        settings.root = std::filesystem::current_path().string();
+        if (!(settings.input_duty > 0.2 && settings.input_duty < 0.8))
+            throw std::runtime_error("SIGNOFF_DUTY outside 0.2 to 0.8");
+
+        // the comparator's offsets first, so the corrector's codes far from both thresholds can end early
+        duty::Spice spice(settings.run + "/duty_spice.log");
+        Figures figures = characterise(spice, settings, nullptr);
+        std::cerr << "offsets " << figures.offset[0] * 1e3 << " and " << figures.offset[1] * 1e3 << " mV, " << cpu_seconds()
+                  << " CPU s\n";
+
+        int path_number = spice.load(path_circuit(settings));
+        Path path(spice, path_number, settings.vdd);
+        path.thresholds = {figures.offset[0], figures.offset[1]};
+
+        // the corrector at the codes that shape the filter step; the second is the search's first code
+        std::map<int, Setting> settings_at;
+        Shape shapes[2][2];
+        for (int k = 0; k < 2; ++k) {
+            int code = shape_codes[k];
+            Setting setting = path.settle_at(code, shape_settle_periods, false);
+            report(code, setting);
+            if (setting.settled)
+                settings_at[code] = setting;
+            auto [ckp, ckn] = path.clocks();
+            double from = path.boundary - (shape_periods + 0.9) * period;
+            shapes[k][0] = clock_shape(ckp, ckp, settings.vdd, from, shape_periods);
+            shapes[k][1] = clock_shape(ckn, ckp, settings.vdd, from, shape_periods);
+        }
+        figures.filter = characterise(spice, settings, shapes).filter;
+        std::cerr << "filter " << figures.filter.tau1 * 1e9 << " and " << figures.filter.tau2 * 1e9 << " ns, settling "
+                  << figures.filter.settling * 1e9 << " ns, ripple " << figures.filter.ripple * 1e3 << " mV, "
+                  << cpu_seconds() << " CPU s\n";
+
+        model::Detector detector;
+        detector.tau1_s = figures.filter.tau1;
+        detector.tau2_s = figures.filter.tau2;
+        detector.ripple_v = figures.filter.ripple;
+        detector.offset_v[0] = -figures.offset[0];
+        detector.offset_v[1] = figures.offset[1];
+        detector.vdd = settings.vdd;
+        model::Startup startup;
+        startup.delay_s = 1e-6;
+
+        // the loop's detector sees the mean of ckp less ckn, so the duty it is given is the one whose
+        // (2 duty - 1) vdd is that mean
+        auto duty_of = [&](int code) {
+            auto found = settings_at.find(code);
+            if (found == settings_at.end()) {
+                found = settings_at.emplace(code, path.settle_at(code)).first;
+                report(code, found->second);
+            }
+            return 0.5 + found->second.difference / (2 * settings.vdd);
+        };
+        duty::Loop loop(detector, startup, duty_of);
+        duty::Search search = loop.calibrate(max_cycles);
+        if (!search.done && !search.timeout)
+            throw std::runtime_error("the calibration did not end");
+
+        double even_odd = path.even_odd_at(search.applied_code);
+        double seconds = cpu_seconds();
+
+        std::printf("offset_mv_swap0 = %.4g\n", figures.offset[0] * 1e3);
+        std::printf("offset_mv_swap1 = %.4g\n", figures.offset[1] * 1e3);
+        std::printf("tau1_ns = %.4g\n", figures.filter.tau1 * 1e9);
+        std::printf("tau2_ns = %.4g\n", figures.filter.tau2 * 1e9);
+        std::printf("settling_ns = %.4g\n", figures.filter.settling * 1e9);
+        std::printf("ripple_mv = %.4g\n", figures.filter.ripple * 1e3);
+        std::printf("ripple_abs_mv = %.4g\n", std::fabs(figures.filter.ripple) * 1e3);
+        std::printf("codes_simulated = %d\n", path.codes_run);
+        std::printf("flip_code_swap0 = %d\n", search.flip_code[0]);
+        std::printf("flip_code_swap1 = %d\n", search.flip_code[1]);
+        std::printf("applied_code = %d\n", search.applied_code);
+        std::printf("cal_saturated = %d\n", search.saturated ? 1 : 0);
+        std::printf("cal_timeout = %d\n", search.timeout ? 1 : 0);
+        std::printf("ckp_duty_at_applied_pct = %.4g\n", settings_at.at(search.applied_code).ckp_duty * 100);
+        std::printf("difference_at_applied_mv = %.4g\n", settings_at.at(search.applied_code).difference * 1e3);
+        std::printf("even_odd_signed_ps = %.4g\n", even_odd * 1e12);
+        std::printf("even_odd_ps = %.4g\n", std::fabs(even_odd) * 1e12);
+        std::printf("cpu_s = %.4g\n", seconds);
+        std::printf("cpu_path_s = %.4g\n", double(std::clock()) / CLOCKS_PER_SEC);
+        return search.timeout ? 1 : 0;
+    } catch (const std::exception &error) {
+        std::cerr << "duty: " << error.what() << '\n';
+        return 1;
+    }
+}

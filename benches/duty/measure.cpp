@@ -1,0 +1,244 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace duty {
+
+void check_trace(const Trace &trace)
+{
+    if (trace.time.size() != trace.value.size())
+        throw std::invalid_argument("a trace with unequal columns");
+    if (trace.time.size() < 2)
+        throw std::invalid_argument("a trace of fewer than two points");
+    for (std::size_t i = 0; i < trace.time.size(); ++i) {
+        if (!std::isfinite(trace.time[i]) || !std::isfinite(trace.value[i]))
+            throw std::invalid_argument("a trace with a value that is not finite");
+        if (i > 0 && trace.time[i] <= trace.time[i - 1])
+            throw std::invalid_argument("a trace whose time does not rise");
+    }
+}
+
+Trace read_trace(const std::string &path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    Trace trace;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream words(line);
+        double time, value;
+        std::string rest;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        if (!(words >> time >> value) || (words >> rest))
+            throw std::runtime_error(path + ": line " + std::to_string(number) + " is not two numbers");
+        trace.time.push_back(time);
+        trace.value.push_back(value);
+    }
+    check_trace(trace);
+    return trace;
+}
+
+double value_at(const Trace &trace, double time)
+{
+    check_trace(trace);
+    if (time < trace.time.front() || time > trace.time.back())
+        throw std::runtime_error("no sample at " + std::to_string(time * 1e9) + " ns");
+    std::size_t low = 0, high = trace.time.size() - 1;
+    while (high - low > 1) {
+        std::size_t middle = (low + high) / 2;
+        if (trace.time[middle] <= time)
+            low = middle;
+        else
+            high = middle;
+    }
+    double share = (time - trace.time[low]) / (trace.time[high] - trace.time[low]);
+    return trace.value[low] + share * (trace.value[high] - trace.value[low]);
+}
+
+double mean_between(const Trace &trace, double from, double to)
+{
+    check_trace(trace);
+    if (!(to > from) || from < trace.time.front() || to > trace.time.back())
+        throw std::runtime_error("the averaging window lies outside the trace");
+    double area = 0;
+    double last_time = from, last_value = value_at(trace, from);
+    for (std::size_t i = 0; i < trace.time.size(); ++i) {
+        if (trace.time[i] <= from)
+            continue;
+        if (trace.time[i] >= to)
+            break;
+        area += (trace.time[i] - last_time) * (trace.value[i] + last_value) / 2;
+        last_time = trace.time[i];
+        last_value = trace.value[i];
+    }
+    area += (to - last_time) * (value_at(trace, to) + last_value) / 2;
+    return area / (to - from);
+}
+
+std::vector<double> crossings(const Trace &trace, double level, bool rising)
+{
+    check_trace(trace);
+    std::vector<double> found;
+    for (std::size_t i = 1; i < trace.time.size(); ++i) {
+        double v0 = trace.value[i - 1], v1 = trace.value[i];
+        bool crossed = rising ? (v0 < level && level <= v1) : (v0 > level && level >= v1);
+        if (crossed)
+            found.push_back(trace.time[i - 1] + (trace.time[i] - trace.time[i - 1]) * (level - v0) / (v1 - v0));
+    }
+    return found;
+}
+
+double duty_cycle(const Trace &trace, double level, double from, int count)
+{
+    std::vector<double> rising, falling;
+    for (double time : crossings(trace, level, true))
+        if (time >= from)
+            rising.push_back(time);
+    for (double time : crossings(trace, level, false))
+        if (time >= from)
+            falling.push_back(time);
+    if (count < 1 || int(rising.size()) < count + 1)
+        throw std::runtime_error("fewer whole periods than asked for the duty");
+    double high = 0;
+    for (int k = 0; k < count; ++k) {
+        int inside = 0;
+        for (double time : falling) {
+            if (time > rising[k] && time < rising[k + 1]) {
+                high += time - rising[k];
+                ++inside;
+            }
+        }
+        if (inside != 1)
+            throw std::runtime_error("a period without exactly one falling crossing");
+    }
+    return high / (rising[count] - rising[0]);
+}
+
+double even_odd(const Trace &trace, double level, double from, bool even_high)
+{
+    std::vector<std::pair<double, bool>> edges;
+    for (double time : crossings(trace, level, true))
+        if (time >= from)
+            edges.push_back({time, true});
+    for (double time : crossings(trace, level, false))
+        if (time >= from)
+            edges.push_back({time, false});
+    std::sort(edges.begin(), edges.end());
+
+    if (edges.size() < 9)
+        throw std::runtime_error("fewer than four even and four odd unit intervals");
+    double mean = (edges.back().first - edges.front().first) / double(edges.size() - 1);
+    double even_sum = 0, odd_sum = 0;
+    int even_count = 0, odd_count = 0;
+    for (std::size_t i = 1; i < edges.size(); ++i) {
+        if (edges[i].second == edges[i - 1].second)
+            throw std::runtime_error("two crossings in the same direction in a row");
+        double width = edges[i].first - edges[i - 1].first;
+
+        // a glitch or a missed bit shows as an interval far from the unit interval
+        if (width < 0.25 * mean || width > 1.75 * mean)
+            throw std::runtime_error("a unit interval far from the mean, a glitch or a missed bit");
+        bool high = edges[i - 1].second;
+        if (high == even_high) {
+            even_sum += width;
+            ++even_count;
+        } else {
+            odd_sum += width;
+            ++odd_count;
+        }
+    }
+    if (even_count < 4 || odd_count < 4)
+        throw std::runtime_error("fewer than four even and four odd unit intervals");
+    return even_sum / even_count - odd_sum / odd_count;
+}
+
+std::pair<double, bool> flip_point(const Trace &difference, const Trace &decision, double first_strobe,
+                                   double strobe_period, double valid_delay)
+{
+    check_trace(decision);
+    double top = decision.value.front();
+    for (double value : decision.value)
+        top = std::max(top, value);
+    double level = top / 2;
+    std::vector<std::pair<double, bool>> found;
+    for (double time = first_strobe; time + valid_delay <= decision.time.back(); time += strobe_period)
+        found.push_back({value_at(difference, time), value_at(decision, time + valid_delay) > level});
+    if (found.size() < 3)
+        throw std::runtime_error("too few strobes in the ramp");
+    for (std::size_t i = 1; i < found.size(); ++i)
+        if (found[i].second != found[i - 1].second)
+            return {(found[i].first + found[i - 1].first) / 2, found[i].second};
+    throw std::runtime_error("det_out never flipped inside the ramp");
+}
+
+std::vector<std::pair<double, double>> strobe_samples(const Trace &trace, double first, double period)
+{
+    check_trace(trace);
+    std::vector<std::pair<double, double>> found;
+    for (double time = first; time <= trace.time.back(); time += period)
+        found.push_back({time, value_at(trace, time)});
+    return found;
+}
+
+double settling_time(const std::vector<std::pair<double, double>> &samples, double start, double final_value,
+                     double band, int count)
+{
+    if (int(samples.size()) <= count)
+        throw std::runtime_error("too few samples for the settling time");
+    int last_outside = -1;
+    for (std::size_t i = 0; i < samples.size(); ++i)
+        if (std::fabs(samples[i].second - final_value) > band)
+            last_outside = int(i);
+    if (last_outside < 0)
+        return 0;
+    if (last_outside >= int(samples.size()) - count)
+        throw std::runtime_error("the filter did not settle inside the transient");
+    return samples[last_outside + 1].first - start;
+}
+
+double two_pole_step(double time, double tau1, double tau2)
+{
+    if (std::fabs(tau1 - tau2) < 1e-15)
+        return std::exp(-time / tau1) * (1 + time / tau1);
+    return (tau1 * std::exp(-time / tau1) - tau2 * std::exp(-time / tau2)) / (tau1 - tau2);
+}
+
+std::pair<double, double> fit_poles(const std::vector<std::pair<double, double>> &samples, double start,
+                                    double initial, double final_value)
+{
+    if (std::fabs(final_value - initial) < 10e-3)
+        throw std::runtime_error("no step to fit");
+    std::vector<std::pair<double, double>> points;
+    for (auto [time, value] : samples)
+        if (time > start)
+            points.push_back({time - start, (value - final_value) / (initial - final_value)});
+    std::vector<double> grid;
+    for (int k = 0; k < 110; ++k)
+        grid.push_back(0.5e-9 * std::pow(1.04, k));
+    double best = -1, best1 = 0, best2 = 0;
+    for (std::size_t i = 0; i < grid.size(); ++i) {
+        for (std::size_t j = i; j < grid.size(); ++j) {
+            double error = 0;
+            for (auto [time, share] : points) {
+                double miss = share - two_pole_step(time, grid[i], grid[j]);
+                error += miss * miss;
+            }
+            if (best < 0 || error < best) {
+                best = error;
+                best1 = grid[i];
+                best2 = grid[j];
+            }
+        }
+    }
+    return {best1, best2};
+}
+
+}
