@@ -69,11 +69,30 @@ Skewed divider outputs
    directly, a skew of 20 to 45 ps. A matched splitter, and a kit clock buffer as the root of the logic's clock
    tree in the benches, bring it to 10 ps.
 
-Separate half-UI retimer does not fit at ss
-   The plan's retimer latch between the main 2:1's odd latch and the post 2:1 put six gate stages into a 400 ps half
-   period, and the post stream had 70 errors at ss. The post 2:1's first flip-flop now samples q_odd directly, its
-   master latch doing the retimer's work, and the separate retimer block was removed. The post stream is still
-   timed by the 1.25 GHz clock alone (doc/serialiser_timing.rst).
+Post flip-flop in series with the odd latch
+   The post 2:1's input flip-flop sampled q_odd, so its master and the odd latch shared one low phase, and post
+   failed from about 60% clock duty at ss while main still worked. An earlier separate retimer had failed only
+   because a flip-flop still followed it, six gate stages in one half period. The half-UI retimer is back as a leaf
+   block, a latch open while ckp is high that drives the post mux with no flip-flop behind it. At ss and 42% duty
+   the retimer path keeps 132 ps, and at ss the serialiser keeps positive slack from 32 to 66% duty.
+
+Post mux missing from the netlist
+   signoff writes a cell's netlist with only the subcircuits that the cell uses, so a post mux written beside
+   latch_mux was dropped and ngspice stopped on an unknown subcircuit. latch_mux is now its even flip-flop followed
+   by latch_mux_post, which the post 2:1 uses alone.
+
+Serialiser bench too slow for three clock duties
+   A run took 7.8 CPU minutes at ss. Twenty bytes, bytes driven through device inverters instead of standard-cell
+   flip-flops, and a 25 ps step in the long run bring it to 2 to 3.5 CPU minutes. The step changed every ss slack by
+   2 ps or less, and the retimer's hold slack by 7 ps.
+
+Slacks wrapped around a period
+   Each crossing was paired with the first capture edge after it, so a crossing 10 ps late read as +645 ps. Each
+   crossing is now paired with the edge that launched it, then with the next capture edge.
+
+Runts unseen by centre sampling
+   With the retimer bypassed, post had no bit errors, but 41 of its 114 crossings were runts late in the UI. The
+   bench now counts crossings of main and post that lie more than a quarter UI from every clock crossing.
 
 Output stage
 ------------
@@ -192,3 +211,114 @@ Driver held at its own operating point
    holds those node voltages as initial conditions while the whole lane's operating point is found. They are
    released for the transient, and the clock path starts from a true operating point, as in the bench's short run
    that finds the divider's phase.
+
+Line started with the wrong wave
+   Holding the driver's operating point as initial conditions left the line's delay sections with another wave:
+   the far end sat at -37 mV instead of -73 mV for the line's 7.85 ns delay, and the line's slow tail carried the
+   difference into the compared bits, 2.4 mV at the first and 0.9 mV at the 150th. The driver's solution now goes
+   in as node sets, and the lane's operating point converges in 6 Newton iterations instead of 442 CPU seconds of
+   gmin and source stepping.
+
+Latches high before the first byte
+   The clock path with the serialiser fails gmin stepping even alone, at tt, because of its held latches, and at ss
+   and ff gmin stepping succeeded with the latches high. A high start moved the compared samples by 10 to 3 mV and
+   the eye by 1.1 mV and 0.037 UI. The clock path's run now uses source stepping alone (about 200 iterations at
+   every corner), and the bench fails if main or post start high. The bytes are held low until the first launch,
+   as the logic's reset leaves them.
+
+Time step bound by the clock path
+   Against a 2 ps run, the crossings of ckp and ckn moved by 3.2 to 4.3 ps at a 10 ps step, 4.9 to 9.0 ps at 15 ps
+   and 8 to 19 ps at 20 ps, while gear integration moved them by 10 to 14 ps. The lane runs at 15 ps, within
+   0.16 mV and 0.004 UI of the 10 ps run at tt. Device evaluation takes 86% of the transient.
+
+Launch flip-flops replaced by timed sources
+   The eight kit flip-flops that launched the bytes were 15% of the deck's transistors. Each byte now changes 200 ps
+   after a rising edge of c312p through a kit buffer, with 24 fF on c312p for the flip-flops' clock pins. The eye
+   moved by 0.05 mV and 0.001 UI.
+
+Link model
+----------
+
+Far end drifting over long runs
+   Each edge response was first carried to its own final value, so a rise and a fall ended 0.03 mV a unit apart,
+   and over 2000 PRBS7 bits that built up to half a volt. Every response now ends on one common unit step, and the
+   model refuses responses whose rise and fall do not end on opposite values.
+
+Tail scaled from the wrong half-way point
+   The line's tail was aligned by the half point of the response's value at the end of its window, which comes
+   before the true half point, and a first-order test edge ended 4% low. The alignment now uses half of the
+   estimated final value and repeats until it settles.
+
+Isolated edges overstate the PRBS eye
+   Edges 4 ns apart superposed for PRBS7 at code 9 gave 80.0 mV, where the driver and line gave 74.5 mV on the same
+   bits at tt. The ones were 10 mV low and the zeros matched, because the replica's levels sag under sustained
+   switching. A gain and offset fitted from a 100-bit PRBS7 driver run (0.907 and -4.1 mV at tt) bring the model to
+   72.5 mV.
+
+Slow superposition and eye measurement
+   Interpolating every response at every grid point took 3.2 s per 100,000 bits and the eye's search 4.6 s.
+   Sampling each response once per grid phase, and guessing the index from the even time step, brings both to
+   1.2 s.
+
+Logic
+-----
+
+No reset without an edge on rst_n
+   A Verilated model that starts with rst_n low and no clock never resets, so the no-clock case read DCC_RESULT as
+   0 instead of 128. The logic is verilated with unique initial values, and the bench powers every flip-flop up at
+   one and drops rst_n after a first evaluation, so each asynchronous reset must clear its flip-flops with no clock.
+
+Registered code one cycle late
+   The registered dcc_code lagged the loop's strobe by a cycle and shortened the settling wait. det_swap and
+   det_strobe now leave through the same register stage, and det_out is read two clk312 periods after the strobe.
+
+Icarus and a loop in always_comb
+   Icarus warns that constant selects in always processes are not fully supported on the PRBS loop. The 16-step
+   sequence is a function, and the next state is taken from the last seven bits of the word.
+
+A late bias_ok after a time-out
+   STATUS.bias_ok shows the replica live, so it rises when a late start-up arrives after bias_timeout. The sequencer
+   leaves en high and waits for enable to be cleared, so a late bias_ok does not start a calibration.
+
+Duty detector
+-------------
+
+Latch hysteresis
+   A strobed latch feeding a NAND set-reset pair showed 7 mV of hysteresis, because a NAND's input capacitance
+   follows its stored state. Inverters followed by a NOR pair removed it.
+
+Slow filter
+   The first filter (30 kohm and 0.4 pF, then 120 kohm and 0.1 pF) settled with a 29 ns tail instead of 18 ns,
+   because of the preamplifier's gate and the loading between the stages. 20 kohm and 0.6 pF, then 100 kohm and
+   75 fF, give about 10 and 18 ns and settle to 1 mV in about 140 ns.
+
+Kickback
+   The latch's kickback puts 8 mV on the comparator input for about 0.3 ns after each decision. The ripple is
+   therefore read at the strobe instant, where about 0.15 mV remains.
+
+Duty bench
+----------
+
+Slow clock replay
+   Replaying the clock as a PWL with 2 ps points took 8 CPU minutes for 300 ns because of its breakpoints. Pulse
+   sources at the measured crossings, with the filter preset to the first code's averages, take about 17 s.
+
+Time step of the clock path
+   At a 100 ps maximum step, ckp's high time came out up to 18 ps off and moved by 15 ps from period to period, all
+   numerical. A 10 ps step holds it within 0.3 ps. The offset ramps use trapezoidal integration at 0.1 ns, because a
+   0.2 ns step moved the flip by 0.2 mV and gear integration by 1.1 mV.
+
+Corrector settling
+   The corrector's bias node vbnv settles with a time constant of about 2.2 ns at tt, so a full-scale code step
+   needs about 27 periods to settle within 0.25 mV a period, and this sets the duty bench's CPU time.
+
+libngspice
+   The shared library reads no .spiceinit, so the run's own is sent line by line. setcirc counts from the circuit
+   loaded last, and a paused transient is lost once another circuit is loaded, so the detector's characterisation
+   runs in forked copies of the session.
+
+Complement skew of the corrector
+   ckn falls about 15 ps before ckp rises and rises about 3 ps after ckp falls. The detector balances the averages
+   of ckp and ckn, so at its null both clocks sit near 48.8% duty, and the 2:1 output keeps 16 to 19 ps of
+   even-odd.
+

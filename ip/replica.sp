@@ -86,7 +86,9 @@ xwiredrive2 drive_von_p vss cparasitic c=5f
 xwiredrive3 drive_voff_p vss cparasitic c=5f
 
 * safe state
+* the centre tap waits at its target, so the line's common mode is already there when en rises
 xsafevonn von_n en_b vss vss sg13_lv_nmos w=2u l=0.13u $ holds the level against leakage only
+xsafect ct en_b tap600 vss sg13_lv_nmos w=1u l=0.13u $ 10 kohm, against the pads' leakage only
 xsafevoffn voff_n en_b vss vss sg13_lv_nmos w=2u l=0.13u
 xsafevonp von_p en vdd vdd sg13_lv_pmos w=4u l=0.13u
 xsafevoffp voff_p en vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -123,12 +125,13 @@ xgoodn1 stack1 ongood stack2 vss sg13_lv_nmos w=1u l=0.13u
 xgoodn2 stack2 en vss vss sg13_lv_nmos w=1u l=0.13u
 
 * dwell
-* the windows must hold for about 120 ns before bias_ok rises, so the loops' first pass through them
-* during start-up does not show. any miss clears it at once.
+* the windows must hold for about 150 ns at tt before bias_ok rises, so the loops' first pass through
+* them during start-up does not show. any miss clears it at once. a third of the capacitance let one
+* mismatch sample at tt raise bias_ok and drop it again 100 ns later.
 xdwellsource dwellsource bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 ua
 xdwellswitch dwell good_b dwellsource vdd sg13_lv_pmos w=1u l=0.13u
 xdwellclear dwell good_b vss vss sg13_lv_nmos w=1u l=0.13u
-xdwellcap vss dwell vss vss sg13_lv_nmos w=4u l=4u $ 0.2 pf of gate
+xdwellcap vss dwell vss vss sg13_lv_nmos w=4u l=4u m=3 $ 0.6 pf of gate
 xdwellbuffer dwell_b dwell vdd vss replica_inverter
 xokbuffer bias_ok dwell_b vdd vss replica_inverter
 .ends replica
@@ -185,9 +188,9 @@ xminus1 mirror minus1 tail1 tail1 sg13_lv_pmos w=8u l=2u $ well at the source fo
 xplus1 first plus1 tail1 tail1 sg13_lv_pmos w=8u l=2u
 xminus2 mirror minus2 tail2 tail2 sg13_lv_pmos w=8u l=2u
 xplus2 first plus2 tail2 tail2 sg13_lv_pmos w=8u l=2u
-xmirror mirror mirror vss vss sg13_lv_nmos w=2u l=1u
-xload first mirror vss vss sg13_lv_nmos w=2u l=1u
-xsecond out first secondfoot vss sg13_lv_nmos w=8u l=1u $ the mirror's current density at 5 ua
+xmirror mirror mirror vss vss sg13_lv_nmos w=8u l=4u $ 32 um2, each pair's gm is half the mirror's, so its mismatch counts twice
+xload first mirror vss vss sg13_lv_nmos w=8u l=4u
+xsecond out first secondfoot vss sg13_lv_nmos w=8u l=4u m=4 $ the mirror's current density at 5 ua
 xsource out bias_p sourcetop vdd sg13_lv_pmos w=4u l=2u m=4 $ 5 ua
 xsecondswitch secondfoot en vss vss sg13_lv_nmos w=4u l=0.13u $ the second stage is off while en is low
 xsourceswitch sourcetop en_b vdd vdd sg13_lv_pmos w=4u l=0.13u
