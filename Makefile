@@ -1,4 +1,4 @@
-.PHONY: all lane serialiser channel signoff test
+.PHONY: all lane serialiser corrector detector channel signoff test
 
 all: model logic logic-bench build/logic/test_plant duty
 
@@ -11,6 +11,12 @@ lane: all
 
 serialiser:
 	signoff sim signoff/lane.toml serialiser --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c --at duty=0.42,0.5,0.58
+
+corrector:
+	signoff sim benches/design.toml corrector --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c
+
+detector:
+	signoff sim benches/design.toml detector --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c
 
 channel:
 	python3 channel/generate.py

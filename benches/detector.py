@@ -26,8 +26,9 @@ RAMP_SPAN = 40e-3
 RAMP_STOP = 1e-6
 
 # A 0.2 ns step moved the flip by 0.2 mV in both orders (by 1.1 mV with gear integration, which
-# also loses kickback charge), and once stopped a ramp at ss with a time step too small on ckp.
-RAMP_STEP = 0.1e-9
+# also loses kickback charge). At 0.1 ns a ramp at ff stopped with a time step too small on ckp while the latch
+# resolved a flip right at a strobe, which a 0.05 ns step gets through.
+RAMP_STEP = 0.05e-9
 LEVELS = ["ip/clocking.sp"]
 
 # a 100 ps time step put the corrector's current-starved ramps up to 18 ps off, so the clock path runs at 10 ps

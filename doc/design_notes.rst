@@ -191,6 +191,31 @@ OFF-sense drains on the wrong pad level
    sits on the pad that is high and its OFF PMOS on the pad that is low. The sense devices' drains were moved to
    those levels.
 
+Replica start-up with the distributed line
+   After en rose, the line's common mode rang, because it is terminated only differentially at the far end and the
+   3 pF centre tap does not absorb it at the near end. ngspice stopped near 450 ns with a time step too small, and
+   the first 0.6 us alone cost 1110 CPU s at tt. The nearend bench's start-up run stands the line in by one R-C
+   section (8.24 ohm, 60.6 pF a side and 7.35 pF between the sides, from the line netlist's header).
+
+Pads at 1.09 V with en low
+   Leakage set the floating pads near 1.09 V, so raising en moved the line's common mode by half a volt. A switch
+   holds ct at tap600 while en is low.
+
+bias_ok never rose in a mismatch sample
+   The ON-loop integrator sums two pairs into one 2 um2 mirror, so the mirror's mismatch counts twice at the input.
+   In one sample at tt the mirror carried 1.72 uA against 1.39 uA in its load, the loop settled 20 mV off, the ON
+   current fell to 103 uA and the ON window held bias_ok low. The mirror and load are 8 um by 4 um, with the second
+   stage at the same geometry.
+
+bias_ok rose and fell again in a mismatch sample
+   In another sample bias_ok rose at 1.16 us and fell at 1.26 us. The dwell capacitor was tripled, and the dwell is
+   145 ns at tt. The cause of the drop was not found, so the longer dwell may only hide it.
+
+Operating point with en high in a mismatch sample
+   One sample's operating point failed after gmin stepping, source stepping and the transient operating point, in a
+   pad's ESD diode. The nearend bench settles the driver in a short run from en low first and passes its node
+   voltages as node sets.
+
 Lane operating point
 --------------------
 
@@ -279,6 +304,34 @@ Icarus and a loop in always_comb
 A late bias_ok after a time-out
    STATUS.bias_ok shows the replica live, so it rises when a late start-up arrives after bias_timeout. The sequencer
    leaves en high and waits for enable to be cleared, so a late bias_ok does not start a calibration.
+
+Duty-cycle corrector
+--------------------
+
+Code register never loaded at ss
+   The code register's clock came from a small inverter on the output buffer. At ss with a 42% input, ckp's 170 ps
+   high phase became a 132 ps pulse on that clock that fell only to 0.22 V, so the register kept its power-up code
+   and ckp stayed at 21.3% at every code. The register now takes ckn, the edge that the code does not move, and
+   ckp carries a matching dummy load.
+
+Gain far from linear
+   A stage's delay goes as one over its current, and with a base of 400 units the gain fell 2.4 to 1 from code 0 to
+   code 255. A base of 708 units brings it to 1.4 to 1, and a wider stage switch stops the top codes being limited
+   by the switch at ss.
+
+Centring moved between corners
+   Falling-edge stages ramped by pmos against nmos code stages moved the mid-code duty by 6.5 points between ss and
+   ff. Both edges are now delayed by nmos ramps, with the falling edge's stages at a fixed current near that of
+   code 102, and the mid-code duty is 47.3% at ss and 49% at ff.
+
+Narrow pulses lost in the chain
+   With 130 ps ramps at ss, narrow input pulses collapsed inside the chain, and the output buffer's second stage did
+   not reach the rail, losing 42 to 68 ps. The stage current was raised by 8/7, the chain has 12 stage pairs, and the
+   buffer was resized.
+
+Slow code settling
+   The steering switches' junctions sit on the bias node, so a code step of 20 codes or more takes about 10 ns to
+   settle at ss. The corrector bench waits 14 cycles after each code change.
 
 Duty detector
 -------------

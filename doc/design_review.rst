@@ -3,8 +3,9 @@ Design review
 
 The plan of the lane was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below is a failing case that they worked through by hand, with the fix that
-went into the plan and the test or run that covers it. A second reading of the plan and the specification added the
-last two rows. Where the covering part is not built yet, the row names it, and the part stands in signoff/pending.
+went into the plan and the test or run that covers it. A second reading of the plan and the specification added
+rows 12 and 13, and a review of the first transistor lane added rows 14 to 21. Where the covering part is not built
+or not met yet, the row says so, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,32 +22,32 @@ last two rows. Where the covering part is not built yet, the row names it, and t
        pre-cursor, and at code 10 the far-end eye falls from about 90 mV to about 20 mV.
      - Blocking
      - The post stream's odd bit is taken from the main 2:1's odd latch and passes one latch on the 1.25 GHz clock,
-       so its delay is set by that clock alone. That latch is the master of the post 2:1's input flip-flop, because a
-       separate latch did not fit the half period at ss. Every stage's capture edge is stated in
+       so its delay is set by that clock alone. That latch is the half-UI retimer, a leaf block of its own, which
+       drives the post mux with no flip-flop behind it. Every stage's capture edge is stated in
        doc/serialiser_timing.rst.
-     - Serialiser bench at tt, ss and ff, run by make serialiser and recorded in doc/serialiser_timing.rst (post
-       equal to main one UI earlier, crossing lag against 400 ps). The de-emphasis rows wait for the nearend bench.
+     - The serialiser bench at tt, ss and ff and at 42, 50 and 58% clock duty, in CI with the project's rows
+       serialiser_post_errors, serialiser_post_lag and serialiser_post_strays; the nearend bench's de-emphasis rows.
    * - 2
      - A 6-bit corrector spanning 42 to 58% at ff has a code step of 6.5 to 9.6 ps at ss, and the midpoint of two
        flips can be one code off, giving 11.5 ps or more of even-odd residue.
      - Blocking
      - 8-bit monotonic corrector, step at most 2.5 ps at ss, span at least 40 to 60% at ff.
-     - The dcc's span and step per corner, simulated while designing (doc/design_notes.rst). The even_odd rows at
-       42 and 58% wait for the duty bench.
+     - The corrector bench (make corrector, doc/corrector.rst) and the even_odd rows of the duty bench. The step
+       at ss is 2.9 ps and the bench has not run to its end at tt and ff, so both stand in signoff/pending.
    * - 3
      - At ff with 42% input one flip lies at code 0, the search ends there, the error rule applies mid-scale and
        128 ps of even-odd remains.
      - Blocking
      - A saturated search keeps its end code and sets cal_saturated, with the span margin of finding 2.
-     - A logic bench case with the duty beyond range. The logic is not built yet.
+     - The logic bench's cases beyond_range_30, beyond_range_70 and one_flip_at_end (logic_bench, logic_cases).
    * - 4
      - A one-pole detector filter leaves 3 to 10 mV of ripple, sampled at one fixed phase by the clk312 strobe, and
        the swap moves it with the signal: 2 to 3 ps of even-odd.
      - Margin
      - A second pole. The model takes the filter's step response and its ripple at the strobe phase from a 300 ns
        transient at two codes.
-     - The duty bench and a logic bench case with a settling wait shorter than the filter. The detector is not
-       built yet.
+     - The duty bench and the model bench, which print the filter's time constants, settling and ripple at the
+       strobe phase, and the logic bench's case settle_short, in which a two-cycle wait is seen to fail.
    * - 5
      - With only a capacitor on the centre tap, the pad common mode settles where the PMOS and NMOS current sums
        balance through output conductance, so 5% mismatch between one replica unit and 31 bridge units moves it by
@@ -54,45 +55,48 @@ last two rows. Where the covering part is not built yet, the row names it, and t
      - Risk
      - The common-mode loop senses the bridge's own centre tap (built into the replica). The locked row
        common_mode_mismatch runs 10 samples.
-     - common_mode_mismatch, which waits for the nearend bench.
+     - common_mode_mismatch, ten samples of the nearend bench at tt.
    * - 6
      - A static replica unit shows only its load voltage and midpoint, so the OFF currents drift, and at ss and
        125 C the ON loop raises I_ON and eats the 0.47 V of headroom.
      - Risk
      - OFF-sense devices at voff_n and voff_p with loops of their own (built into the replica).
-     - The replica's currents and headroom, simulated at the three corners while designing (schematic, static
-       data): ON current 128, 109 and 149 uA a unit at tt, ss and ff, OFF currents 0.81 to 1.19 uA, ON-device
-       headroom at least 0.16 V at ss. A replica bench in CI waits for the nearend bench.
+     - The nearend bench, which prints the ON and OFF unit currents and the ON devices' headroom at each corner
+       (README).
    * - 7
      - The parallel word has no clock toward its sender, which then mixes two words in about half of its start-ups.
      - Risk
      - The logic drives word_clk and captures the word mid-period.
-     - A logic bench case after resets at both divider phases. The logic is not built yet.
+     - The logic bench's case word_phases, four resets at both phases of word_clk, no word mixed. The flow's
+       timing of the word port waits for the flow.
    * - 8
      - Even-odd printed as even less odd is negative in about half the runs, and a signed value under a lone maximum
        lets -14 ps pass a 10 ps limit.
      - Blocking
      - Signed errors bounded by a maximum are printed as magnitudes, with the signed value under another name.
-     - The measurement tests with values of both signs. The duty bench is not built yet.
+     - The duty bench prints even_odd_ps as a magnitude and even_odd_signed_ps, and its measurement tests take
+       even-odd of both signs.
    * - 9
      - A corrector code that changes a fixed delay after a clk312 edge can land in the corrector's slewing window on
        every step, and a runt edge then clocks the divider.
      - Risk
      - The code is registered into the corrector on the output edge that it does not move.
-     - A transient stepping the code across mid-scale and both ends while running, simulated while designing. A
-       check at ss and ff in CI waits for the duty bench.
+     - The corrector bench's code-step transient with the divider (min_pulse_ps, divider_edges_missing), which
+       has not run yet. The code register now loads on ckn.
    * - 10
      - The bias wait is only a timer, so a latched-up level loop passes unseen, and with no bench clock the
        register port on clk312 cannot be read.
      - Risk
      - The replica's bias_ok, polled by the sequencer with a time-out, and a register port on reg_clk with a
        clk_alive status bit.
-     - The lane bench fails when bias_ok is low during its run. The logic bench cases wait for the logic.
+     - The lane bench fails when bias_ok is low during its run, and the logic bench's cases bias_never,
+       bias_late_7us and no_clock.
    * - 11
      - Simulating the path to the pad at every code pushes the duty bench alone past 30 minutes of CI.
      - Blocking
      - One libngspice circuit in which the Verilated search asks for about 16 codes and one transient checks the pad.
-     - CI's recorded run time, once the duty bench exists.
+     - CI's recorded run time (README). A duty run takes 5 to 6 CPU minutes, and it stops at the main 2:1 output,
+       which stands in signoff/pending.
    * - 12
      - Printing every one-sided figure as a magnitude turns a closed far-end eye of -50 mV into 50 mV, which passes
        the 40 mV row, and no setup or hold slack can ever fail.
@@ -105,6 +109,59 @@ last two rows. Where the covering part is not built yet, the row names it, and t
      - Blocking
      - The nearend bench raises en with the supply up at every corner and sample, and fails unless bias_ok rises
        within the time-out and stays high. The measured delay goes to the model.
-     - The replica's start-up from en, simulated at three corners while designing (schematic): bias_ok rises
-       1.15 us after en at tt, 1.46 us at ss and 0.93 us at ff, so the sequencer's time-out must exceed 1.5 us with
-       margin. The nearend bench is not built yet.
+     - The nearend bench raises en at every corner and mismatch sample: bias_ok rises 1.39 us after en at tt,
+       1.65 us at ss and 0.98 us at ff, and 0.95 to 1.69 us in the samples, against a time-out of 6.55 us.
+   * - 14
+     - The post flip-flop's master is in series with the odd latch in one low phase, so post needs a low phase of at
+       least 318 ps at ss and fails by up to 78 ps at the corrector's end codes.
+     - Margin
+     - The half-UI retimer, a latch open while ckp is high, drives the post mux with no flip-flop behind it.
+     - The serialiser bench at 42, 50 and 58% clock duty at every corner (serialiser_slack). At ss it keeps
+       positive slack from 32 to 66% duty (doc/serialiser_timing.rst).
+   * - 15
+     - Both 2:1 stages switch on the same crossings, so post lags main by one clock phase, and a model that puts
+       post at main plus 400 ps is 40 ps off at 45% duty.
+     - Risk
+     - The model places each post edge at main's next edge, and the serialiser bench compares post with main's
+       next crossing.
+     - The model's test with an unequal duty, and serialiser_post_lag.
+   * - 16
+     - The serialiser bench paired each crossing with the next capture edge, so a crossing 10 ps late read as
+       +645 ps, and no row held a serialiser figure.
+     - Risk
+     - Each crossing is paired with its launching edge, then with the next capture edge.
+     - tests/test_serialiser.py with a late crossing, and the project's serialiser rows.
+   * - 17
+     - At ss a 42% input left ckp at 21.4% at every code, because the code register's clock pulse did not reach
+       the rail, and the gain fell 2.4 to 1 across the codes.
+     - Blocking
+     - The code register takes ckn, the gain is more even (1.4 to 1), and both edges pass nmos ramps.
+     - The corrector bench (make corrector). At ss the corrector now squares 40 to 60%, with a step of 2.9 ps
+       against 2.5 ps, and it has not run to its end at tt and ff (signoff/pending).
+   * - 18
+     - Replica currents, headroom and start-up delays were quoted with no run behind them.
+     - Risk
+     - Every figure in doc/ and README names its run, or says that it was not recorded.
+     - The nearend bench (currents, headroom, start-up), and README's results table.
+   * - 19
+     - The ON current follows the supply and the rppd spread, 3.4 to 4.6 mA for the bridge.
+     - Margin
+     - No fix: a reference free of rppd needs a bandgap, which the plan does not have.
+     - The nearend bench's bridge_current_ma at each corner (README), and eye_height_slow.
+   * - 20
+     - The lane bench took 37 CPU minutes at tt, a third of it to find its operating point, and its transient
+       4.8 CPU seconds a UI.
+     - Blocking
+     - The clock path's operating point by source stepping alone and the driver's solution as node sets, a 15 ps
+       step, timed byte sources and 130 compared bits.
+     - CI's recorded run time and the lane bench's CPU minutes a corner (README).
+   * - 21
+     - At tt and code 9 the lane's far-end eye is 71.6 mV where an ideal linear driver gives 89.3 mV, and the four
+       levels ripple by 13 to 26 mV under PRBS.
+     - Margin
+     - The loss was traced with the nearend bench's ripple figure and ideal-driver runs: about 6.4 mV is the
+       levels' mean droop in the first 100 ns of traffic, which the loops restore within about 300 ns, about
+       1.4 mV the edges, 1 to 2 mV amplitude and skew, and 1.8 mV the clock path's even-odd. Nothing cheap was
+       found in the driver, and doubling the decoupling gained only 0.2 mV.
+     - The nearend bench's ripple_max_mv and the eye rows. The lane's compared bits start about 100 ns after
+       traffic, so its eye includes the droop.

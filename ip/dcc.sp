@@ -1,16 +1,17 @@
 .subckt dcc ck code7 code6 code5 code4 code3 code2 code1 code0 ckp ckn vdd vss
 
 * junction areas are left at zero, so the kit model derives them from w and ng (pre-layout estimate)
+
 * code register
-* The flops load on the falling edge of ckp, which the code never moves.
-xf7 code7 fclk q7 qn7 vdd vss dcc_flop
-xf6 code6 fclk q6 qn6 vdd vss dcc_flop
-xf5 code5 fclk q5 qn5 vdd vss dcc_flop
-xf4 code4 fclk q4 qn4 vdd vss dcc_flop
-xf3 code3 fclk q3 qn3 vdd vss dcc_flop
-xf2 code2 fclk q2 qn2 vdd vss dcc_flop
-xf1 code1 fclk q1 qn1 vdd vss dcc_flop
-xf0 code0 fclk q0 qn0 vdd vss dcc_flop
+* The flops load on the rising edge of ckn, the falling edge of ckp, which the code never moves.
+xf7 code7 ckn q7 qn7 vdd vss dcc_flop
+xf6 code6 ckn q6 qn6 vdd vss dcc_flop
+xf5 code5 ckn q5 qn5 vdd vss dcc_flop
+xf4 code4 ckn q4 qn4 vdd vss dcc_flop
+xf3 code3 ckn q3 qn3 vdd vss dcc_flop
+xf2 code2 ckn q2 qn2 vdd vss dcc_flop
+xf1 code1 ckn q1 qn1 vdd vss dcc_flop
+xf0 code0 ckn q0 qn0 vdd vss dcc_flop
 
 * reference current
 xr1 vdd refn vss rppd w=0.5u l=41.0u $ 21 kohm sets about 44 ua, 0.17 ua a reference unit
@@ -62,44 +63,55 @@ xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1 $ to vbnv when bit 0 is set
 xt0 dump q0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1 $ to dump when bit 0 is clear
 xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ half of xs0, opposite gate
 xct0 dump qn0 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ half of xt0, opposite gate
-xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400 $ base current, code 255 adds 64 percent
-xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=400 $ always on, matches the bit switches
-xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=400 $ same base current into dump
-xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=400 $ always on, matches the bit switches
+xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ base current, code 255 adds 36 percent, so the gain varies by about 1.4 to 1
+xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=708 $ always on, matches the bit switches
+xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ same base current into dump
+xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=708 $ always on, matches the bit switches
 
 * fixed-edge current
-xuc ac refn vss vss sg13_lv_nmos w=0.3u l=2u m=590 $ sets zero correction near mid-code
-xsc vbpf vdd ac vss sg13_lv_nmos w=0.3u l=0.13u m=590 $ always on, same stack as the code units
-
-xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=4 $ same as one stage source, 68 to 111 ua
-xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=4 $ same as xnv, keeps dump at the vbnv level
-xpf vbpf vbpf vdd vdd sg13_lv_pmos w=1u l=0.3u m=4 $ same as one stage source, 100 ua
+* The falling edge goes through the same nmos-starved stages as the rising edge, with a fixed current near that
+* of mid-code, so the two edges track at every corner and zero correction stays near the same code.
+xuf bf refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=810 $ near the current of code 102, which centres the span at ff
+xsf vbnf vss bf vdd sg13_lv_pmos w=0.6u l=0.13u m=810 $ always on, matches the bit switches
+xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ 7 to 8 against a stage source, 137 to 188 ua in a stage
+xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ same as xnv, keeps dump at the vbnv level
+xnf vbnf vbnf vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ same as xnv
 
 * delay chain
-* Each dcc_rise stage delays the falling edge of ck with the fixed current, and each dcc_fall stage
-* delays the rising edge with the code current, so only the rising edge of ckp moves with the code.
-xd1 ck d1 vbpf vdd vss dcc_rise
+* Each dcc_fall stage delays the rising edge with the code current, and each dcc_late stage the falling
+* edge with the fixed current, so only the rising edge of ckp moves with the code.
+xd1 ck d1 vbnf vdd vss dcc_late
 xd2 d1 d2 vbnv vdd vss dcc_fall
-xd3 d2 d3 vbpf vdd vss dcc_rise
+xd3 d2 d3 vbnf vdd vss dcc_late
 xd4 d3 d4 vbnv vdd vss dcc_fall
-xd5 d4 d5 vbpf vdd vss dcc_rise
+xd5 d4 d5 vbnf vdd vss dcc_late
 xd6 d5 d6 vbnv vdd vss dcc_fall
-xd7 d6 d7 vbpf vdd vss dcc_rise
+xd7 d6 d7 vbnf vdd vss dcc_late
 xd8 d7 d8 vbnv vdd vss dcc_fall
-xd9 d8 d9 vbpf vdd vss dcc_rise
+xd9 d8 d9 vbnf vdd vss dcc_late
 xd10 d9 d10 vbnv vdd vss dcc_fall
-xd11 d10 d11 vbpf vdd vss dcc_rise
+xd11 d10 d11 vbnf vdd vss dcc_late
 xd12 d11 d12 vbnv vdd vss dcc_fall
-xd13 d12 d13 vbpf vdd vss dcc_rise
+xd13 d12 d13 vbnf vdd vss dcc_late
 xd14 d13 d14 vbnv vdd vss dcc_fall
+xd15 d14 d15 vbnf vdd vss dcc_late
+xd16 d15 d16 vbnv vdd vss dcc_fall
+xd17 d16 d17 vbnf vdd vss dcc_late
+xd18 d17 d18 vbnv vdd vss dcc_fall
+xd19 d18 d19 vbnf vdd vss dcc_late
+xd20 d19 d20 vbnv vdd vss dcc_fall
+xd21 d20 d21 vbnf vdd vss dcc_late
+xd22 d21 d22 vbnv vdd vss dcc_fall
+xd23 d22 d23 vbnf vdd vss dcc_late
+xd24 d23 d24 vbnv vdd vss dcc_fall
 
 * buffer and complement
-xp8 r0 d14 vdd vdd sg13_lv_pmos w=2u l=0.13u $ same load as a stage input
-xn8 r0 d14 vss vss sg13_lv_nmos w=1u l=0.13u $ same load as a stage input
-xp9 r1 r0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout 3
-xn9 r1 r0 vss vss sg13_lv_nmos w=3u l=0.13u $ fanout 3
-xp10 an r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp and the dummy
-xn10 an r1 vss vss sg13_lv_nmos w=3u l=0.13u $ drives bp and the dummy
+xp8 r0 d24 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
+xn8 r0 d24 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
+xp9 r1 r0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2.5, full swing in 100 ps pulses at ss
+xn9 r1 r0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2.5, full swing in 100 ps pulses at ss
+xp10 an r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp
+xn10 an r1 vss vss sg13_lv_nmos w=3u l=0.13u $ drives bp
 xp11 ap vss r1 vdd sg13_lv_pmos w=3u l=0.13u $ pass gate matching the inverter delay of xp10 and xn10
 xn11 ap vdd r1 vss sg13_lv_nmos w=3u l=0.13u $ pass gate matching the inverter delay of xp10 and xn10
 
@@ -124,28 +136,28 @@ xp19 ckn ckp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ weak cross-coupling, align
 xn19 ckn ckp vss vss sg13_lv_nmos w=2u l=0.13u $ weak cross-coupling, aligns the ckp and ckn crossings
 
 * flop clock
-xp20 fclk ap vdd vdd sg13_lv_pmos w=2u l=0.13u $ eight flop clock inputs
-xn20 fclk ap vss vss sg13_lv_nmos w=1u l=0.13u $ eight flop clock inputs
-xp21 dummy an vdd vdd sg13_lv_pmos w=2u l=0.13u $ dummy load, matches an to ap
-xn21 dummy an vss vss sg13_lv_nmos w=1u l=0.13u $ dummy load, matches an to ap
+* The flops take ckn itself, so they see the same full pulse as the loads, and ckp carries a matching dummy.
+xw1 ckn vss cparasitic c=4f $ 40 um clock line along the eight flops
+xw2 ckp vss cparasitic c=4f $ matches xw1
+xp20 dummy ckp vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ same gate area as the eight flop clock inputs
+xn20 dummy ckp vss vss sg13_lv_nmos w=2.4u l=0.13u $ same gate area as the eight flop clock inputs
 .ends dcc
 
-.subckt dcc_rise in out bias vdd vss
-xp2 ps bias vdd vdd sg13_lv_pmos w=1u l=0.3u m=4 $ current source, copy of xpf
-xp1 slow in ps vdd sg13_lv_pmos w=2u l=0.13u $ switch, wide so that xp2 sets the current
-xn1 slow in vss vss sg13_lv_nmos w=1u l=0.13u $ fast falling edge
-xp3 slow out vdd vdd sg13_lv_pmos w=0.3u l=0.2u $ keeper, finishes the ramp after out falls
-xp4 out slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores the ramp, input of the next stage
-xn4 out slow vss vss sg13_lv_nmos w=1u l=0.13u $ restores the ramp, input of the next stage
-.ends dcc_rise
+.subckt dcc_late in out bias vdd vss
+xp1 inb in vdd vdd sg13_lv_pmos w=2u l=0.13u $ same load as a stage input
+xn1 inb in vss vss sg13_lv_nmos w=1u l=0.13u $ same load as a stage input
+xd inb outb bias vdd vss dcc_fall
+xp2 out outb vdd vdd sg13_lv_pmos w=2u l=0.13u $ fanout 1.3 into the next stage
+xn2 out outb vss vss sg13_lv_nmos w=1u l=0.13u $ fanout 1.3 into the next stage
+.ends dcc_late
 
 .subckt dcc_fall in out bias vdd vss
-xn2 ns bias vss vss sg13_lv_nmos w=0.5u l=0.3u m=4 $ current source, copy of xnv
-xn1 slow in ns vss sg13_lv_nmos w=1u l=0.13u $ switch, wide so that xn2 sets the current
+xn2 ns bias vss vss sg13_lv_nmos w=0.5u l=0.3u m=8 $ current source, 8 to 7 against xnv, ramps short enough for 120 ps pulses at ss
+xn1 slow in ns vss sg13_lv_nmos w=2u l=0.13u $ switch, wide so that xn2 sets the current up to code 255
 xp1 slow in vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rising edge
 xn3 slow out vss vss sg13_lv_nmos w=0.15u l=0.2u $ keeper, finishes the ramp after out rises
-xp4 out slow vdd vdd sg13_lv_pmos w=2u l=0.13u $ restores the ramp, input of the next stage
-xn4 out slow vss vss sg13_lv_nmos w=1u l=0.13u $ restores the ramp, input of the next stage
+xp4 out slow vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the ramp, full swing in 100 ps pulses at ss
+xn4 out slow vss vss sg13_lv_nmos w=2u l=0.13u $ restores the ramp, full swing in 100 ps pulses at ss
 .ends dcc_fall
 
 .subckt dcc_flop d clk q qn vdd vss

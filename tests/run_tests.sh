@@ -30,6 +30,7 @@ run python3 tests/test_channel.py
 run python3 tests/test_lane.py
 run python3 tests/test_serialiser.py
 run python3 tests/test_nearend.py
+run python3 tests/test_corrector.py
 run build/logic/test_plant
 run build/duty/test_duty tests/cases
 run python3 tests/test_detector.py

@@ -32,8 +32,9 @@ constexpr double replay_stop = 300e-9;
 constexpr double ramp_span = 40e-3;
 constexpr double ramp_stop = 0.5e-6;
 
-// a 0.2 ns step once stopped a ramp at ss with a time step too small on ckp
-constexpr double ramp_step = 0.1e-9;
+// a 0.2 ns step once stopped a ramp at ss, and a 0.1 ns step one at ff, with a time step too small on ckp while the
+// latch resolved a flip right at a strobe
+constexpr double ramp_step = 0.05e-9;
 
 // each code holds until the mean of ckp less ckn moves by less than settle_step in each of two
 // periods; the corrector's bias settles with a time constant of about 2 ns at tt

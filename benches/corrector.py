@@ -1,0 +1,349 @@
+"""Duty-cycle corrector: ckp duty against code and input duty, its span and step, and its response to code steps."""
+
+import os
+import pathlib
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from common import crossings, fail, includes, simulate, table  # noqa: E402
+
+PERIOD = 800e-12
+EDGE = 40e-12
+RESET_RELEASE = 2.05e-9
+START_CYCLES = 6
+TAIL_CYCLES = 4
+MEASURE_CYCLES = 2
+
+# The chain delays the rising edge by about 3 cycles at ss, and the code current settles in under two more.
+SETTLE_CYCLES = 5
+DUTY_SETTLE_CYCLES = 4
+
+# A jump of 20 codes or more still moves the edges after five cycles at ss, so the duty table, the duty at the
+# codes that the search asks for and the first code of each step pair settle longer.
+TABLE_SETTLE_CYCLES = 14
+
+# The code register starts in an unknown state, and a step from it across the whole range takes about 10 ns to
+# settle, so the first segment of every run is held this many cycles longer.
+FIRST_EXTRA_CYCLES = 12
+
+# the code pins change this far into a segment, a fixed phase of the input clock
+CODE_PHASE = 0.3
+
+# 2:1 stages and the clock wire, so that ckp and ckn carry 80 ff each, or the divider and 60 ff
+CLOCK_LOAD = 80e-15
+DIVIDER_SIDE_LOAD = 60e-15
+
+SPAN_LOW = [0.50 - 0.01 * step for step in range(11)]
+SPAN_HIGH = [0.50 + 0.01 * step for step in range(11)]
+TABLE_DUTIES = (0.42, 0.45, 0.58)
+TABLE_CODES = (0, 128, 255)
+
+# The delay of a current-starved stage goes as one over its current, so the gain is widest at code 0: every code
+# from 0 to 8 is taken there. Elsewhere the pairs across the carries of bits 5, 6 and 7 and at the top end find
+# the largest step that the binary weights add.
+STEP_DUTY = 0.50
+STEP_PAIRS = [(code, code + 1) for code in range(8)] + [(31, 32), (63, 64), (127, 128), (191, 192), (254, 255)]
+
+# code steps across the mid-scale carry and both ends, each landing at another phase of the cycle
+GLITCH_DUTY = 0.45
+GLITCH_CODES = (127, 128, 127, 0, 255, 0, 255, 128)
+GLITCH_PHASES = (0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
+GLITCH_CYCLES = 5
+
+
+def code_levels(code, vdd):
+    if int(code) != code or not 0 <= code <= 255:
+        fail(f"code {code} is outside 0 to 255")
+    return [vdd * ((int(code) >> bit) & 1) for bit in range(8)]
+
+
+def clock_cycle(start, duty, vdd):
+    high = duty * PERIOD - EDGE
+    rise = start + 0.1 * PERIOD
+    return [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + high, vdd), (rise + 2 * EDGE + high, 0.0)]
+
+
+def clock_points(vdd, segments):
+    """PWL points of the input clock for segments of (input duty, cycles), 50% to 50% high time duty * PERIOD."""
+    points = [(0.0, 0.0)]
+    time = 0.0
+    for duty, cycles in [(0.5, START_CYCLES)] + segments + [(segments[-1][0], TAIL_CYCLES)]:
+        if not 0.2 <= duty <= 0.8:
+            fail(f"an input duty of {duty} is outside 20 to 80%")
+        for _ in range(cycles):
+            points += clock_cycle(time, duty, vdd)
+            time += PERIOD
+    return points, time
+
+
+def code_points(vdd, segments, phases):
+    """PWL points of each code pin: the first code from the start, then each segment's code from its phase on."""
+    previous = code_levels(segments[0][1], vdd)
+    pins = [[(0.0, level)] for level in previous]
+    time = START_CYCLES * PERIOD
+    for index, (_, code, cycles) in enumerate(segments):
+        levels = code_levels(code, vdd)
+        change = time + (phases[index] if phases else CODE_PHASE) * PERIOD
+        for pin, (old, new) in enumerate(zip(previous, levels)):
+            pins[pin] += [(change, old), (change + EDGE, new)]
+        previous = levels
+        time += cycles * PERIOD
+    return pins
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def deck(vdd, segments, name, divider=False, phases=None):
+    """One transient: each segment is (input duty, code, cycles)."""
+    clock, stop = clock_points(vdd, [(duty, cycles) for duty, _, cycles in segments])
+    pins = code_points(vdd, segments, phases)
+    code_pins = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    load = DIVIDER_SIDE_LOAD if divider else CLOCK_LOAD
+    if divider:
+        loads = ["xdivider ckp ckn rst c625p c625n c312p c312n vdd 0 clk_div",
+                 *[f"xload{net} {net} 0 cparasitic c=10f" for net in ("c625p", "c625n", "c312p", "c312n")]]
+        saved = "v(ckp) v(ckn) v(ck_pad) v(c625p) i(vsupply)"
+    else:
+        loads = []
+        saved = "v(ckp) v(ckn) v(ck_pad) i(vsupply)"
+    return "\n".join([
+        f"* corrector at {os.environ.get('SIGNOFF_CORNER', 'the given corner')}",
+        *includes(stdcells=True),
+        f"vsupply vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        "",
+        "* bench clock through 50 ohm and the pad's 150 ff",
+        f"vclock clock_source 0 {pwl(clock)}",
+        "rclock clock_source ck_pad 50",
+        "cclock ck_pad 0 150f",
+        "",
+        "* code pins and divider reset from logic cells",
+        *[f"vcode{bit} code{bit}_source 0 {pwl(pins[bit])}" for bit in range(8)],
+        *[f"xcode{bit} code{bit} code{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(8)],
+        f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + EDGE} 0)",
+        "xreset rst reset_source vdd_logic 0 sg13g2_buf_1",
+        "",
+        "xreceiver ck_pad ck vdd 0 clk_in",
+        f"xcorrector ck {code_pins} ckp ckn vdd 0 dcc",
+        *loads,
+        f"xloadp ckp 0 cparasitic c={load:.3g}",
+        f"xloadn ckn 0 cparasitic c={load:.3g}",
+        "",
+        f".tran 1p {stop:.6e} 0 6p",
+        ".control",
+        "run",
+        f"wrdata {name}.txt {saved}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def cycles_in(rows, level, start, stop):
+    """High and low times of each whole cycle whose rising edge lies in [start, stop); a cycle with other than
+    one falling edge fails."""
+    rising = crossings(rows, level, True)
+    falling = crossings(rows, level, False)
+    highs, lows = [], []
+    for first, second in zip(rising, rising[1:]):
+        if not start <= first < stop:
+            continue
+        between = [time for time in falling if first < time < second]
+        if len(between) != 1:
+            fail(f"the cycle at {first * 1e9:.3f} ns holds {len(between)} falling edges")
+        highs.append(between[0] - first)
+        lows.append(second - between[0])
+    return highs, lows
+
+
+def window_duty(rows, level, start, stop, expected, stuck=False, last=False):
+    """(duty, high, low) averaged over the window's cycles; fails unless exactly expected cycles are found, or with
+    last, expected or one more, of which the last expected are taken. With stuck, a waveform that stays on one side
+    of level through the window gives a duty of 0 or 1."""
+    highs, lows = cycles_in(rows, level, start, stop)
+    if last and len(highs) == expected + 1:
+        highs, lows = highs[1:], lows[1:]
+    if not highs and stuck:
+        inside = [value for time, value in rows if start <= time < stop]
+        if inside and all(value > level for value in inside):
+            return 1.0, stop - start, 0.0
+        if inside and all(value < level for value in inside):
+            return 0.0, 0.0, stop - start
+    if len(highs) != expected:
+        fail(f"{len(highs)} cycles between {start * 1e9:.3f} and {stop * 1e9:.3f} ns where {expected} were expected")
+    high = sum(highs) / len(highs)
+    low = sum(lows) / len(lows)
+    return high / (high + low), high, low
+
+
+def signal(rows, index):
+    return [(row[0], row[index]) for row in rows]
+
+
+def segment_ends(segments):
+    time = START_CYCLES * PERIOD
+    ends = []
+    for _, _, cycles in segments:
+        time += cycles * PERIOD
+        ends.append(time)
+    return ends
+
+
+def sweep(run, name, vdd, segments, stuck=False):
+    """Simulates segments of (input duty, code, cycles) in one transient; (duty, high, low) of ckp for each, from
+    the last MEASURE_CYCLES cycles of the segment, and the rows of the run."""
+    for _, _, cycles in segments:
+        if cycles <= MEASURE_CYCLES:
+            fail(f"a segment of {cycles} cycles leaves none to settle")
+    duty, code, cycles = segments[0]
+    segments = [(duty, code, cycles + FIRST_EXTRA_CYCLES)] + list(segments[1:])
+    simulate(run, name, deck(vdd, segments, name))
+    rows = table(pathlib.Path(run) / f"{name}.txt", 4)
+    ckp = signal(rows, 1)
+    # The window is a cycle longer than the cycles it takes, because the edges may still drift by a picosecond or
+    # so a cycle and one may sit on the window's start.
+    found = [window_duty(ckp, vdd / 2, end - (MEASURE_CYCLES + 1) * PERIOD, end, MEASURE_CYCLES, stuck, last=True)
+             for end in segment_ends(segments)]
+    return found, rows
+
+
+def duty_at_codes(run, vdd, input_duty, codes):
+    """ckp duty as a fraction at each code, input duty held, one transient at the environment's corner."""
+    codes = list(codes)
+    if not codes:
+        fail("no codes were asked for")
+    segments = [(input_duty, code, TABLE_SETTLE_CYCLES + MEASURE_CYCLES) for code in codes]
+    found, _ = sweep(run, f"duty_{round(input_duty * 1000)}", vdd, segments)
+    return {code: duty for code, (duty, _, _) in zip(codes, found)}
+
+
+def span(low_side, high_side):
+    """Lowest and highest input duty squared, each side a list of (input duty, duty at code 0, duty at code 255)
+    from 50% outward; the span ends before the first input duty that code 0 and code 255 do not bracket."""
+    ends = []
+    for side in (low_side, high_side):
+        reached = None
+        for input_duty, at_zero, at_top in side:
+            if not at_zero < 0.5 < at_top:
+                break
+            reached = input_duty
+        if reached is None:
+            fail("codes 0 and 255 do not bracket 50% at a 50% input")
+        ends.append(reached)
+    return ends
+
+
+def largest_step(pairs, even_odd):
+    """Largest change of even-odd between the codes of each pair, and the pair; even_odd maps code to signed
+    high less low time."""
+    worst = None
+    for first, second in pairs:
+        step = abs(even_odd[second] - even_odd[first])
+        if worst is None or step > worst[0]:
+            worst = (step, first, second)
+    if worst is None:
+        fail("no code pairs to compare")
+    return worst
+
+
+def monotonic(codes, duties):
+    """True when duty never falls from one code to the next higher one in the list."""
+    ordered = sorted(zip(codes, duties))
+    return all(second[1] >= first[1] for first, second in zip(ordered, ordered[1:]))
+
+
+def crossing_skew(ckp, ckn, level, start):
+    """Largest distance from a ckp crossing to the nearest opposite crossing of ckn, after start."""
+    worst = 0.0
+    for rising in (True, False):
+        mine = [time for time in crossings(ckp, level, rising) if time > start]
+        theirs = crossings(ckn, level, not rising)
+        if not mine or not theirs:
+            fail("ckp or ckn does not cross")
+        for time in mine:
+            worst = max(worst, min(abs(other - time) for other in theirs))
+    return worst
+
+
+def irregular(edges, period):
+    """Intervals between rising edges outside half to one and a half periods: each is an edge lost or added."""
+    return len([1 for first, second in zip(edges, edges[1:]) if not 0.5 * period < second - first < 1.5 * period])
+
+
+def glitch_run(run, vdd):
+    """Code steps across the carry and both ends at eight phases, with the divider on ckp and ckn: irregular
+    divider and ckp periods and the narrowest ckp pulse after the start."""
+    segments = [(GLITCH_DUTY, code, GLITCH_CYCLES) for code in GLITCH_CODES]
+    simulate(run, "glitch", deck(vdd, segments, "glitch", divider=True, phases=GLITCH_PHASES))
+    rows = table(pathlib.Path(run) / "glitch.txt", 5)
+    start = START_CYCLES * PERIOD
+    level = vdd / 2
+    ckp = signal(rows, 1)
+    rising = [time for time in crossings(ckp, level, True) if time > start]
+    divided = [time for time in crossings(signal(rows, 4), level, True) if time > start]
+    edges = sorted(rising + [time for time in crossings(ckp, level, False) if time > start])
+    expected = len(segments) * GLITCH_CYCLES
+    if len(rising) < expected or len(divided) < expected // 2:
+        fail(f"{len(rising)} ckp and {len(divided)} divider cycles in the code-step run, {expected} expected")
+    return {
+        "divider_edges_missing": irregular(divided, 2 * PERIOD),
+        "ckp_edges_missing": irregular(rising, PERIOD),
+        "min_pulse_ps": min(second - first for first, second in zip(edges, edges[1:])) * 1e12,
+    }
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {}
+
+    # span at codes 0 and 255
+    low_segments = [(duty, 255, DUTY_SETTLE_CYCLES + MEASURE_CYCLES) for duty in SPAN_LOW]
+    high_segments = [(duty, 0, DUTY_SETTLE_CYCLES + MEASURE_CYCLES) for duty in SPAN_HIGH]
+    at_top, _ = sweep(run, "span_top", vdd, low_segments, stuck=True)
+    at_zero, _ = sweep(run, "span_zero", vdd, high_segments, stuck=True)
+    middle_zero = at_zero[0][0]
+    middle_top = at_top[0][0]
+    low, high = span([(duty, middle_zero, found[0]) for duty, found in zip(SPAN_LOW, at_top)],
+                     [(duty, found[0], middle_top) for duty, found in zip(SPAN_HIGH, at_zero)])
+    figures["span_low_pct"] = low * 100
+    figures["span_high_pct"] = high * 100
+
+    # duty table, power and crossings
+    segments = [(duty, code, TABLE_SETTLE_CYCLES + MEASURE_CYCLES) for duty in TABLE_DUTIES for code in TABLE_CODES]
+    found, rows = sweep(run, "table", vdd, segments)
+    for (duty, code, _), (measured, _, _) in zip(segments, found):
+        figures[f"duty_in{round(duty * 100)}_code{code}_pct"] = measured * 100
+    start = START_CYCLES * PERIOD
+    current = [row[4] for row in rows if row[0] >= start]
+    figures["power_mw"] = -sum(current) / len(current) * vdd * 1e3
+    figures["crossing_skew_ps"] = crossing_skew(signal(rows, 1), signal(rows, 2), vdd / 2, start) * 1e12
+
+    # step over code pairs at 50% input
+    codes = sorted({code for pair in STEP_PAIRS for code in pair})
+    segments = [(STEP_DUTY, code, (SETTLE_CYCLES if code - before == 1 else TABLE_SETTLE_CYCLES) + MEASURE_CYCLES)
+                for before, code in zip([-1] + codes, codes)]
+    found, _ = sweep(run, "step", vdd, segments)
+    even_odd = {code: high - low for code, (_, high, low) in zip(codes, found)}
+    step, first, second = largest_step(STEP_PAIRS, even_odd)
+    figures["step_max_ps"] = step * 1e12
+    figures["step_max_code"] = first
+    figures["monotonic"] = 1 if monotonic(codes, [duty for duty, _, _ in found]) else 0
+    figures["duty_in50_code0_pct"] = found[codes.index(0)][0] * 100
+    figures["duty_in50_code255_pct"] = found[codes.index(255)][0] * 100
+
+    # code steps with the divider
+    figures.update(glitch_run(run, vdd))
+
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

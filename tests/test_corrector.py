@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+import contextlib
+import importlib.util
+import io
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from tally import check, check_near, summary  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PERIOD = 800e-12
+
+
+def load(name, path):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+corrector = load("corrector_bench", ROOT / "benches" / "corrector.py")
+
+
+def check_fails(action, name):
+    message = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(message):
+            result = action()
+    except SystemExit as error:
+        check(error.code not in (0, None) and message.getvalue().strip(), f"{name}: exit {error.code} with a message")
+        return
+    except (ValueError, OSError):
+        check(True, name)
+        return
+    check(False, f"{name} (no error, gave {result!r:.60})")
+
+
+def waveform(name):
+    return corrector.table(CASES / name, 1)
+
+
+# duty and even-odd of a known clock
+
+# corrector_duty40.txt is a 1.2 V clock of 800 ps with a 320 ps high time between half-swing points, its rising
+# half-swing points at 100 ps plus whole periods
+def test_known_duty():
+    rows = waveform("corrector_duty40.txt")
+    duty, high, low = corrector.window_duty(rows, 0.6, 0.0, 4 * PERIOD, 4)
+    check_near(duty, 0.40, 1e-4, "duty of the 40% case")
+    check_near(high - low, -160e-12, 0.1e-12, "even-odd of the 40% case is high less low, negative")
+    rows = waveform("corrector_duty60.txt")
+    duty, high, low = corrector.window_duty(rows, 0.6, 0.0, 4 * PERIOD, 4)
+    check_near(duty, 0.60, 1e-4, "duty of the 60% case")
+    check_near(high - low, 160e-12, 0.1e-12, "even-odd of the 60% case is positive")
+
+
+def test_cycle_count():
+    rows = waveform("corrector_duty40.txt")
+    check_fails(lambda: corrector.window_duty(rows, 0.6, 0.0, 4 * PERIOD, 3), "a window with a cycle too many")
+    check_fails(lambda: corrector.window_duty(rows, 0.6, 0.0, 4 * PERIOD, 5), "a window with a cycle too few")
+    duty, high, _ = corrector.window_duty(rows, 0.6, 0.0, 4 * PERIOD, 3, last=True)
+    check_near(high, 320e-12, 0.1e-12, "the last three of four cycles")
+    check_fails(lambda: corrector.window_duty(rows, 0.6, 0.0, 4 * PERIOD, 2, last=True), "two cycles too many")
+
+
+def test_stuck():
+    rows = [(time * 1e-12, 1.2) for time in range(0, 4000, 10)]
+    check(corrector.window_duty(rows, 0.6, 0.0, 3e-9, 2, stuck=True)[0] == 1.0, "a clock stuck high is 100%")
+    rows = [(time * 1e-12, 0.0) for time in range(0, 4000, 10)]
+    check(corrector.window_duty(rows, 0.6, 0.0, 3e-9, 2, stuck=True)[0] == 0.0, "a clock stuck low is 0%")
+    check_fails(lambda: corrector.window_duty(rows, 0.6, 0.0, 3e-9, 2), "a stuck clock where none is allowed")
+
+
+def test_garbled():
+    rows = waveform("corrector_runt.txt")
+    check_fails(lambda: corrector.window_duty(rows, 0.6, 0.0, 5 * PERIOD, 5), "a runt pulse inside a cycle")
+    check_fails(lambda: waveform("corrector_garbled.txt"), "a garbled waveform file")
+    check_fails(lambda: waveform("corrector_missing.txt"), "a missing waveform file")
+
+
+# figures over codes and input duties
+
+def test_largest_step():
+    even_odd = {0: -300e-12, 1: -297e-12, 2: -292e-12, 3: -291e-12}
+    step, first, second = corrector.largest_step([(0, 1), (1, 2), (2, 3)], even_odd)
+    check_near(step, 5e-12, 1e-16, "largest step")
+    check((first, second) == (1, 2), "the pair of the largest step")
+    step, first, _ = corrector.largest_step([(2, 3), (1, 2), (0, 1)], even_odd)
+    check(first == 1, "the largest step in the other order")
+    falling = {0: 10e-12, 1: 6e-12, 2: 4e-12}
+    check_near(corrector.largest_step([(0, 1), (1, 2)], falling)[0], 4e-12, 1e-16, "a step of falling even-odd")
+    check_fails(lambda: corrector.largest_step([], even_odd), "no pairs")
+
+
+def test_span():
+    low_side = [(0.50, 0.30, 0.70), (0.49, 0.30, 0.60), (0.48, 0.30, 0.49), (0.47, 0.30, 0.55)]
+    high_side = [(0.50, 0.30, 0.70), (0.51, 0.45, 0.70), (0.52, 0.51, 0.70)]
+    check(corrector.span(low_side, high_side) == [0.49, 0.51], "span ends before the first miss")
+    check(corrector.span(high_side, low_side) == [0.51, 0.49], "span with the sides swapped")
+    check_fails(lambda: corrector.span([(0.50, 0.55, 0.70)], high_side), "no bracket at 50%")
+
+
+def test_monotonic():
+    check(corrector.monotonic([0, 1, 2], [0.30, 0.31, 0.33]), "rising duty is monotonic")
+    check(not corrector.monotonic([0, 1, 2], [0.30, 0.32, 0.31]), "a falling step is caught")
+    check(not corrector.monotonic([2, 1, 0], [0.33, 0.34, 0.30]), "a falling step is caught in the other order")
+
+
+def test_crossing_skew():
+    ckp = waveform("corrector_duty40.txt")
+    late = waveform("corrector_duty40_late.txt")
+    ckn = [(time, 1.2 - value) for time, value in late]
+    check_near(corrector.crossing_skew(ckp, ckn, 0.6, 0.0), 12e-12, 0.1e-12, "skew of a ckn 12 ps early")
+    check_near(corrector.crossing_skew(ckn, ckp, 0.6, 0.0), 12e-12, 0.1e-12, "skew in the other order")
+
+
+def test_irregular():
+    edges = [index * PERIOD for index in range(6)]
+    check(corrector.irregular(edges, PERIOD) == 0, "regular edges")
+    check(corrector.irregular(edges[:3] + edges[4:], PERIOD) == 1, "a lost edge")
+    check(corrector.irregular(sorted(edges + [2.2 * PERIOD]), PERIOD) == 1, "an added edge leaves a short interval")
+    check(corrector.irregular([0.0, 2 * PERIOD, 4 * PERIOD], 2 * PERIOD) == 0, "divided edges at twice the period")
+
+
+def test_stimulus():
+    points, stop = corrector.clock_points(1.2, [(0.42, 2)])
+    check_near(stop, (corrector.START_CYCLES + 2 + corrector.TAIL_CYCLES) * PERIOD, 1e-15, "clock length")
+    half = corrector.crossings(points, 0.6, True)
+    fall = corrector.crossings(points, 0.6, False)
+    index = corrector.START_CYCLES
+    check_near(fall[index] - half[index], 0.42 * PERIOD, 1e-15, "42% input high time between half-swing points")
+    pins = corrector.code_points(1.2, [(0.5, 1, 5), (0.5, 128, 5)], None)
+    check(pins[0][0][1] == 1.2 and pins[7][0][1] == 0.0, "code 1 at the start, bit 0 high")
+    check(pins[0][-1][1] == 0.0 and pins[7][-1][1] == 1.2, "code 128 after the step, bit 7 high")
+    check_fails(lambda: corrector.code_levels(256, 1.2), "a code above 255")
+
+
+for test in (test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step, test_span,
+             test_monotonic, test_crossing_skew, test_irregular, test_stimulus):
+    try:
+        with contextlib.redirect_stderr(io.StringIO()):
+            test()
+    except (Exception, SystemExit) as error:
+        check(False, f"{test.__name__} stopped on {type(error).__name__} '{error}'")
+
+sys.exit(summary())
