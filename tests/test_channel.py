@@ -9,7 +9,7 @@ import warnings
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from tally import check, check_near, summary  # noqa: E402
+from tally import check, check_near, guarded, summary  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -27,13 +27,6 @@ def check_fails(action, name):
         check(True, name)
         return
     check(False, f"{name} (no error, gave {result!r:.60})")
-
-
-def guarded(name, body):
-    try:
-        body()
-    except Exception as error:
-        check(False, f"{name} stopped on '{error}'")
 
 
 # synthetic far-end pulse

@@ -1,40 +1,18 @@
 #!/usr/bin/env python3
 import contextlib
-import importlib.util
 import io
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from tally import check, check_near, summary  # noqa: E402
+from tally import check, check_near, check_fails, load, summary  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PERIOD = 800e-12
 
 
-def load(name, path):
-    specification = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 corrector = load("corrector_bench", ROOT / "benches" / "corrector.py")
-
-
-def check_fails(action, name):
-    message = io.StringIO()
-    try:
-        with contextlib.redirect_stderr(message):
-            result = action()
-    except SystemExit as error:
-        check(error.code not in (0, None) and message.getvalue().strip(), f"{name}: exit {error.code} with a message")
-        return
-    except (ValueError, OSError):
-        check(True, name)
-        return
-    check(False, f"{name} (no error, gave {result!r:.60})")
 
 
 def waveform(name):

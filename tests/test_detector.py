@@ -1,23 +1,15 @@
 #!/usr/bin/env python3
 import contextlib
-import importlib.util
 import io
 import math
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from tally import check, check_near, summary  # noqa: E402
+from tally import check, check_near, load, summary  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-def load(name, path):
-    specification = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
 
 
 detector = load("detector_bench", ROOT / "benches" / "detector.py")

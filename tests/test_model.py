@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-import contextlib
-import importlib.util
-import io
 import math
 import os
 import pathlib
@@ -9,42 +6,13 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from tally import check, check_near, summary  # noqa: E402
+from tally import check, check_near, check_fails, guarded, load, summary  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 
-def load(name, path):
-    specification = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 model = load("model_bench", ROOT / "benches" / "model.py")
-
-
-def check_fails(action, name):
-    message = io.StringIO()
-    try:
-        with contextlib.redirect_stderr(message):
-            result = action()
-    except SystemExit as error:
-        check(error.code not in (0, None) and message.getvalue().strip(), f"{name}: exit {error.code} with a message")
-        return
-    except (ValueError, OSError):
-        check(True, name)
-        return
-    check(False, f"{name} (no error, gave {result!r:.60})")
-
-
-def guarded(name, body):
-    try:
-        with contextlib.redirect_stderr(io.StringIO()):
-            body()
-    except (Exception, SystemExit) as error:
-        check(False, f"{name} stopped on {type(error).__name__} '{error}'")
 
 
 # a synthetic driver: each unit moves the far end by STEP with a first-order edge DELAY after the input edge
