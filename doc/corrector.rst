@@ -27,7 +27,7 @@ Eight flip-flops load the code on the rising edge of ckn, which is the falling e
 rather than a separate clock buffer, so their clock has the full swing of the output for every code, and ckp
 carries a dummy of the same gate area. The steered current changes the slope of a ramp and never reverses it, so
 a code step that lands during a ramp should move that edge part of the way without a runt pulse. The bench's
-code-step transient with the divider checks this, and it has not been run yet.
+code-step transient with the divider checks this, and it found no missing edge at any corner.
 
 Testbench
 ---------
@@ -50,37 +50,44 @@ irregular periods of ckp and of the divider's c625p and the narrowest pulse of c
 Results
 -------
 
-The figures below are from the schematic with junction areas and estimated wire loads. The span at ss comes from
-``signoff sim`` of the corrector bench at ss_1v14_125c, whose later duty table failed its own settling check, so
-that run printed no figures and its span was read from the same run's waveforms. The step at ss comes from the
-bench's step transient run alone on the netlist and header that ``signoff sim`` wrote. Only its codes 0 to 8 had
-settled, to 0.15 ps a cycle, and the steps between them were 1.3 to 2.9 ps, 2.3 ps a code on average, so the
-largest step at ss is at least 2.9 ps and over the 2.5 ps that the architecture allows. The bench was not run to its
-end at any corner, and tt and ff were not run with this circuit.
+The figures below are from the schematic with junction areas and estimated wire loads, from one run of the
+corrector bench at each corner (``signoff sim`` of the bench, as ``make corrector`` runs it). The duty table and
+the first code of each step pair settle 14 cycles. The step is taken over codes 0 to 8 and the carries of bits 5,
+6 and 7 and at 254 to 255, as above.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Span of input duty
-     - Code 255 at 40% input
-     - Code 0 at 60% input
      - Largest step of even-odd
+     - Monotonic
+     - Code-step transient
+     - Power of clk_in and dcc
+   * - tt_1v20_25c
+     - 40 to 60%
+     - 3.1 ps (at code 31)
+     - no
+     - no missing edge, narrowest pulse 282 ps
+     - 3.98 mW
    * - ss_1v14_125c
      - 40 to 60%
-     - 50.9%
-     - 43.6%
-     - 2.9 ps (codes 7 to 8)
-   * - tt_1v20_25c
-     - not run
-     -
-     -
-     -
+     - 7.0 ps (at the mid-scale carry, 127 to 128)
+     - no
+     - no missing edge, narrowest pulse 290 ps
+     - 3.40 mW
    * - ff_1v26_m40c
-     - not run
-     -
-     -
-     -
+     - 41 to 60%
+     - 2.0 ps (at code 7)
+     - no
+     - no missing edge, narrowest pulse 280 ps
+     - 4.53 mW
+
+The step exceeds 2.5 ps at tt and ss, the code is not monotonic across a carry at every corner, and the span at ff
+misses 40% by a point, so the corrector stands in signoff/pending. The ckp duties at codes 0, 128 and 255 with a
+45% input are 31.0, 45.6 and 56.4% at tt, 30.2, 44.4 and 55.5% at ss and 33.0, 45.7 and 54.9% at ff. The crossing
+skew between ckp and ckn is 10.4 ps at tt, 13.2 ps at ss and 6.5 ps at ff, and it is what leaves the even-odd rows
+unmet (README).
 
 While the circuit was sized, single transients at 50% input with the code held from the start gave these ckp
 duties, from the schematic.

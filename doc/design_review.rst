@@ -32,8 +32,8 @@ or not met yet, the row says so, and the part stands in signoff/pending.
        flips can be one code off, giving 11.5 ps or more of even-odd residue.
      - Blocking
      - 8-bit monotonic corrector, step at most 2.5 ps at ss, span at least 40 to 60% at ff.
-     - The corrector bench (make corrector, doc/corrector.rst) and the even_odd rows of the duty bench. The step
-       at ss is 2.9 ps and the bench has not run to its end at tt and ff, so both stand in signoff/pending.
+     - The corrector bench (make corrector, doc/corrector.rst) and the even_odd rows of the duty bench. The
+       largest step is 3.1 ps at tt, 7.0 ps at ss and 2.0 ps at ff, and both stand in signoff/pending.
    * - 3
      - At ff with 42% input one flip lies at code 0, the search ends there, the error rule applies mid-scale and
        128 ps of even-odd remains.
@@ -82,7 +82,8 @@ or not met yet, the row says so, and the part stands in signoff/pending.
      - Risk
      - The code is registered into the corrector on the output edge that it does not move.
      - The corrector bench's code-step transient with the divider (min_pulse_ps, divider_edges_missing), which
-       has not run yet. The code register now loads on ckn.
+       found no missing edge and a narrowest ckp pulse of 280 to 290 ps at the three corners. The code register
+       now loads on ckn.
    * - 10
      - The bias wait is only a timer, so a latched-up level loop passes unseen, and with no bench clock the
        register port on clk312 cannot be read.
@@ -136,8 +137,8 @@ or not met yet, the row says so, and the part stands in signoff/pending.
        the rail, and the gain fell 2.4 to 1 across the codes.
      - Blocking
      - The code register takes ckn, the gain is more even (1.4 to 1), and both edges pass nmos ramps.
-     - The corrector bench (make corrector). At ss the corrector now squares 40 to 60%, with a step of 2.9 ps
-       against 2.5 ps, and it has not run to its end at tt and ff (signoff/pending).
+     - The corrector bench (make corrector). The corrector now squares 40 to 60% at tt and ss and 41 to 60% at
+       ff, with a largest step of 7.0 ps at ss against 2.5 ps (signoff/pending).
    * - 18
      - Replica currents, headroom and start-up delays were quoted with no run behind them.
      - Risk

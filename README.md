@@ -27,7 +27,7 @@ found.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of
-`signoff run signoff/lane.toml` on a clean clone on 2026-12-20 (`.ci/run`), unless its row names another run. The
+`signoff run signoff/lane.toml` in `.ci/run` on a clean clone, unless its row names another run. The
 model rows come from the link model, with its parameters taken from block simulations at the same corner in the same
 run. The lane runs at the de-emphasis and corrector codes that the Verilated logic found on the model, with the
 logic's PRBS7 bytes.
@@ -40,15 +40,15 @@ logic's PRBS7 bytes.
 | Energy per bit, clock input to pad (lane) | 4.57 pJ/bit | 3.87 pJ/bit | 5.41 pJ/bit | at most 10 pJ/bit at tt |
 | Model against transistors, far-end eye height (lane) | 2.3% | 1.9% | 1.2% | at most 20% |
 | Codes found on the model, FFE and corrector (lane) | 10, 173 | 10, 181 | 10, 181 | |
-| Training failures (model) | MODEL_TT | 0 | 0 | 0 |
-| Eye height at 1e-12 over the 18 dB line, estimate (model) | STRETCH_TT | STRETCH_SS | STRETCH_FF | at least 20 mV, stretch |
+| Training failures (model) | 0 | 0 | 0 | 0 |
+| Eye height at 1e-12 over the 18 dB line, estimate (model) | 35.7 mV | 30.0 mV | 41.6 mV | at least 20 mV, stretch |
 | De-emphasis reached in steps of at most 2 dB (nearend) | 10.48 dB | 10.55 dB | 10.57 dB | at least 9 dB at ss |
 | Largest de-emphasis step (nearend) | 1.66 dB | 1.58 dB | 1.74 dB | at most 2 dB at ss |
 | De-emphasis at code 0 (nearend) | 0.06 dB | 0.06 dB | 0.06 dB | at most 0.5 dB at ss |
 | Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.614 V | 0.577 V | 0.638 V | 0.54 to 0.66 V |
-| Common mode, worst of 10 mismatch samples (nearend) | CM_MM | | | 0.54 to 0.66 V |
+| Common mode, 10 mismatch samples at tt (nearend) | 0.592 to 0.625 V | | | 0.54 to 0.66 V |
 | Even-odd after correction, 42, 45 and 58% input (duty) | not measured | 14.6, 15.7, 14.7 ps | 7.9, 8.9, 9.1 ps | at most 10 ps, unmet |
-| Even-odd, worst of 10 mismatch samples at 45% (duty) | EO_MM | | | at most 10 ps, unmet |
+| Even-odd, 10 mismatch samples at tt and 45% (duty) | 8.2 to 16.1 ps, one sample not measured | | | at most 10 ps, unmet |
 
 The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
 current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
@@ -73,22 +73,24 @@ yet, so these rows are met on the schematic only. The even-odd rows are not met:
 exact complement of ckp, so the detector balances its averages with ckp near 48.8% duty, and the duty bench measures
 even-odd at the main 2:1 output rather than at the pad. At tt the duty bench's offset ramp stopped on a time step
 too small in this run, so no tt figure was measured. The corrector bench (`make corrector`, doc/corrector.rst)
-gives a largest step of 3.1 ps at tt, 7.0 ps at ss and 2.0 ps at ff against 2.5 ps, with its span at 40 to 60%.
+gives a largest step of 3.1 ps at tt, 7.0 ps at ss and 2.0 ps at ff against 2.5 ps, with its span 40 to 60% at
+tt and ss and 41 to 60% at ff.
 signoff/pending lists every unmet row and unbuilt part, and doc/crossed_corners.rst the blocks' runs at crossed
 corners.
 
-The CI run took CI_TIME on this machine's 8 cores. The CPU minutes of one run of each bench, measured in that run
-(each run is one single-threaded process), are below.
+The CI run took 41 minutes on this machine's 8 cores (251 CPU minutes), against the 30 minutes aimed at, and the
+duty bench's 19 runs are the largest share. The minutes of one run of each bench in that run are below, as the
+elapsed time of each single-threaded run, which bounds its CPU time.
 
-| Bench | Runs in CI | CPU minutes a run |
+| Bench | Runs in CI | Minutes a run |
 |---|---|---|
 | lane (the model's training, then the transistor lane) | 3 corners | 23.6 to 24.1 |
-| model | 3 corners | MODEL_MIN |
+| model | 3 corners | 13.7 to 14.0 |
 | duty | 3 corners at 3 input duties, 10 mismatch samples | 5.0 to 8.8 |
 | nearend | 3 corners, 10 mismatch samples | 1.4 to 2.2 |
-| serialiser | 3 corners at 3 clock duties | 2.0 to 3.5 |
+| serialiser | 3 corners at 3 clock duties | 1.8 to 2.3 |
 | logic | once | under 0.1 |
-| channel | once | 0.1 |
+| channel | 3 corners | 0.1 |
 
 ## Commands
 
