@@ -243,11 +243,11 @@ def test_sweep():
 # settled state as operating-point hints
 
 def test_nodesets():
-    hints = nearend.nodesets((CASES / "nearend_settled_good.raw").read_text())
+    hints = nearend.nodesets((CASES / "nearend_settled_good.txt").read_text())
     check(hints == [".nodeset v(xdriver.ct)=0.6045", ".nodeset v(padp)=0.5047"],
           f"hints from the last point, line and device-internal nodes and currents left out: {hints}")
-    check_fails(lambda: nearend.nodesets((CASES / "nearend_settled_garbled.raw").read_text()), "a garbled raw file")
-    check_fails(lambda: nearend.nodesets((CASES / "nearend_settled_short.raw").read_text()), "a raw file cut within its last point")
+    check_fails(lambda: nearend.nodesets((CASES / "nearend_settled_garbled.txt").read_text()), "a garbled raw file")
+    check_fails(lambda: nearend.nodesets((CASES / "nearend_settled_short.txt").read_text()), "a raw file cut within its last point")
     check_fails(lambda: nearend.nodesets(""), "an empty raw file")
 
 
