@@ -216,6 +216,14 @@ Operating point with en high in a mismatch sample
    pad's ESD diode. The nearend bench settles the driver in a short run from en low first and passes its node
    voltages as node sets.
 
+A figure garbled by a solver note
+   At ff, ngspice's note on gmin stepping landed inside a printed line and garbled a figure. The nearend bench
+   writes its operating-point figures to a file of their own.
+
+Data delay beyond the search window
+   At ss the delay from the data source to the near-end pad is 883 ps, beyond the bench's first window of 2 UI, so
+   the transition bits were misread. The window is 3 UI.
+
 Lane operating point
 --------------------
 
@@ -301,6 +309,10 @@ Icarus and a loop in always_comb
    Icarus warns that constant selects in always processes are not fully supported on the PRBS loop. The 16-step
    sequence is a function, and the next state is taken from the last seven bits of the word.
 
+Lint on the midpoint sum
+   verilator -Wall stopped on the unused bit 0 of the 9-bit sum of the two flip codes. An explicit 8-bit cast of
+   the shifted sum keeps the carry, which is what the planted logic fault drops.
+
 A late bias_ok after a time-out
    STATUS.bias_ok shows the replica live, so it rises when a late start-up arrives after bias_timeout. The sequencer
    leaves en high and waits for enable to be cleared, so a late bias_ok does not start a calibration.
@@ -360,6 +372,12 @@ Time step of the clock path
    At a 100 ps maximum step, ckp's high time came out up to 18 ps off and moved by 15 ps from period to period, all
    numerical. A 10 ps step holds it within 0.3 ps. The offset ramps use trapezoidal integration at 0.1 ns, because a
    0.2 ns step moved the flip by 0.2 mV and gear integration by 1.1 mV.
+
+Offset ramp stopped at a strobe
+   A slow offset ramp whose flip lands on a strobe leaves the latch resolving a near-zero input, and ngspice stopped
+   with a time step too small on ckp: at ff in the detector bench at a 0.1 ns step, and at tt in the duty bench
+   at 0.05 ns. The detector bench runs at 0.05 ns and passed at every corner in CI. The duty bench's tt runs still
+   stop there, so the even-odd rows have no tt figure (signoff/pending).
 
 Corrector settling
    The corrector's bias node vbnv settles with a time constant of about 2.2 ns at tt, so a full-scale code step

@@ -1,4 +1,5 @@
 #include "link.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,28 +12,6 @@
 namespace model {
 
 namespace {
-
-std::runtime_error failure(const std::string& path, long line, const std::string& what)
-{
-    return std::runtime_error(path + " line " + std::to_string(line) + ": " + what);
-}
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> tokens;
-    for (std::string token; stream >> token;)
-        tokens.push_back(token);
-    return tokens;
-}
-
-bool parse_number(const std::string& token, double& number)
-{
-    const char* begin = token.c_str();
-    char* end = nullptr;
-    number = std::strtod(begin, &end);
-    return end != begin && *end == '\0' && std::isfinite(number);
-}
 
 EdgeResponse column(const std::vector<std::vector<double>>& rows, size_t index)
 {
@@ -81,7 +60,7 @@ DriverResponses read_responses(const std::string& path)
                 continue;
             }
             double number;
-            if (tokens.size() != 2 || !parse_number(tokens[1], number))
+            if (tokens.size() != 2 || !parse_finite(tokens[1], number))
                 throw failure(path, line_number, "expected 'name value' or the column names");
             if (tokens[0] != "units" && tokens[0] != "main_low_v" && tokens[0] != "post_low_v")
                 throw failure(path, line_number, "unknown name '" + tokens[0] + "'");
@@ -94,7 +73,7 @@ DriverResponses read_responses(const std::string& path)
             throw failure(path, line_number, std::to_string(tokens.size()) + " columns where 5 were expected");
         std::vector<double> row(tokens.size());
         for (size_t i = 0; i < tokens.size(); ++i)
-            if (!parse_number(tokens[i], row[i]))
+            if (!parse_finite(tokens[i], row[i]))
                 throw failure(path, line_number, "'" + tokens[i] + "' is not a finite number");
         if (!rows.empty() && row[0] <= rows.back()[0])
             throw failure(path, line_number, "time does not increase");
@@ -162,7 +141,7 @@ std::map<std::string, std::vector<double>> read_parameters(const std::string& pa
             throw failure(path, line_number, "'" + tokens[0] + "' has no value");
         std::vector<double> values(tokens.size() - 1);
         for (size_t i = 1; i < tokens.size(); ++i)
-            if (!parse_number(tokens[i], values[i - 1]))
+            if (!parse_finite(tokens[i], values[i - 1]))
                 throw failure(path, line_number, "'" + tokens[i] + "' is not a finite number");
         parameters[tokens[0]] = values;
     }

@@ -3,7 +3,7 @@ include rtl/logic.mk
 endif
 
 model_flags = -O2 -std=c++17 -Wall -Wextra -Werror
-model_headers = model/waveform.hpp model/eye.hpp
+model_headers = model/waveform.hpp model/eye.hpp model/text.hpp
 model_objects = build/model/waveform.o build/model/eye.o
 link_headers = $(model_headers) model/link.hpp model/estimate.hpp model/plant.hpp model/training.hpp
 link_objects = build/model/link.o build/model/estimate.o $(model_objects) build/logic/plant.o

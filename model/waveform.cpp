@@ -1,4 +1,5 @@
 #include "waveform.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -11,28 +12,6 @@
 namespace model {
 
 namespace {
-
-std::runtime_error failure(const std::string& path, long line, const std::string& what)
-{
-    return std::runtime_error(path + " line " + std::to_string(line) + ": " + what);
-}
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> tokens;
-    for (std::string token; stream >> token;)
-        tokens.push_back(token);
-    return tokens;
-}
-
-bool parse_number(const std::string& token, double& number)
-{
-    const char* begin = token.c_str();
-    char* end = nullptr;
-    number = std::strtod(begin, &end);
-    return end != begin && *end == '\0';
-}
 
 // set wr_vecnames: "time v(a)", or "time v(a) time v(b)", or with wr_singlescale "time v(a) v(b)"
 bool is_ngspice_header(const std::vector<std::string>& names)
