@@ -21,7 +21,7 @@ build/model/lane_measure: build/model/lane_measure.o $(model_objects)
 	$(CXX) $(model_flags) $^ -o $@
 
 # the link model around the Verilated logic
-build/model/training.o: model/training.cpp model/training.hpp model/plant.hpp $(logic_archives)
+build/model/training.o: model/training.cpp model/training.hpp model/logic_port.hpp model/plant.hpp $(logic_archives)
 	@mkdir -p build/model
 	$(CXX) $(model_flags) $(LOGIC_CXXFLAGS) -c $< -o $@
 
@@ -29,11 +29,11 @@ build/model/link: build/model/link_main.o build/model/training.o $(link_objects)
 	$(CXX) $(model_flags) build/model/link_main.o build/model/training.o $(link_objects) $(LOGIC_LIBS) -o $@
 
 # tests
-build/model/test_eye: tests/test_eye.cpp $(model_objects) $(model_headers)
+build/model/test_eye: tests/test_eye.cpp tests/tally.hpp $(model_objects) $(model_headers)
 	@mkdir -p build/model
 	$(CXX) $(model_flags) -Imodel tests/test_eye.cpp $(model_objects) -o $@
 
-build/model/test_model: tests/test_model.cpp $(link_objects) $(link_headers)
+build/model/test_model: tests/test_model.cpp tests/tally.hpp $(link_objects) $(link_headers)
 	@mkdir -p build/model
 	$(CXX) $(model_flags) -Imodel tests/test_model.cpp $(link_objects) -o $@
 

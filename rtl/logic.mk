@@ -52,8 +52,8 @@ build/logic/logic_bytes: tests/logic/logic_bytes.cpp build/logic/tx_logic/Vtx_lo
 
 logic_variants := build/logic/settle2/Vtx_logic_settle2__ALL.a build/logic/cal_timeout/Vtx_logic_cal_timeout__ALL.a
 
-build/logic/logic_bench: tests/logic/logic_bench.cpp tests/logic/harness.hpp build/logic/plant.o model/plant.hpp \
-		build/logic/tx_logic/Vtx_logic__ALL.a build/logic/tx_logic/libverilated.a $(logic_variants)
+build/logic/logic_bench: tests/logic/logic_bench.cpp tests/logic/harness.hpp model/logic_port.hpp model/plant.hpp \
+		build/logic/plant.o build/logic/tx_logic/Vtx_logic__ALL.a build/logic/tx_logic/libverilated.a $(logic_variants)
 	$(CXX) $(logic_flags) -Imodel -Itests/logic $(LOGIC_CXXFLAGS) -isystem build/logic/settle2 -isystem build/logic/cal_timeout \
 		$< build/logic/plant.o $(logic_variants) $(LOGIC_LIBS) -o $@
 

@@ -1,7 +1,6 @@
 #include "eye.hpp"
+#include "tally.hpp"
 #include "waveform.hpp"
-
-#include <sys/wait.h>
 
 #include <algorithm>
 #include <cmath>
@@ -18,48 +17,15 @@
 
 namespace {
 
-int passed = 0;
-int failed = 0;
+using tally::check;
+using tally::check_near;
+using tally::guarded;
 
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("failed: %s\n", name.c_str());
-}
-
-void check_near(double measured, double expected, double tolerance, const std::string& name)
-{
-    char detail[128];
-    std::snprintf(detail, sizeof detail, " (%.9g against %.9g)", measured, expected);
-    check(std::fabs(measured - expected) <= tolerance, name + detail);
-}
-
+// the readers refuse with std::runtime_error, and any other exception is a fault
 template <typename Action>
 void check_fails(Action action, const std::string& name)
 {
-    try {
-        action();
-    } catch (const std::runtime_error&) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("failed: %s (no error)\n", name.c_str());
-}
-
-template <typename Case>
-void guarded(const std::string& name, Case body)
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::printf("failed: %s stopped on '%s'\n", name.c_str(), error.what());
-    }
+    tally::check_fails<std::runtime_error>(action, name);
 }
 
 constexpr double two_pi = 6.283185307179586;
@@ -309,13 +275,7 @@ model::Eye measure_through_file(const std::string& path, const model::Waveform& 
 
 int run(const std::string& command, const std::string& scratch, std::string& output)
 {
-    const std::string out = scratch + "command.out";
-    const int status = std::system((command + " > " + out + " 2> " + scratch + "command.err").c_str());
-    std::ifstream file(out);
-    std::stringstream text;
-    text << file.rdbuf();
-    output = text.str();
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return tally::run_command(command, scratch + "command.out", scratch + "command.err", output);
 }
 
 }
@@ -495,6 +455,5 @@ int main(int argc, char** argv)
               "command fails without --skip");
     });
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return tally::summary();
 }

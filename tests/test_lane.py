@@ -3,10 +3,9 @@ import pathlib
 import sys
 import tempfile
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from tally import check, check_near, check_fails, guarded, load, summary  # noqa: E402
+from tally import (LEVEL, RISING, check, check_fails, check_near, check_prbs7, check_times,  # noqa: E402
+                   crossing_waves, guarded, load, summary, supply_current)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,62 +17,16 @@ common = load("common_bench", ROOT / "benches" / "common.py")
 
 # prbs7
 
-# x^7 + x^6 + 1: each bit is the xor of the bits six and seven before it. From seven ones the first six bits are
-# 1 xor 1, the seventh is 0 xor 1, and so on by hand
-PRBS7_START = "0000001" "00000" "11" "0000" "1" "0" "1" "000" "1111" "00" "1" "0"
-
-
 def test_prbs7():
-    bits = lane.prbs7(3 * 127)
-    check("".join(map(str, bits[:len(PRBS7_START)])) == PRBS7_START, "lane prbs7: first 32 bits from seven ones")
-    check(bits[127:] == bits[:-127], "lane prbs7: repeats after 127 bits")
-    windows = {tuple(bits[index:index + 7]) for index in range(127)}
-    check(len(windows) == 127 and (0,) * 7 not in windows, "lane prbs7: 127 distinct non-zero states in a period")
-    check(sum(bits[:127]) == 64, "lane prbs7: 64 ones in a period")
+    check_prbs7(lane.prbs7, "lane prbs7")
     check(lane.prbs7(300) == common.prbs7(300), "lane prbs7: the sequence of benches/common.py")
 
 
 # crossing times
 
-# a trapezoid and a pulse with unequal edges, crossed at 0.3 v of 1.2 v, on ngspice's uneven time points
-PIECES = [(0.0, 0.0), (1.0e-9, 0.0), (1.1e-9, 1.2), (2.0e-9, 1.2), (2.2e-9, 0.0), (3.0e-9, 0.0),
-          (3.05e-9, 1.2), (3.5e-9, 1.2), (3.6e-9, 0.0), (4.0e-9, 0.0)]
-LEVEL = 0.3
-RISING = [1.025e-9, 3.0125e-9]
-FALLING = [2.15e-9, 3.575e-9]
-
-
-def check_times(found, expected, name):
-    found = list(found)
-    check(len(found) == len(expected), f"{name}: {len(found)} crossings, {len(expected)} expected")
-    for index, (time, target) in enumerate(zip(found, expected)):
-        check_near(time * 1e12, target * 1e12, 1e-3, f"{name}: crossing {index} in ps")
-
-
 def test_crossings():
-    time = np.array([point[0] for point in PIECES])
-    value = np.array([point[1] for point in PIECES])
-    check_times(lane.rising_edges(PIECES, LEVEL), RISING, "lane rising edges")
-
-    # samples exactly at the level, each crossing counted once
-    exact = sorted(PIECES + [(crossing, LEVEL) for crossing in RISING + FALLING])
-    check_times(lane.rising_edges(exact, LEVEL), RISING, "lane rising edges with samples at the level")
-
-    # the same waveform on a 1 ps grid
-    grid = np.arange(4001) * 1e-12
-    fine = np.interp(grid, time, value)
-    check_times(lane.rising_edges(list(zip(grid, fine)), LEVEL), RISING, "lane rising edges on a 1 ps grid")
-
-
-# supply current: 3 ma with a 10 ma pulse every 800 ps (20 ps edges, 60 ps flat, so 0.8 pc a pulse), drawn from
-# the supply, so negative as ngspice gives a source's current
-
-def supply_current():
-    rows = [(0.0, -3e-3)]
-    for index in range(10):
-        begin = 0.2e-9 + index * 0.8e-9
-        rows += [(begin, -3e-3), (begin + 20e-12, -13e-3), (begin + 80e-12, -13e-3), (begin + 100e-12, -3e-3)]
-    return rows + [(8.4e-9, -3e-3)]
+    for words, time, value in crossing_waves():
+        check_times(lane.rising_edges(list(zip(time, value)), LEVEL), RISING, f"lane rising edges{words}")
 
 
 def test_energy():

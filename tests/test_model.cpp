@@ -1,8 +1,7 @@
 #include "estimate.hpp"
 #include "eye.hpp"
 #include "link.hpp"
-
-#include <sys/wait.h>
+#include "tally.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -16,49 +15,10 @@
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("failed: %s\n", name.c_str());
-}
-
-void check_near(double measured, double expected, double tolerance, const std::string& name)
-{
-    char detail[128];
-    std::snprintf(detail, sizeof detail, " (%.9g against %.9g)", measured, expected);
-    check(std::fabs(measured - expected) <= tolerance, name + detail);
-}
-
-template <typename Action>
-void check_fails(Action action, const std::string& name)
-{
-    try {
-        action();
-    } catch (const std::exception&) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("failed: %s (no error)\n", name.c_str());
-}
-
-template <typename Case>
-void guarded(const std::string& name, Case body)
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::printf("failed: %s stopped on '%s'\n", name.c_str(), error.what());
-    }
-}
+using tally::check;
+using tally::check_fails;
+using tally::check_near;
+using tally::guarded;
 
 constexpr double ui = 400e-12;
 
@@ -103,13 +63,7 @@ void write_responses(const std::string& path, const model::DriverResponses& resp
 
 int run(const std::string& command, const std::string& scratch, std::string& output)
 {
-    const std::string path = scratch + "model_output.txt";
-    const int status = std::system((command + " > " + path + " 2>/dev/null").c_str());
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    output = text.str();
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return tally::run_command(command, scratch + "model_output.txt", "/dev/null", output);
 }
 
 std::map<std::string, double> figures(const std::string& output)
@@ -331,6 +285,5 @@ int main(int argc, char** argv)
               "an end code with the input inside the corrector's span is a failure");
     });
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return tally::summary();
 }

@@ -6,7 +6,8 @@ import tempfile
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from tally import check, check_near, check_fails, guarded, load, summary  # noqa: E402
+from tally import (FALLING, LEVEL, RISING, check, check_fails, check_near, check_prbs7,  # noqa: E402
+                   check_times, crossing_waves, guarded, load, summary, supply_current)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,68 +18,19 @@ serialiser = load("serialiser_bench", ROOT / "benches" / "serialiser.py")
 
 # prbs7
 
-# x^7 + x^6 + 1: each bit is the xor of the bits six and seven before it. From seven ones the first six bits are
-# 1 xor 1, the seventh is 0 xor 1, and so on by hand
-PRBS7_START = "0000001" "00000" "11" "0000" "1" "0" "1" "000" "1111" "00" "1" "0"
-
-
 def test_prbs7():
-    bits = serialiser.prbs7(3 * 127)
-    check("".join(map(str, bits[:len(PRBS7_START)])) == PRBS7_START, "prbs7: first 32 bits from seven ones")
-    check(bits[127:] == bits[:-127], "prbs7: repeats after 127 bits")
-    windows = {tuple(bits[index:index + 7]) for index in range(127)}
-    check(len(windows) == 127 and (0,) * 7 not in windows, "prbs7: 127 distinct non-zero states in a period")
-    check(sum(bits[:127]) == 64, "prbs7: 64 ones in a period")
+    check_prbs7(serialiser.prbs7, "prbs7")
 
 
 # crossing times
 
-# a trapezoid and a pulse with unequal edges, crossed at 0.3 v of 1.2 v, on ngspice's uneven time points
-PIECES = [(0.0, 0.0), (1.0e-9, 0.0), (1.1e-9, 1.2), (2.0e-9, 1.2), (2.2e-9, 0.0), (3.0e-9, 0.0),
-          (3.05e-9, 1.2), (3.5e-9, 1.2), (3.6e-9, 0.0), (4.0e-9, 0.0)]
-LEVEL = 0.3
-RISING = [1.025e-9, 3.0125e-9]
-FALLING = [2.15e-9, 3.575e-9]
-
-
-def check_times(found, expected, name):
-    found = list(found)
-    check(len(found) == len(expected), f"{name}: {len(found)} crossings, {len(expected)} expected")
-    for index, (time, target) in enumerate(zip(found, expected)):
-        check_near(time * 1e12, target * 1e12, 1e-3, f"{name}: crossing {index} in ps")
-
-
 def test_crossings():
-    time = np.array([point[0] for point in PIECES])
-    value = np.array([point[1] for point in PIECES])
-    check_times(serialiser.edges(time, value, LEVEL, +1), RISING, "rising crossings")
-    check_times(serialiser.edges(time, value, LEVEL, -1), FALLING, "falling crossings")
+    waves = crossing_waves()
+    for words, time, value in waves:
+        check_times(serialiser.edges(time, value, LEVEL, +1), RISING, f"rising crossings{words}")
+        check_times(serialiser.edges(time, value, LEVEL, -1), FALLING, f"falling crossings{words}")
+    _, time, value = waves[0]
     check_times(serialiser.edges(time, value, LEVEL), sorted(RISING + FALLING), "crossings both ways in order")
-
-    # samples exactly at the level, each crossing counted once
-    exact = sorted(PIECES + [(crossing, LEVEL) for crossing in RISING + FALLING])
-    time_exact = np.array([point[0] for point in exact])
-    value_exact = np.array([point[1] for point in exact])
-    check_times(serialiser.edges(time_exact, value_exact, LEVEL, +1), RISING, "rising crossings with samples at the level")
-    check_times(serialiser.edges(time_exact, value_exact, LEVEL, -1), FALLING,
-                "falling crossings with samples at the level")
-
-    # the same waveform on a 1 ps grid
-    grid = np.arange(4001) * 1e-12
-    fine = np.interp(grid, time, value)
-    check_times(serialiser.edges(grid, fine, LEVEL, +1), RISING, "rising crossings on a 1 ps grid")
-    check_times(serialiser.edges(grid, fine, LEVEL, -1), FALLING, "falling crossings on a 1 ps grid")
-
-
-# supply current: 3 ma with a 10 ma pulse every 800 ps (20 ps edges, 60 ps flat, so 0.8 pc a pulse), drawn from
-# the supply, so negative as ngspice gives a source's current
-
-def supply_current():
-    rows = [(0.0, -3e-3)]
-    for index in range(10):
-        begin = 0.2e-9 + index * 0.8e-9
-        rows += [(begin, -3e-3), (begin + 20e-12, -13e-3), (begin + 80e-12, -13e-3), (begin + 100e-12, -3e-3)]
-    return rows + [(8.4e-9, -3e-3)]
 
 
 def test_power():

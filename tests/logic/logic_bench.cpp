@@ -13,18 +13,7 @@
 
 namespace {
 
-enum Address { CTRL = 0, FFE = 1, DCC = 2, STATUS = 3, DCC_RESULT = 4 };
-
-enum Control { ENABLE = 1, PRBS_ENABLE = 2, DCC_OVERRIDE = 4 };
-
-enum Status {
-    CLK_ALIVE = 1,
-    BIAS_OK = 2,
-    CAL_DONE = 4,
-    CAL_TIMEOUT = 8,
-    CAL_SATURATED = 16,
-    BIAS_TIMEOUT = 32,
-};
+using namespace model;
 
 // applied code against the code whose duty lies nearest 50% in the plant; each search
 // resolves one code and the default offsets leave under one code after the midpoint
