@@ -15,13 +15,14 @@ START_CYCLES = 6
 TAIL_CYCLES = 4
 MEASURE_CYCLES = 2
 
-# The chain delays the rising edge by about 3 cycles at ss, and the code current settles in under two more.
-SETTLE_CYCLES = 5
+# After a step of one code at ss, the mid-scale carry included, even-odd comes within 0.1 ps of its final value
+# 10 cycles after the code pins change, 3 of them the chain's own delay.
+SETTLE_CYCLES = 10
 DUTY_SETTLE_CYCLES = 4
 
-# A jump of 20 codes or more still moves the edges after five cycles at ss, so the duty table, the duty at the
-# codes that the search asks for and the first code of each step pair settle longer.
-TABLE_SETTLE_CYCLES = 14
+# After a jump of 190 codes at ss, even-odd comes within 1 ps of its final value in 12 cycles, so the duty
+# table, the duty at the codes that the search asks for and the first code of each step pair settle longer.
+TABLE_SETTLE_CYCLES = 12
 
 # The code register starts in an unknown state, and a step from it across the whole range takes about 10 ns to
 # settle, so the first segment of every run is held this many cycles longer.
@@ -40,10 +41,11 @@ TABLE_DUTIES = (0.42, 0.45, 0.58)
 TABLE_CODES = (0, 128, 255)
 
 # The delay of a current-starved stage goes as one over its current, so the gain is widest at code 0: every code
-# from 0 to 8 is taken there. Elsewhere the pairs across the carries of bits 5, 6 and 7 and at the top end find
-# the largest step that the binary weights add.
+# from 0 to 8 is taken there, which crosses the carries of bits 1 to 3. The pairs across the carries of bits 4 to
+# 7, a second carry of bit 6 and the top end find the largest step that the binary weights add.
 STEP_DUTY = 0.50
-STEP_PAIRS = [(code, code + 1) for code in range(8)] + [(31, 32), (63, 64), (127, 128), (191, 192), (254, 255)]
+STEP_PAIRS = ([(code, code + 1) for code in range(8)]
+              + [(15, 16), (31, 32), (63, 64), (127, 128), (191, 192), (254, 255)])
 
 # code steps across the mid-scale carry and both ends, each landing at another phase of the cycle
 GLITCH_DUTY = 0.45
@@ -193,7 +195,7 @@ def segment_ends(segments):
 
 def sweep(run, name, vdd, segments, stuck=False):
     """Simulates segments of (input duty, code, cycles) in one transient; (duty, high, low) of ckp for each, from
-    the last MEASURE_CYCLES cycles of the segment, and the rows of the run."""
+    the last MEASURE_CYCLES cycles of the segment, the rows of the run and the window measured in each segment."""
     for _, _, cycles in segments:
         if cycles <= MEASURE_CYCLES:
             fail(f"a segment of {cycles} cycles leaves none to settle")
@@ -204,9 +206,9 @@ def sweep(run, name, vdd, segments, stuck=False):
     ckp = signal(rows, 1)
     # The window is a cycle longer than the cycles it takes, because the edges may still drift by a picosecond or
     # so a cycle and one may sit on the window's start.
-    found = [window_duty(ckp, vdd / 2, end - (MEASURE_CYCLES + 1) * PERIOD, end, MEASURE_CYCLES, stuck, last=True)
-             for end in segment_ends(segments)]
-    return found, rows
+    windows = [(end - (MEASURE_CYCLES + 1) * PERIOD, end) for end in segment_ends(segments)]
+    found = [window_duty(ckp, vdd / 2, start, stop, MEASURE_CYCLES, stuck, last=True) for start, stop in windows]
+    return found, rows, windows
 
 
 def duty_at_codes(run, vdd, input_duty, codes):
@@ -215,7 +217,7 @@ def duty_at_codes(run, vdd, input_duty, codes):
     if not codes:
         fail("no codes were asked for")
     segments = [(input_duty, code, TABLE_SETTLE_CYCLES + MEASURE_CYCLES) for code in codes]
-    found, _ = sweep(run, f"duty_{round(input_duty * 1000)}", vdd, segments)
+    found, _, _ = sweep(run, f"duty_{round(input_duty * 1000)}", vdd, segments)
     return {code: duty for code, (duty, _, _) in zip(codes, found)}
 
 
@@ -267,6 +269,34 @@ def crossing_skew(ckp, ckn, level, start):
     return worst
 
 
+def complement(ckp, ckn, level, start, stop):
+    """Mean delays from the ckp crossings in [start, stop) to the nearest opposite crossings of ckn, as (ckn fall
+    less ckp rise, ckn rise less ckp fall). Rise less fall is ckp's low time less ckn's high time, zero when ckn is
+    the exact complement of ckp."""
+    delays = []
+    for rising in (True, False):
+        mine = [time for time in crossings(ckp, level, rising) if start <= time < stop]
+        theirs = crossings(ckn, level, not rising)
+        if not mine or not theirs:
+            fail(f"ckp or ckn does not cross between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        found = []
+        for time in mine:
+            nearest = min(theirs, key=lambda other: abs(other - time))
+            if abs(nearest - time) > PERIOD / 4:
+                fail(f"ckn has no opposite crossing within a quarter period of ckp's at {time * 1e9:.3f} ns")
+            found.append(nearest - time)
+        delays.append(sum(found) / len(found))
+    return delays[0], delays[1]
+
+
+def worst_complement(found):
+    """The (input duty, code, ckn fall less ckp rise, ckn rise less ckp fall) whose rise less fall is largest in
+    magnitude."""
+    if not found:
+        fail("no complement was measured")
+    return max(found, key=lambda item: abs(item[3] - item[2]))
+
+
 def irregular(edges, period):
     """Intervals between rising edges outside half to one and a half periods: each is an edge lost or added."""
     return len([1 for first, second in zip(edges, edges[1:]) if not 0.5 * period < second - first < 1.5 * period])
@@ -305,8 +335,8 @@ def main():
     # span at codes 0 and 255
     low_segments = [(duty, 255, DUTY_SETTLE_CYCLES + MEASURE_CYCLES) for duty in SPAN_LOW]
     high_segments = [(duty, 0, DUTY_SETTLE_CYCLES + MEASURE_CYCLES) for duty in SPAN_HIGH]
-    at_top, _ = sweep(run, "span_top", vdd, low_segments, stuck=True)
-    at_zero, _ = sweep(run, "span_zero", vdd, high_segments, stuck=True)
+    at_top, _, _ = sweep(run, "span_top", vdd, low_segments, stuck=True)
+    at_zero, _, _ = sweep(run, "span_zero", vdd, high_segments, stuck=True)
     middle_zero = at_zero[0][0]
     middle_top = at_top[0][0]
     low, high = span([(duty, middle_zero, found[0]) for duty, found in zip(SPAN_LOW, at_top)],
@@ -316,7 +346,7 @@ def main():
 
     # duty table, power and crossings
     segments = [(duty, code, TABLE_SETTLE_CYCLES + MEASURE_CYCLES) for duty in TABLE_DUTIES for code in TABLE_CODES]
-    found, rows = sweep(run, "table", vdd, segments)
+    found, rows, windows = sweep(run, "table", vdd, segments)
     for (duty, code, _), (measured, _, _) in zip(segments, found):
         figures[f"duty_in{round(duty * 100)}_code{code}_pct"] = measured * 100
     start = START_CYCLES * PERIOD
@@ -324,11 +354,22 @@ def main():
     figures["power_mw"] = -sum(current) / len(current) * vdd * 1e3
     figures["crossing_skew_ps"] = crossing_skew(signal(rows, 1), signal(rows, 2), vdd / 2, start) * 1e12
 
+    # complement of ckp and ckn at each input duty and code of the table
+    found = [(duty, code, *complement(signal(rows, 1), signal(rows, 2), vdd / 2, begin, end))
+             for (duty, code, _), (begin, end) in zip(segments, windows)]
+    duty, code, falling, rising = worst_complement(found)
+    figures["complement_skew_ps"] = abs(rising - falling) * 1e12
+    figures["complement_skew_signed_ps"] = (rising - falling) * 1e12
+    figures["complement_ckn_fall_after_ckp_rise_ps"] = falling * 1e12
+    figures["complement_ckn_rise_after_ckp_fall_ps"] = rising * 1e12
+    figures["complement_worst_input_pct"] = duty * 100
+    figures["complement_worst_code"] = code
+
     # step over code pairs at 50% input
     codes = sorted({code for pair in STEP_PAIRS for code in pair})
     segments = [(STEP_DUTY, code, (SETTLE_CYCLES if code - before == 1 else TABLE_SETTLE_CYCLES) + MEASURE_CYCLES)
                 for before, code in zip([-1] + codes, codes)]
-    found, _ = sweep(run, "step", vdd, segments)
+    found, _, _ = sweep(run, "step", vdd, segments)
     even_odd = {code: high - low for code, (_, high, low) in zip(codes, found)}
     step, first, second = largest_step(STEP_PAIRS, even_odd)
     figures["step_max_ps"] = step * 1e12

@@ -293,6 +293,18 @@ Slow superposition and eye measurement
    Sampling each response once per grid phase, and guessing the index from the even time step, brings both to
    1.2 s.
 
+Link model's logic never saw a reset edge
+   The link model built the logic with rst_n already low, so the asynchronous resets never saw a falling edge and
+   the detector began settled at a random power-up code rather than the reset code 128. The one driver of the
+   Verilated logic, which the link model, the duty loop and the logic bench now share, lets rst_n fall once before
+   the first clock edge. The calibration's codes and the model's eye did not change on the last CI run's parameter
+   files, because the detector settles for microseconds before the first strobe.
+
+det_out before it is valid
+   The link model and the duty loop read the previous answer of the detector in the half clk312 period after a
+   strobe, where the logic bench reads the inverted one. The shared driver now gives the inverted answer until det_out
+   is valid, in all three, and no output changed, which shows that the logic samples det_out only once it is valid.
+
 Logic
 -----
 
@@ -341,9 +353,36 @@ Narrow pulses lost in the chain
    not reach the rail, losing 42 to 68 ps. The stage current was raised by 8/7, the chain has 12 stage pairs, and the
    buffer was resized.
 
-Slow code settling
-   The steering switches' junctions sit on the bias node, so a code step of 20 codes or more takes about 10 ns to
-   settle at ss. The corrector bench waits 14 cycles after each code change.
+Complement skew of the corrector
+   ckn came through an inverter and ckp through a pass gate, with weak cross-coupling, and each stage after the
+   split added its own difference between rise and fall, so ckn's high time was 18.6 ps longer than ckp's low time
+   at ss. The detector balances the averages of ckp and ckn, so at its null both clocks sat near 48.8% duty and the
+   2:1 output kept 16 to 19 ps of even-odd. Cross-coupled pairs at two thirds of the predriver drive and half of the
+   output drive now make each edge of ckn with the opposite edge of ckp, and a 25.5 um output pmos puts their
+   crossing at vdd/2, which leaves -0.85 to 0.66 ps. Pairs as strong as the forward stages left 4.6 ps at tt,
+   because the crossing then follows the pair alone.
+
+Step measured before it settled
+   The bench measured each neighbour code 5 cycles after the code changed. At the mid-scale carry all eight bits
+   switch at once, and the charge they move between vbnv and dump dipped even-odd by 11 ps, which vbnv recovered
+   with a time constant of about 3.2 ns at ss. The step therefore read 7.0 ps with the duty falling, although
+   settled it was under 2 ps. Narrow switches and a base current without a switch cut vbnv's junctions, the dip
+   fell to 5.1 ps and the time constant to about 1.1 ns, and the bench waits 10 cycles after a step of one code and
+   12 after a larger one.
+
+Register drivers and the carry glitch
+   Slowing the rising edge of the register outputs, so that the next switch turns on before the last turns off,
+   made the dip at the carry 55 ps. Outputs three times stronger turned it into a 20 ps rise. Neither was kept.
+
+Span at ff
+   The span at ff reached only 41%. The complement pairs raised the duty at ff by about half a point, and the
+   fixed-edge current went from 810 to 804 units, so code 255 with a 40% input gives 50.7% and code 0 with a 60%
+   input gives 49.4%.
+
+Corrector locks when cold
+   At ss_1v14_m40c the code spans 30 to 70% at 50% input, and at 58% input code 255 asks for a low time that the
+   chain no longer passes, so ckp stays high. ckn then stays low, the code register loses its clock and the code
+   cannot leave 255 (signoff/pending).
 
 Duty detector
 -------------
@@ -379,17 +418,7 @@ Offset ramp stopped at a strobe
    at 0.05 ns. The detector bench runs at 0.05 ns and passed at every corner in CI. The duty bench's tt runs still
    stop there, so the even-odd rows have no tt figure (signoff/pending).
 
-Corrector settling
-   The corrector's bias node vbnv settles with a time constant of about 2.2 ns at tt, so a full-scale code step
-   needs about 27 periods to settle within 0.25 mV a period, and this sets the duty bench's CPU time.
-
 libngspice
    The shared library reads no .spiceinit, so the run's own is sent line by line. setcirc counts from the circuit
    loaded last, and a paused transient is lost once another circuit is loaded, so the detector's characterisation
    runs in forked copies of the session.
-
-Complement skew of the corrector
-   ckn falls about 15 ps before ckp rises and rises about 3 ps after ckp falls. The detector balances the averages
-   of ckp and ckn, so at its null both clocks sit near 48.8% duty, and the 2:1 output keeps 16 to 19 ps of
-   even-odd.
-

@@ -14,7 +14,7 @@ xf1 code1 ckn q1 qn1 vdd vss dcc_flop
 xf0 code0 ckn q0 qn0 vdd vss dcc_flop
 
 * reference current
-xr1 vdd refn vss rppd w=0.5u l=41.0u $ 21 kohm sets about 44 ua, 0.17 ua a reference unit
+xr1 vdd refn vss rppd w=0.5u l=39.5u $ 20 kohm sets about 46 ua, 0.18 ua a reference unit, for a step of 2.3 ps at ss
 xmr refn refn vss vss sg13_lv_nmos w=0.3u l=2u m=256 $ 256 units of 0.17 ua, moderate gate area for matching
 xmf refp refn vss vss sg13_lv_nmos w=0.3u l=2u m=256 $ copies the reference to the pmos units
 xpr refp refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=256 $ pmos unit diode, 0.17 ua per unit
@@ -22,56 +22,56 @@ xpr refp refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=256 $ pmos unit diode, 0.17 ua 
 * code current
 * Each bit steers its units between vbnv and dump instead of switching them off, and dump carries the
 * same base current as vbnv, so the steering nodes keep their voltage across a carry and a code step
-* injects almost no charge into vbnv. The half-size dummies cancel the switch gate charge.
+* injects almost no charge into vbnv. The half-size dummies cancel the switch gate charge. The switches are
+* narrow and the base current reaches vbnv without a switch, because every junction on vbnv slows its settling
+* after a code step and lengthens the glitch at a carry.
 xu7 b7 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=128 $ 128 units for bit 7
-xs7 vbnv qn7 b7 vdd sg13_lv_pmos w=0.6u l=0.13u m=128 $ to vbnv when bit 7 is set
-xt7 dump q7 b7 vdd sg13_lv_pmos w=0.6u l=0.13u m=128 $ to dump when bit 7 is clear
-xcs7 vbnv q7 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ half of xs7, opposite gate
-xct7 dump qn7 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ half of xt7, opposite gate
+xs7 vbnv qn7 b7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ to vbnv when bit 7 is set, narrow for less junction on vbnv
+xt7 dump q7 b7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ to dump when bit 7 is clear
+xcs7 vbnv q7 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=128 $ half of xs7, opposite gate
+xct7 dump qn7 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=128 $ half of xt7, opposite gate
 xu6 b6 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=64 $ 64 units for bit 6
-xs6 vbnv qn6 b6 vdd sg13_lv_pmos w=0.6u l=0.13u m=64 $ to vbnv when bit 6 is set
-xt6 dump q6 b6 vdd sg13_lv_pmos w=0.6u l=0.13u m=64 $ to dump when bit 6 is clear
-xcs6 vbnv q6 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ half of xs6, opposite gate
-xct6 dump qn6 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ half of xt6, opposite gate
+xs6 vbnv qn6 b6 vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ to vbnv when bit 6 is set, narrow for less junction on vbnv
+xt6 dump q6 b6 vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ to dump when bit 6 is clear
+xcs6 vbnv q6 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=64 $ half of xs6, opposite gate
+xct6 dump qn6 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=64 $ half of xt6, opposite gate
 xu5 b5 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=32 $ 32 units for bit 5
-xs5 vbnv qn5 b5 vdd sg13_lv_pmos w=0.6u l=0.13u m=32 $ to vbnv when bit 5 is set
-xt5 dump q5 b5 vdd sg13_lv_pmos w=0.6u l=0.13u m=32 $ to dump when bit 5 is clear
-xcs5 vbnv q5 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ half of xs5, opposite gate
-xct5 dump qn5 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ half of xt5, opposite gate
+xs5 vbnv qn5 b5 vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ to vbnv when bit 5 is set, narrow for less junction on vbnv
+xt5 dump q5 b5 vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ to dump when bit 5 is clear
+xcs5 vbnv q5 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=32 $ half of xs5, opposite gate
+xct5 dump qn5 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=32 $ half of xt5, opposite gate
 xu4 b4 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=16 $ 16 units for bit 4
-xs4 vbnv qn4 b4 vdd sg13_lv_pmos w=0.6u l=0.13u m=16 $ to vbnv when bit 4 is set
-xt4 dump q4 b4 vdd sg13_lv_pmos w=0.6u l=0.13u m=16 $ to dump when bit 4 is clear
-xcs4 vbnv q4 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ half of xs4, opposite gate
-xct4 dump qn4 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ half of xt4, opposite gate
+xs4 vbnv qn4 b4 vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ to vbnv when bit 4 is set, narrow for less junction on vbnv
+xt4 dump q4 b4 vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ to dump when bit 4 is clear
+xcs4 vbnv q4 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ half of xs4, opposite gate
+xct4 dump qn4 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ half of xt4, opposite gate
 xu3 b3 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=8 $ 8 units for bit 3
-xs3 vbnv qn3 b3 vdd sg13_lv_pmos w=0.6u l=0.13u m=8 $ to vbnv when bit 3 is set
-xt3 dump q3 b3 vdd sg13_lv_pmos w=0.6u l=0.13u m=8 $ to dump when bit 3 is clear
-xcs3 vbnv q3 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ half of xs3, opposite gate
-xct3 dump qn3 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ half of xt3, opposite gate
+xs3 vbnv qn3 b3 vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ to vbnv when bit 3 is set, narrow for less junction on vbnv
+xt3 dump q3 b3 vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ to dump when bit 3 is clear
+xcs3 vbnv q3 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ half of xs3, opposite gate
+xct3 dump qn3 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ half of xt3, opposite gate
 xu2 b2 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=4 $ 4 units for bit 2
-xs2 vbnv qn2 b2 vdd sg13_lv_pmos w=0.6u l=0.13u m=4 $ to vbnv when bit 2 is set
-xt2 dump q2 b2 vdd sg13_lv_pmos w=0.6u l=0.13u m=4 $ to dump when bit 2 is clear
-xcs2 vbnv q2 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ half of xs2, opposite gate
-xct2 dump qn2 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ half of xt2, opposite gate
+xs2 vbnv qn2 b2 vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ to vbnv when bit 2 is set, narrow for less junction on vbnv
+xt2 dump q2 b2 vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ to dump when bit 2 is clear
+xcs2 vbnv q2 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ half of xs2, opposite gate
+xct2 dump qn2 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ half of xt2, opposite gate
 xu1 b1 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=2 $ 2 units for bit 1
-xs1 vbnv qn1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u m=2 $ to vbnv when bit 1 is set
-xt1 dump q1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u m=2 $ to dump when bit 1 is clear
-xcs1 vbnv q1 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ half of xs1, opposite gate
-xct1 dump qn1 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ half of xt1, opposite gate
+xs1 vbnv qn1 b1 vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ to vbnv when bit 1 is set, narrow for less junction on vbnv
+xt1 dump q1 b1 vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ to dump when bit 1 is clear
+xcs1 vbnv q1 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ half of xs1, opposite gate
+xct1 dump qn1 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ half of xt1, opposite gate
 xu0 b0 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=1 $ 1 unit for bit 0
-xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1 $ to vbnv when bit 0 is set
-xt0 dump q0 b0 vdd sg13_lv_pmos w=0.6u l=0.13u m=1 $ to dump when bit 0 is clear
-xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ half of xs0, opposite gate
-xct0 dump qn0 dump vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ half of xt0, opposite gate
-xub bb refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ base current, code 255 adds 36 percent, so the gain varies by about 1.4 to 1
-xsb vbnv vss bb vdd sg13_lv_pmos w=0.6u l=0.13u m=708 $ always on, matches the bit switches
-xue be refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ same base current into dump
-xse dump vss be vdd sg13_lv_pmos w=0.6u l=0.13u m=708 $ always on, matches the bit switches
+xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ to vbnv when bit 0 is set, narrow for less junction on vbnv
+xt0 dump q0 b0 vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ to dump when bit 0 is clear
+xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ half of xs0, opposite gate
+xct0 dump qn0 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ half of xt0, opposite gate
+xub vbnv refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ base current, code 255 adds 36 percent, so the gain varies by about 1.4 to 1
+xue dump refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ same base current into dump
 
 * fixed-edge current
 * The falling edge goes through the same nmos-starved stages as the rising edge, with a fixed current near that
 * of mid-code, so the two edges track at every corner and zero correction stays near the same code.
-xuf bf refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=810 $ near the current of code 102, which centres the span at ff
+xuf bf refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=804 $ the current of code 96, which centres the span at ff
 xsf vbnf vss bf vdd sg13_lv_pmos w=0.6u l=0.13u m=810 $ always on, matches the bit switches
 xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ 7 to 8 against a stage source, 137 to 188 ua in a stage
 xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ same as xnv, keeps dump at the vbnv level
@@ -106,6 +106,10 @@ xd23 d22 d23 vbnf vdd vss dcc_late
 xd24 d23 d24 vbnv vdd vss dcc_fall
 
 * buffer and complement
+* The inverter and the pass gate split r1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
+* and bn and on ckp and ckn are strong enough that neither side of a pair moves far before the other, so each edge
+* of ckn is made together with the opposite edge of ckp. The output pmos is sized so that the pair crosses at
+* vdd/2, where the 2:1 stages switch and the complement is measured.
 xp8 r0 d24 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
 xn8 r0 d24 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
 xp9 r1 r0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2.5, full swing in 100 ps pulses at ss
@@ -120,20 +124,20 @@ xp12 bp an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output st
 xn12 bp an vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
 xp13 bn ap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
 xn13 bn ap vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
-xp14 bp bn vdd vdd sg13_lv_pmos w=2u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
-xn14 bp bn vss vss sg13_lv_nmos w=1u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
-xp15 bn bp vdd vdd sg13_lv_pmos w=2u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
-xn15 bn bp vss vss sg13_lv_nmos w=1u l=0.13u $ weak cross-coupling, pulls bp and bn to cross together
+xp14 bp bn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp12, holds bp until bn moves too
+xn14 bp bn vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn12, holds bp until bn moves too
+xp15 bn bp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp13, holds bn until bp moves too
+xn15 bn bp vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn13, holds bn until bp moves too
 
 * output stage
-xp16 ckp bn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ 80 ff load, edges under 40 ps at tt
+xp16 ckp bn vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ 80 ff load, puts the crossing of ckp and ckn at vdd/2
 xn16 ckp bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
-xp17 ckn bp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ 80 ff load, edges under 40 ps at tt
+xp17 ckn bp vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ same as xp16
 xn17 ckn bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
-xp18 ckp ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ weak cross-coupling, aligns the ckp and ckn crossings
-xn18 ckp ckn vss vss sg13_lv_nmos w=2u l=0.13u $ weak cross-coupling, aligns the ckp and ckn crossings
-xp19 ckn ckp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ weak cross-coupling, aligns the ckp and ckn crossings
-xn19 ckn ckp vss vss sg13_lv_nmos w=2u l=0.13u $ weak cross-coupling, aligns the ckp and ckn crossings
+xp18 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp16, holds ckp until ckn moves too
+xn18 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn16, holds ckp until ckn moves too
+xp19 ckn ckp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp17, holds ckn until ckp moves too
+xn19 ckn ckp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn17, holds ckn until ckp moves too
 
 * flop clock
 * The flops take ckn itself, so they see the same full pulse as the loads, and ckp carries a matching dummy.

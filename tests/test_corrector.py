@@ -72,6 +72,13 @@ def test_largest_step():
     check_fails(lambda: corrector.largest_step([], even_odd), "no pairs")
 
 
+def test_step_pairs():
+    check(all(second == first + 1 for first, second in corrector.STEP_PAIRS), "every step pair is two neighbours")
+    for bit in range(1, 8):
+        crossed = [first for first, second in corrector.STEP_PAIRS if (first ^ second).bit_length() - 1 == bit]
+        check(bool(crossed), f"a step pair crosses the carry into bit {bit}")
+
+
 def test_span():
     low_side = [(0.50, 0.30, 0.70), (0.49, 0.30, 0.60), (0.48, 0.30, 0.49), (0.47, 0.30, 0.55)]
     high_side = [(0.50, 0.30, 0.70), (0.51, 0.45, 0.70), (0.52, 0.51, 0.70)]
@@ -92,6 +99,33 @@ def test_crossing_skew():
     ckn = [(time, 1.2 - value) for time, value in late]
     check_near(corrector.crossing_skew(ckp, ckn, 0.6, 0.0), 12e-12, 0.1e-12, "skew of a ckn 12 ps early")
     check_near(corrector.crossing_skew(ckn, ckp, 0.6, 0.0), 12e-12, 0.1e-12, "skew in the other order")
+
+
+def test_complement():
+    rows = corrector.table(CASES / "corrector_complement.txt", 2)
+    ckp, ckn = corrector.signal(rows, 1), corrector.signal(rows, 2)
+    falling, rising = corrector.complement(ckp, ckn, 0.6, 0.0, 4 * PERIOD)
+    check_near(falling, -15e-12, 0.05e-12, "ckn falls 15 ps before ckp rises")
+    check_near(rising, 3e-12, 0.05e-12, "ckn rises 3 ps after ckp falls")
+    check_near(rising - falling, 18e-12, 0.1e-12, "complement skew of an early ckn fall is positive")
+    rows = corrector.table(CASES / "corrector_complement_swapped.txt", 2)
+    falling, rising = corrector.complement(corrector.signal(rows, 1), corrector.signal(rows, 2), 0.6, 0.0, 4 * PERIOD)
+    check_near(rising - falling, -18e-12, 0.1e-12, "complement skew of a late ckn fall is negative")
+    rows = corrector.table(CASES / "corrector_complement_stuck.txt", 2)
+    stuck = corrector.signal(rows, 2)
+    check_fails(lambda: corrector.complement(ckp, stuck, 0.6, 0.0, 4 * PERIOD), "a ckn that stops switching")
+    check_fails(lambda: corrector.complement(ckp, ckp, 0.6, 0.0, 4 * PERIOD), "a ckn in phase with ckp")
+    check_fails(lambda: corrector.table(CASES / "corrector_garbled.txt", 2), "a garbled two-clock file")
+
+
+def test_worst_complement():
+    found = [(0.42, 0, -10e-12, -7e-12), (0.58, 255, 1e-12, -3e-12), (0.45, 128, 0.0, 2e-12)]
+    check(corrector.worst_complement(found)[:2] == (0.58, 255), "a negative skew of 4 ps beats 3 and 2 ps")
+    check(corrector.worst_complement(found[::-1])[:2] == (0.58, 255), "the same worst in the other order")
+    found = [(0.42, 0, -10e-12, -5e-12), (0.45, 128, 1e-12, -3e-12)]
+    check(corrector.worst_complement(found)[:2] == (0.42, 0), "a positive skew of 5 ps beats a negative one of 4")
+    check(corrector.worst_complement(found[::-1])[:2] == (0.42, 0), "the positive worst in the other order")
+    check_fails(lambda: corrector.worst_complement([]), "no complement measured")
 
 
 def test_irregular():
@@ -115,8 +149,8 @@ def test_stimulus():
     check_fails(lambda: corrector.code_levels(256, 1.2), "a code above 255")
 
 
-for test in (test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step, test_span,
-             test_monotonic, test_crossing_skew, test_irregular, test_stimulus):
+for test in (test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step, test_step_pairs, test_span,
+             test_monotonic, test_crossing_skew, test_complement, test_worst_complement, test_irregular, test_stimulus):
     try:
         with contextlib.redirect_stderr(io.StringIO()):
             test()
