@@ -41,8 +41,10 @@ TAIL_SOURCE = 50
 ACTIVITY_BITS = 100
 ACTIVITY_SKIP = 30
 
-# the corrector's table starts from five codes and grows by the codes that the search strobes
-CORRECTOR_START = (0, 64, 128, 192, 255)
+# The corrector's table starts from both ends and the codes that the search strobes first while code 128 gives
+# less than 50% from the 45% input, and grows by the codes that the search strobes. Code 64, where the search
+# would go instead, is left out and added like any other code if the search asks for it.
+CORRECTOR_START = (0, 128, 160, 176, 192, 255)
 CORRECTOR_ROUNDS = 8
 
 # figures of the prediction, as the lane bench measures its own eye
@@ -225,8 +227,6 @@ def driver_responses(run, corner, vdd, line):
     rows = table(run / f"edges_{line}.txt", 4)
     tail, tail_half = normalised_tail(table(run / f"tail_{line}.txt", 1))
 
-    if min(row[4] for row in rows) < vdd / 2:
-        fail(f"bias_ok is low during the edge run through {line}")
     main_rise, main_fall = input_crossings(rows, 2, vdd)
     post_rise, post_fall = input_crossings(rows, 3, vdd)
     edges = [("main_rise", main_rise, MAIN_UNITS), ("main_fall", main_fall, MAIN_UNITS),
@@ -266,6 +266,7 @@ def driver_responses(run, corner, vdd, line):
     responses["main_low"] = offset - 0.5 * step
     responses["post_low"] = offset + 0.5 * step
     responses["far_step_mv"] = 1e3 * step * UNITS
+    responses["bias_ok_low"] = min(row[4] for row in rows) < vdd / 2
     return responses
 
 
@@ -282,7 +283,8 @@ def superposed(responses, times, main_edges, post_edges):
 
 
 def activity(run, corner, vdd, responses):
-    """Gain and offset that bring the superposed edge responses onto the driver's far end under PRBS7.
+    """Gain and offset that bring the superposed edge responses onto the driver's far end under PRBS7, the fit's
+    figures, and whether bias_ok fell below half the supply in the run.
 
     The replica's levels sag under sustained switching, which edges 4 ns apart do not show. A run of PRBS7 at the
     probe code is fitted, after its first ACTIVITY_SKIP bits, by the superposition scaled and shifted."""
@@ -292,8 +294,6 @@ def activity(run, corner, vdd, responses):
     simulate(run, "activity", driver_deck(corner, vdd, line, "activity", toggles(bits, EDGE_START),
                                           toggles([0] + bits, EDGE_START), stop))
     rows = table(run / "activity.txt", 4)
-    if min(row[4] for row in rows) < vdd / 2:
-        fail("bias_ok is low during the PRBS run")
     main_edges = input_crossings(rows, 2, vdd)
     post_edges = input_crossings(rows, 3, vdd)
     changes = len(toggles(bits, EDGE_START))
@@ -309,8 +309,19 @@ def activity(run, corner, vdd, responses):
     (gain, offset), *_ = numpy.linalg.lstsq(numpy.vstack([model, numpy.ones_like(model)]).T, measured, rcond=None)
     before = float(numpy.sqrt(numpy.mean((measured - model) ** 2)))
     after = float(numpy.sqrt(numpy.mean((measured - gain * model - offset) ** 2)))
-    return float(gain), float(offset), {"activity_gain": gain, "activity_offset_mv": 1e3 * offset,
-                                        "activity_rms_before_mv": 1e3 * before, "activity_rms_after_mv": 1e3 * after}
+    figures = {"activity_gain": gain, "activity_offset_mv": 1e3 * offset, "activity_rms_before_mv": 1e3 * before,
+               "activity_rms_after_mv": 1e3 * after}
+    return float(gain), float(offset), figures, min(row[4] for row in rows) < vdd / 2
+
+
+def bias_ok_notes(low_runs, delay):
+    """Notes for the driver runs in which bias_ok stayed low, given the start-up run's delay (None where bias_ok
+    never rises). A low bias_ok agrees with a start-up that never raises it, and the logic's time-out then reports
+    it in training; after a start-up that raises it, a low bias_ok in a driver run fails."""
+    if low_runs and delay is not None:
+        fail(f"bias_ok is low during the {low_runs[0]}, though the start-up run raises it "
+             f"{delay * 1e6:.3f} us after en")
+    return [f"bias_ok: low during the {name}, as in the start-up run, in which it never rises" for name in low_runs]
 
 
 def write_responses(path, responses, gain, offset):
@@ -397,30 +408,57 @@ def strobed_codes(notes):
     fail("the link model did not list the codes that the search strobed")
 
 
-def corrector_table(run, vdd, detector, delay, path_even_odd, provisional):
-    """ckp duty at CORRECTOR_START and at every code that the search strobes or applies, from the corrector's
-    own simulation; the search is run again on the grown table until it asks for no new code."""
+def corrector_measure(provisional):
+    """A function (run, vdd, input duty, codes) -> {code: ckp duty}: one transient of the corrector over the codes
+    in falling order, or the provisional line. At ss, code 128 read from 44.44 to 45.01% depending on the code
+    before it, because a long step has not settled within the corrector's count of cycles. Going down from 255,
+    codes 128 to 192, where the search starts, each follow a step of at most 64 codes, and the codes near 50% that
+    later runs add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
         low, high = PROVISIONAL["corrector_duty_code0"], PROVISIONAL["corrector_duty_code255"]
         return {code: low + (high - low) * code / 255 for code in codes}
 
-    duty_at_codes = provisional_duties
-    if "corrector" not in provisional:
-        try:
-            duty_at_codes = importlib.import_module("corrector").duty_at_codes
-        except ModuleNotFoundError:
-            provisional.append("corrector")
-    table_now = duty_at_codes(run, vdd, INPUT_DUTY, CORRECTOR_START)
-    parameters = run / "parameters.txt"
-    for _ in range(CORRECTOR_ROUNDS):
-        write_parameters(parameters, vdd, table_now, detector, delay, path_even_odd)
-        figures, notes = link(run, "calibrate", ["calibrate", "--parameters", str(parameters)])
-        asked = set(strobed_codes(notes)) | {int(figures["dcc_code"])}
-        missing = sorted(asked - set(table_now))
+    if "corrector" in provisional:
+        return provisional_duties
+    try:
+        duty_at_codes = importlib.import_module("corrector").duty_at_codes
+    except ModuleNotFoundError:
+        provisional.append("corrector")
+        return provisional_duties
+    return lambda run, vdd, input_duty, codes: duty_at_codes(run, vdd, input_duty, sorted(codes, reverse=True))
+
+
+def searched(run, vdd, table_now, detector, delay, path_even_odd, name):
+    """The codes that the search strobes on this table, and the code that it applies."""
+    parameters = run / f"{name}.txt"
+    write_parameters(parameters, vdd, table_now, detector, delay, path_even_odd)
+    figures, notes = link(run, name, ["calibrate", "--parameters", str(parameters)])
+    return set(strobed_codes(notes)), int(figures["dcc_code"])
+
+
+def corrector_table(run, vdd, detector, delay, path_even_odd, provisional):
+    """ckp duty at CORRECTOR_START and at every code that the search strobes or applies, from the corrector's
+    own simulation; the search is run again on the grown table until it asks for no new code. Returns the table,
+    its parameter file, the function that measured it and the number of corrector runs."""
+    measure = corrector_measure(provisional)
+
+    def measured(codes):
+        found = measure(run, vdd, INPUT_DUTY, codes)
+        if set(found) != set(codes):
+            fail(f"the corrector run gave the duty at codes {sorted(found)}, not at {sorted(codes)}")
+        return found
+
+    table_now = measured(set(CORRECTOR_START))
+    for runs in range(1, CORRECTOR_ROUNDS + 1):
+        strobed, applied = searched(run, vdd, table_now, detector, delay, path_even_odd, "calibrate")
+        missing = (strobed | {applied}) - set(table_now)
         if not missing:
-            return table_now, parameters, duty_at_codes
-        table_now.update(duty_at_codes(run, vdd, INPUT_DUTY, missing))
-    fail(f"the search still asked for new corrector codes after {CORRECTOR_ROUNDS} rounds")
+            write_parameters(run / "parameters.txt", vdd, table_now, detector, delay, path_even_odd)
+            return table_now, run / "parameters.txt", measure, runs
+        # on a table that is still coarse near 50% the search may end a code off, so the neighbours go too
+        missing |= {code for code in (applied - 1, applied + 1) if 0 <= code <= 255} - set(table_now)
+        table_now.update(measured(missing))
+    fail(f"the search still asked for new corrector codes after {CORRECTOR_ROUNDS} corrector runs")
 
 
 def parameters_made(run, corner, vdd, provisional=()):
@@ -430,17 +468,21 @@ def parameters_made(run, corner, vdd, provisional=()):
         provisional = list(provisional)
         driver = driver_responses(run, corner, vdd, "line_14db")
         driver_18db = driver_responses(run, corner, vdd, "line_18db")
-        gain, offset, fit = activity(run, corner, vdd, driver)
+        gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
         responses = write_responses(run / "responses_line_14db.txt", driver, gain, offset)
         shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
         responses_18db = write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
         detector, delay, path_even_odd = block_parameters(run, vdd, provisional)
-        corrector, parameters, duty_at_codes = corrector_table(run, vdd, detector, delay, path_even_odd, provisional)
+        low_runs = [name for name, low in (("edge run through line_14db", driver["bias_ok_low"]),
+                                           ("edge run through line_18db", driver_18db["bias_ok_low"]),
+                                           ("PRBS run", activity_low)) if low]
+        notes = bias_ok_notes(low_runs, delay)
+        corrector, parameters, measure, runs = corrector_table(run, vdd, detector, delay, path_even_odd, provisional)
         made[key] = {
             "parameters": parameters, "responses": responses, "responses_18db": responses_18db,
             "driver": driver, "driver_18db": driver_18db, "activity": fit, "detector": detector, "startup_s": delay,
-            "path_even_odd_s": path_even_odd, "corrector": corrector, "duty_at_codes": duty_at_codes,
-            "provisional": provisional,
+            "path_even_odd_s": path_even_odd, "corrector": corrector, "measure": measure, "corrector_runs": runs,
+            "provisional": provisional, "notes": notes,
         }
     return made[key]
 
@@ -472,7 +514,7 @@ def predict(run, corner, vdd, bits, ffe_code, dcc_code, first, skip=PREDICT_SKIP
     if not 0 <= dcc_code <= 255:
         fail(f"corrector code {dcc_code} is outside 0 to 255")
     if dcc_code not in found["corrector"]:
-        found["corrector"].update(found["duty_at_codes"](run, vdd, INPUT_DUTY, [dcc_code]))
+        found["corrector"].update(found["measure"](run, vdd, INPUT_DUTY, [dcc_code]))
         write_parameters(found["parameters"], vdd, found["corrector"], found["detector"], found["startup_s"],
                          found["path_even_odd_s"])
     (run / "predict_bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
@@ -504,10 +546,13 @@ def main():
           f"({MAIN_UNITS} units on main, {POST_UNITS} on the post-cursor) and scaled by the units on each tap")
     print("assumption: rising and falling edges kept apart, each edge placed at main's own edge time, the post "
           "copy of a bit at main's next edge; gain and offset under PRBS7 fitted from a driver run")
+    for note in found["notes"]:
+        print(note)
     for name in found["provisional"]:
         print(f"provisional: the {name.replace('_', ' ')} parameters are the model's own, not from a simulation")
     print(f"provisional_parameters = {len(found['provisional'])}")
     print(f"corrector_codes = {len(found['corrector'])}")
+    print(f"corrector_runs = {found['corrector_runs']}")
     print(f"far_step_mv = {found['driver']['far_step_mv']:.3f}")
     for name, value in found["activity"].items():
         print(f"{name} = {value:.4f}")

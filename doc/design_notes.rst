@@ -305,6 +305,19 @@ det_out before it is valid
    strobe, where the logic bench reads the inverted one. The shared driver now gives the inverted answer until det_out
    is valid, in all three, and no output changed, which shows that the logic samples det_out only once it is valid.
 
+A bias_ok that never rises stopped the model bench
+   The driver runs failed on a low bias_ok before the start-up run, so a replica whose window never held crashed
+   the bench instead of failing training. The start-up run now decides: a start-up that never raises bias_ok is
+   given to the logic as a bias_ok that never rises, which the sequencer's time-out reports in training, and a
+   start-up that does raise it makes a low bias_ok in a driver run fail the bench.
+
+Corrector table cost
+   The corrector's duties at the codes that the search strobes took 62% of the model bench, in three transients.
+   Starting from codes 0, 128, 160, 176, 192 and 255 and adding the neighbours of the code the search would apply
+   gives two transients, 220 simulated cycles instead of 258 at tt and 290 at ss. Holding neighbouring codes 5
+   cycles instead of 14 read the duties 0.03 to 0.22% low and moved the applied code at tt by one, so every code is
+   still held the corrector bench's full settle count.
+
 Logic
 -----
 

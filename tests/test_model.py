@@ -125,16 +125,19 @@ def test_activity(folder):
     write_edge_run(folder, "line_test")
     responses = model.driver_responses(folder, "test", VDD, "line_test")
     write_activity_run(folder, 0.9, -0.005)
-    gain, offset, figures = model.activity(folder, "test", VDD, responses)
+    gain, offset, figures, low = model.activity(folder, "test", VDD, responses)
     check_near(gain, 0.9, 1e-4, "gain under PRBS")
     check_near(offset, -0.005, 2e-5, "offset under PRBS")
     check(figures["activity_rms_after_mv"] < 0.05, f"fit residual ({figures['activity_rms_after_mv']:.4f} mV)")
+    check(not low, "bias_ok high in the PRBS run")
     write_activity_run(folder, 1.1, 0.002)
-    gain, offset, _ = model.activity(folder, "test", VDD, responses)
+    gain, offset, _, _ = model.activity(folder, "test", VDD, responses)
     check_near(gain, 1.1, 1e-4, "gain above one")
     check_near(offset, 0.002, 2e-5, "positive offset")
     write_activity_run(folder, 0.9, 0, bias=0.1)
-    check_fails(lambda: model.activity(folder, "test", VDD, responses), "bias_ok low in the PRBS run")
+    gain, _, _, low = model.activity(folder, "test", VDD, responses)
+    check(low, "bias_ok low in the PRBS run")
+    check_near(gain, 0.9, 1e-4, "gain with bias_ok low")
 
 
 def test_driver_failures(folder):
@@ -144,7 +147,11 @@ def test_driver_failures(folder):
     write_edge_run(folder, "line_twice", main_crossings=(main_fall + 1e-9, main_fall + 1.5e-9))
     check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_twice"), "main crossing twice")
     write_edge_run(folder, "line_bias", bias=0.2)
-    check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_bias"), "bias_ok low in the edge run")
+    responses = model.driver_responses(folder, "test", VDD, "line_bias")
+    check(responses["bias_ok_low"], "bias_ok low in the edge run")
+    check_near(responses["far_step_mv"], 1e3 * model.UNITS * STEP, 0.05, "far-end step with bias_ok low")
+    write_edge_run(folder, "line_test")
+    check(not model.driver_responses(folder, "test", VDD, "line_test")["bias_ok_low"], "bias_ok high in the edge run")
     write_edge_run(folder, "line_garbled")
     with open(folder / "tail_line_garbled.txt", "a") as tail:
         tail.write("7.0e-08 0.1x\n")
@@ -218,6 +225,127 @@ def test_parameters(folder):
                                                1.4e-6, 0.0), "a corrector duty that falls with code")
 
 
+def test_bias_ok_notes():
+    runs = ["edge run through line_14db", "PRBS run"]
+    notes = model.bias_ok_notes(runs, None)
+    check(len(notes) == 2 and "line_14db" in notes[0] and "PRBS" in notes[1], "a low bias_ok that never rises")
+    check(model.bias_ok_notes([], None) == [], "bias_ok high in the driver runs, never within the time-out")
+    check(model.bias_ok_notes([], 1.4e-6) == [], "bias_ok high in the driver runs and rising")
+    check_fails(lambda: model.bias_ok_notes(runs, 1.4e-6), "a low bias_ok that the start-up raises")
+    check_fails(lambda: model.bias_ok_notes(list(reversed(runs)), 0.0), "a low bias_ok, other order, no delay")
+
+
+def test_corrector_measure(folder):
+    asked = []
+
+    class Corrector:
+        @staticmethod
+        def duty_at_codes(run, vdd, input_duty, codes):
+            asked.append(list(codes))
+            return {code: 0.4 + code / 1000 for code in codes}
+
+    saved = sys.modules.get("corrector")
+    sys.modules["corrector"] = Corrector
+    try:
+        found = model.corrector_measure([])(folder, VDD, 0.45, {176, 160, 173, 172})
+    finally:
+        if saved is None:
+            del sys.modules["corrector"]
+        else:
+            sys.modules["corrector"] = saved
+    check(asked == [[176, 173, 172, 160]], f"codes in falling order, one run ({asked})")
+    check_near(found[173], 0.573, 1e-12, "duty of the corrector's run")
+    provisional = ["corrector"]
+    line = model.corrector_measure(provisional)(folder, VDD, 0.45, [0, 255, 51])
+    check_near(line[0], 0.30, 1e-12, "provisional duty at code 0")
+    check_near(line[255], 0.70, 1e-12, "provisional duty at code 255")
+    check_near(line[51], 0.38, 1e-12, "provisional duty at code 51")
+    check(provisional == ["corrector"], "provisional list left as given")
+
+
+def falling_gain(code, low):
+    """A corrector from low to low + 0.3 whose gain falls with code, as the delay of a current-starved stage does."""
+    return low + 0.30 * (1 - math.exp(-code / 150)) / (1 - math.exp(-255 / 150))
+
+
+def test_corrector_table(folder):
+    if not (ROOT / "build/model/link").exists():
+        check(False, "build/model/link is not built")
+        return
+    model.LINK = ROOT / "build/model/link"
+    saved = model.corrector_measure
+    try:
+        # 50% below code 128 with the first curve, above it with the second
+        for low in (0.30, 0.26):
+            corrector_table_case(folder, lambda code: falling_gain(code, low), f"from {low:.2f}")
+    finally:
+        model.corrector_measure = saved
+
+
+def corrector_table_case(folder, curve_duty, case):
+    detector = {"tau1_ns": 8.0, "tau2_ns": 19.0, "ripple_mv": -0.3, "offset_mv_swap0": 0.2, "offset_mv_swap1": -0.1}
+    runs = []
+
+    def measure(run, vdd, input_duty, codes):
+        runs.append(sorted(codes))
+        return {code: curve_duty(code) for code in codes}
+
+    model.corrector_measure = lambda provisional: measure
+    table, parameters, _, count = model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [])
+    check(runs[0] == sorted(model.CORRECTOR_START), f"the first run takes the starting codes, {case}")
+    check(count == len(runs) and count <= 3, f"corrector runs ({len(runs)}) counted and at most 3, {case}")
+    check(len(set(code for codes in runs for code in codes)) == sum(len(codes) for codes in runs),
+          f"no code simulated twice, {case}")
+
+    # the search on the table strobes only codes in it, and applies what it applies on the whole curve
+    strobed, applied = model.searched(folder, VDD, table, detector, 1.4e-6, 0.0, "check_table")
+    check(strobed | {applied} <= set(table), f"every code that the search asks for is in the table, {case}")
+    whole = {code: curve_duty(code) for code in range(256)}
+    model.write_parameters(folder / "whole.txt", VDD, whole, detector, 1.4e-6, 0.0)
+    figures, _ = model.link(folder, "whole", ["calibrate", "--parameters", str(folder / "whole.txt")])
+    applied, _ = model.link(folder, "table", ["calibrate", "--parameters", str(parameters)])
+    check(applied["dcc_code"] == figures["dcc_code"], f"applied code {applied['dcc_code']:.0f} as on the whole "
+                                                      f"curve ({figures['dcc_code']:.0f}), {case}")
+    flip = min(code for code in range(256) if curve_duty(code) > 0.5)
+    check(abs(figures["dcc_code"] - flip) <= 1, f"applied code near the curve's 50% at code {flip}, {case}")
+
+    # a measurement that drops a code fails
+    def short(run, vdd, input_duty, codes):
+        return {code: curve_duty(code) for code in sorted(codes)[:-1]}
+
+    model.corrector_measure = lambda provisional: short
+    check_fails(lambda: model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, []),
+                f"a code left unmeasured, {case}")
+
+
+def test_corrector_rounds(folder):
+    detector = {"tau1_ns": 8.0, "tau2_ns": 19.0, "ripple_mv": -0.3, "offset_mv_swap0": 0.2, "offset_mv_swap1": -0.1}
+
+    # scripted searches: the first applies 174 and misses 173, which its neighbours bring in
+    answers = [({128, 160, 168, 172, 174, 176, 192}, 174), ({128, 160, 168, 172, 173, 174, 176, 192}, 173)]
+    runs = []
+    saved = model.searched, model.corrector_measure
+    model.searched = lambda *arguments: answers[min(len(runs), len(answers)) - 1]
+    model.corrector_measure = lambda provisional: lambda run, vdd, input_duty, codes: (
+        runs.append(sorted(codes)) or {code: 0.3 + code / 1000 for code in codes})
+    try:
+        table, _, _, count = model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [])
+        check(count == 2, f"two corrector runs ({count})")
+        check(runs[1:] == [[168, 172, 173, 174, 175]], f"the second run adds the applied code's neighbours {runs[1:]}")
+
+        # neighbours outside 0 to 255 are left out
+        runs.clear()
+        answers[:] = [({128, 192, 224, 240, 248, 252, 254, 255}, 255), ({128, 192, 224, 240, 248, 252, 254, 255}, 255)]
+        model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [])
+        check(runs[1:] == [[224, 240, 248, 252, 254]], f"no code above 255 ({runs[1:]})")
+        runs.clear()
+        answers[:] = [({128, 64, 32, 16, 8, 4, 2, 1}, 0), ({128, 64, 32, 16, 8, 4, 2, 1}, 0)]
+        model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [])
+        check(runs[1:] == [[1, 2, 4, 8, 16, 32, 64]], f"no code below 0 ({runs[1:]})")
+    finally:
+        model.searched, model.corrector_measure = saved
+
+
 def main():
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
@@ -228,6 +356,10 @@ def main():
         guarded("gain under PRBS", lambda: test_activity(folder))
         guarded("tail extension", test_extended)
         guarded("parameters", lambda: test_parameters(folder))
+        guarded("bias_ok notes", test_bias_ok_notes)
+        guarded("corrector measure", lambda: test_corrector_measure(folder))
+        guarded("corrector table", lambda: test_corrector_table(folder))
+        guarded("corrector runs", lambda: test_corrector_rounds(folder))
         guarded("link output", lambda: test_link_output(folder))
     return summary()
 
