@@ -15,6 +15,10 @@ STROBE_DELAY = 1e-9
 STROBE_PHASE = 200e-12
 STEP_CODES = (0, 255)
 CLOCK_STOP = 14.4e-9
+
+# The code flops start from whatever state the operating point gives them, so a code may load only at the first
+# edges, and the corrector then settles over about 20 periods at ss; such a run is repeated twice as long.
+CLOCK_DRIFT = 2e-12
 REPLAY_POINTS = 400
 SHAPE_PERIODS = 4
 REPLAY_START = 0.5e-9
@@ -48,7 +52,7 @@ def input_duty():
     return float(os.environ.get("SIGNOFF_DUTY", "0.45"))
 
 
-def clock_deck(vdd, code, duty):
+def clock_deck(vdd, code, duty, stop=CLOCK_STOP):
     high = duty * PERIOD - EDGE
     lines = [f"* clock path at code {code}", *includes(), *[f'.include "{pathlib.Path.cwd() / level}"' for level in LEVELS]]
     lines += [
@@ -72,7 +76,7 @@ def clock_deck(vdd, code, duty):
     lines += [
         *CLOCK_PATH,
         ".control",
-        f"tran 10p {CLOCK_STOP:.4e}",
+        f"tran 10p {stop:.4e}",
         "wrdata clock.txt v(ckp) v(ckn)",
         ".endc",
         ".end",
@@ -81,9 +85,15 @@ def clock_deck(vdd, code, duty):
 
 
 def last_periods(rows, level, count=SHAPE_PERIODS, period=PERIOD, points=REPLAY_POINTS):
-    """The last count whole periods of (time, ckp, ckn) rows, each from a rising crossing of ckp, on a uniform grid."""
+    """The last count whole periods of (time, ckp, ckn) rows on a uniform grid, timed from a rising crossing of ckp.
+
+    Each period starts a quarter period before its crossing, where no clock edge lies. A corrector that is still
+    settling moves its edges a few ps a period, and a period cut at the crossing itself then wraps with a step
+    that reads as an edge.
+    """
     rising = crossings([(row[0], row[1]) for row in rows], level, True)
-    starts = [time for time in rising if time + period <= rows[-1][0]][-count:]
+    lead = period / 4
+    starts = [time for time in rising if time - lead >= rows[0][0] and time - lead + period <= rows[-1][0]][-count:]
     if len(starts) < count:
         fail("the clock path gave too few whole periods of ckp")
     waves = []
@@ -91,14 +101,23 @@ def last_periods(rows, level, count=SHAPE_PERIODS, period=PERIOD, points=REPLAY_
         wave = []
         index = 0
         for step in range(points):
-            time = start + period * step / points
+            time = start - lead + period * step / points
             while rows[index + 1][0] < time:
                 index += 1
             (t0, *a), (t1, *b) = rows[index], rows[index + 1]
             share = (time - t0) / (t1 - t0)
-            wave.append((period * step / points, *[x + (y - x) * share for x, y in zip(a, b)]))
+            wave.append((period * step / points - lead, *[x + (y - x) * share for x, y in zip(a, b)]))
         waves.append(wave)
     return waves
+
+
+def rising_drift(rows, level, count=SHAPE_PERIODS + 1, period=PERIOD):
+    """Spread of the last count rising crossings of the (time, value) rows about a grid of whole periods."""
+    rising = crossings(rows, level, True)[-count:]
+    if len(rising) < count:
+        fail("too few rising crossings to see the clock settle")
+    phases = [time - rising[0] - index * period for index, time in enumerate(rising)]
+    return max(phases) - min(phases)
 
 
 def period_duty(rows, level):
@@ -295,9 +314,15 @@ def characterise(run, vdd):
     # clock path at the two codes
     waves, duties = [], []
     for code in STEP_CODES:
-        simulate(run, f"clock_{code}", clock_deck(vdd, code, duty))
-        (run / f"clock_{code}.txt").write_text((run / "clock.txt").read_text())
-        rows = table(run / f"clock_{code}.txt", 2)
+        for stop in (CLOCK_STOP, 2 * CLOCK_STOP):
+            simulate(run, f"clock_{code}", clock_deck(vdd, code, duty, stop))
+            (run / f"clock_{code}.txt").write_text((run / "clock.txt").read_text())
+            rows = table(run / f"clock_{code}.txt", 2)
+            drift = rising_drift([(row[0], row[1]) for row in rows], vdd / 2)
+            if drift <= CLOCK_DRIFT:
+                break
+        else:
+            fail(f"ckp at code {code} still drifts by {drift * 1e12:.1f} ps over its last periods")
         waves.append(last_periods(rows, vdd / 2))
         tail = [(row[0], row[1]) for row in rows if row[0] >= rows[-1][0] - (SHAPE_PERIODS + 1) * PERIOD]
         duties.append(period_duty(tail, vdd / 2))

@@ -413,6 +413,28 @@ Kickback
    The latch's kickback puts 8 mV on the comparator input for about 0.3 ns after each decision. The ripple is
    therefore read at the strobe instant, where about 0.15 mV remains.
 
+Kickback through the preamplifier
+   The ripple at the strobe phase was 0.50 to 0.57 mV at the slow corners. At the ends of the corrector's range the
+   averaged difference is 0.15 to 0.5 V, so the preamplifier's pair is fully steered and its conducting device sits
+   in triode with its drain near 0.28 V. The latch's kick on prep and prem then reached inp and inn through the
+   pair's gate-drain capacitance, and the charge had not left by the next strobe. A cascode pair with its gates at
+   vdd now holds the pair's drains, with 15 kohm loads so that the pair keeps 0.1 to 0.2 V across it with the whole
+   tail current on one side. The ripple is now 0.11 to 0.27 mV and no longer follows the decision.
+
+Replay of a clock that was still settling
+   The clock path's code flops start from whatever state the operating point gives them, so a code may load only at
+   the first edges, and at ss the corrector then settles over about 20 periods. At the end of the 14.4 ns run the
+   rising edge of ckp still moved 5 to 10 ps a period. The bench cut each replayed period at that crossing, so the
+   period ended just after the next rising edge and its wrap read as a falling edge, and the replayed ckp at code
+   255 had a duty near 15% instead of 58%. Periods now start a quarter period before the crossing, and a clock run
+   whose last five rising edges still drift by more than 2 ps is run again at twice the length.
+
+Swap switch lag at ss and -40 C
+   At ss_1v14_m40c the comparator flipped at +0.53 mV of averaged difference in both orders of the swap. This was
+   lag, not offset. The minimum-size swap switches barely conduct at the 0.57 V common mode there, and inp and inn
+   trailed avgp and avgn by about 0.3 mV on the 40 mV/us offset ramp. Switches of 1 um (nmos) and 2 um (pmos) bring
+   the flip to 0.09 mV.
+
 Duty bench
 ----------
 

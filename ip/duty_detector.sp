@@ -3,41 +3,45 @@
 
 * averaging, two poles a side
 * The second resistor is five times the first and its capacitor a fifth with the preamplifier's gate,
-* so the second pole loads the first little. The poles land near 10 and 18 ns, which settles a 0.5 to
-* 0.7 v step to 1 mv in about 140 ns and leaves about 0.3 mv of clock ripple at the strobe.
+* so the second pole loads the first little. The poles land near 6 to 10 and 16 to 23 ns across the corners,
+* which settles the step between codes 0 and 255 to 1 mv in 105 to 160 ns and leaves at most 0.3 mv of ripple
+* at the strobe.
 xrp1 ckp avgp1 vss rppd w=0.5u l=38.5u $ 20 kohm, the only load on ckp apart from its wire
 xcp1 avgp1 vss cap_cmim w=19.9u l=19.9u $ 0.6 pf, 12 ns with xrp1
 xrp2 avgp1 avgp vss rppd w=0.5u l=192u $ 100 kohm, five times xrp1 so the second pole barely loads the first
-xcp2 avgp vss cap_cmim w=7u l=7u $ 75 ff, the preamplifier gate and switches add about 45 ff
+xcp2 avgp vss cap_cmim w=7u l=7u $ 75 ff, the preamplifier gate and switches add about 35 ff at tt
 xrn1 ckn avgn1 vss rppd w=0.5u l=38.5u $ same as xrp1
 xcn1 avgn1 vss cap_cmim w=19.9u l=19.9u $ same as xcp1
 xrn2 avgn1 avgn vss rppd w=0.5u l=192u $ same as xrp2
 xcn2 avgn vss cap_cmim w=7u l=7u $ same as xcp2
 
 * swap control
-xswapp swap_b swap vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ four small switch gates
+xswapp swap_b swap vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ swap is static during a search, so a small inverter drives the switch gates
 xswapn swap_b swap vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * swap switch, straight while swap is low
 * Both averaged nodes see one switch turning on and one turning off at each change of swap, so the
 * injected charge is common mode.
-xstraightpn inp swap_b avgp vss sg13_lv_nmos w=0.3u l=0.13u $ passes a static level, minimum size
-xstraightpp inp swap avgp vdd sg13_lv_pmos w=0.6u l=0.13u $ conducts at the 0.6 v common mode
-xstraightnn inn swap_b avgn vss sg13_lv_nmos w=0.3u l=0.13u
-xstraightnp inn swap avgn vdd sg13_lv_pmos w=0.6u l=0.13u
-xcrosspn inp swap avgn vss sg13_lv_nmos w=0.3u l=0.13u
-xcrosspp inp swap_b avgn vdd sg13_lv_pmos w=0.6u l=0.13u
-xcrossnn inn swap avgp vss sg13_lv_nmos w=0.3u l=0.13u
-xcrossnp inn swap_b avgp vdd sg13_lv_pmos w=0.6u l=0.13u
+xstraightpn inp swap_b avgp vss sg13_lv_nmos w=1u l=0.13u $ at ss and -40 c the minimum width let inp lag avgp by 0.3 mv on the offset ramp
+xstraightpp inp swap avgp vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos, both are weak at the 0.57 v common mode
+xstraightnn inn swap_b avgn vss sg13_lv_nmos w=1u l=0.13u
+xstraightnp inn swap avgn vdd sg13_lv_pmos w=2u l=0.13u
+xcrosspn inp swap avgn vss sg13_lv_nmos w=1u l=0.13u
+xcrosspp inp swap_b avgn vdd sg13_lv_pmos w=2u l=0.13u
+xcrossnn inn swap avgp vss sg13_lv_nmos w=1u l=0.13u
+xcrossnp inn swap_b avgp vdd sg13_lv_pmos w=2u l=0.13u
 
 * preamplifier
-* It keeps the latch's kickback off the filter capacitors. The tail is a resistor because the input
-* common mode is only vdd/2.
-xpairp prem inp tail vss sg13_lv_nmos w=8u l=0.5u $ long and wide for matching, 16 ua a side at tt
-xpairn prep inn tail vss sg13_lv_nmos w=8u l=0.5u $ same as xpairp
+* The tail is a resistor because the input common mode is only vdd/2. The cascodes hold the pair's drains
+* still, so the swing that the latch kicks onto prep and prem does not reach inp and inn through the pair's
+* gate-drain capacitance. Without them that charge left about 0.5 mv of ripple at the strobe at ss and 125 c.
+xpairp midm inp tail vss sg13_lv_nmos w=8u l=0.5u $ long and wide for matching, 16 ua a side at tt
+xpairn midp inn tail vss sg13_lv_nmos w=8u l=0.5u $ same as xpairp
+xcascp prem vdd midm vss sg13_lv_nmos w=4u l=0.13u $ gate at vdd needs no bias, holds midm near 0.65 v at tt
+xcascn prep vdd midp vss sg13_lv_nmos w=4u l=0.13u $ same as xcascp
 xtail tail vss vss rppd w=0.5u l=15.4u $ 8 kohm, 32 ua at the 0.26 v tail of tt
-xloadp vdd prem vss rppd w=0.5u l=57.5u $ 30 kohm, outputs near 0.72 v at tt, high enough for the latch inputs
-xloadn vdd prep vss rppd w=0.5u l=57.5u $ same as xloadp
+xloadp vdd prem vss rppd w=0.5u l=28.8u $ 15 kohm, outputs near 0.96 v at tt, and the pair keeps 0.1 to 0.2 v across it with the whole tail on one side
+xloadn vdd prep vss rppd w=0.5u l=28.8u $ same as xloadp
 
 * strobe buffer
 xstrobep1 strobe_b strobe vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ light load on the strobe line

@@ -51,6 +51,11 @@ def clock_rows(duty, periods, skew=0.0, step=2e-12):
     return rows
 
 
+def edge_share(time):
+    """Share of a straight 40 ps edge that has passed at time from its midpoint."""
+    return min(1.0, max(0.0, time / 40e-12 + 0.5))
+
+
 # clock shape, known answers
 rows = clock_rows(0.45, 8)
 waves = detector.last_periods(rows, 0.6)
@@ -70,6 +75,23 @@ check_near(numbers[5] * 1e12, 320, 1, "pulse flat top is the high time less one 
 check_near(numbers[2] * 1e12, 980, 1, "pulse starts half an edge before the crossing")
 check_fails(lambda: detector.last_periods(rows[:300], 0.6), "too few periods")
 check_fails(lambda: detector.period_duty([(row[0], 0.0) for row in rows], 0.6), "no crossing")
+
+# a corrector still settling, its rising edge 5 ps earlier each period
+pulses = [(k * 800e-12 - k * 5e-12, k * 800e-12 + 360e-12) for k in range(1, 14)]
+drift = []
+for index in range(int(12 * 800 / 2)):
+    time = index * 2e-12
+    level = max(edge_share(time - rise) - edge_share(time - fall) for rise, fall in pulses)
+    drift.append((time, 1.2 * level, 1.2 * (1 - level)))
+for wave, expected in zip(detector.last_periods(drift, 0.6), (400, 405, 410, 415)):
+    check_near(detector.edges(wave, 1, 0.6)[1] * 1e12, expected, 2, f"drifting ckp high {expected} ps")
+check_near(detector.rising_drift([(row[0], row[1]) for row in drift], 0.6) * 1e12, 20, 0.5, "rising edge drifts 20 ps over five")
+later = [(k * 800e-12 + k * 3e-12, k * 800e-12 + 360e-12) for k in range(1, 14)]
+late = [(index * 2e-12, max(edge_share(index * 2e-12 - rise) - edge_share(index * 2e-12 - fall) for rise, fall in later))
+        for index in range(int(12 * 800 / 2))]
+check_near(detector.rising_drift(late, 0.5) * 1e12, 12, 0.5, "rising edge 3 ps later each period")
+check_near(detector.rising_drift([(row[0], row[1]) for row in rows], 0.6) * 1e12, 0, 0.5, "a steady clock does not drift")
+check_fails(lambda: detector.rising_drift([(row[0], row[1]) for row in rows[:900]], 0.6), "too few crossings for the drift")
 
 # comparator flip on a ramp, both directions
 ramp = []
