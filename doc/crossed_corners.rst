@@ -218,7 +218,11 @@ The detector bench (duty_detector behind clk_in, dcc, clk_div and the 2:1 loads)
 phase, and ramps the averaged difference in each order of the swap to find the comparator's flip. A crossing fails
 if the ripple exceeds 0.5 mV, if the settling exceeds the 205 ns that the logic waits between strobes, or if
 det_out does not flip. Every figure comes from ``signoff sim benches/crossed.toml detector --corner CORNER --at
-duty=0.5`` with the corner of its row, on the schematic.
+duty=0.5`` with the corner of its row, on the schematic, after the detector's mend described under Failures below
+(ripple, settling and offsets with the corrector as committed with its complementary outputs, poles from the same
+detector behind the earlier corrector). The runs before the mend gave 0.522, 0.203, 0.504 and 0.338 mV of ripple in
+the order of the table, and those figures were also skewed by the bench's replay of a clock that was still settling
+(doc/design_notes.rst).
 
 .. list-table::
    :header-rows: 1
@@ -231,28 +235,28 @@ duty=0.5`` with the corner of its row, on the schematic.
      - Poles (ns)
      - Result
    * - ss_1v14_m40c
-     - 0.522
-     - 163.4
-     - 0.531, 0.531
-     - 14.9, 18.5
-     - Fail
+     - 0.115
+     - 160.2
+     - 0.091, 0.091
+     - 9.5, 21.2
+     - Pass
    * - ff_1v14_125c
-     - 0.203
-     - 112.2
-     - -0.009, -0.009
-     - 6.9, 17.4
+     - 0.209
+     - 105.8
+     - 0.037, 0.037
+     - 6.6, 16.4
      - Pass
    * - ss_1v14_125c_bcs
-     - 0.504
-     - 115.4
-     - 0.017, 0.017
-     - 8.0, 16.2
-     - Fail
+     - 0.200
+     - 109.0
+     - 0.052, 0.052
+     - 6.4, 16.1
+     - Pass
    * - ff_1v26_m40c_wcs
-     - 0.338
-     - 163.4
-     - 0.069, 0.069
-     - 9.4, 24.3
+     - 0.145
+     - 157.0
+     - 0.063, 0.063
+     - 9.1, 22.0
      - Pass
 
 det_out flipped in both orders of the swap at every crossed corner, since the bench stops where a ramp gives no
@@ -323,8 +327,17 @@ Corrector at ss_1v14_m40c
    bench's duty table could also leave out the input-code pairs that the loop never reaches (58% at code 255, 42%
    at code 0), but that only hides the stuck clock, which the loop would meet if it ever strobed there.
 
+   After the corrector's repair (complementary outputs, narrow steering switches), one run of the corrector bench at
+   ss_1v14_m40c (``signoff sim`` of the corrector bench with this corner, schematic) still stops in its duty table
+   at 58% input and code 255. Its span is 40 to 60%, and codes 0 and 255 give 30.1 and 70.4% at a 50% input. Once
+   ckp sticks high, ckn stays low, and the code register, which loads on ckn, can no longer take a lower code, so an
+   override to code 255 at this corner would stop the clock. The search starts at code 128, which gives 61.4% here,
+   so a calibration should not reach 255, but that was reasoned and not simulated. The step of 6.95 ps at
+   ss_1v14_125c quoted above was measured before the code had settled, and the repaired corrector's step is 2.32
+   ps there (doc/corrector.rst). The proposed mend above still stands.
+
 Detector at ss_1v14_m40c and ss_1v14_125c_bcs
-   The ripple at the strobe phase is 0.522 mV at ss_1v14_m40c and 0.504 mV at ss_1v14_125c_bcs, against 0.203 and
+   The ripple at the strobe phase was 0.522 mV at ss_1v14_m40c and 0.504 mV at ss_1v14_125c_bcs, against 0.203 and
    0.338 mV at the fast crossed corners. It follows the slow devices whether the passives are wcs or bcs, so the
    filter's RC is not its main cause. The two replay decks of the ss_1v14_m40c run were repeated in ngspice with
    the strobe held low, schematic. The ripple at the strobe phase then falls from 0.522 and -0.363 mV to -0.015 and
@@ -332,13 +345,12 @@ Detector at ss_1v14_m40c and ss_1v14_125c_bcs
    ends above zero, negative in the other), which points to differential kickback from the strobed latch through
    the preamplifier's input devices (8 um by 0.5 um) into inp and inn, which the slow devices let through more. The
    same bench at the locked slow corner (``signoff sim`` of the detector bench at ss_1v14_125c with ``--at
-   duty=0.5``, schematic) gives 0.529 mV, so the ripple exceeds 0.5 mV there as well, and the crossed corners do
+   duty=0.5``, schematic) gave 0.529 mV, so the ripple exceeded 0.5 mV there as well, and the crossed corners did
    not cause it.
 
-   Proposed mend: keep the latch's kickback off the preamplifier's input devices with a cascode pair between them
-   and the load resistors, so that the swing on prep and prem does not reach inp and inn through the input devices'
-   gate-drain capacitance. A larger xcp2 and xcn2 would also dilute the charge, but it slows the filter, whose
-   settling is already 163 ns of the 205 ns wait at ss_1v14_m40c and ff_1v26_m40c_wcs.
+   Mend: a cascode pair with its gates at vdd now sits between the preamplifier's input devices and its loads,
+   which fell from 30 to 15 kohm, and the swap switches are 1 um (nmos) and 2 um (pmos). The ripple is 0.11 to 0.27
+   mV at the three locked and four crossed corners and no longer follows the latch's decision.
 
 Repeating the runs
 ------------------
