@@ -449,9 +449,35 @@ Time step of the clock path
 
 Offset ramp stopped at a strobe
    A slow offset ramp whose flip lands on a strobe leaves the latch resolving a near-zero input, and ngspice stopped
-   with a time step too small on ckp: at ff in the detector bench at a 0.1 ns step, and at tt in the duty bench
-   at 0.05 ns. The detector bench runs at 0.05 ns and passed at every corner in CI. The duty bench's tt runs still
-   stop there, so the even-odd rows have no tt figure (signoff/pending).
+   with a time step too small on ckp: at ff in the detector bench at a 0.1 ns step, and at tt in the duty bench 471.5
+   ns into the ramp with swap low at 0.05 ns. The detector bench runs at 0.05 ns. The duty bench clears the failure
+   and runs the ramp again shifted by a third of its rise per strobe, at most three times, and at tt the shifted
+   ramp passed 0.17 mV from the other order's flip, within the 0.26 mV of one strobe.
+
+One polarity read the data path as even-odd
+   With the even input high, every even UI of main starts with a rising edge, so main's rise-fall delay difference
+   and any complement skew read as even-odd: at tt and code 161, -3.7 ps for 1010 and 6.0 ps for 0101. The bench
+   now swaps the static inputs halfway and gives the mean of the two stretches, 1.1 ps.
+
+Early end on the onset of a code's response
+   The detector's response to a new code is S-shaped, and two shrinking steps of its onset ended code 168 at ss at
+   7.5 mV where it settles at 1.6 mV. An early end now needs three steps of one sign, each no larger than the one
+   before.
+
+Operating point of the clock path
+   KLU finds it in 629 iterations instead of 2053 and runs the transient 9% faster, with ckp's crossings within 0.5
+   ps. The first code holds four periods, since it starts from its own operating point and only shapes the filter
+   step.
+
+Near-end pad against the 2:1
+   In one circuit with the driver, pads and the 14 dB line, each polarity held longer than the line's 15.7 ns round
+   trip, the mean even-odd was 1.4 ps at main and -1.4 ps at the pad at tt (code 161), and 1.5 and -1.7 ps at ss
+   (code 165), because edges that the mux's even half drives reach the pad 1.5 to 3 ps later. With a stretch held
+   only 4 ns the far end's reflection moved each stretch by about 2 ps and their mean by 0.3 ps. That circuit costs
+   4.7 to 6.6 CPU s a simulated ns against 3.5 for the clock path alone, and its operating point failed at ff under
+   both solvers, so the duty bench still measures at the 2:1 (signoff/pending). ngspice reseeds its mismatch draws
+   at every circuit load: in one mismatch sample, ckp's high time at code 81 was 398.519 ps in the clock path's
+   circuit and 398.511 ps in the circuit with the pads.
 
 libngspice
    The shared library reads no .spiceinit, so the run's own is sent line by line. setcirc counts from the circuit

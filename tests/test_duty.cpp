@@ -1,9 +1,12 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace {
 
@@ -64,6 +67,58 @@ duty::Trace clock(double duty_value, int periods)
 
 }
 
+// straight 30 ps edges at the given crossings of 0.6 V, from low to 1.2 V
+duty::Trace edges_at(const std::vector<std::pair<double, bool>> &crossings, double end)
+{
+    duty::Trace trace;
+    bool level = !crossings.front().second;
+    trace.time.push_back(0);
+    trace.value.push_back(level ? 1.2 : 0);
+    for (auto [time, rising] : crossings) {
+        trace.time.push_back(time - 15e-12);
+        trace.value.push_back(rising ? 0 : 1.2);
+        trace.time.push_back(time + 15e-12);
+        trace.value.push_back(rising ? 1.2 : 0);
+    }
+    trace.time.push_back(end);
+    trace.value.push_back(trace.value.back());
+    return trace;
+}
+
+// a ckp whose falling crossing comes 50 ps before each rising crossing of data (even intervals high), or
+// before each falling one
+duty::Trace clock_of(const duty::Trace &data, bool even_high)
+{
+    std::vector<std::pair<double, bool>> found;
+    for (bool rising : {true, false})
+        for (double time : duty::crossings(data, 0.6, rising))
+            found.push_back({time - 50e-12, rising != even_high});
+    std::sort(found.begin(), found.end());
+    return edges_at(found, data.time.back());
+}
+
+// count unit intervals of a 1010 stream with even intervals high, then count of 0101, the swap holding
+// the level for two intervals; the clock's even and odd halves are even and odd long, and data crosses
+// 60 ps after the clock, a rising crossing rise_delay later still
+std::pair<duty::Trace, duty::Trace> stream(double even, double odd, double rise_delay, int count)
+{
+    std::vector<std::pair<double, bool>> clock, data;
+    double boundary = 100e-12;
+    bool level = false;
+    for (int k = 0; k < 2 * count + 1; ++k) {
+        bool is_even = k % 2 == 0;
+        clock.push_back({boundary, !is_even});
+        bool high = is_even == (k < count);
+        if (k == count)
+            high = level;
+        if (high != level)
+            data.push_back({boundary + 60e-12 + (high ? rise_delay : 0), high});
+        level = high;
+        boundary += is_even ? even : odd;
+    }
+    return {edges_at(data, boundary + 200e-12), edges_at(clock, boundary + 200e-12)};
+}
+
 int main(int argc, char **argv)
 {
     if (argc != 2) {
@@ -72,30 +127,79 @@ int main(int argc, char **argv)
     }
     std::string cases = argv[1];
 
-    // even-odd, known answers of both signs
+    // even-odd of the stretches in the files, the clock taken from their own crossings
     auto even_long = duty::read_trace(cases + "/duty_even_long.txt");
-    check_near(duty::even_odd(even_long, 0.6, 0, true) * 1e12, 40, 0.2, "even 420 ps, odd 380 ps");
-    check_near(duty::even_odd(even_long, 0.6, 0, false) * 1e12, -40, 0.2, "same stream read with even low");
+    auto even_clock = clock_of(even_long, true);
+    auto found = duty::even_odd(even_long, 0.6, even_clock, 0.6, 0, 1e-6);
+    check_near(found.even_odd * 1e12, 40, 0.2, "even 420 ps, odd 380 ps");
+    check(found.even_high, "even intervals high");
+    found = duty::even_odd(even_long, 0.6, clock_of(even_long, false), 0.6, 0, 1e-6);
+    check_near(found.even_odd * 1e12, -40, 0.2, "same stream under the inverted clock");
+    check(!found.even_high, "even intervals low under the inverted clock");
     auto odd_long = duty::read_trace(cases + "/duty_odd_long.txt");
-    check_near(duty::even_odd(odd_long, 0.6, 0, true) * 1e12, -60, 0.2, "even 370 ps, odd 430 ps");
-    check_near(duty::even_odd(odd_long, 0.6, 1.0e-9, true) * 1e12, -60, 0.2, "from a later start");
+    auto odd_clock = clock_of(odd_long, true);
+    check_near(duty::even_odd(odd_long, 0.6, odd_clock, 0.6, 0, 1e-6).even_odd * 1e12, -60, 0.2, "even 370 ps, odd 430 ps");
+    check_near(duty::even_odd(odd_long, 0.6, odd_clock, 0.6, 1.0e-9, 1e-6).even_odd * 1e12, -60, 0.2, "from a later start");
 
-    check_near(duty::even_odd(clock(0.21, 8), 0.6, 0, true) * 1e12, -464, 1, "a corrector stuck at 21%");
+    // a differential stream crossing zero, read against a clock crossing half its supply
+    duty::Trace differential = even_long;
+    for (auto &value : differential.value)
+        value = 0.4 * (value - 0.6);
+    check_near(duty::even_odd(differential, 0, even_clock, 0.6, 0, 1e-6).even_odd * 1e12, 40, 0.2, "differential stream");
+    check_throws([&] { duty::even_odd(differential, 0, even_clock, 0, 0, 1e-6); }, "clock read at the data's level");
+
+    // both polarities: a 20 ps clock error and a 10 ps late rising edge
+    auto [skewed, skewed_clock] = stream(410e-12, 390e-12, 10e-12, 12);
+    double split = 12 * 400e-12 + 100e-12;
+    auto high = duty::even_odd(skewed, 0.6, skewed_clock, 0.6, 0, split);
+    auto low = duty::even_odd(skewed, 0.6, skewed_clock, 0.6, split + 800e-12, 1e-6);
+    check_near(high.even_odd * 1e12, 0, 0.2, "late rise hides the clock error in the 1010 stretch");
+    check_near(low.even_odd * 1e12, 40, 0.2, "late rise doubles it in the 0101 stretch");
+    check(high.even_high && !low.even_high, "polarities of the two stretches");
+    auto both = duty::even_odd_both(high, low);
+    check_near(both.mean * 1e12, 20, 0.2, "mean of both polarities is the clock error");
+    check_near(both.even_high * 1e12, 0, 0.2, "1010 stretch named as such");
+    check_near(both.even_low * 1e12, 40, 0.2, "0101 stretch named as such");
+    auto swapped = duty::even_odd_both(low, high);
+    check_near(swapped.mean * 1e12, 20, 0.2, "mean with the 0101 stretch first");
+    check_near(swapped.even_high * 1e12, 0, 0.2, "1010 stretch found when second");
+    check_near(swapped.even_low * 1e12, 40, 0.2, "0101 stretch found when first");
+    auto [balanced, balanced_clock] = stream(400e-12, 400e-12, 10e-12, 12);
+    auto balanced_both = duty::even_odd_both(duty::even_odd(balanced, 0.6, balanced_clock, 0.6, 0, split),
+                                             duty::even_odd(balanced, 0.6, balanced_clock, 0.6, split + 800e-12, 1e-6));
+    check_near(balanced_both.mean * 1e12, 0, 0.2, "rise-fall difference alone cancels");
+    check_near(balanced_both.even_high * 1e12, -20, 0.2, "rise-fall difference alone in the 1010 stretch");
+    auto [short_even, short_clock] = stream(380e-12, 420e-12, 0, 12);
+    auto negative = duty::even_odd_both(duty::even_odd(short_even, 0.6, short_clock, 0.6, split + 800e-12, 1e-6),
+                                        duty::even_odd(short_even, 0.6, short_clock, 0.6, 0, split));
+    check_near(negative.mean * 1e12, -40, 0.2, "negative clock error");
 
     // even-odd, inputs that must fail
+    check_throws([&] { duty::even_odd_both(high, high); }, "two stretches of one polarity");
+    check_throws([&] { duty::even_odd(skewed, 0.6, skewed_clock, 0.6, 0, 1e-6); }, "a stretch across the polarity swap");
     check_throws([&] { duty::read_trace(cases + "/duty_garbled.txt"); }, "garbled file");
     check_throws([&] { duty::read_trace(cases + "/duty_time_backwards.txt"); }, "time out of order");
     check_throws([&] { duty::read_trace(cases + "/duty_missing.txt"); }, "missing file");
-    check_throws([&] { duty::even_odd(even_long, 0.6, 5.5e-9, true); }, "too few unit intervals");
-    check_throws([&] { duty::even_odd(even_long, 2.0, 0, true); }, "no crossing at all");
+    check_throws([&] { duty::even_odd(even_long, 0.6, even_clock, 0.6, 5.5e-9, 1e-6); }, "too few unit intervals");
+    check_throws([&] { duty::even_odd(even_long, 2.0, even_clock, 0.6, 0, 1e-6); }, "no crossing at all");
+    duty::Trace late_clock = even_clock;
+    for (auto &time : late_clock.time)
+        time += 1e-9;
+    check_throws([&] { duty::even_odd(even_long, 0.6, late_clock, 0.6, 0, 1e-6); }, "no clock before the first interval");
     duty::Trace glitch = even_long;
     for (std::size_t i = 0; i < glitch.time.size(); ++i)
         if (glitch.time[i] > 300e-12 && glitch.time[i] < 320e-12)
             glitch.value[i] = 0.3;
-    check_throws([&] { duty::even_odd(glitch, 0.6, 0, true); }, "a glitch gives two crossings in a row");
+    check_throws([&] { duty::even_odd(glitch, 0.6, even_clock, 0.6, 0, 1e-6); }, "a glitch gives two crossings in a row");
     duty::Trace uneven = even_long;
     uneven.value.pop_back();
-    check_throws([&] { duty::even_odd(uneven, 0.6, 0, true); }, "unequal columns");
+    check_throws([&] { duty::even_odd(uneven, 0.6, even_clock, 0.6, 0, 1e-6); }, "unequal columns");
+    duty::Trace half_clock;
+    for (std::size_t i = 0; i < even_clock.time.size(); ++i) {
+        half_clock.time.push_back(even_clock.time[i] * 0.5);
+        half_clock.value.push_back(even_clock.value[i]);
+    }
+    check_throws([&] { duty::even_odd(even_long, 0.6, half_clock, 0.6, 0, 1e-6); }, "a clock at another rate");
 
     // duty, known answers
     check_near(duty::duty_cycle(clock(0.45, 8), 0.6, 0, 4), 0.45, 0.002, "duty 45%");

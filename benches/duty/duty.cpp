@@ -29,12 +29,15 @@ constexpr int final_strobes = 10;
 constexpr double min_step = 0.1;
 constexpr double replay_start = 0.5e-9;
 constexpr double replay_stop = 300e-9;
+constexpr double replay_step = 0.2e-9;
+constexpr int replay_attempts = 2;
 constexpr double ramp_span = 40e-3;
 constexpr double ramp_stop = 0.5e-6;
 
 // a 0.2 ns step once stopped a ramp at ss, and a 0.1 ns step one at ff, with a time step too small on ckp while the
 // latch resolved a flip right at a strobe
 constexpr double ramp_step = 0.05e-9;
+constexpr int ramp_attempts = 3;
 
 // each code holds until the mean of ckp less ckn moves by less than settle_step in each of two
 // periods; the corrector's bias settles with a time constant of about 2 ns at tt
@@ -44,10 +47,16 @@ constexpr double settle_step = 0.25e-3;
 constexpr double settle_ratio = 0.75;
 constexpr double clear_margin = 6e-3;
 constexpr int min_clear_periods = 5;
-constexpr int shape_settle_periods = 12;
+
+// The first shape code starts from its own operating point, so its bias needs no settling, and the filter
+// step's start moves the fitted poles and the settling time by far less than their resolution. The second
+// code's shape is taken before it settles, then the search goes on from it.
+constexpr int shape_settle_periods[2] = {min_settle_periods, 12};
 constexpr double first_stop = 3.2e-9;
 constexpr int shape_periods = 2;
 constexpr int even_odd_periods = 5;
+constexpr int swap_periods = 2;
+constexpr int path_restarts = 2;
 constexpr int shape_codes[2] = {0, 128};
 constexpr long max_cycles = 8192;
 
@@ -73,7 +82,8 @@ struct Settings {
     double input_duty = 0;
 };
 
-// clock path, detector, both 2:1 stages with static inputs for a 1010 stream, and the segment selects
+// clock path, detector, both 2:1 stages with static inputs for a 1010 stream, and the segment selects; the
+// static inputs swap to give the stream's other polarity
 std::vector<std::string> path_circuit(const Settings &settings)
 {
     std::string vdd = number(settings.vdd);
@@ -93,8 +103,10 @@ std::vector<std::string> path_circuit(const Settings &settings)
         "rreset low rst 1k",
         "rswap low swap 1k",
         "rstrobe low strobe 1k",
-        "reven high even 1k",
-        "rodd low odd 1k",
+        "veven even_source 0 " + vdd,
+        "reven even_source even 1k",
+        "vodd odd_source 0 0",
+        "rodd odd_source odd 1k",
         "rselect low select 1k",
         "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd 0 clocking",
         "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
@@ -117,6 +129,10 @@ std::vector<std::string> path_circuit(const Settings &settings)
     lines.push_back("xwired d 0 cparasitic c=2f");
     lines.push_back("xgatesmain main 0 cparasitic c=6.4f");
     lines.push_back("xgatespost post 0 cparasitic c=6.4f");
+
+    // KLU found the operating point in a third of the iterations and runs the transient 9% faster than the
+    // default solver, with the crossings of ckp within 0.5 ps
+    lines.push_back(".option klu");
     lines.push_back(".end");
     return lines;
 }
@@ -198,6 +214,7 @@ struct Setting {
     double ckp_duty = 0;
     int periods = 0;
     bool settled = false;
+    std::vector<double> means;
 };
 
 // the path circuit's transient runs on from code to code
@@ -210,6 +227,52 @@ public:
     // of the threshold matters to the search
     Setting settle_at(int code, int most = max_settle_periods, bool may_end_early = true)
     {
+        for (int attempt = 0;; ++attempt) {
+            try {
+                return settle_once(code, most, may_end_early);
+            } catch (const duty::SpiceError &error) {
+                recover(error, attempt);
+            }
+        }
+    }
+
+    // the averaged differences at which the comparator flips, once known
+    std::vector<double> thresholds;
+
+    // ckp and ckn of the code just run
+    std::pair<duty::Trace, duty::Trace> clocks() { return {trace("ckp"), trace("ckn")}; }
+
+    // the even-odd of main at code, a 1010 stream over even_odd_periods, then its other polarity
+    duty::EvenOdd even_odd_at(int code)
+    {
+        for (int attempt = 0;; ++attempt) {
+            try {
+                return even_odd_once(code);
+            } catch (const duty::SpiceError &error) {
+                recover(error, attempt);
+            }
+        }
+    }
+
+    double boundary = 0;
+    int codes_run = 0;
+    int restarts = 0;
+
+    // ckp's duty over the first stretch of the last even-odd
+    double ckp_duty = 0;
+
+private:
+    duty::Spice &spice;
+    int circuit;
+    double vdd;
+    bool started = false;
+    bool source_stepping = false;
+    std::string plot;
+    int current_code = -1;
+    bool current_settled = false;
+
+    Setting settle_once(int code, int most, bool may_end_early)
+    {
         start_code(code);
         std::vector<double> means;
         for (int k = 0; k < most; ++k) {
@@ -221,10 +284,16 @@ public:
             if (n < min_settle_periods)
                 continue;
             double step = means[n - 1] - means[n - 2];
-            bool settled = std::fabs(step) < settle_step && std::fabs(means[n - 2] - means[n - 3]) < settle_step;
+            double before = means[n - 2] - means[n - 3];
+            double earlier = means[n - 3] - means[n - 4];
+            bool settled = std::fabs(step) < settle_step && std::fabs(before) < settle_step;
+
+            // The response to a code is S-shaped: the previous code's trend runs on for a period or two, so
+            // two shrinking steps can still belong to it. Three steps of one sign, each no larger than the
+            // one before, mark the tail.
             double left = std::fabs(step) * settle_ratio / (1 - settle_ratio);
-            bool clear = may_end_early && !thresholds.empty() && n >= min_clear_periods && step * (means[n - 2] - means[n - 3]) > 0 &&
-                         std::fabs(step) <= std::fabs(means[n - 2] - means[n - 3]);
+            bool clear = may_end_early && !thresholds.empty() && n >= min_clear_periods && step * before > 0 && before * earlier > 0 &&
+                         std::fabs(step) <= std::fabs(before) && std::fabs(before) <= std::fabs(earlier);
             for (double threshold : thresholds)
                 clear = clear && std::fabs(means[n - 1] - threshold) > left + clear_margin;
             if (settled || clear || k == most - 1) {
@@ -235,6 +304,7 @@ public:
                 setting.ckp_duty = duty::duty_cycle(ckp, vdd / 2, boundary - 2.9 * period, 2);
                 setting.periods = n;
                 setting.settled = settled;
+                setting.means = means;
                 current_settled = settled;
                 return setting;
             }
@@ -243,33 +313,51 @@ public:
                                  std::to_string(code));
     }
 
-    // the averaged differences at which the comparator flips, once known
-    std::vector<double> thresholds;
-
-    // ckp and ckn of the code just run
-    std::pair<duty::Trace, duty::Trace> clocks() { return {trace("ckp"), trace("ckn")}; }
-
-    // the even-odd difference of main over even_odd_periods after code settles
-    double even_odd_at(int code)
+    duty::EvenOdd even_odd_once(int code)
     {
+        set_polarity(true);
         if (!(code == current_code && current_settled))
             settle_at(code);
         double from = boundary;
         run_to(boundary + even_odd_periods * period);
-        return duty::even_odd(trace("main"), vdd / 2, from, true);
+        auto ckp = trace("ckp");
+        auto first = duty::even_odd(trace("main"), vdd / 2, ckp, vdd / 2, from, boundary);
+        ckp_duty = duty::duty_cycle(ckp, vdd / 2, from, even_odd_periods - 1);
+
+        // both flip-flops and the odd latch pass the swapped inputs within two periods
+        set_polarity(false);
+        run_to(boundary + swap_periods * period);
+        from = boundary;
+        run_to(boundary + even_odd_periods * period);
+        auto second = duty::even_odd(trace("main"), vdd / 2, trace("ckp"), vdd / 2, from, boundary);
+        return duty::even_odd_both(first, second);
     }
 
-    double boundary = 0;
-    int codes_run = 0;
+    void set_polarity(bool even_high)
+    {
+        spice.select(circuit);
+        spice.command("alter veven dc = " + number(even_high ? vdd : 0.0));
+        spice.command("alter vodd dc = " + number(even_high ? 0.0 : vdd));
+    }
 
-private:
-    duty::Spice &spice;
-    int circuit;
-    double vdd;
-    bool started = false;
-    std::string plot;
-    int current_code = -1;
-    bool current_settled = false;
+    // A failed transient starts again from the operating point at the current code, and one that failed
+    // before its first stop finds that operating point by source stepping alone, as the lane's clock path does.
+    void recover(const duty::SpiceError &error, int attempt)
+    {
+        if (attempt >= path_restarts)
+            throw error;
+        std::cerr << "the path transient stopped short in ngspice at code " << current_code
+                  << " (see duty_spice.log), started again from the operating point\n";
+        spice.clear_failure();
+        spice.command("destroy all");
+        if (!started && !source_stepping) {
+            spice.command("option gminsteps=0");
+            source_stepping = true;
+        }
+        started = false;
+        current_settled = false;
+        ++restarts;
+    }
 
     duty::Trace trace(const std::string &name)
     {
@@ -305,6 +393,7 @@ private:
         // the time step is held to 10 ps: at 100 ps the current-starved ramps of the corrector
         // came out up to 18 ps off and jittered by 15 ps from period to period
         spice.command("save ckp ckn main");
+        spice.command("delete all");
         spice.command("stop when time > " + number(first_stop));
         spice.command("tran 10p 4u");
         plot = spice.current_plot();
@@ -333,7 +422,20 @@ void report(int code, const Setting &setting)
 {
     std::cerr << "code " << code << ": ckp duty " << setting.ckp_duty * 100 << "%, mean ckp less ckn "
               << setting.difference * 1e3 << " mV after " << setting.periods << " periods"
-              << (setting.settled ? "" : ", not settled") << ", " << cpu_seconds() << " CPU s\n";
+              << (setting.settled ? "" : ", not settled") << ", " << cpu_seconds() << " CPU s, means";
+    for (double mean : setting.means)
+        std::cerr << ' ' << std::round(mean * 1e5) / 1e2;
+    std::cerr << " mV\n";
+}
+
+// destroys the plot of a transient that ngspice stopped, so that it can run again; the log holds ngspice's reason
+void clear_failed_run(duty::Spice &spice, const std::string &what)
+{
+    std::cerr << what << " stopped short in ngspice (see duty_spice.log), run again\n";
+    spice.clear_failure();
+    std::string plot = spice.current_plot();
+    if (plot.rfind("tran", 0) == 0)
+        spice.command("destroy " + plot);
 }
 
 struct Filter {
@@ -341,7 +443,7 @@ struct Filter {
 };
 
 // the detector filter stepped from the mean of one code's clocks to the other's
-Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], double vdd)
+Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], double vdd, int &reruns)
 {
     Filter filter;
     double ripple_worst = 0;
@@ -370,7 +472,19 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
                       number(start_n) + " " + number(replay_start + 1e-12) + " 0 ]");
         spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " " + number(wave_start + strobe_phase) +
                       " 50p 50p " + number(strobe_period / 2 - 50e-12) + " " + number(strobe_period) + " ]");
-        spice.command("tran 0.2n " + number(replay_stop));
+
+        // a step that stops runs again at half the time step
+        for (int attempt = 0;; ++attempt) {
+            try {
+                spice.command("tran " + number(replay_step / (1 << attempt)) + " " + number(replay_stop));
+                break;
+            } catch (const duty::SpiceError &) {
+                if (attempt + 1 == replay_attempts)
+                    throw;
+                clear_failed_run(spice, "the filter step");
+                ++reruns;
+            }
+        }
         duty::Trace difference{spice.vector("time"), {}};
         auto plus = spice.vector("xdetector.inp");
         auto minus = spice.vector("xdetector.inn");
@@ -407,34 +521,53 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
     return filter;
 }
 
-// the averaged difference at which det_out flips in each order, from a slow differential ramp
-std::pair<double, double> offsets(duty::Spice &spice, int circuit, double vdd)
+// the averaged difference at which det_out flips in one order, from a slow differential ramp shifted by
+// shift, which moves the ramp's value at every strobe
+double ramp_flip(duty::Spice &spice, int circuit, double vdd, int swap, double shift)
+{
+    double middle = vdd / 2;
+    spice.select(circuit);
+    spice.command("alter vswap dc = " + number(swap ? vdd : 0.0));
+    spice.command("alter @vckpwave[pulse] = [ 0 0 1n 50p 50p 1n 2n ]");
+    spice.command("alter @vcknwave[pulse] = [ 0 0 1n 50p 50p 1n 2n ]");
+    spice.command("alter @vckplevel[pwl] = [ 0 " + number(middle - ramp_span / 4 + shift / 2) + " " + number(ramp_stop) + " " +
+                  number(middle + ramp_span / 4 + shift / 2) + " ]");
+    spice.command("alter @vcknlevel[pwl] = [ 0 " + number(middle + ramp_span / 4 - shift / 2) + " " + number(ramp_stop) + " " +
+                  number(middle - ramp_span / 4 - shift / 2) + " ]");
+    spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " 1n 50p 50p " + number(strobe_period / 2 - 50e-12) +
+                  " " + number(strobe_period) + " ]");
+    spice.command("tran " + number(ramp_step) + " " + number(ramp_stop));
+    auto time = spice.vector("time");
+    auto plus = spice.vector("xdetector.avgp");
+    auto minus = spice.vector("xdetector.avgn");
+    duty::Trace difference{time, {}}, decision{time, spice.vector("det_out")};
+    for (std::size_t i = 0; i < plus.size(); ++i)
+        difference.value.push_back(plus[i] - minus[i]);
+    auto [value, output] = duty::flip_point(difference, decision, 1e-9 + 25e-12, strobe_period, strobe_period / 2);
+    if (output != (swap == 0))
+        throw std::runtime_error("det_out flipped the wrong way with swap " + std::to_string(swap));
+    spice.command("destroy " + spice.current_plot());
+    return value;
+}
+
+// The latch can meet a near-zero input at the strobe where det_out flips, and ngspice has stopped there with
+// a time step too small. A ramp that stops runs again shifted by a third of its rise per strobe.
+std::pair<double, double> offsets(duty::Spice &spice, int circuit, double vdd, int &reruns)
 {
     double found[2];
-    double middle = vdd / 2;
+    double per_strobe = ramp_span * strobe_period / ramp_stop;
     for (int swap = 0; swap < 2; ++swap) {
-        spice.select(circuit);
-        spice.command("alter vswap dc = " + number(swap ? vdd : 0.0));
-        spice.command("alter @vckpwave[pulse] = [ 0 0 1n 50p 50p 1n 2n ]");
-        spice.command("alter @vcknwave[pulse] = [ 0 0 1n 50p 50p 1n 2n ]");
-        spice.command("alter @vckplevel[pwl] = [ 0 " + number(middle - ramp_span / 4) + " " + number(ramp_stop) + " " +
-                      number(middle + ramp_span / 4) + " ]");
-        spice.command("alter @vcknlevel[pwl] = [ 0 " + number(middle + ramp_span / 4) + " " + number(ramp_stop) + " " +
-                      number(middle - ramp_span / 4) + " ]");
-        spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " 1n 50p 50p " +
-                      number(strobe_period / 2 - 50e-12) + " " + number(strobe_period) + " ]");
-        spice.command("tran " + number(ramp_step) + " " + number(ramp_stop));
-        auto time = spice.vector("time");
-        auto plus = spice.vector("xdetector.avgp");
-        auto minus = spice.vector("xdetector.avgn");
-        duty::Trace difference{time, {}}, decision{time, spice.vector("det_out")};
-        for (std::size_t i = 0; i < plus.size(); ++i)
-            difference.value.push_back(plus[i] - minus[i]);
-        auto [value, output] = duty::flip_point(difference, decision, 1e-9 + 25e-12, strobe_period, strobe_period / 2);
-        if (output != (swap == 0))
-            throw std::runtime_error("det_out flipped the wrong way with swap " + std::to_string(swap));
-        found[swap] = value;
-        spice.command("destroy " + spice.current_plot());
+        for (int attempt = 0;; ++attempt) {
+            try {
+                found[swap] = ramp_flip(spice, circuit, vdd, swap, per_strobe * attempt / ramp_attempts);
+                break;
+            } catch (const duty::SpiceError &) {
+                if (attempt + 1 == ramp_attempts)
+                    throw;
+                clear_failed_run(spice, "the offset ramp with swap " + std::to_string(swap));
+                ++reruns;
+            }
+        }
     }
     return {found[0], found[1]};
 }
@@ -442,6 +575,7 @@ std::pair<double, double> offsets(duty::Spice &spice, int circuit, double vdd)
 struct Figures {
     double offset[2] = {0, 0};
     Filter filter;
+    int reruns = 0;
 };
 
 
@@ -465,9 +599,9 @@ Figures characterise(duty::Spice &spice, const Settings &settings, const Shape (
             Figures figures;
             int circuit = spice.load(detector_circuit(settings));
             if (shapes) {
-                figures.filter = filter_steps(spice, circuit, shapes, settings.vdd);
+                figures.filter = filter_steps(spice, circuit, shapes, settings.vdd, figures.reruns);
             } else {
-                auto [low, high] = offsets(spice, circuit, settings.vdd);
+                auto [low, high] = offsets(spice, circuit, settings.vdd, figures.reruns);
                 figures.offset[0] = low;
                 figures.offset[1] = high;
             }
@@ -519,7 +653,7 @@ int main()
         Shape shapes[2][2];
         for (int k = 0; k < 2; ++k) {
             int code = shape_codes[k];
-            Setting setting = path.settle_at(code, shape_settle_periods, false);
+            Setting setting = path.settle_at(code, shape_settle_periods[k], false);
             report(code, setting);
             if (setting.settled)
                 settings_at[code] = setting;
@@ -528,7 +662,8 @@ int main()
             shapes[k][0] = clock_shape(ckp, ckp, settings.vdd, from, shape_periods);
             shapes[k][1] = clock_shape(ckn, ckp, settings.vdd, from, shape_periods);
         }
-        figures.filter = characterise(spice, settings, shapes).filter;
+        Figures filter_figures = characterise(spice, settings, shapes);
+        figures.filter = filter_figures.filter;
         std::cerr << "filter " << figures.filter.tau1 * 1e9 << " and " << figures.filter.tau2 * 1e9 << " ns, settling "
                   << figures.filter.settling * 1e9 << " ns, ripple " << figures.filter.ripple * 1e3 << " mV, "
                   << cpu_seconds() << " CPU s\n";
@@ -558,7 +693,12 @@ int main()
         if (!search.done && !search.timeout)
             throw std::runtime_error("the calibration did not end");
 
-        double even_odd = path.even_odd_at(search.applied_code);
+        // the search's applied code is the midpoint of its two flips, which it may never have strobed
+        if (!settings_at.count(search.applied_code)) {
+            settings_at[search.applied_code] = path.settle_at(search.applied_code, max_settle_periods, false);
+            report(search.applied_code, settings_at[search.applied_code]);
+        }
+        duty::EvenOdd even_odd = path.even_odd_at(search.applied_code);
         double seconds = cpu_seconds();
 
         std::printf("offset_mv_swap0 = %.4g\n", figures.offset[0] * 1e3);
@@ -574,10 +714,14 @@ int main()
         std::printf("applied_code = %d\n", search.applied_code);
         std::printf("cal_saturated = %d\n", search.saturated ? 1 : 0);
         std::printf("cal_timeout = %d\n", search.timeout ? 1 : 0);
-        std::printf("ckp_duty_at_applied_pct = %.4g\n", settings_at.at(search.applied_code).ckp_duty * 100);
+        std::printf("ckp_duty_at_applied_pct = %.5g\n", path.ckp_duty * 100);
+        std::printf("ckp_high_at_applied_ps = %.5g\n", path.ckp_duty * period * 1e12);
         std::printf("difference_at_applied_mv = %.4g\n", settings_at.at(search.applied_code).difference * 1e3);
-        std::printf("even_odd_signed_ps = %.4g\n", even_odd * 1e12);
-        std::printf("even_odd_ps = %.4g\n", std::fabs(even_odd) * 1e12);
+        std::printf("even_odd_even_high_signed_ps = %.4g\n", even_odd.even_high * 1e12);
+        std::printf("even_odd_even_low_signed_ps = %.4g\n", even_odd.even_low * 1e12);
+        std::printf("even_odd_signed_ps = %.4g\n", even_odd.mean * 1e12);
+        std::printf("even_odd_ps = %.4g\n", std::fabs(even_odd.mean) * 1e12);
+        std::printf("reruns = %d\n", figures.reruns + filter_figures.reruns + path.restarts);
         std::printf("cpu_s = %.4g\n", seconds);
         std::printf("cpu_path_s = %.4g\n", double(std::clock()) / CLOCKS_PER_SEC);
         return search.timeout ? 1 : 0;

@@ -18,7 +18,7 @@ build/duty/spice.o: benches/duty/spice.cpp benches/duty/spice.hpp
 	@mkdir -p build/duty
 	$(CXX) $(duty_flags) -isystem /usr/local/include -c $< -o $@
 
-build/duty/loop.o: benches/duty/loop.cpp benches/duty/loop.hpp model/plant.hpp $(duty_logic)
+build/duty/loop.o: benches/duty/loop.cpp benches/duty/loop.hpp model/logic_port.hpp model/plant.hpp $(duty_logic)
 	@mkdir -p build/duty
 	$(CXX) $(duty_flags) -Imodel $(LOGIC_CXXFLAGS) -c $< -o $@
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <iterator>
 #include <sstream>
 #include <stdexcept>
 
@@ -122,34 +123,48 @@ double duty_cycle(const Trace &trace, double level, double from, int count)
     return high / (rising[count] - rising[0]);
 }
 
-double even_odd(const Trace &trace, double level, double from, bool even_high)
+Stretch even_odd(const Trace &data, double data_level, const Trace &clock, double clock_level, double from, double to)
 {
     std::vector<std::pair<double, bool>> edges;
-    for (double time : crossings(trace, level, true))
-        if (time >= from)
-            edges.push_back({time, true});
-    for (double time : crossings(trace, level, false))
-        if (time >= from)
-            edges.push_back({time, false});
+    for (bool rising : {true, false})
+        for (double time : crossings(data, data_level, rising))
+            if (time >= from && time <= to)
+                edges.push_back({time, rising});
     std::sort(edges.begin(), edges.end());
+    std::vector<std::pair<double, bool>> clock_edges;
+    for (bool rising : {true, false})
+        for (double time : crossings(clock, clock_level, rising))
+            clock_edges.push_back({time, rising});
+    std::sort(clock_edges.begin(), clock_edges.end());
 
     if (edges.size() < 9)
         throw std::runtime_error("fewer than four even and four odd unit intervals");
     double mean = (edges.back().first - edges.front().first) / double(edges.size() - 1);
     double even_sum = 0, odd_sum = 0;
-    int even_count = 0, odd_count = 0;
+    int even_count = 0, odd_count = 0, even_high_count = 0;
+    bool last_even = false;
     for (std::size_t i = 1; i < edges.size(); ++i) {
         if (edges[i].second == edges[i - 1].second)
             throw std::runtime_error("two crossings in the same direction in a row");
-        double width = edges[i].first - edges[i - 1].first;
+        double start = edges[i - 1].first;
+        double width = edges[i].first - start;
 
         // a glitch or a missed bit shows as an interval far from the unit interval
         if (width < 0.25 * mean || width > 1.75 * mean)
             throw std::runtime_error("a unit interval far from the mean, a glitch or a missed bit");
-        bool high = edges[i - 1].second;
-        if (high == even_high) {
+
+        // the clock's last crossing before the interval starts
+        auto after = std::lower_bound(clock_edges.begin(), clock_edges.end(), std::make_pair(start, false));
+        if (after == clock_edges.begin())
+            throw std::runtime_error("no clock crossing before a unit interval");
+        bool even = !std::prev(after)->second;
+        if (i > 1 && even == last_even)
+            throw std::runtime_error("two even or two odd unit intervals in a row");
+        last_even = even;
+        if (even) {
             even_sum += width;
             ++even_count;
+            even_high_count += edges[i - 1].second ? 1 : 0;
         } else {
             odd_sum += width;
             ++odd_count;
@@ -157,7 +172,18 @@ double even_odd(const Trace &trace, double level, double from, bool even_high)
     }
     if (even_count < 4 || odd_count < 4)
         throw std::runtime_error("fewer than four even and four odd unit intervals");
-    return even_sum / even_count - odd_sum / odd_count;
+    if (even_high_count != 0 && even_high_count != even_count)
+        throw std::runtime_error("even unit intervals at both levels, so the stream is not 1010");
+    return {even_sum / even_count - odd_sum / odd_count, even_high_count == even_count};
+}
+
+EvenOdd even_odd_both(const Stretch &first, const Stretch &second)
+{
+    if (first.even_high == second.even_high)
+        throw std::runtime_error("both stretches of the stream have the same polarity");
+    const Stretch &high = first.even_high ? first : second;
+    const Stretch &low = first.even_high ? second : first;
+    return {high.even_odd, low.even_odd, (high.even_odd + low.even_odd) / 2};
 }
 
 std::pair<double, bool> flip_point(const Trace &difference, const Trace &decision, double first_strobe,

@@ -29,11 +29,29 @@ std::vector<double> crossings(const Trace &trace, double level, bool rising);
 // throws std::runtime_error when the trace holds fewer
 double duty_cycle(const Trace &trace, double level, double from, int count);
 
-// mean width of even unit intervals less that of odd ones, from every crossing of level at or
-// after from, rising and falling alike; even intervals are those in which the trace is high when
-// even_high is set; throws std::runtime_error for fewer than four of each, two crossings in one
-// direction in a row, or an interval under a quarter or over 1.75 times the mean (a glitch)
-double even_odd(const Trace &trace, double level, double from, bool even_high);
+// the even-odd of one stretch of a 1010 stream: the mean width of even unit intervals less that of odd
+// ones, from every crossing of data_level between from and to, rising and falling alike. A unit interval is
+// even when the clock's last crossing of clock_level before it fell, because the 2:1 passes its even input
+// while ckp is low. even_high tells whether the even intervals were high. Throws std::runtime_error for
+// fewer than four of each, two crossings in one direction in a row, an interval under a quarter or over
+// 1.75 times the mean (a glitch), two even or two odd intervals in a row, or even intervals at both levels.
+struct Stretch {
+    double even_odd = 0;
+    bool even_high = false;
+};
+
+Stretch even_odd(const Trace &data, double data_level, const Trace &clock, double clock_level, double from, double to);
+
+// the even-odd of both polarities of the stream, each taken once, and their mean, in which the data
+// path's rise-fall delay difference and the clocks' complement skew cancel; throws std::runtime_error
+// unless one stretch had its even intervals high and the other low
+struct EvenOdd {
+    double even_high = 0;
+    double even_low = 0;
+    double mean = 0;
+};
+
+EvenOdd even_odd_both(const Stretch &first, const Stretch &second);
 
 // the averaged difference at the first strobe whose decision differs from the one before, and
 // the new decision; difference and decision are sampled at each strobe and valid_delay after it

@@ -51,7 +51,7 @@ void check(const std::string &what)
 {
     log_file.flush();
     if (failed || exited)
-        throw std::runtime_error("ngspice failed at " + what + ": " + failure);
+        throw SpiceError("ngspice failed at " + what + ": " + failure);
 }
 
 }
@@ -113,6 +113,15 @@ void Spice::command(const std::string &text)
         failure = "command refused: " + text;
     }
     check(text);
+}
+
+void Spice::clear_failure()
+{
+    if (exited)
+        throw std::runtime_error("ngspice has exited: " + failure);
+    log_file << "> (failure cleared: " << failure << ")\n";
+    failed = false;
+    failure.clear();
 }
 
 std::vector<double> Spice::vector(const std::string &name) const

@@ -1,9 +1,15 @@
 #pragma once
 
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace duty {
+
+// an error that ngspice reported; clear_failure() then lets the analysis run again
+struct SpiceError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
 
 // one libngspice session; circuits stay loaded for the whole run, so each keeps its mismatch draw
 class Spice {
@@ -18,8 +24,12 @@ public:
     int load(const std::vector<std::string> &lines);
     void select(int circuit);
 
-    // runs a command and throws std::runtime_error if ngspice reports an error
+    // runs a command and throws SpiceError if ngspice reports an error
     void command(const std::string &text);
+
+    // clears a failure that ngspice reported, so that a failed analysis can be run again; throws if ngspice
+    // has exited
+    void clear_failure();
 
     // a real vector of the current plot, copied out
     std::vector<double> vector(const std::string &name) const;
