@@ -33,7 +33,7 @@ or not met yet, the row says so, and the part stands in signoff/pending.
      - Blocking
      - 8-bit monotonic corrector, step at most 2.5 ps at ss, span at least 40 to 60% at ff.
      - The corrector bench (make corrector, doc/corrector.rst) and the even_odd rows of the duty bench. The
-       largest step is 3.1 ps at tt, 7.0 ps at ss and 2.0 ps at ff, and both stand in signoff/pending.
+       largest step is 2.12 ps at tt, 2.32 ps at ss and 1.81 ps at ff, and the span 40 to 60% at every corner.
    * - 3
      - At ff with 42% input one flip lies at code 0, the search ends there, the error rule applies mid-scale and
        128 ps of even-odd remains.
@@ -96,8 +96,9 @@ or not met yet, the row says so, and the part stands in signoff/pending.
      - Simulating the path to the pad at every code pushes the duty bench alone past 30 minutes of CI.
      - Blocking
      - One libngspice circuit in which the Verilated search asks for about 16 codes and one transient checks the pad.
-     - CI's recorded run time (README). A duty run takes 5 to 6 CPU minutes, and it stops at the main 2:1 output,
-       which stands in signoff/pending.
+     - CI's recorded run time (README). A duty run takes about 5 CPU minutes and stops at the main 2:1 output,
+       which stands in signoff/pending. A development run with the pads and the line in the same circuit cost 4.7
+       to 6.6 CPU s a simulated ns and found the pad's mean even-odd about 3 ps below the 2:1's (doc/design_notes.rst).
    * - 12
      - Printing every one-sided figure as a magnitude turns a closed far-end eye of -50 mV into 50 mV, which passes
        the 40 mV row, and no setup or hold slack can ever fail.
@@ -137,8 +138,11 @@ or not met yet, the row says so, and the part stands in signoff/pending.
        the rail, and the gain fell 2.4 to 1 across the codes.
      - Blocking
      - The code register takes ckn, the gain is more even (1.4 to 1), and both edges pass nmos ramps.
-     - The corrector bench (make corrector). The corrector now squares 40 to 60% at tt and ss and 41 to 60% at
-       ff, with a largest step of 7.0 ps at ss against 2.5 ps (signoff/pending).
+       Cross-coupled pairs make ckn the complement of ckp within 0.85 ps, and narrow steering switches let a
+       carry settle within 10 cycles.
+     - The corrector bench (make corrector, doc/corrector.rst). The corrector squares 40 to 60% at every corner,
+       monotonic, with a largest step of 2.12 ps at tt, 2.32 ps at ss and 1.81 ps at ff. The duty bench's
+       even_odd rows at 42, 45 and 58% input.
    * - 18
      - Replica currents, headroom and start-up delays were quoted with no run behind them.
      - Risk

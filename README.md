@@ -35,20 +35,20 @@ logic's PRBS7 bytes.
 | Figure (bench) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors at the far end (lane) | 0 of 130 | 0 of 130 | 0 of 130 | 0, at least 127 bits |
-| Far-end eye height at eye centre (lane) | 75.0 mV | 61.4 mV | 84.6 mV | at least 40 mV at ss |
-| Far-end eye width at zero volts (lane) | 0.826 UI | 0.773 UI | 0.860 UI | at least 0.45 UI at ss |
-| Energy per bit, clock input to pad (lane) | 4.57 pJ/bit | 3.87 pJ/bit | 5.41 pJ/bit | at most 10 pJ/bit at tt |
-| Model against transistors, far-end eye height (lane) | 2.3% | 1.9% | 1.2% | at most 20% |
-| Codes found on the model, FFE and corrector (lane) | 10, 173 | 10, 181 | 10, 181 | |
+| Far-end eye height at eye centre (lane) | 75.4 mV | 64.2 mV | 85.2 mV | at least 40 mV at ss |
+| Far-end eye width at zero volts (lane) | 0.821 UI | 0.790 UI | 0.858 UI | at least 0.45 UI at ss |
+| Energy per bit, clock input to pad (lane) | 4.75 pJ/bit | 4.02 pJ/bit | 5.62 pJ/bit | at most 10 pJ/bit at tt |
+| Model against transistors, far-end eye height (lane) | 2.8% | 2.4% | 1.9% | at most 20% |
+| Codes found on the model, FFE and corrector (lane) | 10, 160 | 10, 166 | 10, 162 | |
 | Training failures (model) | 0 | 0 | 0 | 0 |
-| Eye height at 1e-12 over the 18 dB line, estimate (model) | 35.7 mV | 30.0 mV | 41.6 mV | at least 20 mV, stretch |
+| Eye height at 1e-12 over the 18 dB line, estimate (model) | 35.7 mV | 30.0 mV | 41.5 mV | at least 20 mV, stretch |
 | De-emphasis reached in steps of at most 2 dB (nearend) | 10.48 dB | 10.55 dB | 10.57 dB | at least 9 dB at ss |
 | Largest de-emphasis step (nearend) | 1.66 dB | 1.58 dB | 1.74 dB | at most 2 dB at ss |
 | De-emphasis at code 0 (nearend) | 0.06 dB | 0.06 dB | 0.06 dB | at most 0.5 dB at ss |
 | Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.614 V | 0.577 V | 0.638 V | 0.54 to 0.66 V |
 | Common mode, 10 mismatch samples at tt (nearend) | 0.592 to 0.625 V | | | 0.54 to 0.66 V |
-| Even-odd after correction, 42, 45 and 58% input (duty) | not measured | 14.6, 15.7, 14.7 ps | 7.9, 8.9, 9.1 ps | at most 10 ps, unmet |
-| Even-odd, 10 mismatch samples at tt and 45% (duty) | 8.2 to 16.1 ps, one sample not measured | | | at most 10 ps, unmet |
+| Even-odd after correction, 42, 45 and 58% input, at the main 2:1 output (duty) | 0.14, 1.13, 0.17 ps | 1.05, 1.02, 0.89 ps | 0.09, 2.78, 1.67 ps | at most 10 ps at the pad |
+| Even-odd, 10 mismatch samples at tt and 45%, at the main 2:1 output (duty) | 0.17 to 3.09 ps | | | at most 10 ps at the pad |
 
 The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
 current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
@@ -68,28 +68,36 @@ with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.
 failures and 0 unknown outputs after reset. The channel's loss at 1.25 GHz is 14.15 dB (18.15 dB for the 18 dB
 line), and its pulse is within 0.59% of the inverse FFT of S21.
 
+The same run plants three faults, each in a copy of the project, and each is caught by its row: a carry slip in
+the logic's midpoint (logic_bench), a segment select with the post-cursor's polarity reversed (deemphasis_range),
+and the replica's window comparator with its inputs swapped, so that bias_ok never rises and the model's training
+ends in the bias time-out (model_training).
+
 The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn
-yet, so these rows are met on the schematic only. The even-odd rows are not met: the corrector's ckn is not the
-exact complement of ckp, so the detector balances its averages with ckp near 48.8% duty, and the duty bench measures
-even-odd at the main 2:1 output rather than at the pad. At tt the duty bench's offset ramp stopped on a time step
-too small in this run, so no tt figure was measured. The corrector bench (`make corrector`, doc/corrector.rst)
-gives a largest step of 3.1 ps at tt, 7.0 ps at ss and 2.0 ps at ff against 2.5 ps, with its span 40 to 60% at
-tt and ss and 41 to 60% at ff.
+yet, so these rows are met on the schematic only. The even-odd rows are met at the main 2:1 output, where the duty
+bench measures the mean of a 1010 and a 0101 stream. The specification states them at the near-end pad, and a
+development run with the driver, pads and line in the same circuit put the pad's mean about 3 ps below the 2:1's
+at tt and ss (doc/design_notes.rst), which stands in signoff/pending. The corrector bench (`make corrector`,
+doc/corrector.rst) gives a span of 40 to 60% at every corner and a largest step of 2.12 ps at tt, 2.32 ps at ss
+and 1.81 ps at ff, monotonic, and ckn within 0.85 ps of the complement of ckp.
+
 signoff/pending lists every unmet row and unbuilt part, and doc/crossed_corners.rst the blocks' runs at crossed
 corners.
 
-The CI run took 41 minutes on this machine's 8 cores (251 CPU minutes), against the 30 minutes aimed at, and the
-duty bench's 19 runs are the largest share. The minutes of one run of each bench in that run are below, as the
-elapsed time of each single-threaded run, which bounds its CPU time.
+The CI run took 54 minutes on this machine's 8 cores (about 290 CPU minutes), against the 30 minutes aimed at.
+The sign-off's bench runs took 38 minutes, and its three planted faults another 15 after them, most of it the model
+bench rerun at three corners for the replica fault. The duty bench's 19 runs are the largest share. The minutes of
+one run of each bench in that run are below, as the elapsed time of each single-threaded run, which bounds its CPU
+time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (the model's training, then the transistor lane) | 3 corners | 23.6 to 24.1 |
-| model | 3 corners | 13.7 to 14.0 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 5.0 to 8.8 |
-| nearend | 3 corners, 10 mismatch samples | 1.4 to 2.2 |
-| serialiser | 3 corners at 3 clock duties | 1.8 to 2.3 |
-| logic | once | under 0.1 |
+| lane (the model's training, then the transistor lane) | 3 corners | 20.8 to 23.6 |
+| model | 3 corners, and 3 more for the replica fault (7.2 to 7.7) | 12.3 to 12.9 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 4.8 to 7.5 |
+| nearend | 3 corners, 10 mismatch samples, and the segment-select fault | 1.6 to 2.5 |
+| serialiser | 3 corners at 3 clock duties | 2.0 to 3.0 |
+| logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
 ## Commands
@@ -105,7 +113,7 @@ Run the tests (the command that CI calls after the sign-off runs):
 
 `make signoff` runs the whole sign-off configuration. `make serialiser` runs the serialiser bench at the three
 corners and at 42, 50 and 58% clock duty. `make corrector` and `make detector` run the corrector and detector benches
-of benches/design.toml at the three corners, outside CI (about 20 and 3 CPU minutes a corner). `make crossed` runs
+of benches/design.toml at the three corners, outside CI (about 25 to 27 and 3 to 5 CPU minutes a corner). `make crossed` runs
 each block's shortest bench at the four crossed corners of benches/crossed.toml. `.ci/run` builds everything, runs
 `signoff run` on each configuration in signoff/ and then `make test`.
 
