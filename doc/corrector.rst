@@ -179,3 +179,8 @@ current-starved stages are much slower, so the code moves the duty far further t
 the code register, which loads on ckn, receives no clock, so the code can no longer leave 255. A short transient at
 the same corner (schematic, not repeated by a bench) stepped the code pins to 224 after ckp had stuck, and ckp
 stayed high. This corner remains open.
+
+The same bench at the other three crossed corners (``make crossed``, schematic) ran through with a monotonic step
+of at most 2.20 ps and no missing edge. At ff_1v14_125c, fast devices at 125 C and 1.14 V, its span is only 43 to
+58%, because the stages are fastest there and codes 0 to 255 move a 45% input only from 37.0 to 52.1%, so the
+specification's 42% input is not squared at that corner (doc/crossed_corners.rst). This corner remains open too.

@@ -82,7 +82,9 @@ doc/corrector.rst) gives a span of 40 to 60% at every corner and a largest step 
 and 1.81 ps at ff, monotonic, and ckn within 0.85 ps of the complement of ckp.
 
 signoff/pending lists every unmet row and unbuilt part, and doc/crossed_corners.rst the blocks' runs at crossed
-corners.
+corners. Four of them still fail: the driver at ss_1v14_m40c misses the de-emphasis rows and the common mode, bias_ok
+never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
+to 58% at ff_1v14_125c.
 
 The CI run took 54 minutes on this machine's 8 cores (about 290 CPU minutes), against the 30 minutes aimed at.
 The sign-off's bench runs took 38 minutes, and its three planted faults another 15 after them, most of it the model
