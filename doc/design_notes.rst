@@ -397,6 +397,12 @@ Corrector locks when cold
    chain no longer passes, so ckp stays high. ckn then stays low, the code register loses its clock and the code
    cannot leave 255 (signoff/pending).
 
+Narrow span when fast and hot
+   At the crossed corner ff_1v14_125c the current-starved stages are at their fastest, and codes 0 to 255 move a 45%
+   input only from 37.0 to 52.1%, so code 255 leaves a 42% input at 49.1%. A base current of fewer units or more
+   stage pairs would widen the range there but also at ss_1v14_m40c, where it is already too wide. Not mended yet
+   (signoff/pending).
+
 Duty detector
 -------------
 

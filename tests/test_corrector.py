@@ -3,6 +3,9 @@ import contextlib
 import io
 import pathlib
 import sys
+import tempfile
+
+import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from tally import check, check_near, check_fails, load, summary  # noqa: E402
@@ -101,20 +104,47 @@ def test_crossing_skew():
     check_near(corrector.crossing_skew(ckn, ckp, 0.6, 0.0), 12e-12, 0.1e-12, "skew in the other order")
 
 
+def two_clocks(path, ckn_falls, ckn_rises, stop_after=None):
+    """ckp rising at 100 ps and falling at 420 ps of each 800 ps period with 30 ps ramps, and ckn falling and rising
+    at the given offsets from ckp's rise and fall, held low after its fall past stop_after, written as the bench's
+    two-clock wrdata rows on a 5 ps grid."""
+    def levels(edges, first):
+        times, values, value = [0.0], [first], first
+        for centre in sorted(edges):
+            times += [centre - 15e-12, centre + 15e-12]
+            values += [value, 1.2 - value]
+            value = 1.2 - value
+        return times, values
+
+    periods = [k * PERIOD for k in range(4)]
+    ckp_edges = [start + offset for start in periods for offset in (100e-12, 420e-12)]
+    ckn_edges = [start + offset for start in periods for offset in (100e-12 + ckn_falls, 420e-12 + ckn_rises)]
+    if stop_after is not None:
+        ckn_edges = [edge for edge in ckn_edges if edge <= stop_after]
+    grid = numpy.arange(641) * 5e-12
+    ckp = numpy.interp(grid, *levels(ckp_edges, 0.0))
+    ckn = numpy.interp(grid, *levels(ckn_edges, 1.2))
+    path.write_text("".join(f" {t:.6e}  {p:.6e}  {t:.6e}  {n:.6e}\n" for t, p, n in zip(grid, ckp, ckn)))
+    return path
+
+
 def test_complement():
-    rows = corrector.table(CASES / "corrector_complement.txt", 2)
-    ckp, ckn = corrector.signal(rows, 1), corrector.signal(rows, 2)
-    falling, rising = corrector.complement(ckp, ckn, 0.6, 0.0, 4 * PERIOD)
-    check_near(falling, -15e-12, 0.05e-12, "ckn falls 15 ps before ckp rises")
-    check_near(rising, 3e-12, 0.05e-12, "ckn rises 3 ps after ckp falls")
-    check_near(rising - falling, 18e-12, 0.1e-12, "complement skew of an early ckn fall is positive")
-    rows = corrector.table(CASES / "corrector_complement_swapped.txt", 2)
-    falling, rising = corrector.complement(corrector.signal(rows, 1), corrector.signal(rows, 2), 0.6, 0.0, 4 * PERIOD)
-    check_near(rising - falling, -18e-12, 0.1e-12, "complement skew of a late ckn fall is negative")
-    rows = corrector.table(CASES / "corrector_complement_stuck.txt", 2)
-    stuck = corrector.signal(rows, 2)
-    check_fails(lambda: corrector.complement(ckp, stuck, 0.6, 0.0, 4 * PERIOD), "a ckn that stops switching")
-    check_fails(lambda: corrector.complement(ckp, ckp, 0.6, 0.0, 4 * PERIOD), "a ckn in phase with ckp")
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        rows = corrector.table(two_clocks(folder / "early.txt", -15e-12, 3e-12), 2)
+        ckp, ckn = corrector.signal(rows, 1), corrector.signal(rows, 2)
+        falling, rising = corrector.complement(ckp, ckn, 0.6, 0.0, 4 * PERIOD)
+        check_near(falling, -15e-12, 0.05e-12, "ckn falls 15 ps before ckp rises")
+        check_near(rising, 3e-12, 0.05e-12, "ckn rises 3 ps after ckp falls")
+        check_near(rising - falling, 18e-12, 0.1e-12, "complement skew of an early ckn fall is positive")
+        rows = corrector.table(two_clocks(folder / "late.txt", 3e-12, -15e-12), 2)
+        falling, rising = corrector.complement(corrector.signal(rows, 1), corrector.signal(rows, 2), 0.6, 0.0,
+                                               4 * PERIOD)
+        check_near(rising - falling, -18e-12, 0.1e-12, "complement skew of a late ckn fall is negative")
+        rows = corrector.table(two_clocks(folder / "stuck.txt", -15e-12, 3e-12, stop_after=900e-12), 2)
+        stuck = corrector.signal(rows, 2)
+        check_fails(lambda: corrector.complement(ckp, stuck, 0.6, 0.0, 4 * PERIOD), "a ckn that stops switching")
+        check_fails(lambda: corrector.complement(ckp, ckp, 0.6, 0.0, 4 * PERIOD), "a ckn in phase with ckp")
     check_fails(lambda: corrector.table(CASES / "corrector_garbled.txt", 2), "a garbled two-clock file")
 
 
