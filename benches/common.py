@@ -105,3 +105,22 @@ def prbs7(count, state=0x7F):
         state = ((state << 1) | new) & 0x7F
         bits.append(new)
     return bits
+
+
+def solution(path):
+    """Node voltages of an operating point written by 'print all', device-internal nodes and branches left out."""
+    found = {}
+    for line in path.read_text().split("\n"):
+        if " = " not in line:
+            continue
+        node, value = (word.strip() for word in line.split(" = ", 1))
+        if "#" in node:
+            continue
+        try:
+            voltage = float(value)
+        except ValueError:
+            fail(f"{path.name}: a node voltage that is not a number: {line.strip()[:60]}")
+        if not math.isfinite(voltage):
+            fail(f"the operating point in {path.name} gives {node} = {value}")
+        found[node] = voltage
+    return found

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import ROOT, columns, fail, falling_edges, includes, prbs7, rising_edges, simulate  # noqa: E402
+from common import ROOT, columns, fail, falling_edges, includes, prbs7, rising_edges, simulate, solution  # noqa: E402
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -140,25 +140,6 @@ def initial_solution(log):
         if not math.isfinite(voltage):
             fail(f"the initial transient solution gives {words[0]} = {words[1]}")
         found[words[0]] = voltage
-    return found
-
-
-def solution(path):
-    """Node voltages of an operating point written by 'print all', device-internal nodes and branches left out."""
-    found = {}
-    for line in path.read_text().split("\n"):
-        if " = " not in line:
-            continue
-        node, value = (word.strip() for word in line.split(" = ", 1))
-        if "#" in node:
-            continue
-        try:
-            voltage = float(value)
-        except ValueError:
-            fail(f"{path.name}: a node voltage that is not a number: {line.strip()[:60]}")
-        if not math.isfinite(voltage):
-            fail(f"the operating point in {path.name} gives {node} = {value}")
-        found[node] = voltage
     return found
 
 

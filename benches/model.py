@@ -3,25 +3,34 @@ Verilated logic and the 1e-12 estimate over the 18 dB line."""
 
 import argparse
 import bisect
+import hashlib
 import importlib
+import json
 import math
 import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import tempfile
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import ROOT, crossings, fail, includes, prbs7, simulate, table  # noqa: E402
+from common import ROOT, STDCELLS, crossings, fail, includes, prbs7, simulate, solution, table  # noqa: E402
 
 UI = 400e-12
 EDGE = 40e-12
 INPUT_DUTY = 0.45
 UNITS = 31
 LINK = ROOT / "build/model/link"
+
+# Block simulations kept by a digest of their inputs, so that the model bench takes those that the lane bench
+# made at the same corner in the same build instead of simulating them again.
+CACHE = ROOT / "build/model/cache"
+KEPT_FILES = ("parameters.txt", "responses_line_14db.txt", "responses_line_18db.txt")
 
 # segments 1, 2, 4 and 8 on the post-cursor and 16 on main, so one run gives both taps' edges
 PROBE_CODE = 15
@@ -47,19 +56,31 @@ ACTIVITY_SKIP = 30
 CORRECTOR_START = (0, 128, 160, 176, 192, 255)
 CORRECTOR_ROUNDS = 8
 
+# path after the detector: ckp and ckn at exactly 50% into the 2:1 stages, the driver at code 0, the line and the
+# far end; a 1010 stream from STREAM_START, its other polarity from SWAP_TIME, each measured over PATH_PERIODS
+# periods from its window's start, before the line's reflection of the stream's start comes back
+PATH_CODE = 0
+STREAM_START = 2.4e-9
+FIRST_WINDOW = 8.0e-9
+SWAP_TIME = 13.2e-9
+SECOND_WINDOW = 19.2e-9
+PATH_PERIODS = 6
+
 # figures of the prediction, as the lane bench measures its own eye
 PREDICT_SKIP = 24
 PREDICT_LATENCY_UI = 64
 
 # Stand-ins for block simulations whose bench function does not exist yet, or that --provisional names while
-# developing; every use is printed. The path after the detector has no simulation of its own yet.
+# developing, or that a bias_ok that never rises leaves unused; every use is printed.
 PROVISIONAL = {
     "detector": {"tau1_ns": 8.0, "tau2_ns": 8.0, "ripple_mv": 0.3, "offset_mv_swap0": 3.0, "offset_mv_swap1": -2.0},
     "startup_s": 1.5e-6,
     "corrector_duty_code0": 0.30,
     "corrector_duty_code255": 0.70,
-    "path_even_odd_s": 0.0,
 }
+
+# with a bias_ok that never rises the logic applies its reset code and never strobes the detector
+NO_BIAS_CORRECTOR_CODES = (0, 128, 255)
 
 made = {}
 
@@ -338,21 +359,189 @@ def write_responses(path, responses, gain, offset):
 
 
 def block_parameters(run, vdd, provisional):
-    """The detector's and the start-up's figures from their benches' functions, or the provisional ones; returns
-    them and adds the names of the provisional ones to provisional."""
-    detector, delay = PROVISIONAL["detector"], PROVISIONAL["startup_s"]
-    try:
-        if "detector" not in provisional:
-            detector = importlib.import_module("detector").characterise(run, vdd)
-    except ModuleNotFoundError:
-        provisional.append("detector")
+    """The start-up's and the detector's figures from their benches' functions, or the provisional ones; returns
+    them and adds the names of the provisional ones to provisional, with the notes that say why."""
+    detector, delay, notes = PROVISIONAL["detector"], PROVISIONAL["startup_s"], []
     try:
         if "startup" not in provisional:
             delay = importlib.import_module("nearend").startup(run, vdd)
     except ModuleNotFoundError:
         provisional.append("startup")
-    provisional.append("path_even_odd")
-    return detector, delay, PROVISIONAL["path_even_odd_s"]
+    if delay is None and "detector" not in provisional:
+        provisional.append("detector")
+        notes.append("detector: not simulated, because bias_ok never rises and the logic never strobes it")
+    try:
+        if "detector" not in provisional:
+            detector = importlib.import_module("detector").characterise(run, vdd)
+    except ModuleNotFoundError:
+        provisional.append("detector")
+    return detector, delay, notes
+
+
+def path_parts(corner, vdd, line):
+    """The path run's netlist in its two parts, the 2:1 stages and the driver with the line, and the control."""
+    high = 0.5 * (2 * UI) - EDGE
+    clock = f"pulse(0 {vdd} 0.2n {EDGE} {EDGE} {high:.5e} {2 * UI:.5e})"
+    inverse = f"pulse({vdd} 0 0.2n {EDGE} {EDGE} {high:.5e} {2 * UI:.5e})"
+    even = f"pwl(0 0 {STREAM_START:.4e} 0 {STREAM_START + EDGE:.4e} {vdd} {SWAP_TIME:.4e} {vdd} {SWAP_TIME + EDGE:.4e} 0)"
+    odd = f"pwl(0 0 {SWAP_TIME:.4e} 0 {SWAP_TIME + EDGE:.4e} {vdd})"
+    selects = [vdd if (PATH_CODE >> bit) & 1 else 0 for bit in range(5)]
+    stages = [
+        "* clocks from the corrector's side, data from the 4:2 stage's side",
+        f"vckp ckp_source 0 {clock}",
+        f"vckn ckn_source 0 {inverse}",
+        "rckp ckp_source ckp 50",
+        "rckn ckn_source ckn 50",
+        f"veven even_source 0 {even}",
+        f"vodd odd_source 0 {odd}",
+        "reven even_source even 1k",
+        "rodd odd_source odd 1k",
+        "xmain even odd ckp ckn main main_odd vdd 0 latch_mux drive=3",
+        "xretimer main_odd ckp ckn retimed vdd 0 retimer",
+        "xpost retimed even ckp ckn post post_odd vdd 0 latch_mux_post drive=3",
+        "xwireckp ckp 0 cparasitic c=7f",
+        "xwireckn ckn 0 cparasitic c=7f",
+    ]
+    driver = [
+        f"vfar vdd_far 0 {vdd}",
+        "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
+        *[f"vsel{bit} sel{bit} 0 {level:g}" for bit, level in enumerate(selects)],
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd 0 driver",
+        f"xline padp padn farp farn {line}",
+        "xfarp farp farp_core vdd_far 0 pad",
+        "xfarn farn farn_core vdd_far 0 pad",
+        "rterm farp_core farn_core 100",
+    ]
+    head = [*includes(["ip/driver.sp", f"channel/{line}.sp"], stdcells=True), f"vlane vdd 0 {vdd}",
+            f"vlogic vdd_logic 0 {vdd}"]
+    return head, stages, driver
+
+
+def path_start(run, corner, vdd, line):
+    """Node voltages at the path run's start, from the operating points of its two parts found alone; together
+    they found none at ff."""
+    head, stages, driver = path_parts(corner, vdd, line)
+    control = [".control", "op", "print all > {name}.txt", ".endc", ".end"]
+    simulate(run, "path_stages", "\n".join([f"* path's 2:1 stages at {corner}", *head, *stages,
+                                            "xloadmain main 0 cparasitic c=25f", "xloadpost post 0 cparasitic c=25f",
+                                            *control]).format(name="path_stages") + "\n")
+    held = solution(run / "path_stages.txt")
+    if "main" not in held or "post" not in held:
+        fail("the operating point of the path's 2:1 stages names no main or post")
+    simulate(run, "path_driver", "\n".join([f"* path's driver at {corner}", *head, f"vmain main 0 {held['main']:.6g}",
+                                            f"vpost post 0 {held['post']:.6g}", *driver,
+                                            *control]).format(name="path_driver") + "\n")
+    driven = solution(run / "path_driver.txt")
+    if "xdriver.ct" not in driven:
+        fail("the operating point of the path's driver names no centre tap")
+    return held | driven
+
+
+def path_deck(corner, vdd, line, start):
+    """ckp and ckn at 50% through the 2:1 stages and the driver into the line; even and odd held, then swapped."""
+    head, stages, driver = path_parts(corner, vdd, line)
+    stop = SECOND_WINDOW + (PATH_PERIODS + 1) * 2 * UI
+    return "\n".join([
+        f"* path after the detector through {line} at {corner}",
+        *head,
+        *stages,
+        *driver,
+        *[f".nodeset v({node})={value:.10g}" for node, value in start.items()],
+        ".control",
+        f"tran 1p {stop:.5e} 0 10p",
+        "wrdata path.txt v(ckp) v(main) v(padp)-v(padn) v(bias_ok)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def path_delay(rows, vdd):
+    """Delay from main's first crossing after the stream starts to the near-end pad's first zero crossing; the
+    path is slower than a unit interval, so later crossings are paired through this delay."""
+    main = crossings([(row[0], row[2]) for row in rows if row[0] >= STREAM_START], vdd / 2, True)
+    pad = crossings([(row[0], row[3]) for row in rows if row[0] >= STREAM_START], 0.0, True)
+    if not main or not pad or pad[0] < main[0]:
+        fail("the path run's stream does not start at main before the pad")
+    return pad[0] - main[0]
+
+
+def both_crossings(rows, level):
+    return sorted(crossings(rows, level, True) + crossings(rows, level, False))
+
+
+def middle_level(rows):
+    """Halfway between the mean high and the mean low level of a square wave, each read at the middle of an
+    interval between crossings of the mean."""
+    mean = sum(value for _, value in rows) / len(rows)
+    times = both_crossings(rows, mean)
+    curve = Curve(rows)
+    levels = [curve.at((first + second) / 2) for first, second in zip(times, times[1:])]
+    high = [level for level in levels if level > mean]
+    low = [level for level in levels if level < mean]
+    if not high or not low:
+        fail("the pad shows no high or no low level in a window of the path run")
+    return (sum(high) / len(high) + sum(low) / len(low)) / 2
+
+
+def window_even_odd(rows, vdd, delay, start, stop):
+    """Even less odd unit interval of main and of the near-end pad over [start, stop), from (time, ckp, main, pad)
+    rows. A crossing of main begins an even interval when the last crossing of ckp before it falls, and a pad
+    crossing takes the parity of the main crossing nearest to it less delay. The pad crosses halfway between its
+    high and low levels in the window, read at the middle of each interval, so that neither a level offset nor the
+    line's slow settling between the windows counts as timing."""
+    inside = [row for row in rows if start <= row[0] < stop]
+    if len(inside) < 20:
+        fail(f"the path run holds too few points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    ckp = [(row[0], row[1]) for row in rows]
+    falls, rises = crossings(ckp, vdd / 2, False), crossings(ckp, vdd / 2, True)
+    main = [(row[0], row[2]) for row in rows]
+    main_all = sorted(crossings(main, vdd / 2, True) + crossings(main, vdd / 2, False))
+    pad = [(row[0], row[3]) for row in inside]
+
+    def even(time):
+        fall = max((edge for edge in falls if edge < time), default=None)
+        rise = max((edge for edge in rises if edge < time), default=None)
+        if fall is None or rise is None:
+            fail("main crosses before ckp has both edges")
+        return fall > rise
+
+    def parity_of_pad(time):
+        source = min(main_all, key=lambda other: abs(time - delay - other))
+        if abs(time - delay - source) > UI / 4:
+            fail(f"a pad crossing at {time * 1e9:.3f} ns has no main crossing a delay before it")
+        return even(source)
+
+    found = {"main": [(time, even(time)) for time in main_all if start <= time < stop],
+             "pad": [(time, parity_of_pad(time)) for time in both_crossings(pad, middle_level(pad))]}
+    result = {}
+    for name, times in found.items():
+        intervals = {True: [], False: []}
+        for (at, parity), (after, _) in zip(times, times[1:]):
+            length = after - at
+            if not 0.5 * UI < length < 1.5 * UI:
+                fail(f"a unit interval of {length * 1e12:.1f} ps at {name} in the path run")
+            intervals[parity].append(length)
+        if not intervals[True] or not intervals[False]:
+            fail(f"the path run's window holds no even or no odd interval at {name}")
+        result[name] = sum(intervals[True]) / len(intervals[True]) - sum(intervals[False]) / len(intervals[False])
+    return result
+
+
+def path_even_odd(run, corner, vdd):
+    """Even less odd unit interval that the 2:1 stages and the driver add at the near-end pad with ckp at 50%, the
+    mean of both stream polarities, and the figures behind it."""
+    simulate(run, "path", path_deck(corner, vdd, "line_14db", path_start(run, corner, vdd, "line_14db")))
+    rows = table(run / "path.txt", 4)
+    if min(row[4] for row in rows if row[0] >= FIRST_WINDOW) < vdd / 2:
+        fail("bias_ok is low during the path run's windows")
+    length = PATH_PERIODS * 2 * UI
+    delay = path_delay(rows, vdd)
+    first = window_even_odd(rows, vdd, delay, FIRST_WINDOW, FIRST_WINDOW + length)
+    second = window_even_odd(rows, vdd, delay, SECOND_WINDOW, SECOND_WINDOW + length)
+    figures = {f"path_{name}_even_odd_{label}_ps": 1e12 * found[name]
+               for label, found in (("1010", first), ("0101", second)) for name in ("main", "pad")}
+    figures["path_delay_ps"] = 1e12 * delay
+    return (first["pad"] + second["pad"]) / 2, figures
 
 
 def write_parameters(path, vdd, corrector, detector, delay, path_even_odd):
@@ -436,8 +625,8 @@ def searched(run, vdd, table_now, detector, delay, path_even_odd, name):
     return set(strobed_codes(notes)), int(figures["dcc_code"])
 
 
-def corrector_table(run, vdd, detector, delay, path_even_odd, provisional):
-    """ckp duty at CORRECTOR_START and at every code that the search strobes or applies, from the corrector's
+def corrector_table(run, vdd, detector, delay, path_even_odd, provisional, start=CORRECTOR_START):
+    """ckp duty at the start codes and at every code that the search strobes or applies, from the corrector's
     own simulation; the search is run again on the grown table until it asks for no new code. Returns the table,
     its parameter file, the function that measured it and the number of corrector runs."""
     measure = corrector_measure(provisional)
@@ -448,7 +637,7 @@ def corrector_table(run, vdd, detector, delay, path_even_odd, provisional):
             fail(f"the corrector run gave the duty at codes {sorted(found)}, not at {sorted(codes)}")
         return found
 
-    table_now = measured(set(CORRECTOR_START))
+    table_now = measured(set(start))
     for runs in range(1, CORRECTOR_ROUNDS + 1):
         strobed, applied = searched(run, vdd, table_now, detector, delay, path_even_odd, "calibrate")
         missing = (strobed | {applied}) - set(table_now)
@@ -461,30 +650,110 @@ def corrector_table(run, vdd, detector, delay, path_even_odd, provisional):
     fail(f"the search still asked for new corrector codes after {CORRECTOR_ROUNDS} corrector runs")
 
 
+def inputs_key(corner, vdd, provisional):
+    """A digest of everything that the block simulations read: the corner's header and the files it names, the
+    cells without their comments, ngspice's start-up file, the project's circuits, channel, benches and link
+    model, the standard cells and every corner setting."""
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        digest.update(label.encode() + b"\0" + data + b"\0")
+
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    add("header", header.encode())
+    for found in re.finditer(r"^\.(?:lib|include)\s+\"?([^\s\"]+)", header, re.M):
+        add(found.group(1), pathlib.Path(found.group(1)).read_bytes())
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().split("\n")
+    add("cells", "\n".join(line for line in cells if not line.startswith("*")).encode())
+    start_up = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "."), ".spiceinit")
+    add("spiceinit", start_up.read_bytes() if start_up.is_file() else b"")
+    sources = sorted(ROOT.glob("ip/*.sp")) + sorted(ROOT.glob("channel/*.sp")) + sorted(ROOT.glob("benches/*.py"))
+    for path in sources + [LINK, STDCELLS]:
+        add(str(path), path.read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            add(name, os.environ[name].encode())
+    add("corner", f"{corner} {vdd!r} {sorted(provisional)}".encode())
+    return digest.hexdigest()[:24]
+
+
+def stored(run, key):
+    """The block simulations kept under key, with their files copied into run, or None."""
+    folder = CACHE / key
+    try:
+        kept = json.loads((folder / "parameters.json").read_text())
+        for name in KEPT_FILES:
+            shutil.copyfile(folder / name, run / name)
+    except (OSError, ValueError):
+        return None
+    kept["corrector"] = {int(code): duty for code, duty in kept["corrector"].items()}
+    kept["notes"].append(f"block simulations: reused from {kept['made_in']}, made there on identical inputs")
+    return kept
+
+
+def store(run, key, found):
+    """Keeps the block simulations under key; another run folder may be keeping the same key at the same time."""
+    folder = CACHE / key
+    if folder.exists():
+        return
+    CACHE.mkdir(parents=True, exist_ok=True)
+    building = pathlib.Path(tempfile.mkdtemp(dir=CACHE))
+    for name in KEPT_FILES:
+        shutil.copyfile(run / name, building / name)
+    kept = {name: value for name, value in found.items() if name not in ("parameters", "responses", "responses_18db", "measure")}
+    kept["corrector"] = {str(code): duty for code, duty in found["corrector"].items()}
+    kept["made_in"] = str(run)
+    (building / "parameters.json").write_text(json.dumps(kept, indent=1) + "\n")
+    try:
+        building.rename(folder)
+    except OSError:
+        shutil.rmtree(building, ignore_errors=True)
+
+
 def parameters_made(run, corner, vdd, provisional=()):
-    """Every block simulation of the model at this corner, made once for each run folder and process."""
+    """Every block simulation of the model at this corner, made once for each run folder and process, or taken
+    from a run that made them on identical inputs."""
+    run = pathlib.Path(run)
     key = (str(run), corner, vdd)
-    if key not in made:
-        provisional = list(provisional)
-        driver = driver_responses(run, corner, vdd, "line_14db")
-        driver_18db = driver_responses(run, corner, vdd, "line_18db")
-        gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
-        responses = write_responses(run / "responses_line_14db.txt", driver, gain, offset)
-        shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
-        responses_18db = write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
-        detector, delay, path_even_odd = block_parameters(run, vdd, provisional)
-        low_runs = [name for name, low in (("edge run through line_14db", driver["bias_ok_low"]),
-                                           ("edge run through line_18db", driver_18db["bias_ok_low"]),
-                                           ("PRBS run", activity_low)) if low]
-        notes = bias_ok_notes(low_runs, delay)
-        corrector, parameters, measure, runs = corrector_table(run, vdd, detector, delay, path_even_odd, provisional)
-        made[key] = {
-            "parameters": parameters, "responses": responses, "responses_18db": responses_18db,
-            "driver": driver, "driver_18db": driver_18db, "activity": fit, "detector": detector, "startup_s": delay,
-            "path_even_odd_s": path_even_odd, "corrector": corrector, "measure": measure, "corrector_runs": runs,
-            "provisional": provisional, "notes": notes,
-        }
-    return made[key]
+    if key in made:
+        return made[key]
+    provisional = list(provisional)
+    digest = inputs_key(corner, vdd, provisional)
+    found = stored(run, digest)
+    if found is None:
+        found = simulated(run, corner, vdd, provisional)
+        store(run, digest, found)
+    found.update({"parameters": run / "parameters.txt", "responses": run / "responses_line_14db.txt",
+                  "responses_18db": run / "responses_line_18db.txt",
+                  "measure": corrector_measure(list(found["provisional"]))})
+    made[key] = found
+    return found
+
+
+def simulated(run, corner, vdd, provisional):
+    """Every block simulation of the model at this corner."""
+    driver = driver_responses(run, corner, vdd, "line_14db")
+    driver_18db = driver_responses(run, corner, vdd, "line_18db")
+    gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
+    write_responses(run / "responses_line_14db.txt", driver, gain, offset)
+    shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
+    write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
+    detector, delay, notes = block_parameters(run, vdd, provisional)
+    low_runs = [name for name, low in (("edge run through line_14db", driver["bias_ok_low"]),
+                                       ("edge run through line_18db", driver_18db["bias_ok_low"]),
+                                       ("PRBS run", activity_low)) if low]
+    notes += bias_ok_notes(low_runs, delay)
+    if delay is None:
+        path, path_figures = 0.0, {}
+        provisional.append("path_even_odd")
+        notes.append("path even-odd: not simulated, because bias_ok never rises and the driver's levels are not set")
+    else:
+        path, path_figures = path_even_odd(run, corner, vdd)
+    start = NO_BIAS_CORRECTOR_CODES if delay is None else CORRECTOR_START
+    corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start)
+    return {"far_step_mv": driver["far_step_mv"], "far_step_18db_mv": driver_18db["far_step_mv"], "activity": fit,
+            "detector": detector, "startup_s": delay, "path_even_odd_s": path, "path": path_figures,
+            "corrector": corrector, "corrector_runs": runs, "provisional": provisional, "notes": notes}
 
 
 def train(run, corner, vdd, provisional=()):
@@ -553,10 +822,13 @@ def main():
     print(f"provisional_parameters = {len(found['provisional'])}")
     print(f"corrector_codes = {len(found['corrector'])}")
     print(f"corrector_runs = {found['corrector_runs']}")
-    print(f"far_step_mv = {found['driver']['far_step_mv']:.3f}")
+    print(f"far_step_mv = {found['far_step_mv']:.3f}")
     for name, value in found["activity"].items():
         print(f"{name} = {value:.4f}")
-    print(f"far_step_18db_mv = {found['driver_18db']['far_step_mv']:.3f}")
+    print(f"far_step_18db_mv = {found['far_step_18db_mv']:.3f}")
+    print(f"path_even_odd_ps = {found['path_even_odd_s'] * 1e12:.3f}")
+    for name, value in found["path"].items():
+        print(f"{name} = {value:.3f}")
     print(f"startup_us = {-1 if found['startup_s'] is None else found['startup_s'] * 1e6:.4f}")
     for name in ("tau1_ns", "tau2_ns", "ripple_mv", "offset_mv_swap0", "offset_mv_swap1"):
         print(f"detector_{name} = {found['detector'][name]:.4f}")

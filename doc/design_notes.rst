@@ -318,6 +318,29 @@ Corrector table cost
    cycles instead of 14 read the duties 0.03 to 0.22% low and moved the applied code at tt by one, so every code is
    still held the corrector bench's full settle count.
 
+Corrector table time step
+   The table's transients ran at the corrector bench's 6 ps largest time step. At 12 ps ckp's high time moved by
+   0.25 to 0.4 ps at tt and ss (0.5 to 1 ps in the cycle of a code change) and the run took 35% less CPU; at 25 ps
+   it moved by up to 27 ps. The table now runs at 12 ps, the span and step runs stay at 6 ps, and the lane itself
+   runs at 15 ps. The applied code at tt went from 160 to 161.
+
+Block simulations made twice in one build
+   The lane bench trains the model before it runs the transistors, so the model bench repeated every block
+   simulation at the same corner, 38 of the last CI run's 290 CPU minutes. The block simulations are now kept
+   under a digest of everything they read, and the model bench, which the sign-off starts after the lane, takes
+   them when the digest matches and says where they were made.
+
+Path after the detector in one circuit
+   The 2:1 stages, the driver and the line in one circuit found no operating point at ff (gmin and source stepping
+   both failed at a pad clamp), though each part alone converges at once. Their two operating points, found
+   apart, now start the path run as nodesets.
+
+Path even-odd read at the window's mean
+   The pad's crossings were first read at the mean of each window, but a 1010 stream whose even intervals are longer
+   also has a higher mean, which took 1 ps off a synthetic 10 ps. Read at zero, a slow drift of the line's level
+   between the two polarities' windows did not cancel (1.6 ps at tt). The crossings are now read halfway between the
+   window's high and low levels.
+
 Logic
 -----
 

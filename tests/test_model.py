@@ -346,6 +346,105 @@ def test_corrector_rounds(folder):
         model.searched, model.corrector_measure = saved
 
 
+def path_rows(even_odd, pad_even_odd, delay, offset, polarity=1, stop=12e-9):
+    """(time, ckp, main, pad, bias_ok) rows: ckp at 50% from 0.2 ns, main a 1010 stream from STREAM_START (0101
+    with polarity -1) whose even intervals are even_odd longer than its odd ones, the pad main's copy delay later,
+    its even intervals pad_even_odd longer, offset by offset."""
+    ui = model.UI
+    falls = [0.2e-9 + ui + k * 2 * ui for k in range(40)]
+    starts = []
+    for fall in falls:
+        if fall + 60e-12 > model.STREAM_START:
+            starts += [fall + 60e-12 - even_odd / 4, fall + 60e-12 + ui + even_odd / 4]
+    pad_starts = [time + delay + (-1 if index % 2 == 0 else 1) * (pad_even_odd - even_odd) / 4
+                  for index, time in enumerate(starts)]
+
+    def square(time, edges, low, high):
+        level = 0
+        for edge in edges:
+            if time >= edge + 20e-12:
+                level ^= 1
+            elif time > edge - 20e-12:
+                part = (time - edge + 20e-12) / 40e-12
+                return low + (high - low) * (part if level == 0 else 1 - part)
+        return high if level else low
+
+    ckp_edges = sorted([0.2e-9 + k * ui for k in range(80)])
+    rows = []
+    for index in range(round(stop / 2e-12)):
+        time = index * 2e-12
+        main = square(time, starts, 0, VDD)
+        rows.append((time, square(time, ckp_edges, 0, VDD), main if polarity > 0 else VDD - main,
+                     polarity * square(time, pad_starts, -0.2, 0.2) + offset, VDD))
+    return rows
+
+
+def test_path_even_odd():
+    rows = path_rows(6e-12, 10e-12, 530e-12, 0.0)
+    delay = model.path_delay(rows, VDD)
+    check_near(delay, 530e-12, 3e-12, f"path delay longer than a unit interval ({delay * 1e12:.1f} ps)")
+    found = model.window_even_odd(rows, VDD, delay, 6e-9, 10.8e-9)
+    check_near(found["main"], 6e-12, 0.3e-12, f"main's even less odd ({found['main'] * 1e12:.2f} ps)")
+    check_near(found["pad"], 10e-12, 0.3e-12, f"the pad's even less odd ({found['pad'] * 1e12:.2f} ps)")
+
+    # at zero, an offset of 15 mV would move each crossing by 1.5 ps on these edges, and each polarity by 6 ps
+    shifted = [model.window_even_odd(path_rows(6e-12, 10e-12, 530e-12, 0.015, polarity), VDD, delay, 6e-9, 10.8e-9)
+               for polarity in (1, -1)]
+    check_near(shifted[0]["pad"], 10e-12, 0.3e-12, f"level offset, 1010 ({shifted[0]['pad'] * 1e12:.2f} ps)")
+    check_near(shifted[1]["pad"], 10e-12, 0.3e-12, f"level offset, 0101 ({shifted[1]['pad'] * 1e12:.2f} ps)")
+    check_near(model.middle_level([(row[0], row[3]) for row in path_rows(20e-12, 40e-12, 530e-12, 0.015)
+                                   if 6e-9 <= row[0] < 10.8e-9]), 0.015, 1e-4, "the pad's middle level")
+    check_near(shifted[1]["main"], 6e-12, 0.3e-12, f"main of the other polarity ({shifted[1]['main'] * 1e12:.2f} ps)")
+    other = model.window_even_odd(path_rows(-6e-12, -3e-12, 530e-12, 0.0), VDD, delay, 6e-9, 10.8e-9)
+    check_near(other["main"], -6e-12, 0.3e-12, f"main's even less odd of the other sign ({other['main'] * 1e12:.2f} ps)")
+    check_near(other["pad"], -3e-12, 0.5e-12, f"the pad's of the other sign ({other['pad'] * 1e12:.2f} ps)")
+    check_fails(lambda: model.window_even_odd(rows, VDD, delay + model.UI / 2, 6e-9, 10.8e-9),
+                "pad crossings with no main crossing a delay before them")
+    check_fails(lambda: model.window_even_odd(rows, VDD, delay, 11.99e-9, 12.0e-9), "a window with too few points")
+    check_fails(lambda: model.path_delay([(row[0], row[1], 0.0, 0.0, VDD) for row in rows], VDD),
+                "a stream that never starts")
+
+
+def test_kept_blocks(folder):
+    header, cells = folder / "kept_header.spice", folder / "kept_cells.spice"
+    header.write_text("* tt\n.temp 25\n")
+    cells.write_text("* The cells of bench lane\n.subckt a x\n.ends\n")
+    saved = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], model.CACHE
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = str(header), str(cells)
+    model.CACHE = folder / "cache"
+    try:
+        key = model.inputs_key("tt", VDD, [])
+        cells.write_text("* The cells of bench model\n.subckt a x\n.ends\n")
+        check(model.inputs_key("tt", VDD, []) == key, "a comment in the cells leaves the key")
+        check(model.inputs_key("ss", VDD, []) != key, "another corner changes the key")
+        check(model.inputs_key("tt", VDD, ["detector"]) != key, "a provisional block changes the key")
+        cells.write_text("* The cells of bench model\n.subckt a y\n.ends\n")
+        check(model.inputs_key("tt", VDD, []) != key, "a changed cell changes the key")
+
+        maker, taker = folder / "maker", folder / "taker"
+        maker.mkdir(exist_ok=True)
+        taker.mkdir(exist_ok=True)
+        for name in model.KEPT_FILES:
+            (maker / name).write_text(f"{name} of the maker\n")
+        check(model.stored(taker, key) is None, "nothing kept yet")
+        found = {"corrector": {0: 0.3, 128: 0.49}, "notes": ["first"], "startup_s": None, "provisional": [],
+                 "parameters": maker / "parameters.txt", "responses": maker / "x", "responses_18db": maker / "y",
+                 "measure": len}
+        model.store(maker, key, found)
+        kept = model.stored(taker, key)
+        check(kept is not None and kept["corrector"] == {0: 0.3, 128: 0.49}, "the table comes back with whole codes")
+        check(kept is not None and kept["startup_s"] is None and kept["notes"][0] == "first"
+              and str(maker) in kept["notes"][-1], "a start-up that never rises, the notes and where they were made")
+        check(all((taker / name).read_text() == f"{name} of the maker\n" for name in model.KEPT_FILES),
+              "the kept files copied into the run folder")
+        model.store(maker, key, dict(found, corrector={0: 0.0}))
+        check(model.stored(taker, key)["corrector"] == {0: 0.3, 128: 0.49}, "the first kept stays")
+        (model.CACHE / key / "parameters.json").write_text("{garbled")
+        check(model.stored(taker, key) is None, "a garbled keeping is not taken")
+    finally:
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], model.CACHE = saved
+
+
 def main():
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
@@ -361,6 +460,8 @@ def main():
         guarded("corrector table", lambda: test_corrector_table(folder))
         guarded("corrector runs", lambda: test_corrector_rounds(folder))
         guarded("link output", lambda: test_link_output(folder))
+        guarded("path even-odd", test_path_even_odd)
+        guarded("kept block simulations", lambda: test_kept_blocks(folder))
     return summary()
 
 
