@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import columns, crossings, fail, includes, measured, prbs7, simulate, table  # noqa: E402
+from common import ROOT, columns, crossings, fail, includes, measured, prbs7, simulate, table  # noqa: E402
 
 UI = 400e-12
 EDGE = 40e-12
@@ -19,24 +19,21 @@ LEVELS = ["ip/driver.sp", "channel/line_14db.sp"]
 LEVEL_NETS = ("von_n", "voff_n", "von_p", "voff_p")
 
 # start-up from en low
-# The start-up run stands the line in by one section of its total resistance and capacitance, from the
-# per-metre values in the line netlist's header. With the distributed line, the common mode rang for
-# hundreds of nanoseconds after en rose and ngspice stopped with a time step too small near 450 ns.
+# The line's T elements read their inputs one delay back from a stored history. A time step longer than
+# the shortest delay, the cable's 1.23 ns, makes ngspice extrapolate that history, and the extrapolation
+# grows without bound: with a 5 ns step limit the run stopped near 500 ns with a time step too small, and
+# with steps held short only until 3.5 us it diverged just after. The run from en low therefore keeps every
+# step below the shortest delay, and to bound its cost it stops once bias_ok has held for SETTLE_TIME.
 ENABLE_TIME = 20e-9
 SETTLE_TIME = 1.5e-6
 STARTUP_STOP = ENABLE_TIME + BIAS_TIMEOUT + 0.45e-6
-LUMPED_LINE = [
-    ".subckt line_lumped inp inn outp outn",
-    "rp inp outp 8.24",
-    "rn inn outn 8.24",
-    "cpin inp 0 60.6p",
-    "cnin inn 0 60.6p",
-    "cpout outp 0 60.6p",
-    "cnout outn 0 60.6p",
-    "cmutualin inp inn 7.35p",
-    "cmutualout outp outn 7.35p",
-    ".ends line_lumped",
-]
+STEP_MARGIN = 0.9
+SETTLED_SPAN = 5e-9
+
+# In DC ngspice makes each T element a short of gmin times its impedance, and the three coupled T elements
+# of a section close a loop of such shorts. With the default gmin of 1 pS the operating point with en low
+# failed in four of ten mismatch samples at ff_1v26_m40c; 100 pS lets it converge at once.
+STARTUP_GMIN = 1e-10
 
 # code sweep, then prbs at one code
 # Each code gets a block of steady low, a run of four ones and a run of four zeros. The selects change
@@ -79,12 +76,11 @@ def select_sources(codes, starts, vdd):
     return sources
 
 
-def deck(title, vdd, main, post, selects, enable, control, line="line_14db", hints=()):
+def deck(title, vdd, main, post, selects, enable, control, hints=()):
     """The same devices in every deck, so that a mismatch sample draws the same values in each."""
     return "\n".join([
         f"* {title}",
         *includes(LEVELS, stdcells=True),
-        *(LUMPED_LINE if line == "line_lumped" else []),
         "",
         "* supplies: the driver, the logic's buffers, the far end",
         f"vdriver vdd 0 {vdd}",
@@ -105,7 +101,7 @@ def deck(title, vdd, main, post, selects, enable, control, line="line_14db", hin
         "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
         "",
         "* line, far-end pads and termination",
-        f"xline padp padn farp farn {line}",
+        "xline padp padn farp farn line_14db",
         "xfarp farp farp_core vdd_far 0 pad",
         "xfarn farn farn_core vdd_far 0 pad",
         "rterm farp_core farn_core 100",
@@ -123,30 +119,74 @@ def deck(title, vdd, main, post, selects, enable, control, line="line_14db", hin
 def startup(run, vdd):
     """Delay from en to bias_ok in seconds, or None unless bias_ok rises within BIAS_TIMEOUT and stays high.
 
-    en rises from low with the supply up, through a kit buffer, data held low at code 0. The run goes on
-    to the time-out and a little past it, and a fall of bias_ok after its rise counts as no start-up."""
+    en rises from low with the supply up, through a kit buffer, data held low at code 0. The run stops
+    SETTLE_TIME after bias_ok rises, or a little past the time-out without a rise, and a fall of bias_ok
+    after its rise counts as no start-up. Its last few nanoseconds go to settled.raw for settled_hints."""
     run = pathlib.Path(run)
     enable = bit_source([0, 1], ENABLE_TIME - UI, vdd)
-    control = [f"tran 1n {STARTUP_STOP:.5e} 0 5n", "wrdata startup.txt v(en) v(bias_ok)"]
-    simulate(run, "startup", deck("replica start-up from en low", vdd, "0", "0", ["0"] * 5, enable, control,
-                                  line="line_lumped"))
+    control = [
+        f"option gmin={STARTUP_GMIN:g}",
+        f"stop when v(bias_ok) > {vdd / 2:g}",
+        f"tran 1n {STARTUP_STOP:.5e} 0 {startup_step():.5e}",
+        "let last = time[length(time) - 1]",
+        f"if last < {STARTUP_STOP - 1e-9:.5e}",
+        f"let until = last + {SETTLE_TIME:.5e}",
+        "delete all",
+        "stop when time > $&until",
+        "resume",
+        "end",
+        "wrdata startup.txt v(en) v(bias_ok)",
+        f"let cut-tstart = time[length(time) - 1] - {SETTLED_SPAN:.5e}",
+        "cutout",
+        "set filetype=ascii",
+        "write settled.raw",
+    ]
+    simulate(run, "startup", deck("replica start-up from en low", vdd, "0", "0", ["0"] * 5, enable, control))
     rows = table(run / "startup.txt", 2)
     return startup_delay(rows, vdd)
 
 
+def startup_step():
+    """The largest time step of the run from en low, below the shortest delay of the line's T elements."""
+    return STEP_MARGIN * min(line_delays((ROOT / LEVELS[1]).read_text()))
+
+
+def line_delays(text):
+    """The td of every T element in a netlist, in seconds; a T element without one plain number fails."""
+    delays = []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or not words[0].lower().startswith("t"):
+            continue
+        values = [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("td=")]
+        try:
+            delay = float(values[0]) if len(values) == 1 else math.nan
+        except ValueError:
+            delay = math.nan
+        if not math.isfinite(delay) or delay <= 0:
+            fail(f"a T element without one positive td: {line.strip()[:60]}")
+        delays.append(delay)
+    if not delays:
+        fail("the line netlist holds no T element")
+    return delays
+
+
 def startup_delay(rows, vdd):
-    """From (time, en, bias_ok) rows: bias_ok's first rise after en's, if within the time-out and never undone."""
-    if rows[-1][0] < ENABLE_TIME + BIAS_TIMEOUT:
-        fail("the start-up waveform ends before the time-out")
+    """From (time, en, bias_ok) rows: bias_ok's first rise after en's, if within the time-out and never undone.
+
+    The rows must last SETTLE_TIME past a rise, or up to the time-out without one."""
     enable = crossings([(row[0], row[1]) for row in rows], vdd / 2, True)
     if len(enable) != 1:
         fail(f"en crossed half the supply upwards {len(enable)} times, once expected")
     bias = [(row[0], row[2]) for row in rows if row[0] >= enable[0]]
     if bias[0][1] > vdd / 2:
         return None
-    rises = crossings(bias, vdd / 2, True)
+    rises = [time for time in crossings(bias, vdd / 2, True) if time - enable[0] <= BIAS_TIMEOUT]
     falls = crossings(bias, vdd / 2, False)
-    if not rises or falls or rises[0] - enable[0] > BIAS_TIMEOUT:
+    end = min(rises[0] + SETTLE_TIME, STARTUP_STOP) if rises else ENABLE_TIME + BIAS_TIMEOUT
+    if rows[-1][0] < end - 1e-12:
+        fail(f"the start-up waveform ends at {rows[-1][0] * 1e9:.1f} ns, before {end * 1e9:.1f} ns")
+    if not rises or falls:
         return None
     return rises[0] - enable[0]
 
@@ -156,13 +196,12 @@ def startup_delay(rows, vdd):
 # start-up run's circuit, settled after en, is a solution of the same devices, and its node voltages
 # guide the measurement run's operating point. The line's own nodes are left to the solver.
 
-def settled_hints(run, vdd, delay):
-    stop = min(ENABLE_TIME + delay + SETTLE_TIME, STARTUP_STOP)
-    enable = bit_source([0, 1], ENABLE_TIME - UI, vdd)
-    simulate(run, "settled", deck("driver settled after en", vdd, "0", "0", ["0"] * 5, enable,
-                                  ["set filetype=ascii", f"tran 1n {stop:.5e} {stop - 5e-9:.5e} 5n", "write settled.raw"],
-                                  line="line_lumped"))
-    return nodesets((run / "settled.raw").read_text())
+def settled_hints(run):
+    """.nodeset lines from the end of the start-up run in run."""
+    path = pathlib.Path(run) / "settled.raw"
+    if not path.exists():
+        fail(f"no settled state in {path}")
+    return nodesets(path.read_text())
 
 
 def nodesets(text):
@@ -369,7 +408,7 @@ def main():
         "wrdata levels.txt " + " ".join(f"v(xdriver.{net})" for net in LEVEL_NETS),
         "wrdata bias.txt v(bias_ok)",
     ]
-    hints = settled_hints(run, vdd, delay)
+    hints = settled_hints(run)
     simulate(run, "nearend", deck(f"driver into the 14 dB line at {corner}", vdd, main_source, post_source,
                                   selects, str(vdd), control, hints=hints))
     report(run, vdd, delay)

@@ -192,10 +192,21 @@ OFF-sense drains on the wrong pad level
    those levels.
 
 Replica start-up with the distributed line
-   After en rose, the line's common mode rang, because it is terminated only differentially at the far end and the
-   3 pF centre tap does not absorb it at the near end. ngspice stopped near 450 ns with a time step too small, and
-   the first 0.6 us alone cost 1110 CPU s at tt. The nearend bench's start-up run stands the line in by one R-C
-   section (8.24 ohm, 60.6 pF a side and 7.35 pF between the sides, from the line netlist's header).
+   After en rose with the distributed line, ngspice stopped near 450 ns with a time step too small, and the start-up
+   run stood the line in by one R-C section for a while. The cause was not the line's common mode, which rings 107
+   mV peak to peak after en and falls under 3 mV within 150 ns. The line's T elements read their input one delay
+   back from a stored history, and a time step longer than the shortest delay, the cable's 1.23 ns, extrapolates
+   that history; the error grows until the step collapses (near 500 ns with a 5 ns limit, just after 3.5 us when
+   short steps were kept only until then). The start-up run now keeps its step below 0.9 of the shortest delay,
+   read from the line netlist, and runs the distributed line. It stops 1.5 us after bias_ok rises, more than ten
+   time constants of the slowest level loop, and its last 5 ns give the measurement run's settled state, which
+   replaces a second settling run. Against the R-C section the start-up delay went from 1391 to 1293 ns at tt, 1650
+   to 1450 ns at ss and 980 to 1102 ns at ff.
+
+Operating point with en low and the distributed line
+   In DC ngspice makes each T element a short of gmin times its impedance, and the three coupled T elements of a
+   section close a loop of such shorts. The operating point with en low failed in four of ten mismatch samples at
+   ff_1v26_m40c, with every node not a number. The start-up run sets gmin to 100 pS, and all ten converge.
 
 Pads at 1.09 V with en low
    Leakage set the floating pads near 1.09 V, so raising en moved the line's common mode by half a volt. A switch
@@ -210,6 +221,9 @@ bias_ok never rose in a mismatch sample
 bias_ok rose and fell again in a mismatch sample
    In another sample bias_ok rose at 1.16 us and fell at 1.26 us. The dwell capacitor was tripled, and the dwell is
    145 ns at tt. The cause of the drop was not found, so the longer dwell may only hide it.
+   With the distributed line, mismatch sample 8 at ss_1v14_125c shows the cause: bias_ok rises 1482 ns after en and
+   falls 126 ns later, when the centre tap overshoots its window's upper edge (0.622 V against 0.608 V), and rises
+   for good at 1910 ns. The dwell is too short for the common-mode loop's overshoot (signoff/pending).
 
 Operating point with en high in a mismatch sample
    One sample's operating point failed after gmin stepping, source stepping and the transient operating point, in a

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import math
 import pathlib
+import shutil
 import sys
+import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from tally import check, check_near, check_fails, guarded, load, summary  # noqa: E402
@@ -159,8 +161,31 @@ def test_startup():
     check(nearend.startup_delay(startup_rows(rise=1.2e-6, fall=3.0e-6), 1.2) is None, "a rise that falls again")
     check(nearend.startup_delay(startup_rows(), 1.2) is None, "no rise")
     check(nearend.startup_delay(startup_rows(rise=0.0), 1.2) is None, "bias_ok high before en")
-    check_fails(lambda: nearend.startup_delay(startup_rows(rise=1.2e-6, stop=3e-6), 1.2), "a run shorter than the time-out")
     check_fails(lambda: nearend.startup_delay(startup_rows(rise=1.203e-6, en=20e-6, stop=7e-6), 1.2), "en that never rises")
+
+    # the run stops 1.5 us after the rise, as ngspice stops it at the first point past that
+    check_near(nearend.startup_delay(startup_rows(rise=1.203e-6, stop=2.71e-6), 1.2) * 1e9, 1180, 1e-6,
+               "start-up delay from a run stopped after the hold")
+    check(nearend.startup_delay(startup_rows(rise=1.203e-6, fall=2.6e-6, stop=2.71e-6), 1.2) is None, "a fall within the hold")
+    check_fails(lambda: nearend.startup_delay(startup_rows(rise=1.203e-6, stop=2.6e-6), 1.2), "a run that stops within the hold")
+    check_fails(lambda: nearend.startup_delay(startup_rows(stop=6.5e-6), 1.2), "a run without a rise that stops before the time-out")
+    check_fails(lambda: nearend.startup_delay(startup_rows(rise=6.9e-6, stop=6.5e-6), 1.2), "a run that stops before a late rise")
+
+
+# time step of the run from en low
+
+def test_line_delays():
+    delays = nearend.line_delays((CASES / "nearend_line_delays.sp").read_text())
+    check(delays == [2.5e-9, 4e-10, 2.5e-9], f"delays of three T elements, upper and lower case: {delays}")
+    channel = nearend.line_delays((ROOT / "channel" / "line_14db.sp").read_text())
+    check_near(min(channel) * 1e12, 1225.59, 1e-6, "shortest delay of the 14 dB line, the cable's, in ps")
+    check_near(max(channel) * 1e12, 6622.0, 1e-6, "longest delay of the 14 dB line, the board's, in ps")
+    check(0.8 * min(channel) < nearend.startup_step() < min(channel), f"step limit {nearend.startup_step():.4g} s just below the cable's delay")
+    check_fails(lambda: nearend.line_delays((CASES / "nearend_line_garbled.sp").read_text()), "a T element whose td is not a number")
+    check_fails(lambda: nearend.line_delays("tline a 0 b 0 z0=50\n"), "a T element without a td")
+    check_fails(lambda: nearend.line_delays("tline a 0 b 0 z0=50 td=1n td=2n\n"), "a T element with two td")
+    check_fails(lambda: nearend.line_delays("tline a 0 b 0 z0=50 td=-1e-9\n"), "a negative td")
+    check_fails(lambda: nearend.line_delays("* no line\nr1 a b 50\n"), "a netlist without a T element")
 
 
 # bridge currents from the operating point's log
@@ -246,6 +271,10 @@ def test_nodesets():
     hints = nearend.nodesets((CASES / "nearend_settled_good.txt").read_text())
     check(hints == [".nodeset v(xdriver.ct)=0.6045", ".nodeset v(padp)=0.5047"],
           f"hints from the last point, line and device-internal nodes and currents left out: {hints}")
+    with tempfile.TemporaryDirectory() as folder:
+        check_fails(lambda: nearend.settled_hints(folder), "a run folder without the settled state")
+        shutil.copy(CASES / "nearend_settled_good.txt", pathlib.Path(folder) / "settled.raw")
+        check(nearend.settled_hints(folder) == hints, "hints from the start-up run's settled.raw")
     check_fails(lambda: nearend.nodesets((CASES / "nearend_settled_garbled.txt").read_text()), "a garbled raw file")
     check_fails(lambda: nearend.nodesets((CASES / "nearend_settled_short.txt").read_text()), "a raw file cut within its last point")
     check_fails(lambda: nearend.nodesets(""), "an empty raw file")
@@ -261,6 +290,7 @@ def test_files():
     check(len(rows) == 4 and rows[2][1] == 0.7, "a good near-end file reads as time, padp, padn")
 
 
-for test in (test_amplitudes, test_range_and_step, test_sweep, test_nodesets, test_common_mode, test_startup, test_bridge_figures, test_files):
+for test in (test_amplitudes, test_range_and_step, test_sweep, test_nodesets, test_common_mode, test_startup, test_line_delays,
+             test_bridge_figures, test_files):
     guarded(test.__name__, test)
 sys.exit(summary())
