@@ -162,7 +162,7 @@ the corner of its row, on the schematic.
      - 2.31
      - 5.71
      - 0.500 to 0.575
-     - 1.80
+     - 1.91
      - Fail
    * - ff_1v14_125c
      - Not measured
@@ -176,15 +176,19 @@ the corner of its row, on the schematic.
      - 1.62
      - 0.05
      - 0.577 to 0.595
-     - 1.28
+     - 1.09
      - Pass
    * - ff_1v26_m40c_wcs
      - 10.53
      - 1.73
      - 0.07
      - 0.624 to 0.637
-     - 1.19
+     - 1.38
      - Pass
+
+The four runs were repeated after the start-up run took the distributed line in place of one R-C section. Only
+the start-up delays moved (1.80 to 1.91 us at ss_1v14_m40c, 1.28 to 1.09 us at ss_1v14_125c_bcs, 1.19 to 1.38 us
+at ff_1v26_m40c_wcs), and bias_ok still never rises at ff_1v14_125c.
 
 Clock receiver and duty-cycle corrector
 ---------------------------------------
