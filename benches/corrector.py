@@ -24,12 +24,6 @@ DUTY_SETTLE_CYCLES = 4
 # table, the duty at the codes that the search asks for and the first code of each step pair settle longer.
 TABLE_SETTLE_CYCLES = 12
 
-# The span and step runs take at most 6 ps a time step. The model's duty table takes 12 ps: against 6 ps it moved
-# ckp's high time by 0.25 to 0.4 ps at tt and ss (0.5 to 1 ps on the cycle of a code change), for 35% less CPU,
-# and the lane itself runs at 15 ps.
-MAX_STEP = 6e-12
-TABLE_MAX_STEP = 12e-12
-
 # The code register starts in an unknown state, and a step from it across the whole range takes about 10 ns to
 # settle, so the first segment of every run is held this many cycles longer.
 FIRST_EXTRA_CYCLES = 12
@@ -104,7 +98,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def deck(vdd, segments, name, divider=False, phases=None, max_step=MAX_STEP):
+def deck(vdd, segments, name, divider=False, phases=None):
     """One transient: each segment is (input duty, code, cycles)."""
     clock, stop = clock_points(vdd, [(duty, cycles) for duty, _, cycles in segments])
     pins = code_points(vdd, segments, phases)
@@ -140,7 +134,7 @@ def deck(vdd, segments, name, divider=False, phases=None, max_step=MAX_STEP):
         f"xloadp ckp 0 cparasitic c={load:.3g}",
         f"xloadn ckn 0 cparasitic c={load:.3g}",
         "",
-        f".tran 1p {stop:.6e} 0 {max_step:.3g}",
+        f".tran 1p {stop:.6e} 0 6p",
         ".control",
         "run",
         f"wrdata {name}.txt {saved}",
@@ -199,7 +193,7 @@ def segment_ends(segments):
     return ends
 
 
-def sweep(run, name, vdd, segments, stuck=False, max_step=MAX_STEP):
+def sweep(run, name, vdd, segments, stuck=False):
     """Simulates segments of (input duty, code, cycles) in one transient; (duty, high, low) of ckp for each, from
     the last MEASURE_CYCLES cycles of the segment, the rows of the run and the window measured in each segment."""
     for _, _, cycles in segments:
@@ -207,7 +201,7 @@ def sweep(run, name, vdd, segments, stuck=False, max_step=MAX_STEP):
             fail(f"a segment of {cycles} cycles leaves none to settle")
     duty, code, cycles = segments[0]
     segments = [(duty, code, cycles + FIRST_EXTRA_CYCLES)] + list(segments[1:])
-    simulate(run, name, deck(vdd, segments, name, max_step=max_step))
+    simulate(run, name, deck(vdd, segments, name))
     rows = table(pathlib.Path(run) / f"{name}.txt", 4)
     ckp = signal(rows, 1)
     # The window is a cycle longer than the cycles it takes, because the edges may still drift by a picosecond or
@@ -223,7 +217,7 @@ def duty_at_codes(run, vdd, input_duty, codes):
     if not codes:
         fail("no codes were asked for")
     segments = [(input_duty, code, TABLE_SETTLE_CYCLES + MEASURE_CYCLES) for code in codes]
-    found, _, _ = sweep(run, f"duty_{round(input_duty * 1000)}", vdd, segments, max_step=TABLE_MAX_STEP)
+    found, _, _ = sweep(run, f"duty_{round(input_duty * 1000)}", vdd, segments)
     return {code: duty for code, (duty, _, _) in zip(codes, found)}
 
 

@@ -333,10 +333,10 @@ Corrector table cost
    still held the corrector bench's full settle count.
 
 Corrector table time step
-   The table's transients ran at the corrector bench's 6 ps largest time step. At 12 ps ckp's high time moved by
-   0.25 to 0.4 ps at tt and ss (0.5 to 1 ps in the cycle of a code change) and the run took 35% less CPU; at 25 ps
-   it moved by up to 27 ps. The table now runs at 12 ps, the span and step runs stay at 6 ps, and the lane itself
-   runs at 15 ps. The applied code at tt went from 160 to 161.
+   The table's transients run at the corrector bench's 6 ps largest time step. At 12 ps ckp's high time moved by
+   0.25 to 0.4 ps at tt and ss (0.5 to 1 ps in the cycle of a code change) and the run took 35% less CPU, but at ff
+   codes 165 and 166 then read 50.18 and 50.12%, a duty that falls with code, which the model refuses. The table
+   stays at 6 ps.
 
 Block simulations made twice in one build
    The lane bench trains the model before it runs the transistors, so the model bench repeated every block
@@ -513,14 +513,35 @@ Operating point of the clock path
    step.
 
 Near-end pad against the 2:1
-   In one circuit with the driver, pads and the 14 dB line, each polarity held longer than the line's 15.7 ns round
-   trip, the mean even-odd was 1.4 ps at main and -1.4 ps at the pad at tt (code 161), and 1.5 and -1.7 ps at ss
-   (code 165), because edges that the mux's even half drives reach the pad 1.5 to 3 ps later. With a stretch held
-   only 4 ns the far end's reflection moved each stretch by about 2 ps and their mean by 0.3 ps. That circuit costs
-   4.7 to 6.6 CPU s a simulated ns against 3.5 for the clock path alone, and its operating point failed at ff under
-   both solvers, so the duty bench still measures at the 2:1 (signoff/pending). ngspice reseeds its mismatch draws
-   at every circuit load: in one mismatch sample, ckp's high time at code 81 was 398.519 ps in the clock path's
-   circuit and 398.511 ps in the circuit with the pads.
+   In one circuit with the driver, pads and the 14 dB line, the pad's mean even-odd read 2.8 ps below main's at tt
+   and 3.2 ps below at ss. That circuit cost 4.7 to 6.6 CPU s a simulated ns against 3.5 for the clock path alone,
+   and its operating point failed at ff under both solvers. Read again by level on that run's waveforms at tt (code
+   161), the pad's mean is 1.05 ps against main's 1.49 ps. The main-to-pad delay is 478 ps, more than a unit
+   interval, so classing a pad interval by the clock's last crossing puts it in the wrong half and flips its sign.
+   ngspice reseeds its mismatch draws at every circuit load: in one mismatch sample, ckp's high time at code 81 was
+   398.519 ps in the clock path's circuit and 398.511 ps in the circuit with the pads.
+
+Pad replay drift
+   The duty bench now replays main and post, folded into one period from each stretch, into a batch deck of the
+   driver, the line and the far end. Started from opposite static levels, the replica's slow loops and the line's
+   low-frequency response drifted in opposite directions in the two polarities, and their mean moved from 0.3 to
+   1.1 ps over the first 15 ns at tt; a replay past the line's 15.7 ns round trip cost 122 to 137 CPU s. Started from
+   the same level, the drift cancels in the mean, which stays within 0.02 ps of 1.03 ps from the first period on.
+   Both polarities now start from the middle of a high interval of main, skip one period and measure four.
+
+Pad replay cost
+   Main and post thinned apart put pairs of source corners a few picoseconds apart, each cutting ngspice's time
+   step. Thinned at shared times to 1 mV, the pad part costs 32 to 40 CPU s a run at the three corners. At 3 mV a
+   single polarity moved by 0.28 ps.
+
+Stopped pad replay
+   In mismatch sample 6 at tt the replay stopped with a time step too small at 1.99 ns, at a source corner in the
+   middle of an edge. A replay that stops runs once more at half the time steps, which passed in 22 CPU s.
+
+Pad duty distortion
+   At ss the pad's high intervals are about 26 ps shorter than its low ones in each polarity (385.9 against 411.6
+   ps), 6 ps at tt and -8 ps at ff. It cancels in the even-odd, the mean of both polarities, but costs eye width at
+   the near end.
 
 libngspice
    The shared library reads no .spiceinit, so the run's own is sent line by line. setcirc counts from the circuit

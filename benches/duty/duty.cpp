@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -59,6 +60,22 @@ constexpr int swap_periods = 2;
 constexpr int path_restarts = 2;
 constexpr int shape_codes[2] = {0, 128};
 constexpr long max_cycles = 8192;
+
+// The pad replay starts both polarities from the middle of a high unit interval of main, so that the replica's
+// slow loops and the line's low-frequency response drift alike in both and cancel in their mean. Started from
+// opposite levels, the mean at tt moved from 0.3 to 1.1 ps over the first 15 ns; started alike, it stayed
+// within 0.02 ps of 1.03 ps from the first period after the start to the sixth.
+constexpr double replay_sample = 2e-12;
+constexpr double replay_tolerance = 1e-3;
+constexpr double pad_lead = 0.2e-9;
+constexpr int pad_skip_periods = 1;
+constexpr int pad_periods = 4;
+constexpr double pad_min_static = 20e-3;
+constexpr int pad_attempts = 2;
+
+// every segment on main, so the pad's edges come from main alone and the post-cursor only loads the selects
+constexpr int pad_select_code = 0;
+const char *const replay_names[2] = {"pad_even_high", "pad_even_low"};
 
 std::string environment(const char *name)
 {
@@ -209,6 +226,11 @@ std::string pulse(const Shape &shape, double vdd, double start)
 
 double shape_mean(const Shape &shape, double vdd) { return vdd * shape.high / period; }
 
+struct Waves {
+    duty::Trace main, post;
+    bool even_high = false;
+};
+
 struct Setting {
     double difference = 0;
     double ckp_duty = 0;
@@ -260,6 +282,9 @@ public:
 
     // ckp's duty over the first stretch of the last even-odd
     double ckp_duty = 0;
+
+    // main and post of both stretches of the last even-odd, each folded into one period
+    Waves stretches[2];
 
 private:
     duty::Spice &spice;
@@ -323,6 +348,7 @@ private:
         auto ckp = trace("ckp");
         auto first = duty::even_odd(trace("main"), vdd / 2, ckp, vdd / 2, from, boundary);
         ckp_duty = duty::duty_cycle(ckp, vdd / 2, from, even_odd_periods - 1);
+        record(0, from, first.even_high);
 
         // both flip-flops and the odd latch pass the swapped inputs within two periods
         set_polarity(false);
@@ -330,7 +356,15 @@ private:
         from = boundary;
         run_to(boundary + even_odd_periods * period);
         auto second = duty::even_odd(trace("main"), vdd / 2, trace("ckp"), vdd / 2, from, boundary);
+        record(1, from, second.even_high);
         return duty::even_odd_both(first, second);
+    }
+
+    void record(int index, double from, bool even_high)
+    {
+        stretches[index].main = duty::fold(trace("main"), from, period, even_odd_periods, replay_sample);
+        stretches[index].post = duty::fold(trace("post"), from, period, even_odd_periods, replay_sample);
+        stretches[index].even_high = even_high;
     }
 
     void set_polarity(bool even_high)
@@ -392,7 +426,7 @@ private:
 
         // the time step is held to 10 ps: at 100 ps the current-starved ramps of the corrector
         // came out up to 18 ps off and jittered by 15 ps from period to period
-        spice.command("save ckp ckn main");
+        spice.command("save ckp ckn main post");
         spice.command("delete all");
         spice.command("stop when time > " + number(first_stop));
         spice.command("tran 10p 4u");
@@ -623,9 +657,179 @@ Figures characterise(duty::Spice &spice, const Settings &settings, const Shape (
         throw std::runtime_error("the detector's simulations failed");
     return figures;
 }
+
+std::vector<std::string> pwl_lines(const std::string &name, const std::string &node, const duty::Trace &source)
+{
+    std::vector<std::string> lines = {name + " " + node + " 0 pwl("};
+    std::ostringstream line;
+    line.precision(7);
+    for (std::size_t i = 0; i < source.time.size(); ++i) {
+        if (i % 6 == 0) {
+            if (i > 0)
+                lines.push_back(line.str());
+            line.str("");
+            line << "+";
+        }
+        line << ' ' << std::scientific << source.time[i] << ' ' << std::defaultfloat << source.value[i];
+    }
+    lines.push_back(line.str());
+    lines.push_back("+ )");
+    return lines;
 }
 
-int main()
+// The driver with its segment selects, replica and pads, the 14 dB line and the far end's pads and
+// termination, as the link model wires them, fed with main and post replayed from the path circuit. Ideal
+// sources replay them because the path circuit simulated them under the selects' gate load and the wire.
+// The deck includes the run's header, whose .option seed starts ngspice's random sequence where the path
+// circuit's started, so in a mismatch sample the driver draws from the same sequence as the path circuit and
+// the two circuits' mismatch draws are not independent.
+std::vector<std::string> pad_deck(const Settings &settings, const std::string &name, const duty::Trace &main,
+                                  const duty::Trace &post, double stop, int attempt)
+{
+    const char *kit = std::getenv("PDK_ROOT");
+    std::string stdcells = std::string(kit && *kit ? kit : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    std::string vdd = number(settings.vdd);
+    std::vector<std::string> lines = {
+        "* driver and line fed by the replayed 2:1 outputs, " + name,
+        ".include \"" + settings.header + "\"",
+        ".include \"" + settings.netlist + "\"",
+        ".include \"" + settings.root + "/ip/driver.sp\"",
+        ".include \"" + settings.root + "/channel/line_14db.sp\"",
+        ".include \"" + stdcells + "\"",
+        "vdriver vdd 0 " + vdd,
+        "vlogic vdd_logic 0 " + vdd,
+        "vfar vdd_far 0 " + vdd,
+    };
+    for (auto &line : pwl_lines("vmain", "main", main))
+        lines.push_back(line);
+    for (auto &line : pwl_lines("vpost", "post", post))
+        lines.push_back(line);
+    for (int bit = 0; bit < 5; ++bit)
+        lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
+                        ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
+    for (const char *line : {
+             "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
+             "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd 0 driver",
+             "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
+             "xline padp padn farp farn line_14db",
+             "xfarp farp farp_core vdd_far 0 pad",
+             "xfarn farn farn_core vdd_far 0 pad",
+             "rterm farp_core farn_core 100",
+             ".control",
+             "save main padp padn bias_ok",
+         })
+        lines.push_back(line);
+    lines.push_back("tran " + number(1e-12 / (1 << attempt)) + " " + number(stop) + " 0 " + number(10e-12 / (1 << attempt)));
+    lines.push_back("wrdata " + name + "_pad.txt v(padp)-v(padn)");
+    lines.push_back("wrdata " + name + "_bias.txt v(bias_ok)");
+    lines.push_back(".endc");
+    lines.push_back(".end");
+    return lines;
+}
+
+// one polarity through the driver and line in batch ngspice; the pad's even-odd at its own mean level
+duty::Stretch pad_stretch(const Settings &settings, const std::string &name, const Waves &waves, int &reruns)
+{
+    double vdd = settings.vdd;
+    double start = duty::high_middle(waves.main, period, vdd / 2);
+    int periods = pad_skip_periods + pad_periods + 1;
+    double from = pad_lead + pad_skip_periods * period;
+    double to = from + pad_periods * period;
+
+    // main and post keep the same times: post's edges come one UI after main's, at main's next edges, and
+    // corners a picosecond apart cut ngspice's time step at each
+    auto sources = duty::simplify({duty::replay(waves.main, period, start, pad_lead, periods),
+                                   duty::replay(waves.post, period, start, pad_lead, periods)},
+                                  replay_tolerance);
+    const auto &main = sources[0];
+    const auto &post = sources[1];
+    std::string folder = settings.run + "/";
+
+    // In one mismatch sample at tt the transient stopped with a time step too small at a corner of the sources
+    // in the middle of an edge; a replay that stops runs again at half the time steps.
+    for (int attempt = 0;; ++attempt) {
+        std::string file = name + (attempt ? "_rerun" : "");
+        {
+            std::ofstream deck(folder + file + ".sp");
+            for (auto &line : pad_deck(settings, name, main, post, to + 20e-12, attempt))
+                deck << line << '\n';
+            if (!deck)
+                throw std::runtime_error("cannot write " + folder + file + ".sp");
+        }
+        std::string command = "cd '" + settings.run + "' && ngspice -b " + file + ".sp > " + file + ".log 2>&1";
+        int status = std::system(command.c_str());
+        std::ifstream log_file(folder + file + ".log");
+        std::string line;
+        bool clean = bool(log_file);
+        while (std::getline(log_file, line))
+            if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
+                line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos)
+                clean = false;
+        if (status == 0 && clean)
+            break;
+        if (attempt + 1 == pad_attempts)
+            throw std::runtime_error("ngspice failed on the pad replay, see " + folder + file + ".log");
+        std::cerr << "the pad replay " << name << " stopped short in ngspice (see " << file << ".log), run again\n";
+        ++reruns;
+    }
+
+    auto pad = duty::read_trace(folder + name + "_pad.txt");
+    auto bias = duty::read_trace(folder + name + "_bias.txt");
+    if (pad.time.back() < to)
+        throw std::runtime_error("the pad replay " + name + " ended early");
+    for (std::size_t i = 0; i < bias.time.size(); ++i)
+        if (bias.time[i] >= from && bias.time[i] <= to && bias.value[i] < vdd / 2)
+            throw std::runtime_error("bias_ok was low during the measured periods of " + name);
+
+    // main starts high, so the pad's static level tells whether the driver inverts
+    double held = duty::value_at(pad, pad_lead / 2);
+    if (std::fabs(held) < pad_min_static)
+        throw std::runtime_error("the pad does not follow main's static level in " + name);
+    bool inverted = held < 0;
+    double middle = duty::mean_between(pad, from, to);
+    auto widths = duty::level_widths(pad, middle, from, to);
+    auto stretch = duty::even_odd_of_widths(widths, waves.even_high, inverted);
+    std::cerr << name << ": pad at " << middle * 1e3 << " mV, high " << widths.high * 1e12 << " ps, low "
+              << widths.low * 1e12 << " ps, even-odd " << stretch.even_odd * 1e12 << " ps, " << cpu_seconds()
+              << " CPU s\n";
+    return stretch;
+}
+
+void write_trace(const std::string &path, const duty::Trace &trace)
+{
+    std::FILE *file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        std::fprintf(file, "%.9e %.9e\n", trace.time[i], trace.value[i]);
+    if (std::fclose(file) != 0)
+        throw std::runtime_error("cannot write " + path);
+}
+
+// both polarities through the driver and line, one at a time; the folded waves stay in the run folder
+duty::EvenOdd pad_even_odd(const Settings &settings, const Waves (&stretches)[2], int &reruns)
+{
+    for (const auto &waves : stretches) {
+        std::string name = settings.run + "/" + replay_names[waves.even_high ? 0 : 1];
+        write_trace(name + "_main_wave.txt", waves.main);
+        write_trace(name + "_post_wave.txt", waves.post);
+    }
+    duty::Stretch found[2];
+    for (int k = 0; k < 2; ++k)
+        found[k] = pad_stretch(settings, replay_names[stretches[k].even_high ? 0 : 1], stretches[k], reruns);
+    return duty::even_odd_both(found[0], found[1]);
+}
+
+void print_even_odd(const std::string &place, const duty::EvenOdd &even_odd)
+{
+    std::printf("even_odd%s_even_high_signed_ps = %.4g\n", place.c_str(), even_odd.even_high * 1e12);
+    std::printf("even_odd%s_even_low_signed_ps = %.4g\n", place.c_str(), even_odd.even_low * 1e12);
+    std::printf("even_odd%s_signed_ps = %.4g\n", place.c_str(), even_odd.mean * 1e12);
+    std::printf("even_odd%s_ps = %.4g\n", place.c_str(), std::fabs(even_odd.mean) * 1e12);
+}
+}
+
+int main(int argc, char **argv)
 {
     try {
         Settings settings;
@@ -633,8 +837,28 @@ int main()
         settings.netlist = environment("SIGNOFF_NETLIST");
         settings.run = environment("SIGNOFF_DIR");
         settings.vdd = std::stod(environment("SIGNOFF_VDD"));
-        settings.input_duty = std::stod(environment("SIGNOFF_DUTY"));
         settings.root = std::filesystem::current_path().string();
+
+        // --pad runs the pad replay again from the folded waves that an earlier run left in SIGNOFF_DIR
+        if (argc == 2 && std::string(argv[1]) == "--pad") {
+            Waves stretches[2];
+            for (int k = 0; k < 2; ++k) {
+                stretches[k].even_high = k == 0;
+                std::string name = settings.run + "/" + replay_names[k];
+                stretches[k].main = duty::read_trace(name + "_main_wave.txt");
+                stretches[k].post = duty::read_trace(name + "_post_wave.txt");
+            }
+            double before = cpu_seconds();
+            int reruns = 0;
+            duty::EvenOdd pad = pad_even_odd(settings, stretches, reruns);
+            print_even_odd("", pad);
+            std::printf("reruns = %d\n", reruns);
+            std::printf("cpu_pad_s = %.4g\n", cpu_seconds() - before);
+            return 0;
+        }
+        if (argc != 1)
+            throw std::runtime_error("usage: duty [--pad]");
+        settings.input_duty = std::stod(environment("SIGNOFF_DUTY"));
         if (!(settings.input_duty > 0.2 && settings.input_duty < 0.8))
             throw std::runtime_error("SIGNOFF_DUTY outside 0.2 to 0.8");
 
@@ -699,6 +923,9 @@ int main()
             report(search.applied_code, settings_at[search.applied_code]);
         }
         duty::EvenOdd even_odd = path.even_odd_at(search.applied_code);
+        double before_pad = cpu_seconds();
+        int pad_reruns = 0;
+        duty::EvenOdd pad = pad_even_odd(settings, path.stretches, pad_reruns);
         double seconds = cpu_seconds();
 
         std::printf("offset_mv_swap0 = %.4g\n", figures.offset[0] * 1e3);
@@ -717,13 +944,13 @@ int main()
         std::printf("ckp_duty_at_applied_pct = %.5g\n", path.ckp_duty * 100);
         std::printf("ckp_high_at_applied_ps = %.5g\n", path.ckp_duty * period * 1e12);
         std::printf("difference_at_applied_mv = %.4g\n", settings_at.at(search.applied_code).difference * 1e3);
-        std::printf("even_odd_even_high_signed_ps = %.4g\n", even_odd.even_high * 1e12);
-        std::printf("even_odd_even_low_signed_ps = %.4g\n", even_odd.even_low * 1e12);
-        std::printf("even_odd_signed_ps = %.4g\n", even_odd.mean * 1e12);
-        std::printf("even_odd_ps = %.4g\n", std::fabs(even_odd.mean) * 1e12);
-        std::printf("reruns = %d\n", figures.reruns + filter_figures.reruns + path.restarts);
+        print_even_odd("", pad);
+        print_even_odd("_main", even_odd);
+        std::printf("even_odd_path_signed_ps = %.4g\n", (pad.mean - even_odd.mean) * 1e12);
+        std::printf("reruns = %d\n", figures.reruns + filter_figures.reruns + path.restarts + pad_reruns);
         std::printf("cpu_s = %.4g\n", seconds);
         std::printf("cpu_path_s = %.4g\n", double(std::clock()) / CLOCKS_PER_SEC);
+        std::printf("cpu_pad_s = %.4g\n", seconds - before_pad);
         return search.timeout ? 1 : 0;
     } catch (const std::exception &error) {
         std::cerr << "duty: " << error.what() << '\n';

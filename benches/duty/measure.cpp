@@ -123,14 +123,21 @@ double duty_cycle(const Trace &trace, double level, double from, int count)
     return high / (rising[count] - rising[0]);
 }
 
-Stretch even_odd(const Trace &data, double data_level, const Trace &clock, double clock_level, double from, double to)
+// crossings of both directions inside [from, to], in time order, each with its direction
+static std::vector<std::pair<double, bool>> window_crossings(const Trace &data, double level, double from, double to)
 {
     std::vector<std::pair<double, bool>> edges;
     for (bool rising : {true, false})
-        for (double time : crossings(data, data_level, rising))
+        for (double time : crossings(data, level, rising))
             if (time >= from && time <= to)
                 edges.push_back({time, rising});
     std::sort(edges.begin(), edges.end());
+    return edges;
+}
+
+Stretch even_odd(const Trace &data, double data_level, const Trace &clock, double clock_level, double from, double to)
+{
+    auto edges = window_crossings(data, data_level, from, to);
     std::vector<std::pair<double, bool>> clock_edges;
     for (bool rising : {true, false})
         for (double time : crossings(clock, clock_level, rising))
@@ -184,6 +191,148 @@ EvenOdd even_odd_both(const Stretch &first, const Stretch &second)
     const Stretch &high = first.even_high ? first : second;
     const Stretch &low = first.even_high ? second : first;
     return {high.even_odd, low.even_odd, (high.even_odd + low.even_odd) / 2};
+}
+
+Trace fold(const Trace &trace, double from, double period, int count, double step)
+{
+    check_trace(trace);
+    int points = int(std::lround(period / step));
+    if (count < 1 || points < 2 || std::fabs(points * step - period) > 1e-6 * period)
+        throw std::runtime_error("the fold's period does not hold a whole number of steps");
+    if (from < trace.time.front() || from + count * period > trace.time.back())
+        throw std::runtime_error("the trace does not cover the periods to fold");
+    Trace wave;
+    wave.value.assign(points, 0.0);
+    for (int i = 0; i < points; ++i)
+        wave.time.push_back(i * step);
+    std::size_t index = 0;
+    for (int k = 0; k < count; ++k) {
+        for (int i = 0; i < points; ++i) {
+            double time = from + k * period + i * step;
+            while (index + 2 < trace.time.size() && trace.time[index + 1] <= time)
+                ++index;
+            double share = (time - trace.time[index]) / (trace.time[index + 1] - trace.time[index]);
+            wave.value[i] += (trace.value[index] + share * (trace.value[index + 1] - trace.value[index])) / count;
+        }
+    }
+    return wave;
+}
+
+double high_middle(const Trace &wave, double period, double level)
+{
+    check_trace(wave);
+    if (!(wave.time.back() < period))
+        throw std::runtime_error("a folded wave longer than its period");
+
+    // two periods, so that a crossing across the period's end is found once
+    Trace twice = wave;
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        twice.time.push_back(wave.time[i] + period);
+        twice.value.push_back(wave.value[i]);
+    }
+    std::vector<double> rising, falling;
+    for (double time : crossings(twice, level, true))
+        if (time >= wave.time.front() && time < wave.time.front() + period)
+            rising.push_back(time);
+    for (double time : crossings(twice, level, false))
+        if (time >= wave.time.front() && time < wave.time.front() + period)
+            falling.push_back(time);
+    if (rising.size() != 1 || falling.size() != 1)
+        throw std::runtime_error("a folded wave that does not cross its level once each way");
+    double fall = falling.front() > rising.front() ? falling.front() : falling.front() + period;
+    return std::fmod((rising.front() + fall) / 2, period);
+}
+
+Trace replay(const Trace &wave, double period, double start, double lead, int periods)
+{
+    check_trace(wave);
+    int points = int(wave.time.size());
+    double step = period / points;
+    for (int i = 0; i < points; ++i)
+        if (std::fabs(wave.time[i] - i * step) > 1e-3 * step)
+            throw std::runtime_error("a folded wave not sampled evenly over its period");
+    if (!(lead > 0) || periods < 1 || !(start >= 0 && start < period))
+        throw std::runtime_error("a replay without a lead, a period or a start within the period");
+    int first = int(std::lround(start / step)) % points;
+    Trace source{{0.0}, {wave.value[first]}};
+    for (long k = 0; k <= long(periods) * points; ++k) {
+        source.time.push_back(lead + k * step);
+        source.value.push_back(wave.value[(first + k) % points]);
+    }
+    return source;
+}
+
+std::vector<Trace> simplify(const std::vector<Trace> &traces, double tolerance)
+{
+    if (traces.empty())
+        throw std::invalid_argument("no trace to thin");
+    for (const auto &trace : traces) {
+        check_trace(trace);
+        if (trace.time != traces.front().time)
+            throw std::invalid_argument("traces to thin on different times");
+    }
+    if (!(tolerance > 0))
+        throw std::invalid_argument("a tolerance that is not positive");
+    const auto &time = traces.front().time;
+    std::vector<std::size_t> kept = {0};
+    std::size_t anchor = 0;
+    for (std::size_t end = 2; end < time.size(); ++end) {
+        bool near = true;
+        for (const auto &trace : traces) {
+            double slope = (trace.value[end] - trace.value[anchor]) / (time[end] - time[anchor]);
+            for (std::size_t i = anchor + 1; i < end && near; ++i)
+                near = std::fabs(trace.value[anchor] + slope * (time[i] - time[anchor]) - trace.value[i]) <= tolerance;
+        }
+        if (!near) {
+            anchor = end - 1;
+            kept.push_back(anchor);
+        }
+    }
+    kept.push_back(time.size() - 1);
+    std::vector<Trace> thinned(traces.size());
+    for (std::size_t k = 0; k < traces.size(); ++k)
+        for (std::size_t i : kept) {
+            thinned[k].time.push_back(time[i]);
+            thinned[k].value.push_back(traces[k].value[i]);
+        }
+    return thinned;
+}
+
+Widths level_widths(const Trace &data, double level, double from, double to)
+{
+    auto edges = window_crossings(data, level, from, to);
+    if (edges.size() % 2 == 0 && !edges.empty())
+        edges.pop_back();
+    if (edges.size() < 7)
+        throw std::runtime_error("fewer than three high and three low intervals");
+    double mean = (edges.back().first - edges.front().first) / double(edges.size() - 1);
+    Widths widths;
+    int high_count = 0, low_count = 0;
+    for (std::size_t i = 1; i < edges.size(); ++i) {
+        if (edges[i].second == edges[i - 1].second)
+            throw std::runtime_error("two crossings in the same direction in a row");
+        double width = edges[i].first - edges[i - 1].first;
+        if (width < 0.25 * mean || width > 1.75 * mean)
+            throw std::runtime_error("an interval far from the mean, a glitch or a missed bit");
+        if (edges[i - 1].second) {
+            widths.high += width;
+            ++high_count;
+        } else {
+            widths.low += width;
+            ++low_count;
+        }
+    }
+    if (high_count < 3 || low_count < 3)
+        throw std::runtime_error("fewer than three high and three low intervals");
+    widths.high /= high_count;
+    widths.low /= low_count;
+    return widths;
+}
+
+Stretch even_odd_of_widths(const Widths &widths, bool even_high, bool inverted)
+{
+    bool even_level_high = even_high != inverted;
+    return {even_level_high ? widths.high - widths.low : widths.low - widths.high, even_high};
 }
 
 std::pair<double, bool> flip_point(const Trace &difference, const Trace &decision, double first_strobe,
