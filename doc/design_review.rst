@@ -96,9 +96,8 @@ or not met yet, the row says so, and the part stands in signoff/pending.
      - Simulating the path to the pad at every code pushes the duty bench alone past 30 minutes of CI.
      - Blocking
      - One libngspice circuit in which the Verilated search asks for about 16 codes and one transient checks the pad.
-     - CI's recorded run time (README). A duty run takes about 5 CPU minutes and stops at the main 2:1 output,
-       which stands in signoff/pending. A development run with the pads and the line in the same circuit cost 4.7
-       to 6.6 CPU s a simulated ns and found the pad's mean even-odd about 3 ps below the 2:1's (doc/design_notes.rst).
+     - CI's recorded run time (README). A duty run takes 5 to 9 minutes in CI, of which the pad's check, a replay
+       of main and post into the driver and the line, takes 35 to 62 CPU s.
    * - 12
      - Printing every one-sided figure as a magnitude turns a closed far-end eye of -50 mV into 50 mV, which passes
        the 40 mV row, and no setup or hold slack can ever fail.
@@ -111,8 +110,9 @@ or not met yet, the row says so, and the part stands in signoff/pending.
      - Blocking
      - The nearend bench raises en with the supply up at every corner and sample, and fails unless bias_ok rises
        within the time-out and stays high. The measured delay goes to the model.
-     - The nearend bench raises en at every corner and mismatch sample: bias_ok rises 1.39 us after en at tt,
-       1.65 us at ss and 0.98 us at ff, and 0.95 to 1.69 us in the samples, against a time-out of 6.55 us.
+     - The nearend bench raises en at every corner and mismatch sample, into the distributed line: bias_ok rises
+       1.29 us after en at tt, 1.45 us at ss and 1.10 us at ff, and 1.01 to 1.88 us in the samples, against a
+       time-out of 6.55 us, and must stay high for 1.5 us after it rises.
    * - 14
      - The post flip-flop's master is in series with the odd latch in one low phase, so post needs a low phase of at
        least 318 ps at ss and fails by up to 78 ps at the corrector's end codes.

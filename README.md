@@ -29,7 +29,7 @@ found.
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of
 `signoff run signoff/lane.toml` in `.ci/run` on a clean clone, unless its row names another run. The
 model rows come from the link model, with its parameters taken from block simulations at the same corner in the same
-run. The lane runs at the de-emphasis and corrector codes that the Verilated logic found on the model, with the
+run; the model bench takes those that the lane bench made there, when every input they read is the same. The lane runs at the de-emphasis and corrector codes that the Verilated logic found on the model, with the
 logic's PRBS7 bytes.
 
 | Figure (bench) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
@@ -47,8 +47,8 @@ logic's PRBS7 bytes.
 | De-emphasis at code 0 (nearend) | 0.06 dB | 0.06 dB | 0.06 dB | at most 0.5 dB at ss |
 | Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.614 V | 0.577 V | 0.638 V | 0.54 to 0.66 V |
 | Common mode, 10 mismatch samples at tt (nearend) | 0.592 to 0.625 V | | | 0.54 to 0.66 V |
-| Even-odd after correction, 42, 45 and 58% input, at the main 2:1 output (duty) | 0.14, 1.13, 0.17 ps | 1.05, 1.02, 0.89 ps | 0.09, 2.78, 1.67 ps | at most 10 ps at the pad |
-| Even-odd, 10 mismatch samples at tt and 45%, at the main 2:1 output (duty) | 0.17 to 3.09 ps | | | at most 10 ps at the pad |
+| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.15, 0.86, 0.24 ps | 0.89, 0.89, 0.74 ps | 0.16, 1.81, 1.12 ps | at most 10 ps |
+| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.19 to 3.09 ps | | | at most 10 ps |
 
 The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
 current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
@@ -60,7 +60,7 @@ resistor.
 | ON and OFF current of a unit | 130.1 and 0.99 uA | 111.5 and 0.83 uA | 151.2 and 1.18 uA |
 | Smallest vds less vdsat of an ON device | 203 mV | 155 mV | 240 mV |
 | Ripple of the four levels under PRBS, peak to peak | 11.7 mV | 15.5 mV | 14.3 mV |
-| bias_ok after en rises (time-out 6.55 us) | 1.39 us | 1.65 us | 0.98 us |
+| bias_ok after en rises (time-out 6.55 us) | 1.29 us | 1.45 us | 1.10 us |
 
 The serialiser keeps 0 main and 0 post errors in 149 or more bits at 42, 50 and 58% clock duty at every corner,
 with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.2 to 123.7 ps at ff
@@ -74,38 +74,40 @@ and the replica's window comparator with its inputs swapped, so that bias_ok nev
 ends in the bias time-out (model_training).
 
 The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn
-yet, so these rows are met on the schematic only. The even-odd rows are met at the main 2:1 output, where the duty
-bench measures the mean of a 1010 and a 0101 stream. The specification states them at the near-end pad, and a
-development run with the driver, pads and line in the same circuit put the pad's mean about 3 ps below the 2:1's
-at tt and ss (doc/design_notes.rst), which stands in signoff/pending. The corrector bench (`make corrector`,
+yet, so these rows are met on the schematic only. The duty bench measures the even-odd at the near-end pad as the
+mean of a 1010 and a 0101 stream: after the loop has applied its code, main and post from the clock path's circuit
+are replayed into the driver, the 14 dB line and the far end. The path from the main 2:1 output to the pad moves
+it by -0.97 to 0.07 ps at the three corners. The model bench simulates the same path from ckp at exactly 50%
+(-0.16, 0.12 and -0.09 ps) and adds it to the corrector's even-odd. The corrector bench (`make corrector`,
 doc/corrector.rst) gives a span of 40 to 60% at every corner and a largest step of 2.12 ps at tt, 2.32 ps at ss
 and 1.81 ps at ff, monotonic, and ckn within 0.85 ps of the complement of ckp.
 
-signoff/pending lists every unmet row and unbuilt part, and doc/crossed_corners.rst the blocks' runs at crossed
-corners. Four of them still fail: the driver at ss_1v14_m40c misses the de-emphasis rows and the common mode, bias_ok
+signoff/pending lists every unmet row and unbuilt part. It also lists a bias_ok that rises, falls 126 ns later and
+rises again in one mismatch sample at ss, found outside CI, whose samples are at tt. doc/crossed_corners.rst records
+the blocks' runs at crossed corners. Four of them still fail: the driver at ss_1v14_m40c misses the de-emphasis rows and the common mode, bias_ok
 never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
 to 58% at ff_1v14_125c.
 
-The CI run took 54 minutes on this machine's 8 cores (about 290 CPU minutes), against the 30 minutes aimed at.
-The sign-off's bench runs took 38 minutes, and its three planted faults another 15 after them, most of it the model
-bench rerun at three corners for the replica fault. The duty bench's 19 runs are the largest share. The minutes of
-one run of each bench in that run are below, as the elapsed time of each single-threaded run, which bounds its CPU
-time.
+The CI run took 41 minutes on this machine's 8 cores, against the 30 minutes aimed at. The sign-off's bench runs
+took 31 minutes (about 232 CPU minutes) and its three planted faults another 10 after them, most of it the model
+bench rerun at three corners for the replica fault. The duty bench's 19 runs are the largest share. The minutes
+of one run of each bench in that run are below, as the elapsed time of each single-threaded run, which bounds its
+CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (the model's training, then the transistor lane) | 3 corners | 20.8 to 23.6 |
-| model | 3 corners, and 3 more for the replica fault (7.2 to 7.7) | 12.3 to 12.9 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 4.8 to 7.5 |
-| nearend | 3 corners, 10 mismatch samples, and the segment-select fault | 1.6 to 2.5 |
-| serialiser | 3 corners at 3 clock duties | 2.0 to 3.0 |
+| lane (the model's block simulations and training, then the transistor lane) | 3 corners | 21.1 to 22.8 |
+| model (the lane's block simulations taken, then training) | 3 corners, and 3 more for the replica fault (4.3 to 5.5) | under 0.1 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 5.2 to 8.9 |
+| nearend | 3 corners, 10 mismatch samples, and the segment-select fault | 1.4 to 2.0 |
+| serialiser | 3 corners at 3 clock duties | 2.0 to 2.7 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
 ## Commands
 
 Run the lane at the typical corner (the model's training, then the transistor lane) and print its figures,
-about 24 CPU minutes:
+about 18 CPU minutes:
 
     make lane
 
