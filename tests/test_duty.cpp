@@ -268,13 +268,13 @@ int main(int argc, char **argv)
     check_throws([&] { duty::high_middle(duty::fold(clock(0.45, 8), 0, 1600e-12, 2, 2e-12), 1600e-12, 0.6); },
                  "two highs in one period");
 
-    // replay: held at the start's value through the lead, then the wave from that phase
+    // replay: held at the start's value through the hold, then the wave from that phase
     auto source = duty::replay(folded, 800e-12, 80e-12, 200e-12, 2);
-    check_near(duty::value_at(source, 100e-12), 1.2, 1e-9, "held high through the lead");
-    check_near(duty::value_at(source, 200e-12 + 300e-12), 0, 1e-9, "low 300 ps after the lead");
+    check_near(duty::value_at(source, 100e-12), 1.2, 1e-9, "held high through the hold");
+    check_near(duty::value_at(source, 200e-12 + 300e-12), 0, 1e-9, "low 300 ps after the hold");
     check_near(duty::value_at(source, 200e-12 + 800e-12 + 100e-12), 1.2, 1e-9, "high again a period later");
-    check_near(source.time.back() * 1e12, 1800, 1e-6, "two whole periods after the lead");
-    check_throws([&] { duty::replay(folded, 800e-12, 80e-12, 0, 2); }, "a replay without a lead");
+    check_near(source.time.back() * 1e12, 1800, 1e-6, "two whole periods after the hold");
+    check_throws([&] { duty::replay(folded, 800e-12, 80e-12, 0, 2); }, "a replay without a hold");
     check_throws([&] { duty::replay(folded, 800e-12, 900e-12, 200e-12, 2); }, "a start outside the period");
 
     // thinning: straight pieces keep only their corners, two traces keep each other's corners

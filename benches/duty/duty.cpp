@@ -67,7 +67,7 @@ constexpr long max_cycles = 8192;
 // within 0.02 ps of 1.03 ps from the first period after the start to the sixth.
 constexpr double replay_sample = 2e-12;
 constexpr double replay_tolerance = 1e-3;
-constexpr double pad_lead = 0.2e-9;
+constexpr double pad_hold = 0.2e-9;
 constexpr int pad_skip_periods = 1;
 constexpr int pad_periods = 4;
 constexpr double pad_min_static = 20e-3;
@@ -733,13 +733,13 @@ duty::Stretch pad_stretch(const Settings &settings, const std::string &name, con
     double vdd = settings.vdd;
     double start = duty::high_middle(waves.main, period, vdd / 2);
     int periods = pad_skip_periods + pad_periods + 1;
-    double from = pad_lead + pad_skip_periods * period;
+    double from = pad_hold + pad_skip_periods * period;
     double to = from + pad_periods * period;
 
     // main and post keep the same times: post's edges come one UI after main's, at main's next edges, and
     // corners a picosecond apart cut ngspice's time step at each
-    auto sources = duty::simplify({duty::replay(waves.main, period, start, pad_lead, periods),
-                                   duty::replay(waves.post, period, start, pad_lead, periods)},
+    auto sources = duty::simplify({duty::replay(waves.main, period, start, pad_hold, periods),
+                                   duty::replay(waves.post, period, start, pad_hold, periods)},
                                   replay_tolerance);
     const auto &main = sources[0];
     const auto &post = sources[1];
@@ -782,7 +782,7 @@ duty::Stretch pad_stretch(const Settings &settings, const std::string &name, con
             throw std::runtime_error("bias_ok was low during the measured periods of " + name);
 
     // main starts high, so the pad's static level tells whether the driver inverts
-    double held = duty::value_at(pad, pad_lead / 2);
+    double held = duty::value_at(pad, pad_hold / 2);
     if (std::fabs(held) < pad_min_static)
         throw std::runtime_error("the pad does not follow main's static level in " + name);
     bool inverted = held < 0;

@@ -243,7 +243,7 @@ double high_middle(const Trace &wave, double period, double level)
     return std::fmod((rising.front() + fall) / 2, period);
 }
 
-Trace replay(const Trace &wave, double period, double start, double lead, int periods)
+Trace replay(const Trace &wave, double period, double start, double hold, int periods)
 {
     check_trace(wave);
     int points = int(wave.time.size());
@@ -251,12 +251,12 @@ Trace replay(const Trace &wave, double period, double start, double lead, int pe
     for (int i = 0; i < points; ++i)
         if (std::fabs(wave.time[i] - i * step) > 1e-3 * step)
             throw std::runtime_error("a folded wave not sampled evenly over its period");
-    if (!(lead > 0) || periods < 1 || !(start >= 0 && start < period))
-        throw std::runtime_error("a replay without a lead, a period or a start within the period");
+    if (!(hold > 0) || periods < 1 || !(start >= 0 && start < period))
+        throw std::runtime_error("a replay without a hold, a period or a start within the period");
     int first = int(std::lround(start / step)) % points;
     Trace source{{0.0}, {wave.value[first]}};
     for (long k = 0; k <= long(periods) * points; ++k) {
-        source.time.push_back(lead + k * step);
+        source.time.push_back(hold + k * step);
         source.value.push_back(wave.value[(first + k) % points]);
     }
     return source;

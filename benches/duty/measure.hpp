@@ -62,9 +62,9 @@ Trace fold(const Trace &trace, double from, double period, int count, double ste
 // falling one; throws std::runtime_error unless the wave crosses level once each way
 double high_middle(const Trace &wave, double period, double level);
 
-// a source waveform from a folded wave of period: the wave's value at phase start held from 0 to lead,
+// a source waveform from a folded wave of period: the wave's value at phase start held from 0 to hold,
 // then the wave itself from that phase on for periods whole periods
-Trace replay(const Trace &wave, double period, double start, double lead, int periods);
+Trace replay(const Trace &wave, double period, double start, double hold, int periods);
 
 // traces on the same times thinned at the same times, both ends kept: a time is kept only where the straight
 // line from the last kept time to the one after it would pass a point between by more than tolerance in one
