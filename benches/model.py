@@ -379,7 +379,7 @@ def block_parameters(run, vdd, provisional):
 
 
 def path_parts(corner, vdd, line):
-    """The path run's netlist in its two parts, the 2:1 stages and the driver with the line, and the control."""
+    """The path run's netlist: the lines every deck shares, the 2:1 stages, and the driver with the line."""
     high = 0.5 * (2 * UI) - EDGE
     clock = f"pulse(0 {vdd} 0.2n {EDGE} {EDGE} {high:.5e} {2 * UI:.5e})"
     inverse = f"pulse({vdd} 0 0.2n {EDGE} {EDGE} {high:.5e} {2 * UI:.5e})"

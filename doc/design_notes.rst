@@ -533,6 +533,8 @@ Pad replay cost
    Main and post thinned apart put pairs of source corners a few picoseconds apart, each cutting ngspice's time
    step. Thinned at shared times to 1 mV, the pad part costs 32 to 40 CPU s a run at the three corners. At 3 mV a
    single polarity moved by 0.28 ps.
+   KLU, which the clock path's circuit uses, found no operating point for the pad deck at tt and ff, so the deck
+   runs in its own ngspice process with the default solver.
 
 Stopped pad replay
    In mismatch sample 6 at tt the replay stopped with a time step too small at 1.99 ns, at a source corner in the
