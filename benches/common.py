@@ -1,10 +1,13 @@
 """Helpers shared by the benches: decks through ngspice, wrdata files, threshold crossings and PRBS7."""
 
+import ctypes
 import math
 import os
 import pathlib
 import subprocess
 import sys
+
+import numpy
 
 ROOT = pathlib.Path.cwd()
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -124,3 +127,85 @@ def solution(path):
             fail(f"the operating point in {path.name} gives {node} = {value}")
         found[node] = voltage
     return found
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+class SharedSpice:
+    """One circuit in ngspice's shared library, whose transient pauses at given times so that sources can be
+    altered between the stops; any ngspice error fails."""
+
+    LIBRARY = "/usr/local/lib/libngspice.so"
+    ERRORS = ("Error", "error:", "aborted", "Timestep too small")
+
+    def __init__(self, log_path, lines):
+        self.log = open(log_path, "w")
+        self.failure = None
+        try:
+            self.library = ctypes.CDLL(self.LIBRARY)
+        except OSError as error:
+            fail(f"ngspice's shared library can't be loaded: {error}")
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        ended = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                 ctypes.c_void_p)
+        self.callbacks = (text(self.on_output), text(lambda *_: 0), ended(self.on_exit))
+        self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+
+        # the shared library reads no .spiceinit, so the run's own one is sent line by line
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder:
+            fail("SPICE_USERINIT_DIR is not set, so the kit's device models cannot be loaded")
+        for line in pathlib.Path(folder, ".spiceinit").read_text().split("\n"):
+            if line.strip() and not line.strip().startswith("*"):
+                self.command(line.strip())
+        self.command("set num_threads=1")
+        circuit = [line.encode() for line in lines] + [b".end"]
+        self.library.ngSpice_Circ((ctypes.c_char_p * (len(circuit) + 1))(*circuit, None))
+        self.check("loading the circuit")
+
+    def on_output(self, text, *_):
+        line = text.decode(errors="replace") if text else ""
+        self.log.write(line + "\n")
+        if self.failure is None and any(word in line for word in self.ERRORS):
+            self.failure = line
+        return 0
+
+    def on_exit(self, status, *_):
+        if self.failure is None:
+            self.failure = f"ngspice exited with status {status}"
+        return 0
+
+    def check(self, what):
+        self.log.flush()
+        if self.failure is not None:
+            fail(f"ngspice failed at {what}: {self.failure} (see {self.log.name})")
+
+    def command(self, text):
+        self.log.write(f"> {text}\n")
+        if self.library.ngSpice_Command(text.encode()) != 0 and self.failure is None:
+            self.failure = f"command refused: {text}"
+        self.check(text)
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
+            fail(f"ngspice has no vector {name}")
+        return numpy.ctypeslib.as_array(info.contents.v_realdata, (info.contents.v_length,)).copy()
+
+    def plot(self):
+        name = self.library.ngSpice_CurPlot()
+        if not name:
+            fail("ngspice has no current plot")
+        return name.decode()
+
+    def run_to(self, time, start=None):
+        """Runs the transient on to time, starting it with the tran line start when given."""
+        self.command("delete all")
+        self.command(f"stop when time > {time:.6e}")
+        self.command(start if start else "resume")

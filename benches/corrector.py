@@ -5,8 +5,10 @@ import pathlib
 import resource
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import crossings, fail, includes, simulate, table  # noqa: E402
+from common import SharedSpice, crossings, fail, includes, simulate, table  # noqa: E402
 
 PERIOD = 800e-12
 EDGE = 40e-12
@@ -52,6 +54,17 @@ GLITCH_DUTY = 0.45
 GLITCH_CODES = (127, 128, 127, 0, 255, 0, 255, 128)
 GLITCH_PHASES = (0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
 GLITCH_CYCLES = 5
+
+# The duty at the codes that the link model's search asks for comes from one paused transient, as the duty bench
+# takes it: each code is held until the mean of ckp less ckn moves by less than SESSION_STEP in each of two periods
+# (about 0.1 ps of ckp's high time), then ckp's duty is read over the last two cycles. The code pins change 150 ps
+# after a falling edge of ckp, so the register loads each code one period later.
+SESSION_START = 3.2e-9
+SESSION_MIN_PERIODS = 4
+SESSION_MAX_PERIODS = 40
+SESSION_STEP = 0.25e-3
+SESSION_CODE_DELAY = 150e-12
+sessions = {}
 
 
 def code_levels(code, vdd):
@@ -211,14 +224,100 @@ def sweep(run, name, vdd, segments, stuck=False):
     return found, rows, windows
 
 
-def duty_at_codes(run, vdd, input_duty, codes):
-    """ckp duty as a fraction at each code, input duty held, one transient at the environment's corner."""
+class Session:
+    """The clock receiver and the corrector in one transient of ngspice's shared library, paused between codes."""
+
+    def __init__(self, run, vdd, input_duty):
+        self.vdd = vdd
+        high = input_duty * PERIOD - EDGE
+        self.spice = SharedSpice(pathlib.Path(run) / f"corrector_session_{round(input_duty * 1000)}.log", [
+            f"* corrector session at {os.environ.get('SIGNOFF_CORNER', 'the given corner')}",
+            *includes(stdcells=True),
+            f"vsupply vdd 0 {vdd}",
+            f"vlogic vdd_logic 0 {vdd}",
+            f"vclock clock_source 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {high:.6e} {PERIOD})",
+            "rclock clock_source ck_pad 50",
+            "cclock ck_pad 0 150f",
+            *[f"vcode{bit} code{bit}_source 0 0" for bit in range(8)],
+            *[f"xcode{bit} code{bit} code{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(8)],
+            "xreceiver ck_pad ck vdd 0 clk_in",
+            f"xcorrector ck {' '.join(f'code{bit}' for bit in range(7, -1, -1))} ckp ckn vdd 0 dcc",
+            f"xloadp ckp 0 cparasitic c={CLOCK_LOAD:.3g}",
+            f"xloadn ckn 0 cparasitic c={CLOCK_LOAD:.3g}",
+        ])
+        self.boundary = None
+
+    def rows(self, since):
+        plot = self.spice.plot()
+        time, ckp, ckn = (self.spice.vector(f"{plot}.{name}") for name in ("time", "ckp", "ckn"))
+        chosen = time >= since
+        return list(zip(time[chosen], ckp[chosen], ckn[chosen]))
+
+    def start(self):
+        """The operating point at the first code and the transient up to a code boundary."""
+        self.spice.command("save ckp ckn")
+        self.spice.run_to(SESSION_START, "tran 1p 4u 0 6p")
+        reached = SESSION_START
+        for _ in range(SESSION_MAX_PERIODS):
+            falling = crossings([row[:2] for row in self.rows(0.0)], self.vdd / 2, False)
+            if len(falling) >= 2:
+                break
+            reached += PERIOD
+            self.spice.run_to(reached)
+        else:
+            fail("ckp does not run in the corrector session")
+        self.boundary = falling[-1] + SESSION_CODE_DELAY + PERIOD
+        self.spice.run_to(self.boundary)
+
+    def mean_difference(self):
+        """Mean of ckp less ckn over the period before the boundary."""
+        rows = self.rows(self.boundary - 1.5 * PERIOD)
+        times = numpy.linspace(self.boundary - PERIOD, self.boundary, 401)
+        difference = numpy.interp(times, [row[0] for row in rows], [row[1] - row[2] for row in rows])
+        return float(numpy.mean(difference[:-1] + difference[1:]) / 2)
+
+    def settle(self, code):
+        """ckp's duty at code once settled, and the number of periods held."""
+        for bit, level in enumerate(code_levels(code, self.vdd)):
+            self.spice.command(f"alter vcode{bit} dc = {level:g}")
+        if self.boundary is None:
+            self.start()
+        means = []
+        while len(means) < SESSION_MAX_PERIODS:
+            self.boundary += PERIOD
+            self.spice.run_to(self.boundary)
+            means.append(self.mean_difference())
+            if len(means) >= SESSION_MIN_PERIODS and all(abs(later - earlier) < SESSION_STEP
+                                                         for earlier, later in zip(means[-3:], means[-2:])):
+                break
+        else:
+            fail(f"ckp did not settle within {SESSION_MAX_PERIODS} periods at code {code}")
+        ckp = [row[:2] for row in self.rows(self.boundary - (MEASURE_CYCLES + 2) * PERIOD)]
+        rising = crossings(ckp, self.vdd / 2, True)
+        if len(rising) < MEASURE_CYCLES + 1:
+            fail(f"too few cycles of ckp at code {code}")
+        duty, _, _ = window_duty(ckp, self.vdd / 2, rising[-MEASURE_CYCLES - 1], rising[-1], MEASURE_CYCLES)
+        return duty, len(means)
+
+
+def clocks_at_codes(run, vdd, input_duty, codes, periods):
+    """ckp duty as a fraction at each code in the given order, input duty held, in the run's one corrector session
+    at the environment's corner, and the (time, ckp, ckn) rows of the last periods of each code."""
     codes = list(codes)
     if not codes:
         fail("no codes were asked for")
-    segments = [(input_duty, code, TABLE_SETTLE_CYCLES + MEASURE_CYCLES) for code in codes]
-    found, _, _ = sweep(run, f"duty_{round(input_duty * 1000)}", vdd, segments)
-    return {code: duty for code, (duty, _, _) in zip(codes, found)}
+    key = (str(run), vdd, input_duty)
+    if key not in sessions:
+        sessions[key] = Session(run, vdd, input_duty)
+    session = sessions[key]
+    duties, clocks = {}, {}
+    for code in codes:
+        duty, held = session.settle(code)
+        duties[code] = float(duty)
+        clocks[code] = session.rows(session.boundary - periods * PERIOD)
+        print(f"corrector session: code {code}, ckp duty {duties[code] * 100:.4f}% after {held} periods",
+              file=sys.stderr)
+    return duties, clocks
 
 
 def span(low_side, high_side):

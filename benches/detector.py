@@ -27,7 +27,11 @@ SETTLE_BAND = 1e-3
 MIN_STEP = 0.1
 FINAL_STROBES = 10
 RAMP_SPAN = 40e-3
-RAMP_STOP = 1e-6
+
+# The ramp rises 0.5 mV a strobe, and holds its end for RAMP_TAIL while the averages, which trail it by the
+# filter's 25 to 32 ns, reach the span's end.
+RAMP_STOP = 0.25e-6
+RAMP_TAIL = 40e-9
 
 # A 0.2 ns step moved the flip by 0.2 mV in both orders (by 1.1 mV with gear integration, which
 # also loses kickback charge). At 0.1 ns a ramp at ff stopped with a time step too small on ckp while the latch
@@ -213,7 +217,7 @@ def ramp_deck(vdd, swap):
         *strobe_source(vdd),
         "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
         ".control",
-        f"tran {RAMP_STEP:.4e} {RAMP_STOP:.4e}",
+        f"tran {RAMP_STEP:.4e} {RAMP_STOP + RAMP_TAIL:.4e}",
         "wrdata ramp.txt v(xdetector.avgp)-v(xdetector.avgn) v(det_out)",
         ".endc",
         ".end",
@@ -307,22 +311,32 @@ def flip_point(rows, first_strobe, strobe_period=STROBE_PERIOD):
     fail("det_out never flipped inside the ramp")
 
 
-def characterise(run, vdd):
+def settled(rows, vdd):
+    """Whether (time, ckp, ckn) rows hold enough periods of ckp and drift by no more than CLOCK_DRIFT."""
+    ckp = [(row[0], row[1]) for row in rows]
+    return len(crossings(ckp, vdd / 2, True)) > SHAPE_PERIODS + 1 and rising_drift(ckp, vdd / 2) <= CLOCK_DRIFT
+
+
+def characterise(run, vdd, clocks=None):
+    """The detector's figures. clocks may give (time, ckp, ckn) rows at the two step codes from another run of
+    the same bench, and a code whose rows are missing or still drift gets a clock path run of its own."""
     run = pathlib.Path(run)
     duty = input_duty()
 
     # clock path at the two codes
     waves, duties = [], []
-    for code in STEP_CODES:
-        for stop in (CLOCK_STOP, 2 * CLOCK_STOP):
-            simulate(run, f"clock_{code}", clock_deck(vdd, code, duty, stop))
-            (run / f"clock_{code}.txt").write_text((run / "clock.txt").read_text())
-            rows = table(run / f"clock_{code}.txt", 2)
-            drift = rising_drift([(row[0], row[1]) for row in rows], vdd / 2)
-            if drift <= CLOCK_DRIFT:
-                break
-        else:
-            fail(f"ckp at code {code} still drifts by {drift * 1e12:.1f} ps over its last periods")
+    for index, code in enumerate(STEP_CODES):
+        rows = clocks[index] if clocks else None
+        if not rows or not settled(rows, vdd):
+            for stop in (CLOCK_STOP, 2 * CLOCK_STOP):
+                simulate(run, f"clock_{code}", clock_deck(vdd, code, duty, stop))
+                (run / f"clock_{code}.txt").write_text((run / "clock.txt").read_text())
+                rows = table(run / f"clock_{code}.txt", 2)
+                drift = rising_drift([(row[0], row[1]) for row in rows], vdd / 2)
+                if drift <= CLOCK_DRIFT:
+                    break
+            else:
+                fail(f"ckp at code {code} still drifts by {drift * 1e12:.1f} ps over its last periods")
         waves.append(last_periods(rows, vdd / 2))
         tail = [(row[0], row[1]) for row in rows if row[0] >= rows[-1][0] - (SHAPE_PERIODS + 1) * PERIOD]
         duties.append(period_duty(tail, vdd / 2))

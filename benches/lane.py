@@ -301,7 +301,7 @@ def lane_inputs(run, corner, vdd, count, model):
         bits = prbs7(8 * count)
         return FFE_CODE, DCC_CODE, [bits[8 * index:8 * index + 8] for index in range(count)]
     bytes_sent = logic_bytes(count)
-    trained = model.train(run, corner, vdd)
+    trained = model.train(run, corner, vdd, estimate=False)
     codes = []
     for name, top in (("ffe_code", 31), ("dcc_code", 255)):
         code = trained.get(name) if isinstance(trained, dict) else None

@@ -3,18 +3,14 @@ Verilated logic and the 1e-12 estimate over the 18 dB line."""
 
 import argparse
 import bisect
-import hashlib
 import importlib
-import json
 import math
 import os
 import pathlib
 import re
 import resource
-import shutil
 import subprocess
 import sys
-import tempfile
 
 import numpy
 
@@ -26,11 +22,6 @@ EDGE = 40e-12
 INPUT_DUTY = 0.45
 UNITS = 31
 LINK = ROOT / "build/model/link"
-
-# Block simulations kept by a digest of their inputs, so that the model bench takes those that the lane bench
-# made at the same corner in the same build instead of simulating them again.
-CACHE = ROOT / "build/model/cache"
-KEPT_FILES = ("parameters.txt", "responses_line_14db.txt", "responses_line_18db.txt")
 
 # segments 1, 2, 4 and 8 on the post-cursor and 16 on main, so one run gives both taps' edges
 PROBE_CODE = 15
@@ -56,6 +47,10 @@ ACTIVITY_SKIP = 30
 CORRECTOR_START = (0, 128, 160, 176, 192, 255)
 CORRECTOR_ROUNDS = 8
 
+# The detector's filter steps run between the clocks of codes 0 and 255, taken from the last periods of those
+# codes in the corrector's first run, which settles each code longer than the filter steps need.
+CLOCK_PERIODS = 7
+
 # path after the detector: ckp and ckn at exactly 50% into the 2:1 stages, the driver at code 0, the line and the
 # far end; a 1010 stream from STREAM_START, its other polarity from SWAP_TIME, each measured over PATH_PERIODS
 # periods from its window's start, before the line's reflection of the stream's start comes back
@@ -79,8 +74,9 @@ PROVISIONAL = {
     "corrector_duty_code255": 0.70,
 }
 
-# with a bias_ok that never rises the logic applies its reset code and never strobes the detector
-NO_BIAS_CORRECTOR_CODES = (0, 128, 255)
+# with a bias_ok that never rises the logic applies its reset code and never strobes the detector; the table
+# needs one more code to span
+NO_BIAS_CORRECTOR_CODES = (128, 255)
 
 made = {}
 
@@ -358,24 +354,30 @@ def write_responses(path, responses, gain, offset):
     return path
 
 
-def block_parameters(run, vdd, provisional):
-    """The start-up's and the detector's figures from their benches' functions, or the provisional ones; returns
-    them and adds the names of the provisional ones to provisional, with the notes that say why."""
-    detector, delay, notes = PROVISIONAL["detector"], PROVISIONAL["startup_s"], []
+def startup_delay(run, vdd, provisional):
+    """The start-up delay from the nearend bench's function, or the provisional one, whose name then goes into
+    provisional; None where bias_ok never rises."""
     try:
         if "startup" not in provisional:
-            delay = importlib.import_module("nearend").startup(run, vdd)
+            return importlib.import_module("nearend").startup(run, vdd)
     except ModuleNotFoundError:
         provisional.append("startup")
+    return PROVISIONAL["startup_s"]
+
+
+def detector_parameters(run, vdd, provisional, delay, clocks):
+    """The detector's figures from its bench's function, on clocks of the corrector's own run where they are
+    given, or the provisional ones, whose name then goes into provisional; returns them with notes."""
     if delay is None and "detector" not in provisional:
         provisional.append("detector")
-        notes.append("detector: not simulated, because bias_ok never rises and the logic never strobes it")
+        return PROVISIONAL["detector"], ["detector: not simulated, because bias_ok never rises and the logic never "
+                                         "strobes it"]
     try:
         if "detector" not in provisional:
-            detector = importlib.import_module("detector").characterise(run, vdd)
+            return importlib.import_module("detector").characterise(run, vdd, clocks), []
     except ModuleNotFoundError:
         provisional.append("detector")
-    return detector, delay, notes
+    return PROVISIONAL["detector"], []
 
 
 def path_parts(corner, vdd, line):
@@ -598,23 +600,25 @@ def strobed_codes(notes):
 
 
 def corrector_measure(provisional):
-    """A function (run, vdd, input duty, codes) -> {code: ckp duty}: one transient of the corrector over the codes
-    in falling order, or the provisional line. At ss, code 128 read from 44.44 to 45.01% depending on the code
-    before it, because a long step has not settled within the corrector's count of cycles. Going down from 255,
-    codes 128 to 192, where the search starts, each follow a step of at most 64 codes, and the codes near 50% that
-    later runs add follow steps of a few codes."""
+    """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): one transient
+    of the corrector over the codes in falling order, with the clocks of each code's last periods, or the
+    provisional line with no clocks. At ss, code 128 read from 44.44 to 45.01% depending on the code before it,
+    because a long step has not settled within the corrector's count of cycles. Going down from 255, codes 128 to
+    192, where the search starts, each follow a step of at most 64 codes, and the codes near 50% that later runs
+    add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
         low, high = PROVISIONAL["corrector_duty_code0"], PROVISIONAL["corrector_duty_code255"]
-        return {code: low + (high - low) * code / 255 for code in codes}
+        return {code: low + (high - low) * code / 255 for code in codes}, {}
 
     if "corrector" in provisional:
         return provisional_duties
     try:
-        duty_at_codes = importlib.import_module("corrector").duty_at_codes
+        clocks_at_codes = importlib.import_module("corrector").clocks_at_codes
     except ModuleNotFoundError:
         provisional.append("corrector")
         return provisional_duties
-    return lambda run, vdd, input_duty, codes: duty_at_codes(run, vdd, input_duty, sorted(codes, reverse=True))
+    return lambda run, vdd, input_duty, codes: clocks_at_codes(run, vdd, input_duty, sorted(codes, reverse=True),
+                                                               CLOCK_PERIODS)
 
 
 def searched(run, vdd, table_now, detector, delay, path_even_odd, name):
@@ -625,19 +629,31 @@ def searched(run, vdd, table_now, detector, delay, path_even_odd, name):
     return set(strobed_codes(notes)), int(figures["dcc_code"])
 
 
-def corrector_table(run, vdd, detector, delay, path_even_odd, provisional, start=CORRECTOR_START):
-    """ckp duty at the start codes and at every code that the search strobes or applies, from the corrector's
-    own simulation; the search is run again on the grown table until it asks for no new code. Returns the table,
-    its parameter file, the function that measured it and the number of corrector runs."""
+def corrector_start(run, vdd, provisional, start):
+    """The corrector's duty at the start codes, with the clocks of code 0 and code 255 for the detector's filter
+    steps where the corrector ran and both are among them."""
+    measure = corrector_measure(provisional)
+    found, clocks = measure(run, vdd, INPUT_DUTY, set(start))
+    if set(found) != set(start):
+        fail(f"the corrector run gave the duty at codes {sorted(found)}, not at {sorted(start)}")
+    ends = [clocks.get(code) for code in (0, 255)]
+    return found, ends if all(ends) else None
+
+
+def corrector_table(run, vdd, detector, delay, path_even_odd, provisional, start=CORRECTOR_START, first=None):
+    """ckp duty at the start codes, or the table first that a run at them gave, and at every code that the search
+    strobes or applies, from the corrector's own simulation; the search is run again on the grown table until it
+    asks for no new code. Returns the table, its parameter file, the function that measured it and the number of
+    corrector runs."""
     measure = corrector_measure(provisional)
 
     def measured(codes):
-        found = measure(run, vdd, INPUT_DUTY, codes)
+        found, _ = measure(run, vdd, INPUT_DUTY, codes)
         if set(found) != set(codes):
             fail(f"the corrector run gave the duty at codes {sorted(found)}, not at {sorted(codes)}")
         return found
 
-    table_now = measured(set(start))
+    table_now = dict(first) if first is not None else measured(set(start))
     for runs in range(1, CORRECTOR_ROUNDS + 1):
         strobed, applied = searched(run, vdd, table_now, detector, delay, path_even_odd, "calibrate")
         missing = (strobed | {applied}) - set(table_now)
@@ -650,121 +666,76 @@ def corrector_table(run, vdd, detector, delay, path_even_odd, provisional, start
     fail(f"the search still asked for new corrector codes after {CORRECTOR_ROUNDS} corrector runs")
 
 
-def inputs_key(corner, vdd, provisional):
-    """A digest of everything that the block simulations read: the corner's header and the files it names, the
-    cells without their comments, ngspice's start-up file, the project's circuits, channel, benches and link
-    model, the standard cells and every corner setting."""
-    digest = hashlib.sha256()
-
-    def add(label, data):
-        digest.update(label.encode() + b"\0" + data + b"\0")
-
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    add("header", header.encode())
-    for found in re.finditer(r"^\.(?:lib|include)\s+\"?([^\s\"]+)", header, re.M):
-        add(found.group(1), pathlib.Path(found.group(1)).read_bytes())
-    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().split("\n")
-    add("cells", "\n".join(line for line in cells if not line.startswith("*")).encode())
-    start_up = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "."), ".spiceinit")
-    add("spiceinit", start_up.read_bytes() if start_up.is_file() else b"")
-    sources = sorted(ROOT.glob("ip/*.sp")) + sorted(ROOT.glob("channel/*.sp")) + sorted(ROOT.glob("benches/*.py"))
-    for path in sources + [LINK, STDCELLS]:
-        add(str(path), path.read_bytes())
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            add(name, os.environ[name].encode())
-    add("corner", f"{corner} {vdd!r} {sorted(provisional)}".encode())
-    return digest.hexdigest()[:24]
-
-
-def stored(run, key):
-    """The block simulations kept under key, with their files copied into run, or None."""
-    folder = CACHE / key
-    try:
-        kept = json.loads((folder / "parameters.json").read_text())
-        for name in KEPT_FILES:
-            shutil.copyfile(folder / name, run / name)
-    except (OSError, ValueError):
-        return None
-    kept["corrector"] = {int(code): duty for code, duty in kept["corrector"].items()}
-    kept["notes"].append(f"block simulations: reused from {kept['made_in']}, made there on identical inputs")
-    return kept
-
-
-def store(run, key, found):
-    """Keeps the block simulations under key; another run folder may be keeping the same key at the same time."""
-    folder = CACHE / key
-    if folder.exists():
-        return
-    CACHE.mkdir(parents=True, exist_ok=True)
-    building = pathlib.Path(tempfile.mkdtemp(dir=CACHE))
-    for name in KEPT_FILES:
-        shutil.copyfile(run / name, building / name)
-    kept = {name: value for name, value in found.items() if name not in ("parameters", "responses", "responses_18db", "measure")}
-    kept["corrector"] = {str(code): duty for code, duty in found["corrector"].items()}
-    kept["made_in"] = str(run)
-    (building / "parameters.json").write_text(json.dumps(kept, indent=1) + "\n")
-    try:
-        building.rename(folder)
-    except OSError:
-        shutil.rmtree(building, ignore_errors=True)
-
-
-def parameters_made(run, corner, vdd, provisional=()):
-    """Every block simulation of the model at this corner, made once for each run folder and process, or taken
-    from a run that made them on identical inputs."""
+def parameters_made(run, corner, vdd, provisional=(), estimate=True):
+    """Every block simulation of the model at this corner, made once for each run folder and process. Without
+    estimate the 18 dB line's responses are left out, since only the 1e-12 estimate reads them."""
     run = pathlib.Path(run)
     key = (str(run), corner, vdd)
     if key in made:
         return made[key]
-    provisional = list(provisional)
-    digest = inputs_key(corner, vdd, provisional)
-    found = stored(run, digest)
-    if found is None:
-        found = simulated(run, corner, vdd, provisional)
-        store(run, digest, found)
+    found = simulated(run, corner, vdd, list(provisional), estimate)
     found.update({"parameters": run / "parameters.txt", "responses": run / "responses_line_14db.txt",
-                  "responses_18db": run / "responses_line_18db.txt",
+                  "responses_18db": run / "responses_line_18db.txt" if found["far_step_18db_mv"] is not None else None,
                   "measure": corrector_measure(list(found["provisional"]))})
     made[key] = found
     return found
 
 
-def simulated(run, corner, vdd, provisional):
-    """Every block simulation of the model at this corner."""
+def simulated(run, corner, vdd, provisional, estimate=True):
+    """Every block simulation of the model at this corner; the 18 dB line's responses only with estimate. Where
+    bias_ok never rises the driver's levels are not set, so the PRBS fit and the 18 dB line are left out and the
+    edge responses are taken as they are, for a training that ends in the bias time-out."""
     driver = driver_responses(run, corner, vdd, "line_14db")
-    driver_18db = driver_responses(run, corner, vdd, "line_18db")
-    gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
+    delay = startup_delay(run, vdd, provisional)
+    low_runs = [("edge run through line_14db", driver["bias_ok_low"])]
+    notes = []
+    if delay is None:
+        gain, offset, fit = 1.0, 0.0, {}
+        notes.append("PRBS fit and 18 dB line: not simulated, because bias_ok never rises and the driver's levels "
+                     "are not set")
+    else:
+        gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
+        low_runs.append(("PRBS run", activity_low))
     write_responses(run / "responses_line_14db.txt", driver, gain, offset)
-    shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
-    write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
-    detector, delay, notes = block_parameters(run, vdd, provisional)
-    low_runs = [name for name, low in (("edge run through line_14db", driver["bias_ok_low"]),
-                                       ("edge run through line_18db", driver_18db["bias_ok_low"]),
-                                       ("PRBS run", activity_low)) if low]
-    notes += bias_ok_notes(low_runs, delay)
+    far_step_18db = None
+    if estimate and delay is not None:
+        driver_18db = driver_responses(run, corner, vdd, "line_18db")
+        shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
+        write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
+        low_runs.append(("edge run through line_18db", driver_18db["bias_ok_low"]))
+        far_step_18db = driver_18db["far_step_mv"]
+    notes += bias_ok_notes([name for name, low in low_runs if low], delay)
+
+    start = NO_BIAS_CORRECTOR_CODES if delay is None else CORRECTOR_START
+    first, clocks = corrector_start(run, vdd, provisional, start)
+    detector, found = detector_parameters(run, vdd, provisional, delay, clocks)
+    notes += found
     if delay is None:
         path, path_figures = 0.0, {}
         provisional.append("path_even_odd")
         notes.append("path even-odd: not simulated, because bias_ok never rises and the driver's levels are not set")
     else:
         path, path_figures = path_even_odd(run, corner, vdd)
-    start = NO_BIAS_CORRECTOR_CODES if delay is None else CORRECTOR_START
-    corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start)
-    return {"far_step_mv": driver["far_step_mv"], "far_step_18db_mv": driver_18db["far_step_mv"], "activity": fit,
+    corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start, first)
+    return {"far_step_mv": driver["far_step_mv"], "far_step_18db_mv": far_step_18db, "activity": fit,
             "detector": detector, "startup_s": delay, "path_even_odd_s": path, "path": path_figures,
             "corrector": corrector, "corrector_runs": runs, "provisional": provisional, "notes": notes}
 
 
-def train(run, corner, vdd, provisional=()):
-    """Training and the estimate on the model; the figures of the link model with ffe_code and dcc_code."""
+def train(run, corner, vdd, provisional=(), estimate=True):
+    """Training on the model, and with estimate the 1e-12 estimate; the figures of the link model with ffe_code
+    and dcc_code."""
     run = pathlib.Path(run)
-    found = parameters_made(run, corner, vdd, provisional)
-    figures, notes = link(run, "train", ["train", "--parameters", str(found["parameters"]),
-                                         "--responses", str(found["responses"]),
-                                         "--responses-18db", str(found["responses_18db"])])
-    for name in ("training_failures", "ffe_code", "dcc_code", "eye_height_mv", "eye_width_ui", "bits_per_cpu_s",
-                 "eye_height_1e12_mv", "rj_ps", "noise_mv"):
+    found = parameters_made(run, corner, vdd, provisional, estimate)
+    arguments = ["train", "--parameters", str(found["parameters"]), "--responses", str(found["responses"])]
+    expected = ["training_failures", "ffe_code", "dcc_code", "eye_height_mv", "eye_width_ui", "bits_per_cpu_s"]
+    if estimate and found["startup_s"] is not None:
+        if found["responses_18db"] is None:
+            fail("the 18 dB line's responses were not simulated in this run, so the estimate can't be made")
+        arguments += ["--responses-18db", str(found["responses_18db"])]
+        expected += ["eye_height_1e12_mv", "rj_ps", "noise_mv"]
+    figures, notes = link(run, "train", arguments)
+    for name in expected:
         if name not in figures:
             fail(f"the link model did not print {name}")
     result = dict(figures)
@@ -783,7 +754,7 @@ def predict(run, corner, vdd, bits, ffe_code, dcc_code, first, skip=PREDICT_SKIP
     if not 0 <= dcc_code <= 255:
         fail(f"corrector code {dcc_code} is outside 0 to 255")
     if dcc_code not in found["corrector"]:
-        found["corrector"].update(found["measure"](run, vdd, INPUT_DUTY, [dcc_code]))
+        found["corrector"].update(found["measure"](run, vdd, INPUT_DUTY, [dcc_code])[0])
         write_parameters(found["parameters"], vdd, found["corrector"], found["detector"], found["startup_s"],
                          found["path_even_odd_s"])
     (run / "predict_bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
@@ -825,7 +796,10 @@ def main():
     print(f"far_step_mv = {found['far_step_mv']:.3f}")
     for name, value in found["activity"].items():
         print(f"{name} = {value:.4f}")
-    print(f"far_step_18db_mv = {found['far_step_18db_mv']:.3f}")
+    if found["far_step_18db_mv"] is None:
+        print("estimate: not made, because bias_ok never rises and the link never starts")
+    else:
+        print(f"far_step_18db_mv = {found['far_step_18db_mv']:.3f}")
     print(f"path_even_odd_ps = {found['path_even_odd_s'] * 1e12:.3f}")
     for name, value in found["path"].items():
         print(f"{name} = {value:.3f}")

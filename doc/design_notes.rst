@@ -340,9 +340,21 @@ Corrector table time step
 
 Block simulations made twice in one build
    The lane bench trains the model before it runs the transistors, so the model bench repeated every block
-   simulation at the same corner, 38 of the last CI run's 290 CPU minutes. The block simulations are now kept
-   under a digest of everything they read, and the model bench, which the sign-off starts after the lane, takes
-   them when the digest matches and says where they were made.
+   simulation at the same corner, 38 of the last CI run's 290 CPU minutes. The block simulations were then kept
+   under a digest of what they read for the model bench to take, which the next note undoes.
+
+Block simulations shared through a cache
+   The kept block simulations were found by a digest that read the .lib files named in the corner's header but not
+   the model files that those include, nor the simulator, so a kit or ngspice update would have reused stale
+   parameters, and the sign-off's benches must share no results in any case. The cache is gone, and the model
+   bench and the lane bench each simulate every block they need. To pay for it the corrector's table runs in one
+   paused transient of ngspice's shared library, each code held until the mean of ckp less ckn moves by less than
+   0.25 mV in each of two periods (8 to 16 periods where the two transients held 14 cycles a code and restarted
+   from an operating point), the detector's filter steps take the clocks of codes 0 and 255 from that transient
+   instead of two clock path runs of their own, the comparator's ramps are half as long, the lane trains without
+   the 18 dB line, which only the estimate reads, and a start-up that never raises bias_ok skips the PRBS fit and
+   the 18 dB line. At tt the model bench fell from 1366 to 989 CPU s with the same codes, far-end eye within
+   0.01 mV and estimate within 0.001 mV, and the session's duties lie within 0.01% of the two transients'.
 
 Path after the detector in one circuit
    The 2:1 stages, the driver and the line in one circuit found no operating point at ff (gmin and source stepping
@@ -496,6 +508,14 @@ Offset ramp stopped at a strobe
    ns into the ramp with swap low at 0.05 ns. The detector bench runs at 0.05 ns. The duty bench clears the failure
    and runs the ramp again shifted by a third of its rise per strobe, at most three times, and at tt the shifted
    ramp passed 0.17 mV from the other order's flip, within the 0.26 mV of one strobe.
+
+Detector and pad replays in every run
+   The two offset ramps and the two pad replays took about 160 of a run's 490 CPU s at tt. The ramps now cover the
+   same 40 mV in 0.25 us, 0.5 mV a strobe, and hold their end for 40 ns while the averages, 25 to 32 ns behind,
+   reach it. The flips moved by 0.08 mV at tt, 0.34 mV at ss and at most 0.17 mV in mismatch sample 6, and every
+   code that the search strobed and applied stayed the same. The second pad replay starts its operating point from
+   the first one's solution as node sets, in 6 iterations instead of about 1,400. Together these save about 30 CPU
+   s a run. A filter step cut to 240 ns moved the settling figure by a strobe at tt and ss and was not kept.
 
 One polarity read the data path as even-odd
    With the even input high, every even UI of main starts with a rising edge, so main's rise-fall delay difference

@@ -4,8 +4,9 @@ Design review
 The plan of the lane was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below is a failing case that they worked through by hand, with the fix that
 went into the plan and the test or run that covers it. A second reading of the plan and the specification added
-rows 12 and 13, and a review of the first transistor lane added rows 14 to 21. Where the covering part is not built
-or not met yet, the row says so, and the part stands in signoff/pending.
+rows 12 and 13, and a review of the first transistor lane added rows 14 to 21. Of the review of the model and
+corners, row 25 is below, and rows 22 to 24, 26 and 27 are not built yet. Where the covering part is not built or
+not met yet, the row says so, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +171,12 @@ or not met yet, the row says so, and the part stands in signoff/pending.
        found in the driver, and doubling the decoupling gained only 0.2 mV.
      - The nearend bench's ripple_max_mv and the eye rows. The lane's compared bits start about 100 ns after
        traffic, so its eye includes the droop.
+   * - 25
+     - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
+       which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice
+       update would have reused stale parameters, and the sign-off's benches shared results.
+     - Risk
+     - The cache is removed. The model bench and the lane bench each simulate every block they need, and the cost
+       is taken back by the corrector's table in one paused transient, the detector's filter steps on that
+       transient's clocks, shorter offset ramps and the lane's training without the 18 dB line.
+     - CI's recorded run time with the model bench simulating its own blocks (README).

@@ -18,7 +18,7 @@ namespace {
 
 const char* usage =
     "usage: link calibrate --parameters FILE\n"
-    "       link train --parameters FILE --responses FILE --responses-18db FILE\n"
+    "       link train --parameters FILE --responses FILE [--responses-18db FILE]\n"
     "       link predict --parameters FILE --responses FILE --bits FILE --ffe CODE --dcc CODE --first SECONDS\n"
     "                    [--skip BITS] [--max-latency-ui UI]\n";
 
@@ -183,13 +183,47 @@ int calibrate(int argc, char** argv)
     return 0;
 }
 
+void print_estimate(const model::DriverResponses& responses_18db, const Plant& plant, double duty)
+{
+    model::StatisticalSetup statistical;
+    statistical.ui = unit_interval;
+    statistical.duty = duty;
+    statistical.path_even_odd = plant.path_even_odd;
+    statistical.random_jitter = assumed_random_jitter;
+    statistical.noise = assumed_noise;
+    statistical.error_rate = estimate_error_rate;
+    std::vector<model::StatisticalEye> estimates;
+    std::vector<double> estimate_heights;
+    for (int code = 0; code < sweep_codes; ++code) {
+        statistical.ffe_code = code;
+        estimates.push_back(model::statistical_eye(responses_18db, statistical));
+        estimate_heights.push_back(estimates.back().height_mv);
+    }
+    const long chosen = model::largest(estimate_heights);
+    const auto& estimate = estimates[chosen];
+    std::printf("estimate: eye height at 1e-12 over the 18 dB line, a model estimate, not a measured rate\n");
+    std::printf("assumption: %.3g ps rms random jitter on every edge, %.3g mV rms noise at the far end\n",
+                assumed_random_jitter * 1e12, assumed_noise * 1e3);
+    std::printf("assumption: statistical eye, the intersymbol interference of independent equiprobable bits by "
+                "convolution of the linear pulse response, then Gaussian tails at %.3f sigma\n",
+                model::tail_quantile(estimate_error_rate));
+    std::printf("assumption: every bit boundary carries an edge on both taps for the jitter, de-emphasis code "
+                "with the largest estimate\n");
+    std::printf("eye_height_1e12_mv = %.3f\n", estimate.height_mv);
+    std::printf("rj_ps = %.3f\n", assumed_random_jitter * 1e12);
+    std::printf("noise_mv = %.3f\n", assumed_noise * 1e3);
+    std::printf("estimate_ffe_code = %ld\n", chosen);
+    std::printf("estimate_worst_case_isi_height_mv = %.3f\n", estimate.worst_case_height_mv);
+    std::printf("estimate_sigma_mv = %.4f\n", estimate.sigma_mv);
+    std::printf("estimate_phase_ui = %.4f\n", estimate.phase_ui);
+}
+
 int train(int argc, char** argv)
 {
     const auto options =
-        parse_options(argc, argv, {{"--parameters", true}, {"--responses", true}, {"--responses-18db", true}});
+        parse_options(argc, argv, {{"--parameters", true}, {"--responses", true}, {"--responses-18db", false}});
     const Plant plant = read_plant(options.at("--parameters"));
     const auto responses = model::read_responses(options.at("--responses"));
-    const auto responses_18db = model::read_responses(options.at("--responses-18db"));
     int failures = 0;
 
     // duty calibration on the logic
@@ -238,38 +272,9 @@ int train(int argc, char** argv)
     std::printf("bits_compared = %ld\n", eye.bits_compared);
     std::printf("bits_per_cpu_s = %.0f\n", bits.size() / std::max(cpu_s, 1e-3));
 
-    // 1e-12 estimate over the 18 dB line
-    model::StatisticalSetup statistical;
-    statistical.ui = unit_interval;
-    statistical.duty = at_code.duty;
-    statistical.path_even_odd = plant.path_even_odd;
-    statistical.random_jitter = assumed_random_jitter;
-    statistical.noise = assumed_noise;
-    statistical.error_rate = estimate_error_rate;
-    std::vector<model::StatisticalEye> estimates;
-    std::vector<double> estimate_heights;
-    for (int code = 0; code < sweep_codes; ++code) {
-        statistical.ffe_code = code;
-        estimates.push_back(model::statistical_eye(responses_18db, statistical));
-        estimate_heights.push_back(estimates.back().height_mv);
-    }
-    const long chosen = model::largest(estimate_heights);
-    const auto& estimate = estimates[chosen];
-    std::printf("estimate: eye height at 1e-12 over the 18 dB line, a model estimate, not a measured rate\n");
-    std::printf("assumption: %.3g ps rms random jitter on every edge, %.3g mV rms noise at the far end\n",
-                assumed_random_jitter * 1e12, assumed_noise * 1e3);
-    std::printf("assumption: statistical eye, the intersymbol interference of independent equiprobable bits by "
-                "convolution of the linear pulse response, then Gaussian tails at %.3f sigma\n",
-                model::tail_quantile(estimate_error_rate));
-    std::printf("assumption: every bit boundary carries an edge on both taps for the jitter, de-emphasis code "
-                "with the largest estimate\n");
-    std::printf("eye_height_1e12_mv = %.3f\n", estimate.height_mv);
-    std::printf("rj_ps = %.3f\n", assumed_random_jitter * 1e12);
-    std::printf("noise_mv = %.3f\n", assumed_noise * 1e3);
-    std::printf("estimate_ffe_code = %ld\n", chosen);
-    std::printf("estimate_worst_case_isi_height_mv = %.3f\n", estimate.worst_case_height_mv);
-    std::printf("estimate_sigma_mv = %.4f\n", estimate.sigma_mv);
-    std::printf("estimate_phase_ui = %.4f\n", estimate.phase_ui);
+    // 1e-12 estimate over the 18 dB line, where its responses are given
+    if (options.count("--responses-18db"))
+        print_estimate(model::read_responses(options.at("--responses-18db")), plant, at_code.duty);
     std::printf("trainings = 2\n");
     std::printf("training_failures = %d\n", failures);
     return 0;

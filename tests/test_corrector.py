@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import contextlib
 import io
+import os
 import pathlib
 import sys
 import tempfile
@@ -179,7 +180,86 @@ def test_stimulus():
     check_fails(lambda: corrector.code_levels(256, 1.2), "a code above 255")
 
 
-for test in (test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step, test_step_pairs, test_span,
+class SettlingClock:
+    """Stands in for the corrector in ngspice's shared library: ckp of 800 ps whose high time moves from its value
+    at the last code towards 320 ps plus 0.5 ps a code with a 2 ns time constant, a period after the pins change,
+    and ckn its complement, on a 5 ps grid. still makes the high time swing by 2 ps from period to period, and
+    stopped holds ckp low."""
+
+    def __init__(self, log_path, lines, still=False, stopped=False):
+        self.still, self.stopped = still, stopped
+        self.pins = [0.0] * 8
+        self.code, self.loaded, self.start_high, self.high = 0, 0.0, 320e-12, 320e-12
+        self.time = numpy.array([0.0])
+        self.ckp, self.ckn = numpy.array([0.0]), numpy.array([1.2])
+        self.alters = []
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "alter":
+            self.pins[int(words[1][len("vcode"):])] = float(words[-1])
+            self.alters.append(self.time[-1])
+
+    def high_time(self, start):
+        if start < self.loaded:
+            return self.start_high
+        if self.still:
+            return 320e-12 + (2e-12 if round(start / PERIOD) % 2 else 0.0)
+        target = 320e-12 + 0.5e-12 * self.code
+        return target + (self.start_high - target) * numpy.exp(-(start - self.loaded) / 2e-9)
+
+    def run_to(self, time, start=None):
+        code = sum(1 << bit for bit, level in enumerate(self.pins) if level > 0.6)
+        if code != self.code:
+            self.start_high = self.high_time(self.time[-1])
+            self.code, self.loaded = code, self.time[-1] + PERIOD
+        grid = numpy.arange(self.time[-1] + 5e-12, time + 5e-12, 5e-12)
+        phase = grid % PERIOD
+        starts = grid - phase
+        highs = numpy.array([self.high_time(start) for start in starts])
+        ramp = numpy.clip((phase - 85e-12) / 30e-12, 0, 1) * numpy.clip((100e-12 + highs + 15e-12 - phase) / 30e-12, 0, 1)
+        ckp = 0 * ramp if self.stopped else 1.2 * ramp
+        self.time = numpy.concatenate([self.time, grid])
+        self.ckp, self.ckn = numpy.concatenate([self.ckp, ckp]), numpy.concatenate([self.ckn, 1.2 - ckp])
+
+    def vector(self, name):
+        return {"time": self.time, "ckp": self.ckp, "ckn": self.ckn}[name.split(".")[-1]]
+
+    def plot(self):
+        return "tran1"
+
+
+def test_session():
+    saved = corrector.SharedSpice
+    os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
+    os.environ.setdefault("SIGNOFF_NETLIST", "cells.spice")
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            corrector.SharedSpice = SettlingClock
+            corrector.sessions.clear()
+            duties, clocks = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7)
+            # a change of 0.25 mV a period leaves about 0.3 ps of a 2 ns settling to come
+            check_near(duties[160], (320e-12 + 80e-12) / PERIOD, 4e-4, "session: duty at code 160, settled")
+            check_near(duties[40], (320e-12 + 20e-12) / PERIOD, 4e-4, "session: duty at code 40 after a step down")
+            check(len(clocks[40]) > 6 * PERIOD / 5e-12 and clocks[40][-1][0] - clocks[40][0][0] < 7 * PERIOD,
+                  "session: the last seven periods of clocks")
+            found, _ = corrector.clocks_at_codes(folder, 1.2, 0.45, [100], 7)
+            check_near(found[100], (320e-12 + 50e-12) / PERIOD, 4e-4, "session: a later call goes on in the same run")
+            check(len(corrector.sessions) == 1, "session: one run for every call at one corner and input duty")
+
+            corrector.sessions.clear()
+            corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, still=True)
+            check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7), "session: a duty that never settles")
+            corrector.sessions.clear()
+            corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, stopped=True)
+            check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7), "session: ckp that never runs")
+            check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [], 7), "session: no codes")
+    finally:
+        corrector.SharedSpice = saved
+        corrector.sessions.clear()
+
+
+for test in (test_session, test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step, test_step_pairs, test_span,
              test_monotonic, test_crossing_skew, test_complement, test_worst_complement, test_irregular, test_stimulus):
     try:
         with contextlib.redirect_stderr(io.StringIO()):

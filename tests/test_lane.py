@@ -164,14 +164,18 @@ def test_lane_inputs(folder):
             def __init__(self, codes):
                 self.codes = codes
 
-            def train(self, run, corner, vdd):
+            def train(self, run, corner, vdd, estimate=True):
+                if estimate:
+                    estimated.append(corner)
                 return self.codes
 
         lane.LOGIC_BYTES = script
         script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt $1 ]; do echo 01000000; i=$((i+1)); done\n")
+        estimated = []
         ffe, dcc, bytes_sent = lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12, "dcc_code": 131}))
         check((ffe, dcc, bytes_sent) == (12, 131, [[0, 1, 0, 0, 0, 0, 0, 0]] * 2),
               "lane with the model: its codes and the logic's bytes")
+        check(not estimated, "lane: the model trained without the 18 dB estimate")
         check_fails(lambda: lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12})),
                     "lane with a model that gives no corrector code")
         check_fails(lambda: lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 40, "dcc_code": 131})),

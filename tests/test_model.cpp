@@ -272,6 +272,14 @@ int main(int argc, char** argv)
         check(found.count("ffe_code") && found["ffe_code"] == 0, "ideal edges need no de-emphasis");
         check(found["rj_ps"] == 1 && found["noise_mv"] == 0.5, "the estimate prints its assumptions");
 
+        check(run(link + " train --parameters " + cases + "model_parameters_good.txt --responses " + responses,
+                  scratch, output) == 0,
+              "training without the 18 dB responses runs");
+        const auto alone = figures(output);
+        check(alone.count("training_failures") && alone.at("dcc_code") == found["dcc_code"] &&
+                  !alone.count("eye_height_1e12_mv") && output.find("estimate") == std::string::npos,
+              "training without the 18 dB responses makes no estimate and the same codes");
+
         check(train("model_parameters_no_bias.txt", found) == 0, "training without bias_ok runs");
         check(found["bias_timeout"] == 1 && found["training_failures"] == 1, "a bias time-out is a failure");
 

@@ -203,8 +203,19 @@ def test_link_output(folder):
 
     fake_link(folder, "training_failures = 0\nffe_code = 9\n")
     model.made[(str(folder), "test", VDD)] = {"parameters": folder / "p", "responses": folder / "r",
-                                                "responses_18db": folder / "r", "corrector": {0: 0.3, 255: 0.7}}
+                                                "responses_18db": folder / "r", "corrector": {0: 0.3, 255: 0.7},
+                                                "startup_s": 1.4e-6}
     check_fails(lambda: model.train(folder, "test", VDD), "training output without its figures")
+
+    trained = "training_failures = 0\nffe_code = 9\ndcc_code = 160\neye_height_mv = 70\neye_width_ui = 0.8\n" \
+              "bits_per_cpu_s = 1000\n"
+    fake_link(folder, trained)
+    check(model.train(folder, "test", VDD, estimate=False)["dcc_code"] == 160, "training without the estimate")
+    check_fails(lambda: model.train(folder, "test", VDD), "training output without the estimate asked for")
+    model.made[(str(folder), "test", VDD)].update(startup_s=None, responses_18db=None)
+    check(model.train(folder, "test", VDD)["ffe_code"] == 9, "no estimate where bias_ok never rises")
+    model.made[(str(folder), "test", VDD)]["startup_s"] = 1.4e-6
+    check_fails(lambda: model.train(folder, "test", VDD), "an estimate asked for with no 18 dB responses")
     check_fails(lambda: model.predict(folder, "test", VDD, [0, 1], 9, 256, 0.0), "a corrector code above 255")
     check_fails(lambda: model.predict(folder, "test", VDD, [0, 2], 9, 0, 0.0), "a bit of 2")
     check_fails(lambda: model.predict(folder, "test", VDD, [], 9, 0, 0.0), "no bits")
@@ -240,27 +251,28 @@ def test_corrector_measure(folder):
 
     class Corrector:
         @staticmethod
-        def duty_at_codes(run, vdd, input_duty, codes):
-            asked.append(list(codes))
-            return {code: 0.4 + code / 1000 for code in codes}
+        def clocks_at_codes(run, vdd, input_duty, codes, periods):
+            asked.append((list(codes), periods))
+            return {code: 0.4 + code / 1000 for code in codes}, {code: [(0.0, 0.0, VDD)] for code in codes}
 
     saved = sys.modules.get("corrector")
     sys.modules["corrector"] = Corrector
     try:
-        found = model.corrector_measure([])(folder, VDD, 0.45, {176, 160, 173, 172})
+        found, clocks = model.corrector_measure([])(folder, VDD, 0.45, {176, 160, 173, 172})
     finally:
         if saved is None:
             del sys.modules["corrector"]
         else:
             sys.modules["corrector"] = saved
-    check(asked == [[176, 173, 172, 160]], f"codes in falling order, one run ({asked})")
+    check(asked == [([176, 173, 172, 160], model.CLOCK_PERIODS)], f"codes in falling order, one run ({asked})")
     check_near(found[173], 0.573, 1e-12, "duty of the corrector's run")
+    check(set(clocks) == {176, 160, 173, 172}, "the clocks of each code from the same run")
     provisional = ["corrector"]
-    line = model.corrector_measure(provisional)(folder, VDD, 0.45, [0, 255, 51])
+    line, none = model.corrector_measure(provisional)(folder, VDD, 0.45, [0, 255, 51])
     check_near(line[0], 0.30, 1e-12, "provisional duty at code 0")
     check_near(line[255], 0.70, 1e-12, "provisional duty at code 255")
     check_near(line[51], 0.38, 1e-12, "provisional duty at code 51")
-    check(provisional == ["corrector"], "provisional list left as given")
+    check(provisional == ["corrector"] and none == {}, "provisional list left as given, no clocks")
 
 
 def falling_gain(code, low):
@@ -288,7 +300,7 @@ def corrector_table_case(folder, curve_duty, case):
 
     def measure(run, vdd, input_duty, codes):
         runs.append(sorted(codes))
-        return {code: curve_duty(code) for code in codes}
+        return {code: curve_duty(code) for code in codes}, {}
 
     model.corrector_measure = lambda provisional: measure
     table, parameters, _, count = model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [])
@@ -309,9 +321,16 @@ def corrector_table_case(folder, curve_duty, case):
     flip = min(code for code in range(256) if curve_duty(code) > 0.5)
     check(abs(figures["dcc_code"] - flip) <= 1, f"applied code near the curve's 50% at code {flip}, {case}")
 
+    # a first table from an earlier run of the start codes is taken as it is
+    runs.clear()
+    first = {code: curve_duty(code) for code in model.CORRECTOR_START}
+    given, _, _, _ = model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [], first=first)
+    check(given == table and sorted(model.CORRECTOR_START) not in runs, f"the first table given, not simulated again, "
+                                                                      f"{case}")
+
     # a measurement that drops a code fails
     def short(run, vdd, input_duty, codes):
-        return {code: curve_duty(code) for code in sorted(codes)[:-1]}
+        return {code: curve_duty(code) for code in sorted(codes)[:-1]}, {}
 
     model.corrector_measure = lambda provisional: short
     check_fails(lambda: model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, []),
@@ -327,7 +346,7 @@ def test_corrector_rounds(folder):
     saved = model.searched, model.corrector_measure
     model.searched = lambda *arguments: answers[min(len(runs), len(answers)) - 1]
     model.corrector_measure = lambda provisional: lambda run, vdd, input_duty, codes: (
-        runs.append(sorted(codes)) or {code: 0.3 + code / 1000 for code in codes})
+        runs.append(sorted(codes)) or ({code: 0.3 + code / 1000 for code in codes}, {}))
     try:
         table, _, _, count = model.corrector_table(folder, VDD, detector, 1.4e-6, 0.0, [])
         check(count == 2, f"two corrector runs ({count})")
@@ -405,46 +424,6 @@ def test_path_even_odd():
                 "a stream that never starts")
 
 
-def test_kept_blocks(folder):
-    header, cells = folder / "kept_header.spice", folder / "kept_cells.spice"
-    header.write_text("* tt\n.temp 25\n")
-    cells.write_text("* The cells of bench lane\n.subckt a x\n.ends\n")
-    saved = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], model.CACHE
-    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = str(header), str(cells)
-    model.CACHE = folder / "cache"
-    try:
-        key = model.inputs_key("tt", VDD, [])
-        cells.write_text("* The cells of bench model\n.subckt a x\n.ends\n")
-        check(model.inputs_key("tt", VDD, []) == key, "a comment in the cells leaves the key")
-        check(model.inputs_key("ss", VDD, []) != key, "another corner changes the key")
-        check(model.inputs_key("tt", VDD, ["detector"]) != key, "a provisional block changes the key")
-        cells.write_text("* The cells of bench model\n.subckt a y\n.ends\n")
-        check(model.inputs_key("tt", VDD, []) != key, "a changed cell changes the key")
-
-        maker, taker = folder / "maker", folder / "taker"
-        maker.mkdir(exist_ok=True)
-        taker.mkdir(exist_ok=True)
-        for name in model.KEPT_FILES:
-            (maker / name).write_text(f"{name} of the maker\n")
-        check(model.stored(taker, key) is None, "nothing kept yet")
-        found = {"corrector": {0: 0.3, 128: 0.49}, "notes": ["first"], "startup_s": None, "provisional": [],
-                 "parameters": maker / "parameters.txt", "responses": maker / "x", "responses_18db": maker / "y",
-                 "measure": len}
-        model.store(maker, key, found)
-        kept = model.stored(taker, key)
-        check(kept is not None and kept["corrector"] == {0: 0.3, 128: 0.49}, "the table comes back with whole codes")
-        check(kept is not None and kept["startup_s"] is None and kept["notes"][0] == "first"
-              and str(maker) in kept["notes"][-1], "a start-up that never rises, the notes and where they were made")
-        check(all((taker / name).read_text() == f"{name} of the maker\n" for name in model.KEPT_FILES),
-              "the kept files copied into the run folder")
-        model.store(maker, key, dict(found, corrector={0: 0.0}))
-        check(model.stored(taker, key)["corrector"] == {0: 0.3, 128: 0.49}, "the first kept stays")
-        (model.CACHE / key / "parameters.json").write_text("{garbled")
-        check(model.stored(taker, key) is None, "a garbled keeping is not taken")
-    finally:
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], model.CACHE = saved
-
-
 def main():
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
@@ -461,7 +440,6 @@ def main():
         guarded("corrector runs", lambda: test_corrector_rounds(folder))
         guarded("link output", lambda: test_link_output(folder))
         guarded("path even-odd", test_path_even_odd)
-        guarded("kept block simulations", lambda: test_kept_blocks(folder))
     return summary()
 
 

@@ -33,7 +33,12 @@ constexpr double replay_stop = 300e-9;
 constexpr double replay_step = 0.2e-9;
 constexpr int replay_attempts = 2;
 constexpr double ramp_span = 40e-3;
-constexpr double ramp_stop = 0.5e-6;
+
+// The ramp rises 0.5 mV a strobe, and its flips came within 0.34 mV of those of a ramp twice as long at tt, ss
+// and in a mismatch sample. The averages trail it by the filter's 25 to 32 ns, so it holds its end for
+// ramp_tail, which brings them within 1.3 mV of the span's end.
+constexpr double ramp_stop = 0.25e-6;
+constexpr double ramp_tail = 40e-9;
 
 // a 0.2 ns step once stopped a ramp at ss, and a 0.1 ns step one at ff, with a time step too small on ckp while the
 // latch resolved a flip right at a strobe
@@ -479,6 +484,9 @@ struct Filter {
 // the detector filter stepped from the mean of one code's clocks to the other's
 Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], double vdd, int &reruns)
 {
+    spice.select(circuit);
+    spice.command("save xdetector.inp xdetector.inn");
+
     Filter filter;
     double ripple_worst = 0;
     int runs = 0;
@@ -570,7 +578,7 @@ double ramp_flip(duty::Spice &spice, int circuit, double vdd, int swap, double s
                   number(middle - ramp_span / 4 - shift / 2) + " ]");
     spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " 1n 50p 50p " + number(strobe_period / 2 - 50e-12) +
                   " " + number(strobe_period) + " ]");
-    spice.command("tran " + number(ramp_step) + " " + number(ramp_stop));
+    spice.command("tran " + number(ramp_step) + " " + number(ramp_stop + ramp_tail));
     auto time = spice.vector("time");
     auto plus = spice.vector("xdetector.avgp");
     auto minus = spice.vector("xdetector.avgn");
@@ -588,6 +596,9 @@ double ramp_flip(duty::Spice &spice, int circuit, double vdd, int swap, double s
 // a time step too small. A ramp that stops runs again shifted by a third of its rise per strobe.
 std::pair<double, double> offsets(duty::Spice &spice, int circuit, double vdd, int &reruns)
 {
+    // only the vectors read, which took 9% off a ramp
+    spice.select(circuit);
+    spice.command("save xdetector.avgp xdetector.avgn det_out");
     double found[2];
     double per_strobe = ramp_span * strobe_period / ramp_stop;
     for (int swap = 0; swap < 2; ++swap) {
@@ -684,7 +695,8 @@ std::vector<std::string> pwl_lines(const std::string &name, const std::string &n
 // circuit's started, so in a mismatch sample the driver draws from the same sequence as the path circuit and
 // the two circuits' mismatch draws are not independent.
 std::vector<std::string> pad_deck(const Settings &settings, const std::string &name, const duty::Trace &main,
-                                  const duty::Trace &post, double stop, int attempt)
+                                  const duty::Trace &post, const std::vector<std::string> &nodesets, double stop,
+                                  int attempt)
 {
     const char *kit = std::getenv("PDK_ROOT");
     std::string stdcells = std::string(kit && *kit ? kit : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
@@ -715,10 +727,12 @@ std::vector<std::string> pad_deck(const Settings &settings, const std::string &n
              "xfarp farp farp_core vdd_far 0 pad",
              "xfarn farn farn_core vdd_far 0 pad",
              "rterm farp_core farn_core 100",
-             ".control",
-             "save main padp padn bias_ok",
          })
         lines.push_back(line);
+    for (auto &line : nodesets)
+        lines.push_back(line);
+    lines.push_back(".control");
+    lines.push_back("save main padp padn bias_ok");
     lines.push_back("tran " + number(1e-12 / (1 << attempt)) + " " + number(stop) + " 0 " + number(10e-12 / (1 << attempt)));
     lines.push_back("wrdata " + name + "_pad.txt v(padp)-v(padn)");
     lines.push_back("wrdata " + name + "_bias.txt v(bias_ok)");
@@ -727,8 +741,35 @@ std::vector<std::string> pad_deck(const Settings &settings, const std::string &n
     return lines;
 }
 
-// one polarity through the driver and line in batch ngspice; the pad's even-odd at its own mean level
-duty::Stretch pad_stretch(const Settings &settings, const std::string &name, const Waves &waves, int &reruns)
+// The node voltages of a batch run's initial transient solution, read from its log as node sets. ngspice's
+// warnings can break into the table; a broken line is left out, which only slows the search the sets start.
+std::vector<std::string> operating_point(const std::string &log_path)
+{
+    std::ifstream log_file(log_path);
+    std::string line;
+    while (std::getline(log_file, line))
+        if (line.rfind("Initial Transient Solution", 0) == 0)
+            break;
+    std::vector<std::string> nodesets;
+    while (std::getline(log_file, line) && line.rfind("No. of Data Rows", 0) != 0) {
+        std::istringstream words(line);
+        std::string node, value, rest;
+        double voltage;
+        if (!(words >> node >> value) || (words >> rest) || node.find('#') != std::string::npos)
+            continue;
+        std::istringstream number_text(value);
+        if (number_text >> voltage && number_text.eof())
+            nodesets.push_back(".nodeset v(" + node + ")=" + value);
+    }
+    if (nodesets.empty())
+        throw std::runtime_error("no initial transient solution in " + log_path);
+    return nodesets;
+}
+
+// one polarity through the driver and line in batch ngspice; the pad's even-odd at its own mean level.
+// The operating point's search starts from nodesets, and the one found replaces them.
+duty::Stretch pad_stretch(const Settings &settings, const std::string &name, const Waves &waves,
+                          std::vector<std::string> &nodesets, int &reruns)
 {
     double vdd = settings.vdd;
     double start = duty::high_middle(waves.main, period, vdd / 2);
@@ -747,11 +788,12 @@ duty::Stretch pad_stretch(const Settings &settings, const std::string &name, con
 
     // In one mismatch sample at tt the transient stopped with a time step too small at a corner of the sources
     // in the middle of an edge; a replay that stops runs again at half the time steps.
+    std::string file;
     for (int attempt = 0;; ++attempt) {
-        std::string file = name + (attempt ? "_rerun" : "");
+        file = name + (attempt ? "_rerun" : "");
         {
             std::ofstream deck(folder + file + ".sp");
-            for (auto &line : pad_deck(settings, name, main, post, to + 20e-12, attempt))
+            for (auto &line : pad_deck(settings, name, main, post, nodesets, to + 20e-12, attempt))
                 deck << line << '\n';
             if (!deck)
                 throw std::runtime_error("cannot write " + folder + file + ".sp");
@@ -772,6 +814,7 @@ duty::Stretch pad_stretch(const Settings &settings, const std::string &name, con
         std::cerr << "the pad replay " << name << " stopped short in ngspice (see " << file << ".log), run again\n";
         ++reruns;
     }
+    nodesets = operating_point(folder + file + ".log");
 
     auto pad = duty::read_trace(folder + name + "_pad.txt");
     auto bias = duty::read_trace(folder + name + "_bias.txt");
@@ -814,9 +857,13 @@ duty::EvenOdd pad_even_odd(const Settings &settings, const Waves (&stretches)[2]
         write_trace(name + "_main_wave.txt", waves.main);
         write_trace(name + "_post_wave.txt", waves.post);
     }
+    // Both replays hold main high and post low through the hold, so the second's operating point starts from
+    // the first's: its search takes 6 iterations instead of about 1400, and moved a polarity's even-odd by
+    // 0.0005 ps at tt.
+    std::vector<std::string> nodesets;
     duty::Stretch found[2];
     for (int k = 0; k < 2; ++k)
-        found[k] = pad_stretch(settings, replay_names[stretches[k].even_high ? 0 : 1], stretches[k], reruns);
+        found[k] = pad_stretch(settings, replay_names[stretches[k].even_high ? 0 : 1], stretches[k], nodesets, reruns);
     return duty::even_odd_both(found[0], found[1]);
 }
 
