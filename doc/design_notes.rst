@@ -353,8 +353,10 @@ Block simulations shared through a cache
    from an operating point), the detector's filter steps take the clocks of codes 0 and 255 from that transient
    instead of two clock path runs of their own, the comparator's ramps are half as long, the lane trains without
    the 18 dB line, which only the estimate reads, and a start-up that never raises bias_ok skips the PRBS fit and
-   the 18 dB line. At tt the model bench fell from 1366 to 989 CPU s with the same codes, far-end eye within
-   0.01 mV and estimate within 0.001 mV, and the session's duties lie within 0.01% of the two transients'.
+   the 18 dB line. In runs of ``signoff sim signoff/lane.toml model --corner tt_1v20_25c`` before and after,
+   with other runs beside them (schematic), the model bench fell from 1366 to 989 CPU s with the same codes, the
+   model's far-end eye within 0.01 mV and its estimate within 0.001 mV, and the session's duties lay within 0.01%
+   of the two transients'. In the CI run that followed it took 887 to 942 CPU s a corner.
 
 Path after the detector in one circuit
    The 2:1 stages, the driver and the line in one circuit found no operating point at ff (gmin and source stepping
@@ -512,8 +514,9 @@ Offset ramp stopped at a strobe
 Detector and pad replays in every run
    The two offset ramps and the two pad replays took about 160 of a run's 490 CPU s at tt. The ramps now cover the
    same 40 mV in 0.25 us, 0.5 mV a strobe, and hold their end for 40 ns while the averages, 25 to 32 ns behind,
-   reach it. The flips moved by 0.08 mV at tt, 0.34 mV at ss and at most 0.17 mV in mismatch sample 6, and every
-   code that the search strobed and applied stayed the same. The second pad replay starts its operating point from
+   reach it. In runs of the duty program before and after at tt and 45%, ss and 42% and in mismatch sample 6
+   (schematic), the flips moved by 0.08 mV, 0.34 mV and at most 0.17 mV, and every code that the search strobed and
+   applied stayed the same. The second pad replay starts its operating point from
    the first one's solution as node sets, in 6 iterations instead of about 1,400. Together these save about 30 CPU
    s a run. A filter step cut to 240 ns moved the settling figure by a strobe at tt and ss and was not kept.
 

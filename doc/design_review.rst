@@ -4,9 +4,9 @@ Design review
 The plan of the lane was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below is a failing case that they worked through by hand, with the fix that
 went into the plan and the test or run that covers it. A second reading of the plan and the specification added
-rows 12 and 13, and a review of the first transistor lane added rows 14 to 21. Of the review of the model and
-corners, row 25 is below, and rows 22 to 24, 26 and 27 are not built yet. Where the covering part is not built or
-not met yet, the row says so, and the part stands in signoff/pending.
+rows 12 and 13, a review of the first transistor lane added rows 14 to 21, and a review of the model and the
+corners added rows 22 to 27. Where the covering part is not built or not met yet, the row says so, and the part
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +171,33 @@ not met yet, the row says so, and the part stands in signoff/pending.
        found in the driver, and doubling the decoupling gained only 0.2 mV.
      - The nearend bench's ripple_max_mv and the eye rows. The lane's compared bits start about 100 ns after
        traffic, so its eye includes the droop.
+   * - 22
+     - On fast silicon when warm the ON-level drivers of the replica run out of range: with bcs resistors at 1.14 V
+       and 125 C von_n sits at 0.723 V with its driver's input at the rail and bias_ok stays low, and it also stays
+       low at 1.20 V and 85 C. The pmos pass's gate can rise only to the error amplifier's output plus the shift
+       follower's vsg, both in weak inversion and smaller when hot.
+     - Blocking
+     - The pass gate must reach its rail, for example through a common-source stage with the pull-up in place of
+       the follower, with the loops' margins shown again at both ends. Not built yet.
+     - Rows at ff_1v26_125c and ss_1v14_m40c in a crossed configuration, not built yet
+       (signoff/pending: crossed_nearend_fast_hot).
+   * - 23
+     - The corrector's code flops have no reset and load on ckn. At ss_1v14_m40c with a 58% input code 255 holds
+       ckp high, so ckn stops, no lower code can load, clk312 stops with it and the logic's time-outs never count.
+     - Blocking
+     - The code flops reset asynchronously to 128 with the clock path's rst, and no code may stop ckp at any input
+       duty from 42 to 58% at any corner, crossed ones included. Not built yet.
+     - A corrector case at ss_1v14_m40c that powers up at code 255 with a 58% input, asserts rst and sees ckp and
+       clk312 run again, not built yet (signoff/pending: crossed_corrector_cold).
+   * - 24
+     - At ss_1v14_m40c the de-emphasis reaches 6.84 dB with a 2.31 dB step, code 0 gives 5.71 dB and the common
+       mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after
+       rising in one ss mismatch sample.
+     - Blocking
+     - Mend each, and the bridge's last stage before it is drawn. Not built yet.
+     - The nearend and corrector rows of a crossed configuration and a slow-corner mismatch run of the nearend
+       start-up, not built yet (signoff/pending: crossed_nearend_cold, crossed_corrector_fast_hot,
+       replica_bias_glitch).
    * - 25
      - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
        which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice
@@ -180,3 +207,20 @@ not met yet, the row says so, and the part stands in signoff/pending.
        is taken back by the corrector's table in one paused transient, the detector's filter steps on that
        transient's clocks, shorter offset ramps and the lane's training without the 18 dB line.
      - CI's recorded run time with the model bench simulating its own blocks (README).
+   * - 26
+     - The duty bench replays main and post from ideal sources into the selects, driver and line once its loop has
+       settled, so the 2:1 stage's output impedance and the selects' kickback are missing from the circuit that
+       gives the even-odd rows at the pad.
+     - Risk
+     - The lane bench, one circuit from the clock input to the far end, prints the even-odd at the near-end pad from
+       its PRBS crossings at every corner beside the duty bench's figure at 45%. A difference above 1 ps makes the
+       duty bench's pad run one circuit. Not built yet.
+     - That figure in README, not there yet (signoff/pending: lane_even_odd_pad).
+   * - 27
+     - The lane's energy rose from 3.90 to 4.75 pJ/bit at tt with no account of where, because every block draws
+       from one supply source in the lane deck, and the predrivers' levelling dummies switch 85 first-stage units
+       where 31 carry data.
+     - Margin
+     - Each block on its own supply source in the lane deck, a table of energy by block at each corner in README,
+       and what is cheap taken back with the eye rows held. Not built yet.
+     - The lane bench's energy by block, not built yet (signoff/pending: energy_by_block).

@@ -28,9 +28,9 @@ found.
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of
 `signoff run signoff/lane.toml` in `.ci/run` on a clean clone, unless its row names another run. The
-model rows come from the link model, with its parameters taken from block simulations at the same corner in the same
-run; the model bench takes those that the lane bench made there, when every input they read is the same. The lane runs at the de-emphasis and corrector codes that the Verilated logic found on the model, with the
-logic's PRBS7 bytes.
+model rows come from the link model, whose parameters come from block simulations that the model bench makes at the
+same corner. The lane bench makes its own block simulations, trains the model on them, and runs at the de-emphasis
+and corrector codes that the Verilated logic found there, with the logic's PRBS7 bytes.
 
 | Figure (bench) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
 |---|---|---|---|---|
@@ -88,26 +88,33 @@ the blocks' runs at crossed corners. Four of them still fail: the driver at ss_1
 never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
 to 58% at ff_1v14_125c.
 
-The CI run took 41 minutes on this machine's 8 cores, against the 30 minutes aimed at. The sign-off's bench runs
-took 31 minutes (about 232 CPU minutes) and its three planted faults another 10 after them, most of it the model
-bench rerun at three corners for the replica fault. The duty bench's 19 runs are the largest share. The minutes
-of one run of each bench in that run are below, as the elapsed time of each single-threaded run, which bounds its
-CPU time.
+The CI run took 69 minutes on this machine's 8 cores, against the 30 minutes aimed at. The sign-off's bench runs
+took 58 minutes (about 429 CPU minutes) and its three planted faults another 9 after them, most of it the model
+bench rerun at three corners for the replica fault, two runs at a time. Every bench now makes each block
+simulation it needs, so the model bench and the lane bench both simulate the driver, the start-up, the detector,
+the path after it and the corrector at their corner. The duty bench's 19 runs are half of the CPU time.
+
+The machine ran slower in this run than in the one recorded before it. The nearend and serialiser benches, whose
+code did not change, took 1.8 to 2 times their earlier minutes (2.9 to 4.0 against 1.4 to 2.0, and 3.5 to 4.9
+against 2.0 to 2.7). Scaled by that factor, an estimate and not a measurement, the sign-off's runs come to about
+the 232 CPU minutes of the earlier run, in which the model bench took the lane bench's block simulations from a
+cache. The minutes of one run of each bench in this run are below, as the elapsed time of each single-threaded
+run, which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (the model's block simulations and training, then the transistor lane) | 3 corners | 21.1 to 22.8 |
-| model (the lane's block simulations taken, then training) | 3 corners, and 3 more for the replica fault (4.3 to 5.5) | under 0.1 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 5.2 to 8.9 |
-| nearend | 3 corners, 10 mismatch samples, and the segment-select fault | 1.4 to 2.0 |
-| serialiser | 3 corners at 3 clock duties | 2.0 to 2.7 |
+| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 27.6 to 29.4 |
+| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (3.8 to 5.7) | 15.0 to 15.9 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 8.8 to 15.2 |
+| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (3.7) | 2.9 to 4.0 |
+| serialiser | 3 corners at 3 clock duties | 3.5 to 4.9 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
 ## Commands
 
 Run the lane at the typical corner (the model's training, then the transistor lane) and print its figures,
-about 18 CPU minutes:
+about 29 CPU minutes:
 
     make lane
 
@@ -124,7 +131,7 @@ each block's shortest bench at the four crossed corners of benches/crossed.toml.
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off command, on the PATH, with ngspice 45 (and its shared
-library, for the duty bench), Verilator, Icarus Verilog, Yosys and the ihp-sg13g2 kit under `$PDK_ROOT`. Its
+library, for the duty bench and the corrector's table in the model and lane benches), Verilator, Icarus Verilog, Yosys and the ihp-sg13g2 kit under `$PDK_ROOT`. Its
 configuration is signoff/lane.toml, which includes the locked limits in signoff/lane.limits.toml and adds the
 serialiser's own rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in signoff/pending with its reason, which CI prints. signoff/bridge.limits.toml holds the
