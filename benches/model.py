@@ -15,7 +15,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import ROOT, STDCELLS, crossings, fail, includes, prbs7, simulate, solution, table  # noqa: E402
+from common import ROOT, crossings, fail, includes, prbs7, simulate, solution, table  # noqa: E402
 
 UI = 400e-12
 EDGE = 40e-12
@@ -600,12 +600,10 @@ def strobed_codes(notes):
 
 
 def corrector_measure(provisional):
-    """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): one transient
-    of the corrector over the codes in falling order, with the clocks of each code's last periods, or the
-    provisional line with no clocks. At ss, code 128 read from 44.44 to 45.01% depending on the code before it,
-    because a long step has not settled within the corrector's count of cycles. Going down from 255, codes 128 to
-    192, where the search starts, each follow a step of at most 64 codes, and the codes near 50% that later runs
-    add follow steps of a few codes."""
+    """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): the codes in
+    falling order in the run's corrector session, with the clocks of each code's last periods, or the provisional
+    line with no clocks. Going down from 255, codes 128 to 192, where the search starts, each follow a step of at
+    most 64 codes, and the codes near 50% that later calls add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
         low, high = PROVISIONAL["corrector_duty_code0"], PROVISIONAL["corrector_duty_code255"]
         return {code: low + (high - low) * code / 255 for code in codes}, {}
@@ -674,8 +672,9 @@ def parameters_made(run, corner, vdd, provisional=(), estimate=True):
     if key in made:
         return made[key]
     found = simulated(run, corner, vdd, list(provisional), estimate)
+    estimated = found["far_step_18db_mv"] is not None
     found.update({"parameters": run / "parameters.txt", "responses": run / "responses_line_14db.txt",
-                  "responses_18db": run / "responses_line_18db.txt" if found["far_step_18db_mv"] is not None else None,
+                  "responses_18db": run / "responses_line_18db.txt" if estimated else None,
                   "measure": corrector_measure(list(found["provisional"]))})
     made[key] = found
     return found

@@ -217,7 +217,8 @@ class SettlingClock:
         phase = grid % PERIOD
         starts = grid - phase
         highs = numpy.array([self.high_time(start) for start in starts])
-        ramp = numpy.clip((phase - 85e-12) / 30e-12, 0, 1) * numpy.clip((100e-12 + highs + 15e-12 - phase) / 30e-12, 0, 1)
+        rise = numpy.clip((phase - 85e-12) / 30e-12, 0, 1)
+        ramp = rise * numpy.clip((100e-12 + highs + 15e-12 - phase) / 30e-12, 0, 1)
         ckp = 0 * ramp if self.stopped else 1.2 * ramp
         self.time = numpy.concatenate([self.time, grid])
         self.ckp, self.ckn = numpy.concatenate([self.ckp, ckp]), numpy.concatenate([self.ckn, 1.2 - ckp])
@@ -249,7 +250,8 @@ def test_session():
 
             corrector.sessions.clear()
             corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, still=True)
-            check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7), "session: a duty that never settles")
+            check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7),
+                        "session: a duty that never settles")
             corrector.sessions.clear()
             corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, stopped=True)
             check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7), "session: ckp that never runs")
@@ -259,8 +261,9 @@ def test_session():
         corrector.sessions.clear()
 
 
-for test in (test_session, test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step, test_step_pairs, test_span,
-             test_monotonic, test_crossing_skew, test_complement, test_worst_complement, test_irregular, test_stimulus):
+for test in (test_session, test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step,
+             test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement, test_worst_complement,
+             test_irregular, test_stimulus):
     try:
         with contextlib.redirect_stderr(io.StringIO()):
             test()
