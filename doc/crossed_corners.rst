@@ -239,6 +239,50 @@ The code-step transient found no missing edge of ckp or of the divider at the th
 through. At ff_1v14_125c the code's range is narrowest, because the current-starved stages are fastest there at
 the low supply, and code 0 to 255 moves a 45% input only from 37.0 to 52.1%.
 
+Duty detector
+-------------
+
+The detector bench steps the detector's filter between the clocks of codes 0 and 255 at a 50% input, reads its
+ripple at the strobe phase and its settling to 1 mV, and finds the comparator's flip in each order of the swap on
+a ramp of 40 mV in 0.25 us. A crossing fails if the ripple reaches 0.5 mV or the filter does not settle within the
+loop's wait of 204.8 ns. Every figure comes from ``signoff sim benches/crossed.toml detector --corner CORNER --at
+duty=0.5``, on the schematic, run with the shorter offset ramp (about 5.5 CPU minutes a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 14 18 16
+
+   * - Corner
+     - tau1, tau2
+     - Settling
+     - Ripple
+     - Flip, both orders
+     - Result
+   * - ss_1v14_m40c
+     - 9.7, 21.2 ns
+     - 160 ns
+     - -0.12 mV
+     - 0.47 mV
+     - Pass
+   * - ff_1v14_125c
+     - 6.6, 16.4 ns
+     - 106 ns
+     - -0.21 mV
+     - 0.25 mV
+     - Pass
+   * - ss_1v14_125c_bcs
+     - 6.5, 16.1 ns
+     - 109 ns
+     - -0.20 mV
+     - 0.31 mV
+     - Pass
+   * - ff_1v26_m40c_wcs
+     - 8.8, 22.5 ns
+     - 157 ns
+     - -0.14 mV
+     - -0.16 mV
+     - Pass
+
 What was not run
 ----------------
 

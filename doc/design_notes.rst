@@ -356,7 +356,9 @@ Block simulations shared through a cache
    the 18 dB line. In runs of ``signoff sim signoff/lane.toml model --corner tt_1v20_25c`` before and after,
    with other runs beside them (schematic), the model bench fell from 1366 to 989 CPU s with the same codes, the
    model's far-end eye within 0.01 mV and its estimate within 0.001 mV, and the session's duties lay within 0.01%
-   of the two transients'. In the CI run that followed it took 887 to 942 CPU s a corner.
+   of the two transients'. In the CI run that followed it took 887 to 942 CPU s a corner. KLU ran a 74 ns corrector
+   transient 8% faster but settled on another power-up state of the code register, and fails the driver's
+   operating point, so the benches keep the default solver.
 
 Path after the detector in one circuit
    The 2:1 stages, the driver and the line in one circuit found no operating point at ff (gmin and source stepping

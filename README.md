@@ -124,7 +124,7 @@ Run the tests (the command that CI calls after the sign-off runs):
 
 `make signoff` runs the whole sign-off configuration. `make serialiser` runs the serialiser bench at the three
 corners and at 42, 50 and 58% clock duty. `make corrector` and `make detector` run the corrector and detector benches
-of benches/design.toml at the three corners, outside CI (about 25 to 27 and 3 to 5 CPU minutes a corner). `make crossed` runs
+of benches/design.toml at the three corners, outside CI (about 25 to 27 and 3 to 6 CPU minutes a corner). `make crossed` runs
 each block's shortest bench at the four crossed corners of benches/crossed.toml. `.ci/run` builds everything, runs
 `signoff run` on each configuration in signoff/ and then `make test`.
 
