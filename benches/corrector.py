@@ -64,6 +64,17 @@ SESSION_MIN_PERIODS = 4
 SESSION_MAX_PERIODS = 40
 SESSION_STEP = 0.25e-3
 SESSION_CODE_DELAY = 150e-12
+
+# Only the side of 50% matters to the search at a code whose clocks lie far from it, so such a code ends once its
+# response is in its tail: three steps of one sign, each no larger than the one before, after at least
+# CLEAR_MIN_PERIODS. The bias settles with about 2 ns, a ratio of 0.67 from one 800 ps period to the next, so at
+# most CLEAR_RATIO / (1 - CLEAR_RATIO) times the last step is still to come. The code ends if its mean lies further
+# than that (or more, where the last two steps shrink more slowly) plus CLEAR_MARGIN from zero, which is 50 times
+# the comparator's offsets (0.13 mV at tt and 0.19 mV at ff in the duty bench's runs), and its duty is read with the remainder that
+# the last two steps' ratio gives added.
+CLEAR_MIN_PERIODS = 5
+CLEAR_RATIO = 0.75
+CLEAR_MARGIN = 10e-3
 sessions = {}
 
 
@@ -276,13 +287,14 @@ class Session:
         difference = numpy.interp(times, [row[0] for row in rows], [row[1] - row[2] for row in rows])
         return float(numpy.mean(difference[:-1] + difference[1:]) / 2)
 
-    def settle(self, code):
-        """ckp's duty at code once settled, and the number of periods held."""
+    def settle(self, code, may_end_early=False):
+        """ckp's duty at code once settled, or with may_end_early once clear of 50% (see CLEAR_MARGIN), the number
+        of periods held, and the mean of ckp less ckn still to come where it ended early (None where it settled)."""
         for bit, level in enumerate(code_levels(code, self.vdd)):
             self.spice.command(f"alter vcode{bit} dc = {level:g}")
         if self.boundary is None:
             self.start()
-        means = []
+        means, remainder = [], None
         while len(means) < SESSION_MAX_PERIODS:
             self.boundary += PERIOD
             self.spice.run_to(self.boundary)
@@ -290,19 +302,55 @@ class Session:
             if len(means) >= SESSION_MIN_PERIODS and all(abs(later - earlier) < SESSION_STEP
                                                          for earlier, later in zip(means[-3:], means[-2:])):
                 break
+            if may_end_early and len(means) >= CLEAR_MIN_PERIODS:
+                remainder = clear_remainder(means)
+                if remainder is not None:
+                    break
         else:
             fail(f"ckp did not settle within {SESSION_MAX_PERIODS} periods at code {code}")
         ckp = [row[:2] for row in self.rows(self.boundary - (MEASURE_CYCLES + 2) * PERIOD)]
+        if remainder is not None:
+            # ckp's share of the last period above half the supply, the window of the last mean, and the rest
+            # of the response as the mean of ckp less ckn, (2 duty - 1) vdd, moves it
+            high = high_share(ckp, self.vdd / 2, self.boundary - PERIOD, self.boundary)
+            return high + remainder / (2 * self.vdd), len(means), remainder
         rising = crossings(ckp, self.vdd / 2, True)
         if len(rising) < MEASURE_CYCLES + 1:
             fail(f"too few cycles of ckp at code {code}")
         duty, _, _ = window_duty(ckp, self.vdd / 2, rising[-MEASURE_CYCLES - 1], rising[-1], MEASURE_CYCLES)
-        return duty, len(means)
+        return duty, len(means), remainder
 
 
-def clocks_at_codes(run, vdd, input_duty, codes, periods):
+def high_share(rows, level, start, stop):
+    """The share of start to stop in which the (time, value) rows lie above level, between their crossings."""
+    times = [row[0] for row in rows]
+    values = [row[1] for row in rows]
+    inside = [time for time in crossings(rows, level, True) + crossings(rows, level, False) if start < time < stop]
+    edges = [start, *sorted(inside), stop]
+    high = sum(right - left for left, right in zip(edges, edges[1:])
+               if numpy.interp((left + right) / 2, times, values) > level)
+    return high / (stop - start)
+
+
+def clear_remainder(means):
+    """The mean of ckp less ckn still to come, from the ratio of the last two steps, once the last three steps are
+    of one sign and none larger than the one before and the last mean lies further from zero than CLEAR_MARGIN plus
+    what is still to come at the larger of that ratio and CLEAR_RATIO; else None."""
+    steps = [later - earlier for earlier, later in zip(means[-4:], means[-3:])]
+    if not (steps[0] * steps[1] > 0 and steps[1] * steps[2] > 0
+            and abs(steps[2]) <= abs(steps[1]) <= abs(steps[0])):
+        return None
+    ratio = steps[2] / steps[1]
+    bound = max(ratio, CLEAR_RATIO)
+    if ratio >= 1 or abs(means[-1]) <= abs(steps[2]) * bound / (1 - bound) + CLEAR_MARGIN:
+        return None
+    return steps[2] * ratio / (1 - ratio)
+
+
+def clocks_at_codes(run, vdd, input_duty, codes, periods, settled=None):
     """ckp duty as a fraction at each code in the given order, input duty held, in the run's one corrector session
-    at the environment's corner, and the (time, ckp, ckn) rows of the last periods of each code."""
+    at the environment's corner, and the (time, ckp, ckn) rows of the last periods of each code. With settled, the
+    codes not in it may end once clear of 50%, and only the clocks of those in it are returned."""
     codes = list(codes)
     if not codes:
         fail("no codes were asked for")
@@ -312,10 +360,13 @@ def clocks_at_codes(run, vdd, input_duty, codes, periods):
     session = sessions[key]
     duties, clocks = {}, {}
     for code in codes:
-        duty, held = session.settle(code)
+        early = settled is not None and code not in settled
+        duty, held, remainder = session.settle(code, early)
         duties[code] = float(duty)
-        clocks[code] = session.rows(session.boundary - periods * PERIOD)
-        print(f"corrector session: code {code}, ckp duty {duties[code] * 100:.4f}% after {held} periods",
+        if not early:
+            clocks[code] = session.rows(session.boundary - periods * PERIOD)
+        ended = "" if remainder is None else f", clear of 50% with {remainder * 1e3:.2f} mV estimated to come"
+        print(f"corrector session: code {code}, ckp duty {duties[code] * 100:.4f}% after {held} periods{ended}",
               file=sys.stderr)
     return duties, clocks
 

@@ -50,6 +50,7 @@ CORRECTOR_ROUNDS = 8
 # The detector's filter steps run between the clocks of codes 0 and 255, taken from the last periods of those
 # codes in the corrector's first run, which settles each code longer than the filter steps need.
 CLOCK_PERIODS = 7
+CLOCK_CODES = (0, 255)
 
 # path after the detector: ckp and ckn at exactly 50% into the 2:1 stages, the driver at code 0, the line and the
 # far end; a 1010 stream from STREAM_START, its other polarity from SWAP_TIME, each measured over PATH_PERIODS
@@ -601,8 +602,8 @@ def strobed_codes(notes):
 
 def corrector_measure(provisional):
     """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): the codes in
-    falling order in the run's corrector session, with the clocks of each code's last periods, or the provisional
-    line with no clocks. Going down from 255, codes 128 to 192, where the search starts, each follow a step of at
+    falling order in the run's corrector session, with the clocks of the last periods of codes 0 and 255, which
+    settle in full while the others may end once clear of 50%, or the provisional line with no clocks. Going down from 255, codes 128 to 192, where the search starts, each follow a step of at
     most 64 codes, and the codes near 50% that later calls add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
         low, high = PROVISIONAL["corrector_duty_code0"], PROVISIONAL["corrector_duty_code255"]
@@ -616,7 +617,7 @@ def corrector_measure(provisional):
         provisional.append("corrector")
         return provisional_duties
     return lambda run, vdd, input_duty, codes: clocks_at_codes(run, vdd, input_duty, sorted(codes, reverse=True),
-                                                               CLOCK_PERIODS)
+                                                               CLOCK_PERIODS, settled=CLOCK_CODES)
 
 
 def searched(run, vdd, table_now, detector, delay, path_even_odd, name):
@@ -634,7 +635,7 @@ def corrector_start(run, vdd, provisional, start):
     found, clocks = measure(run, vdd, INPUT_DUTY, set(start))
     if set(found) != set(start):
         fail(f"the corrector run gave the duty at codes {sorted(found)}, not at {sorted(start)}")
-    ends = [clocks.get(code) for code in (0, 255)]
+    ends = [clocks.get(code) for code in CLOCK_CODES]
     return found, ends if all(ends) else None
 
 
@@ -706,6 +707,10 @@ def simulated(run, corner, vdd, provisional, estimate=True):
     notes += bias_ok_notes([name for name, low in low_runs if low], delay)
 
     start = NO_BIAS_CORRECTOR_CODES if delay is None else CORRECTOR_START
+    if delay is None and "corrector" not in provisional:
+        provisional.append("corrector")
+        notes.append("corrector: not simulated, because bias_ok never rises and the logic holds its reset code "
+                     "without strobing the detector")
     first, clocks = corrector_start(run, vdd, provisional, start)
     detector, found = detector_parameters(run, vdd, provisional, delay, clocks)
     notes += found

@@ -24,10 +24,13 @@ LEVEL_NETS = ("von_n", "voff_n", "von_p", "voff_p")
 # grows without bound: with a 5 ns step limit the run stopped near 500 ns with a time step too small, and
 # with steps held short only until 3.5 us it diverged just after. The run from en low therefore keeps every
 # step below the shortest delay, and to bound its cost it stops once bias_ok has held for SETTLE_TIME.
+# ngspice never exceeds the step limit, so STEP_MARGIN keeps only 1% below the delay: against 0.9 it cut
+# the run's time points by 9% and its transient iterations by 7% at tt, with startup_ns within a step
+# (later by 0.5 ns at tt, 0.02 ns at ss, 1.0 ns at ff) and every figure of the measurement run the same.
 ENABLE_TIME = 20e-9
 SETTLE_TIME = 1.5e-6
 STARTUP_STOP = ENABLE_TIME + BIAS_TIMEOUT + 0.45e-6
-STEP_MARGIN = 0.9
+STEP_MARGIN = 0.99
 SETTLED_SPAN = 5e-9
 
 # In DC ngspice makes each T element a short of gmin times its impedance, and the three coupled T elements

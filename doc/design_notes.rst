@@ -86,6 +86,16 @@ Serialiser bench too slow for three clock duties
    flip-flops, and a 25 ps step in the long run bring it to 2 to 3.5 CPU minutes. The step changed every ss slack by
    2 ps or less, and the retimer's hold slack by 7 ps.
 
+Serialiser bench cost in CI
+   The nine runs in CI took 3.5 to 4.9 minutes each on a slow day. Eighteen bytes instead of twenty still compare
+   133 bits at ss and 42% and 134 at tt and 50% (at least 127 in the rows), the run stops 1.5 byte periods after the
+   first launch's last byte instead of 3, KLU solves both kinds of deck (the same time points, the waveforms within
+   1 uV and every figure the same at tt and 50%, 11% less CPU), and each sampling deck stops one clock period sooner:
+   its stop had counted the retimer's probe edge from 0 where the measure counts it from 1, and the sampling points
+   did not move. Side by side at tt and 50% a run fell from 225 to 185 CPU s. At ff and 50% post's worst lag had
+   fallen in the 16 bits no longer compared, so post_lag_error_ps went from 3.6 to 3.36 ps; every slack is the same
+   in the runs at tt 50%, ss 42% and 58% and ff 50%.
+
 Slacks wrapped around a period
    Each crossing was paired with the first capture edge after it, so a crossing 10 ps late read as +645 ps. Each
    crossing is now paired with the edge that launched it, then with the next capture edge.
@@ -197,11 +207,12 @@ Replica start-up with the distributed line
    mV peak to peak after en and falls under 3 mV within 150 ns. The line's T elements read their input one delay
    back from a stored history, and a time step longer than the shortest delay, the cable's 1.23 ns, extrapolates
    that history; the error grows until the step collapses (near 500 ns with a 5 ns limit, just after 3.5 us when
-   short steps were kept only until then). The start-up run now keeps its step below 0.9 of the shortest delay,
+   short steps were kept only until then). The start-up run now keeps its step below 0.99 of the shortest delay,
    read from the line netlist, and runs the distributed line. It stops 1.5 us after bias_ok rises, more than ten
    time constants of the slowest level loop, and its last 5 ns give the measurement run's settled state, which
    replaces a second settling run. Against the R-C section the start-up delay went from 1391 to 1293 ns at tt, 1650
-   to 1450 ns at ss and 980 to 1102 ns at ff.
+   to 1450 ns at ss and 980 to 1102 ns at ff. The limit was 0.9 of the delay at first; ngspice never exceeds it, and
+   0.99 took 9% off the run's time points at tt with the delay later by 0.5, 0.02 and 1.0 ns at tt, ss and ff.
 
 Operating point with en low and the distributed line
    In DC ngspice makes each T element a short of gmin times its impedance, and the three coupled T elements of a
@@ -359,6 +370,25 @@ Block simulations shared through a cache
    of the two transients'. In the CI run that followed it took 887 to 942 CPU s a corner. KLU ran a 74 ns corrector
    transient 8% faster but settled on another power-up state of the code register, and fails the driver's
    operating point, so the benches keep the default solver.
+
+Corrector simulated where bias_ok never rises
+   With the replica's window inputs swapped (the planted replica fault) bias_ok never rises, the logic holds its
+   reset code and never strobes the detector, yet the model bench still ran the corrector's session at codes 128
+   and 255. The fault's three model runs share two cores in the fault phase, so they ran two at a time for 9 of
+   the CI run's minutes. The corrector's table is now the provisional line in that case, named as such like the
+   detector's, and a ``signoff sim signoff/lane.toml model --corner ss_1v14_125c`` run with the fault planted took
+   2.8 minutes (edges 49 s, the start-up to the time-out 115 s), against 3.8 to 5.7 minutes a run in that CI run.
+
+Corrector session codes far from 50%
+   The session held every code until it settled, though for the search only the side of 50% matters at most codes.
+   A code other than 0 and 255, whose clocks the detector's filter steps take, now ends once its response is in its
+   tail (three steps of one sign, each no larger than the one before, after five periods) and its mean lies further
+   from zero than 10 mV plus what is still to come, bounded by a ratio of at least 0.75 from one period to the next.
+   Its duty is the share of its last period above half the supply, with the rest of the response that the last two
+   steps' ratio gives. In ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` codes 192, 176, 128 and 168
+   ended after 7, 6, 7 and 10 periods instead of 13, 10, 12 and 13, their duties 0.07, 0.17, 0.04 and 0.00% from the
+   settled ones, and the lane ran at the same codes (10 and 160) with the model's eye the same to 0.001 mV. The model
+   bench at ff_1v26_m40c found the same codes and the same estimate (41.5 mV) as the last CI run in 809 CPU s.
 
 Path after the detector in one circuit
    The 2:1 stages, the driver and the line in one circuit found no operating point at ff (gmin and source stepping
@@ -569,6 +599,28 @@ Pad duty distortion
    At ss the pad's high intervals are about 26 ps shorter than its low ones in each polarity (385.9 against 411.6
    ps), 6 ps at tt and -8 ps at ff. It cancels in the even-odd, the mean of both polarities, but costs eye width at
    the near end.
+
+Detector runs longer than their figures need
+   The offset ramps ran their whole 290 ns though only the first flip of det_out is read, and the filter steps ran
+   300 ns whatever their settling. The ramps now end one strobe period after that flip (150 to 160 ns at the three
+   corners), and a filter step ends once its last two runs of ten strobes lie within the 1 mV band of the final
+   value, their means differ by less than 50 uV, and no strobe lies nearer the band's edge than that difference,
+   with 300 ns still the longest. Without that last condition one strobe microvolts from the band's edge changed
+   side and the settling at tt went from 125.4 to 122.2 ns. The detector's CPU fell from 81 to 67 s at tt and 45%,
+   from 75 to 70 s at ss and 42% and from 106 to 59 s at ff and 58%, with the applied codes, the even-odd and the
+   detector's figures the same in those runs but for the ripple at ff, 0.7 uV larger.
+
+Pauses that moved the detector's figures
+   ``stop when time > t`` sets a breakpoint at t, after which the steps start small again, so a paused filter step
+   differed from a whole one by up to 17 uV at the strobes. The detector's runs pause after a count of time points
+   (``stop after n``), which left every point as in the run without pauses. ``delete all`` also drops the save
+   entries, so the clock path's ``save`` had been ignored and every vector kept: the saves now follow it, which cut
+   memory (80 against 91 MB in a 4 ns run) but not CPU time.
+
+Even-odd on a code that ended early
+   A code of the search that ends clear of both thresholds is still moving. Were the search to apply such a code (a
+   saturated search), the even-odd settled it with the early end allowed, and would have read clocks still moving.
+   It now waits for the code to settle in full. No run so far applied such a code.
 
 libngspice
    The shared library reads no .spiceinit, so the run's own is sent line by line. setcirc counts from the circuit

@@ -230,6 +230,21 @@ class SettlingClock:
         return "tran1"
 
 
+def test_clear_remainder():
+    # a tail of ratio 0.5 from 100 mV towards 60 mV, 40 mV still to come after the first step
+    means = [100e-3, 80e-3, 70e-3, 65e-3]
+    check_near(corrector.clear_remainder(means), -5e-3, 1e-9, "remainder from a ratio of 0.5")
+    check(corrector.clear_remainder([-m for m in means]) is not None, "the same tail below zero")
+    check(corrector.clear_remainder([100e-3, 80e-3, 70e-3, 71e-3]) is None, "a step of the other sign")
+    check(corrector.clear_remainder([100e-3, 90e-3, 70e-3, 65e-3]) is None, "a step larger than the one before")
+    check(corrector.clear_remainder([40e-3, 30e-3, 22e-3, 16e-3]) is None,
+          "a tail that may still reach within the margin of zero")
+    check(corrector.clear_remainder([-20e-3, -10e-3, -3e-3, 2e-3]) is None, "a mean that crosses zero")
+    wave = [(0.0, 0.0), (1.0, 0.0), (1.2, 1.0), (3.0, 1.0), (3.2, 0.0), (5.0, 0.0), (5.2, 1.0), (6.0, 1.0)]
+    check_near(corrector.high_share(wave, 0.5, 0.0, 4.0), 0.5, 1e-9, "share above half: one pulse in the window")
+    check_near(corrector.high_share(wave, 0.5, 2.0, 6.0), 0.5, 1e-9, "share above half: the window starts high")
+
+
 def test_session():
     saved = corrector.SharedSpice
     os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
@@ -248,6 +263,19 @@ def test_session():
             check_near(found[100], (320e-12 + 50e-12) / PERIOD, 4e-4, "session: a later call goes on in the same run")
             check(len(corrector.sessions) == 1, "session: one run for every call at one corner and input duty")
 
+            # far from 50% a code may end once clear of it, with the remainder estimated from its tail
+            corrector.sessions.clear()
+            full, _ = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7)
+            full_end = corrector.sessions[(str(folder), 1.2, 0.45)].spice.time[-1]
+            corrector.sessions.clear()
+            early, clocks = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7, settled=(160,))
+            session = corrector.sessions[(str(folder), 1.2, 0.45)]
+            check(set(clocks) == {160}, "session: clocks of the settled codes only")
+            check_near(early[160], full[160], 1e-9, "session: a settled code as before")
+            check_near(early[40], full[40], 2e-3, f"session: duty of a code ended early ({early[40]:.4f} against "
+                                                  f"{full[40]:.4f})")
+            check(session.spice.time[-1] < full_end - 2 * PERIOD, f"session: a code ended early, "
+                  f"{(full_end - session.spice.time[-1]) / PERIOD:.0f} periods sooner")
             corrector.sessions.clear()
             corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, still=True)
             check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7),
@@ -261,7 +289,7 @@ def test_session():
         corrector.sessions.clear()
 
 
-for test in (test_session, test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step,
+for test in (test_session, test_clear_remainder, test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step,
              test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement, test_worst_complement,
              test_irregular, test_stimulus):
     try:

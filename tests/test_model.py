@@ -251,9 +251,10 @@ def test_corrector_measure(folder):
 
     class Corrector:
         @staticmethod
-        def clocks_at_codes(run, vdd, input_duty, codes, periods):
-            asked.append((list(codes), periods))
-            return {code: 0.4 + code / 1000 for code in codes}, {code: [(0.0, 0.0, VDD)] for code in codes}
+        def clocks_at_codes(run, vdd, input_duty, codes, periods, settled=None):
+            asked.append((list(codes), periods, settled))
+            return ({code: 0.4 + code / 1000 for code in codes},
+                    {code: [(0.0, 0.0, VDD)] for code in codes if code in settled})
 
     saved = sys.modules.get("corrector")
     sys.modules["corrector"] = Corrector
@@ -264,9 +265,20 @@ def test_corrector_measure(folder):
             del sys.modules["corrector"]
         else:
             sys.modules["corrector"] = saved
-    check(asked == [([176, 173, 172, 160], model.CLOCK_PERIODS)], f"codes in falling order, one run ({asked})")
+    check(asked == [([176, 173, 172, 160], model.CLOCK_PERIODS, (0, 255))],
+          f"codes in falling order, one run, codes 0 and 255 settled in full ({asked})")
     check_near(found[173], 0.573, 1e-12, "duty of the corrector's run")
-    check(set(clocks) == {176, 160, 173, 172}, "the clocks of each code from the same run")
+    check(clocks == {}, "no clocks of codes that may end early")
+    asked.clear()
+    sys.modules["corrector"] = Corrector
+    try:
+        _, clocks = model.corrector_measure([])(folder, VDD, 0.45, {255, 160, 0})
+    finally:
+        if saved is None:
+            del sys.modules["corrector"]
+        else:
+            sys.modules["corrector"] = saved
+    check(asked[0][0] == [255, 160, 0] and set(clocks) == {0, 255}, "the clocks of codes 0 and 255 from the same run")
     provisional = ["corrector"]
     line, none = model.corrector_measure(provisional)(folder, VDD, 0.45, [0, 255, 51])
     check_near(line[0], 0.30, 1e-12, "provisional duty at code 0")
@@ -424,6 +436,49 @@ def test_path_even_odd():
                 "a stream that never starts")
 
 
+def test_no_bias(folder):
+    """Where bias_ok never rises, the corrector, the detector and the path are not simulated, and the table and
+    the detector are the provisional ones, each named."""
+    if not (ROOT / "build/model/link").exists():
+        check(False, "build/model/link is not built")
+        return
+    model.LINK = ROOT / "build/model/link"
+    saved = {name: getattr(model, name) for name in ("driver_responses", "startup_delay", "path_even_odd",
+                                                      "corrector_measure")}
+    asked = []
+
+    def responses(run, corner, vdd, line):
+        asked.append(line)
+        return {"grid": [0.0, 1e-9], "main_rise": [0.0, 1e-3], "main_fall": [0.0, -1e-3], "post_rise": [0.0, -1e-3],
+                "post_fall": [0.0, 1e-3], "main_low": 0.0, "post_low": 0.0, "far_step_mv": 62.0, "bias_ok_low": True}
+
+    def measure(provisional):
+        check("corrector" in provisional, "the corrector named provisional before its table is made")
+        return saved["corrector_measure"](provisional)
+
+    def no_path(*_):
+        check(False, "the path simulated with no bias_ok")
+        return 0.0, {}
+
+    try:
+        model.driver_responses = responses
+        model.startup_delay = lambda run, vdd, provisional: None
+        model.path_even_odd = no_path
+        model.corrector_measure = measure
+        found = model.simulated(folder, "test", VDD, [], estimate=True)
+    finally:
+        for name, value in saved.items():
+            setattr(model, name, value)
+    check(asked == ["line_14db"], "only the 14 dB line's edges with no bias_ok")
+    check({"corrector", "detector", "path_even_odd"} <= set(found["provisional"]),
+          f"corrector, detector and path provisional ({found['provisional']})")
+    check(found["far_step_18db_mv"] is None and found["startup_s"] is None, "no 18 dB line and no start-up delay")
+    check(any(note.startswith("corrector: not simulated") for note in found["notes"]), "the corrector's note")
+    check(found["corrector"][128] == model.PROVISIONAL["corrector_duty_code0"]
+          + (model.PROVISIONAL["corrector_duty_code255"] - model.PROVISIONAL["corrector_duty_code0"]) * 128 / 255,
+          "the provisional table at the reset code")
+
+
 def main():
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
@@ -440,6 +495,7 @@ def main():
         guarded("corrector runs", lambda: test_corrector_rounds(folder))
         guarded("link output", lambda: test_link_output(folder))
         guarded("path even-odd", test_path_even_odd)
+        guarded("no bias_ok", lambda: test_no_bias(folder))
     return summary()
 
 

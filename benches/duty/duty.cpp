@@ -8,6 +8,7 @@
 #include <ctime>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -32,6 +33,13 @@ constexpr double replay_start = 0.5e-9;
 constexpr double replay_stop = 300e-9;
 constexpr double replay_step = 0.2e-9;
 constexpr int replay_attempts = 2;
+
+// The filter step ends once its last two runs of final_strobes strobes lie within settle_band of the last run's
+// mean, their means differ by less than filter_drift, and no strobe lies nearer the band's edge than that
+// difference. Decaying with the filter's poles (under 45 ns), the final value can still move by less than
+// the difference, so no strobe changes side of the band and the settling is that of the whole transient.
+// replay_stop stays the transient's length, and so its largest time step, and the longest it may run.
+constexpr double filter_drift = 50e-6;
 constexpr double ramp_span = 40e-3;
 
 // The ramp rises 0.5 mV a strobe, and its flips came within 0.34 mV of those of a ramp twice as long at tt, ss
@@ -346,8 +354,10 @@ private:
     duty::EvenOdd even_odd_once(int code)
     {
         set_polarity(true);
+        // a code of the search that ended early, clear of the thresholds, is still moving, so the even-odd
+        // waits for it to settle
         if (!(code == current_code && current_settled))
-            settle_at(code);
+            settle_at(code, max_settle_periods, false);
         double from = boundary;
         run_to(boundary + even_odd_periods * period);
         auto ckp = trace("ckp");
@@ -431,8 +441,9 @@ private:
 
         // the time step is held to 10 ps: at 100 ps the current-starved ramps of the corrector
         // came out up to 18 ps off and jittered by 15 ps from period to period
-        spice.command("save ckp ckn main post");
+        // delete all also drops save entries, so the vectors to keep are named after it
         spice.command("delete all");
+        spice.command("save ckp ckn main post");
         spice.command("stop when time > " + number(first_stop));
         spice.command("tran 10p 4u");
         plot = spice.current_plot();
@@ -481,11 +492,37 @@ struct Filter {
     double tau1 = 0, tau2 = 0, settling = 0, ripple = 0;
 };
 
+// Runs a transient of the detector circuit that keeps only the vectors saved, pausing about once a strobe
+// period, until enough() finds from first_check on that the data so far hold all its figure needs, or to the
+// transient's end at stop. It pauses after a count of time points: a pause at a time (stop when) sets a
+// breakpoint there, which moved the filter's strobed difference by up to 17 uV, while one after a count
+// left every point as an uninterrupted run's, so each figure is the one a whole run gives for the same strobes.
+// delete all also drops save entries, so the saves follow it.
+void run_until(duty::Spice &spice, const std::string &saved, const std::string &tran, double stop, double first_check,
+               const std::function<bool()> &enough)
+{
+    spice.command("delete all");
+    spice.command("save " + saved);
+    std::size_t points = 256;
+    spice.command("stop after " + std::to_string(points));
+    spice.command(tran);
+    for (;;) {
+        auto time = spice.vector("time");
+        if (time.back() >= stop * (1 - 1e-9))
+            return;
+        if (time.back() >= first_check && enough())
+            return;
+        points = time.size() + std::max<std::size_t>(16, std::size_t(std::ceil(time.size() * strobe_period / time.back())));
+        spice.command("delete all");
+        spice.command("stop after " + std::to_string(points));
+        spice.command("resume");
+    }
+}
+
 // the detector filter stepped from the mean of one code's clocks to the other's
 Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], double vdd, int &reruns)
 {
     spice.select(circuit);
-    spice.command("save xdetector.inp xdetector.inn");
 
     Filter filter;
     double ripple_worst = 0;
@@ -515,10 +552,44 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
         spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " " + number(wave_start + strobe_phase) +
                       " 50p 50p " + number(strobe_period / 2 - 50e-12) + " " + number(strobe_period) + " ]");
 
+        auto read_difference = [&] {
+            duty::Trace found{spice.vector("time"), {}};
+            auto plus = spice.vector("xdetector.inp");
+            auto minus = spice.vector("xdetector.inn");
+            for (std::size_t i = 0; i < plus.size(); ++i)
+                found.value.push_back(plus[i] - minus[i]);
+            duty::check_trace(found);
+            return found;
+        };
+        // the settling, the poles and the ripple read the strobes up to where the step has settled
+        auto settled = [&] {
+            auto samples = duty::strobe_samples(read_difference(), wave_start + strobe_phase, strobe_period);
+            int n = int(samples.size());
+            if (n < 3 * final_strobes)
+                return false;
+            double last = 0, before = 0;
+            for (int k = n - final_strobes; k < n; ++k)
+                last += samples[k].second / final_strobes;
+            for (int k = n - 2 * final_strobes; k < n - final_strobes; ++k)
+                before += samples[k].second / final_strobes;
+            double drift = std::fabs(last - before);
+            if (drift >= filter_drift)
+                return false;
+            for (int k = n - 2 * final_strobes; k < n; ++k)
+                if (std::fabs(samples[k].second - last) > settle_band)
+                    return false;
+            for (const auto &sample : samples)
+                if (std::fabs(std::fabs(sample.second - last) - settle_band) <= drift)
+                    return false;
+            return true;
+        };
+
         // a step that stops runs again at half the time step
         for (int attempt = 0;; ++attempt) {
             try {
-                spice.command("tran " + number(replay_step / (1 << attempt)) + " " + number(replay_stop));
+                std::string tran = "tran " + number(replay_step / (1 << attempt)) + " " + number(replay_stop);
+                run_until(spice, "xdetector.inp xdetector.inn", tran, replay_stop,
+                          wave_start + strobe_phase + 3 * final_strobes * strobe_period, settled);
                 break;
             } catch (const duty::SpiceError &) {
                 if (attempt + 1 == replay_attempts)
@@ -527,13 +598,8 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
                 ++reruns;
             }
         }
-        duty::Trace difference{spice.vector("time"), {}};
-        auto plus = spice.vector("xdetector.inp");
-        auto minus = spice.vector("xdetector.inn");
-        for (std::size_t i = 0; i < plus.size(); ++i)
-            difference.value.push_back(plus[i] - minus[i]);
-        duty::check_trace(difference);
-
+        duty::Trace difference = read_difference();
+        std::cerr << "filter step " << direction << " ended at " << difference.time.back() * 1e9 << " ns\n";
         auto samples = duty::strobe_samples(difference, wave_start + strobe_phase, strobe_period);
         if (int(samples.size()) < 2 * final_strobes)
             throw std::runtime_error("too few strobes in the filter step");
@@ -578,14 +644,33 @@ double ramp_flip(duty::Spice &spice, int circuit, double vdd, int swap, double s
                   number(middle - ramp_span / 4 - shift / 2) + " ]");
     spice.command("alter @vstrobe[pulse] = [ 0 " + number(vdd) + " 1n 50p 50p " + number(strobe_period / 2 - 50e-12) +
                   " " + number(strobe_period) + " ]");
-    spice.command("tran " + number(ramp_step) + " " + number(ramp_stop + ramp_tail));
-    auto time = spice.vector("time");
-    auto plus = spice.vector("xdetector.avgp");
-    auto minus = spice.vector("xdetector.avgn");
-    duty::Trace difference{time, {}}, decision{time, spice.vector("det_out")};
-    for (std::size_t i = 0; i < plus.size(); ++i)
-        difference.value.push_back(plus[i] - minus[i]);
-    auto [value, output] = duty::flip_point(difference, decision, 1e-9 + 25e-12, strobe_period, strobe_period / 2);
+    auto flip = [&] {
+        auto time = spice.vector("time");
+        auto plus = spice.vector("xdetector.avgp");
+        auto minus = spice.vector("xdetector.avgn");
+        duty::Trace difference{time, {}}, decision{time, spice.vector("det_out")};
+        for (std::size_t i = 0; i < plus.size(); ++i)
+            difference.value.push_back(plus[i] - minus[i]);
+        return duty::flip_point(difference, decision, 1e-9 + 25e-12, strobe_period, strobe_period / 2);
+    };
+    // only the first flip counts, so the ramp ends at the strobe period that shows it; a ramp without one
+    // runs to its end and fails there as before
+    auto flipped = [&] {
+        try {
+            flip();
+            return true;
+        } catch (const duty::SpiceError &) {
+            throw;
+        } catch (const std::runtime_error &) {
+            return false;
+        }
+    };
+    // only the vectors read, which took 9% off a ramp
+    double stop = ramp_stop + ramp_tail;
+    run_until(spice, "xdetector.avgp xdetector.avgn det_out", "tran " + number(ramp_step) + " " + number(stop), stop,
+              1e-9 + 3 * strobe_period, flipped);
+    auto [value, output] = flip();
+    std::cerr << "offset ramp with swap " << swap << " ended at " << spice.last("time") * 1e9 << " ns\n";
     if (output != (swap == 0))
         throw std::runtime_error("det_out flipped the wrong way with swap " + std::to_string(swap));
     spice.command("destroy " + spice.current_plot());
@@ -596,9 +681,7 @@ double ramp_flip(duty::Spice &spice, int circuit, double vdd, int swap, double s
 // a time step too small. A ramp that stops runs again shifted by a third of its rise per strobe.
 std::pair<double, double> offsets(duty::Spice &spice, int circuit, double vdd, int &reruns)
 {
-    // only the vectors read, which took 9% off a ramp
     spice.select(circuit);
-    spice.command("save xdetector.avgp xdetector.avgn det_out");
     double found[2];
     double per_strobe = ramp_span * strobe_period / ramp_stop;
     for (int swap = 0; swap < 2; ++swap) {
