@@ -56,11 +56,12 @@ from a working copy of that configuration with the same corners, cells and bench
 Serialiser
 ----------
 
-The serialiser bench (clk_div, latch_mux and retimer) sends 20 PRBS7 bytes through the serialiser at a ckp duty of
-42% and of 58% and compares main with the bytes sent and post with main one UI earlier. A crossing fails if either
-stream has an error or a stray edge, or if any slack is negative. Each run took 2.5 to 3.1 CPU minutes, so both
-duties were run at every crossing. Every figure in the table comes from ``signoff sim benches/crossed.toml
-serialiser --corner CORNER --at duty=DUTY`` with the corner and duty of its row, on the schematic.
+The serialiser bench (clk_div, latch_mux and retimer) sent 20 PRBS7 bytes (18 since these runs) through the
+serialiser at a ckp duty of 42% and of 58% and compares main with the bytes sent and post with main one UI earlier.
+A crossing fails if either stream has an error or a stray edge, or if any slack is negative. Each run took 2.5 to
+3.1 CPU minutes, so both duties were run at every crossing. Every figure in the table comes from ``signoff sim
+benches/crossed.toml serialiser --corner CORNER --at duty=DUTY`` with the corner and duty of its row, on the
+schematic.
 
 .. list-table::
    :header-rows: 1

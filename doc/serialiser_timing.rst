@@ -176,7 +176,7 @@ Bench
 
 benches/serialiser.sh runs clk_div and the serialiser level at one corner and one duty of ckp, 50% unless the row
 sets SIGNOFF_DUTY. ckp and ckn come from two kit-device inverters each through 85 ohm and 10 fF of wire, as from the
-corrector's output stage. rst is released after four cycles. 20 bytes of PRBS7 (b0 first) reach the byte
+corrector's output stage. rst is released after four cycles. 18 bytes of PRBS7 (b0 first) reach the byte
 pins through two kit-device inverters each, 0.8 ns after the clock edge that raises c312p, as the logic launches
 them. main and post each carry 20 fF and a 15 fF cparasitic. The bench samples main and post at the centre of every
 UI after the first two bytes and finds the latency at which main matches the bytes sent, with no inversion allowed.
@@ -250,7 +250,8 @@ Results
 
 The figures below come from the schematic (junction areas from the kit's pre-layout estimate, estimated wire loads),
 by the serialiser bench at each corner and duty of ckp, as make serialiser runs it (signoff sim on the serialiser
-bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
+bench with --corner and --at duty). A run took 2.7 to 3.6 minutes, eight at a time on eight cores, which bounds
+its CPU time.
 
 .. list-table:: Bits, errors and crossings
    :header-rows: 1
@@ -264,7 +265,7 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - clock_duty_pct
      - post_lag_signed_ps
    * - tt_1v20_25c, 42%
-     - 150
+     - 134
      - 0
      - 0
      - 0
@@ -272,7 +273,7 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 42.02
      - 4.66
    * - tt_1v20_25c, 50%
-     - 150
+     - 134
      - 0
      - 0
      - 0
@@ -280,7 +281,7 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 50.02
      - 4.9
    * - tt_1v20_25c, 58%
-     - 150
+     - 134
      - 0
      - 0
      - 0
@@ -288,7 +289,7 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 58.02
      - 4.84
    * - ss_1v14_125c, 42%
-     - 149
+     - 133
      - 0
      - 0
      - 0
@@ -296,7 +297,7 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 42.02
      - 5.4
    * - ss_1v14_125c, 50%
-     - 150
+     - 134
      - 0
      - 0
      - 0
@@ -304,37 +305,37 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 50.02
      - 5.38
    * - ss_1v14_125c, 58%
-     - 150
+     - 134
      - 0
      - 0
      - 0
      - 0
-     - 58.02
+     - 58.03
      - 5.73
    * - ff_1v26_m40c, 42%
-     - 150
+     - 134
      - 0
      - 0
      - 0
      - 0
-     - 42.01
-     - 3.84
+     - 42.02
+     - 3.81
    * - ff_1v26_m40c, 50%
-     - 150
+     - 134
      - 0
      - 0
      - 0
      - 0
-     - 50.02
-     - -3.6
+     - 50.01
+     - 3.36
    * - ff_1v26_m40c, 58%
-     - 150
+     - 134
      - 0
      - 0
      - 0
      - 0
      - 58.01
-     - 4.19
+     - 3.36
 
 .. list-table:: Delays and sampling points in ps
    :header-rows: 1
@@ -347,65 +348,65 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - retimer_sample_ps
      - mux_sample_ps
    * - tt_1v20_25c, 42%
-     - 54.73
-     - 4082.5
+     - 54.63
+     - 4082.4
      - 311.6
      - 110.6
      - 94.2
      - 51.9
    * - tt_1v20_25c, 50%
-     - 54.73
-     - 4146
+     - 54.63
+     - 4145.9
      - 312
      - 110.6
      - 93.8
      - 51.5
    * - tt_1v20_25c, 58%
-     - 54.74
-     - 4209.8
+     - 54.61
+     - 4209.7
      - 312
      - 110.7
      - 93.5
      - 51.2
    * - ss_1v14_125c, 42%
-     - 77.75
-     - 3987.5
+     - 77.61
+     - 3987.4
      - 430.3
      - 153.5
      - 131
      - 74.4
    * - ss_1v14_125c, 50%
-     - 77.84
-     - 4051.3
+     - 77.7
+     - 4051.1
      - 430.6
      - 153.7
      - 131.2
      - 73.3
    * - ss_1v14_125c, 58%
-     - 77.94
-     - 4114.8
+     - 77.8
+     - 4114.7
      - 431.4
      - 153.8
      - 131
      - 73.1
    * - ff_1v26_m40c, 42%
-     - 39.48
-     - 4150.6
+     - 39.35
+     - 4150.5
      - 227.1
      - 79.8
      - 68.2
      - 33
    * - ff_1v26_m40c, 50%
-     - 39.5
-     - 4214.5
+     - 39.39
+     - 4214.4
      - 227.6
      - 79.8
      - 68.1
      - 33
    * - ff_1v26_m40c, 58%
-     - 39.5
-     - 4278.6
-     - 227.7
+     - 39.41
+     - 4278.4
+     - 227.6
      - 79.8
      - 68.1
      - 33
@@ -424,31 +425,31 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - post_even_slack_ps
      - slack_min_ps
    * - tt_1v20_25c, 42%
-     - 329.5
+     - 329.8
      - 384.1
      - 167.1
-     - 281.2
-     - 574.7
+     - 281.1
+     - 574.6
      - 165.1
      - 188.8
      - 299.7
      - 165.1
    * - tt_1v20_25c, 50%
-     - 330.3
+     - 330.4
      - 385.1
      - 231.2
-     - 217.6
-     - 575.1
+     - 217.2
+     - 574.8
      - 164.5
      - 253.1
      - 235.9
      - 164.5
    * - tt_1v20_25c, 58%
-     - 328.8
+     - 329
      - 385.8
      - 295.5
      - 153.8
-     - 575.3
+     - 575.6
      - 164.5
      - 317.4
      - 171.8
@@ -487,14 +488,14 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 460.2
      - 289.8
      - 217.2
-     - 334.6
+     - 334.4
      - 635.2
      - 123.7
-     - 233.6
+     - 233.8
      - 348
      - 123.7
    * - ff_1v26_m40c, 50%
-     - 458.9
+     - 459
      - 290.2
      - 280.9
      - 270.9
@@ -504,13 +505,13 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - 283.7
      - 123.2
    * - ff_1v26_m40c, 58%
-     - 458.8
-     - 289.6
+     - 459.2
+     - 289.8
      - 344.7
      - 205.7
-     - 634.3
+     - 634.6
      - 123.2
-     - 362.2
+     - 362.4
      - 219.6
      - 123.2
 
@@ -522,39 +523,39 @@ bench with --corner and --at duty). A run took between 132 and 206 CPU seconds.
      - div_power_mw
      - div_skew_ps
    * - tt_1v20_25c, 42%
-     - 0.54
-     - 0.39
+     - 0.537
+     - 0.389
      - 9.1
    * - tt_1v20_25c, 50%
-     - 0.538
+     - 0.535
      - 0.39
      - 8.5
    * - tt_1v20_25c, 58%
-     - 0.539
+     - 0.536
      - 0.391
-     - 8.8
+     - 8.7
    * - ss_1v14_125c, 42%
-     - 0.488
+     - 0.485
      - 0.348
      - 10.3
    * - ss_1v14_125c, 50%
-     - 0.488
+     - 0.485
      - 0.346
      - 9
    * - ss_1v14_125c, 58%
-     - 0.485
+     - 0.483
      - 0.346
      - 9.5
    * - ff_1v26_m40c, 42%
-     - 0.604
+     - 0.601
      - 0.442
      - 6.7
    * - ff_1v26_m40c, 50%
-     - 0.606
+     - 0.602
      - 0.442
      - 6.8
    * - ff_1v26_m40c, 58%
-     - 0.605
+     - 0.602
      - 0.443
      - 6.7
 

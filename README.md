@@ -62,7 +62,7 @@ resistor.
 | Ripple of the four levels under PRBS, peak to peak | 11.7 mV | 15.5 mV | 14.3 mV |
 | bias_ok after en rises (time-out 6.55 us) | 1.29 us | 1.45 us | 1.10 us |
 
-The serialiser keeps 0 main and 0 post errors in 149 or more bits at 42, 50 and 58% clock duty at every corner,
+The serialiser keeps 0 main and 0 post errors in 133 or more bits at 42, 50 and 58% clock duty at every corner,
 with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.2 to 123.7 ps at ff
 (doc/serialiser_timing.rst). The logic bench (RTL simulation in Verilator and Icarus) runs 20 cases with 0
 failures and 0 unknown outputs after reset. The channel's loss at 1.25 GHz is 14.15 dB (18.15 dB for the 18 dB
@@ -88,33 +88,37 @@ the blocks' runs at crossed corners. Four of them still fail: the driver at ss_1
 never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
 to 58% at ff_1v14_125c.
 
-The CI run took 69 minutes on this machine's 8 cores, against the 30 minutes aimed at. The sign-off's bench runs
-took 58 minutes (about 429 CPU minutes) and its three planted faults another 9 after them, most of it the model
-bench rerun at three corners for the replica fault, two runs at a time. Every bench now makes each block
-simulation it needs, so the model bench and the lane bench both simulate the driver, the start-up, the detector,
-the path after it and the corrector at their corner. The duty bench's 19 runs are half of the CPU time.
+The CI run took 52 minutes on this machine's 8 cores, against the 30 minutes aimed at. The sign-off's bench runs
+took 47 minutes (about 346 CPU minutes, bounded by each single-threaded run's elapsed minutes), its three planted
+faults 4 minutes after them, and the build and `make test` the rest. The machine ran near the speed of the run
+recorded before, whose CI took 69 minutes: the nearend bench, whose code changed only in its start-up's step limit,
+took 2.6 to 3.4 minutes a run against 2.9 to 4.0 then, and 1.4 to 2.0 in the fastest run recorded.
 
-The machine ran slower in this run than in the one recorded before it. The nearend and serialiser benches, whose
-code did not change, took 1.8 to 2 times their earlier minutes (2.9 to 4.0 against 1.4 to 2.0, and 3.5 to 4.9
-against 2.0 to 2.7). Scaled by that factor, an estimate and not a measurement, the sign-off's runs come to about
-the 232 CPU minutes of the earlier run, in which the model bench took the lane bench's block simulations from a
-cache. The minutes of one run of each bench in this run are below, as the elapsed time of each single-threaded
-run, which bounds its CPU time.
+Since that run the benches take fewer minutes for the same figures (doc/design_notes.rst): the corrector's session
+ends a code far from 50% once its response is in its tail, the model bench no longer simulates the corrector where
+bias_ok never rises (the replica fault), the duty bench's offset ramps and filter steps end once their figures are
+held, and the serialiser sends 18 bytes instead of 20 with KLU, which compares 133 or more bits where it compared
+149. Every figure of the two results tables is the same as in that run. The duty bench's 19 runs are still about
+half of the CPU time (167 CPU minutes; in `signoff sim` runs of the duty bench at tt, ss and ff its clock path took
+3.5 to 4.5 CPU s for each 800 ps period). The lane's 24 minutes a run bound the sign-off from below, and the model
+bench's three runs, which the sign-off starts last, after the nearend bench's mismatch samples, end 5 minutes after
+every other run. The minutes of each run in this CI run are below, as the elapsed time of each single-threaded run,
+which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 27.6 to 29.4 |
-| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (3.8 to 5.7) | 15.0 to 15.9 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 8.8 to 15.2 |
-| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (3.7) | 2.9 to 4.0 |
-| serialiser | 3 corners at 3 clock duties | 3.5 to 4.9 |
+| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 23.4 to 24.4 |
+| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (1.7 to 2.3) | 12.0 to 13.1 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 7.4 to 11.5 |
+| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (2.5) | 2.6 to 3.4 |
+| serialiser | 3 corners at 3 clock duties | 2.7 to 3.7 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
 ## Commands
 
 Run the lane at the typical corner (the model's training, then the transistor lane) and print its figures,
-about 29 CPU minutes:
+about 24 CPU minutes:
 
     make lane
 
