@@ -94,7 +94,8 @@ Serialiser bench cost in CI
    its stop had counted the retimer's probe edge from 0 where the measure counts it from 1, and the sampling points
    did not move. Side by side at tt and 50% a run fell from 225 to 185 CPU s. At ff and 50% post's worst lag had
    fallen in the 16 bits no longer compared, so post_lag_error_ps went from 3.6 to 3.36 ps; every slack is the same
-   in the runs at tt 50%, ss 42% and 58% and ff 50%.
+   in the runs at tt 50%, ss 42% and 58% and ff 50%. The nearend bench keeps the default solver: in KLU mode ngspice
+   refused the measurement run's nodesets, and the start-up's operating point with en low diverged.
 
 Slacks wrapped around a period
    Each crossing was paired with the first capture edge after it, so a crossing 10 ps late read as +645 ps. Each
