@@ -70,8 +70,8 @@ SESSION_CODE_DELAY = 150e-12
 # CLEAR_MIN_PERIODS. The bias settles with about 2 ns, a ratio of 0.67 from one 800 ps period to the next, so at
 # most CLEAR_RATIO / (1 - CLEAR_RATIO) times the last step is still to come. The code ends if its mean lies further
 # than that (or more, where the last two steps shrink more slowly) plus CLEAR_MARGIN from zero, which is 50 times
-# the comparator's offsets (0.13 mV at tt and 0.19 mV at ff in the duty bench's runs), and its duty is read with the remainder that
-# the last two steps' ratio gives added.
+# the comparator's offsets (0.13 mV at tt and 0.19 mV at ff in the duty bench's runs), and its duty is read with
+# the remainder that the last two steps' ratio gives added.
 CLEAR_MIN_PERIODS = 5
 CLEAR_RATIO = 0.75
 CLEAR_MARGIN = 10e-3

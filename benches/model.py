@@ -603,8 +603,9 @@ def strobed_codes(notes):
 def corrector_measure(provisional):
     """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): the codes in
     falling order in the run's corrector session, with the clocks of the last periods of codes 0 and 255, which
-    settle in full while the others may end once clear of 50%, or the provisional line with no clocks. Going down from 255, codes 128 to 192, where the search starts, each follow a step of at
-    most 64 codes, and the codes near 50% that later calls add follow steps of a few codes."""
+    settle in full while the others may end once clear of 50%, or the provisional line with no clocks. Going down
+    from 255, codes 128 to 192, where the search starts, each follow a step of at most 64 codes, and the codes near
+    50% that later calls add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
         low, high = PROVISIONAL["corrector_duty_code0"], PROVISIONAL["corrector_duty_code255"]
         return {code: low + (high - low) * code / 255 for code in codes}, {}

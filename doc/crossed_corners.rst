@@ -56,12 +56,12 @@ from a working copy of that configuration with the same corners, cells and bench
 Serialiser
 ----------
 
-The serialiser bench (clk_div, latch_mux and retimer) sent 20 PRBS7 bytes (18 since these runs) through the
-serialiser at a ckp duty of 42% and of 58% and compares main with the bytes sent and post with main one UI earlier.
-A crossing fails if either stream has an error or a stray edge, or if any slack is negative. Each run took 2.5 to
-3.1 CPU minutes, so both duties were run at every crossing. Every figure in the table comes from ``signoff sim
-benches/crossed.toml serialiser --corner CORNER --at duty=DUTY`` with the corner and duty of its row, on the
-schematic.
+The serialiser bench (clk_div, latch_mux and retimer) sends 18 PRBS7 bytes through the serialiser at a ckp duty of
+42% and of 58% and compares main with the bytes sent and post with main one UI earlier. A crossing fails if either
+stream has an error or a stray edge, or if any slack is negative. Each run took 4.5 to 5.0 minutes, eight at a time
+beside the nearend bench's four runs on eight cores, and both duties were run at every crossing. Every figure in the
+table comes from ``signoff sim benches/crossed.toml serialiser --corner CORNER --at duty=DUTY`` with the corner and
+duty of its row, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -76,65 +76,65 @@ schematic.
      - Result
    * - ss_1v14_m40c
      - 42%
-     - 149
+     - 133
      - 0, 0
      - 0, 0
      - 119.6 ps (main even)
      - Pass
    * - ss_1v14_m40c
      - 58%
-     - 150
+     - 134
      - 0, 0
      - 0, 0
      - 104.8 ps (main odd)
      - Pass
    * - ff_1v14_125c
      - 42%
-     - 150
+     - 134
      - 0, 0
      - 0, 0
      - 158.3 ps (retimer hold)
      - Pass
    * - ff_1v14_125c
      - 58%
-     - 150
+     - 134
      - 0, 0
      - 0, 0
-     - 158.2 ps (retimer hold)
+     - 158.3 ps (retimer hold)
      - Pass
    * - ss_1v14_125c_bcs
      - 42%
-     - 149
+     - 133
      - 0, 0
      - 0, 0
      - 101.3 ps (main even)
      - Pass
    * - ss_1v14_125c_bcs
      - 58%
-     - 150
+     - 134
      - 0, 0
      - 0, 0
      - 86.1 ps (main odd)
      - Pass
    * - ff_1v26_m40c_wcs
      - 42%
-     - 150
+     - 134
      - 0, 0
      - 0, 0
      - 124.8 ps (retimer hold)
      - Pass
    * - ff_1v26_m40c_wcs
      - 58%
-     - 150
+     - 134
      - 0, 0
      - 0, 0
-     - 124.3 ps (retimer hold)
+     - 124.5 ps (retimer hold)
      - Pass
 
 Both streams are free of errors and stray edges at every crossed corner and both duties. The smallest slack is that
 of the main cell's odd latch at ss_1v14_125c_bcs and 58% (86.1 ps), against 84.4 ps for the same path at the locked
 slow corner (Serialiser timing, Results). The retimer's hold against the odd latch is smallest at ff_1v26_m40c_wcs
-(124.3 ps). Post's largest departure from main's next crossing is 5.7 ps.
+(124.5 ps). Post's largest departure from main's next crossing is 5.7 ps.
 
 Driver
 ------
@@ -189,7 +189,8 @@ the corner of its row, on the schematic.
 
 The four runs were repeated after the start-up run took the distributed line in place of one R-C section. Only
 the start-up delays moved (1.80 to 1.91 us at ss_1v14_m40c, 1.28 to 1.09 us at ss_1v14_125c_bcs, 1.19 to 1.38 us
-at ff_1v26_m40c_wcs), and bias_ok still never rises at ff_1v14_125c.
+at ff_1v26_m40c_wcs), and bias_ok still never rises at ff_1v14_125c. They were run once more after the start-up's
+step limit went from 0.9 to 0.99 of the line's delay, and every figure in the table came out the same.
 
 Clock receiver and duty-cycle corrector
 ---------------------------------------

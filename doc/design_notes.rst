@@ -92,7 +92,8 @@ Serialiser bench cost in CI
    first launch's last byte instead of 3, KLU solves both kinds of deck (the same time points, the waveforms within
    1 uV and every figure the same at tt and 50%, 11% less CPU), and each sampling deck stops one clock period sooner:
    its stop had counted the retimer's probe edge from 0 where the measure counts it from 1, and the sampling points
-   did not move. Side by side at tt and 50% a run fell from 225 to 185 CPU s. At ff and 50% post's worst lag had
+   did not move. In ``signoff sim signoff/lane.toml serialiser --corner tt_1v20_25c --at duty=0.5`` runs side by
+   side (schematic) a run fell from 225 to 185 CPU s. At ff and 50% post's worst lag had
    fallen in the 16 bits no longer compared, so post_lag_error_ps went from 3.6 to 3.36 ps; every slack is the same
    in the runs at tt 50%, ss 42% and 58% and ff 50%. The nearend bench keeps the default solver: in KLU mode ngspice
    refused the measurement run's nodesets, and the start-up's operating point with en low diverged.
@@ -389,8 +390,11 @@ Corrector session codes far from 50%
    Its duty is the share of its last period above half the supply, with the rest of the response that the last two
    steps' ratio gives. In ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` codes 192, 176, 128 and 168
    ended after 7, 6, 7 and 10 periods instead of 13, 10, 12 and 13, their duties 0.07, 0.17, 0.04 and 0.00% from the
-   settled ones, and the lane ran at the same codes (10 and 160) with the model's eye the same to 0.001 mV. The model
-   bench at ff_1v26_m40c found the same codes and the same estimate (41.5 mV) as the last CI run in 809 CPU s.
+   settled ones, and the lane ran at the same codes (10 and 160) with the model's eye the same to 0.001 mV
+   (schematic). The model bench at ff_1v26_m40c found the same codes and the same estimate (41.5 mV) as the last CI
+   run in 809 CPU s. A first version read such a code's duty from ckp's last two whole cycles plus the remainder,
+   but those cycles lie up to a period before the last mean's window, and on the corrector test's synthetic settling
+   clock it read a code 1.2% high; the share of the last period above half the supply is read over that window.
 
 Path after the detector in one circuit
    The 2:1 stages, the driver and the line in one circuit found no operating point at ff (gmin and source stepping
@@ -608,9 +612,10 @@ Detector runs longer than their figures need
    corners), and a filter step ends once its last two runs of ten strobes lie within the 1 mV band of the final
    value, their means differ by less than 50 uV, and no strobe lies nearer the band's edge than that difference,
    with 300 ns still the longest. Without that last condition one strobe microvolts from the band's edge changed
-   side and the settling at tt went from 125.4 to 122.2 ns. The detector's CPU fell from 81 to 67 s at tt and 45%,
-   from 75 to 70 s at ss and 42% and from 106 to 59 s at ff and 58%, with the applied codes, the even-odd and the
-   detector's figures the same in those runs but for the ripple at ff, 0.7 uV larger.
+   side and the settling at tt went from 125.4 to 122.2 ns. In ``signoff sim signoff/lane.toml duty --corner CORNER
+   --at duty=D --samples 0`` runs before and after (schematic) the detector's CPU fell from 81 to 67 s at tt and
+   45%, from 75 to 70 s at ss and 42% and from 106 to 59 s at ff and 58%, with the applied codes, the even-odd and
+   the detector's figures the same but for the ripple at ff, 0.7 uV larger.
 
 Pauses that moved the detector's figures
    ``stop when time > t`` sets a breakpoint at t, after which the steps start small again, so a paused filter step

@@ -289,9 +289,9 @@ def test_session():
         corrector.sessions.clear()
 
 
-for test in (test_session, test_clear_remainder, test_known_duty, test_cycle_count, test_stuck, test_garbled, test_largest_step,
-             test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement, test_worst_complement,
-             test_irregular, test_stimulus):
+for test in (test_session, test_clear_remainder, test_known_duty, test_cycle_count, test_stuck, test_garbled,
+             test_largest_step, test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement,
+             test_worst_complement, test_irregular, test_stimulus):
     try:
         with contextlib.redirect_stderr(io.StringIO()):
             test()
