@@ -380,7 +380,8 @@ Corrector simulated where bias_ok never rises
    the CI run's minutes. The corrector's table is now the provisional line in that case, named as such like the
    detector's, and a ``signoff sim signoff/lane.toml model --corner ss_1v14_125c`` run with the fault planted took
    2.8 minutes (edges 49 s, the start-up to the time-out 115 s), against 3.8 to 5.7 minutes a run in that CI run.
-   In the next CI run the fault's model runs took 1.7 to 2.3 minutes and the fault phase 4 minutes.
+   In the two CI runs that followed the fault's model runs took 1.7 to 2.6 minutes and the fault phase 4.1 to 4.3
+   minutes.
 
 Corrector session codes far from 50%
    The session held every code until it settled, though for the search only the side of 50% matters at most codes.

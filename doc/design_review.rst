@@ -97,8 +97,8 @@ stands in signoff/pending.
      - Simulating the path to the pad at every code pushes the duty bench alone past 30 minutes of CI.
      - Blocking
      - One libngspice circuit in which the Verilated search asks for about 16 codes and one transient checks the pad.
-     - CI's recorded run time (README). A duty run takes 5 to 9 minutes in CI, of which the pad's check, a replay
-       of main and post into the driver and the line, takes 35 to 62 CPU s.
+     - CI's recorded run time (README). A duty run took 7.3 to 12.6 minutes in the last CI run, of which the pad's
+       check, a replay of main and post into the driver and the line, took 45 to 98 CPU s.
    * - 12
      - Printing every one-sided figure as a magnitude turns a closed far-end eye of -50 mV into 50 mV, which passes
        the 40 mV row, and no setup or hold slack can ever fail.

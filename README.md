@@ -88,30 +88,31 @@ the blocks' runs at crossed corners. Four of them still fail: the driver at ss_1
 never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
 to 58% at ff_1v14_125c.
 
-The CI run took 52 minutes on this machine's 8 cores, against the 30 minutes aimed at. The sign-off's bench runs
-took 47 minutes (about 346 CPU minutes, bounded by each single-threaded run's elapsed minutes), its three planted
-faults 4 minutes after them, and the build and `make test` the rest. The machine ran near the speed of the run
-recorded before, whose CI took 69 minutes: the nearend bench, whose code changed only in its start-up's step limit,
-took 2.6 to 3.4 minutes a run against 2.9 to 4.0 then, and 1.4 to 2.0 in the fastest run recorded.
+The CI run on a clean clone of commit 88e5a32 took 52 minutes on this machine's 8 cores, against the 30 minutes
+aimed at. The sign-off's bench runs took 47 minutes (about 342 CPU minutes, bounded by each single-threaded run's
+elapsed minutes), its three planted faults 4 minutes after them, and the build and `make test` the rest. The machine
+ran near the speed of the run recorded before, whose CI took 69 minutes: the nearend bench, whose code changed only
+in its start-up's step limit, took 2.8 to 3.5 minutes a run against 2.9 to 4.0 then, and 1.4 to 2.0 in the fastest
+run recorded.
 
 Since that run the benches take fewer minutes for the same figures (doc/design_notes.rst): the corrector's session
 ends a code far from 50% once its response is in its tail, the model bench no longer simulates the corrector where
 bias_ok never rises (the replica fault), the duty bench's offset ramps and filter steps end once their figures are
 held, and the serialiser sends 18 bytes instead of 20 with KLU, which compares 133 or more bits where it compared
 149. Every figure of the two results tables is the same as in that run. The duty bench's 19 runs are still about
-half of the CPU time (167 CPU minutes; in `signoff sim` runs of the duty bench at tt, ss and ff its clock path took
-3.5 to 4.5 CPU s for each 800 ps period). The lane's 24 minutes a run bound the sign-off from below, and the model
-bench's three runs, which the sign-off starts last, after the nearend bench's mismatch samples, end 5 minutes after
-every other run. The minutes of each run in this CI run are below, as the elapsed time of each single-threaded run,
-which bounds its CPU time.
+half of the CPU time (169 CPU minutes; in `signoff sim` runs of the duty bench at tt, ss and ff its clock path took
+3.5 to 4.5 CPU s for each 800 ps period). The lane's 22 to 24 minutes a run bound the sign-off from below, and the
+model bench's three runs, which the sign-off starts last, after the nearend bench's mismatch samples, end 5 minutes
+after every other run. The minutes of each run in this CI run are below, as the elapsed time of each single-threaded
+run, which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 23.4 to 24.4 |
-| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (1.7 to 2.3) | 12.0 to 13.1 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 7.4 to 11.5 |
-| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (2.5) | 2.6 to 3.4 |
-| serialiser | 3 corners at 3 clock duties | 2.7 to 3.7 |
+| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 21.7 to 23.7 |
+| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (1.7 to 2.6) | 11.4 to 12.3 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 7.3 to 12.6 |
+| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (2.8) | 2.8 to 3.5 |
+| serialiser | 3 corners at 3 clock duties | 2.3 to 3.1 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
