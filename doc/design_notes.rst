@@ -540,8 +540,19 @@ Slow clock replay
 
 Time step of the clock path
    At a 100 ps maximum step, ckp's high time came out up to 18 ps off and moved by 15 ps from period to period, all
-   numerical. A 10 ps step holds it within 0.3 ps. The offset ramps use trapezoidal integration at 0.1 ns, because a
+   numerical. The clock path runs at a 10 ps step. The offset ramps use trapezoidal integration at 0.1 ns, because a
    0.2 ns step moved the flip by 0.2 mV and gear integration by 1.1 mV.
+
+Error of the 10 ps step
+   The 10 ps step was first said to hold ckp's high time within 0.3 ps, but in a 20 ns run of the clock path's
+   circuit at tt, 45% input and code 128 (schematic, not repeated by a bench) the high time of periods 9 to 21 was
+   1.47 ps shorter than at 5 ps. The whole bench was then run with the clock path at 5 ps (``signoff sim
+   signoff/lane.toml duty --corner CORNER --at duty=D --samples 0``, schematic): the applied codes went from 161, 201
+   and 22 to 160, 200 and 24 at tt and 45%, ss and 42% and ff and 58%, and the even-odd from 0.86, 0.89 and 1.12 ps
+   to 0.08, 1.75 and 0.51 ps, for 29 to 42% more CPU. At 2.5 ps, tt and 45% gave code 160 again and 0.03 ps, and the
+   duties of the codes searched lay within 0.02% of those at 5 ps at tt and ss, against up to 0.14% at 10 ps (the run
+   at ss passed the bench's 20 minutes before its even-odd). The bench keeps 10 ps, whose even-odd lies within 0.9 ps
+   of the 5 ps figure, a tenth of the 10 ps limit, and README gives the error beside the figures.
 
 Offset ramp stopped at a strobe
    A slow offset ramp whose flip lands on a strobe leaves the latch resolving a near-zero input, and ngspice stopped
@@ -634,3 +645,43 @@ libngspice
    The shared library reads no .spiceinit, so the run's own is sent line by line. setcirc counts from the circuit
    loaded last, and a paused transient is lost once another circuit is loaded, so the detector's characterisation
    runs in forked copies of the session.
+
+Sign-off time
+-------------
+
+Where a bench's CPU goes
+   A 20 ns transient of the duty bench's clock-path circuit (809 PSP transistors and 8 rppd resistors) at tt, 45%
+   input and code 128 took 75 CPU s: 2333 time points, 9090 Newton iterations. In a 5 ns run 92% of the analysis time
+   went in loading the devices, about 10 us for each transistor in each iteration. perf on a 3 ns run of the same
+   circuit put 57% of the samples in the kit's PSP 103 model and 15% in the maths library that it calls, and 17% in
+   ngspice itself. The solver's options change little, because each point takes about 3.9 iterations whatever they
+   are: gear integration took 9484 iterations, vntol of 1e-5 with abstol of 1e-10 took 9056, and reltol of 2e-3 took
+   8803. A 20 ps largest step took 18% less CPU but moved ckp's high time by 1.9 ps against the 10 ps step, and trtol
+   of 1 took 60% more CPU. Eight such runs side by side took 86 to 96 CPU s each, against 77 s alone. A bench
+   therefore costs its transistors times the periods that it simulates, and only fewer of either cuts it (schematic,
+   short transients outside the benches, not repeated by a bench).
+
+Transistors of the clock path
+   Of the duty path's 809 transistors the corrector holds 476: 208 in its eight code flip-flops and 192 in its delay
+   chain. Replacing each flip-flop by two inverters, 160 transistors fewer, took only a tenth off the 20 ns run
+   above (68 against 77 CPU s).
+
+Periods that a code takes
+   In the duty bench's search a code takes 4 to 13 periods, 8 to 13 where it lies near 50%. The register loads a
+   new code a period after it changes, the edges already in the chain carry the old current for most of another
+   period, and vbnv then settles with its own time constant. Driven with a small-signal current at tt and code 128
+   (schematic, clock held low, not repeated by a bench), vbnv shows 950 ohm and a pole at 204 MHz, so 820 fF and
+   0.78 ns. No one part of that capacitance dominates: the pole rose to 285 MHz with the base current sources at half
+   their width and length, to 260 MHz without the switch dummies, to 253 MHz without the switches and to 299 MHz with
+   one unit in each stage's current source instead of eight. Two periods within 0.25 mV, 0.05% of the largest steps,
+   then come about six time constants later.
+
+What 30 minutes of CI would take
+   The bench runs of the CI run on commit 88e5a32 took about 342 CPU minutes, 47 minutes on the 8 cores, where a CI
+   of 30 minutes leaves about 200. The duty bench's 19 runs took 169 of them, its clock path about three quarters of
+   each run, and the corrector's session about half of the block simulations of each model and lane run. The cuts
+   left on the benches' side that were weighed each come to a few percent of a run: changing a code just before the
+   register loads it instead of just after would save about half a period a code, and a lighter register a tenth of
+   each period. Searching on the corrector alone with its loads as capacitors would save about a sixth of a duty run
+   by estimate, but would no longer search on the circuit that the even-odd is read from. A corrector with fewer
+   transistors that settles in a few periods would shorten the duty, model and lane benches together.

@@ -73,14 +73,17 @@ the logic's midpoint (logic_bench), a segment select with the post-cursor's pola
 and the replica's window comparator with its inputs swapped, so that bias_ok never rises and the model's training
 ends in the bias time-out (model_training).
 
-The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn
-yet, so these rows are met on the schematic only. The duty bench measures the even-odd at the near-end pad as the
-mean of a 1010 and a 0101 stream: after the loop has applied its code, main and post from the clock path's circuit
-are replayed into the driver, the 14 dB line and the far end. The path from the main 2:1 output to the pad moves
-it by -0.97 to 0.07 ps at the three corners. The model bench simulates the same path from ckp at exactly 50%
-(-0.16, 0.12 and -0.09 ps) and adds it to the corrector's even-odd. The corrector bench (`make corrector`,
-doc/corrector.rst) gives a span of 40 to 60% at every corner and a largest step of 2.12 ps at tt, 2.32 ps at ss
-and 1.81 ps at ff, monotonic, and ckn within 0.85 ps of the complement of ckp.
+The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn yet,
+so these rows are met on the schematic only. The duty bench measures the even-odd at the near-end pad as the mean of
+a 1010 and a 0101 stream: after the loop has applied its code, main and post from the clock path's circuit are
+replayed into the driver, the 14 dB line and the far end. The path from the main 2:1 output to the pad moves it by
+-0.97 to 0.07 ps at the three corners. The model bench simulates the same path from ckp at exactly 50% (-0.16, 0.12
+and -0.09 ps) and adds it to the corrector's even-odd. The duty bench's clock path runs at a 10 ps largest time step,
+which puts up to about 0.9 ps of numerical error into its even-odd: with the clock path at 5 ps, the even-odd at tt
+and 45%, ss and 42% and ff and 58% read 0.08, 1.75 and 0.51 ps (`signoff sim` of the duty bench at each, schematic,
+doc/design_notes.rst). The corrector bench (`make corrector`, doc/corrector.rst) gives a span of 40 to 60% at every
+corner and a largest step of 2.12 ps at tt, 2.32 ps at ss and 1.81 ps at ff, monotonic, and ckn within 0.85 ps of the
+complement of ckp.
 
 signoff/pending lists every unmet row and unbuilt part. It also lists a bias_ok that rises, falls 126 ns later and
 rises again in one mismatch sample at ss, found outside CI, whose samples are at tt. doc/crossed_corners.rst records
