@@ -679,9 +679,13 @@ Periods that a code takes
 What 30 minutes of CI would take
    The bench runs of the CI run on commit 88e5a32 took about 342 CPU minutes, 47 minutes on the 8 cores, where a CI
    of 30 minutes leaves about 200. The duty bench's 19 runs took 169 of them, its clock path about three quarters of
-   each run, and the corrector's session about half of the block simulations of each model and lane run. The cuts
-   left on the benches' side that were weighed each come to a few percent of a run: changing a code just before the
-   register loads it instead of just after would save about half a period a code, and a lighter register a tenth of
-   each period. Searching on the corrector alone with its loads as capacitors would save about a sixth of a duty run
-   by estimate, but would no longer search on the circuit that the even-odd is read from. A corrector with fewer
-   transistors that settles in a few periods would shorten the duty, model and lane benches together.
+   each run. In ``signoff sim signoff/lane.toml model --corner tt_1v20_25c`` (schematic, beside a lane run) the model
+   bench's 914 s, elapsed and within 2% of its CPU time, went 425 to the corrector's session (nine codes, 85 periods
+   at a 6 ps step), 117 to the PRBS fit, 112 to the edges through both lines, 101 to the path after the 2:1, 98 to
+   the detector's filter steps and ramps and 53 to the start-up. In the lane run beside it at the same corner its own
+   block simulations took 14.3 minutes and the transistor lane 11.6. The cuts left on the benches' side that were
+   weighed each come to a few percent of a run: changing a code just before the register loads it instead of just
+   after would save about half a period a code, and a lighter register a tenth of each period. Searching on the
+   corrector alone with its loads as capacitors would save about a sixth of a duty run by estimate, but would no
+   longer search on the circuit that the even-odd is read from. A corrector with fewer transistors that settles in a
+   few periods would shorten the duty, model and lane benches together.
