@@ -91,38 +91,38 @@ the blocks' runs at crossed corners. Four of them still fail: the driver at ss_1
 never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
 to 58% at ff_1v14_125c.
 
-The CI run on a clean clone of commit 88e5a32 took 52 minutes on this machine's 8 cores, against the 30 minutes
-aimed at. The sign-off's bench runs took 47 minutes (about 342 CPU minutes, bounded by each single-threaded run's
-elapsed minutes), its three planted faults 4 minutes after them, and the build and `make test` the rest. The machine
-ran near the speed of the run recorded before, whose CI took 69 minutes: the nearend bench, whose code changed only
-in its start-up's step limit, took 2.8 to 3.5 minutes a run against 2.9 to 4.0 then, and 1.4 to 2.0 in the fastest
-run recorded.
+The CI run on a clean clone of commit ed39eb8 took 61 minutes on this machine's 8 cores, against the 30 minutes aimed
+at. The sign-off's bench runs took 54 minutes (about 401 CPU minutes, bounded by each single-threaded run's elapsed
+minutes), its three planted faults 5 minutes after them, and the build and `make test` the rest. The benches and
+blocks are those of the run before, on commit 88e5a32, which took 52 minutes, and every figure of the two results
+tables is the same in both. The machine ran slower: the lane took 27.8 to 29.0 minutes a run against 21.7 to 23.7
+then, the nearend bench 2.9 to 3.7 against 2.8 to 3.5 and the serialiser 2.9 to 3.8 against 2.3 to 3.1.
 
-Since that run the benches take fewer minutes for the same figures (doc/design_notes.rst): the corrector's session
-ends a code far from 50% once its response is in its tail, the model bench no longer simulates the corrector where
-bias_ok never rises (the replica fault), the duty bench's offset ramps and filter steps end once their figures are
-held, and the serialiser sends 18 bytes instead of 20 with KLU, which compares 133 or more bits where it compared
-149. Every figure of the two results tables is the same as in that run. The duty bench's 19 runs are still about
-half of the CPU time (169 CPU minutes; in `signoff sim` runs of the duty bench at tt, ss and ff its clock path took
-3.5 to 4.5 CPU s for each 800 ps period). The lane's 22 to 24 minutes a run bound the sign-off from below, and the
-model bench's three runs, which the sign-off starts last, after the nearend bench's mismatch samples, end 5 minutes
-after every other run. The minutes of each run in this CI run are below, as the elapsed time of each single-threaded
-run, which bounds its CPU time.
+doc/design_notes.rst (Sign-off time) traces where the CPU goes. In a profile of the duty bench's clock path the kit's
+PSP 103 model and the maths library that it calls took about three quarters of the time, and no solver option changed
+the 3.9 Newton iterations a time point, so a bench costs its transistors times the periods that it simulates. The
+duty bench's 19 runs took 199 of the 401 CPU minutes, and the corrector's session about half of each model and lane
+run's block simulations; the duty, lane and model benches hold four fifths of the CPU time between them. The cuts
+left on the benches' side come to a few percent of a run each. A corrector with fewer transistors that settles in a
+few periods, where this one takes 8 to 13 periods a code near 50%, would shorten all three. The lane's 28 to 29
+minutes a run bound the sign-off from below, and the model bench's three runs, which the sign-off starts last, after
+the nearend bench's mismatch samples, end 5 minutes after every other run. The minutes of each run in this CI run are
+below, as the elapsed time of each single-threaded run, which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 21.7 to 23.7 |
-| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (1.7 to 2.6) | 11.4 to 12.3 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 7.3 to 12.6 |
-| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (2.8) | 2.8 to 3.5 |
-| serialiser | 3 corners at 3 clock duties | 2.3 to 3.1 |
+| lane (block simulations and training without the 18 dB line, then the transistor lane) | 3 corners | 27.8 to 29.0 |
+| model (block simulations, training and the 1e-12 estimate) | 3 corners, and 3 more for the replica fault (2.5 to 2.6) | 13.7 to 14.9 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 8.4 to 12.8 |
+| nearend | 3 corners, 10 mismatch samples, and the segment-select fault (3.3) | 2.9 to 3.7 |
+| serialiser | 3 corners at 3 clock duties | 2.9 to 3.8 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
 ## Commands
 
 Run the lane at the typical corner (the model's training, then the transistor lane) and print its figures,
-about 24 CPU minutes:
+about 24 to 27 CPU minutes:
 
     make lane
 
