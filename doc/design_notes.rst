@@ -663,26 +663,27 @@ Where a bench's CPU goes
 
 Transistors of the clock path
    Of the duty path's 809 transistors the corrector holds 476: 208 in its eight code flip-flops and 192 in its delay
-   chain. Replacing each flip-flop by two inverters, 160 transistors fewer, took only a tenth off the 20 ns run
-   above (68 against 77 CPU s).
+   chain. Replacing each flip-flop by two inverters, 160 transistors fewer, took only a tenth off the 20 ns run above
+   (68 against 77 CPU s; schematic, not repeated by a bench).
 
 Periods that a code takes
-   In the duty bench's search a code takes 4 to 13 periods, 8 to 13 where it lies near 50%. The register loads a
-   new code a period after it changes, the edges already in the chain carry the old current for most of another
-   period, and vbnv then settles with its own time constant. Driven with a small-signal current at tt and code 128
-   (schematic, clock held low, not repeated by a bench), vbnv shows 950 ohm and a pole at 204 MHz, so 820 fF and
-   0.78 ns. No one part of that capacitance dominates: the pole rose to 285 MHz with the base current sources at half
-   their width and length, to 260 MHz without the switch dummies, to 253 MHz without the switches and to 299 MHz with
-   one unit in each stage's current source instead of eight. Two periods within 0.25 mV, 0.05% of the largest steps,
-   then come about six time constants later.
+   In the duty bench's search, in the ``signoff sim`` runs at 5 and 10 ps above (schematic), a code takes 4 to 13
+   periods, 8 to 13 where it lies near 50%. The register loads a new code a period after it changes, the mean of ckp
+   less ckn first moves two to three periods after the change, and it then settles with vbnv's time constant. Driven
+   with a small-signal current at tt and code 128 (schematic, clock held low, not repeated by a bench), vbnv shows
+   950 ohm and a pole at 204 MHz, so 820 fF and 0.78 ns. No one part of that capacitance dominates: the pole rose to
+   285 MHz with the base current sources at half their width and length, to 260 MHz without the switch dummies, to
+   253 MHz without the switches and to 299 MHz with one unit in each stage's current source instead of eight. Two
+   periods within 0.25 mV, 0.05% of the largest steps, then come about six time constants later.
 
 What 30 minutes of CI would take
    The bench runs of the CI run on commit 88e5a32 took about 342 CPU minutes, 47 minutes on the 8 cores, where a CI
-   of 30 minutes leaves about 200. The duty bench's 19 runs took 169 of them, its clock path about three quarters of
-   each run. In ``signoff sim signoff/lane.toml model --corner tt_1v20_25c`` (schematic, beside a lane run) the model
-   bench's 914 s, elapsed and within 2% of its CPU time, went 425 to the corrector's session (nine codes, 85 periods
-   at a 6 ps step), 117 to the PRBS fit, 112 to the edges through both lines, 101 to the path after the 2:1, 98 to
-   the detector's filter steps and ramps and 53 to the start-up. In the lane run beside it at the same corner its own
+   of 30 minutes leaves about 200. The duty bench's 19 runs took 169 of them, and its clock path about three quarters
+   of each of the ``signoff sim`` runs at 10 ps above. In ``signoff sim signoff/lane.toml model --corner
+   tt_1v20_25c`` (schematic, beside a lane run) the model bench's 914 s, elapsed and within 2% of its CPU time, went
+   425 to the corrector's session (nine codes, 85 periods at a 6 ps step), 117 to the PRBS fit, 112 to the edges
+   through both lines, 101 to the path after the 2:1, 98 to the detector's filter steps and ramps and 53 to the
+   start-up. In ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` beside it (schematic) the lane's own
    block simulations took 14.3 minutes and the transistor lane 11.6. The cuts left on the benches' side that were
    weighed each come to a few percent of a run: changing a code just before the register loads it instead of just
    after would save about half a period a code, and a lighter register a tenth of each period. Searching on the

@@ -98,16 +98,17 @@ blocks are those of the run before, on commit 88e5a32, which took 52 minutes, an
 tables is the same in both. The machine ran slower: the lane took 27.8 to 29.0 minutes a run against 21.7 to 23.7
 then, the nearend bench 2.9 to 3.7 against 2.8 to 3.5 and the serialiser 2.9 to 3.8 against 2.3 to 3.1.
 
-doc/design_notes.rst (Sign-off time) traces where the CPU goes. In a profile of the duty bench's clock path the kit's
-PSP 103 model and the maths library that it calls took about three quarters of the time, and no solver option changed
-the 3.9 Newton iterations a time point, so a bench costs its transistors times the periods that it simulates. The
-duty bench's 19 runs took 199 of the 401 CPU minutes, and the corrector's session about half of each model and lane
-run's block simulations; the duty, lane and model benches hold four fifths of the CPU time between them. The cuts
-left on the benches' side come to a few percent of a run each. A corrector with fewer transistors that settles in a
-few periods, where this one takes 8 to 13 periods a code near 50%, would shorten all three. The lane's 28 to 29
-minutes a run bound the sign-off from below, and the model bench's three runs, which the sign-off starts last, after
-the nearend bench's mismatch samples, end 5 minutes after every other run. The minutes of each run in this CI run are
-below, as the elapsed time of each single-threaded run, which bounds its CPU time.
+doc/design_notes.rst (Sign-off time) traces where the CPU goes. In a profile of the duty bench's clock path (short
+transients outside the benches, schematic, not repeated by a bench) the kit's PSP 103 model and the maths library
+that it calls took about three quarters of the time, and no solver option changed the 3.9 Newton iterations a time
+point, so a bench costs its transistors times the periods that it simulates. The duty bench's 19 runs took 199 of the
+401 CPU minutes, and the corrector's session about half of each model and lane run's block simulations; the duty,
+lane and model benches hold four fifths of the CPU time between them. The cuts left on the benches' side come to a
+few percent of a run each. A corrector with fewer transistors that settles in a few periods, where this one takes 8
+to 13 periods a code near 50%, would shorten all three. The lane's 28 to 29 minutes a run bound the sign-off from
+below, and the model bench's three runs, which the sign-off starts last, after the nearend bench's mismatch samples,
+end 5 minutes after every other run. The minutes of each run in this CI run are below, as the elapsed time of each
+single-threaded run, which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
