@@ -100,6 +100,38 @@ def falling_edges(rows, level):
     return crossings(rows, level, False)
 
 
+def unit_interval_errors(rows, ui, origin, start, stop):
+    """Even less odd and high less low unit interval of an NRZ waveform, from its zero crossings between start and
+    stop, in seconds.
+
+    Each crossing's departure from a grid of ui, phased to the crossings' own mean, is fitted as a constant plus one
+    term for the boundary's parity and one for its direction, so a pattern that pairs a parity with a direction more
+    often than the other does not mix the two. A UI is even when it starts an even number of UIs after origin. Both
+    figures are what a 1010 stream and its other polarity would show on average."""
+    times, directions = [], []
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if start <= t0 and t1 <= stop and (v0 < 0 <= v1 or v0 > 0 >= v1):
+            times.append(t0 + (t1 - t0) * -v0 / (v1 - v0))
+            directions.append(1 if v1 > v0 else -1)
+    if len(times) < 8:
+        fail(f"only {len(times)} zero crossings lie between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    cycles = numpy.array(times) - origin
+    phase = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * cycles / ui))) / (2 * numpy.pi)
+    boundary = numpy.round(cycles / ui - phase)
+    departure = cycles - (boundary + phase) * ui
+    if numpy.max(numpy.abs(departure)) > ui / 4:
+        fail(f"a zero crossing lies {numpy.max(numpy.abs(departure)) * 1e12:.1f} ps off the unit interval grid")
+    odd = numpy.where(boundary % 2 == 1, 1.0, -1.0)
+    falling = -numpy.array(directions, dtype=float)
+    if abs(numpy.sum(odd)) == len(odd) or abs(numpy.sum(falling)) == len(falling):
+        fail("the zero crossings do not hold both parities and both directions")
+    (_, parity, direction), *_ = numpy.linalg.lstsq(numpy.vstack([numpy.ones_like(odd), odd, falling]).T, departure,
+                                                    rcond=None)
+
+    # an even UI runs from an even boundary to the next, odd one
+    return {"even_odd": 4 * float(parity), "high_low": 4 * float(direction), "crossings": len(times)}
+
+
 def prbs7(count, state=0x7F):
     """x^7 + x^6 + 1, the new bit shifted in at the bottom, first bit first."""
     bits = []

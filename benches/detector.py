@@ -43,7 +43,7 @@ LEVELS = ["ip/clocking.sp"]
 
 # clock path loads as in the lane: both 2:1 stages, the divider inside clocking, the detector and wires
 CLOCK_PATH = [
-    "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd 0 clocking",
+    "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vdd vdd 0 clocking",
     "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
     "xmain even odd ckp ckn main main_odd vdd 0 latch_mux drive=3",
     "xpost main_odd even ckp ckn post post_unused vdd 0 latch_mux drive=3",

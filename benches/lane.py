@@ -9,7 +9,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import ROOT, columns, fail, falling_edges, includes, prbs7, rising_edges, simulate, solution  # noqa: E402
+from common import (ROOT, columns, fail, falling_edges, includes, prbs7, rising_edges, simulate, solution,  # noqa: E402
+                    table, unit_interval_errors)
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -36,10 +37,16 @@ MEASURE_BYTES = math.ceil((SKIP_BITS + COMPARED_BITS + 1) / 8)
 LATENCY_MARGIN = 38 * UI
 ENERGY_SETTLE = 10e-9
 
+# the pad's crossings are timed once the serialiser's first bits, launched low, have gone by
+PAD_SKIP_BITS = 16
+
 # The step is bound by the clock path's timing, not by the truncation error. Against a 2 ps run the crossings of ckp
 # and ckn move by 3.2 to 4.3 ps at a 10 ps step, 4.9 to 9.0 ps at 15 ps and 8 to 19 ps at 20 ps. At 15 ps the
 # far-end eye at tt is within 0.2 mV and 0.005 UI of the 10 ps run, for a fifth less CPU.
 TRANSIENT = "10p {stop:.4e} 0 15p"
+
+# each block group of the lane on its own supply, for the energy by block
+BLOCK_SUPPLIES = ["input", "corrector", "divider", "select", "bridge", "replica", "detector"]
 
 LOGIC_BYTES = ROOT / "build/logic/logic_bytes"
 MODEL = ROOT / "benches/model.py"
@@ -47,6 +54,7 @@ LEVELS = ["ip/clocking.sp", "ip/serialiser.sp", "ip/driver.sp", "ip/lane.sp", "c
 CODE_PINS = " ".join(f"code{bit}_pin" for bit in range(7, -1, -1))
 SELECT_PINS = " ".join(f"sel{bit}_pin" for bit in range(5))
 BYTE_PINS = " ".join(f"b{bit}" for bit in range(8))
+LANE_SUPPLIES = " ".join(f"vdd_{name}" for name in BLOCK_SUPPLIES)
 FAR_END = [
     "xline padp padn farp farn line_14db",
     "xfarp farp farp_core vdd_far 0 pad",
@@ -57,8 +65,8 @@ FAR_END = [
 
 def supplies(vdd):
     return [
-        "* supplies: the lane, the logic's buffers, the far end",
-        f"vlane vdd 0 {vdd}",
+        "* supplies: the lane's blocks, the logic's buffers, the far end",
+        *[f"v{name} vdd_{name} 0 {vdd}" for name in BLOCK_SUPPLIES],
         f"vlogic vdd_logic 0 {vdd}",
         f"vfar vdd_far 0 {vdd}",
     ]
@@ -77,6 +85,12 @@ def clock_sources(vdd, dcc_code):
         "xreset rst reset_source vdd_logic 0 sg13g2_buf_1",
         *[f"vcode{bit} code{bit}_pin 0 {vdd * ((dcc_code >> bit) & 1):g}" for bit in range(8)],
         "xlogicclock c312p 0 cparasitic c=24f $ the clock pins of the logic's eight launch flip-flops",
+        "",
+        "* detector idle after calibration, its output into a logic input",
+        "vidle idle_source 0 0",
+        "xswap swap idle_source vdd_logic 0 sg13g2_buf_1",
+        "xstrobe strobe idle_source vdd_logic 0 sg13g2_buf_1",
+        "xdetectorload det_logic det_out vdd_logic 0 sg13g2_buf_1",
     ]
 
 
@@ -164,16 +178,20 @@ def clock_deck(corner, vdd, dcc_code):
     return "\n".join([
         f"* clock path at {corner}",
         *includes(["ip/clocking.sp", "ip/serialiser.sp"], stdcells=True),
-        f".subckt lane_clock ck_pad rst {BYTE_PINS} {CODE_PINS.replace('_pin', '')} c312p vdd vss",
-        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vss clocking",
-        f"xserialiser {BYTE_PINS} ckp ckn c625p c625n c312p c312n main post vdd vss serialiser",
+        f".subckt lane_clock ck_pad rst {BYTE_PINS} {CODE_PINS.replace('_pin', '')} swap strobe det_out c312p",
+        "+ vdd_input vdd_corrector vdd_divider vdd_detector vss",
+        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n",
+        "+ vdd_input vdd_corrector vdd_divider vss clocking",
+        "xdetector ckp ckn swap strobe det_out vdd_detector vss duty_detector",
+        f"xserialiser {BYTE_PINS} ckp ckn c625p c625n c312p c312n main post vdd_divider vss serialiser",
         "xmain main vss cparasitic c=25f $ the five selects and their feed",
         "xpost post vss cparasitic c=25f",
         ".ends lane_clock",
         *supplies(vdd),
         *clock_sources(vdd, dcc_code),
         *data_sources([], 0.0, vdd),
-        f"xlane ck_pad rst {BYTE_PINS} {CODE_PINS} c312p vdd 0 lane_clock",
+        f"xlane ck_pad rst {BYTE_PINS} {CODE_PINS} swap strobe det_out c312p",
+        "+ vdd_input vdd_corrector vdd_divider vdd_detector 0 lane_clock",
         "",
         "* Gmin stepping fails here at tt and leaves held latches high at ss and ff. Source stepping alone converges",
         "* in about 200 iterations at every corner with every latch low.",
@@ -193,14 +211,14 @@ def driver_path(run, corner, vdd, ffe_code, main, post):
     simulate(run, "driver_settled", "\n".join([
         f"* driver and line at {corner}",
         *includes(["ip/driver.sp", "channel/line_14db.sp"], stdcells=True),
-        f".subckt lane_driver en {SELECT_PINS.replace('_pin', '')} padp padn bias_ok vdd vss",
+        f".subckt lane_driver en {SELECT_PINS.replace('_pin', '')} padp padn bias_ok vdd_select vdd_bridge vdd_replica vss",
         f"vmain main vss {main:.6g}",
         f"vpost post vss {post:.6g}",
-        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vss driver",
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd_select vdd_bridge vdd_replica vss driver",
         ".ends lane_driver",
         *supplies(vdd),
         *select_sources(vdd, ffe_code),
-        f"xlane en {SELECT_PINS} padp padn bias_ok vdd 0 lane_driver",
+        f"xlane en {SELECT_PINS} padp padn bias_ok vdd_select vdd_bridge vdd_replica 0 lane_driver",
         *FAR_END,
         ".control",
         "op",
@@ -230,7 +248,8 @@ def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start):
         "* bytes launched on c312p as the logic would",
         *data_sources(bytes_sent, first_edge, vdd),
         "",
-        f"xlane ck_pad rst en {BYTE_PINS} {CODE_PINS} {SELECT_PINS} padp padn bias_ok c312p vdd 0 lane",
+        f"xlane ck_pad rst en {BYTE_PINS} {CODE_PINS} {SELECT_PINS} swap strobe padp padn bias_ok det_out c312p",
+        f"+ {LANE_SUPPLIES} 0 lane",
         "",
         "* line, far-end pads and termination",
         *FAR_END,
@@ -240,12 +259,14 @@ def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start):
         "* end sat 36 mV off its operating point for the line's delay, which moved the compared samples by 1 to 2 mV",
         *[f".nodeset v({node})={value:.10g}" for node, value in start.items()],
         "",
-        ".save v(farp_core) v(farn_core) vlane#branch v(c312p) v(bias_ok)",
+        ".save v(farp_core) v(farn_core) v(padp) v(padn) v(c312p) v(bias_ok) "
+        + " ".join(f"v{name}#branch" for name in BLOCK_SUPPLIES),
         f".tran {TRANSIENT.format(stop=stop)}",
         ".control",
         "run",
         "wrdata far.txt v(farp_core)-v(farn_core)",
-        "wrdata supply.txt i(vlane)",
+        "wrdata pad.txt v(padp)-v(padn)",
+        "wrdata supply.txt " + " ".join(f"i(v{name})" for name in BLOCK_SUPPLIES),
         "wrdata launch.txt v(c312p)",
         "wrdata bias.txt v(bias_ok)",
         "rusage all",
@@ -288,7 +309,7 @@ def load_model():
     specification = importlib.util.spec_from_file_location("model_bench", MODEL)
     model = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(model)
-    for name in ("train", "predict"):
+    for name in ("train", "report", "predict"):
         if not callable(getattr(model, name, None)):
             fail(f"{MODEL} has no function {name}")
     return model
@@ -296,19 +317,41 @@ def load_model():
 
 def lane_inputs(run, corner, vdd, count, model):
     """The de-emphasis and corrector codes and the bytes the lane runs with: the model's trained codes and the
-    logic's bytes where the model is asked for, otherwise the fixed codes and the bench's own PRBS7."""
+    logic's bytes where the model is asked for, otherwise the fixed codes and the bench's own PRBS7. With the model,
+    also its training figures; None for the codes where its training ended in the bias time-out."""
     if model is None:
         bits = prbs7(8 * count)
-        return FFE_CODE, DCC_CODE, [bits[8 * index:8 * index + 8] for index in range(count)]
+        return FFE_CODE, DCC_CODE, [bits[8 * index:8 * index + 8] for index in range(count)], None
     bytes_sent = logic_bytes(count)
-    trained = model.train(run, corner, vdd, estimate=False)
+    trained = model.train(run, corner, vdd)
+    if not isinstance(trained, dict):
+        fail("the model's training gave no figures")
+    if trained.get("bias_timeout") == 1:
+        return None, None, bytes_sent, trained
     codes = []
     for name, top in (("ffe_code", 31), ("dcc_code", 255)):
-        code = trained.get(name) if isinstance(trained, dict) else None
+        code = trained.get(name)
         if not isinstance(code, int) or not 0 <= code <= top:
             fail(f"the model's training gave {name} = {code!r}")
         codes.append(code)
-    return codes[0], codes[1], bytes_sent
+    return codes[0], codes[1], bytes_sent, trained
+
+
+def pad_timing(run, vdd, first, stop):
+    """Even-odd and high less low unit interval at the near-end pad from the lane's own PRBS crossings, after the
+    first bits have left the serialiser."""
+    found = unit_interval_errors(columns(run / "pad.txt"), UI, first, first + PAD_SKIP_BITS * UI, stop)
+    return {"pad_even_odd_ps": abs(found["even_odd"]) * 1e12, "pad_even_odd_signed_ps": found["even_odd"] * 1e12,
+            "pad_pwd_ps": abs(found["high_low"]) * 1e12, "pad_pwd_signed_ps": found["high_low"] * 1e12,
+            "pad_crossings": found["crossings"]}
+
+
+def block_energies(rows, vdd, start, stop):
+    """Energy per bit of each block group's supply, in the order of BLOCK_SUPPLIES."""
+    if len(rows[0]) != len(BLOCK_SUPPLIES) + 1:
+        fail(f"the supply file holds {len(rows[0]) - 1} currents, not {len(BLOCK_SUPPLIES)}")
+    return {name: energy_per_bit([(row[0], row[1 + index]) for row in rows], vdd, start, stop)
+            for index, name in enumerate(BLOCK_SUPPLIES)}
 
 
 def main():
@@ -320,7 +363,14 @@ def main():
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     model = load_model() if arguments.model else None
     count = MEASURE_BYTES + math.ceil(LATENCY_MARGIN / WORD_PERIOD) + 1
-    ffe_code, dcc_code, bytes_sent = lane_inputs(run, corner, vdd, count, model)
+    ffe_code, dcc_code, bytes_sent, trained = lane_inputs(run, corner, vdd, count, model)
+    if trained is not None:
+        for line in model.report(run, corner, vdd):
+            print(line)
+    if ffe_code is None:
+        print("lane: not run, because the model's training ended in the bias time-out and the logic never starts "
+              "the link")
+        return
 
     # operating points of the blocks that converge alone, then the lane from them
     first_edge, clock_held = clock_path(run, corner, vdd, dcc_code)
@@ -358,10 +408,14 @@ def main():
         fail(f"lane_measure failed: {measure.stderr.strip()}")
     figures = dict(line.split(" = ") for line in measure.stdout.strip().split("\n"))
 
-    energy = energy_per_bit(columns(run / "supply.txt"), vdd, first_edge + ENERGY_SETTLE, stop)
+    energies = block_energies(table(run / "supply.txt", len(BLOCK_SUPPLIES)), vdd, first_edge + ENERGY_SETTLE, stop)
     for name in ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "latency_ui"):
         print(f"{name} = {figures[name]}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"energy_pj_per_bit = {sum(energies.values()) * 1e12:.4f}")
+    for name, energy in energies.items():
+        print(f"energy_{name}_pj_per_bit = {energy * 1e12:.4f}")
+    for name, value in pad_timing(run, vdd, edges[0], stop).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"ffe_code = {ffe_code}")
     print(f"dcc_code = {dcc_code}")
 

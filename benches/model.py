@@ -1,11 +1,9 @@
-"""Link model: the driver's edge responses, corrector, detector and start-up at the corner, then training on the
-Verilated logic and the 1e-12 estimate over the 18 dB line."""
+"""Link model for the lane bench: the driver's edge responses, corrector, detector and start-up at the corner,
+then training on the Verilated logic and the 1e-12 estimate over the 18 dB line."""
 
-import argparse
 import bisect
 import importlib
 import math
-import os
 import pathlib
 import re
 import resource
@@ -61,6 +59,9 @@ FIRST_WINDOW = 8.0e-9
 SWAP_TIME = 13.2e-9
 SECOND_WINDOW = 19.2e-9
 PATH_PERIODS = 6
+
+# the training's figures that the sign-off's rows read under these names
+ROW_FIGURES = ("training_failures", "eye_height_1e12_mv", "rj_ps", "noise_mv")
 
 # figures of the prediction, as the lane bench measures its own eye
 PREDICT_SKIP = 24
@@ -125,7 +126,7 @@ def driver_deck(corner, vdd, line, name, main_times, post_times, stop):
         "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
         *[f"vsel{bit} sel{bit} 0 {level:g}" for bit, level in enumerate(selects)],
         "",
-        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd 0 driver",
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
         f"xline padp padn farp farn {line}",
         "xfarp farp farp_core vdd_far 0 pad",
         "xfarn farn farn_core vdd_far 0 pad",
@@ -409,7 +410,7 @@ def path_parts(corner, vdd, line):
         f"vfar vdd_far 0 {vdd}",
         "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
         *[f"vsel{bit} sel{bit} 0 {level:g}" for bit, level in enumerate(selects)],
-        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd 0 driver",
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
         f"xline padp padn farp farn {line}",
         "xfarp farp farp_core vdd_far 0 pad",
         "xfarn farn farn_core vdd_far 0 pad",
@@ -572,6 +573,8 @@ def write_parameters(path, vdd, corrector, detector, delay, path_even_odd):
 
 def link(run, name, arguments):
     """Runs the link model; returns its figures and its other lines, and fails on any error or unread line."""
+    if not LINK.exists():
+        fail(f"{LINK} is not built")
     done = subprocess.run([str(LINK), *arguments], capture_output=True, text=True)
     (run / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
@@ -774,46 +777,37 @@ def predict(run, corner, vdd, bits, ffe_code, dcc_code, first, skip=PREDICT_SKIP
             "bit_errors": int(figures["bit_errors"]), "bits_compared": int(figures["bits_compared"])}
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--provisional", action="append", default=[], choices=("detector", "startup", "corrector"),
-                        help="use the provisional parameters of this block instead of its simulation")
-    arguments = parser.parse_args()
-    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    if not LINK.exists():
-        fail(f"{LINK} is not built")
-    train(run, corner, vdd, arguments.provisional)
-    found = made[(str(run), corner, vdd)]
-
-    print((run / "train.log").read_text().rstrip())
-    print(f"assumption: every bridge unit has the same far-end edge response, taken from code {PROBE_CODE} "
-          f"({MAIN_UNITS} units on main, {POST_UNITS} on the post-cursor) and scaled by the units on each tap")
-    print("assumption: rising and falling edges kept apart, each edge placed at main's own edge time, the post "
-          "copy of a bit at main's next edge; gain and offset under PRBS7 fitted from a driver run")
-    for note in found["notes"]:
-        print(note)
-    for name in found["provisional"]:
-        print(f"provisional: the {name.replace('_', ' ')} parameters are the model's own, not from a simulation")
-    print(f"provisional_parameters = {len(found['provisional'])}")
-    print(f"corrector_codes = {len(found['corrector'])}")
-    print(f"corrector_runs = {found['corrector_runs']}")
-    print(f"far_step_mv = {found['far_step_mv']:.3f}")
-    for name, value in found["activity"].items():
-        print(f"{name} = {value:.4f}")
+def report(run, corner, vdd):
+    """The model's lines for the lane bench's output: the training log, whose figures other than the rows' own
+    become train_NAME beside the lane's figures of the same name, then the assumptions, notes and the figures of the
+    block simulations."""
+    run = pathlib.Path(run)
+    found = parameters_made(run, corner, vdd)
+    lines = []
+    for line in (run / "train.log").read_text().rstrip().split("\n"):
+        name, equals, value = line.partition(" = ")
+        lines.append(line if not equals or name in ROW_FIGURES else f"train_{name} = {value}")
+    lines.append(f"assumption: every bridge unit has the same far-end edge response, taken from code {PROBE_CODE} "
+                 f"({MAIN_UNITS} units on main, {POST_UNITS} on the post-cursor) and scaled by the units on each tap")
+    lines.append("assumption: rising and falling edges kept apart, each edge placed at main's own edge time, the post "
+                 "copy of a bit at main's next edge; gain and offset under PRBS7 fitted from a driver run")
+    lines += found["notes"]
+    lines += [f"provisional: the {name.replace('_', ' ')} parameters are the model's own, not from a simulation"
+              for name in found["provisional"]]
+    lines.append(f"provisional_parameters = {len(found['provisional'])}")
+    lines.append(f"corrector_codes = {len(found['corrector'])}")
+    lines.append(f"corrector_runs = {found['corrector_runs']}")
+    lines.append(f"far_step_mv = {found['far_step_mv']:.3f}")
+    lines += [f"{name} = {value:.4f}" for name, value in found["activity"].items()]
     if found["far_step_18db_mv"] is None:
-        print("estimate: not made, because bias_ok never rises and the link never starts")
+        lines.append("estimate: not made, because bias_ok never rises and the link never starts")
     else:
-        print(f"far_step_18db_mv = {found['far_step_18db_mv']:.3f}")
-    print(f"path_even_odd_ps = {found['path_even_odd_s'] * 1e12:.3f}")
-    for name, value in found["path"].items():
-        print(f"{name} = {value:.3f}")
-    print(f"startup_us = {-1 if found['startup_s'] is None else found['startup_s'] * 1e6:.4f}")
-    for name in ("tau1_ns", "tau2_ns", "ripple_mv", "offset_mv_swap0", "offset_mv_swap1"):
-        print(f"detector_{name} = {found['detector'][name]:.4f}")
+        lines.append(f"far_step_18db_mv = {found['far_step_18db_mv']:.3f}")
+    lines.append(f"path_even_odd_ps = {found['path_even_odd_s'] * 1e12:.3f}")
+    lines += [f"{name} = {value:.3f}" for name, value in found["path"].items()]
+    lines.append(f"startup_us = {-1 if found['startup_s'] is None else found['startup_s'] * 1e6:.4f}")
+    lines += [f"detector_{name} = {found['detector'][name]:.4f}"
+              for name in ("tau1_ns", "tau2_ns", "ripple_mv", "offset_mv_swap0", "offset_mv_swap1")]
     used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"bench_cpu_s = {used:.1f}")
-
-
-if __name__ == "__main__":
-    main()
+    lines.append(f"model_cpu_s = {used:.1f}")
+    return lines

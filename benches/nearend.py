@@ -100,7 +100,7 @@ def deck(title, vdd, main, post, selects, enable, control, hints=()):
         "xenable en enable_source vdd_logic 0 sg13g2_buf_1",
         *[f"xselect{bit} sel{bit} select{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(5)],
         "",
-        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd 0 driver",
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
         "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
         "",
         "* line, far-end pads and termination",

@@ -142,8 +142,8 @@ def test_lane_bytes():
 # the model's codes and the logic's bytes are used only when asked for, and fail plainly when missing
 
 def test_lane_inputs(folder):
-    ffe, dcc, bytes_sent = lane.lane_inputs(folder, "tt", 1.2, 4, None)
-    check((ffe, dcc) == (lane.FFE_CODE, lane.DCC_CODE), "lane without the model: the fixed codes")
+    ffe, dcc, bytes_sent, trained = lane.lane_inputs(folder, "tt", 1.2, 4, None)
+    check((ffe, dcc, trained) == (lane.FFE_CODE, lane.DCC_CODE, None), "lane without the model: the fixed codes")
     check([bit for byte in bytes_sent for bit in byte] == lane.prbs7(32), "lane without the model: prbs7 bytes")
 
     saved = lane.MODEL, lane.LOGIC_BYTES
@@ -172,16 +172,78 @@ def test_lane_inputs(folder):
         lane.LOGIC_BYTES = script
         script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt $1 ]; do echo 01000000; i=$((i+1)); done\n")
         estimated = []
-        ffe, dcc, bytes_sent = lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12, "dcc_code": 131}))
+        ffe, dcc, bytes_sent, _ = lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12, "dcc_code": 131}))
         check((ffe, dcc, bytes_sent) == (12, 131, [[0, 1, 0, 0, 0, 0, 0, 0]] * 2),
               "lane with the model: its codes and the logic's bytes")
-        check(not estimated, "lane: the model trained without the 18 dB estimate")
+        check(estimated == ["tt"], "lane: the model trained with the 18 dB estimate, whose row reads the lane")
+        ffe, dcc, _, trained = lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"bias_timeout": 1, "ffe_code": 0,
+                                                                               "dcc_code": 128}))
+        check((ffe, dcc, trained["bias_timeout"]) == (None, None, 1),
+              "lane with a training that ends in the bias time-out: no codes, the figures kept")
         check_fails(lambda: lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 12})),
                     "lane with a model that gives no corrector code")
         check_fails(lambda: lane.lane_inputs(folder, "tt", 1.2, 2, Trained({"ffe_code": 40, "dcc_code": 131})),
                     "lane with a de-emphasis code past 31")
     finally:
         lane.MODEL, lane.LOGIC_BYTES = saved
+
+
+# even-odd and pulse width at the pad from nrz crossings
+
+def nrz_wave(bits, even_odd, high_low, origin=0.7e-9, ui=400e-12, step=5e-12):
+    """A waveform of bits whose crossings are moved by the given even less odd and high less low UI, as a wave
+    through zero with 20 ps edges."""
+    boundaries = []
+    for index, (before, bit) in enumerate(zip(bits, bits[1:]), start=1):
+        if bit != before:
+            parity = 1 if index % 2 else -1
+            direction = 1 if bit == 0 else -1
+            boundaries.append((origin + index * ui + parity * even_odd / 4 + direction * high_low / 4, bit))
+    rows, level, time = [], 0.2 if bits[0] else -0.2, 0.0
+    stop = origin + len(bits) * ui
+    pending = list(boundaries)
+    while time < stop:
+        while pending and time >= pending[0][0] + 10e-12:
+            level = 0.2 if pending.pop(0)[1] else -0.2
+        if pending and abs(time - pending[0][0]) < 10e-12:
+            target = 0.2 if pending[0][1] else -0.2
+            value = -target + 2 * target * (time - pending[0][0] + 10e-12) / 20e-12
+        else:
+            value = level
+        rows.append((time, value))
+        time += step
+    return rows
+
+
+def test_pad_timing():
+    bits = lane.prbs7(127)
+    for even_odd, high_low in ((6e-12, -2.5e-12), (-2.5e-12, 6e-12), (0.0, 0.0)):
+        found = common.unit_interval_errors(nrz_wave(bits, even_odd, high_low), 400e-12, 0.7e-9, 1e-9, 50e-9)
+        check_near(found["even_odd"] * 1e12, even_odd * 1e12, 0.05,
+                   f"pad even-odd of {even_odd * 1e12:g} ps beside high less low of {high_low * 1e12:g} ps")
+        check_near(found["high_low"] * 1e12, high_low * 1e12, 0.05,
+                   f"pad high less low of {high_low * 1e12:g} ps beside even-odd of {even_odd * 1e12:g} ps")
+    shifted = common.unit_interval_errors(nrz_wave(bits, 6e-12, 0.0), 400e-12, 0.3e-9, 1e-9, 50e-9)
+    check_near(shifted["even_odd"] * 1e12, -6.0, 0.05, "pad even-odd with the origin one UI earlier: sign swapped")
+    check_fails(lambda: common.unit_interval_errors(nrz_wave([0, 1] * 2, 0.0, 0.0), 400e-12, 0.7e-9, 0.0, 5e-9),
+                "pad timing with too few crossings")
+    check_fails(lambda: common.unit_interval_errors(nrz_wave([0, 0, 1, 1] * 20, 0.0, 0.0), 400e-12, 0.7e-9, 0.0,
+                                                    40e-9),
+                "pad timing whose crossings all have one parity")
+    wave = nrz_wave(bits, 0.0, 0.0)
+    wave = [(time, -value if 20e-9 < time < 20.2e-9 else value) for time, value in wave]
+    check_fails(lambda: common.unit_interval_errors(wave, 400e-12, 0.7e-9, 1e-9, 50e-9),
+                "pad timing with stray crossings off the unit interval grid")
+
+
+def test_block_energies():
+    rows = [(0.0, -1e-3, -2e-3, 0.0, -5e-3, 0.0, 0.0, 0.0), (10e-9, -1e-3, -2e-3, 0.0, -5e-3, 0.0, 0.0, 0.0)]
+    found = lane.block_energies(rows, 1.2, 1e-9, 9e-9)
+    check(list(found) == lane.BLOCK_SUPPLIES, "block energies in the order of the supplies")
+    check_near(found["corrector"] * 1e12, 1.2 * 2e-3 * 400e-12 * 1e12, 1e-9, "corrector energy per bit in pj")
+    check_near(found["select"] * 1e12, 1.2 * 5e-3 * 400e-12 * 1e12, 1e-9, "select energy per bit in pj")
+    check_fails(lambda: lane.block_energies([row[:4] for row in rows], 1.2, 1e-9, 9e-9),
+                "block energies from a file with too few currents")
 
 
 def main():
@@ -194,6 +256,8 @@ def main():
         guarded("lane start", lambda: test_lane_start(folder))
         guarded("lane bytes", test_lane_bytes)
         guarded("lane inputs", lambda: test_lane_inputs(folder))
+        guarded("pad timing", test_pad_timing)
+        guarded("block energies", test_block_energies)
     return summary()
 
 

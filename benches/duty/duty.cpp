@@ -138,7 +138,7 @@ std::vector<std::string> path_circuit(const Settings &settings)
         "vodd odd_source 0 0",
         "rodd odd_source odd 1k",
         "rselect low select 1k",
-        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd 0 clocking",
+        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vdd vdd 0 clocking",
         "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
         "xmain even odd ckp ckn main main_odd vdd 0 latch_mux drive=3",
         "xpost main_odd even ckp ckn post post_unused vdd 0 latch_mux drive=3",
@@ -804,7 +804,7 @@ std::vector<std::string> pad_deck(const Settings &settings, const std::string &n
                         ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
     for (const char *line : {
              "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
-             "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd 0 driver",
+             "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
              "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
              "xline padp padn farp farn line_14db",
              "xfarp farp farp_core vdd_far 0 pad",
