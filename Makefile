@@ -1,4 +1,4 @@
-.PHONY: all lane serialiser corrector detector crossed channel signoff test
+.PHONY: all lane lane-fine serialiser corrector detector crossed channel signoff test
 
 all: model logic logic-bench build/logic/test_plant duty
 
@@ -8,6 +8,9 @@ include benches/duty/duty.mk
 
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt_1v20_25c
+
+lane-fine: all
+	signoff sim benches/design.toml lane_fine --corner tt_1v20_25c
 
 serialiser:
 	signoff sim signoff/lane.toml serialiser --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c --at duty=0.42,0.5,0.58

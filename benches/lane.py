@@ -42,8 +42,10 @@ PAD_SKIP_BITS = 16
 
 # The step is bound by the clock path's timing, not by the truncation error. Against a 2 ps run the crossings of ckp
 # and ckn move by 3.2 to 4.3 ps at a 10 ps step, 4.9 to 9.0 ps at 15 ps and 8 to 19 ps at 20 ps. At 15 ps the
-# far-end eye at tt is within 0.2 mV and 0.005 UI of the 10 ps run, for a fifth less CPU.
-TRANSIENT = "10p {stop:.4e} 0 15p"
+# far-end eye at tt is within 0.2 mV and 0.005 UI of the 10 ps run, for a fifth less CPU. The pad's even-odd needs the
+# finer step: at tt it read 3.44 ps at 15 ps and 0.89 ps at 5 ps, against 0.86 ps from the duty bench at 10 ps.
+TRANSIENT = "10p {stop:.4e} 0 {step:.3g}"
+LARGEST_STEP = 15e-12
 
 # each block group of the lane on its own supply, for the energy by block
 BLOCK_SUPPLIES = ["input", "corrector", "divider", "select", "bridge", "replica", "detector"]
@@ -196,7 +198,7 @@ def clock_deck(corner, vdd, dcc_code):
         "* Gmin stepping fails here at tt and leaves held latches high at ss and ff. Source stepping alone converges",
         "* in about 200 iterations at every corner with every latch low.",
         ".option gminsteps=0",
-        f".tran {TRANSIENT.format(stop=stop)}",
+        f".tran {TRANSIENT.format(stop=stop, step=LARGEST_STEP)}",
         ".control",
         "run",
         "wrdata phase.txt v(c312p)",
@@ -234,7 +236,7 @@ def driver_path(run, corner, vdd, ffe_code, main, post):
     return held
 
 
-def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start):
+def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start, step=LARGEST_STEP):
     ffe_code, dcc_code = codes
     return "\n".join([
         f"* transistor lane at {corner}",
@@ -261,7 +263,7 @@ def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start):
         "",
         ".save v(farp_core) v(farn_core) v(padp) v(padn) v(c312p) v(bias_ok) "
         + " ".join(f"v{name}#branch" for name in BLOCK_SUPPLIES),
-        f".tran {TRANSIENT.format(stop=stop)}",
+        f".tran {TRANSIENT.format(stop=stop, step=step)}",
         ".control",
         "run",
         "wrdata far.txt v(farp_core)-v(farn_core)",
@@ -358,6 +360,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true",
                         help="train the model first, run at its codes with the logic's bytes and compare the eyes")
+    parser.add_argument("--largest-step", type=float, default=LARGEST_STEP,
+                        help="the transistor lane's largest time step in seconds")
     arguments = parser.parse_args()
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
@@ -380,7 +384,7 @@ def main():
     (run / "sent.txt").write_text("".join(map(str, bits[:covered])) + "\n")
     driver_held = driver_path(run, corner, vdd, ffe_code, clock_held["xlane.main"], clock_held["xlane.post"])
     simulate(run, "lane", deck(corner, vdd, (ffe_code, dcc_code), bytes_sent, first_edge, stop,
-                               {**clock_held, **driver_held}))
+                               {**clock_held, **driver_held}, arguments.largest_step))
 
     # the 8:4 stage captures on the falling edge of c312p, which must lie clear of every change of the bytes
     launch = columns(run / "launch.txt")
