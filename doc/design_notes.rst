@@ -50,6 +50,22 @@ Waveform shorter than the sent bits
    measurement refused the waveform. Only the bits that have left the near end before the end of the run are
    written to the bits file now.
 
+Energy by block through current probes
+   ngspice's ``.probe i(...)`` was tried first to split the lane's supply current by block, without changing the
+   subcircuits. ngspice 45 ignores it for an instance inside a subcircuit (it warns that it cannot find the
+   instance line), so it could measure only the whole lane. The clocking, driver and lane subcircuits now take one
+   supply port for each block group, the lane deck feeds each from its own source, and the other benches tie the
+   ports together.
+
+Even-odd at the pad read through the lane's time step
+   The lane's own even-odd at the near-end pad read 3.44 ps at tt against the duty bench's 0.86 ps at 45% input,
+   a difference above the 1 ps that would call for the duty bench's pad run to become one circuit. The lane's
+   15 ps largest step moves the clock's crossings by 4.9 to 9.0 ps against a 2 ps run. The tt run's lane deck,
+   run again with a 5 ps largest step (schematic, 24 CPU minutes), gave 0.89 ps at the pad, 0.03 ps from the duty
+   bench's figure, and a far-end eye 0.25 mV higher. The difference therefore comes from the lane's step, and the
+   duty bench's replay stands. The 15 ps step stays for the sign-off's eye rows, and ``make lane-fine`` runs the
+   lane at 5 ps.
+
 Serialiser
 ----------
 
