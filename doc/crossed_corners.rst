@@ -140,32 +140,40 @@ Driver
 ------
 
 The nearend bench (seg_select, predriver, bridge, replica and pad) raises en with the supply up, waits for bias_ok,
-and then sweeps the de-emphasis codes 0 to 15 into the 14 dB line before a PRBS7 run at code 9. A crossing fails
-where it misses a row of the specification's limits for de-emphasis (range at least 9 dB, step at most 2 dB, at
-most 0.5 dB at code 0) or common mode (0.54 to 0.66 V), or where bias_ok does not rise within the sequencer's
-time-out of 6.55 us. The de-emphasis rows bind only at the slow corner in the locked limits, and are applied here
-at every crossed corner. Every figure comes from ``signoff sim benches/crossed.toml nearend --corner CORNER`` with
-the corner of its row, on the schematic.
+and then sweeps the de-emphasis codes 0 to 15 into the 14 dB line before a PRBS7 run and a 1010 run at code 9. A
+crossing fails where it misses a row of the specification's limits for de-emphasis (range at least 9 dB, step at
+most 2 dB, at most 0.5 dB at code 0) or common mode (0.54 to 0.66 V), where bias_ok does not rise within the
+sequencer's time-out of 6.55 us, or where the pad's pulse-width distortion (pad_pwd_ps, the mean high UI less the
+mean low UI of the 1010 run at the near-end pad) reaches 10 ps. The de-emphasis rows bind only at the slow corner in
+the locked limits, and are applied here at every crossed corner. Every figure comes from ``signoff sim
+benches/crossed.toml nearend --corner CORNER`` with the corner of its row, on the schematic, after the bridge's last
+stage and the predriver were redesigned (Design notes, Output stage).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 12 18 12 12
+   :widths: 20 10 10 10 16 10 10 10 10
 
    * - Corner
      - Range (dB)
      - Step (dB)
      - Code 0 (dB)
      - Common mode (V)
+     - PWD (ps)
+     - Ripple (mV)
      - Start-up (us)
      - Result
    * - ss_1v14_m40c
-     - 6.84
-     - 2.31
-     - 5.71
-     - 0.500 to 0.575
-     - 1.91
-     - Fail
+     - 10.43
+     - 1.75
+     - 0.32
+     - 0.574 to 0.604
+     - 7.3
+     - 15.3
+     - 1.52
+     - Pass
    * - ff_1v14_125c
+     - Not measured
+     - Not measured
      - Not measured
      - Not measured
      - Not measured
@@ -173,24 +181,29 @@ the corner of its row, on the schematic.
      - Never, bias_ok stays low
      - Fail
    * - ss_1v14_125c_bcs
-     - 10.44
-     - 1.62
-     - 0.05
-     - 0.577 to 0.595
+     - 10.36
+     - 1.74
+     - 0.23
+     - 0.576 to 0.600
+     - 7.5
+     - 20.2
      - 1.09
      - Pass
    * - ff_1v26_m40c_wcs
-     - 10.53
-     - 1.73
-     - 0.07
-     - 0.624 to 0.637
-     - 1.38
+     - 10.48
+     - 1.75
+     - 0.20
+     - 0.630 to 0.643
+     - 1.9
+     - 9.9
+     - 1.52
      - Pass
 
-The four runs were repeated after the start-up run took the distributed line in place of one R-C section. Only
-the start-up delays moved (1.80 to 1.91 us at ss_1v14_m40c, 1.28 to 1.09 us at ss_1v14_125c_bcs, 1.19 to 1.38 us
-at ff_1v26_m40c_wcs), and bias_ok still never rises at ff_1v14_125c. They were run once more after the start-up's
-step limit went from 0.9 to 0.99 of the line's delay, and every figure in the table came out the same.
+Before the redesign the slow cold crossing reached only 6.84 dB with a 2.31 dB step, gave 5.71 dB at code 0 and a
+common mode of 0.500 to 0.575 V. The gates that turn off were pulled there by devices with little more than 0.65 V
+of gate drive, because the OFF levels sit near 0.48 and 0.65 V when cold, so a gate took more than a UI to reach its
+OFF level. bias_ok still never rises at ff_1v14_125c, where the replica's von_n driver cannot take its level low
+enough. That is a fault of the replica and was not touched here, so the bench stops after its start-up there.
 
 Clock receiver and duty-cycle corrector
 ---------------------------------------
@@ -290,7 +303,7 @@ What was not run
 
 The corrector bench's run at ss_1v14_m40c stopped in its duty table, so its step, its monotonic check and its
 code-step transient were not measured at that corner. The nearend bench at ff_1v14_125c stopped after the start-up,
-so its de-emphasis, common mode, currents and headroom were not measured there. No crossed corner was run with mismatch samples, and no run used an
+so its de-emphasis, common mode, pulse-width distortion, currents and headroom were not measured there. No crossed corner was run with mismatch samples, and no run used an
 extracted layout. The duty bench, the model and the lane were not run at the crossed corners, so the even-odd
 difference at the pad after correction and the PRBS through the channel are not known there. The channel has no
 corner, and the logic is RTL.

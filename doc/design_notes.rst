@@ -144,6 +144,45 @@ Level drivers drooping under switching
    lifted the common mode to 0.63 V. The fast ripple stayed under 6 mV, so the decoupling was large enough, and the
    fault was the drivers' DC output impedance.
 
+Slow OFF pull at the slow cold corner
+   At ss_1v14_m40c the OFF levels sit near 0.48 and 0.65 V, so the devices that pull a bridge gate to its OFF
+   level had little more than 0.65 V of gate drive, and the nmos among them a body effect besides. The gates took
+   more than a UI to turn off, which gave 5.71 dB at code 0, a range of 6.84 dB and a common mode of 0.50 V. The
+   OFF pulls are now 6 um (pmos) and 3 um (nmos) a unit, the ON pulls 3 and 2 um.
+
+Select change read as de-emphasis
+   At ss_1v14_m40c a code's select change reached the pad within half a UI of the previous code's last steady read,
+   because the select path has up to two gates fewer than the data path and the path is slow there, so a segment
+   moving to the inverted post stepped the level that was being read. The nearend bench now changes the selects
+   one UI later, still in a run of zeros.
+
+Cancellers as speed-up capacitors
+   The half-width cancellers left code 0 at -0.5 dB at ss_1v14_m40c, and a quarter width -1.5 dB. Driven from the
+   opposite phase they push each gate the way it is going with charge from the predriver's supply. At 1.25 times
+   the width they copy, the levels' sag under 1010 there fell from 34 to 20 mV. At three quarters, with the level
+   decoupling below, bias_ok fell under PRBS at ss_1v14_m40c and the energy fell only 0.12 pJ/bit.
+
+bias_ok lost under PRBS, and common-mode ripple of the levels
+   With the wider last stage and half-width cancellers, bias_ok fell 22 ns into the PRBS at ss_1v14_m40c, because
+   the levels sagged by 15 to 20 mV and the replica unit, which runs on them, left its ON window. Larger cancellers
+   cut the sag, but the levels still rippled by 25 to 29 mV under PRBS at ss and ff, because the kicks move both
+   levels of a pair together, which the replica's pair capacitors do not hold. More capacitance between the pairs
+   changed nothing. 10 pF from each level to ground in the bridge brought the ripple to 10 to 20 mV.
+
+Pulse-width distortion from the select's slow edges
+   The select drives 17 units of predriver input, and at ss its output barely swings the supply within a UI, so
+   the threshold of the predriver's first stage sets how long each high UI lasts. The former slow stage on dp had a
+   long, weak nmos and its threshold high, and the 1010 run's high UI came out 42 to 50 ps short at ss against 5 ps
+   long at ff. One shared minimum input stage halves the select's load. Its pmos width trims the distortion
+   steeply and alike at every corner: 0.3 um gave 25 to 60 ps long, 0.45 um 17 to 41 ps short, and 0.375 um gives
+   1.6 to 7.5 ps long at the six corners where the bench runs through. The sg13g2_buf_1 that feeds main in the bench contributes 6 to 14 ps
+   of short high UI of its own, and the select 4 to 18 ps more.
+
+Unloaded dummies put the small segments late
+   Dummies with their outputs left free would have cut the levelling's switched gate from 0.30 to 0.07 um2 a unit,
+   but the four small segments then reached dp 6 to 8 ps after segment 16 at tt, so the dummies keep the real
+   stage's load and the five segments lie within 0.2 ps. The levelling still switches 85 units of input stage.
+
 Replica
 -------
 

@@ -194,10 +194,11 @@ stands in signoff/pending.
        mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after
        rising in one ss mismatch sample.
      - Blocking
-     - Mend each, and the bridge's last stage before it is drawn. Not built yet.
+     - Mend each, and the bridge's last stage before it is drawn. The last stage and the predriver are mended,
+       and the driver meets the de-emphasis and common-mode rows at ss_1v14_m40c (Crossed corners, Driver). The
+       corrector and the replica are not mended yet.
      - The nearend and corrector rows of a crossed configuration and a slow-corner mismatch run of the nearend
-       start-up, not built yet (signoff/pending: crossed_nearend_cold, crossed_corrector_fast_hot,
-       replica_bias_glitch).
+       start-up, not built yet (signoff/pending: crossed_corrector_fast_hot, replica_bias_glitch).
    * - 25
      - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
        which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice

@@ -5,11 +5,13 @@
 * input levelling
 * Every segment's input carries 17 units of the input stage, its own weight in the real stage and the
 * rest in dummies, so that seg_select sees the same load in each segment and the five segments switch
-* together. A dummy is the input inverter with its output left free. Its gate and miller charge are the
-* real stage's, and it switches 0.07 um2 of gate a unit where the former slow, fast and load copies
-* switched 0.25 um2.
+* together. A dummy is the input stage with the gates of both paths' first stages as its load, so that
+* it carries the real stage's miller charge. With its output left free the four small segments reached
+* dp 6 to 8 ps after segment 16 at tt, against 0.2 ps with the load.
 xlevelinputp level d vdd vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 m={17-weight} $ copy of xinputp
 xlevelinputn level d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={17-weight} $ copy of xinputn
+xlevelloadp vdd level vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m={17-weight} $ gates of xinphase1p and xinverted1p
+xlevelloadn vss level vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m={17-weight} $ gates of xinphase1n and xinverted1n
 
 * input stage shared by both paths
 * One small stage keeps the select's load at 0.525 um a unit, so its output still swings the full supply

@@ -42,25 +42,28 @@ and corrector codes that the Verilated logic found there, with the logic's PRBS7
 | Codes found on the model, FFE and corrector (lane) | 10, 160 | 10, 166 | 10, 162 | |
 | Training failures (model) | 0 | 0 | 0 | 0 |
 | Eye height at 1e-12 over the 18 dB line, estimate (model) | 35.7 mV | 30.0 mV | 41.5 mV | at least 20 mV, stretch |
-| De-emphasis reached in steps of at most 2 dB (nearend) | 10.48 dB | 10.55 dB | 10.57 dB | at least 9 dB at ss |
-| Largest de-emphasis step (nearend) | 1.66 dB | 1.58 dB | 1.74 dB | at most 2 dB at ss |
-| De-emphasis at code 0 (nearend) | 0.06 dB | 0.06 dB | 0.06 dB | at most 0.5 dB at ss |
-| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.614 V | 0.577 V | 0.638 V | 0.54 to 0.66 V |
+| De-emphasis reached in steps of at most 2 dB (nearend) | 10.45 dB | 10.25 dB | 10.54 dB | at least 9 dB at ss |
+| Largest de-emphasis step (nearend) | 1.75 dB | 1.75 dB | 1.75 dB | at most 2 dB at ss |
+| De-emphasis at code 0 (nearend) | 0.19 dB | 0.37 dB | 0.13 dB | at most 0.5 dB at ss |
+| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.615 V | 0.576 V | 0.641 V | 0.54 to 0.66 V |
+| Pulse-width distortion at the near-end pad, 1010 at code 9 (nearend) | 1.6 ps | 4.8 ps | 5.3 ps | |
 | Common mode, 10 mismatch samples at tt (nearend) | 0.592 to 0.625 V | | | 0.54 to 0.66 V |
 | Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.15, 0.86, 0.24 ps | 0.89, 0.89, 0.74 ps | 0.16, 1.81, 1.12 ps | at most 10 ps |
 | Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.19 to 3.09 ps | | | at most 10 ps |
 
-The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
-current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
-resistor.
+The nearend rows above and the bridge's own figures below come from `signoff sim signoff/lane.toml nearend --corner
+tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c --samples 0 -j 1` on the schematic, after the bridge's last stage and the
+predriver were redesigned for the slow cold corner (findings 24 and 29 of the design review). The common-mode
+mismatch row is from the CI run before that change. The ON current follows the supply and the rppd spread, because
+the replica holds its unit's load voltage across an rppd resistor (finding 19).
 
 | Bridge figure (nearend) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
 | Bridge current, 31 units | 4.03 mA | 3.46 mA | 4.69 mA |
 | ON and OFF current of a unit | 130.1 and 0.99 uA | 111.5 and 0.83 uA | 151.2 and 1.18 uA |
 | Smallest vds less vdsat of an ON device | 203 mV | 155 mV | 240 mV |
-| Ripple of the four levels under PRBS, peak to peak | 11.7 mV | 15.5 mV | 14.3 mV |
-| bias_ok after en rises (time-out 6.55 us) | 1.29 us | 1.45 us | 1.10 us |
+| Ripple of the four levels under PRBS, peak to peak | 14.3 mV | 17.4 mV | 13.5 mV |
+| bias_ok after en rises (time-out 6.55 us) | 1.29 us | 1.46 us | 1.19 us |
 
 The serialiser keeps 0 main and 0 post errors in 133 or more bits at 42, 50 and 58% clock duty at every corner,
 with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.2 to 123.7 ps at ff
@@ -87,9 +90,10 @@ complement of ckp.
 
 signoff/pending lists every unmet row and unbuilt part. It also lists a bias_ok that rises, falls 126 ns later and
 rises again in one mismatch sample at ss, found outside CI, whose samples are at tt. doc/crossed_corners.rst records
-the blocks' runs at crossed corners. Four of them still fail: the driver at ss_1v14_m40c misses the de-emphasis rows and the common mode, bias_ok
-never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43
-to 58% at ff_1v14_125c.
+the blocks' runs at crossed corners. Three of them still fail: bias_ok never rises at ff_1v14_125c, the corrector
+sticks at 58% input and code 255 at ss_1v14_m40c, and it squares only 43 to 58% at ff_1v14_125c. The driver now meets
+the de-emphasis and common-mode rows at ss_1v14_m40c. The lane, duty and model figures above were made with the
+driver before its redesign and were not run again with it.
 
 The CI run on a clean clone of commit ed39eb8 took 61 minutes on this machine's 8 cores, against the 30 minutes aimed
 at. The sign-off's bench runs took 54 minutes (about 401 CPU minutes, bounded by each single-threaded run's elapsed
