@@ -175,7 +175,8 @@ Pulse-width distortion from the select's slow edges
    long, weak nmos and its threshold high, and the 1010 run's high UI came out 42 to 50 ps short at ss against 5 ps
    long at ff. One shared minimum input stage halves the select's load. Its pmos width trims the distortion
    steeply and alike at every corner: 0.3 um gave 25 to 60 ps long, 0.45 um 17 to 41 ps short, and 0.375 um gives
-   1.6 to 7.5 ps long at the six corners where the bench runs through. The sg13g2_buf_1 that feeds main in the bench contributes 6 to 14 ps
+   1.6 to 7.5 ps long at the six corners where the bench runs through. The same steepness makes the figure
+   follow the input stage's mismatch: the ten samples at tt gave -10.1 to 20.5 ps, three of them above 10 ps. The sg13g2_buf_1 that feeds main in the bench contributes 6 to 14 ps
    of short high UI of its own, and the select 4 to 18 ps more.
 
 Unloaded dummies put the small segments late

@@ -47,14 +47,16 @@ and corrector codes that the Verilated logic found there, with the logic's PRBS7
 | De-emphasis at code 0 (nearend) | 0.19 dB | 0.37 dB | 0.13 dB | at most 0.5 dB at ss |
 | Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.615 V | 0.576 V | 0.641 V | 0.54 to 0.66 V |
 | Pulse-width distortion at the near-end pad, 1010 at code 9 (nearend) | 1.6 ps | 4.8 ps | 5.3 ps | |
-| Common mode, 10 mismatch samples at tt (nearend) | 0.592 to 0.625 V | | | 0.54 to 0.66 V |
+| Common mode, 10 mismatch samples at tt (nearend) | 0.608 to 0.628 V | | | 0.54 to 0.66 V |
+| Pulse-width distortion at the near-end pad, 10 mismatch samples at tt (nearend) | -10.1 to 20.5 ps | | | |
 | Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.15, 0.86, 0.24 ps | 0.89, 0.89, 0.74 ps | 0.16, 1.81, 1.12 ps | at most 10 ps |
 | Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.19 to 3.09 ps | | | at most 10 ps |
 
 The nearend rows above and the bridge's own figures below come from `signoff sim signoff/lane.toml nearend --corner
 tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c --samples 0 -j 1` on the schematic, after the bridge's last stage and the
-predriver were redesigned for the slow cold corner (findings 24 and 29 of the design review). The common-mode
-mismatch row is from the CI run before that change. The ON current follows the supply and the rppd spread, because
+predriver were redesigned for the slow cold corner (findings 24 and 29 of the design review). The two mismatch rows
+come from `signoff sim signoff/lane.toml nearend --corner tt_1v20_25c -j 2`, on the schematic. Three of the ten
+samples put the pad's pulse-width distortion above 10 ps (signoff/pending: pad_pwd_mismatch). The ON current follows the supply and the rppd spread, because
 the replica holds its unit's load voltage across an rppd resistor (finding 19).
 
 | Bridge figure (nearend) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
