@@ -85,12 +85,13 @@ xloopvonp ct tap600 drive_von_p tap950 en en_b bias_n vdd vss replica_integrator
 
 * level drivers
 * the pass devices carry the last stage's switching current, up to 0.24 ma on the n pair and 0.44 ma on
-* the p pair with every unit toggling. each pass carries 16 times its diode's current, up to 0.96 ma
-* with 60 ua of bias, and a larger ratio leaves the pass gate's pole too close to the crossover.
-xdrivevonn drive_von_n von_n en bias_driver_n cascode_n vdd vss replica_source passes=16 ratio=16 biasm=3
-xdrivevoffp drive_voff_p voff_p en bias_driver_n cascode_n vdd vss replica_source passes=32 ratio=16 biasm=3
-xdrivevoffn drive_voff_n voff_n en_b bias_driver_p cascode_p vdd vss replica_sink passes=24 ratio=16 biasm=3
-xdrivevonp drive_von_p von_p en_b bias_driver_p cascode_p vdd vss replica_sink passes=32 ratio=16 biasm=3
+* the p pair with every unit toggling. each pass carries 16 times its diode's current, up to 16 times
+* its bias, and a larger ratio leaves the pass gate's pole too close to the crossover. the p pair carries
+* more current, and more bias there keeps the common mode up at ss, where the p levels sag most.
+xdrivevonn drive_von_n von_n en bias_driver_n cascode_n vdd vss replica_source passes=16 ratio=16 biasm=3 $ 60 ua
+xdrivevoffp drive_voff_p voff_p en bias_driver_n cascode_n vdd vss replica_source passes=32 ratio=16 biasm=4 $ 80 ua
+xdrivevoffn drive_voff_n voff_n en_b bias_driver_p cascode_p vdd vss replica_sink passes=24 ratio=16 biasm=3 $ 60 ua
+xdrivevonp drive_von_p von_p en_b bias_driver_p cascode_p vdd vss replica_sink passes=32 ratio=16 biasm=6 $ 120 ua
 xwiredrive0 drive_von_n vss cparasitic c=5f $ 50 um from each integrator to its driver
 xwiredrive1 drive_voff_n vss cparasitic c=5f
 xwiredrive2 drive_von_p vss cparasitic c=5f
