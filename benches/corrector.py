@@ -18,11 +18,13 @@ TAIL_CYCLES = 4
 MEASURE_CYCLES = 2
 
 # The code register loads in the first cycle after the code pins change, and the code's capacitors act on the
-# next edge that passes them. The chain delays an edge by one to two periods, so ckp shows the new code and the
-# new input duty about three cycles after the pins change, and a segment settles one cycle longer.
-SETTLE_CYCLES = 4
+# next edge that passes them. The chain delays an edge by one to two periods, so ckp shows a new input duty about
+# three cycles after it changes, and a segment of the span sweep settles one cycle longer. A code step also moves
+# the open units' lower plates, which at ss_1v14_m40c shifted two edges by up to 100 ps across the carry from
+# 191 to 192, so a segment that steps the code settles one more cycle.
+SETTLE_CYCLES = 5
 DUTY_SETTLE_CYCLES = 4
-TABLE_SETTLE_CYCLES = 4
+TABLE_SETTLE_CYCLES = 5
 
 # rst holds the code register at code 128 until RESET_RELEASE, so the first segment needs no longer settle.
 FIRST_EXTRA_CYCLES = 0
@@ -39,9 +41,8 @@ SPAN_HIGH = [0.50 + 0.01 * step for step in range(11)]
 TABLE_DUTIES = (0.42, 0.45, 0.58)
 TABLE_CODES = (0, 128, 255)
 
-# The delay of a current-starved stage goes as one over its current, so the gain is widest at code 0: every code
-# from 0 to 8 is taken there, which crosses the carries of bits 1 to 3. The pairs across the carries of bits 4 to
-# 7, a second carry of bit 6 and the top end find the largest step that the binary weights add.
+# Every code from 0 to 8 crosses the carries of bits 1 to 3. The pairs across the carries of bits 4 to 7, a
+# second carry of bit 6 and the top end cross every move of units from one stage of the chain to another.
 STEP_DUTY = 0.50
 STEP_PAIRS = ([(code, code + 1) for code in range(8)]
               + [(15, 16), (31, 32), (63, 64), (127, 128), (191, 192), (254, 255)])
@@ -63,7 +64,7 @@ END_CYCLES = 6
 POWERUP_DUTY = 0.58
 POWERUP_CODE = 255
 POWERUP_HOLD_CYCLES = 8
-POWERUP_RESET_CYCLES = 4
+POWERUP_RESET_CYCLES = 6
 POWERUP_RUN_CYCLES = 10
 
 # The duty at the codes that the link model's search asks for comes from one paused transient, as the duty bench

@@ -41,7 +41,8 @@ xs8 e7 e8 r8 vdd vss dcc_stage
 * ramp capacitors
 * A unit is the smallest mim capacitor, 2.2 fF, and its switch a 0.5 um nmos, whose few kohm leave a time
 * constant far below the ramp's. The switch sits on the ground side, so that an open unit hangs on the ramp only
-* through the switch's junction.
+* through the switch's junction. The receiver and the output stage leave ckp about 1% below the input duty at
+* code 128, near 15 units at every corner, which the centre trim on stages 5 and 7 takes back.
 xcf1 r1 bf1 cap_cmim w=1.2u l=1.2u m=64 $ fixed on as bit 6 at code 128
 xsf1 bf1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=64 $ switch, fixed on as bit 6 at code 128
 xcf3 r3 bf3 cap_cmim w=1.2u l=1.2u m=64 $ fixed on as bits 0 to 5 at code 128
@@ -50,9 +51,9 @@ xcf5 r5 bf5 cap_cmim w=1.2u l=1.2u m=64 $ fixed open as bit 7 at code 128
 xsf5 bf5 vss vss vss sg13_lv_nmos w=0.5u l=0.13u m=64 $ switch, fixed open as bit 7 at code 128
 xcf7 r7 bf7 cap_cmim w=1.2u l=1.2u m=64 $ fixed open as bit 7 at code 128
 xsf7 bf7 vss vss vss sg13_lv_nmos w=0.5u l=0.13u m=64 $ switch, fixed open as bit 7 at code 128
-xcc5 r5 bc5 cap_cmim w=1.2u l=1.2u m=8 $ centre trim, see below
+xcc5 r5 bc5 cap_cmim w=1.2u l=1.2u m=8 $ centre trim
 xsc5 bc5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, centre trim
-xcc7 r7 bc7 cap_cmim w=1.2u l=1.2u m=9 $ centre trim, see below
+xcc7 r7 bc7 cap_cmim w=1.2u l=1.2u m=9 $ centre trim
 xsc7 bc7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=9 $ switch, centre trim
 xcb6 r2 bb6 cap_cmim w=1.2u l=1.2u m=64 $ bit 6
 xsb6 bb6 on6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=64 $ switch, bit 6
@@ -69,7 +70,7 @@ xsb1 bb1 on1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch, bit 1
 xcb0 r4 bb0 cap_cmim w=1.2u l=1.2u m=1 $ bit 0
 xsb0 bb0 on0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, bit 0
 xcbx r4 bbx cap_cmim w=1.2u l=1.2u m=1 $ one open unit, so that stage 4 carries 64 units like the others
-xsbx bbx vss vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, one open unit, so that stage 4 carries 64 units like the others
+xsbx bbx vss vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, the open unit
 xcb7a r6 bb7a cap_cmim w=1.2u l=1.2u m=64 $ half of bit 7
 xsb7a bb7a on7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=64 $ switch, half of bit 7
 xcb7b r8 bb7b cap_cmim w=1.2u l=1.2u m=64 $ half of bit 7
@@ -119,25 +120,35 @@ xn21 dummy ckp vss vss sg13_lv_nmos w=2u l=0.13u $ same as the local clock input
 
 .subckt dcc_stage in out ramp vdd vss
 * The ramp falls through xn2 and xr1 into the stage's capacitors once in falls, and out rises when the ramp
-* crosses the threshold of the inverter xp3 and xn3, near mid-supply at every corner. A rising in takes out low
-* through the nand and recharges the ramp, so the capacitors move only the edge that out makes rising. The
-* nand takes x through two more inverters, so that the fast edge takes about as long as the slow edge with no
-* capacitor, and each stage narrows one phase by little more than its capacitors' delay.
+* crosses the threshold of the inverter xp3 and xn3. A rising in takes out low through the nand and recharges
+* the ramp, so the capacitors move only the edge that out makes rising. The nand takes x through two more
+* inverters, so that the fast edge takes about as long as the slow edge with no capacitor, and each stage
+* narrows one phase by little more than its capacitors' delay.
+
+* input
 xp1 x in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ fanout 2.5 into the ramp driver and the delay
 xn1 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ fanout 2.5 into the ramp driver and the delay
+
+* fast edge delay
 xp7 xb x vdd vdd sg13_lv_pmos w=2u l=0.13u $ delay of the fast edge
 xn7 xb x vss vss sg13_lv_nmos w=1u l=0.13u $ delay of the fast edge
 xp8 xd xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 2 into the nand
 xn8 xd xb vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 2 into the nand
+
+* ramp
 xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units within 200 ps at ss
 xn2 sink x vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ wide, so that xr1 carries most of the ramp's resistance
-xr1 ramp sink vss rppd w=2u l=2.6u $ about 380 ohm, sets the step, see below
-xp3 z ramp vdd vdd sg13_lv_pmos w=2u l=0.13u $ 2 to 1, threshold near mid-supply, little load on the ramp
-xn3 z ramp vss vss sg13_lv_nmos w=1u l=0.13u $ 2 to 1, threshold near mid-supply, little load on the ramp
+xr1 ramp sink vss rppd w=2u l=2.6u $ about 380 ohm, 2.3 ps of even-odd a code at ss_1v14_m40c
+
+* ramp receiver and nand
+xp3 z ramp vdd vdd sg13_lv_pmos w=2u l=0.13u $ 2 to 1, little load on the ramp
+xn3 z ramp vss vss sg13_lv_nmos w=1u l=0.13u $ 2 to 1, little load on the ramp
 xp4 outb xd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of the delayed x and z
 xp5 outb z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of the delayed x and z
 xn4 outb xd mid vss sg13_lv_nmos w=4u l=0.13u ng=2 $ nand stack, as strong as one 2 um nmos
 xn5 mid z vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ nand stack, z switches last
+
+* output
 xp6 out outb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ fanout 1.5 into the next stage
 xn6 out outb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ fanout 1.5 into the next stage
 .ends dcc_stage
