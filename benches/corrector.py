@@ -60,7 +60,7 @@ SETTLE_LEVEL = 0.25e-3
 # short mode: both end codes at both ends of the specified input duty in one transient, each measured over its
 # last cycles, and a power-up at code 255 with a 58% input that rst must clear
 END_CASES = ((0.42, 255), (0.58, 0), (0.42, 0), (0.58, 255))
-END_CYCLES = 6
+END_CYCLES = 8
 POWERUP_DUTY = 0.58
 POWERUP_CODE = 255
 POWERUP_HOLD_CYCLES = 8

@@ -4,8 +4,7 @@ Duty-cycle corrector
 The corrector (dcc) takes the receiver's 1.25 GHz clock ck and drives the complementary clock ckp and ckn. An
 8-bit code moves the rising edge of ckp, and ckp's duty rises with the code. The falling edge of ckp is not moved by
 the code, and the code register loads on it. ckn is the complement of ckp edge by edge, so that the high time of
-ckn equals the low time of ckp. The code acts through switched capacitors and no analog bias, so a new code has
-settled two periods of ckp after the register loads it. rst, the clock path's reset, clears the register to code
+ckn equals the low time of ckp. The code acts through switched capacitors and no analog bias. rst, the clock path's reset, clears the register to code
 128 at once.
 
 Edge chain
@@ -37,10 +36,11 @@ Ramp capacitors
 A unit is the smallest mim capacitor, 1.2 um square (2.2 fF), and its switch is a 0.5 um nmos between the
 capacitor's lower plate and ground. An open unit loads the ramp only through the switch's junction in series with
 the capacitor. All units of a bit are one instance with a multiplier, so the weights are exact in the schematic.
-The step of a code is the ramp resistance times one unit, about 1.2 ps of ckp's high time at ss_1v14_m40c. The
+The step of a code is about the ramp resistance times one unit, on average 1.15 ps of ckp's high time at
+ss_1v14_m40c and 0.53 ps at ff_1v26_125c. The
 resistor is the larger part of the ramp resistance, because the kit's rppd and mim capacitors vary by 10% each, less
-than the nmos. The gain still differs by about 2.1 to 1 between ss_1v14_m40c and the fast hot corners, which sets
-how far the span and the step can be met together.
+than the nmos. The gain still differs by about 2.2 to 1 between ss_1v14_m40c and ff_1v26_125c, which leaves little room to
+meet the span at the fast hot corners and the step at the slow ones together.
 
 Code register
 -------------
@@ -98,7 +98,7 @@ to the first period of ckp from which the mean of ckp less ckn stays within 0.25
 period.
 
 The short mode (``--ends``) runs in a few CPU minutes a corner and prints five figures. One transient holds code
-255 at 42% input, code 0 at 58%, code 0 at 42% and code 255 at 58%, six cycles each. It prints the duty of the first
+255 at 42% input, code 0 at 58%, code 0 at 42% and code 255 at 58%, eight cycles each. It prints the duty of the first
 two and counts the cases in which ckp stops or loses a pulse after the code has loaded. A second transient with
 the divider powers up with the code pins at 255 and a 58% input and rst low, so that the register loads code 255.
 After eight cycles rst is high for six cycles and then falls, with the pins still at 255. The bench prints whether
@@ -107,4 +107,64 @@ ckp and c312p run regularly after rst falls and the time from rst's fall to c312
 Results
 -------
 
-RESULTS_PENDING
+The figures below are from the schematic with junction areas and estimated wire loads. The first table is from one
+run of the corrector bench at each corner named (``signoff sim benches/design.toml corrector --corner NAME`` for the
+locked corners, ``signoff sim benches/crossed.toml corrector --corner NAME`` for the crossed ones, with ``--out``
+where two ran at once). The run at ff_1v26_125c used the bench of commit 43b2a97, whose code steps settled four
+cycles where the bench now gives five. ff_1v26_m40c and the other crossed corners were not run with the full bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span of input duty
+     - Largest step of even-odd
+     - Monotonic
+     - Complement skew
+     - Narrowest ckp pulse in the code steps
+   * - tt_1v20_25c
+     - 40 to 60%
+     - 3.57 ps (codes 127 to 128)
+     - yes
+     - 0.62 ps
+     - 248 ps, no edge missing
+   * - ss_1v14_125c
+     - 40 to 60%
+     - 12.95 ps (codes 63 to 64)
+     - no
+     - -0.41 ps
+     - 225 ps, no edge missing
+   * - ss_1v14_m40c
+     - 40 to 60%
+     - 12.96 ps (codes 63 to 64)
+     - no
+     - 1.38 ps
+     - 205 ps, no edge missing
+   * - ff_1v26_125c
+     - 42 to 58%
+     - 2.06 ps (codes 191 to 192)
+     - yes
+     - -2.91 ps
+     - 278 ps, no edge missing
+
+The step and the monotonicity are not met at the slow corners. At the carry from 63 to 64 the 64 units of bit 6
+leave stage 2 and 63 units of bits 0 to 5 arrive on stage 4, and the two stages' gains differ by about a tenth at ss,
+so the duty falls by 6.5 ps of high time across that carry. At tt the carry from 127 to 128, which moves units from
+stages 2 and 4 to stages 6 and 8, gives 3.57 ps. Two rearrangements were tried in short transients and are not in
+the schematic. With each bit spread over the four even stages the carries were smooth, but the range above code
+128 fell to two thirds of that below it, because a stage's delay grows faster than its capacitance, and ff_1v26_125c
+no longer squared a 42% input. With half of each bit on the odd stages the range was symmetric and the largest step
+at ss_1v14_m40c was 2.18 ps, but bits 0 to 2 were not monotonic (-1.0 ps from 3 to 4) and the span at
+ff_1v26_125c was 44 to 56%.
+
+With ckp's edges at 80 fF, ckp at code 255 and a 58% input has its shortest low phase, 171 ps at ss_1v14_m40c
+(78.7% duty), and no code stopped ckp in any run. The settle figure of the code-step transient was five periods
+at every corner run, but the steps there hold only five periods after the load, so it is bounded by the transient
+and does not show how soon a step settles. In the power-up transient at tt the high time of ckp moved from code
+255's to code 128's over two periods after rst rose.
+
+The short mode's figures are in the second table (``signoff sim CONFIG corrector_ends --corner NAME`` with a
+configuration that adds the bench ``python3 benches/corrector.py --ends`` to benches/design.toml or
+benches/crossed.toml).
+
+SHORT_TABLE
