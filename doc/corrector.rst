@@ -167,4 +167,70 @@ The short mode's figures are in the second table (``signoff sim CONFIG corrector
 configuration that adds the bench ``python3 benches/corrector.py --ends`` to benches/design.toml or
 benches/crossed.toml).
 
-SHORT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 255, 42% input
+     - Code 0, 58% input
+     - Stopped runs
+     - Power-up recovered
+     - rst to clk312
+   * - tt_1v20_25c
+     - 54.53%
+     - 45.87%
+     - 0
+     - yes
+     - 2.57 ns
+   * - ss_1v14_125c
+     - 56.89%
+     - 43.58%
+     - 0
+     - yes
+     - 3.21 ns
+   * - ff_1v26_m40c
+     - 52.04%
+     - 48.68%
+     - 0
+     - yes
+     - 2.93 ns
+   * - ss_1v14_m40c
+     - 60.06%
+     - 40.73%
+     - 0
+     - yes
+     - 3.14 ns
+   * - ff_1v14_125c
+     - 50.13%
+     - 49.08%
+     - 0
+     - yes
+     - 3.23 ns
+   * - ff_1v26_125c
+     - not run to the end
+     -
+     -
+     -
+     -
+   * - ff_1v20_85c
+     - not run to the end
+     -
+     -
+     -
+     -
+   * - ss_1v14_125c_bcs
+     - 49.45%
+     - 47.88%
+     - 0
+     - yes
+     - 3.20 ns
+   * - ff_1v26_m40c_wcs
+     - not run to the end
+     -
+     -
+     -
+     -
+
+At ss_1v14_125c_bcs code 255 gives 49.45% from a 42% input, so the span there does not reach 42%. Slow devices
+with fast passives give the least gain of the corners run, because the ramp resistor and the units are at their
+smallest while the receiver is slow. ff_1v14_125c reaches 50.13%, with little to spare.
