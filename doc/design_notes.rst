@@ -192,8 +192,9 @@ Pulse-width distortion from the select's slow edges
    long at ff. One shared minimum input stage halves the select's load. Its pmos width trims the distortion
    steeply and alike at every corner: 0.3 um gave 25 to 60 ps long, 0.45 um 17 to 41 ps short, and 0.375 um gives
    1.6 to 7.5 ps long at the six corners where the bench runs through. The same steepness makes the figure
-   follow the input stage's mismatch: the ten samples at tt gave -10.1 to 20.5 ps, three of them above 10 ps. The sg13g2_buf_1 that feeds main in the bench contributes 6 to 14 ps
-   of short high UI of its own, and the select 4 to 18 ps more.
+   follow the input stage's mismatch: the ten samples at tt gave -10.1 to 20.5 ps, three of them above 10 ps. The
+   sg13g2_buf_1 that feeds main in the bench contributes 6 to 14 ps of short high UI of its own, and the select 4
+   to 18 ps more.
 
 Unloaded dummies put the small segments late
    Dummies with their outputs left free would have cut the levelling's switched gate from 0.30 to 0.07 um2 a unit,
@@ -306,6 +307,52 @@ A figure garbled by a solver note
 Data delay beyond the search window
    At ss the delay from the data source to the near-end pad is 883 ps, beyond the bench's first window of 2 UI, so
    the transition bits were misread. The window is 3 UI.
+
+Level drivers out of range when fast and hot
+   The pmos pass of the sourcing driver carried its sense bias always, and its gate could rise only to the error
+   amplifier's output plus the shift follower's vsg, so von_n could not fall below about 0.72 V and bias_ok never
+   rose at ff_1v14_125c, ff_1v20_85c and ff_1v26_125c. The common-source stage from the sense node that the
+   design review suggests turns the driver's feedback positive, because the sense node rises with the level in
+   both polarities of the sense. The sense current now goes through a folded cascode into a diode of the pass's
+   length, and the pass mirrors that diode 16 to 1, so the loop has an even number of inversions and the pass
+   gate reaches its rail.
+
+Fold's current source in triode
+   The first cascode bias came from a long diode (L = 4 um), whose vgs does not follow the 0.13 um fold over
+   temperature, so the fold's source sat at 34 mV at ss_1v14_m40c and the sense went into triode at
+   ff_1v26_125c. A diode of the fold's own length plus 72 kohm of rppd holds that node near 0.2 V at every corner.
+
+One wide sense finger
+   One 48 um sense finger at 120 uA railed the von_n integrator at tt and ran the ON current 12% high, because
+   that finger reads 0.67 V of threshold in the kit's model against 0.42 V for an 8 um finger. Six 8 um fingers
+   at 60 uA give the low vsg that the level's floor needs.
+
+Mirror ratio and phase margin
+   At a ratio of 32 the pass gate's pole fell with the diode's share of the current, and the drivers' margins
+   fell to 20 to 50 degrees. At 16 every driver has at least 65 degrees, crossing over at 14 to 130 MHz (hand
+   decks broken at the pass gate, schematic, not repeated by a bench). The step responses of
+   ``make replica`` at ff_1v26_125c and ss_1v14_m40c show at most 3% overshoot on von_n, voff_n and voff_p and
+   about a third on von_p, whose overshoot belongs to the centre-tap loop through the bridge's gain of 9.
+
+Slow start-up with the new drivers
+   Started from vss and vdd as before, the ON loops took 2.5 us at tt and 3.5 us at ff_1v26_125c, because the new
+   level shift of about 0.46 V put both levels far from their targets and the centre-tap integrator slews at
+   0.3 V/us. They now start from tap250 and tap950, and start-up takes 0.8 to 1.6 us.
+
+bias_ok dropped after rising in a slow mismatch sample
+   In one sample at ss_1v14_125c bias_ok rose 1482 ns after en and fell 126 ns later as the centre tap overshot its
+   window. The dwell capacitor is three times larger, so the windows must hold about 450 ns at tt before bias_ok
+   rises. In ``signoff sim signoff/lane.toml nearend --corner ss_1v14_125c --samples 8`` (schematic) bias_ok rose
+   once in every start-up, 1421 to 1573 ns after en, and that sample now holds from 1514 ns.
+
+Levels sag under PRBS with the new drivers
+   The four levels move 10 to 20 mV toward each other under PRBS, stepping at each transition and recovering in
+   about 10 ns, so the ripple at the locked corners rose to 14 to 24 mV. With 60 uA on every driver the centre tap
+   drifted below its window at ss_1v14_m40c. 80 and 120 uA on the p pair's drivers fix that corner, but in
+   mismatch sample 2 of the run above bias_ok still falls 86 ns into the measurement run, as the replica unit
+   leaves its ON window. An ac-coupled diode or a booster beside it raised the loop gain at 10 kHz by about 10 dB
+   and moved neither the ripple nor the common mode. The likely cause, not shown by a run, is that the old
+   drivers' gain rose with the pass current and the current-mode driver's does not (signoff/pending).
 
 Lane operating point
 --------------------
@@ -548,6 +595,31 @@ Narrow span when fast and hot
    input only from 37.0 to 52.1%, so code 255 leaves a 42% input at 49.1%. A base current of fewer units or more
    stage pairs would widen the range there but also at ss_1v14_m40c, where it is already too wide. Not mended yet
    (signoff/pending).
+
+Switched-capacitor corrector, not taken into the lane
+   A corrector without a shared bias node was designed beside the lane: eight stages that each delay one edge on a
+   ramp discharged through an rppd resistor into binary-weighted 2.2 fF mim units, switched on the ground side, with
+   the odd stages holding the same units fixed at code 128 and eight flip-flops reset to 128 with rst. It has 354
+   transistors against 476, no stopped clock or lost edge at nine corners, and ckp and clk312 run again within
+   3.2 ns of rst after a power-up at code 255 with a 58% input. It misses its step at the slow corners, 12.96 ps
+   at the carry from 63 to 64 at ss_1v14_125c and ss_1v14_m40c and not monotonic there, because bit 6's units sit on
+   one stage and bits 0 to 5 on another whose gains differ by about a tenth, and code 255 gives only 49.45% at a 42%
+   input at ss_1v14_125c_bcs. A unit whose switch turns on kicks the ramp from its floating lower plate and moves
+   the edges by up to 100 ps for two periods at ss, so four periods of settling were not shown. The lane keeps the
+   current-starved corrector until these are mended (signoff/pending). The runs were ``signoff sim`` of the
+   corrector bench at tt_1v20_25c, ss_1v14_125c, ss_1v14_m40c and ff_1v26_125c on the schematic of that design,
+   which the repository does not hold in its working tree.
+
+Nor chain stuck high
+   In the first switched-capacitor chain each stage's fast edge was two gates shorter than its slow edge, so every
+   loaded stage narrowed a phase by about 100 ps and ckp stuck high at ss_1v14_125c. Two more inverters on the
+   fast edge balance it, and spacing the loaded stages apart kept ckp's low phase inside the chain above 79 ps.
+
+Spreading each bit over the stages
+   Every bit spread over the four code stages made the carries smooth but left the range above code 128 at two
+   thirds of that below it, and half of each bit on the odd stages gave a symmetric range and a 2.18 ps step at
+   ss_1v14_m40c but bits 0 to 2 out of order and a span of 44 to 56% at ff hot. The second is the nearer to a
+   working corrector.
 
 Duty detector
 -------------

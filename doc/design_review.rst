@@ -4,9 +4,9 @@ Design review
 The plan of the lane was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below is a failing case that they worked through by hand, with the fix that
 went into the plan and the test or run that covers it. A second reading of the plan and the specification added
-rows 12 and 13, a review of the first transistor lane added rows 14 to 21, and a review of the model and the
-corners added rows 22 to 27. Where the covering part is not built or not met yet, the row says so, and the part
-stands in signoff/pending.
+rows 12 and 13, a review of the first transistor lane rows 14 to 21, a review of the model and the corners rows 22
+to 27, and a review of the sign-off's cost rows 28 and 29. Where the covering part is not built or not met yet, the
+row says so, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -177,51 +177,72 @@ stands in signoff/pending.
        low at 1.20 V and 85 C. The pmos pass's gate can rise only to the error amplifier's output plus the shift
        follower's vsg, both in weak inversion and smaller when hot.
      - Blocking
-     - The pass gate must reach its rail, for example through a common-source stage with the pull-up in place of
-       the follower, with the loops' margins shown again at both ends. Not built yet.
-     - Rows at ff_1v26_125c and ss_1v14_m40c in a crossed configuration, not built yet
-       (signoff/pending: crossed_nearend_fast_hot).
+     - The sense current goes through a folded cascode into a diode that the pass mirrors 16 to 1, so the pass gate
+       reaches its rail. The review's common-source stage was not used, because it makes the driver's feedback
+       positive (design notes, Replica). bias_ok now rises at ff_1v14_125c, ff_1v20_85c and ff_1v26_125c.
+     - The crossed configuration's row crossed_bias_start at ff_1v14_125c in CI, the step responses of ``make
+       replica`` at ff_1v26_125c and ss_1v14_m40c, and the nearend runs in Crossed corners.
    * - 23
      - The corrector's code flops have no reset and load on ckn. At ss_1v14_m40c with a 58% input code 255 holds
        ckp high, so ckn stops, no lower code can load, clk312 stops with it and the logic's time-outs never count.
      - Blocking
      - The code flops reset asynchronously to 128 with the clock path's rst, and no code may stop ckp at any input
-       duty from 42 to 58% at any corner, crossed ones included. Not built yet.
-     - A corrector case at ss_1v14_m40c that powers up at code 255 with a 58% input, asserts rst and sees ckp and
-       clk312 run again, not built yet (signoff/pending: crossed_corrector_cold).
+       duty from 42 to 58% at any corner, crossed ones included. A switched-capacitor corrector with that reset
+       was designed beside the lane and recovers from the power-up case, but it misses its step at the slow
+       corners, so it is not in the lane yet (design notes, Duty-cycle corrector).
+     - Not covered yet: the corrector rows of the crossed configuration come with the redesign (signoff/pending:
+       corrector_reset, crossed_corrector_cold, crossed_corrector_rows).
    * - 24
      - At ss_1v14_m40c the de-emphasis reaches 6.84 dB with a 2.31 dB step, code 0 gives 5.71 dB and the common
        mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after
        rising in one ss mismatch sample.
      - Blocking
-     - Mend each, and the bridge's last stage before it is drawn. The last stage and the predriver are mended,
-       and the driver meets the de-emphasis and common-mode rows at ss_1v14_m40c (Crossed corners, Driver). The
-       corrector and the replica are not mended yet.
-     - The nearend and corrector rows of a crossed configuration and a slow-corner mismatch run of the nearend
-       start-up, not built yet (signoff/pending: crossed_corrector_fast_hot, replica_bias_glitch).
+     - The bridge's last stage has wider OFF pulls, larger cancellers and 10 pF from each level to ground, and the
+       predriver one shared minimum input stage, so the driver meets its rows at ss_1v14_m40c. The replica's dwell
+       is three times longer, and the sample's bias_ok now holds. The corrector is not mended yet, and a second
+       slow mismatch sample loses bias_ok under PRBS with the new level drivers.
+     - The crossed configuration's nearend rows at ss_1v14_m40c and ff_1v14_125c in CI, and the slow-corner
+       mismatch run of the nearend bench in the design notes (signoff/pending: crossed_corrector_fast_hot,
+       replica_bias_sag).
    * - 25
      - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
        which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice
        update would have reused stale parameters, and the sign-off's benches shared results.
      - Risk
-     - The cache is removed. The model bench and the lane bench each simulate every block they need, and the cost
-       is taken back by the corrector's table in one paused transient, the detector's filter steps on that
-       transient's clocks, shorter offset ramps and the lane's training without the 18 dB line.
-     - CI's recorded run time with the model bench simulating its own blocks (README).
+     - The cache is removed, and so is the separate model bench. The lane bench makes every block simulation the
+       model needs, trains it, makes the 1e-12 estimate and prints the model's rows as its own figures.
+     - The rows model_training and stretch_eye_18db, which read the lane bench's figures, in CI.
    * - 26
      - The duty bench replays main and post from ideal sources into the selects, driver and line once its loop has
        settled, so the 2:1 stage's output impedance and the selects' kickback are missing from the circuit that
        gives the even-odd rows at the pad.
      - Risk
      - The lane bench, one circuit from the clock input to the far end, prints the even-odd at the near-end pad from
-       its PRBS crossings at every corner beside the duty bench's figure at 45%. A difference above 1 ps makes the
-       duty bench's pad run one circuit. Not built yet.
-     - That figure in README, not there yet (signoff/pending: lane_even_odd_pad).
+       its PRBS crossings. At its 15 ps step it reads 2.6 ps more than the duty bench at tt, and at 5 ps 0.89 ps
+       against the duty bench's 0.86 ps, so the difference is the lane's step and the replay stands.
+     - The lane bench's pad_even_odd_ps at every corner and ``make lane-fine`` at tt (README).
    * - 27
      - The lane's energy rose from 3.90 to 4.75 pJ/bit at tt with no account of where, because every block draws
        from one supply source in the lane deck, and the predrivers' levelling dummies switch 85 first-stage units
        where 31 carry data.
      - Margin
-     - Each block on its own supply source in the lane deck, a table of energy by block at each corner in README,
-       and what is cheap taken back with the eye rows held. Not built yet.
-     - The lane bench's energy by block, not built yet (signoff/pending: energy_by_block).
+     - Each block group of the lane deck draws from its own supply source, with the detector in the lane. The
+       dummies keep the real stage's load, because without it the small segments came 6 to 8 ps late.
+     - The lane bench's energy by block at each corner (README).
+   * - 28
+     - The sign-off costs 304 CPU minutes, and a CI machine may have two cores, so CI would take about 150 minutes
+       there against its limit of 120.
+     - Blocking
+     - The separate model bench is gone, and .ci/run prints its own CPU minutes. The corrector that settles in four
+       periods is not built yet, so the duty bench's search and the lane's corrector table still cost what they
+       did.
+     - .ci/run's printed CPU minutes and README's table of each bench's minutes (signoff/pending: ci_cpu,
+       corrector_settling).
+   * - 29
+     - The pad's high and low unit intervals differ by 26 ps at ss_1v14_125c, which the even-odd rows cancel by
+       taking both polarities.
+     - Margin
+     - The predriver's shared input stage and its pmos trim bring the pulse-width distortion at the pad under 10
+       ps at the locked corners, but not at ff_1v14_125c or in the tt mismatch samples.
+     - The nearend bench's pad_pwd_ps and the lane bench's pad_pwd_ps at every corner (signoff/pending:
+       pad_pwd).
