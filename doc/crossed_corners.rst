@@ -64,10 +64,11 @@ outside signoff/, so CI never runs it. The shortest bench of each block was run 
 ``signoff sim``, on the schematic, except the corrector bench, which was run at one crossed corner only. The
 figures are printed by the benches and judged here against the bounds stated for each block.
 
-Two of the crossings are rows in CI. signoff/crossed.toml, of kind models, runs the nearend bench at ss_1v14_m40c
-and ff_1v14_125c and holds its de-emphasis, common-mode and start-up figures to the specification's limits and the
-sequencer's bias time-out. ff_1v14_125c is the fast and hot crossing that the mended replica finds hardest: its
-common mode lies closest to the limit there. The corrector's rows join that configuration with its redesign.
+None of the crossings is a row in CI yet. A configuration signoff/crossed.toml with the nearend bench's rows at
+ss_1v14_m40c and ff_1v14_125c passed in one CI run on a clean clone of commit 62eb840, with the redesigned replica,
+bridge last stage and predriver below, but in the same run the driver's operating point failed in the model's path
+deck and the duty bench's pad replay. The lane therefore keeps its previous driver, and the configuration waits for
+the redesign to work in every bench (signoff/pending: crossed_configuration).
 
 Serialiser
 ----------
@@ -161,13 +162,14 @@ crossing fails where it misses a row of the specification's limits for de-emphas
 most 2 dB, at most 0.5 dB at code 0) or common mode (0.54 to 0.66 V), where bias_ok does not rise within the
 sequencer's time-out of 6.55 us, or where the pad's pulse-width distortion (pad_pwd_ps, the mean high UI less the
 mean low UI of the 1010 run at the near-end pad) reaches 10 ps. The de-emphasis rows bind only at the slow corner in
-the locked limits, and are applied here at every crossed corner. The figures come from the schematic after the
-bridge's last stage, the predriver and the replica's level drivers were redesigned (Design notes, Output stage and
-Replica). The rows at ss_1v14_m40c and ff_1v14_125c are from CI's run of signoff/crossed.toml on a clean clone of
-commit 62eb840. The row at ff_1v26_125c is from ``signoff sim benches/crossed.toml nearend --corner ff_1v26_125c``
-on the same blocks. The rows at ss_1v14_125c_bcs and ff_1v26_m40c_wcs are from the same command with the new
-bridge and predriver beside the previous replica, and the row at ff_1v20_85c with the new replica beside the
-previous bridge and predriver. Neither pair was run again with both.
+the locked limits, and are applied here at every crossed corner. The figures come from the schematic of a
+redesigned bridge last stage, predriver and replica (Design notes, Output stage and Replica), which is not in the
+lane yet and is held in the repository's history (the merges of commit 9b5ca13). The rows at ss_1v14_m40c and
+ff_1v14_125c are from CI's run of that configuration on a clean clone of commit 62eb840. The row at ff_1v26_125c is
+from ``signoff sim benches/crossed.toml nearend --corner ff_1v26_125c`` on the same blocks. The rows at
+ss_1v14_125c_bcs and ff_1v26_m40c_wcs are from the same command with the new bridge and predriver beside the
+previous replica, and the row at ff_1v20_85c with the new replica beside the previous bridge and predriver. Neither
+pair was run again with both.
 
 .. list-table::
    :header-rows: 1
@@ -237,11 +239,12 @@ previous bridge and predriver. Neither pair was run again with both.
      - 1.52
      - Pass
 
-Before the redesign the slow cold crossing reached only 6.84 dB with a 2.31 dB step, gave 5.71 dB at code 0 and a
-common mode of 0.500 to 0.575 V, because the gates that turn off were pulled by devices with little more than
-0.65 V of gate drive. bias_ok never rose at ff_1v14_125c, ff_1v20_85c or ff_1v26_125c, because the replica's von_n
-driver could not take its level low enough. The common mode at ff_1v14_125c now lies 7 mV inside its limit, and the
-levels ripple by up to 24.5 mV under PRBS there (signoff/pending: replica_bias_sag, pad_pwd).
+With the driver that the lane keeps, the slow cold crossing reaches only 6.84 dB with a 2.31 dB step, gives 5.71 dB
+at code 0 and a common mode of 0.500 to 0.575 V, because the gates that turn off are pulled by devices with little
+more than 0.65 V of gate drive. bias_ok never rises at ff_1v14_125c, ff_1v20_85c or ff_1v26_125c, because the
+replica's von_n driver cannot take its level low enough (signoff/pending: crossed_nearend_cold,
+crossed_nearend_fast_hot). With the redesign the common mode at ff_1v14_125c lies 7 mV inside its limit, and the
+levels ripple by up to 24.5 mV under PRBS there.
 
 Clock receiver and duty-cycle corrector
 ---------------------------------------

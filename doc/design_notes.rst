@@ -160,17 +160,27 @@ Level drivers drooping under switching
    lifted the common mode to 0.63 V. The fast ripple stayed under 6 mV, so the decoupling was large enough, and the
    fault was the drivers' DC output impedance.
 
+Redesigned driver not taken into the lane
+   The six notes that follow, and the Replica section's last seven from Level drivers out of range when fast and hot
+   on, describe a redesign of the bridge's last stage, the predriver and the replica's level drivers for the crossed
+   corners, which is held in the repository's history (merge commit 9b5ca13) and not in the lane. It met the nearend
+   rows at ss_1v14_m40c and ff_1v14_125c in a CI run on a clean clone of commit 62eb840, but in the same run the
+   driver's operating point failed dynamic and true gmin stepping and source stepping in the model's path deck and
+   the duty bench's pad replay, bias_ok fell in one tt mismatch sample of the nearend bench, and the far-end eye at
+   ss_1v14_125c fell from 64.2 to 51.0 mV. The lane keeps the previous driver until these are mended
+   (signoff/pending: crossed_configuration, driver_eye_slow).
+
 Slow OFF pull at the slow cold corner
    At ss_1v14_m40c the OFF levels sit near 0.48 and 0.65 V, so the devices that pull a bridge gate to its OFF
    level had little more than 0.65 V of gate drive, and the nmos among them a body effect besides. The gates took
    more than a UI to turn off, which gave 5.71 dB at code 0, a range of 6.84 dB and a common mode of 0.50 V. The
-   OFF pulls are now 6 um (pmos) and 3 um (nmos) a unit, the ON pulls 3 and 2 um.
+   redesign's OFF pulls are 6 um (pmos) and 3 um (nmos) a unit, its ON pulls 3 and 2 um.
 
 Select change read as de-emphasis
    At ss_1v14_m40c a code's select change reached the pad within half a UI of the previous code's last steady read,
    because the select path has up to two gates fewer than the data path and the path is slow there, so a segment
    moving to the inverted post stepped the level that was being read. The nearend bench now changes the selects
-   one UI later, still in a run of zeros.
+   one UI later in the redesign's version of the bench, still in a run of zeros.
 
 Cancellers as speed-up capacitors
    The half-width cancellers left code 0 at -0.5 dB at ss_1v14_m40c, and a quarter width -1.5 dB. Driven from the
@@ -311,10 +321,10 @@ Data delay beyond the search window
 Level drivers out of range when fast and hot
    The pmos pass of the sourcing driver carried its sense bias always, and its gate could rise only to the error
    amplifier's output plus the shift follower's vsg, so von_n could not fall below about 0.72 V and bias_ok never
-   rose at ff_1v14_125c, ff_1v20_85c and ff_1v26_125c. The common-source stage from the sense node that the
-   design review suggests turns the driver's feedback positive, because the sense node rises with the level in
-   both polarities of the sense. The sense current now goes through a folded cascode into a diode of the pass's
-   length, and the pass mirrors that diode 16 to 1, so the loop has an even number of inversions and the pass
+   rose at ff_1v14_125c, ff_1v20_85c and ff_1v26_125c. The common-source stage from the sense node that the design
+   review suggests turns the driver's feedback positive, because the sense node rises with the level in both
+   polarities of the sense. In the redesign the sense current goes through a folded cascode into a diode of the
+   pass's length, and the pass mirrors that diode 16 to 1, so the loop has an even number of inversions and the pass
    gate reaches its rail.
 
 Fold's current source in triode
@@ -341,18 +351,19 @@ Slow start-up with the new drivers
 
 bias_ok dropped after rising in a slow mismatch sample
    In one sample at ss_1v14_125c bias_ok rose 1482 ns after en and fell 126 ns later as the centre tap overshot its
-   window. The dwell capacitor is three times larger, so the windows must hold about 450 ns at tt before bias_ok
-   rises. In ``signoff sim signoff/lane.toml nearend --corner ss_1v14_125c --samples 8`` (schematic) bias_ok rose
-   once in every start-up, 1421 to 1573 ns after en, and that sample now holds from 1514 ns.
+   window. The redesign's dwell capacitor is three times larger, so the windows must hold about 450 ns at tt before
+   bias_ok rises. In ``signoff sim signoff/lane.toml nearend --corner ss_1v14_125c --samples 8`` (schematic,
+   redesign) bias_ok rose once in every start-up, 1421 to 1573 ns after en, and that sample now holds from 1514 ns.
 
 Levels sag under PRBS with the new drivers
-   The four levels move 10 to 20 mV toward each other under PRBS, stepping at each transition and recovering in
-   about 10 ns, so the ripple at the locked corners rose to 14 to 24 mV. With 60 uA on every driver the centre tap
-   drifted below its window at ss_1v14_m40c. 80 and 120 uA on the p pair's drivers fix that corner, but in
-   mismatch sample 2 of the run above bias_ok still falls 86 ns into the measurement run, as the replica unit
-   leaves its ON window. An ac-coupled diode or a booster beside it raised the loop gain at 10 kHz by about 10 dB
-   and moved neither the ripple nor the common mode. The likely cause, not shown by a run, is that the old
-   drivers' gain rose with the pass current and the current-mode driver's does not (signoff/pending).
+   The four levels move 10 to 20 mV toward each other under PRBS, stepping at each transition and recovering in about
+   10 ns, so the ripple at the locked corners rose to 14 to 24 mV. With 60 uA on every driver the centre tap drifted
+   below its window at ss_1v14_m40c. 80 and 120 uA on the p pair's drivers fix that corner, but in mismatch sample 2
+   of the run above bias_ok still falls 86 ns into the measurement run, as the replica unit leaves its ON window, and
+   in CI's run one tt sample lost bias_ok the same way. An ac-coupled diode or a booster beside it raised the loop
+   gain at 10 kHz by about 10 dB and moved neither the ripple nor the common mode. The likely cause, not shown by a
+   run, is that the old drivers' gain rose with the pass current and the current-mode driver's does not
+   (signoff/pending).
 
 Lane operating point
 --------------------
