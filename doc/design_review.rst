@@ -177,11 +177,13 @@ row says so, and the part stands in signoff/pending.
        low at 1.20 V and 85 C. The pmos pass's gate can rise only to the error amplifier's output plus the shift
        follower's vsg, both in weak inversion and smaller when hot.
      - Blocking
-     - The sense current goes through a folded cascode into a diode that the pass mirrors 16 to 1, so the pass gate
-       reaches its rail. The review's common-source stage was not used, because it makes the driver's feedback
-       positive (design notes, Replica). bias_ok now rises at ff_1v14_125c, ff_1v20_85c and ff_1v26_125c.
-     - The crossed configuration's row crossed_bias_start at ff_1v14_125c in CI, the step responses of ``make
-       replica`` at ff_1v26_125c and ss_1v14_m40c, and the nearend runs in Crossed corners.
+     - A redesign beside the lane sends the sense current through a folded cascode into a diode that the pass
+       mirrors 16 to 1, so the pass gate reaches its rail, and bias_ok rises at ff_1v14_125c, ff_1v20_85c and
+       ff_1v26_125c. The review's common-source stage makes the driver's feedback positive (design notes,
+       Replica). The redesign is not in the lane yet, because the driver's operating point fails with it in
+       other benches.
+     - Not covered yet (signoff/pending: crossed_nearend_fast_hot, crossed_configuration). The redesign's runs are
+       in Crossed corners.
    * - 23
      - The corrector's code flops have no reset and load on ckn. At ss_1v14_m40c with a 58% input code 255 holds
        ckp high, so ckn stops, no lower code can load, clk312 stops with it and the logic's time-outs never count.
@@ -197,13 +199,11 @@ row says so, and the part stands in signoff/pending.
        mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after
        rising in one ss mismatch sample.
      - Blocking
-     - The bridge's last stage has wider OFF pulls, larger cancellers and 10 pF from each level to ground, and the
-       predriver one shared minimum input stage, so the driver meets its rows at ss_1v14_m40c. The replica's dwell
-       is three times longer, and the sample's bias_ok now holds. The corrector is not mended yet, and a second
-       slow mismatch sample loses bias_ok under PRBS with the new level drivers.
-     - The crossed configuration's nearend rows at ss_1v14_m40c and ff_1v14_125c in CI, and the slow-corner
-       mismatch run of the nearend bench in the design notes (signoff/pending: crossed_corrector_fast_hot,
-       replica_bias_sag).
+     - A redesigned last stage (wider OFF pulls, larger cancellers, 10 pF from each level to ground), predriver
+       (one shared minimum input stage) and replica dwell meet the driver's rows at ss_1v14_m40c and hold the
+       sample's bias_ok, beside the lane. They are not in the lane yet, and the corrector is not mended.
+     - Not covered yet (signoff/pending: crossed_nearend_cold, crossed_corrector_fast_hot, replica_bias_glitch,
+       crossed_configuration).
    * - 25
      - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
        which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice
@@ -226,8 +226,9 @@ row says so, and the part stands in signoff/pending.
        from one supply source in the lane deck, and the predrivers' levelling dummies switch 85 first-stage units
        where 31 carry data.
      - Margin
-     - Each block group of the lane deck draws from its own supply source, with the detector in the lane. The
-       dummies keep the real stage's load, because without it the small segments came 6 to 8 ps late.
+     - Each block group of the lane deck draws from its own supply source, with the detector in the lane. In the
+       predriver's redesign the dummies keep the real stage's load, because without it the small segments came 6
+       to 8 ps late, so nothing was taken back.
      - The lane bench's energy by block at each corner (README).
    * - 28
      - The sign-off costs 304 CPU minutes, and a CI machine may have two cores, so CI would take about 150 minutes
@@ -242,7 +243,6 @@ row says so, and the part stands in signoff/pending.
      - The pad's high and low unit intervals differ by 26 ps at ss_1v14_125c, which the even-odd rows cancel by
        taking both polarities.
      - Margin
-     - The predriver's shared input stage and its pmos trim bring the pulse-width distortion at the pad under 10
-       ps at the locked corners, but not at ff_1v14_125c or in the tt mismatch samples.
-     - The nearend bench's pad_pwd_ps and the lane bench's pad_pwd_ps at every corner (signoff/pending:
-       pad_pwd).
+     - The redesigned predriver's shared input stage and its pmos trim bring the pulse-width distortion at the pad
+       under 10 ps at the locked corners beside the lane, but not at ff_1v14_125c or in the tt mismatch samples.
+     - The lane bench's pad_pwd_ps at every corner (signoff/pending: pad_pwd).
