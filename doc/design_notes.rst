@@ -338,11 +338,12 @@ One wide sense finger
    at 60 uA give the low vsg that the level's floor needs.
 
 Mirror ratio and phase margin
-   At a ratio of 32 the pass gate's pole fell with the diode's share of the current, and the drivers' margins
-   fell to 20 to 50 degrees. At 16 every driver has at least 65 degrees, crossing over at 14 to 130 MHz (hand
-   decks broken at the pass gate, schematic, not repeated by a bench). The step responses of
-   ``make replica`` at ff_1v26_125c and ss_1v14_m40c show at most 3% overshoot on von_n, voff_n and voff_p and
-   about a third on von_p, whose overshoot belongs to the centre-tap loop through the bridge's gain of 9.
+   At a ratio of 32 the pass gate's pole fell with the diode's share of the current, and the drivers' margins fell to
+   20 to 50 degrees. At 16 every driver has at least 65 degrees, crossing over at 14 to 130 MHz (hand decks broken at
+   the pass gate, schematic, not repeated by a bench). The step responses of the redesign's load-step bench
+   (benches/replica.py in the same history, ``signoff sim benches/design.toml replica``) at ff_1v26_125c and
+   ss_1v14_m40c show at most 3% overshoot on von_n, voff_n and voff_p and about a third on von_p, whose overshoot
+   belongs to the centre-tap loop through the bridge's gain of 9.
 
 Slow start-up with the new drivers
    Started from vss and vdd as before, the ON loops took 2.5 us at tt and 3.5 us at ff_1v26_125c, because the new

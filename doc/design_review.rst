@@ -193,7 +193,7 @@ row says so, and the part stands in signoff/pending.
        was designed beside the lane and recovers from the power-up case, but it misses its step at the slow
        corners, so it is not in the lane yet (design notes, Duty-cycle corrector).
      - Not covered yet: the corrector rows of the crossed configuration come with the redesign (signoff/pending:
-       corrector_reset, crossed_corrector_cold, crossed_corrector_rows).
+       corrector_reset, crossed_corrector_cold).
    * - 24
      - At ss_1v14_m40c the de-emphasis reaches 6.84 dB with a 2.31 dB step, code 0 gives 5.71 dB and the common
        mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after

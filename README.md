@@ -141,19 +141,16 @@ Run the tests (the command that CI calls after the sign-off runs):
 largest time step at 5 ps instead of 15 ps, about 40 CPU minutes, for the even-odd at the pad. `make serialiser`
 runs the serialiser bench at the three corners and at 42, 50 and 58% clock duty. `make corrector` and `make
 detector` run the corrector and detector benches of benches/design.toml at the three corners, outside CI (about 25
-to 27 and 3 to 6 CPU minutes a corner). `make replica` runs the replica's load-step bench at ff_1v26_125c,
-ss_1v14_m40c and tt_1v20_25c (about 3 CPU minutes a corner). `make crossed` runs each block's shortest bench at the
-crossed corners of benches/crossed.toml that CI does not run. `.ci/run` builds everything, runs `signoff run` on
+to 27 and 3 to 6 CPU minutes a corner). `make crossed` runs each block's shortest bench at the crossed corners of
+benches/crossed.toml, outside CI. `.ci/run` builds everything, runs `signoff run` on
 each configuration in signoff/ and then `make test`, and prints its own CPU minutes at its end.
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off command, on the PATH, with ngspice 45 (and its shared
 library, for the duty bench and the corrector's table in the lane bench), Verilator, Icarus Verilog, Yosys and the
-ihp-sg13g2 kit under `$PDK_ROOT`. Its configurations are signoff/lane.toml, which includes the locked limits in
-signoff/lane.limits.toml and adds the serialiser's own rows, and signoff/crossed.toml, the project's own rows on the
-driver and the replica's start-up at two crossed corners, ss_1v14_m40c and ff_1v14_125c, at the specification's
-limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+ihp-sg13g2 kit under `$PDK_ROOT`. Its configuration is signoff/lane.toml, which includes the locked limits in
+signoff/lane.limits.toml and adds the serialiser's own rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending with its reason, which CI prints. signoff/bridge.limits.toml holds the locked limits of
 the drawn bridge, which no configuration includes until the bridge is drawn.
 
@@ -165,7 +162,7 @@ the drawn bridge, which no configuration includes until the bridge is drawn.
 | rtl/ | The logic in SystemVerilog, its register table (rtl/README.rst) and its build rules |
 | model/ | The C++ link model, eye and bit-error measurement, and the duty plant model |
 | channel/ | The line generator and the generated 14 dB and 18 dB line subcircuits |
-| benches/ | The channel, serialiser, corrector, detector, replica, nearend, duty, lane and logic benches, and the link model's block simulations |
+| benches/ | The channel, serialiser, corrector, detector, nearend, duty, lane and logic benches, and the link model's block simulations |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | tests/ | Test programs, the logic bench, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 | doc/ | Serialiser timing, corrector, crossed corners, design review, design notes and plots |
