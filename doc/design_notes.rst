@@ -168,7 +168,7 @@ Redesigned driver not taken into the lane
    driver's operating point failed dynamic and true gmin stepping and source stepping in the model's path deck and
    the duty bench's pad replay, bias_ok fell in one tt mismatch sample of the nearend bench, and the far-end eye at
    ss_1v14_125c fell from 64.2 to 51.0 mV. The lane keeps the previous driver until these are mended
-   (signoff/pending: crossed_configuration, driver_eye_slow).
+   (signoff/pending: crossed_configuration).
 
 Slow OFF pull at the slow cold corner
    At ss_1v14_m40c the OFF levels sit near 0.48 and 0.65 V, so the devices that pull a bridge gate to its OFF
