@@ -81,7 +81,7 @@ SESSION_CODE_DELAY = 150e-12
 
 # Only the side of 50% matters to the search at a code whose clocks lie far from it, so such a code ends once its
 # response is in its tail: three steps of one sign, each no larger than the one before, after at least
-# CLEAR_MIN_PERIODS. A code settles within two periods, so this rule rarely acts, and at most
+# CLEAR_MIN_PERIODS. A code settles within six periods of its load, so this rule rarely acts, and at most
 # CLEAR_RATIO / (1 - CLEAR_RATIO) times the last step is still to come. The code ends if its mean lies further
 # than that (or more, where the last two steps shrink more slowly) plus CLEAR_MARGIN from zero, which is 50 times
 # the comparator's offsets (0.13 mV at tt and 0.19 mV at ff in the duty bench's runs), and its duty is read with
