@@ -301,7 +301,7 @@ xp1 x in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 3.5 into the ramp driv
 xn1 x in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 3.5 into the ramp driver and the nand
 
 * ramp
-xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units in the shortest phase, 24 um changed no step
+xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 48 units and the base, 24 um did not lower the steps
 xn2 sink x vss vss sg13_lv_nmos w=24u l=0.13u ng=8 $ wide, so that the resistors carry most of the ramp's resistance
 xr1 ramp tail vss rppd w=4u l=1.7u $ about 120 ohm, nearly flat with temperature
 xr2 tail sink vss rsil w=2u l=26u $ about 95 ohm, rises with temperature where the transistors speed up
