@@ -1,4 +1,4 @@
-.PHONY: all lane lane-fine serialiser corrector detector crossed channel signoff test
+.PHONY: all lane lane-fine serialiser corrector detector replica crossed channel signoff test
 
 all: model logic logic-bench build/logic/test_plant duty
 
@@ -20,6 +20,9 @@ corrector:
 
 detector:
 	signoff sim benches/design.toml detector --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c
+
+replica:
+	signoff sim benches/design.toml replica --corner ff_1v26_125c,ss_1v14_m40c,tt_1v20_25c -j 2
 
 crossed:
 	-signoff sim benches/crossed.toml serialiser --corner ss_1v14_m40c,ff_1v14_125c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs --at duty=0.42,0.58

@@ -1,4 +1,5 @@
-"""Driver into the 14 dB line: de-emphasis at codes 0 to 15, common mode, currents, level ripple and start-up."""
+"""Driver into the 14 dB line: de-emphasis at codes 0 to 15, common mode, currents, level ripple, pulse-width
+distortion and start-up."""
 
 import bisect
 import math
@@ -38,18 +39,29 @@ SETTLED_SPAN = 5e-9
 # failed in four of ten mismatch samples at ff_1v26_m40c; 100 pS lets it converge at once.
 STARTUP_GMIN = 1e-10
 
-# code sweep, then prbs at one code
+# code sweep, then prbs and 1010 at one code
 # Each code gets a block of steady low, a run of four ones and a run of four zeros. The selects change
-# in the middle of a steady run, where main and post agree, so the change itself moves no segment.
+# in a steady run of zeros, where main and post agree, one UI before the run of ones. A segment that moves
+# to the post path then takes the inverted post, so the change steps the steady level. The select path
+# has up to two gates fewer than the data path, so a change at the block's first bit reached the pad
+# within half a UI of the previous code's last steady read at ss_1v14_m40c and moved it.
 SWEEP_START = 1e-9
 LEAD_BITS = 4
 BLOCK = (0, 0, 1, 1, 1, 1, 0, 0, 0, 0)
+SELECT_BIT = 1
 RISE_BIT = 2
 FALL_BIT = 6
 STEADY_BIT = 3
 PRBS_CODE = 9
 PRBS_BITS = 100
 RIPPLE_SKIP_BITS = 20
+
+# pulse-width distortion from a 1010 run after the prbs
+# Every bit of a 1010 run is a transition bit, so all 31 units switch at each edge whatever the code, and
+# each high and low UI is bounded by one rising and one falling crossing. The first bits settle the
+# levels and let the prbs's pattern die out at the pad.
+ALTERNATE_BITS = 32
+ALTERNATE_SKIP_BITS = 8
 MAX_STEP_DB = 2.0
 RANGE_DB = 9.0
 
@@ -305,6 +317,25 @@ def unit_means(rows, start, stop):
     return means
 
 
+def pulse_widths(rows, start, stop):
+    """Mean high and mean low UI width from the zero crossings of the differential rows between start and stop.
+
+    A run of n UI between two crossings counts as one UI of its width less n - 1 UI, so a prbs and a 1010
+    run read alike. A high run starts at a rising crossing. Crossings closer than half a UI, or fewer than
+    four runs of either sign, fail."""
+    events = sorted([(time, True) for time in crossings(rows, 0.0, True) if start <= time <= stop]
+                    + [(time, False) for time in crossings(rows, 0.0, False) if start <= time <= stop])
+    widths = {True: [], False: []}
+    for (t0, rising), (t1, _) in zip(events, events[1:]):
+        count = round((t1 - t0) / UI)
+        if count < 1:
+            fail(f"crossings {(t1 - t0) * 1e12:.1f} ps apart at {t0 * 1e9:.3f} ns, less than half a UI")
+        widths[rising].append(t1 - t0 - (count - 1) * UI)
+    if min(len(widths[True]), len(widths[False])) < 4:
+        fail(f"{len(widths[True])} high and {len(widths[False])} low runs between the crossings, four of each needed")
+    return sum(widths[True]) / len(widths[True]), sum(widths[False]) / len(widths[False])
+
+
 def worst_common_mode(means, centre):
     """The UI mean farthest from centre, signed as measured."""
     return max(means, key=lambda value: abs(value - centre))
@@ -375,20 +406,22 @@ def bridge_figures(log):
 
 def sweep_timing():
     """Main bits from SWEEP_START, the select code from each start time, each code's rise and fall source edges,
-    and the prbs's start and the run's end."""
+    the prbs's start, the 1010 run's start and the run's end."""
     bits = [0] * LEAD_BITS
     codes, starts, edges = [], [], []
     for code in CODES:
         block = SWEEP_START + len(bits) * UI
         codes.append(code)
-        starts.append(block)
+        starts.append(block + SELECT_BIT * UI)
         edges.append((block + RISE_BIT * UI, block + FALL_BIT * UI))
         bits += BLOCK
     prbs_start = SWEEP_START + len(bits) * UI
     codes.append(PRBS_CODE)
-    starts.append(prbs_start)
+    starts.append(prbs_start + SELECT_BIT * UI)
     bits += prbs7(PRBS_BITS)
-    return bits, codes, starts, edges, prbs_start, SWEEP_START + len(bits) * UI
+    alternate_start = SWEEP_START + len(bits) * UI
+    bits += [1, 0] * (ALTERNATE_BITS // 2)
+    return bits, codes, starts, edges, prbs_start, alternate_start, SWEEP_START + len(bits) * UI
 
 
 def main():
@@ -399,7 +432,7 @@ def main():
     if delay is None:
         fail(f"bias_ok did not rise within {BIAS_TIMEOUT * 1e6:.2f} us of en and stay high")
 
-    bits, codes, starts, edges, prbs_start, stop = sweep_timing()
+    bits, codes, starts, edges, prbs_start, alternate_start, stop = sweep_timing()
     main_source = bit_source(bits, SWEEP_START, vdd)
     post_source = bit_source([bits[0]] + bits[:-1], SWEEP_START, vdd)
     selects = select_sources(codes, starts, vdd)
@@ -419,7 +452,7 @@ def main():
 
 def report(run, vdd, delay):
     """Figures from the measurement run's files, with the start-up delay."""
-    bits, codes, starts, edges, prbs_start, stop = sweep_timing()
+    bits, codes, starts, edges, prbs_start, alternate_start, stop = sweep_timing()
     figures = bridge_figures((run / "operating_point.txt").read_text())
 
     # bias_ok must hold through the run
@@ -448,7 +481,10 @@ def report(run, vdd, delay):
     ripple = {}
     for index, net in enumerate(LEVEL_NETS):
         rows = [(row[0], row[index + 1]) for row in levels]
-        ripple[net] = peak_to_peak(rows, prbs_start + RIPPLE_SKIP_BITS * UI, stop)
+        ripple[net] = peak_to_peak(rows, prbs_start + RIPPLE_SKIP_BITS * UI, alternate_start)
+
+    # pulse-width distortion at the pad
+    high, low = pulse_widths(differential, alternate_start + ALTERNATE_SKIP_BITS * UI, stop)
 
     print(f"deemphasis_max_db = {deemphasis_range(values):.4f}")
     print(f"deemphasis_step_db = {deemphasis_step(values):.4f}")
@@ -462,6 +498,8 @@ def report(run, vdd, delay):
     for net in LEVEL_NETS:
         print(f"ripple_{net}_mv = {ripple[net] * 1e3:.3f}")
     print(f"ripple_max_mv = {max(ripple.values()) * 1e3:.3f}")
+    print(f"pad_pwd_ps = {abs(high - low) * 1e12:.3f}")
+    print(f"pad_pwd_signed_ps = {(high - low) * 1e12:.3f}")
     print(f"startup_ns = {delay * 1e9:.2f}")
     print(f"data_delay_ps = {delay_data * 1e12:.2f}")
 

@@ -34,6 +34,16 @@ xdrivepdiode bias_driver_p bias_driver_p vdd vdd sg13_lv_pmos w=2u l=1u $ unit o
 xdrivepmirror bias_driver_n bias_p vdd vdd sg13_lv_pmos w=8u l=2u
 xdrivendiode bias_driver_n bias_driver_n vss vss sg13_lv_nmos w=1u l=1u
 
+* cascode bias of the drivers' folds
+* a diode of the fold's length at about its current density, so the bias follows the fold's vgs at
+* every corner, and a resistor that keeps the sink or source under the fold out of triode.
+xcascodenmirror cascode_n bias_p vdd vdd sg13_lv_pmos w=8u l=2u $ 2.5 ua
+xcascodenres cascode_n cascoden_diode vss rppd w=0.5u l=141.6u $ 72 kohm, 0.18 v at 2.5 ua
+xcascodendiode cascoden_diode cascoden_diode vss vss sg13_lv_nmos w=4u l=0.13u $ the fold's length, near its density
+xcascodepmirror cascode_p bias_n vss vss sg13_lv_nmos w=2u l=2u $ 2.5 ua
+xcascodepres cascodep_diode cascode_p vss rppd w=0.5u l=141.6u
+xcascodepdiode cascodep_diode cascodep_diode vdd vdd sg13_lv_pmos w=8u l=0.13u
+
 * replica unit
 * one bridge unit, on along padp's pmos and padn's nmos. its load is 31 times the pad's 50 ohm, split
 * in two halves whose midpoint is the bridge's own centre tap, so each device sees the bridge's vds.
@@ -66,20 +76,22 @@ xshiftsensebias halfn_low bias_n vss vss sg13_lv_nmos w=1u l=2u $ 1.25 ua
 xshifttapbias tap950_low bias_n vss vss sg13_lv_nmos w=1u l=2u
 
 * loop integrators
-* each starts near its working point from a tap or a rail. the off n loop starts above its target, where
-* its first stage has room to act.
+* each starts near its working point from a tap. the off n loop starts above its target, where its
+* first stage has room to act, and the on loops just below theirs, where the on current is low.
 xloopvoffn halfn_low tap950_low drive_voff_n tap950 en en_b bias_n vdd vss replica_integrator_n side=51.6u $ 4 pf, 1.7 mhz
 xloopvoffp halfp tap250 drive_voff_p tap400 en en_b bias_p vdd vss replica_integrator_p side=51.6u $ 4 pf, 2.2 mhz
-xloopvonn unitn tap500 tap600 ct drive_von_n vss en en_b bias_p vdd vss replica_integrator_difference side=25.8u $ 1 pf, 1.2 mhz
-xloopvonp ct tap600 drive_von_p vdd en en_b bias_n vdd vss replica_integrator_n side=51.6u $ 4 pf, 3 mhz through the bridge's gain of 9
+xloopvonn unitn tap500 tap600 ct drive_von_n tap250 en en_b bias_p vdd vss replica_integrator_difference side=25.8u $ 1 pf, 1.2 mhz
+xloopvonp ct tap600 drive_von_p tap950 en en_b bias_n vdd vss replica_integrator_n side=51.6u $ 4 pf, 3 mhz through the bridge's gain of 9
 
 * level drivers
 * the pass devices carry the last stage's switching current, up to 0.24 ma on the n pair and 0.44 ma on
-* the p pair with every unit toggling, and 40 ua of bias each keeps their crossover near 20 mhz.
-xdrivevonn drive_von_n von_n en bias_driver_n vdd vss replica_source passes=16 biasm=2
-xdrivevoffp drive_voff_p voff_p en bias_driver_n vdd vss replica_source passes=32 biasm=2
-xdrivevoffn drive_voff_n voff_n en_b bias_driver_p vdd vss replica_sink passes=24 biasm=2
-xdrivevonp drive_von_p von_p en_b bias_driver_p vdd vss replica_sink passes=32 biasm=2 loadl=58.8u $ 30 kohm, twice the gain for twice the capacitance
+* the p pair with every unit toggling. each pass carries 16 times its diode's current, up to 16 times
+* its bias, and a larger ratio leaves the pass gate's pole too close to the crossover. the p pair carries
+* more current, and more bias there keeps the common mode up at ss, where the p levels sag most.
+xdrivevonn drive_von_n von_n en bias_driver_n cascode_n vdd vss replica_source passes=16 ratio=16 biasm=3 $ 60 ua
+xdrivevoffp drive_voff_p voff_p en bias_driver_n cascode_n vdd vss replica_source passes=32 ratio=16 biasm=4 $ 80 ua
+xdrivevoffn drive_voff_n voff_n en_b bias_driver_p cascode_p vdd vss replica_sink passes=24 ratio=16 biasm=3 $ 60 ua
+xdrivevonp drive_von_p von_p en_b bias_driver_p cascode_p vdd vss replica_sink passes=32 ratio=16 biasm=6 $ 120 ua
 xwiredrive0 drive_von_n vss cparasitic c=5f $ 50 um from each integrator to its driver
 xwiredrive1 drive_voff_n vss cparasitic c=5f
 xwiredrive2 drive_von_p vss cparasitic c=5f
@@ -125,13 +137,13 @@ xgoodn1 stack1 ongood stack2 vss sg13_lv_nmos w=1u l=0.13u
 xgoodn2 stack2 en vss vss sg13_lv_nmos w=1u l=0.13u
 
 * dwell
-* the windows must hold for about 150 ns at tt before bias_ok rises, so the loops' first pass through
-* them during start-up does not show. any miss clears it at once. a third of the capacitance let one
-* mismatch sample at tt raise bias_ok and drop it again 100 ns later.
+* the windows must hold for about 450 ns at tt before bias_ok rises, so the loops' passes through them
+* during start-up do not show. any miss clears it at once. with 150 ns the centre tap of one mismatch
+* sample at ss overshot its window 126 ns after bias_ok rose, and with 50 ns one at tt did so at 100 ns.
 xdwellsource dwellsource bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 ua
 xdwellswitch dwell good_b dwellsource vdd sg13_lv_pmos w=1u l=0.13u
 xdwellclear dwell good_b vss vss sg13_lv_nmos w=1u l=0.13u
-xdwellcap vss dwell vss vss sg13_lv_nmos w=4u l=4u m=3 $ 0.6 pf of gate
+xdwellcap vss dwell vss vss sg13_lv_nmos w=4u l=4u m=9 $ 1.8 pf of gate
 xdwellbuffer dwell_b dwell vdd vss replica_inverter
 xokbuffer bias_ok dwell_b vdd vss replica_inverter
 .ends replica
@@ -203,36 +215,31 @@ xholdn out en_b start vss sg13_lv_nmos w=1u l=0.13u
 xholdp out en start vdd sg13_lv_pmos w=1u l=0.13u
 .ends replica_integrator_difference
 
-* sourcing level, pmos pass in a flipped follower loop
+* sourcing level, pmos pass mirrored from a folded cascode
 * the sense device works as a common gate stage from the level, so the level sits one vsg and one
-* degeneration drop above set. its bias is a current source, so the level keeps its dc under load. the
-* resistor in series with the gate capacitor sets the loop gain above 1 mhz, where the decoupling makes
-* the output pole dominant, and the shift follower keeps the pass gate's capacitance off that node.
-.subckt replica_source set out en bias vdd vss passes=4 biasm=1
-xsense x set degen degen sg13_lv_pmos w=8u l=0.13u $ weak inversion for a low vsg
-xdegen out degen vss rppd w=1u l=3.62u $ 1 kohm
-xbias x bias biasfoot vss sg13_lv_nmos w=1u l=1u m={8*biasm} $ 20 ua a bias step
-xbiasswitch biasfoot en vss vss sg13_lv_nmos w=4u l=0.13u $ off while en is low, when the level is held at a rail
-xload x loadac vss rppd w=0.5u l=43.1u $ 22 kohm
-xloadac vdd loadac vdd vdd sg13_lv_pmos w=10u l=10u m=4 $ 6 pf of gate, zero well below the crossover
-xshift shiftsw x gate gate sg13_lv_pmos w=8u l=0.13u $ well at the source keeps x clear of the bias device
-xshiftswitch shiftsw en vss vss sg13_lv_nmos w=1u l=0.13u
-xpull vdd gate vss rppd w=0.5u l=78.5u $ 40 kohm, 10 ua
+* degeneration drop above set. the fold takes what the sense leaves of the sink current into a diode
+* that the pass mirrors, so the pass gate reaches vdd when the level is high and the pass carries
+* ratio times the diode's current, with no threshold between the sense node and the gate. the sense
+* is six fingers, because one 48 um finger reads about 0.25 v more threshold in the kit's model.
+.subckt replica_source set out en bias cascode vdd vss passes=16 ratio=16 biasm=3
+xsense x set degen degen sg13_lv_pmos w=8u l=0.13u m=6 $ weak inversion for a low vsg, so the level reaches low
+xdegen out degen vss rppd w=1u l=1.67u $ 500 ohm, sets the loop gain with the ratio
+xsink x bias sinkfoot vss sg13_lv_nmos w=1u l=1u m={8*biasm} $ 20 ua a bias step, caps the pass at ratio times it
+xsinkswitch sinkfoot en vss vss sg13_lv_nmos w=8u l=0.13u $ off while en is low, when the level is held at a rail
+xfold gate cascode x vss sg13_lv_nmos w=8u l=0.13u $ wide, so x stays low and the sense keeps its vsd
+xdiode gate gate vdd vdd sg13_lv_pmos w={4u*passes/ratio} l=0.13u ng=1 $ the pass's length, for a true ratio
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpass out gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m={passes} $ 0.5 ma of switching load at 0.35 v vsd
 .ends replica_source
 
-* sinking level, nmos shunt in a flipped follower loop
-.subckt replica_sink set out en_b bias vdd vss passes=4 biasm=1 loadl=29.3u
-xsense x set degen vss sg13_lv_nmos w=8u l=0.13u $ weak inversion for a low vgs
-xdegen degen out vss rppd w=1u l=1.67u $ 500 ohm
-xbias x bias biastop vdd sg13_lv_pmos w=2u l=1u m={8*biasm} $ 20 ua a bias step
-xbiasswitch biastop en_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ off while en is low
-xload x loadac vss rppd w=0.5u l={loadl} $ 15 kohm at 29.3 um
-xloadac vss loadac vss vss sg13_lv_nmos w=10u l=10u m=4 $ 6 pf of gate
-xshift shiftsw x gate vss sg13_lv_nmos w=8u l=0.13u $ wide, so x stays below the bias device's limit
-xshiftswitch shiftsw en_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpull gate vss vss rppd w=0.5u l=78.5u $ 40 kohm
+* sinking level, nmos pass mirrored from a folded cascode
+.subckt replica_sink set out en_b bias cascode vdd vss passes=16 ratio=16 biasm=3
+xsense x set degen vss sg13_lv_nmos w=8u l=0.13u m=6 $ weak inversion for a low vgs against the body effect
+xdegen degen out vss rppd w=1u l=0.69u $ 250 ohm, as the body effect already takes some gain
+xsource x bias sourcetop vdd sg13_lv_pmos w=2u l=1u m={8*biasm} $ 20 ua a bias step
+xsourceswitch sourcetop en_b vdd vdd sg13_lv_pmos w=16u l=0.13u $ off while en is low
+xfold gate cascode x x sg13_lv_pmos w=8u l=0.13u m=2 $ well at the source, so x stays high
+xdiode gate gate vss vss sg13_lv_nmos w={2u*passes/ratio} l=0.13u ng=1 $ the pass's length
 xoff gate en_b vss vss sg13_lv_nmos w=1u l=0.13u
 xpass out gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m={passes} $ 0.5 ma of switching load
 .ends replica_sink

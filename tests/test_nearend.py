@@ -141,6 +141,62 @@ def test_common_mode():
     check_fails(lambda: nearend.peak_to_peak([(0.0, 0.7), (1e-9, 0.7)], 2e-9, 3e-9), "ripple window with no waveform")
 
 
+# pulse-width distortion
+
+def pulse_wave(bits, rise_shift, fall_shift, glitch=None):
+    """Differential rows of bits from 1 ns on a 1 ps grid, +-100 mV, each rising crossing rise_shift after its UI
+    boundary and each falling one fall_shift after it, through 60 ps ramps; a glitch is a time of a 20 ps dip."""
+    knots = [(0.0, 0.1 if bits[0] else -0.1)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            centre = 1e-9 + index * UI + (rise_shift if bits[index] else fall_shift)
+            knots += [(centre - RAMP / 2, knots[-1][1]), (centre + RAMP / 2, -knots[-1][1])]
+    knots.append((1e-9 + (len(bits) + 1) * UI, knots[-1][1]))
+    rows = []
+    position = 0
+    for index in range(int(knots[-1][0] / 1e-12) + 1):
+        time = index * 1e-12
+        while knots[position + 1][0] < time:
+            position += 1
+        (t0, v0), (t1, v1) = knots[position], knots[position + 1]
+        value = v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        if glitch is not None and glitch <= time <= glitch + 20e-12:
+            value = -value
+        rows.append((time, value))
+    return rows, 1e-9 + len(bits) * UI
+
+
+def test_pulse_widths():
+    # rising crossings 6 ps early and falling ones 6 ps late: each high UI 12 ps long, each low UI 12 ps short
+    alternate = [0, 0] + [1, 0] * 12
+    rows, stop = pulse_wave(alternate, -6e-12, 6e-12)
+    high, low = nearend.pulse_widths(rows, 1.5e-9, stop)
+    check_near(high * 1e12, 412.0, 1e-3, "high UI of a 1010 run in ps")
+    check_near(low * 1e12, 388.0, 1e-3, "low UI of a 1010 run in ps")
+    check_near((high - low) * 1e12, 24.0, 1e-3, "high less low UI of a 1010 run in ps")
+    # the other order, and a smaller distortion that is not a multiple of the first
+    rows, stop = pulse_wave(alternate, 4e-12, -3e-12)
+    high, low = nearend.pulse_widths(rows, 1.5e-9, stop)
+    check_near((high - low) * 1e12, -14.0, 1e-3, "high less low UI with the low UI longer in ps")
+    # a prbs reads alike, each run of n UI counted as one UI of its width less n - 1 UI
+    rows, stop = pulse_wave([0, 0] + nearend.prbs7(60), -6e-12, 6e-12)
+    high, low = nearend.pulse_widths(rows, 1.5e-9, stop)
+    check_near(high * 1e12, 412.0, 1e-3, "high UI of a prbs in ps")
+    check_near((high - low) * 1e12, 24.0, 1e-3, "high less low UI of a prbs in ps")
+    # the window keeps its crossings only
+    rows, stop = pulse_wave(alternate, -6e-12, 6e-12)
+    high, low = nearend.pulse_widths(rows, 3e-9, 8e-9)
+    check_near((high - low) * 1e12, 24.0, 1e-3, "high less low UI inside a window in ps")
+
+    # a glitch, a flat waveform and too few runs fail
+    rows, stop = pulse_wave(alternate, -6e-12, 6e-12, glitch=4.1e-9)
+    check_fails(lambda: nearend.pulse_widths(rows, 1.5e-9, stop), "a glitch of two crossings 20 ps apart")
+    rows, stop = pulse_wave([0] * 20, 0.0, 0.0)
+    check_fails(lambda: nearend.pulse_widths(rows, 1.5e-9, stop), "a waveform without crossings")
+    rows, stop = pulse_wave([0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1], 0.0, 0.0)
+    check_fails(lambda: nearend.pulse_widths(rows, 1.5e-9, stop), "three runs")
+
+
 # start-up
 
 def startup_rows(rise=None, fall=None, en=21e-9, stop=None):
@@ -234,7 +290,7 @@ def test_bridge_figures():
 # stimulus
 
 def test_sweep():
-    bits, codes, starts, edges, prbs_start, stop = nearend.sweep_timing()
+    bits, codes, starts, edges, prbs_start, alternate_start, stop = nearend.sweep_timing()
     check(codes == list(range(16)) + [9], "codes 0 to 15, then the prbs code")
     check(len(edges) == 16 and len(starts) == 17, "one pair of edges for each swept code")
 
@@ -245,11 +301,15 @@ def test_sweep():
         ok = bit(rise) == 1 and bit(rise - UI) == 0 and bit(fall) == 0 and bit(fall - UI) == 1
         ok = ok and all(bit(rise + k * UI) == 1 for k in range(nearend.STEADY_BIT + 1))
         ok = ok and all(bit(fall + k * UI) == 0 for k in range(nearend.STEADY_BIT + 1))
-        # the select changes inside a steady run, so main and post agree on both sides of it
-        ok = ok and bit(start - UI) == bit(start) == bit(start + UI) == 0
+        # the select changes in a run of zeros one UI before the rise, where main and post (main one UI late) agree
+        ok = ok and bit(start - 2 * UI) == bit(start - UI) == bit(start) == 0 and abs(rise - start - UI) < 1e-15
         check(ok, f"code {code}: a rise and a fall with four steady bits after each, selects moved in a steady run")
-    check_near((stop - prbs_start) / UI, nearend.PRBS_BITS, 1e-9, "prbs bits after the sweep")
-    check(bits[-nearend.PRBS_BITS:] == nearend.prbs7(nearend.PRBS_BITS), "the prbs follows the sweep")
+    check_near((alternate_start - prbs_start) / UI, nearend.PRBS_BITS, 1e-9, "prbs bits after the sweep")
+    check(bits[-nearend.PRBS_BITS - nearend.ALTERNATE_BITS:-nearend.ALTERNATE_BITS] == nearend.prbs7(nearend.PRBS_BITS),
+          "the prbs follows the sweep")
+    check_near((stop - alternate_start) / UI, nearend.ALTERNATE_BITS, 1e-9, "1010 bits after the prbs")
+    check(bits[-nearend.ALTERNATE_BITS:] == [1, 0] * (nearend.ALTERNATE_BITS // 2), "the 1010 run ends the stimulus")
+    check(abs(starts[-1] - prbs_start - nearend.SELECT_BIT * UI) < 1e-15, "the prbs code set in its second bit")
 
     # the source's ramps start at each change and last one edge
     text = nearend.bit_source([0, 1, 1, 0], 1e-9, 1.2)
@@ -290,7 +350,8 @@ def test_files():
     check(len(rows) == 4 and rows[2][1] == 0.7, "a good near-end file reads as time, padp, padn")
 
 
-for test in (test_amplitudes, test_range_and_step, test_sweep, test_nodesets, test_common_mode, test_startup, test_line_delays,
+for test in (test_amplitudes, test_range_and_step, test_sweep, test_nodesets, test_common_mode, test_pulse_widths, test_startup,
+             test_line_delays,
              test_bridge_figures, test_files):
     guarded(test.__name__, test)
 sys.exit(summary())
