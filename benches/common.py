@@ -161,6 +161,97 @@ def solution(path):
     return found
 
 
+# driver settled from en low
+# With the redesigned replica the driver's operating point with en high failed gmin and source stepping in
+# decks that hold the 14 dB line, at tt and ff and in mismatch samples. The operating point exists and a sweep
+# of the supply reaches it, but the search from zero runs the last stage and the pads through states that ask
+# the level drivers for current they cannot give, and the line's T elements leave the pads on a near-singular
+# network. The driver settled from en low under the deck's static inputs, with the line stood in by its
+# direct-current resistance and its capacitance, is a solution of the same devices, and its node voltages start
+# the search; the deck's own gmin of 100 pS then regularises the line.
+SETTLE_LINE_RESISTANCE = 8.4
+SETTLE_LINE_CAPACITANCE = 121e-12
+SETTLE_ENABLE = 20e-9
+SETTLE_STOP = 2.5e-6
+SETTLE_STEP = 10e-9
+SETTLE_SPAN = 30e-9
+LINE_GMIN = 1e-10
+
+
+def driver_settled(run, name, vdd, main, post, code):
+    """Node voltages of the driver settled from en low with main and post held at main and post (volts) and the
+    selects at code, from a run named name in run: xdriver's nodes and the near-end pads."""
+    run = pathlib.Path(run)
+    selects = [vdd if (code >> bit) & 1 else 0.0 for bit in range(5)]
+    half = SETTLE_LINE_CAPACITANCE / 2
+    text = "\n".join([
+        f"* driver settled from en low, {name}",
+        *includes(["ip/driver.sp"], stdcells=True),
+        f"vdriver vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        f"vfar vdd_far 0 {vdd}",
+        f"vmain main 0 {main:.6g}",
+        f"vpost post 0 {post:.6g}",
+        *[f"vsel{bit} sel{bit} 0 {level:g}" for bit, level in enumerate(selects)],
+        f"venable enable_source 0 pwl(0 0 {SETTLE_ENABLE:.4e} 0 {SETTLE_ENABLE + 40e-12:.4e} {vdd})",
+        "xenable en enable_source vdd_logic 0 sg13g2_buf_1",
+        "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
+        "",
+        "* line as its resistance, half its capacitance at each end",
+        f"rlinep padp farp {SETTLE_LINE_RESISTANCE}",
+        f"rlinen padn farn {SETTLE_LINE_RESISTANCE}",
+        f"clinep padp 0 {half:.4e}",
+        f"clinen padn 0 {half:.4e}",
+        f"cfarp farp 0 {half:.4e}",
+        f"cfarn farn 0 {half:.4e}",
+        "xfarp farp farp_core vdd_far 0 pad",
+        "xfarn farn farn_core vdd_far 0 pad",
+        "rterm farp_core farn_core 100",
+        "",
+        ".control",
+        f"tran 1n {SETTLE_STOP:.4e} 0 {SETTLE_STEP:.4e}",
+        f"let cut-tstart = time[length(time) - 1] - {SETTLE_SPAN:.4e}",
+        "cutout",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    simulate(run, name, text)
+    found = raw_last_point(run / f"{name}.raw")
+    kept = {node: value for node, value in found.items() if node.startswith("xdriver.") or node in ("padp", "padn")}
+    if "xdriver.ct" not in kept:
+        fail(f"the settled driver in {name}.raw holds no centre tap")
+    return kept
+
+
+def raw_last_point(path):
+    """Node voltages at the last point of an ascii raw file, branches left out."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+        points = len(words) // (count + 1)
+        last = [float(word) for word in words[(points - 1) * (count + 1) + 2:points * (count + 1)]]
+    except (StopIteration, ValueError, IndexError):
+        fail(f"{pathlib.Path(path).name} cannot be read")
+    if points < 1 or len(words) % (count + 1) or len(last) != count - 1:
+        fail(f"{pathlib.Path(path).name} holds no whole point")
+    found = {}
+    for name, value in zip(names[1:], last):
+        if name.startswith("v(") and "#" not in name and math.isfinite(value):
+            found[name[2:-1]] = value
+    return found
+
+
+def nodeset_lines(found, prefix=""):
+    """.nodeset lines for node voltages, with prefix put before every node inside the driver."""
+    return [f".nodeset v({prefix if node.startswith('xdriver.') else ''}{node})={value:.6g}"
+            for node, value in found.items()]
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
                 ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),

@@ -9,8 +9,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import (ROOT, columns, fail, falling_edges, includes, prbs7, rising_edges, simulate, solution,  # noqa: E402
-                    table, unit_interval_errors)
+from common import (LINE_GMIN, ROOT, columns, driver_settled, fail, falling_edges, includes,  # noqa: E402
+                    nodeset_lines, prbs7, rising_edges, simulate, solution, table, unit_interval_errors)
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -209,7 +209,9 @@ def clock_deck(corner, vdd, dcc_code):
 
 
 def driver_path(run, corner, vdd, ffe_code, main, post):
-    """The driver, the line and the far end settled alone, main and post held where the serialiser leaves them."""
+    """The driver, the line and the far end settled alone, main and post held where the serialiser leaves them, its
+    search started from the driver settled from en low under the same inputs."""
+    hints = nodeset_lines(driver_settled(run, "driver_lane_settled", vdd, main, post, ffe_code), prefix="xlane.")
     simulate(run, "driver_settled", "\n".join([
         f"* driver and line at {corner}",
         *includes(["ip/driver.sp", "channel/line_14db.sp"], stdcells=True),
@@ -222,7 +224,9 @@ def driver_path(run, corner, vdd, ffe_code, main, post):
         *select_sources(vdd, ffe_code),
         f"xlane en {SELECT_PINS} padp padn bias_ok vdd_select vdd_bridge vdd_replica 0 lane_driver",
         *FAR_END,
+        *hints,
         ".control",
+        f"option gmin={LINE_GMIN:g}",
         "op",
         "print all > driver_settled.txt",
         "rusage all",
@@ -260,6 +264,7 @@ def deck(corner, vdd, codes, bytes_sent, first_edge, stop, start, step=LARGEST_S
         "* nodesets, not initial conditions: held nodes left the line's delay sections with another wave, and the far",
         "* end sat 36 mV off its operating point for the line's delay, which moved the compared samples by 1 to 2 mV",
         *[f".nodeset v({node})={value:.10g}" for node, value in start.items()],
+        f".option gmin={LINE_GMIN:g}",
         "",
         ".save v(farp_core) v(farn_core) v(padp) v(padn) v(c312p) v(bias_ok) "
         + " ".join(f"v{name}#branch" for name in BLOCK_SUPPLIES),

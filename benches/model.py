@@ -13,7 +13,8 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import ROOT, crossings, fail, includes, prbs7, simulate, solution, table  # noqa: E402
+from common import (LINE_GMIN, ROOT, crossings, driver_settled, fail, includes, nodeset_lines, prbs7,  # noqa: E402
+                    simulate, solution, table)
 
 UI = 400e-12
 EDGE = 40e-12
@@ -81,6 +82,7 @@ PROVISIONAL = {
 NO_BIAS_CORRECTOR_CODES = (128, 255)
 
 made = {}
+settled_probe = {}
 
 
 def line_delay(line):
@@ -108,7 +110,15 @@ def toggles(bits, start):
     return [start + index * UI - EDGE / 2 for index, (before, bit) in enumerate(zip([0] + bits, bits)) if bit != before]
 
 
-def driver_deck(corner, vdd, line, name, main_times, post_times, stop):
+def probe_hints(run, vdd):
+    """Nodesets for the driver runs at the probe code, from the driver settled once a run folder with the data low."""
+    key = (str(run), vdd)
+    if key not in settled_probe:
+        settled_probe[key] = nodeset_lines(driver_settled(run, "driver_probe_settled", vdd, 0.0, 0.0, PROBE_CODE))
+    return settled_probe[key]
+
+
+def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints):
     selects = [vdd if (PROBE_CODE >> bit) & 1 else 0 for bit in range(5)]
     return "\n".join([
         f"* driver through {line} at {corner}",
@@ -131,8 +141,10 @@ def driver_deck(corner, vdd, line, name, main_times, post_times, stop):
         "xfarp farp farp_core vdd_far 0 pad",
         "xfarn farn farn_core vdd_far 0 pad",
         "rterm farp_core farn_core 100",
+        *hints,
         "",
         ".control",
+        f"option gmin={LINE_GMIN:g}",
         f"tran 1p {stop:.5e} 0 10p",
         f"wrdata {name}.txt v(farp_core)-v(farn_core) v(main) v(post) v(bias_ok)",
         ".endc",
@@ -241,7 +253,8 @@ def driver_responses(run, corner, vdd, line):
     stop = EDGE_START + 3 * EDGE_SPACING + delay + EDGE_SPACING
     main_times = [EDGE_START, EDGE_START + EDGE_SPACING]
     post_times = [EDGE_START + 2 * EDGE_SPACING, EDGE_START + 3 * EDGE_SPACING]
-    simulate(run, f"edges_{line}", driver_deck(corner, vdd, line, f"edges_{line}", main_times, post_times, stop))
+    simulate(run, f"edges_{line}", driver_deck(corner, vdd, line, f"edges_{line}", main_times, post_times, stop,
+                                                     probe_hints(run, vdd)))
     simulate(run, f"tail_{line}", tail_deck(corner, vdd, line))
     rows = table(run / f"edges_{line}.txt", 4)
     tail, tail_half = normalised_tail(table(run / f"tail_{line}.txt", 1))
@@ -311,7 +324,7 @@ def activity(run, corner, vdd, responses):
     bits = prbs7(ACTIVITY_BITS)
     stop = EDGE_START + ACTIVITY_BITS * UI + line_delay(line) + UI
     simulate(run, "activity", driver_deck(corner, vdd, line, "activity", toggles(bits, EDGE_START),
-                                          toggles([0] + bits, EDGE_START), stop))
+                                          toggles([0] + bits, EDGE_START), stop, probe_hints(run, vdd)))
     rows = table(run / "activity.txt", 4)
     main_edges = input_crossings(rows, 2, vdd)
     post_edges = input_crossings(rows, 3, vdd)
@@ -426,15 +439,17 @@ def path_start(run, corner, vdd, line):
     they found none at ff."""
     head, stages, driver = path_parts(corner, vdd, line)
     control = [".control", "op", "print all > {name}.txt", ".endc", ".end"]
+    driver_control = [".control", f"option gmin={LINE_GMIN:g}", "op", "print all > {name}.txt", ".endc", ".end"]
     simulate(run, "path_stages", "\n".join([f"* path's 2:1 stages at {corner}", *head, *stages,
                                             "xloadmain main 0 cparasitic c=25f", "xloadpost post 0 cparasitic c=25f",
                                             *control]).format(name="path_stages") + "\n")
     held = solution(run / "path_stages.txt")
     if "main" not in held or "post" not in held:
         fail("the operating point of the path's 2:1 stages names no main or post")
+    hints = nodeset_lines(driver_settled(run, "driver_path_settled", vdd, held["main"], held["post"], PATH_CODE))
     simulate(run, "path_driver", "\n".join([f"* path's driver at {corner}", *head, f"vmain main 0 {held['main']:.6g}",
-                                            f"vpost post 0 {held['post']:.6g}", *driver,
-                                            *control]).format(name="path_driver") + "\n")
+                                            f"vpost post 0 {held['post']:.6g}", *driver, *hints,
+                                            *driver_control]).format(name="path_driver") + "\n")
     driven = solution(run / "path_driver.txt")
     if "xdriver.ct" not in driven:
         fail("the operating point of the path's driver names no centre tap")
@@ -452,6 +467,7 @@ def path_deck(corner, vdd, line, start):
         *driver,
         *[f".nodeset v({node})={value:.10g}" for node, value in start.items()],
         ".control",
+        f"option gmin={LINE_GMIN:g}",
         f"tran 1p {stop:.5e} 0 10p",
         "wrdata path.txt v(ckp) v(main) v(padp)-v(padn) v(bias_ok)",
         ".endc",

@@ -88,6 +88,19 @@ constexpr int pad_attempts = 2;
 
 // every segment on main, so the pad's edges come from main alone and the post-cursor only loads the selects
 constexpr int pad_select_code = 0;
+
+// The driver's operating point with en high failed gmin and source stepping in the pad replay at tt and ff
+// and in mismatch samples, with the redesigned replica's level drivers and the line's T elements. The first
+// replay's search therefore starts from the driver settled from en low under the replay's held inputs, with
+// the line stood in by its resistance and capacitance, and each replay runs at the line's gmin of 100 pS, as
+// the benches in Python do (the settled driver in benches/common.py).
+constexpr double driver_settle_line_resistance = 8.4;
+constexpr double driver_settle_line_capacitance = 121e-12;
+constexpr double driver_settle_enable = 20e-9;
+constexpr double driver_settle_stop = 2.5e-6;
+constexpr double driver_settle_step = 10e-9;
+constexpr double driver_settle_span = 30e-9;
+constexpr double line_gmin = 1e-10;
 const char *const replay_names[2] = {"pad_even_high", "pad_even_low"};
 
 std::string environment(const char *name)
@@ -815,6 +828,7 @@ std::vector<std::string> pad_deck(const Settings &settings, const std::string &n
     for (auto &line : nodesets)
         lines.push_back(line);
     lines.push_back(".control");
+    lines.push_back("option gmin=" + number(line_gmin));
     lines.push_back("save main padp padn bias_ok");
     lines.push_back("tran " + number(1e-12 / (1 << attempt)) + " " + number(stop) + " 0 " + number(10e-12 / (1 << attempt)));
     lines.push_back("wrdata " + name + "_pad.txt v(padp)-v(padn)");
@@ -822,6 +836,127 @@ std::vector<std::string> pad_deck(const Settings &settings, const std::string &n
     lines.push_back(".endc");
     lines.push_back(".end");
     return lines;
+}
+
+std::vector<std::string> raw_nodesets(const std::string &path);
+
+// The driver settled from en low with main high, post low and the replay's selects, as node sets for the
+// driver's nodes and the near-end pads, read from the last point of the run's ascii raw file.
+std::vector<std::string> settled_driver(const Settings &settings)
+{
+    const char *kit = std::getenv("PDK_ROOT");
+    std::string stdcells = std::string(kit && *kit ? kit : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    std::string vdd = number(settings.vdd);
+    std::string half = number(driver_settle_line_capacitance / 2);
+    std::string name = "pad_settled";
+    std::vector<std::string> lines = {
+        "* driver settled from en low for the pad replay",
+        ".include \"" + settings.header + "\"",
+        ".include \"" + settings.netlist + "\"",
+        ".include \"" + settings.root + "/ip/driver.sp\"",
+        ".include \"" + stdcells + "\"",
+        "vdriver vdd 0 " + vdd,
+        "vlogic vdd_logic 0 " + vdd,
+        "vfar vdd_far 0 " + vdd,
+        "vmain main 0 " + vdd,
+        "vpost post 0 0",
+    };
+    for (int bit = 0; bit < 5; ++bit)
+        lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
+                        ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
+    lines.push_back("venable enable_source 0 pwl(0 0 " + number(driver_settle_enable) + " 0 " + number(driver_settle_enable + edge) +
+                    " " + vdd + ")");
+    for (const std::string &line : {
+             std::string("xenable en enable_source vdd_logic 0 sg13g2_buf_1"),
+             std::string("xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver"),
+             std::string("xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1"),
+             "rlinep padp farp " + number(driver_settle_line_resistance),
+             "rlinen padn farn " + number(driver_settle_line_resistance),
+             "clinep padp 0 " + half,
+             "clinen padn 0 " + half,
+             "cfarp farp 0 " + half,
+             "cfarn farn 0 " + half,
+             std::string("xfarp farp farp_core vdd_far 0 pad"),
+             std::string("xfarn farn farn_core vdd_far 0 pad"),
+             std::string("rterm farp_core farn_core 100"),
+             std::string(".control"),
+             "tran 1n " + number(driver_settle_stop) + " 0 " + number(driver_settle_step),
+             "let cut-tstart = time[length(time) - 1] - " + number(driver_settle_span),
+             std::string("cutout"),
+             std::string("set filetype=ascii"),
+             "write " + name + ".raw",
+             std::string(".endc"),
+             std::string(".end"),
+         })
+        lines.push_back(line);
+    std::string folder = settings.run + "/";
+    {
+        std::ofstream deck(folder + name + ".sp");
+        for (auto &line : lines)
+            deck << line << '\n';
+        if (!deck)
+            throw std::runtime_error("cannot write " + folder + name + ".sp");
+    }
+    std::string command = "cd '" + settings.run + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
+    int status = std::system(command.c_str());
+    std::ifstream log_file(folder + name + ".log");
+    std::string line;
+    bool clean = bool(log_file);
+    while (std::getline(log_file, line))
+        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
+            line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos)
+            clean = false;
+    if (status != 0 || !clean)
+        throw std::runtime_error("ngspice failed on the settled driver, see " + folder + name + ".log");
+    return raw_nodesets(folder + name + ".raw");
+}
+
+// Node sets for the driver's nodes and the near-end pads from the last point of an ascii raw file.
+std::vector<std::string> raw_nodesets(const std::string &path)
+{
+    std::ifstream raw(path);
+    std::string line;
+    int count = -1;
+    std::vector<std::string> names;
+    while (std::getline(raw, line)) {
+        if (line.rfind("No. Variables:", 0) == 0)
+            count = std::stoi(line.substr(14));
+        if (line == "Variables:")
+            break;
+    }
+    for (int i = 0; i < count && std::getline(raw, line); ++i) {
+        std::istringstream words(line);
+        std::string index, name;
+        words >> index >> name;
+        names.push_back(name);
+    }
+    while (std::getline(raw, line) && line != "Values:") {
+    }
+    std::vector<std::string> values;
+    std::string word;
+    while (raw >> word)
+        values.push_back(word);
+    if (count < 2 || int(names.size()) != count || values.empty() || values.size() % (count + 1) != 0)
+        throw std::runtime_error("the settled driver's raw file " + path + " holds no whole point");
+    std::size_t last = values.size() - (count + 1);
+    std::vector<std::string> nodesets;
+    bool centre = false;
+    for (int i = 1; i < count; ++i) {
+        const std::string &name = names[i];
+        if (name.size() < 4 || name.rfind("v(", 0) != 0 || name.find('#') != std::string::npos)
+            continue;
+        std::string node = name.substr(2, name.size() - 3);
+        if (node.rfind("xdriver.", 0) != 0 && node != "padp" && node != "padn")
+            continue;
+        double voltage = std::stod(values[last + 1 + i]);
+        if (!std::isfinite(voltage))
+            throw std::runtime_error("the settled driver gives " + node + " = " + values[last + 1 + i]);
+        centre = centre || node == "xdriver.ct";
+        nodesets.push_back(".nodeset v(" + node + ")=" + values[last + 1 + i]);
+    }
+    if (!centre)
+        throw std::runtime_error("the settled driver in " + path + " holds no centre tap");
+    return nodesets;
 }
 
 // The node voltages of a batch run's initial transient solution, read from its log as node sets. ngspice's
@@ -940,10 +1075,10 @@ duty::EvenOdd pad_even_odd(const Settings &settings, const Waves (&stretches)[2]
         write_trace(name + "_main_wave.txt", waves.main);
         write_trace(name + "_post_wave.txt", waves.post);
     }
-    // Both replays hold main high and post low through the hold, so the second's operating point starts from
-    // the first's: its search takes 6 iterations instead of about 1400, and moved a polarity's even-odd by
-    // 0.0005 ps at tt.
-    std::vector<std::string> nodesets;
+    // Both replays hold main high and post low through the hold. The first's search starts from the settled
+    // driver, and the second's from the first's operating point: its search takes 6 iterations instead of about
+    // 1400, and moved a polarity's even-odd by 0.0005 ps at tt.
+    std::vector<std::string> nodesets = settled_driver(settings);
     duty::Stretch found[2];
     for (int k = 0; k < 2; ++k)
         found[k] = pad_stretch(settings, replay_names[stretches[k].even_high ? 0 : 1], stretches[k], nodesets, reruns);
