@@ -138,11 +138,17 @@ xgoodn2 stack2 en vss vss sg13_lv_nmos w=1u l=0.13u
 
 * dwell
 * the windows must hold for about 450 ns at tt before bias_ok rises, so the loops' passes through them
-* during start-up do not show. any miss clears it at once. with 150 ns the centre tap of one mismatch
-* sample at ss overshot its window 126 ns after bias_ok rose, and with 50 ns one at tt did so at 100 ns.
+* during start-up do not show. with 150 ns the centre tap of one mismatch sample at ss overshot its
+* window 126 ns after bias_ok rose, and with 50 ns one at tt did so at 100 ns. before the rise any miss
+* clears the dwell at once. after it a miss must last about a microsecond, because a step in the data's
+* activity sags the levels for the few hundred ns the loops take to restore them, and one tt mismatch
+* sample left its on window 37 ns into the prbs.
 xdwellsource dwellsource bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 ua
 xdwellswitch dwell good_b dwellsource vdd sg13_lv_pmos w=1u l=0.13u
-xdwellclear dwell good_b vss vss sg13_lv_nmos w=1u l=0.13u
+xdwellclear dwell good_b clearfast vss sg13_lv_nmos w=1u l=0.13u
+xdwellclearfast clearfast dwell_b vss vss sg13_lv_nmos w=1u l=0.13u $ only while bias_ok is low
+xdwellclearslow dwell good_b clearslow vss sg13_lv_nmos w=1u l=0.13u
+xdwellsink clearslow bias_n vss vss sg13_lv_nmos w=1u l=2u $ 1.25 ua, as the charge
 xdwellcap vss dwell vss vss sg13_lv_nmos w=4u l=4u m=9 $ 1.8 pf of gate
 xdwellbuffer dwell_b dwell vdd vss replica_inverter
 xokbuffer bias_ok dwell_b vdd vss replica_inverter
