@@ -149,6 +149,7 @@ xdwellclear dwell good_b clearfast vss sg13_lv_nmos w=1u l=0.13u
 xdwellclearfast clearfast dwell_b vss vss sg13_lv_nmos w=1u l=0.13u $ only while bias_ok is low
 xdwellclearslow dwell good_b clearslow vss sg13_lv_nmos w=1u l=0.13u
 xdwellsink clearslow bias_n vss vss sg13_lv_nmos w=1u l=2u $ 1.25 ua, as the charge
+xdwellreset dwell en_b vss vss sg13_lv_nmos w=1u l=0.13u $ en low clears it at once, so a new start waits the whole dwell
 xdwellcap vss dwell vss vss sg13_lv_nmos w=4u l=4u m=9 $ 1.8 pf of gate
 xdwellbuffer dwell_b dwell vdd vss replica_inverter
 xokbuffer bias_ok dwell_b vdd vss replica_inverter
