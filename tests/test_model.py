@@ -73,8 +73,15 @@ def response_at(rows, column, time):
     return min(rows, key=lambda row: abs(row[0] - time))[column]
 
 
+def stub_settled():
+    """The driver settled from en low, stood in by one node, so the decks need no ngspice."""
+    model.driver_settled = lambda run, name, vdd, main, post, code: {"xdriver.ct": 0.6}
+    model.settled_probe.clear()
+
+
 def test_driver_responses(folder):
     model.simulate = lambda run, name, text: ""
+    stub_settled()
     model.line_delay = lambda line: DELAY
     write_edge_run(folder, "line_test")
     responses = model.driver_responses(folder, "test", VDD, "line_test")
@@ -121,6 +128,7 @@ def write_activity_run(folder, gain, offset, bias=VDD):
 
 def test_activity(folder):
     model.simulate = lambda run, name, text: ""
+    stub_settled()
     model.line_delay = lambda line: DELAY
     write_edge_run(folder, "line_test")
     responses = model.driver_responses(folder, "test", VDD, "line_test")
@@ -142,6 +150,7 @@ def test_activity(folder):
 
 def test_driver_failures(folder):
     model.simulate = lambda run, name, text: ""
+    stub_settled()
     model.line_delay = lambda line: DELAY
     main_fall = input_edges()[1]
     write_edge_run(folder, "line_twice", main_crossings=(main_fall + 1e-9, main_fall + 1.5e-9))
@@ -159,6 +168,22 @@ def test_driver_failures(folder):
     write_edge_run(folder, "line_short")
     (folder / "edges_line_short.txt").write_text("0 0 0 0 0 0 0 1.2\n")
     check_fails(lambda: model.driver_responses(folder, "test", VDD, "line_short"), "edge run of one row")
+
+
+def test_settled_nodesets(folder):
+    common = load("common_bench", ROOT / "benches" / "common.py")
+    # an ascii raw file of two points, the second of which is taken
+    raw = "\n".join(["Title: test", "No. Variables: 4", "No. Points: 2", "Variables:", "\t0\ttime\ttime",
+                     "\t1\tv(xdriver.ct)\tvoltage", "\t2\tv(padp)\tvoltage", "\t3\ti(vdriver)\tcurrent",
+                     "Values:", " 0\t1e-06", "\t0.5", "\t0.7", "\t-1e-3", " 1\t2e-06", "\t0.61", "\t0.72",
+                     "\t-2e-3", ""])
+    (folder / "settled_test.raw").write_text(raw)
+    found = common.raw_last_point(folder / "settled_test.raw")
+    check(found == {"xdriver.ct": 0.61, "padp": 0.72}, f"last point's node voltages ({found})")
+    lines = common.nodeset_lines(found, prefix="xlane.")
+    check(lines == [".nodeset v(xlane.xdriver.ct)=0.61", ".nodeset v(padp)=0.72"], f"nodesets with a prefix ({lines})")
+    (folder / "settled_short.raw").write_text(raw.replace("No. Variables: 4", "No. Variables: 5"))
+    check_fails(lambda: common.raw_last_point(folder / "settled_short.raw"), "a raw file with a partial point")
 
 
 def test_extended():
@@ -487,6 +512,7 @@ def main():
         guarded("driver responses", lambda: test_driver_responses(folder))
         guarded("driver failures", lambda: test_driver_failures(folder))
         guarded("gain under PRBS", lambda: test_activity(folder))
+        guarded("settled driver's nodesets", lambda: test_settled_nodesets(folder))
         guarded("tail extension", test_extended)
         guarded("parameters", lambda: test_parameters(folder))
         guarded("bias_ok notes", test_bias_ok_notes)
