@@ -142,7 +142,7 @@ xgoodn2 stack2 en vss vss sg13_lv_nmos w=1u l=0.13u
 * window 126 ns after bias_ok rose, and with 50 ns one at tt did so at 100 ns. before the rise any miss
 * clears the dwell at once. after it a miss must last about a microsecond, because a step in the data's
 * activity sags the levels for the few hundred ns the loops take to restore them, and one tt mismatch
-* sample left its on window 37 ns into the prbs.
+* sample left its on window about 35 ns into the prbs.
 xdwellsource dwellsource bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 ua
 xdwellswitch dwell good_b dwellsource vdd sg13_lv_pmos w=1u l=0.13u
 xdwellclear dwell good_b clearfast vss sg13_lv_nmos w=1u l=0.13u
