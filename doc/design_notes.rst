@@ -160,15 +160,26 @@ Level drivers drooping under switching
    lifted the common mode to 0.63 V. The fast ripple stayed under 6 mV, so the decoupling was large enough, and the
    fault was the drivers' DC output impedance.
 
-Redesigned driver not taken into the lane
-   The six notes that follow, and the Replica section's last seven from Level drivers out of range when fast and hot
+Redesigned driver first kept out of the lane
+   The six notes that follow, and the Replica section's notes from Level drivers out of range when fast and hot
    on, describe a redesign of the bridge's last stage, the predriver and the replica's level drivers for the crossed
-   corners, which is held in the repository's history (merge commit 9b5ca13) and not in the lane. It met the nearend
-   rows at ss_1v14_m40c and ff_1v14_125c in a CI run on a clean clone of commit 62eb840, but in the same run the
-   driver's operating point failed dynamic and true gmin stepping and source stepping in the model's path deck and
-   the duty bench's pad replay, bias_ok fell in one tt mismatch sample of the nearend bench, and the far-end eye at
-   ss_1v14_125c fell from 64.2 to 51.0 mV. The lane keeps the previous driver until these are mended
-   (signoff/pending: crossed_configuration).
+   corners. It met the nearend rows at ss_1v14_m40c and ff_1v14_125c in a CI run on a clean clone of commit
+   62eb840, but in the same run the driver's operating point failed dynamic and true gmin stepping and source
+   stepping in the model's path deck and the duty bench's pad replay, and bias_ok fell in one tt mismatch sample of
+   the nearend bench, so it was first taken back out. The Replica section's last two notes mend those two faults,
+   and the redesign is now the lane's driver.
+
+Far-end eye at ss lower with the redesigned last stage
+   With the redesign the far-end eye at ss_1v14_125c is 51.0 mV against 64.2 mV before, and its width 0.862 against
+   0.791 UI (``signoff sim signoff/lane.toml lane --corner ss_1v14_125c``, schematic). Both drivers train to the same
+   codes, and the model's eye falls by about 14 mV at every de-emphasis code, so the edges changed and not the
+   training. In the model's edge deck segment 16's near-end edge takes 164 ps from 20 to 80% against 82 ps, because
+   its pmos gate falls in 137 ps against 66 ps: the wider OFF pulls and the larger cancellers load it, and its ON
+   pull, with its source at von_p of 0.39 V, has little drive when hot. Its far-end one-UI pulse falls from 67.2 to
+   62.6 mV, and the levels' sag under PRBS adds a little (the model's activity gain 0.840 against 0.875). ON pulls
+   of 5 um, cancellers at 1.0 times, upper p cancellers halved and predriver last stages 1.5 times wider, alone and
+   together, recovered at most a quarter of the loss and each undid part of the cold corner's mend, so none was
+   kept. The row (at least 40 mV) is met.
 
 Slow OFF pull at the slow cold corner
    At ss_1v14_m40c the OFF levels sit near 0.48 and 0.65 V, so the devices that pull a bridge gate to its OFF
@@ -303,7 +314,8 @@ bias_ok rose and fell again in a mismatch sample
    145 ns at tt. The cause of the drop was not found, so the longer dwell may only hide it.
    With the distributed line, mismatch sample 8 at ss_1v14_125c shows the cause: bias_ok rises 1482 ns after en and
    falls 126 ns later, when the centre tap overshoots its window's upper edge (0.622 V against 0.608 V), and rises
-   for good at 1910 ns. The dwell is too short for the common-mode loop's overshoot (signoff/pending).
+   for good at 1910 ns. The dwell was too short for the common-mode loop's overshoot. The redesign's longer dwell
+   and its asymmetric clear mend it (bias_ok cleared by a sag under a change of activity, below).
 
 Operating point with en high in a mismatch sample
    One sample's operating point failed after gmin stepping, source stepping and the transient operating point, in a
@@ -363,8 +375,36 @@ Levels sag under PRBS with the new drivers
    of the run above bias_ok still falls 86 ns into the measurement run, as the replica unit leaves its ON window, and
    in CI's run one tt sample lost bias_ok the same way. An ac-coupled diode or a booster beside it raised the loop
    gain at 10 kHz by about 10 dB and moved neither the ripple nor the common mode. The likely cause, not shown by a
-   run, is that the old drivers' gain rose with the pass current and the current-mode driver's does not
-   (signoff/pending).
+   run, is that the old drivers' gain rose with the pass current and the current-mode driver's does not. The next
+   note keeps bias_ok through such a sag.
+
+bias_ok cleared by a sag under a change of activity
+   A hand rerun of the tt sample that lost bias_ok (the nearend bench's deck of that sample with 1.6 us of PRBS and
+   the line stood in by its resistance and capacitance, schematic) shows the replica unit's ON current falling as the
+   levels sag at the start of the PRBS, so its ON window trips at 100.6 ns, and the loops restoring the current
+   within about 300 ns, after which no window is missed again. The dwell is now asymmetric. Before bias_ok rises any
+   miss clears the dwell capacitor at once, as before, and en low clears it at once through a device of its own.
+   After the rise a miss discharges it through a 1.25 uA sink, the charge current, so a miss must last about a
+   microsecond at tt before bias_ok falls. In ``signoff sim signoff/lane.toml nearend --corner ss_1v14_125c
+   --samples 10`` and the tt run with its ten samples (schematic) bias_ok rose once and held in every sample,
+   sample 8 at ss, whose centre tap had overshot its window 126 ns after the rise with the previous replica, among
+   them. A true loss of bias now shows on bias_ok about a microsecond late, and a miss shorter than that does not
+   show at all. The sequencer reads bias_ok only while it waits for the bias, with a time-out of 6.55 us.
+
+Operating point with the current-mode level drivers
+   With the redesigned drivers the driver's operating point with en high failed every method in the model's path
+   and edge decks and the duty bench's pad replay. A supply sweep with en high at ff_1v26_m40c reaches the same
+   single solution that source stepping finds, so the circuit has one operating point and the solver loses its way
+   to it. Each new driver's pass gate reaches its rail with no DC path but its diode, so beyond its sense bias a
+   driver can only source or only sink, and from a guess of zero the last stage's gates ask the levels for current
+   in the direction they cannot give. Swapping drivers showed the n pair's as the cause, and with the line's T
+   elements the pads are near singular at the default gmin as well. A 1 Mohm keep-alive on each pass gate, a gmin
+   of 100 pS alone and nodesets on the replica's nodes alone did not converge everywhere. Every deck that solves
+   the driver with en high now starts from the driver settled from en low under the deck's own inputs, as the
+   nearend bench did already: a transient of about 20 CPU s with the line stood in by its 8.4 ohm and 121 pF, whose
+   last point gives nodesets for every node of the driver and the pads, and the decks run at gmin 100 pS. Hand
+   operating points of the model's path deck, the pad replay and the lane's driver at the five corners and in
+   mismatch samples at tt, ss and ff (schematic) converged with no stepping.
 
 Lane operating point
 --------------------
@@ -632,6 +672,25 @@ Spreading each bit over the stages
    thirds of that below it, and half of each bit on the odd stages gave a symmetric range and a 2.18 ps step at
    ss_1v14_m40c but bits 0 to 2 out of order and a span of 44 to 56% at ff hot. The second is the nearer to a
    working corrector.
+
+Carry placed within each stage
+   A third switched-capacitor corrector, also held only in the repository's history (merge commit bf8b84c), moves
+   exactly one unit on one stage at every code step. Bits 3 to 7 are binary
+   banks on every stage and bits 0 to 2 a thermometer of one unit on each of stages 1 to 7, with odd stages adding
+   units while a bit is set and even ones while it is clear, so every stage's load is a monotonic function of the
+   code and all stages carry the same load at code 128. The ramp resistor is rppd in series with rsil, whose
+   temperature slope holds the ramp's resistance within 3% from -40 to 125 C. In the corrector bench at tt
+   (``signoff sim benches/design.toml corrector --corner tt_1v20_25c``, schematic) the span is 40 to 60%, the
+   largest step 2.10 ps at the carry into bit 7 and 1.23 to 1.69 ps elsewhere, monotonic, and a code settles 4 to 6
+   periods after the register loads it, measured over 12 periods a code. In the duty bench at tt its three runs took
+   416 to 454 CPU s with even-odd 0.39, 0.19 and 0.68 ps at 42, 45 and 58%. Its short mode squares 42 to 58% and
+   recovers from the power-up at eight of nine corners each, the crossed ones among them, but at the locked corner
+   ss_1v14_125c ckp stops at 58% input and code 255, because the last odd stage's output phase narrows to 94 ps
+   and stage 8 cannot follow it, and at ff_1v26_m40c code 255 gives 49.65% at 42% and code 0 50.24% at 58%,
+   because rsil lowers the ramp's resistance there. Four variants of the stage loads and the nand's input
+   stopped as well, and a delayed fast edge that kept ckp running cut code 255 to 62% at 50% input. The likely mend
+   is a fast-edge delay of about half a light stage's ramp delay, with less rsil and about 5% more gain. With
+   these two misses at locked corners the lane keeps the current-starved corrector (signoff/pending).
 
 Duty detector
 -------------
