@@ -64,11 +64,12 @@ outside signoff/, so CI never runs it. The shortest bench of each block was run 
 ``signoff sim``, on the schematic, except the corrector bench, which was run at one crossed corner only. The
 figures are printed by the benches and judged here against the bounds stated for each block.
 
-None of the crossings is a row in CI yet. A configuration signoff/crossed.toml with the nearend bench's rows at
-ss_1v14_m40c and ff_1v14_125c passed in one CI run on a clean clone of commit 62eb840, with the redesigned replica,
-bridge last stage and predriver below, but in the same run the driver's operating point failed in the model's path
-deck and the duty bench's pad replay. The lane therefore keeps its previous driver, and the configuration waits for
-the redesign to work in every bench (signoff/pending: crossed_configuration).
+Two crossings are rows in CI. signoff/crossed.toml, a configuration of kind models with the driver's leaf cells
+and the corners ss_1v14_m40c and ff_1v14_125c, judges the nearend bench's de-emphasis and common-mode figures at
+the specification's limits and bias_ok's rise within the sequencer's time-out, and CI runs it beside the lane's
+configuration. The corrector's rows are not in it: the lane's corrector fails at both corners (below), and the
+corrector designed to mend it fails at two locked corners (Design notes, Carry placed within each stage;
+signoff/pending: crossed_corrector_cold, crossed_corrector_fast_hot).
 
 Serialiser
 ----------
@@ -162,14 +163,11 @@ crossing fails where it misses a row of the specification's limits for de-emphas
 most 2 dB, at most 0.5 dB at code 0) or common mode (0.54 to 0.66 V), where bias_ok does not rise within the
 sequencer's time-out of 6.55 us, or where the pad's pulse-width distortion (pad_pwd_ps, the mean high UI less the
 mean low UI of the 1010 run at the near-end pad) reaches 10 ps. The de-emphasis rows bind only at the slow corner in
-the locked limits, and are applied here at every crossed corner. The figures come from the schematic of a
-redesigned bridge last stage, predriver and replica (Design notes, Output stage and Replica), which is not in the
-lane yet and is held in the repository's history (the merges of commit 9b5ca13). The rows at ss_1v14_m40c and
-ff_1v14_125c are from CI's run of that configuration on a clean clone of commit 62eb840. The row at ff_1v26_125c is
-from ``signoff sim benches/crossed.toml nearend --corner ff_1v26_125c`` on the same blocks. The rows at
-ss_1v14_125c_bcs and ff_1v26_m40c_wcs are from the same command with the new bridge and predriver beside the
-previous replica, and the row at ff_1v20_85c with the new replica beside the previous bridge and predriver. Neither
-pair was run again with both.
+the locked limits, and are applied here at every crossed corner. The figures come from the schematic of the lane's
+redesigned bridge last stage, predriver and replica (Design notes, Output stage and Replica). The rows at
+ss_1v14_m40c and ff_1v14_125c are from CI's run of signoff/crossed.toml on a clean clone of commit f6c6487. The
+other four are from ``make crossed``'s nearend line, ``signoff sim benches/crossed.toml nearend --corner
+ff_1v26_125c,ff_1v20_85c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs``, on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -209,42 +207,42 @@ pair was run again with both.
      - 0.614 to 0.637
      - 7.0
      - 23.6
-     - 0.79
+     - 0.80
      - Pass
    * - ff_1v20_85c
-     - 10.51
-     - 1.73
-     - 0.06
-     - 0.592, farthest from 0.6 V
-     - Not measured
-     - 18.7
-     - 1.02
+     - 10.38
+     - 1.75
+     - 0.28
+     - 0.585 to 0.607
+     - 7.3
+     - 21.4
+     - 0.86
      - Pass
    * - ss_1v14_125c_bcs
      - 10.36
      - 1.74
      - 0.23
-     - 0.576 to 0.600
-     - 7.5
-     - 20.2
-     - 1.09
+     - 0.554 to 0.584
+     - 6.4
+     - 28.3
+     - 1.14
      - Pass
    * - ff_1v26_m40c_wcs
      - 10.48
      - 1.75
      - 0.20
-     - 0.630 to 0.643
-     - 1.9
-     - 9.9
-     - 1.52
+     - 0.630 to 0.640
+     - 2.2
+     - 10.8
+     - 1.24
      - Pass
 
-With the driver that the lane keeps, the slow cold crossing reaches only 6.84 dB with a 2.31 dB step, gives 5.71 dB
+With the previous driver, the slow cold crossing reached only 6.84 dB with a 2.31 dB step, gives 5.71 dB
 at code 0 and a common mode of 0.500 to 0.575 V, because the gates that turn off are pulled by devices with little
-more than 0.65 V of gate drive. bias_ok never rises at ff_1v14_125c, ff_1v20_85c or ff_1v26_125c, because the
-replica's von_n driver cannot take its level low enough (signoff/pending: crossed_nearend_cold,
-crossed_nearend_fast_hot). With the redesign the common mode at ff_1v14_125c lies 7 mV inside its limit, and the
-levels ripple by up to 24.5 mV under PRBS there.
+more than 0.65 V of gate drive, and bias_ok never rose at ff_1v14_125c, ff_1v20_85c or ff_1v26_125c, because the
+replica's von_n driver could not take its level low enough. With the redesign the common mode at ff_1v14_125c lies
+7 mV inside its limit, and the levels ripple by up to 24.5 mV under PRBS there. The pulse-width distortion reaches
+13.5 ps at ff_1v14_125c (signoff/pending: pad_pwd).
 
 Clock receiver and duty-cycle corrector
 ---------------------------------------
@@ -295,6 +293,16 @@ The code-step transient found no missing edge of ckp or of the divider at the th
 through. At ff_1v14_125c the code's range is narrowest, because the current-starved stages are fastest there at
 the low supply, and code 0 to 255 moves a 45% input only from 37.0 to 52.1%.
 
+Three switched-capacitor correctors were designed to mend both failures and are held in the repository's history
+(Design notes, from Switched-capacitor corrector, not taken into the lane). The third, with each carry placed
+within a stage, runs the corrector bench's short mode (codes 0 and 255 at 42 and 58% input, and a power-up at code
+255 with a 58% input followed by rst) through at every corner, each with ``signoff sim`` on the schematic of that
+design. It squares 42 to 58% at ss_1v14_m40c (57.02% at 42% and code 255, 42.74% at 58% and code 0), ff_1v14_125c
+(50.94%, 48.92%), ss_1v14_125c_bcs, ff_1v26_m40c_wcs, ff_1v26_125c (50.26%, 49.80%) and ff_1v20_85c, and ckp
+runs in every end case there, but it stops ckp at the locked corner ss_1v14_125c at 58% input and code 255 and
+misses its span at the locked corner ff_1v26_m40c (49.65%, 50.24%), so the lane keeps the corrector of the table
+above.
+
 Duty detector
 -------------
 
@@ -342,8 +350,9 @@ duty=0.5``, on the schematic, run with the shorter offset ramp (about 5.5 CPU mi
 What was not run
 ----------------
 
-The corrector bench's run at ss_1v14_m40c stopped in its duty table, so its step, its monotonic check and its
-code-step transient were not measured at that corner. No crossed corner was run with mismatch samples, and no run
-used an extracted layout. The duty bench, the model and the lane were not run at the crossed corners, so the even-odd
+The lane's corrector bench's run at ss_1v14_m40c stopped in its duty table, so its step, its monotonic check and
+its code-step transient were not measured at that corner. The nearend bench ran with ten mismatch samples at
+ss_1v14_125c outside CI (Design notes, bias_ok cleared by a sag under a change of activity), but at no crossed
+corner. No run used an extracted layout. The duty bench, the model and the lane were not run at the crossed corners, so the even-odd
 difference at the pad after correction and the PRBS through the channel are not known there. The channel has no
 corner, and the logic is RTL.

@@ -177,33 +177,36 @@ row says so, and the part stands in signoff/pending.
        low at 1.20 V and 85 C. The pmos pass's gate can rise only to the error amplifier's output plus the shift
        follower's vsg, both in weak inversion and smaller when hot.
      - Blocking
-     - A redesign beside the lane sends the sense current through a folded cascode into a diode that the pass
-       mirrors 16 to 1, so the pass gate reaches its rail, and bias_ok rises at ff_1v14_125c, ff_1v20_85c and
+     - The redesigned replica sends the sense current through a folded cascode into a diode that the pass mirrors
+       16 to 1, so the pass gate reaches its rail, and bias_ok rises at ff_1v14_125c, ff_1v20_85c and
        ff_1v26_125c. The review's common-source stage makes the driver's feedback positive (design notes,
-       Replica). The redesign is not in the lane yet, because the driver's operating point fails with it in
-       other benches.
-     - Not covered yet (signoff/pending: crossed_nearend_fast_hot, crossed_configuration). The redesign's runs are
-       in Crossed corners.
+       Replica). Every deck that solves the driver with en high starts from the driver settled from en low, which
+       the current-mode drivers need (design notes, Operating point with the current-mode level drivers).
+     - The row crossed_bias_start of signoff/crossed.toml at ff_1v14_125c in CI. The other fast crossings are in
+       Crossed corners (``make crossed``).
    * - 23
      - The corrector's code flops have no reset and load on ckn. At ss_1v14_m40c with a 58% input code 255 holds
        ckp high, so ckn stops, no lower code can load, clk312 stops with it and the logic's time-outs never count.
      - Blocking
      - The code flops reset asynchronously to 128 with the clock path's rst, and no code may stop ckp at any input
-       duty from 42 to 58% at any corner, crossed ones included. A switched-capacitor corrector with that reset
-       was designed beside the lane and recovers from the power-up case, but it misses its step at the slow
-       corners, so it is not in the lane yet (design notes, Duty-cycle corrector).
-     - Not covered yet: the corrector rows of the crossed configuration come with the redesign (signoff/pending:
-       corrector_reset, crossed_corrector_cold).
+       duty from 42 to 58% at any corner, crossed ones included. Three switched-capacitor correctors with that
+       reset were designed beside the lane. The third recovers from the power-up case and keeps ckp running at
+       ss_1v14_m40c, but it stops ckp at the locked corner ss_1v14_125c in the same case and misses its span at
+       ff_1v26_m40c, so none is in the lane yet (design notes, Duty-cycle corrector).
+     - Not covered yet: the corrector rows of the crossed configuration come with a corrector that meets them
+       (signoff/pending: corrector_reset, crossed_corrector_cold).
    * - 24
      - At ss_1v14_m40c the de-emphasis reaches 6.84 dB with a 2.31 dB step, code 0 gives 5.71 dB and the common
        mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after
        rising in one ss mismatch sample.
      - Blocking
      - A redesigned last stage (wider OFF pulls, larger cancellers, 10 pF from each level to ground), predriver
-       (one shared minimum input stage) and replica dwell meet the driver's rows at ss_1v14_m40c and hold the
-       sample's bias_ok, beside the lane. They are not in the lane yet, and the corrector is not mended.
-     - Not covered yet (signoff/pending: crossed_nearend_cold, crossed_corrector_fast_hot, replica_bias_glitch,
-       crossed_configuration).
+       (one shared minimum input stage) and replica dwell, longer and asymmetric, meet the driver's rows at
+       ss_1v14_m40c and hold bias_ok in every mismatch sample at tt and ss_1v14_125c. They are the lane's driver.
+       The far-end eye at ss_1v14_125c falls from 64.2 to 51.0 mV with them, above its 40 mV row (design notes,
+       Output stage). The corrector is not mended.
+     - The nearend rows of signoff/crossed.toml at ss_1v14_m40c in CI, and the ss mismatch run in the design
+       notes. The corrector's span is not covered yet (signoff/pending: crossed_corrector_fast_hot).
    * - 25
      - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
        which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice
@@ -218,8 +221,9 @@ row says so, and the part stands in signoff/pending.
        gives the even-odd rows at the pad.
      - Risk
      - The lane bench, one circuit from the clock input to the far end, prints the even-odd at the near-end pad from
-       its PRBS crossings. At its 15 ps step it reads 2.6 ps more than the duty bench at tt, and at 5 ps 0.89 ps
-       against the duty bench's 0.86 ps, so the difference is the lane's step and the replay stands.
+       its PRBS crossings. With the previous driver it read 2.6 ps more than the duty bench at tt at its 15 ps step,
+       and 0.89 ps against the duty bench's 0.86 ps at 5 ps, so the difference was the lane's step and the replay
+       stood. With the redesigned driver it reads 5.77 ps against 0.65 ps at the 15 ps step (README).
      - The lane bench's pad_even_odd_ps at every corner and ``make lane-fine`` at tt (README).
    * - 27
      - The lane's energy rose from 3.90 to 4.75 pJ/bit at tt with no account of where, because every block draws
@@ -227,16 +231,17 @@ row says so, and the part stands in signoff/pending.
        where 31 carry data.
      - Margin
      - Each block group of the lane deck draws from its own supply source, with the detector in the lane. In the
-       predriver's redesign the dummies keep the real stage's load, because without it the small segments came 6
-       to 8 ps late, so nothing was taken back.
+       redesigned predriver the dummies keep the real stage's load, because without it the small segments came 6
+       to 8 ps late, so nothing was taken back, and the wider last stage adds about 0.8 pJ/bit at tt.
      - The lane bench's energy by block at each corner (README).
    * - 28
      - The sign-off costs 304 CPU minutes, and a CI machine may have two cores, so CI would take about 150 minutes
        there against its limit of 120.
      - Blocking
-     - The separate model bench is gone, and .ci/run prints its own CPU minutes. The corrector that settles in four
-       periods is not built yet, so the duty bench's search and the lane's corrector table still cost what they
-       did.
+     - The separate model bench is gone, and .ci/run prints its own CPU minutes. A switched-capacitor corrector that
+       settles in 4 to 6 periods was designed beside the lane, but it misses two rows at locked corners, so the duty
+       bench's search and the lane's corrector table still cost what they did. The last clean-clone run took 415.4
+       CPU minutes.
      - .ci/run's printed CPU minutes and README's table of each bench's minutes (signoff/pending: ci_cpu,
        corrector_settling).
    * - 29
@@ -244,5 +249,6 @@ row says so, and the part stands in signoff/pending.
        taking both polarities.
      - Margin
      - The redesigned predriver's shared input stage and its pmos trim bring the pulse-width distortion at the pad
-       under 10 ps at the locked corners beside the lane, but not at ff_1v14_125c or in the tt mismatch samples.
+       in the nearend bench under 10 ps at the locked corners and ss_1v14_m40c, but not at ff_1v14_125c or in the
+       mismatch samples at tt and ss.
      - The lane bench's pad_pwd_ps at every corner (signoff/pending: pad_pwd).

@@ -27,7 +27,7 @@ found.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of `.ci/run`
-on a clean clone of commit 8f073f3, unless its row or paragraph names another run. The lane bench makes the block
+on a clean clone of commit f6c6487, unless its row or paragraph names another run. The lane bench makes the block
 simulations that the link model needs at its corner, trains the Verilated logic on the model, makes the 1e-12
 estimate over the 18 dB line, and then runs the whole transistor lane at the de-emphasis and corrector codes that
 the logic found there, with the logic's PRBS7 bytes. The model's rows are the lane bench's figures.
@@ -35,56 +35,80 @@ the logic found there, with the logic's PRBS7 bytes. The model's rows are the la
 | Figure (bench) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors at the far end (lane) | 0 of 130 | 0 of 130 | 0 of 130 | 0, at least 127 bits |
-| Far-end eye height at eye centre (lane) | 75.4 mV | 64.2 mV | 85.2 mV | at least 40 mV at ss |
-| Far-end eye width at zero volts (lane) | 0.821 UI | 0.791 UI | 0.858 UI | at least 0.45 UI at ss |
-| Energy per bit, clock input to pad (lane) | 4.78 pJ/bit | 4.05 pJ/bit | 5.66 pJ/bit | at most 10 pJ/bit at tt |
-| Model against transistors, far-end eye height (lane) | 2.8% | 2.4% | 1.9% | at most 20% |
+| Far-end eye height at eye centre (lane) | 69.4 mV | 51.0 mV | 84.1 mV | at least 40 mV at ss |
+| Far-end eye width at zero volts (lane) | 0.849 UI | 0.862 UI | 0.848 UI | at least 0.45 UI at ss |
+| Energy per bit, clock input to pad (lane) | 5.63 pJ/bit | 4.65 pJ/bit | 6.77 pJ/bit | at most 10 pJ/bit at tt |
+| Model against transistors, far-end eye height (lane) | 2.2% | 4.5% | 1.0% | at most 20% |
 | Codes found on the model, FFE and corrector (lane) | 10, 160 | 10, 166 | 10, 162 |  |
 | Training failures, model (lane) | 0 | 0 | 0 | 0 |
-| Eye height at 1e-12 over the 18 dB line, model estimate (lane) | 35.7 mV | 30.0 mV | 41.5 mV | at least 20 mV, stretch |
-| De-emphasis reached in steps of at most 2 dB (nearend) | 10.48 dB | 10.55 dB | 10.57 dB | at least 9 dB at ss |
-| Largest de-emphasis step (nearend) | 1.66 dB | 1.58 dB | 1.74 dB | at most 2 dB at ss |
-| De-emphasis at code 0 (nearend) | 0.06 dB | 0.06 dB | 0.06 dB | at most 0.5 dB at ss |
-| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.614 V | 0.577 V | 0.638 V | 0.54 to 0.66 V |
-| Common mode, 10 mismatch samples at tt (nearend) | 0.592 to 0.625 V |  |  | 0.54 to 0.66 V |
-| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.15, 0.86, 0.24 ps | 0.89, 0.89, 0.74 ps | 0.16, 1.81, 1.12 ps | at most 10 ps |
-| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.19 to 3.09 ps |  |  | at most 10 ps |
+| Eye height at 1e-12 over the 18 dB line, model estimate (lane) | 31.6 mV | 21.6 mV | 40.2 mV | at least 20 mV, stretch |
+| De-emphasis reached in steps of at most 2 dB (nearend) | 10.46 dB | 10.25 dB | 10.54 dB | at least 9 dB at ss |
+| Largest de-emphasis step (nearend) | 1.75 dB | 1.75 dB | 1.75 dB | at most 2 dB at ss |
+| De-emphasis at code 0 (nearend) | 0.19 dB | 0.37 dB | 0.13 dB | at most 0.5 dB at ss |
+| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.610 V | 0.562 V | 0.639 V | 0.54 to 0.66 V |
+| Common mode, 10 mismatch samples at tt (nearend) | 0.586 to 0.621 V |  |  | 0.54 to 0.66 V |
+| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.11, 0.65, 0.06 ps | 0.45, 0.42, 0.38 ps | 0.01, 2.10, 1.04 ps | at most 10 ps |
+| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.12 to 2.06 ps |  |  | at most 10 ps |
+
+The far-end eye at ss_1v14_125c is 13 mV lower than with the previous bridge last stage (64.2 mV in the CI run of
+commit 8f073f3), because the wider OFF pulls and cancellers that the slow cold corner needs slow the pmos gates, and
+the estimate at 1e-12 there is 21.6 mV against its stretch of 20 mV (Design notes, Output stage).
 
 The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
 current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
-resistor.
+resistor. The bridge's last stage, the predriver and the replica's level drivers are the ones redesigned for the
+crossed corners (Design notes, Output stage and Replica).
 
 | Bridge figure (nearend) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| Bridge current, 31 units | 4.03 mA | 3.46 mA | 4.69 mA |
-| ON and OFF current of a unit | 130.1 and 0.99 uA | 111.5 and 0.83 uA | 151.2 and 1.18 uA |
-| Smallest vds less vdsat of an ON device | 203 mV | 155 mV | 240 mV |
-| Ripple of the four levels under PRBS, peak to peak | 11.7 mV | 15.5 mV | 14.3 mV |
-| bias_ok after en rises (time-out 6.55 us) | 1.29 us | 1.45 us | 1.10 us |
+| Bridge current, 31 units | 4.03 mA | 3.45 mA | 4.68 mA |
+| ON and OFF current of a unit | 129.9 and 0.99 uA | 111.1 and 0.84 uA | 150.9 and 1.18 uA |
+| Smallest vds less vdsat of an ON device | 203 mV | 156 mV | 241 mV |
+| Ripple of the four levels under PRBS, peak to peak | 16.1 mV | 24.0 mV | 13.1 mV |
+| bias_ok after en rises (time-out 6.55 us) | 0.99 us | 1.49 us | 0.89 us |
 
 The lane deck feeds each block group from its own supply source, so the energy from the clock input to the pad is
 split by block (finding 27). The duty detector sits in the lane on the clock path with its strobe and swap idle,
-as after calibration. The predriver's levelling dummies were not taken back (Design notes, Output stage).
+as after calibration. The predriver's levelling dummies were not taken back, and the redesigned last stage's wider
+gates nearly triple the selects' and predrivers' share, from 0.55 pJ/bit at tt with the previous driver in the CI
+run of commit 8f073f3 (Design notes, Output stage).
 
 | Energy by block, pJ/bit (lane) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
 | Clock input (clk_in) | 0.02 | 0.02 | 0.02 |
 | Corrector (dcc) | 1.75 | 1.51 | 2.07 |
 | Divider and serialiser | 0.37 | 0.33 | 0.42 |
-| Segment selects and predrivers | 0.55 | 0.48 | 0.63 |
-| Bridge, its last stage, back termination and pads | 1.74 | 1.42 | 2.11 |
-| Replica | 0.32 | 0.27 | 0.38 |
+| Segment selects and predrivers | 1.48 | 1.29 | 1.71 |
+| Bridge, its last stage, back termination and pads | 1.61 | 1.17 | 2.08 |
+| Replica | 0.38 | 0.32 | 0.44 |
 | Duty detector, idle | 0.02 | 0.02 | 0.02 |
-| Total | 4.78 | 4.05 | 5.66 |
+| Total | 5.63 | 4.65 | 6.77 |
 
 The lane bench also times the near-end pad from its own PRBS crossings, in the one circuit from the clock input to
 the far end (finding 26), and reads the even-odd beside the high less low unit interval (finding 29). At its 15 ps
-largest step the even-odd reads 3.44, 1.81 and 6.56 ps at tt, ss and ff, against the duty bench's 0.86, 0.89 and
-1.81 ps at 45% input. The lane deck of the tt run, run again in ngspice with a 5 ps largest step (schematic, the
-deck of `signoff sim signoff/lane.toml lane --corner tt_1v20_25c` with its step changed, which `make lane-fine`
-repeats with its own training), gave 0.89 ps, so at tt the difference is the lane's step and not the duty bench's
-replay. The finer step was not run at ss or ff. The high less low unit interval at the pad reads -1.9, -24.3 and
-14.3 ps at the 15 ps step (signoff/pending: pad_pwd).
+largest step the even-odd reads 5.77, 5.55 and 5.57 ps at tt, ss and ff, against the duty bench's 0.65, 0.42 and
+2.10 ps at 45% input. With the previous driver the lane deck of the tt run, run again in ngspice with a 5 ps
+largest step (schematic, the deck of `signoff sim signoff/lane.toml lane --corner tt_1v20_25c` with its step
+changed, which `make lane-fine` repeats with its own training), gave 0.89 ps against the duty bench's 0.86 ps, so
+the difference was the lane's step and not the duty bench's replay. With the redesigned driver the finer step was
+not run, so at these figures the difference of more than 1 ps is not yet shown to be the step's. The high less low
+unit interval at the pad reads 13.7, 17.8 and 13.5 ps at the 15 ps step (signoff/pending: pad_pwd).
+
+The driver's rows at the two crossed corners that the design finds hardest are rows of signoff/crossed.toml, which
+CI runs beside the lane's configuration (doc/crossed_corners.rst). It passed in the same run.
+
+| Figure (nearend, signoff/crossed.toml) | ss_1v14_m40c | ff_1v14_125c | Limit |
+|---|---|---|---|
+| De-emphasis reached in steps of at most 2 dB | 10.41 dB | 10.26 dB | at least 9 dB |
+| Largest de-emphasis step | 1.75 dB | 1.76 dB | at most 2 dB |
+| De-emphasis at code 0 | 0.33 dB | 0.43 dB | at most 0.5 dB |
+| Common mode at the near-end pad, farthest from 0.6 V | 0.574 V | 0.547 V | 0.54 to 0.66 V |
+| bias_ok after en rises | 1.38 us | 1.45 us | within the time-out of 6.55 us |
+| Pulse-width distortion at the pad, high less low UI | 7.4 ps | 13.5 ps | under 10 ps, plan |
+
+The other crossings of the driver, run by `make crossed` on the same commit, meet the same rows
+(doc/crossed_corners.rst). The corrector's rows at the crossed corners are not in the configuration, because the
+lane's corrector fails at both (signoff/pending: crossed_corrector_cold, crossed_corrector_fast_hot).
 
 The serialiser keeps 0 main and 0 post errors in 133 or more bits at 42, 50 and 58% clock duty at every corner,
 with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.2 to 123.7 ps at ff
@@ -108,37 +132,38 @@ schematic, doc/design_notes.rst). The corrector bench (`make corrector`, doc/cor
 within 0.85 ps of the complement of ckp.
 
 signoff/pending lists every unmet row and unbuilt part. doc/crossed_corners.rst records the blocks' runs at crossed
-corners, where four still fail with the blocks in the lane: the driver at ss_1v14_m40c misses the de-emphasis rows
-and the common mode, bias_ok never rises at ff_1v14_125c, the corrector sticks at 58% input and code 255 at
-ss_1v14_m40c, and it squares only 43 to 58% at ff_1v14_125c. A redesigned replica, bridge last stage and predriver
-meet the nearend rows at ss_1v14_m40c and ff_1v14_125c, but the driver's operating point fails with them in the
-model's path deck and the duty bench's pad replay, so they stay beside the lane in the repository's history, and so
-does a switched-capacitor corrector with a reset to code 128 that misses its step at the slow corners (Design
-notes).
+corners. Two still fail with the blocks in the lane, both in the corrector: it sticks at 58% input and code 255 at
+ss_1v14_m40c, and it squares only 43 to 58% at ff_1v14_125c. Three switched-capacitor correctors with a reset to
+code 128 were designed beside the lane and stay in the repository's history. The third squares 42 to 58% and keeps
+ckp running at both crossed corners and settles in 4 to 6 periods, but it stops ckp at ss_1v14_125c with a 58%
+input at code 255 and misses its span at ff_1v26_m40c (Design notes, Carry placed within each stage).
 
-The CI run on a clean clone of commit 8f073f3 took 48.8 minutes on this machine's 8 cores and 345.9 CPU minutes,
+The CI run on a clean clone of commit f6c6487 took 64.7 minutes on this machine's 8 cores and 415.4 CPU minutes,
 as `.ci/run` printed at its end, against the 30 minutes aimed at and the 240 CPU minutes that a 2-core CI machine
-allows in its 120 minutes (signoff/pending: ci_cpu). The sign-off's bench runs took 44 minutes (2614 s), its three
-planted faults 4 minutes (246 s) after them, and the build and `make test` the rest. The separate model bench is
-gone: the lane bench makes the model's block simulations once, and the replica fault stops the lane bench after the
-model's training, 2.7 minutes a corner. The duty bench's 19 runs hold more than half the CPU minutes, and the
-corrector's slow settling, 8 to 13 periods a code near 50% against the four that the plan asks, is most of their
-cost (doc/design_notes.rst, Sign-off time; signoff/pending: corrector_settling). The minutes of each run in this CI
-run are below, as the elapsed time of each single-threaded run, which bounds its CPU time.
+allows in its 120 minutes (signoff/pending: ci_cpu). The crossed configuration took 4 minutes (261 s), the lane's
+bench runs 53 minutes (3150 s), its three planted faults 6 minutes (386 s) after them, and the build and `make
+test` the rest. Against the run of commit 8f073f3 (345.9 CPU minutes) the duty bench's clock path, which did not
+change, took 12 to 19% more CPU seconds at the three corners at 45% input, so part of the rise is the machine's
+speed in this run and part the redesigned driver: the settling run from en low that each driver deck now starts
+from, and the larger last stage in every deck that holds it. The duty bench's 19 runs still hold more than half
+the CPU minutes, and the corrector's slow settling, 8 to 13 periods a code near 50% against the four that the plan
+asks, is most of their cost (doc/design_notes.rst, Sign-off time; signoff/pending: corrector_settling). The minutes
+of each run in this CI run are below, as the elapsed time of each single-threaded run, which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners, and 3 more for the replica fault | 27.5 to 29.4 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 8.2 to 12.9 (189 in all) |
-| nearend | 3 corners, 10 mismatch samples, and the segment-select fault | 2.7 to 3.7 |
-| serialiser | 3 corners at 3 clock duties | 2.5 to 3.0 |
+| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 32.3 to 33.0 |
+| lane, with the replica fault (stops after the model's training) | 3 corners | 2.9 to 3.5 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 9.7 to 15.5 (218 in all) |
+| nearend | 3 corners, 10 mismatch samples, 2 crossed corners, and the segment-select fault | 3.7 to 5.2 |
+| serialiser | 3 corners at 3 clock duties | 3.2 to 4.1 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
 ## Commands
 
 Run the lane at the typical corner (the model's block simulations, training and estimate, then the transistor
-lane) and print its figures, about 27 CPU minutes:
+lane) and print its figures, about 30 CPU minutes:
 
     make lane
 
@@ -150,16 +175,18 @@ Run the tests (the command that CI calls after the sign-off runs):
 largest time step at 5 ps instead of 15 ps, about 40 CPU minutes, for the even-odd at the pad. `make serialiser`
 runs the serialiser bench at the three corners and at 42, 50 and 58% clock duty. `make corrector` and `make
 detector` run the corrector and detector benches of benches/design.toml at the three corners, outside CI (about 25
-to 27 and 3 to 6 CPU minutes a corner). `make crossed` runs each block's shortest bench at the crossed corners of
-benches/crossed.toml, outside CI. `.ci/run` builds everything, runs `signoff run` on
+to 27 and 3 to 6 CPU minutes a corner). `make replica` runs the replica's load-step bench on its four levels
+at ff_1v26_125c, ss_1v14_m40c and tt_1v20_25c, outside CI. `make crossed` runs each block's shortest bench at the
+crossed corners of benches/crossed.toml that CI leaves out. `.ci/run` builds everything, runs `signoff run` on
 each configuration in signoff/ and then `make test`, and prints its own CPU minutes at its end.
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off command, on the PATH, with ngspice 45 (and its shared
 library, for the duty bench and the corrector's table in the lane bench), Verilator, Icarus Verilog, Yosys and the
-ihp-sg13g2 kit under `$PDK_ROOT`. Its configuration is signoff/lane.toml, which includes the locked limits in
-signoff/lane.limits.toml and adds the serialiser's own rows. Only a run whose last line is SIGNOFF PASS is signed
+ihp-sg13g2 kit under `$PDK_ROOT`. Its configurations are signoff/lane.toml, which includes the locked limits in
+signoff/lane.limits.toml and adds the serialiser's own rows, and signoff/crossed.toml, which holds the driver's rows
+at two crossed corners at the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, which CI prints. signoff/bridge.limits.toml holds the locked limits of
 the drawn bridge, which no configuration includes until the bridge is drawn.
 
