@@ -889,3 +889,19 @@ What 30 minutes of CI would take
    corrector alone with its loads as capacitors would save about a sixth of a duty run by estimate, but would no
    longer search on the circuit that the even-odd is read from. A corrector with fewer transistors that settles in a
    few periods would shorten the duty, model and lane benches together.
+
+Fast settling without cheaper periods
+   The third switched-capacitor corrector (Duty-cycle corrector, Carry placed within each stage) held a search code
+   5 to 8 periods in the duty bench, against 7 to 13 for the lane's corrector, but a period of the clock-path circuit
+   took about 4 CPU s with it against about 3, so its three runs at tt, side by side with other runs, took 416 to 454
+   CPU s against 487 to 533 for the lane's corrector in the CI run of commit 8f073f3 (``signoff sim
+   signoff/lane.toml duty --corner tt_1v20_25c --samples 0``, schematic). The faster settling alone therefore saves
+   about a tenth of a duty run, not the half that the settling counts suggest.
+
+The redesigned driver in the sign-off's time
+   The clean-clone CI run of commit f6c6487 took 415.4 CPU minutes against 345.9 for commit 8f073f3. In the same
+   runs the duty bench's clock path, which did not change, took 406, 476 and 398 CPU s at tt, ss and ff at 45% input
+   against 342, 403 and 354, so about 12 to 19% of the rise is the machine's speed in that run. The rest is the
+   redesigned driver: every deck that holds it starts from a settling run from en low of about 20 CPU s, and the
+   model's block simulations in the lane bench took 941 to 1040 CPU s a corner against 831 to 892.
+
