@@ -65,6 +65,9 @@ Even-odd at the pad read through the lane's time step
    bench's figure, and a far-end eye 0.25 mV higher. The difference therefore comes from the lane's step, and the
    duty bench's replay stands. The 15 ps step stays for the sign-off's eye rows, and ``make lane-fine`` runs the
    lane at 5 ps.
+   With the redesigned driver the same target on commit f6c6487 gave 2.95 ps at tt (schematic), against 5.77 ps at
+   the 15 ps step in the CI run of commit f6c6487 and the duty bench's 0.65 ps, so with this driver the step does not
+   account for the whole difference (signoff/pending: pad_even_odd_replay).
 
 Serialiser
 ----------

@@ -223,7 +223,8 @@ row says so, and the part stands in signoff/pending.
      - The lane bench, one circuit from the clock input to the far end, prints the even-odd at the near-end pad from
        its PRBS crossings. With the previous driver it read 2.6 ps more than the duty bench at tt at its 15 ps step,
        and 0.89 ps against the duty bench's 0.86 ps at 5 ps, so the difference was the lane's step and the replay
-       stood. With the redesigned driver it reads 5.77 ps against 0.65 ps at the 15 ps step (README).
+       stood. With the redesigned driver it reads 5.77 ps against 0.65 ps at the 15 ps step and 2.95 ps at 5 ps, so
+       the duty bench's pad run is to become one circuit (signoff/pending: pad_even_odd_replay).
      - The lane bench's pad_even_odd_ps at every corner and ``make lane-fine`` at tt (README).
    * - 27
      - The lane's energy rose from 3.90 to 4.75 pJ/bit at tt with no account of where, because every block draws

@@ -90,9 +90,11 @@ largest step the even-odd reads 5.77, 5.55 and 5.57 ps at tt, ss and ff, against
 2.10 ps at 45% input. With the previous driver the lane deck of the tt run, run again in ngspice with a 5 ps
 largest step (schematic, the deck of `signoff sim signoff/lane.toml lane --corner tt_1v20_25c` with its step
 changed, which `make lane-fine` repeats with its own training), gave 0.89 ps against the duty bench's 0.86 ps, so
-the difference was the lane's step and not the duty bench's replay. With the redesigned driver the finer step was
-not run, so at these figures the difference of more than 1 ps is not yet shown to be the step's. The high less low
-unit interval at the pad reads 13.7, 17.8 and 13.5 ps at the 15 ps step (signoff/pending: pad_pwd).
+the difference was the lane's step and not the duty bench's replay. With the redesigned driver `make lane-fine` on
+commit f6c6487 (schematic, 40 minutes) trained to the same codes (10, 160) and gave 2.95 ps at the pad against the
+duty bench's 0.65 ps, more than 1 ps apart, so the duty bench's pad run is to become one circuit (signoff/pending:
+pad_even_odd_replay). The high less low unit interval at the pad reads 13.7, 17.8 and 13.5 ps at the 15 ps step,
+and 13.4 ps at tt at 5 ps (signoff/pending: pad_pwd).
 
 The driver's rows at the two crossed corners that the design finds hardest are rows of signoff/crossed.toml, which
 CI runs beside the lane's configuration (doc/crossed_corners.rst). It passed in the same run.
