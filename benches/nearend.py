@@ -56,12 +56,21 @@ PRBS_CODE = 9
 PRBS_BITS = 100
 RIPPLE_SKIP_BITS = 20
 
-# pulse-width distortion from a 1010 run after the prbs
+# pulse-width distortion from a 1010 run of its own
 # Every bit of a 1010 run is a transition bit, so all 31 units switch at each edge whatever the code, and
 # each high and low UI is bounded by one rising and one falling crossing. The first bits settle the
-# levels and let the prbs's pattern die out at the pad.
+# levels at the pad.
 ALTERNATE_BITS = 32
 ALTERNATE_SKIP_BITS = 8
+
+# The sweep's figures are levels and the 1010 run's are crossings, so each run has its own largest step.
+# At tt the levels moved by at most 0.03 dB and 0.1 mV from a 10 ps to an 80 ps step, and the sweep's CPU
+# time stopped falling at 40 ps, where its breakpoints set the steps. The pulse-width distortion of a
+# 1010 run after the prbs read -0.2 ps at 10 ps, 1.5 ps at 20 ps and 3.6 ps at 40 ps; the run of its own
+# read -1.65 ps at 10 ps and -1.68 ps at 5 ps. Started from the settled state, it reads 1.4 ps below the
+# run after the prbs, whose 110 ns of data move the levels.
+SWEEP_STEP = "40p"
+ALTERNATE_STEP = "10p"
 MAX_STEP_DB = 2.0
 RANGE_DB = 9.0
 
@@ -419,9 +428,13 @@ def sweep_timing():
     codes.append(PRBS_CODE)
     starts.append(prbs_start + SELECT_BIT * UI)
     bits += prbs7(PRBS_BITS)
-    alternate_start = SWEEP_START + len(bits) * UI
-    bits += [1, 0] * (ALTERNATE_BITS // 2)
-    return bits, codes, starts, edges, prbs_start, alternate_start, SWEEP_START + len(bits) * UI
+    return bits, codes, starts, edges, prbs_start, SWEEP_START + len(bits) * UI
+
+
+def alternate_timing():
+    """Main bits of the 1010 run from SWEEP_START, the start of its 1010 bits and the run's end."""
+    bits = [0] * LEAD_BITS + [1, 0] * (ALTERNATE_BITS // 2)
+    return bits, SWEEP_START + LEAD_BITS * UI, SWEEP_START + len(bits) * UI
 
 
 def main():
@@ -432,14 +445,14 @@ def main():
     if delay is None:
         fail(f"bias_ok did not rise within {BIAS_TIMEOUT * 1e6:.2f} us of en and stay high")
 
-    bits, codes, starts, edges, prbs_start, alternate_start, stop = sweep_timing()
+    bits, codes, starts, edges, prbs_start, stop = sweep_timing()
     main_source = bit_source(bits, SWEEP_START, vdd)
     post_source = bit_source([bits[0]] + bits[:-1], SWEEP_START, vdd)
     selects = select_sources(codes, starts, vdd)
     control = [
         "op",
         "print " + " ".join(operating_point_vectors()) + " > operating_point.txt",
-        f"tran 2p {stop:.5e} 0 20p",
+        f"tran 2p {stop:.5e} 0 {SWEEP_STEP}",
         "wrdata near.txt v(padp) v(padn)",
         "wrdata levels.txt " + " ".join(f"v(xdriver.{net})" for net in LEVEL_NETS),
         "wrdata bias.txt v(bias_ok)",
@@ -447,17 +460,32 @@ def main():
     hints = settled_hints(run)
     simulate(run, "nearend", deck(f"driver into the 14 dB line at {corner}", vdd, main_source, post_source,
                                   selects, str(vdd), control, hints=hints))
+
+    # the 1010 run at the prbs's code
+    bits, _, stop = alternate_timing()
+    main_source = bit_source(bits, SWEEP_START, vdd)
+    post_source = bit_source([bits[0]] + bits[:-1], SWEEP_START, vdd)
+    selects = select_sources([PRBS_CODE], [0.0], vdd)
+    control = [
+        f"tran 1p {stop:.5e} 0 {ALTERNATE_STEP}",
+        "wrdata alternate.txt v(padp) v(padn)",
+        "wrdata alternate_bias.txt v(bias_ok)",
+    ]
+    simulate(run, "alternate", deck(f"driver into the 14 dB line at {corner}, 1010", vdd, main_source, post_source,
+                                    selects, str(vdd), control, hints=hints))
     report(run, vdd, delay)
 
 
 def report(run, vdd, delay):
     """Figures from the measurement run's files, with the start-up delay."""
-    bits, codes, starts, edges, prbs_start, alternate_start, stop = sweep_timing()
+    bits, codes, starts, edges, prbs_start, stop = sweep_timing()
+    _, alternate_start, alternate_stop = alternate_timing()
     figures = bridge_figures((run / "operating_point.txt").read_text())
 
-    # bias_ok must hold through the run
-    if min(value for time, value in columns(run / "bias.txt")) < vdd / 2:
-        fail("bias_ok fell during the measurement run")
+    # bias_ok must hold through both runs
+    for name in ("bias.txt", "alternate_bias.txt"):
+        if min(value for time, value in columns(run / name)) < vdd / 2:
+            fail(f"bias_ok fell during the measurement run ({name})")
 
     # de-emphasis per code
     near = table(run / "near.txt", 2)
@@ -471,9 +499,12 @@ def report(run, vdd, delay):
             figures["amplitude_mv"] = steady * 1e3
         print(f"deemphasis_code{code}_db = {values[-1]:.4f}")
 
-    # common mode over every whole UI after the first edge
+    # common mode over every whole UI after the first edge, in both runs
     common = [(time, (p + n) / 2) for time, p, n in near]
     means = unit_means(common, edges[0][0] + delay_data - UI / 2, stop)
+    alternate = table(run / "alternate.txt", 2)
+    common = [(time, (p + n) / 2) for time, p, n in alternate]
+    means += unit_means(common, alternate_start + delay_data - UI / 2, alternate_stop)
     cm = worst_common_mode(means, 0.6)
 
     # level ripple under prbs
@@ -481,10 +512,11 @@ def report(run, vdd, delay):
     ripple = {}
     for index, net in enumerate(LEVEL_NETS):
         rows = [(row[0], row[index + 1]) for row in levels]
-        ripple[net] = peak_to_peak(rows, prbs_start + RIPPLE_SKIP_BITS * UI, alternate_start)
+        ripple[net] = peak_to_peak(rows, prbs_start + RIPPLE_SKIP_BITS * UI, stop)
 
     # pulse-width distortion at the pad
-    high, low = pulse_widths(differential, alternate_start + ALTERNATE_SKIP_BITS * UI, stop)
+    differential = [(time, p - n) for time, p, n in alternate]
+    high, low = pulse_widths(differential, alternate_start + ALTERNATE_SKIP_BITS * UI, alternate_stop)
 
     print(f"deemphasis_max_db = {deemphasis_range(values):.4f}")
     print(f"deemphasis_step_db = {deemphasis_step(values):.4f}")

@@ -290,7 +290,7 @@ def test_bridge_figures():
 # stimulus
 
 def test_sweep():
-    bits, codes, starts, edges, prbs_start, alternate_start, stop = nearend.sweep_timing()
+    bits, codes, starts, edges, prbs_start, stop = nearend.sweep_timing()
     check(codes == list(range(16)) + [9], "codes 0 to 15, then the prbs code")
     check(len(edges) == 16 and len(starts) == 17, "one pair of edges for each swept code")
 
@@ -304,11 +304,14 @@ def test_sweep():
         # the select changes in a run of zeros one UI before the rise, where main and post (main one UI late) agree
         ok = ok and bit(start - 2 * UI) == bit(start - UI) == bit(start) == 0 and abs(rise - start - UI) < 1e-15
         check(ok, f"code {code}: a rise and a fall with four steady bits after each, selects moved in a steady run")
-    check_near((alternate_start - prbs_start) / UI, nearend.PRBS_BITS, 1e-9, "prbs bits after the sweep")
-    check(bits[-nearend.PRBS_BITS - nearend.ALTERNATE_BITS:-nearend.ALTERNATE_BITS] == nearend.prbs7(nearend.PRBS_BITS),
-          "the prbs follows the sweep")
-    check_near((stop - alternate_start) / UI, nearend.ALTERNATE_BITS, 1e-9, "1010 bits after the prbs")
-    check(bits[-nearend.ALTERNATE_BITS:] == [1, 0] * (nearend.ALTERNATE_BITS // 2), "the 1010 run ends the stimulus")
+    check_near((stop - prbs_start) / UI, nearend.PRBS_BITS, 1e-9, "prbs bits after the sweep")
+    check(bits[-nearend.PRBS_BITS:] == nearend.prbs7(nearend.PRBS_BITS), "the prbs follows the sweep and ends it")
+
+    # the 1010 run of its own: lead bits low, then the 1010 bits to its end
+    bits, alternate_start, stop = nearend.alternate_timing()
+    check_near((alternate_start - nearend.SWEEP_START) / UI, nearend.LEAD_BITS, 1e-9, "1010 bits after the lead bits")
+    check_near((stop - alternate_start) / UI, nearend.ALTERNATE_BITS, 1e-9, "1010 bits to the run's end")
+    check(bits == [0] * nearend.LEAD_BITS + [1, 0] * (nearend.ALTERNATE_BITS // 2), "lead bits low, then 1010")
     check(abs(starts[-1] - prbs_start - nearend.SELECT_BIT * UI) < 1e-15, "the prbs code set in its second bit")
 
     # the source's ramps start at each change and last one edge
