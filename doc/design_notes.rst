@@ -908,3 +908,14 @@ The redesigned driver in the sign-off's time
    redesigned driver: every deck that holds it starts from a settling run from en low of about 20 CPU s, and the
    model's block simulations in the lane bench took 941 to 1040 CPU s a corner against 831 to 892.
 
+
+Levels and crossings of the nearend bench at their own steps
+   The nearend bench ran its code sweep, prbs and 1010 run in one transient at a 20 ps largest step. In ``signoff
+   sim signoff/lane.toml nearend --corner tt_1v20_25c --samples 0`` with that transient at 10, 40 and 80 ps
+   (schematic) the de-emphasis moved by at most 0.03 dB and the common mode by 0.1 mV, and the transient's CPU time
+   stopped falling at 40 ps, where the sources' breakpoints set the steps. The pulse-width distortion of the 1010
+   run moved from -0.2 ps at 10 ps to 1.5 ps at 20 ps and 3.6 ps at 40 ps. The sweep and prbs therefore run at
+   40 ps, and the 1010 run, from the settled state on its own, at 10 ps, where it reads -1.65 ps against -1.68 ps
+   at 5 ps. It reads 1.4 ps below the 1010 run that followed the prbs, whose 110 ns of data had moved the levels.
+   The two transients took 104 and 35 CPU s at tt against about 200 s for the one before, and at ff_1v14_125c the
+   distortion reads 11.3 ps against 13.5 ps at the 20 ps step.
