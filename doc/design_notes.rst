@@ -917,5 +917,6 @@ Levels and crossings of the nearend bench at their own steps
    run moved from -0.2 ps at 10 ps to 1.5 ps at 20 ps and 3.6 ps at 40 ps. The sweep and prbs therefore run at
    40 ps, and the 1010 run, from the settled state on its own, at 10 ps, where it reads -1.65 ps against -1.68 ps
    at 5 ps. It reads 1.4 ps below the 1010 run that followed the prbs, whose 110 ns of data had moved the levels.
-   The two transients took 104 and 35 CPU s at tt against about 200 s for the one before, and at ff_1v14_125c the
+   The two transients took 104 and 35 s at tt against 231 s for the one before in the clean-clone CI run of commit
+   f6c6487 (elapsed, single-threaded runs), and at ff_1v14_125c the
    distortion reads 11.3 ps against 13.5 ps at the 20 ps step.
