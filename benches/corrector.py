@@ -59,7 +59,12 @@ GLITCH_CYCLES = 5
 # takes it: each code is held until the mean of ckp less ckn moves by less than SESSION_STEP in each of two periods
 # (about 0.1 ps of ckp's high time), then ckp's duty is read over the last two cycles. The code pins change 150 ps
 # after a falling edge of ckp, so the register loads each code one period later.
+#
+# The session takes the duty bench's largest step of 10 ps. At tt and 45% input the eleven codes of a lane's
+# session read 0.11 to 0.20% lower than at 6 ps, near the duty bench's error of up to 0.14% against 5 ps, code
+# 161 read 49.88% as in the duty bench's search, and the session took a third less CPU.
 SESSION_START = 3.2e-9
+SESSION_TRANSIENT = "tran 1p 4u 0 10p"
 SESSION_MIN_PERIODS = 4
 SESSION_MAX_PERIODS = 40
 SESSION_STEP = 0.25e-3
@@ -267,7 +272,7 @@ class Session:
     def start(self):
         """The operating point at the first code and the transient up to a code boundary."""
         self.spice.command("save ckp ckn")
-        self.spice.run_to(SESSION_START, "tran 1p 4u 0 6p")
+        self.spice.run_to(SESSION_START, SESSION_TRANSIENT)
         reached = SESSION_START
         for _ in range(SESSION_MAX_PERIODS):
             falling = crossings([row[:2] for row in self.rows(0.0)], self.vdd / 2, False)
