@@ -920,3 +920,12 @@ Levels and crossings of the nearend bench at their own steps
    The two transients took 104 and 35 s at tt against 231 s for the one before in the clean-clone CI run of commit
    f6c6487 (elapsed, single-threaded runs), and at ff_1v14_125c the
    distortion reads 11.3 ps against 13.5 ps at the 20 ps step.
+
+The corrector session at the duty bench's step
+   The link model's corrector session, which gives the lane bench's model the duty at each code that its search
+   asks for, ran at a 6 ps largest step while the duty bench's search runs at 10 ps. The session alone at tt and 45%
+   input, over the eleven codes of the lane's session in the clean-clone CI run of commit f6c6487 (255 down to 159,
+   each held until settled; schematic, a script outside the benches), read 0.11 to 0.20% lower at 10 ps than at
+   6 ps, near the duty bench's error of up to 0.14% against 5 ps (Error of the 10 ps step), and code 161 read
+   49.88% as in the duty bench's search at that corner. It took 268 CPU s against 403 s, so the session now runs at
+   10 ps.
