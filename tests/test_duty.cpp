@@ -249,63 +249,6 @@ int main(int argc, char **argv)
     std::vector<std::pair<double, double>> late(samples.begin(), samples.begin() + 30);
     check_throws([&] { duty::settling_time(late, 1e-9, 0.1, 1e-3, 10); }, "not settled inside the window");
 
-    // fold of a 45% clock: ckp-like, rising at 700 ps and falling at 260 ps of each 800 ps period
-    auto folded = duty::fold(clock(0.45, 8), 0, 800e-12, 4, 2e-12);
-    check(folded.time.size() == 400, "fold gives 400 samples of 2 ps");
-    check_near(duty::mean_between(folded, 0, folded.time.back()), 0.45 * 1.2, 0.01, "folded mean is the duty's");
-    check_near(folded.value[50], 1.2, 1e-9, "folded wave high at 100 ps");
-    check_near(folded.value[250], 0, 1e-9, "folded wave low at 500 ps");
-    duty::Trace steps{{0, 1e-9, 1.0001e-9, 2e-9}, {1, 1, 3, 3}};
-    check_near(duty::fold(steps, 0, 1e-9, 2, 0.1e-9).value[3], 2, 1e-3, "fold averages its periods");
-    check_throws([&] { duty::fold(clock(0.45, 8), 0, 800e-12, 4, 3e-12); }, "a step that does not divide the period");
-    check_throws([&] { duty::fold(clock(0.45, 8), 4e-9, 800e-12, 4, 2e-12); }, "periods past the trace's end");
-
-    // middle of the high interval, across the period's end and inside it
-    check_near(duty::high_middle(folded, 800e-12, 0.6) * 1e12, 80, 0.5, "high middle across the period's end");
-    auto later = duty::fold(clock(0.45, 8), 300e-12, 800e-12, 4, 2e-12);
-    check_near(duty::high_middle(later, 800e-12, 0.6) * 1e12, 580, 0.5, "high middle inside the period");
-    check_throws([&] { duty::high_middle(folded, 800e-12, 2.0); }, "a wave that never crosses");
-    check_throws([&] { duty::high_middle(duty::fold(clock(0.45, 8), 0, 1600e-12, 2, 2e-12), 1600e-12, 0.6); },
-                 "two highs in one period");
-
-    // replay: held at the start's value through the hold, then the wave from that phase
-    auto source = duty::replay(folded, 800e-12, 80e-12, 200e-12, 2);
-    check_near(duty::value_at(source, 100e-12), 1.2, 1e-9, "held high through the hold");
-    check_near(duty::value_at(source, 200e-12 + 300e-12), 0, 1e-9, "low 300 ps after the hold");
-    check_near(duty::value_at(source, 200e-12 + 800e-12 + 100e-12), 1.2, 1e-9, "high again a period later");
-    check_near(source.time.back() * 1e12, 1800, 1e-6, "two whole periods after the hold");
-    check_throws([&] { duty::replay(folded, 800e-12, 80e-12, 0, 2); }, "a replay without a hold");
-    check_throws([&] { duty::replay(folded, 800e-12, 900e-12, 200e-12, 2); }, "a start outside the period");
-
-    // thinning: straight pieces keep only their corners, two traces keep each other's corners
-    duty::Trace ramp, late_ramp;
-    for (int k = 0; k <= 100; ++k) {
-        double time = k * 1e-12;
-        ramp.time.push_back(time);
-        ramp.value.push_back(std::clamp((time - 20e-12) / 40e-12, 0.0, 1.0));
-        late_ramp.time.push_back(time);
-        late_ramp.value.push_back(std::clamp((time - 50e-12) / 20e-12, 0.0, 1.0));
-    }
-    auto thinned = duty::simplify({ramp}, 1e-3);
-    check(thinned[0].time.size() == 4, "a ramp between flats keeps its four corners");
-    check_near(duty::value_at(thinned[0], 40e-12), 0.5, 1e-9, "the thinned ramp passes its middle");
-    auto pair = duty::simplify({ramp, late_ramp}, 1e-3);
-    check(pair[0].time.size() == 6 && pair[0].time == pair[1].time, "two ramps thinned at the union of their corners");
-    check_near(duty::value_at(pair[1], 60e-12), 0.5, 1e-9, "the second ramp passes its middle");
-    duty::Trace wave;
-    for (int k = 0; k <= 400; ++k) {
-        wave.time.push_back(k * 2e-12);
-        wave.value.push_back(0.6 + 0.6 * std::sin(k * 2 * M_PI / 400));
-    }
-    auto smooth = duty::simplify({wave}, 1e-3)[0];
-    double worst = 0;
-    for (std::size_t i = 0; i < wave.time.size(); ++i)
-        worst = std::max(worst, std::fabs(duty::value_at(smooth, wave.time[i]) - wave.value[i]));
-    check(worst <= 1e-3 && smooth.time.size() < 100, "a sine thinned within its tolerance");
-    check_throws([&] { duty::simplify({ramp}, 0); }, "a tolerance of zero");
-    check_throws([&] { duty::simplify({ramp, folded}, 1e-3); }, "traces on different times");
-    check_throws([&] { duty::simplify({}, 1e-3); }, "no trace to thin");
-
     // widths of high and low intervals: 420 ps high and 380 ps low, at a level and inverted
     std::vector<std::pair<double, bool>> toggles;
     double edge_time = 200e-12;

@@ -68,32 +68,32 @@ constexpr int min_clear_periods = 5;
 constexpr int shape_settle_periods[2] = {min_settle_periods, 12};
 constexpr double first_stop = 3.2e-9;
 constexpr int shape_periods = 2;
-constexpr int even_odd_periods = 5;
 constexpr int swap_periods = 2;
 constexpr int path_restarts = 2;
 constexpr int shape_codes[2] = {0, 128};
 constexpr long max_cycles = 8192;
 
-// The pad replay starts both polarities from the middle of a high unit interval of main, so that the replica's
-// slow loops and the line's low-frequency response drift alike in both and cancel in their mean. Started from
-// opposite levels, the mean at tt moved from 0.3 to 1.1 ps over the first 15 ns; started alike, it stayed
-// within 0.02 ps of 1.03 ps from the first period after the start to the sixth.
-constexpr double replay_sample = 2e-12;
-constexpr double replay_tolerance = 1e-3;
-constexpr double pad_hold = 0.2e-9;
-constexpr int pad_skip_periods = 1;
-constexpr int pad_periods = 4;
+// The pad circuit starts from its operating point at the code, from which the corrector's mean ckp less ckn
+// still drifts by 4 to 7 mV over the first ten periods at tt, so its first stretch starts about twelve periods in,
+// when the drift is under 0.3 mV a period. Each polarity's stretch is five periods, the fewest in which main shows
+// four even and four odd unit intervals. At tt the pad's even-odd read 1.22 ps over five periods and 1.13 ps over
+// six, and 0.89 and 0.98 ps in stretches started six periods earlier. The pad lags main by 470 ps at tt and
+// 680 ps at ss; pad_lag bounds that lag and is the transient's run after the second stretch.
+constexpr double pad_start = 9.6e-9;
+constexpr int pad_periods = 5;
+constexpr double pad_lag = 1.2e-9;
+constexpr double pad_step = 10e-12;
 constexpr double pad_min_static = 20e-3;
 constexpr int pad_attempts = 2;
 
 // every segment on main, so the pad's edges come from main alone and the post-cursor only loads the selects
 constexpr int pad_select_code = 0;
 
-// The driver's operating point with en high failed gmin and source stepping in the pad replay at tt and ff
-// and in mismatch samples, with the redesigned replica's level drivers and the line's T elements. The first
-// replay's search therefore starts from the driver settled from en low under the replay's held inputs, with
-// the line stood in by its resistance and capacitance, and each replay runs at the line's gmin of 100 pS, as
-// the benches in Python do (the settled driver in benches/common.py).
+// The driver's operating point with en high failed gmin and source stepping in decks with the redesigned
+// replica's level drivers and the line's T elements, at tt and ff and in mismatch samples. The pad circuit's
+// search therefore starts from the driver settled from en low under main's and post's starting levels, with the
+// line stood in by its resistance and capacitance, and runs at the line's gmin of 100 pS, as the benches in
+// Python do (the settled driver in benches/common.py).
 constexpr double driver_settle_line_resistance = 8.4;
 constexpr double driver_settle_line_capacitance = 121e-12;
 constexpr double driver_settle_enable = 20e-9;
@@ -101,7 +101,6 @@ constexpr double driver_settle_stop = 2.5e-6;
 constexpr double driver_settle_step = 10e-9;
 constexpr double driver_settle_span = 30e-9;
 constexpr double line_gmin = 1e-10;
-const char *const replay_names[2] = {"pad_even_high", "pad_even_low"};
 
 std::string environment(const char *name)
 {
@@ -125,53 +124,77 @@ struct Settings {
     double input_duty = 0;
 };
 
-// clock path, detector, both 2:1 stages with static inputs for a 1010 stream, and the segment selects; the
-// static inputs swap to give the stream's other polarity
-std::vector<std::string> path_circuit(const Settings &settings)
+// The clock input, the clocking, the detector and both 2:1 stages, at code, with the sources of even and odd
+// behind 1k for a 1010 stream; feed and loads go in before the clocking and after the clocks' wires. The path
+// circuit and the pad circuit share these lines in this order, so that in a mismatch sample both draw the same
+// devices alike from the header's seed.
+std::vector<std::string> clock_path(const Settings &settings, const std::string &title,
+                                    const std::vector<std::string> &levels, int code, const std::string &even,
+                                    const std::string &odd, const std::vector<std::string> &feed,
+                                    const std::vector<std::string> &loads)
 {
     std::string vdd = number(settings.vdd);
     double high = settings.input_duty * period - edge;
     std::vector<std::string> lines = {
-        "* duty path",
+        "* " + title,
         ".include \"" + settings.header + "\"",
         ".include \"" + settings.netlist + "\"",
-        ".include \"" + settings.root + "/ip/clocking.sp\"",
-        "vsupply vdd 0 " + vdd,
-        "vclock clock_source 0 pulse(0 " + vdd + " 0.2n " + number(edge) + " " + number(edge) + " " + number(high) +
-            " " + number(period) + ")",
-        "rclock clock_source ck_pad 50",
-        "cclock ck_pad 0 150f",
-        "vlow low 0 0",
-        "vhigh high 0 " + vdd,
-        "rreset low rst 1k",
-        "rswap low swap 1k",
-        "rstrobe low strobe 1k",
-        "veven even_source 0 " + vdd,
-        "reven even_source even 1k",
-        "vodd odd_source 0 0",
-        "rodd odd_source odd 1k",
-        "rselect low select 1k",
-        "xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vdd vdd 0 clocking",
-        "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
-        "xmain even odd ckp ckn main main_odd vdd 0 latch_mux drive=3",
-        "xpost main_odd even ckp ckn post post_unused vdd 0 latch_mux drive=3",
-        "xwireckp ckp 0 cparasitic c=6f",
-        "xwireckn ckn 0 cparasitic c=6f",
-        "xwiremain main 0 cparasitic c=15f",
-        "xwirepost post 0 cparasitic c=15f",
     };
+    for (const auto &level : levels)
+        lines.push_back(".include \"" + level + "\"");
+    for (const std::string &line : {
+             "vsupply vdd 0 " + vdd,
+             "vclock clock_source 0 pulse(0 " + vdd + " 0.2n " + number(edge) + " " + number(edge) + " " +
+                 number(high) + " " + number(period) + ")",
+             std::string("rclock clock_source ck_pad 50"),
+             std::string("cclock ck_pad 0 150f"),
+             std::string("vlow low 0 0"),
+             "vhigh high 0 " + vdd,
+             std::string("rreset low rst 1k"),
+             std::string("rswap low swap 1k"),
+             std::string("rstrobe low strobe 1k"),
+             "veven even_source 0 " + even,
+             std::string("reven even_source even 1k"),
+             "vodd odd_source 0 " + odd,
+             std::string("rodd odd_source odd 1k"),
+         })
+        lines.push_back(line);
+    lines.insert(lines.end(), feed.begin(), feed.end());
+    for (const std::string &line : {
+             std::string("xclocking ck_pad code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn c625p c625n c312p c312n vdd vdd vdd 0 clocking"),
+             std::string("xdetector ckp ckn swap strobe det_out vdd 0 duty_detector"),
+             std::string("xmain even odd ckp ckn main main_odd vdd 0 latch_mux drive=3"),
+             std::string("xpost main_odd even ckp ckn post post_unused vdd 0 latch_mux drive=3"),
+             std::string("xwireckp ckp 0 cparasitic c=6f"),
+             std::string("xwireckn ckn 0 cparasitic c=6f"),
+         })
+        lines.push_back(line);
+    lines.insert(lines.end(), loads.begin(), loads.end());
     for (int bit = 0; bit < 8; ++bit) {
         std::string name = std::to_string(bit);
-        lines.push_back("vcode" + name + " code" + name + "_source 0 0");
+        lines.push_back("vcode" + name + " code" + name + "_source 0 " + ((code >> bit) & 1 ? vdd : std::string("0")));
         lines.push_back("rcode" + name + " code" + name + "_source code" + name + " 1k");
         lines.push_back("xwirecode" + name + " code" + name + " 0 cparasitic c=20f");
     }
+    return lines;
+}
+
+// the search's circuit, the driver stood in by one segment select and the others' gate load
+std::vector<std::string> path_circuit(const Settings &settings)
+{
+    auto lines = clock_path(settings, "duty path", {settings.root + "/ip/clocking.sp"}, 0, number(settings.vdd), "0",
+                            {"rselect low select 1k"},
+                            {"xwiremain main 0 cparasitic c=15f", "xwirepost post 0 cparasitic c=15f"});
+
     // one of the driver's five segment selects, the other four as the gate load they put on main
     // and post (about 1.6 fF each), which saves a seventh of the devices in every time step
-    lines.push_back("xselect main post select d vdd 0 seg_select");
-    lines.push_back("xwired d 0 cparasitic c=2f");
-    lines.push_back("xgatesmain main 0 cparasitic c=6.4f");
-    lines.push_back("xgatespost post 0 cparasitic c=6.4f");
+    for (const char *line : {
+             "xselect main post select d vdd 0 seg_select",
+             "xwired d 0 cparasitic c=2f",
+             "xgatesmain main 0 cparasitic c=6.4f",
+             "xgatespost post 0 cparasitic c=6.4f",
+         })
+        lines.push_back(line);
 
     // KLU found the operating point in a third of the iterations and runs the transient 9% faster than the
     // default solver, with the crossings of ckp within 0.5 ps
@@ -252,11 +275,6 @@ std::string pulse(const Shape &shape, double vdd, double start)
 
 double shape_mean(const Shape &shape, double vdd) { return vdd * shape.high / period; }
 
-struct Waves {
-    duty::Trace main, post;
-    bool even_high = false;
-};
-
 struct Setting {
     double difference = 0;
     double ckp_duty = 0;
@@ -290,27 +308,15 @@ public:
     // ckp and ckn of the code just run
     std::pair<duty::Trace, duty::Trace> clocks() { return {trace("ckp"), trace("ckn")}; }
 
-    // the even-odd of main at code, a 1010 stream over even_odd_periods, then its other polarity
-    duty::EvenOdd even_odd_at(int code)
-    {
-        for (int attempt = 0;; ++attempt) {
-            try {
-                return even_odd_once(code);
-            } catch (const duty::SpiceError &error) {
-                recover(error, attempt);
-            }
-        }
-    }
-
     double boundary = 0;
     int codes_run = 0;
     int restarts = 0;
 
-    // ckp's duty over the first stretch of the last even-odd
-    double ckp_duty = 0;
+    // the phase within a period of ckp at which the path's codes change, which the pad circuit's swap keeps
+    double phase() const { return std::fmod(boundary, period); }
 
-    // main and post of both stretches of the last even-odd, each folded into one period
-    Waves stretches[2];
+    // main and post at the transient's start, the operating point under the static inputs
+    std::pair<double, double> start_levels() { return {trace("main").value.front(), trace("post").value.front()}; }
 
 private:
     duty::Spice &spice;
@@ -320,7 +326,6 @@ private:
     bool source_stepping = false;
     std::string plot;
     int current_code = -1;
-    bool current_settled = false;
 
     Setting settle_once(int code, int most, bool may_end_early)
     {
@@ -356,50 +361,11 @@ private:
                 setting.periods = n;
                 setting.settled = settled;
                 setting.means = means;
-                current_settled = settled;
                 return setting;
             }
         }
         throw std::runtime_error("the clocks did not settle within " + std::to_string(most) + " periods at code " +
                                  std::to_string(code));
-    }
-
-    duty::EvenOdd even_odd_once(int code)
-    {
-        set_polarity(true);
-        // a code of the search that ended early, clear of the thresholds, is still moving, so the even-odd
-        // waits for it to settle
-        if (!(code == current_code && current_settled))
-            settle_at(code, max_settle_periods, false);
-        double from = boundary;
-        run_to(boundary + even_odd_periods * period);
-        auto ckp = trace("ckp");
-        auto first = duty::even_odd(trace("main"), vdd / 2, ckp, vdd / 2, from, boundary);
-        ckp_duty = duty::duty_cycle(ckp, vdd / 2, from, even_odd_periods - 1);
-        record(0, from, first.even_high);
-
-        // both flip-flops and the odd latch pass the swapped inputs within two periods
-        set_polarity(false);
-        run_to(boundary + swap_periods * period);
-        from = boundary;
-        run_to(boundary + even_odd_periods * period);
-        auto second = duty::even_odd(trace("main"), vdd / 2, trace("ckp"), vdd / 2, from, boundary);
-        record(1, from, second.even_high);
-        return duty::even_odd_both(first, second);
-    }
-
-    void record(int index, double from, bool even_high)
-    {
-        stretches[index].main = duty::fold(trace("main"), from, period, even_odd_periods, replay_sample);
-        stretches[index].post = duty::fold(trace("post"), from, period, even_odd_periods, replay_sample);
-        stretches[index].even_high = even_high;
-    }
-
-    void set_polarity(bool even_high)
-    {
-        spice.select(circuit);
-        spice.command("alter veven dc = " + number(even_high ? vdd : 0.0));
-        spice.command("alter vodd dc = " + number(even_high ? 0.0 : vdd));
     }
 
     // A failed transient starts again from the operating point at the current code, and one that failed
@@ -417,7 +383,6 @@ private:
             source_stepping = true;
         }
         started = false;
-        current_settled = false;
         ++restarts;
     }
 
@@ -448,7 +413,6 @@ private:
             spice.command("alter vcode" + std::to_string(bit) + " dc = " + number((code >> bit) & 1 ? vdd : 0.0));
         ++codes_run;
         current_code = code;
-        current_settled = false;
         if (started)
             return;
 
@@ -765,101 +729,57 @@ Figures characterise(duty::Spice &spice, const Settings &settings, const Shape (
     return figures;
 }
 
-std::vector<std::string> pwl_lines(const std::string &name, const std::string &node, const duty::Trace &source)
-{
-    std::vector<std::string> lines = {name + " " + node + " 0 pwl("};
-    std::ostringstream line;
-    line.precision(7);
-    for (std::size_t i = 0; i < source.time.size(); ++i) {
-        if (i % 6 == 0) {
-            if (i > 0)
-                lines.push_back(line.str());
-            line.str("");
-            line << "+";
-        }
-        line << ' ' << std::scientific << source.time[i] << ' ' << std::defaultfloat << source.value[i];
-    }
-    lines.push_back(line.str());
-    lines.push_back("+ )");
-    return lines;
-}
-
-// The driver with its segment selects, replica and pads, the 14 dB line and the far end's pads and
-// termination, as the link model wires them, fed with main and post replayed from the path circuit. Ideal
-// sources replay them because the path circuit simulated them under the selects' gate load and the wire.
-// The deck includes the run's header, whose .option seed starts ngspice's random sequence where the path
-// circuit's started, so in a mismatch sample the driver draws from the same sequence as the path circuit and
-// the two circuits' mismatch draws are not independent.
-std::vector<std::string> pad_deck(const Settings &settings, const std::string &name, const duty::Trace &main,
-                                  const duty::Trace &post, const std::vector<std::string> &nodesets, double stop,
-                                  int attempt)
+std::string kit_stdcells()
 {
     const char *kit = std::getenv("PDK_ROOT");
-    std::string stdcells = std::string(kit && *kit ? kit : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
-    std::string vdd = number(settings.vdd);
-    std::vector<std::string> lines = {
-        "* driver and line fed by the replayed 2:1 outputs, " + name,
-        ".include \"" + settings.header + "\"",
-        ".include \"" + settings.netlist + "\"",
-        ".include \"" + settings.root + "/ip/driver.sp\"",
-        ".include \"" + settings.root + "/channel/line_14db.sp\"",
-        ".include \"" + stdcells + "\"",
-        "vdriver vdd 0 " + vdd,
-        "vlogic vdd_logic 0 " + vdd,
-        "vfar vdd_far 0 " + vdd,
-    };
-    for (auto &line : pwl_lines("vmain", "main", main))
-        lines.push_back(line);
-    for (auto &line : pwl_lines("vpost", "post", post))
-        lines.push_back(line);
-    for (int bit = 0; bit < 5; ++bit)
-        lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
-                        ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
-    for (const char *line : {
-             "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
-             "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
-             "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
-             "xline padp padn farp farn line_14db",
-             "xfarp farp farp_core vdd_far 0 pad",
-             "xfarn farn farn_core vdd_far 0 pad",
-             "rterm farp_core farn_core 100",
-         })
-        lines.push_back(line);
-    for (auto &line : nodesets)
-        lines.push_back(line);
-    lines.push_back(".control");
-    lines.push_back("option gmin=" + number(line_gmin));
-    lines.push_back("save main padp padn bias_ok");
-    lines.push_back("tran " + number(1e-12 / (1 << attempt)) + " " + number(stop) + " 0 " + number(10e-12 / (1 << attempt)));
-    lines.push_back("wrdata " + name + "_pad.txt v(padp)-v(padn)");
-    lines.push_back("wrdata " + name + "_bias.txt v(bias_ok)");
-    lines.push_back(".endc");
-    lines.push_back(".end");
-    return lines;
+    return std::string(kit && *kit ? kit : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+}
+
+// Writes name.sp in the run folder and runs it in batch ngspice; false when ngspice failed or reported an error,
+// which its log name.log then holds.
+bool run_batch(const Settings &settings, const std::string &name, const std::vector<std::string> &lines)
+{
+    std::string folder = settings.run + "/";
+    {
+        std::ofstream deck(folder + name + ".sp");
+        for (auto &line : lines)
+            deck << line << '\n';
+        if (!deck)
+            throw std::runtime_error("cannot write " + folder + name + ".sp");
+    }
+    std::string command = "cd '" + settings.run + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
+    int status = std::system(command.c_str());
+    std::ifstream log_file(folder + name + ".log");
+    std::string line;
+    bool clean = bool(log_file);
+    while (std::getline(log_file, line))
+        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
+            line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos)
+            clean = false;
+    return status == 0 && clean;
 }
 
 std::vector<std::string> raw_nodesets(const std::string &path);
 
-// The driver settled from en low with main high, post low and the replay's selects, as node sets for the
-// driver's nodes and the near-end pads, read from the last point of the run's ascii raw file.
-std::vector<std::string> settled_driver(const Settings &settings)
+// The driver settled from en low with main and post held at the pad circuit's starting levels and the pad
+// circuit's selects, as node sets for the driver's nodes and the near-end pads, read from the last point of the
+// run's ascii raw file.
+std::vector<std::string> settled_driver(const Settings &settings, double main, double post)
 {
-    const char *kit = std::getenv("PDK_ROOT");
-    std::string stdcells = std::string(kit && *kit ? kit : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
     std::string vdd = number(settings.vdd);
     std::string half = number(driver_settle_line_capacitance / 2);
     std::string name = "pad_settled";
     std::vector<std::string> lines = {
-        "* driver settled from en low for the pad replay",
+        "* driver settled from en low for the pad circuit",
         ".include \"" + settings.header + "\"",
         ".include \"" + settings.netlist + "\"",
         ".include \"" + settings.root + "/ip/driver.sp\"",
-        ".include \"" + stdcells + "\"",
+        ".include \"" + kit_stdcells() + "\"",
         "vdriver vdd 0 " + vdd,
         "vlogic vdd_logic 0 " + vdd,
         "vfar vdd_far 0 " + vdd,
-        "vmain main 0 " + vdd,
-        "vpost post 0 0",
+        "vmain main 0 " + number(main),
+        "vpost post 0 " + number(post),
     };
     for (int bit = 0; bit < 5; ++bit)
         lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
@@ -889,26 +809,9 @@ std::vector<std::string> settled_driver(const Settings &settings)
              std::string(".end"),
          })
         lines.push_back(line);
-    std::string folder = settings.run + "/";
-    {
-        std::ofstream deck(folder + name + ".sp");
-        for (auto &line : lines)
-            deck << line << '\n';
-        if (!deck)
-            throw std::runtime_error("cannot write " + folder + name + ".sp");
-    }
-    std::string command = "cd '" + settings.run + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
-    int status = std::system(command.c_str());
-    std::ifstream log_file(folder + name + ".log");
-    std::string line;
-    bool clean = bool(log_file);
-    while (std::getline(log_file, line))
-        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
-            line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos)
-            clean = false;
-    if (status != 0 || !clean)
-        throw std::runtime_error("ngspice failed on the settled driver, see " + folder + name + ".log");
-    return raw_nodesets(folder + name + ".raw");
+    if (!run_batch(settings, name, lines))
+        throw std::runtime_error("ngspice failed on the settled driver, see " + settings.run + "/" + name + ".log");
+    return raw_nodesets(settings.run + "/" + name + ".raw");
 }
 
 // Node sets for the driver's nodes and the near-end pads from the last point of an ascii raw file.
@@ -959,130 +862,180 @@ std::vector<std::string> raw_nodesets(const std::string &path)
     return nodesets;
 }
 
-// The node voltages of a batch run's initial transient solution, read from its log as node sets. ngspice's
-// warnings can break into the table; a broken line is left out, which only slows the search the sets start.
-std::vector<std::string> operating_point(const std::string &log_path)
+// when the pad circuit's stretches start and its inputs swap, from the path's phase
+struct PadTiming {
+    double first = 0, swap = 0, second = 0, end = 0, stop = 0;
+};
+
+PadTiming pad_timing(double phase)
 {
-    std::ifstream log_file(log_path);
-    std::string line;
-    while (std::getline(log_file, line))
-        if (line.rfind("Initial Transient Solution", 0) == 0)
-            break;
-    std::vector<std::string> nodesets;
-    while (std::getline(log_file, line) && line.rfind("No. of Data Rows", 0) != 0) {
-        std::istringstream words(line);
-        std::string node, value, rest;
-        double voltage;
-        if (!(words >> node >> value) || (words >> rest) || node.find('#') != std::string::npos)
-            continue;
-        std::istringstream number_text(value);
-        if (number_text >> voltage && number_text.eof())
-            nodesets.push_back(".nodeset v(" + node + ")=" + value);
-    }
-    if (nodesets.empty())
-        throw std::runtime_error("no initial transient solution in " + log_path);
-    return nodesets;
+    PadTiming timing;
+    timing.first = phase + std::ceil((pad_start - phase) / period) * period;
+    timing.swap = timing.first + pad_periods * period;
+    timing.second = timing.swap + swap_periods * period;
+    timing.end = timing.second + pad_periods * period;
+    timing.stop = timing.end + pad_lag;
+    return timing;
 }
 
-// one polarity through the driver and line in batch ngspice; the pad's even-odd at its own mean level.
-// The operating point's search starts from nodesets, and the one found replaces them.
-duty::Stretch pad_stretch(const Settings &settings, const std::string &name, const Waves &waves,
-                          std::vector<std::string> &nodesets, int &reruns)
+// The one circuit from the clock input to the far end at code: the path circuit's clock path and 2:1 stages,
+// the driver with its five segment selects at pad_select_code, predrivers, bridge and replica, the 14 dB line
+// and the far end's pads and termination, as the lane wires them. Even and odd swap at the timing's swap as the
+// path circuit's static inputs did, one edge long behind their 1k. Its search starts from nodesets.
+std::vector<std::string> pad_circuit(const Settings &settings, int code, const PadTiming &timing,
+                                     const std::vector<std::string> &nodesets, int attempt)
+{
+    std::string vdd = number(settings.vdd);
+    std::string swap = number(timing.swap), swapped = number(timing.swap + edge);
+    auto lines = clock_path(settings, "clock input to far end",
+                            {settings.root + "/ip/clocking.sp", settings.root + "/ip/driver.sp",
+                             settings.root + "/channel/line_14db.sp", kit_stdcells()},
+                            code, "pwl(0 " + vdd + " " + swap + " " + vdd + " " + swapped + " 0)",
+                            "pwl(0 0 " + swap + " 0 " + swapped + " " + vdd + ")", {}, {});
+    lines.push_back("vlogic vdd_logic 0 " + vdd);
+    lines.push_back("vfar vdd_far 0 " + vdd);
+    for (int bit = 0; bit < 5; ++bit)
+        lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
+                        ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
+    for (const char *line : {
+             "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
+             "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
+             "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
+             "xline padp padn farp farn line_14db",
+             "xfarp farp farp_core vdd_far 0 pad",
+             "xfarn farn farn_core vdd_far 0 pad",
+             "rterm farp_core farn_core 100",
+         })
+        lines.push_back(line);
+    lines.insert(lines.end(), nodesets.begin(), nodesets.end());
+
+    // The code register holds its state while ckn is high, as it is at the operating point, where gmin stepping
+    // left it at zero whatever its node sets. An initial condition on each master latch loads the code, so the
+    // corrector's bias starts where the code sets it.
+    for (int bit = 0; bit < 8; ++bit)
+        lines.push_back(".ic v(xclocking.xcorrector.xf" + std::to_string(bit) + ".m)=" + ((code >> bit) & 1 ? vdd : "0"));
+    double step = pad_step / (1 << attempt);
+    for (const std::string &line : {
+             std::string(".control"),
+             "option gmin=" + number(line_gmin),
+             std::string("save ckp ckn main padp padn bias_ok"),
+             "tran " + number(step / 10) + " " + number(timing.stop) + " 0 " + number(step),
+             std::string("wrdata pad_ckp.txt v(ckp)"),
+             std::string("wrdata pad_ckn.txt v(ckn)"),
+             std::string("wrdata pad_main.txt v(main)"),
+             std::string("wrdata pad_pad.txt v(padp)-v(padn)"),
+             std::string("wrdata pad_bias.txt v(bias_ok)"),
+             std::string(".endc"),
+             std::string(".end"),
+         })
+        lines.push_back(line);
+    return lines;
+}
+
+struct PadRun {
+    duty::EvenOdd pad, main;
+    double pad_pwd = 0;
+    double ckp_duty = 0;
+};
+
+// The even-odd and the high less low unit interval at the near-end pad of one polarity's stretch, from its
+// crossings at its own mean level, and main's even-odd over the same stretch; the pad's stretch is main's moved
+// by the path's delay.
+struct PadStretch {
+    duty::Stretch pad, main;
+    double high_low = 0;
+};
+
+PadStretch pad_stretch(const duty::Trace &main, const duty::Trace &ckp, const duty::Trace &pad, double vdd,
+                       bool inverted, double delay, double from, double to, const char *name)
+{
+    PadStretch found;
+    found.main = duty::even_odd(main, vdd / 2, ckp, vdd / 2, from, to);
+    double middle = duty::mean_between(pad, from + delay, to + delay);
+    auto widths = duty::level_widths(pad, middle, from + delay, to + delay);
+    found.pad = duty::even_odd_of_widths(widths, found.main.even_high, inverted);
+    found.high_low = widths.high - widths.low;
+    std::cerr << name << ": main even-odd " << found.main.even_odd * 1e12 << " ps, pad at " << middle * 1e3
+              << " mV, high " << widths.high * 1e12 << " ps, low " << widths.low * 1e12 << " ps, even-odd "
+              << found.pad.even_odd * 1e12 << " ps\n";
+    return found;
+}
+
+// the time from main's first crossing to the pad's, both leaving their static levels at the stream's start
+double pad_delay(const duty::Trace &main, const duty::Trace &pad, double vdd)
+{
+    auto first = [](const duty::Trace &trace, double level, double after) {
+        double found = -1;
+        for (bool rising : {true, false})
+            for (double time : duty::crossings(trace, level, rising))
+                if (time > after) {
+                    if (found < 0 || time < found)
+                        found = time;
+                    break;
+                }
+        return found;
+    };
+    double from = first(main, vdd / 2, 0);
+    double to = from < 0 ? -1 : first(pad, 0, from);
+    if (from < 0 || to < 0 || to - from > pad_lag)
+        throw std::runtime_error("the pad does not follow main within " + number(pad_lag * 1e12) + " ps");
+    return to - from;
+}
+
+// the pad circuit at code after the settled driver; a run that stops runs again at half the time steps
+PadRun pad_run(const Settings &settings, int code, double phase, double main_level, double post_level, int &reruns)
 {
     double vdd = settings.vdd;
-    double start = duty::high_middle(waves.main, period, vdd / 2);
-    int periods = pad_skip_periods + pad_periods + 1;
-    double from = pad_hold + pad_skip_periods * period;
-    double to = from + pad_periods * period;
-
-    // main and post keep the same times: post's edges come one UI after main's, at main's next edges, and
-    // corners a picosecond apart cut ngspice's time step at each
-    auto sources = duty::simplify({duty::replay(waves.main, period, start, pad_hold, periods),
-                                   duty::replay(waves.post, period, start, pad_hold, periods)},
-                                  replay_tolerance);
-    const auto &main = sources[0];
-    const auto &post = sources[1];
-    std::string folder = settings.run + "/";
-
-    // In one mismatch sample at tt the transient stopped with a time step too small at a corner of the sources
-    // in the middle of an edge; a replay that stops runs again at half the time steps.
-    std::string file;
+    PadTiming timing = pad_timing(phase);
+    auto nodesets = settled_driver(settings, main_level, post_level);
+    std::string name = "pad_circuit";
     for (int attempt = 0;; ++attempt) {
-        file = name + (attempt ? "_rerun" : "");
-        {
-            std::ofstream deck(folder + file + ".sp");
-            for (auto &line : pad_deck(settings, name, main, post, nodesets, to + 20e-12, attempt))
-                deck << line << '\n';
-            if (!deck)
-                throw std::runtime_error("cannot write " + folder + file + ".sp");
-        }
-        std::string command = "cd '" + settings.run + "' && ngspice -b " + file + ".sp > " + file + ".log 2>&1";
-        int status = std::system(command.c_str());
-        std::ifstream log_file(folder + file + ".log");
-        std::string line;
-        bool clean = bool(log_file);
-        while (std::getline(log_file, line))
-            if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
-                line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos)
-                clean = false;
-        if (status == 0 && clean)
+        std::string file = name + (attempt ? "_rerun" : "");
+        if (run_batch(settings, file, pad_circuit(settings, code, timing, nodesets, attempt)))
             break;
         if (attempt + 1 == pad_attempts)
-            throw std::runtime_error("ngspice failed on the pad replay, see " + folder + file + ".log");
-        std::cerr << "the pad replay " << name << " stopped short in ngspice (see " << file << ".log), run again\n";
+            throw std::runtime_error("ngspice failed on the pad circuit, see " + settings.run + "/" + file + ".log");
+        std::cerr << "the pad circuit stopped short in ngspice (see " << file << ".log), run again\n";
         ++reruns;
     }
-    nodesets = operating_point(folder + file + ".log");
-
-    auto pad = duty::read_trace(folder + name + "_pad.txt");
-    auto bias = duty::read_trace(folder + name + "_bias.txt");
-    if (pad.time.back() < to)
-        throw std::runtime_error("the pad replay " + name + " ended early");
+    std::string folder = settings.run + "/";
+    auto ckp = duty::read_trace(folder + "pad_ckp.txt");
+    auto ckn = duty::read_trace(folder + "pad_ckn.txt");
+    auto main = duty::read_trace(folder + "pad_main.txt");
+    auto pad = duty::read_trace(folder + "pad_pad.txt");
+    auto bias = duty::read_trace(folder + "pad_bias.txt");
+    if (pad.time.back() < timing.stop * (1 - 1e-9))
+        throw std::runtime_error("the pad circuit ended early");
     for (std::size_t i = 0; i < bias.time.size(); ++i)
-        if (bias.time[i] >= from && bias.time[i] <= to && bias.value[i] < vdd / 2)
-            throw std::runtime_error("bias_ok was low during the measured periods of " + name);
+        if (bias.time[i] >= timing.first && bias.value[i] < vdd / 2)
+            throw std::runtime_error("bias_ok was low during the pad circuit's stretches");
 
-    // main starts high, so the pad's static level tells whether the driver inverts
-    double held = duty::value_at(pad, pad_hold / 2);
-    if (std::fabs(held) < pad_min_static)
-        throw std::runtime_error("the pad does not follow main's static level in " + name);
-    bool inverted = held < 0;
-    double middle = duty::mean_between(pad, from, to);
-    auto widths = duty::level_widths(pad, middle, from, to);
-    auto stretch = duty::even_odd_of_widths(widths, waves.even_high, inverted);
-    std::cerr << name << ": pad at " << middle * 1e3 << " mV, high " << widths.high * 1e12 << " ps, low "
-              << widths.low * 1e12 << " ps, even-odd " << stretch.even_odd * 1e12 << " ps, " << cpu_seconds()
-              << " CPU s\n";
-    return stretch;
-}
+    // the pad's static level at the operating point against main's tells whether the driver inverts
+    double held = pad.value.front();
+    if (std::fabs(held) < pad_min_static || std::fabs(main.value.front() - vdd / 2) < vdd / 4)
+        throw std::runtime_error("the pad circuit starts with main or the pad between its levels");
+    bool inverted = (held < 0) == (main.value.front() > vdd / 2);
 
-void write_trace(const std::string &path, const duty::Trace &trace)
-{
-    std::FILE *file = std::fopen(path.c_str(), "w");
-    if (!file)
-        throw std::runtime_error("cannot write " + path);
-    for (std::size_t i = 0; i < trace.time.size(); ++i)
-        std::fprintf(file, "%.9e %.9e\n", trace.time[i], trace.value[i]);
-    if (std::fclose(file) != 0)
-        throw std::runtime_error("cannot write " + path);
-}
+    // the corrector's clocks period by period, to show they hold the path's state from the operating point
+    std::cerr << "pad circuit at code " << code << ": mean ckp less ckn";
+    for (double from = timing.first - 3 * period; from + period <= timing.end + 1e-15; from += period)
+        std::cerr << ' ' << std::round((duty::mean_between(ckp, from, from + period) -
+                                        duty::mean_between(ckn, from, from + period)) * 1e5) / 1e2;
+    std::cerr << " mV\n";
 
-// both polarities through the driver and line, one at a time; the folded waves stay in the run folder
-duty::EvenOdd pad_even_odd(const Settings &settings, const Waves (&stretches)[2], int &reruns)
-{
-    for (const auto &waves : stretches) {
-        std::string name = settings.run + "/" + replay_names[waves.even_high ? 0 : 1];
-        write_trace(name + "_main_wave.txt", waves.main);
-        write_trace(name + "_post_wave.txt", waves.post);
-    }
-    // Both replays hold main high and post low through the hold. The first's search starts from the settled
-    // driver, and the second's from the first's operating point: its search takes 6 iterations instead of about
-    // 1400, and moved a polarity's even-odd by 0.0005 ps at tt.
-    std::vector<std::string> nodesets = settled_driver(settings);
-    duty::Stretch found[2];
-    for (int k = 0; k < 2; ++k)
-        found[k] = pad_stretch(settings, replay_names[stretches[k].even_high ? 0 : 1], stretches[k], nodesets, reruns);
-    return duty::even_odd_both(found[0], found[1]);
+    double delay = pad_delay(main, pad, vdd);
+    std::cerr << "pad " << delay * 1e12 << " ps after main\n";
+    PadStretch stretches[2] = {
+        pad_stretch(main, ckp, pad, vdd, inverted, delay, timing.first, timing.swap, "first stretch"),
+        pad_stretch(main, ckp, pad, vdd, inverted, delay, timing.second, timing.end, "second stretch"),
+    };
+    PadRun run;
+    run.pad = duty::even_odd_both(stretches[0].pad, stretches[1].pad);
+    run.main = duty::even_odd_both(stretches[0].main, stretches[1].main);
+    run.pad_pwd = (stretches[0].high_low + stretches[1].high_low) / 2;
+    run.ckp_duty = duty::duty_cycle(ckp, vdd / 2, timing.first, pad_periods - 1);
+    std::cerr << "pad circuit: " << cpu_seconds() << " CPU s\n";
+    return run;
 }
 
 void print_even_odd(const std::string &place, const duty::EvenOdd &even_odd)
@@ -1094,7 +1047,7 @@ void print_even_odd(const std::string &place, const duty::EvenOdd &even_odd)
 }
 }
 
-int main(int argc, char **argv)
+int main(int argc, char **)
 {
     try {
         Settings settings;
@@ -1104,25 +1057,8 @@ int main(int argc, char **argv)
         settings.vdd = std::stod(environment("SIGNOFF_VDD"));
         settings.root = std::filesystem::current_path().string();
 
-        // --pad runs the pad replay again from the folded waves that an earlier run left in SIGNOFF_DIR
-        if (argc == 2 && std::string(argv[1]) == "--pad") {
-            Waves stretches[2];
-            for (int k = 0; k < 2; ++k) {
-                stretches[k].even_high = k == 0;
-                std::string name = settings.run + "/" + replay_names[k];
-                stretches[k].main = duty::read_trace(name + "_main_wave.txt");
-                stretches[k].post = duty::read_trace(name + "_post_wave.txt");
-            }
-            double before = cpu_seconds();
-            int reruns = 0;
-            duty::EvenOdd pad = pad_even_odd(settings, stretches, reruns);
-            print_even_odd("", pad);
-            std::printf("reruns = %d\n", reruns);
-            std::printf("cpu_pad_s = %.4g\n", cpu_seconds() - before);
-            return 0;
-        }
         if (argc != 1)
-            throw std::runtime_error("usage: duty [--pad]");
+            throw std::runtime_error("usage: duty");
         settings.input_duty = std::stod(environment("SIGNOFF_DUTY"));
         if (!(settings.input_duty > 0.2 && settings.input_duty < 0.8))
             throw std::runtime_error("SIGNOFF_DUTY outside 0.2 to 0.8");
@@ -1187,10 +1123,12 @@ int main(int argc, char **argv)
             settings_at[search.applied_code] = path.settle_at(search.applied_code, max_settle_periods, false);
             report(search.applied_code, settings_at[search.applied_code]);
         }
-        duty::EvenOdd even_odd = path.even_odd_at(search.applied_code);
+        auto [main_level, post_level] = path.start_levels();
+        std::cerr << "pad circuit from the path's phase " << path.phase() * 1e12 << " ps, main " << main_level
+                  << " V and post " << post_level << " V at the start\n";
         double before_pad = cpu_seconds();
         int pad_reruns = 0;
-        duty::EvenOdd pad = pad_even_odd(settings, path.stretches, pad_reruns);
+        PadRun pad = pad_run(settings, search.applied_code, path.phase(), main_level, post_level, pad_reruns);
         double seconds = cpu_seconds();
 
         std::printf("offset_mv_swap0 = %.4g\n", figures.offset[0] * 1e3);
@@ -1206,12 +1144,13 @@ int main(int argc, char **argv)
         std::printf("applied_code = %d\n", search.applied_code);
         std::printf("cal_saturated = %d\n", search.saturated ? 1 : 0);
         std::printf("cal_timeout = %d\n", search.timeout ? 1 : 0);
-        std::printf("ckp_duty_at_applied_pct = %.5g\n", path.ckp_duty * 100);
-        std::printf("ckp_high_at_applied_ps = %.5g\n", path.ckp_duty * period * 1e12);
+        std::printf("ckp_duty_at_applied_pct = %.5g\n", pad.ckp_duty * 100);
+        std::printf("ckp_high_at_applied_ps = %.5g\n", pad.ckp_duty * period * 1e12);
         std::printf("difference_at_applied_mv = %.4g\n", settings_at.at(search.applied_code).difference * 1e3);
-        print_even_odd("", pad);
-        print_even_odd("_main", even_odd);
-        std::printf("even_odd_path_signed_ps = %.4g\n", (pad.mean - even_odd.mean) * 1e12);
+        print_even_odd("", pad.pad);
+        print_even_odd("_main", pad.main);
+        std::printf("even_odd_path_signed_ps = %.4g\n", (pad.pad.mean - pad.main.mean) * 1e12);
+        std::printf("pad_pwd_ps = %.4g\n", pad.pad_pwd * 1e12);
         std::printf("reruns = %d\n", figures.reruns + filter_figures.reruns + path.restarts + pad_reruns);
         std::printf("cpu_s = %.4g\n", seconds);
         std::printf("cpu_path_s = %.4g\n", double(std::clock()) / CLOCKS_PER_SEC);

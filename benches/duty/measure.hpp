@@ -53,25 +53,6 @@ struct EvenOdd {
 
 EvenOdd even_odd_both(const Stretch &first, const Stretch &second);
 
-// one period of a periodic waveform, the mean of count whole periods from from, sampled every step from
-// phase 0; throws std::runtime_error unless the period holds a whole number of steps and the trace covers
-// the periods
-Trace fold(const Trace &trace, double from, double period, int count, double step);
-
-// the phase, within one period of a folded wave, half-way between its rising crossing of level and the next
-// falling one; throws std::runtime_error unless the wave crosses level once each way
-double high_middle(const Trace &wave, double period, double level);
-
-// a source waveform from a folded wave of period: the wave's value at phase start held from 0 to hold,
-// then the wave itself from that phase on for periods whole periods
-Trace replay(const Trace &wave, double period, double start, double hold, int periods);
-
-// traces on the same times thinned at the same times, both ends kept: a time is kept only where the straight
-// line from the last kept time to the one after it would pass a point between by more than tolerance in one
-// of the traces; throws std::invalid_argument for no trace, traces on different times or a tolerance that is
-// not positive
-std::vector<Trace> simplify(const std::vector<Trace> &traces, double tolerance);
-
 // mean widths of the high and low intervals between successive crossings of level from from to to, the last
 // crossing left out when that evens the count of high and low intervals. Throws std::runtime_error for fewer
 // than three of either, two crossings in one direction in a row, or an interval under a quarter or over 1.75
