@@ -1004,8 +1004,6 @@ PadRun pad_run(const Settings &settings, int code, double phase, double main_lev
     auto main = duty::read_trace(folder + "pad_main.txt");
     auto pad = duty::read_trace(folder + "pad_pad.txt");
     auto bias = duty::read_trace(folder + "pad_bias.txt");
-    if (pad.time.back() < timing.stop * (1 - 1e-9))
-        throw std::runtime_error("the pad circuit ended early");
     for (std::size_t i = 0; i < bias.time.size(); ++i)
         if (bias.time[i] >= timing.first && bias.value[i] < vdd / 2)
             throw std::runtime_error("bias_ok was low during the pad circuit's stretches");
@@ -1025,6 +1023,8 @@ PadRun pad_run(const Settings &settings, int code, double phase, double main_lev
 
     double delay = pad_delay(main, pad, vdd);
     std::cerr << "pad " << delay * 1e12 << " ps after main\n";
+    if (main.time.back() < timing.end || pad.time.back() < timing.end + delay)
+        throw std::runtime_error("the pad circuit ended before its second stretch");
     PadStretch stretches[2] = {
         pad_stretch(main, ckp, pad, vdd, inverted, delay, timing.first, timing.swap, "first stretch"),
         pad_stretch(main, ckp, pad, vdd, inverted, delay, timing.second, timing.end, "second stretch"),
