@@ -126,8 +126,8 @@ struct Settings {
 
 // The clock input, the clocking, the detector and both 2:1 stages, at code, with the sources of even and odd
 // behind 1k for a 1010 stream; feed and loads go in before the clocking and after the clocks' wires. The path
-// circuit and the pad circuit share these lines in this order, so that in a mismatch sample both draw the same
-// devices alike from the header's seed.
+// circuit and the pad circuit share these lines in this order, so that in a mismatch sample both take the draws
+// for these devices in the same order from the header's seed.
 std::vector<std::string> clock_path(const Settings &settings, const std::string &title,
                                     const std::vector<std::string> &levels, int code, const std::string &even,
                                     const std::string &odd, const std::vector<std::string> &feed,
@@ -881,7 +881,8 @@ PadTiming pad_timing(double phase)
 // The one circuit from the clock input to the far end at code: the path circuit's clock path and 2:1 stages,
 // the driver with its five segment selects at pad_select_code, predrivers, bridge and replica, the 14 dB line
 // and the far end's pads and termination, as the lane wires them. Even and odd swap at the timing's swap as the
-// path circuit's static inputs did, one edge long behind their 1k. Its search starts from nodesets.
+// path circuit's static inputs did, one edge long behind their 1k. Its operating point's search starts from
+// nodesets.
 std::vector<std::string> pad_circuit(const Settings &settings, int code, const PadTiming &timing,
                                      const std::vector<std::string> &nodesets, int attempt)
 {
@@ -938,14 +939,14 @@ struct PadRun {
     double ckp_duty = 0;
 };
 
-// The even-odd and the high less low unit interval at the near-end pad of one polarity's stretch, from its
-// crossings at its own mean level, and main's even-odd over the same stretch; the pad's stretch is main's moved
-// by the path's delay.
 struct PadStretch {
     duty::Stretch pad, main;
     double high_low = 0;
 };
 
+// The even-odd and the high less low unit interval at the near-end pad of one polarity's stretch, from its
+// crossings at its own mean level, and main's even-odd over the same stretch; the pad's stretch is main's moved
+// by the path's delay.
 PadStretch pad_stretch(const duty::Trace &main, const duty::Trace &ckp, const duty::Trace &pad, double vdd,
                        bool inverted, double delay, double from, double to, const char *name)
 {
@@ -1014,7 +1015,7 @@ PadRun pad_run(const Settings &settings, int code, double phase, double main_lev
         throw std::runtime_error("the pad circuit starts with main or the pad between its levels");
     bool inverted = (held < 0) == (main.value.front() > vdd / 2);
 
-    // the corrector's clocks period by period, to show they hold the path's state from the operating point
+    // the corrector's clocks period by period, against the path's settled difference at the code
     std::cerr << "pad circuit at code " << code << ": mean ckp less ckn";
     for (double from = timing.first - 3 * period; from + period <= timing.end + 1e-15; from += period)
         std::cerr << ' ' << std::round((duty::mean_between(ckp, from, from + period) -
