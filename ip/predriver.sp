@@ -15,9 +15,10 @@ xlevelloadn vss level vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m={17-weight} $ g
 
 * input stage shared by both paths
 * One small stage keeps the select's load at 0.525 um a unit, so its output still swings the full supply
-* within a UI at ss. Its threshold against the select's slow edges sets the pulse-width distortion at
-* the pad: with a 0.3 um pmos the high UI came out 25 to 60 ps long across corners, with 0.45 um 17 to
-* 41 ps short.
+* within a UI at ss. Its threshold against the select's edges moves the pulse-width distortion at the
+* pad: with a 0.3 um pmos the high UI came out 25 to 60 ps long across corners, with 0.45 um 17 to 41 ps
+* short. With the select's present mux this stage and both paths after it add -1 to +7 ps across
+* corners, and the select's output nand sets the balance.
 xinputp db d vdd vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 m={weight} $ threshold trim, see above
 xinputn db d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={weight} $ minimum width
 
