@@ -115,7 +115,7 @@ xs8 e7 e8 r8 vdd vss dcc_stage
 * ramp capacitors
 * A unit is the smallest mim capacitor, 2.2 fF, and its switch a 0.5 um nmos, whose few kohm leave a time
 * constant far below the ramp's. The switch sits on the ground side, so that an open unit hangs on the ramp only
-* through the switch's junction. A base load of 16 units keeps the ramp's edge behind x at every stage's nand.
+* through the switch's junction. A base load of 8 units keeps the light stage's slow edge short (see the stage).
 * The receiver and the output stage leave ckp about 1% below the input duty at code 128, which the centre trim
 * of 7 units on stages 5 and 7 takes back.
 
@@ -132,8 +132,8 @@ xc3s1 r1 b3s1 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s1 b3s1 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts1 r1 bts1 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts1 bts1 step1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs1 r1 bbs1 cap_cmim w=1.2u l=1.2u m=16 $ base load
-xwbs1 bbs1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch, always on
+xcbs1 r1 bbs1 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs1 bbs1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 2, units on while a bit is clear
 xc7s2 r2 b7s2 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -148,8 +148,8 @@ xc3s2 r2 b3s2 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s2 b3s2 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts2 r2 bts2 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts2 bts2 step2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs2 r2 bbs2 cap_cmim w=1.2u l=1.2u m=16 $ base load
-xwbs2 bbs2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch, always on
+xcbs2 r2 bbs2 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs2 bbs2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 3, units on while a bit is set
 xc7s3 r3 b7s3 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -164,8 +164,8 @@ xc3s3 r3 b3s3 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s3 b3s3 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts3 r3 bts3 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts3 bts3 step3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs3 r3 bbs3 cap_cmim w=1.2u l=1.2u m=16 $ base load
-xwbs3 bbs3 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch, always on
+xcbs3 r3 bbs3 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs3 bbs3 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 4, units on while a bit is clear
 xc7s4 r4 b7s4 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -180,8 +180,8 @@ xc3s4 r4 b3s4 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s4 b3s4 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts4 r4 bts4 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts4 bts4 clear2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs4 r4 bbs4 cap_cmim w=1.2u l=1.2u m=16 $ base load
-xwbs4 bbs4 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch, always on
+xcbs4 r4 bbs4 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs4 bbs4 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 5, units on while a bit is set
 xc7s5 r5 b7s5 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -196,8 +196,8 @@ xc3s5 r5 b3s5 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s5 b3s5 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts5 r5 bts5 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts5 bts5 step5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs5 r5 bbs5 cap_cmim w=1.2u l=1.2u m=23 $ base load and centre trim
-xwbs5 bbs5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=23 $ switch, always on
+xcbs5 r5 bbs5 cap_cmim w=1.2u l=1.2u m=15 $ base load and centre trim
+xwbs5 bbs5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=15 $ switch, always on
 
 * stage 6, units on while a bit is clear
 xc7s6 r6 b7s6 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -212,8 +212,8 @@ xc3s6 r6 b3s6 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s6 b3s6 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts6 r6 bts6 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts6 bts6 step6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs6 r6 bbs6 cap_cmim w=1.2u l=1.2u m=16 $ base load
-xwbs6 bbs6 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch, always on
+xcbs6 r6 bbs6 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs6 bbs6 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 7, units on while a bit is set
 xc7s7 r7 b7s7 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -228,8 +228,8 @@ xc3s7 r7 b3s7 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s7 b3s7 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts7 r7 bts7 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts7 bts7 step7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs7 r7 bbs7 cap_cmim w=1.2u l=1.2u m=23 $ base load and centre trim
-xwbs7 bbs7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=23 $ switch, always on
+xcbs7 r7 bbs7 cap_cmim w=1.2u l=1.2u m=15 $ base load and centre trim
+xwbs7 bbs7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=15 $ switch, always on
 
 * stage 8, units on while a bit is clear
 xc7s8 r8 b7s8 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -244,8 +244,8 @@ xc3s8 r8 b3s8 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s8 b3s8 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts8 r8 bts8 cap_cmim w=1.2u l=1.2u m=1 $ as the even stages' step units at code 128
 xwts8 bts8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, always on
-xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=16 $ base load
-xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch, always on
+xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * buffer and complement
 * The inverter and the pass gate split r1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
@@ -295,28 +295,33 @@ xn21 dummy ckp vss vss sg13_lv_nmos w=2u l=0.13u $ same as the local clock input
 * recharges the ramp, so the capacitors move only the edge that out makes rising. The nand takes x itself, so
 * that z arrives well after x even on a lightly loaded stage: with x delayed by two inverters the two inputs
 * arrived together there, and a unit on a light stage moved ckp by a third less than one on a loaded stage.
+* At code 255 the last odd stage's output carries ckp's low phase less the light stage 8's slow-less-fast
+* delay, and stage 7 must finish its ramp within ckp's low phase plus its own, so ckp runs only while its low
+* phase exceeds the light stage's slow delay. The base load, receiver, nand and output are sized for that
+* delay, and the ramp's resistance is split so that rsil's slope adds gain at the hot corners and rppd's
+* narrower corners keep the cold fast corner's gain.
 
 * input
 xp1 x in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 3.5 into the ramp driver and the nand
 xn1 x in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 3.5 into the ramp driver and the nand
 
 * ramp
-xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 48 units and the base, 24 um did not lower the steps
+xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units in the shortest phase, 24 um changed no step
 xn2 sink x vss vss sg13_lv_nmos w=24u l=0.13u ng=8 $ wide, so that the resistors carry most of the ramp's resistance
-xr1 ramp tail vss rppd w=4u l=1.7u $ about 120 ohm, nearly flat with temperature
-xr2 tail sink vss rsil w=2u l=26u $ about 95 ohm, rises with temperature where the transistors speed up
+xr1 ramp tail vss rppd w=4u l=2.5u $ about 165 ohm, nearly flat with temperature
+xr2 tail sink vss rsil w=2u l=13u $ about 45 ohm, rises with temperature where the transistors speed up
 
 * ramp receiver and nand
-xp3 z ramp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 2 to 1, a fast z into the nand
-xn3 z ramp vss vss sg13_lv_nmos w=2u l=0.13u $ 2 to 1, a fast z into the nand
-xp4 outb x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of x and z
-xp5 outb z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of x and z
-xn4 outb x mid vss sg13_lv_nmos w=4u l=0.13u ng=2 $ nand stack, as strong as one 2 um nmos
-xn5 mid z vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ nand stack, z switches last
+xp3 z ramp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 2 to 1, 4/2 um stopped ckp at ss_1v14_125c
+xn3 z ramp vss vss sg13_lv_nmos w=3u l=0.13u $ 2 to 1, 4/2 um stopped ckp at ss_1v14_125c
+xp4 outb x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fast edge, fanout 1.5 into the output
+xp5 outb z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of x and z, recharge only
+xn4 outb x mid vss sg13_lv_nmos w=8u l=0.13u ng=4 $ nand stack, as strong as one 4 um nmos
+xn5 mid z vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ nand stack, z switches last
 
 * output
-xp6 out outb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 1 into the next stage, sharp edges
-xn6 out outb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 1 into the next stage, sharp edges
+xp6 out outb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 1.5 into the next stage, light load on outb
+xn6 out outb vss vss sg13_lv_nmos w=4u l=0.13u $ fanout 1.5 into the next stage, light load on outb
 .ends dcc_stage
 
 .subckt dcc_flop d clock clockd rst out vdd vss
