@@ -103,21 +103,30 @@ xnt7c step7 clear2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
 * edge of ckp and the even stages its rising edge, so that every stage's fixed delay cancels against a
 * stage like it. A code step adds a unit to an odd stage or takes one from an even stage, and both
 * widen ckp's high phase. At code 128 every stage carries the same load, apart from the centre trim.
-xs1 ck e1 r1 vdd vss dcc_stage
-xs2 e1 e2 r2 vdd vss dcc_stage
-xs3 e2 e3 r3 vdd vss dcc_stage
-xs4 e3 e4 r4 vdd vss dcc_stage
-xs5 e4 e5 r5 vdd vss dcc_stage
-xs6 e5 e6 r6 vdd vss dcc_stage
-xs7 e6 e7 r7 vdd vss dcc_stage
-xs8 e7 e8 r8 vdd vss dcc_stage
+* Inside the chain a phase is narrowed by each stage that delays its end and widened by each that delays
+* its start, so the node before the last stage carries the output's phase less the last stage's
+* slow-less-fast delay. A stage that gets a phase shorter than its own slow delay drops the pulse, and ckp
+* stops. The chain therefore runs after an inverter from stage 2 to stage 7 in pairs, so that at code 255,
+* where ckp's low phase is narrowest, the last stage is a loaded one and no inner phase is narrower than
+* ckp's. At code 0 the phase before stage 7 is ckp's high phase less stage 7's delay, which its small base
+* load keeps short. Ending on stage 8 stopped ckp at ss_1v14_125c with a 58% input at code 255.
+xp0 ckb ck vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ as a stage's output, into the first stage
+xn0 ckb ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ as a stage's output, into the first stage
+xs2 ckb e2 r2 vdd vss dcc_stage
+xs1 e2 e1 r1 vdd vss dcc_stage
+xs4 e1 e4 r4 vdd vss dcc_stage
+xs3 e4 e3 r3 vdd vss dcc_stage
+xs6 e3 e6 r6 vdd vss dcc_stage
+xs5 e6 e5 r5 vdd vss dcc_stage
+xs8 e5 e8 r8 vdd vss dcc_stage
+xs7 e8 e7 r7 vdd vss dcc_stage
 
 * ramp capacitors
 * A unit is the smallest mim capacitor, 2.2 fF, and its switch a 0.5 um nmos, whose few kohm leave a time
 * constant far below the ramp's. The switch sits on the ground side, so that an open unit hangs on the ramp only
-* through the switch's junction. A base load of 8 units keeps the light stage's slow edge short (see the stage).
-* The receiver and the output stage leave ckp about 1% below the input duty at code 128, which the centre trim
-* of 7 units on stages 5 and 7 takes back.
+* through the switch's junction. Every stage carries a base load of 8 units but stage 7, the last, which
+* carries 2. Those 6 units fewer take ckp from 0.7% above the input duty at code 128 back to it, and shorten
+* the slow edge of the last stage where it is light, at code 0.
 
 * stage 1, units on while a bit is set
 xc7s1 r1 b7s1 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -196,8 +205,8 @@ xc3s5 r5 b3s5 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s5 b3s5 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts5 r5 bts5 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts5 bts5 step5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs5 r5 bbs5 cap_cmim w=1.2u l=1.2u m=15 $ base load and centre trim
-xwbs5 bbs5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=15 $ switch, always on
+xcbs5 r5 bbs5 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs5 bbs5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 6, units on while a bit is clear
 xc7s6 r6 b7s6 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -228,8 +237,8 @@ xc3s7 r7 b3s7 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s7 b3s7 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xcts7 r7 bts7 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts7 bts7 step7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
-xcbs7 r7 bbs7 cap_cmim w=1.2u l=1.2u m=15 $ base load and centre trim
-xwbs7 bbs7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=15 $ switch, always on
+xcbs7 r7 bbs7 cap_cmim w=1.2u l=1.2u m=2 $ base load less the centre trim
+xwbs7 bbs7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch, always on
 
 * stage 8, units on while a bit is clear
 xc7s8 r8 b7s8 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
@@ -248,12 +257,12 @@ xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * buffer and complement
-* The inverter and the pass gate split r1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
+* The inverter and the pass gate split q1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
 * and bn and on ckp and ckn are strong enough that neither side of a pair moves far before the other, so each edge
 * of ckn is made together with the opposite edge of ckp. The output pmos is sized so that the pair crosses at
 * vdd/2, where the 2:1 stages switch and the complement is measured.
-xp9 q0 e8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
-xn9 q0 e8 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
+xp9 q0 e7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
+xn9 q0 e7 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
 xp10 q1 q0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2.5, full swing in 100 ps pulses at ss
 xn10 q1 q0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2.5, full swing in 100 ps pulses at ss
 xp11 an q1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp
@@ -272,14 +281,14 @@ xp16 bn bp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp14, holds bn
 xn16 bn bp vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn14, holds bn until bp moves too
 
 * output stage
-xp17 ckp bn vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ 80 ff load, puts the crossing of ckp and ckn at vdd/2
-xn17 ckp bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
-xp18 ckn bp vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ same as xp17
-xn18 ckn bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
-xp19 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp17, holds ckp until ckn moves too
-xn19 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn17, holds ckp until ckn moves too
-xp20 ckn ckp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp18, holds ckn until ckp moves too
-xn20 ckn ckp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn18, holds ckn until ckp moves too
+xp17 ckn bn vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ 80 ff load, puts the crossing of ckp and ckn at vdd/2
+xn17 ckn bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
+xp18 ckp bp vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ same as xp17
+xn18 ckp bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
+xp19 ckn ckp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp17, holds ckn until ckp moves too
+xn19 ckn ckp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn17, holds ckn until ckp moves too
+xp20 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp18, holds ckp until ckn moves too
+xn20 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn18, holds ckp until ckn moves too
 
 * flop clock
 * ckn drives the flops' local clock, and ckp carries a matching dummy.
@@ -295,11 +304,9 @@ xn21 dummy ckp vss vss sg13_lv_nmos w=2u l=0.13u $ same as the local clock input
 * recharges the ramp, so the capacitors move only the edge that out makes rising. The nand takes x itself, so
 * that z arrives well after x even on a lightly loaded stage: with x delayed by two inverters the two inputs
 * arrived together there, and a unit on a light stage moved ckp by a third less than one on a loaded stage.
-* At code 255 the last odd stage's output carries ckp's low phase less the light stage 8's slow-less-fast
-* delay, and stage 7 must finish its ramp within ckp's low phase plus its own, so ckp runs only while its low
-* phase exceeds the light stage's slow delay. The base load, receiver, nand and output are sized for that
-* delay, and the ramp's resistance is split so that rsil's slope adds gain at the hot corners and rppd's
-* narrower corners keep the cold fast corner's gain.
+* The receiver, the nand and the output are sized for a short slow edge, which sets the narrowest phase the
+* chain carries (see the edge chain). rppd carries four fifths of the ramp's resistance: with more rsil the
+* cold fast corner had too little gain.
 
 * input
 xp1 x in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 3.5 into the ramp driver and the nand
@@ -308,20 +315,20 @@ xn1 x in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 3.5 into the ramp drive
 * ramp
 xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units in the shortest phase, 24 um changed no step
 xn2 sink x vss vss sg13_lv_nmos w=24u l=0.13u ng=8 $ wide, so that the resistors carry most of the ramp's resistance
-xr1 ramp tail vss rppd w=4u l=2.5u $ about 165 ohm, nearly flat with temperature
+xr1 ramp tail vss rppd w=4u l=2.9u $ about 190 ohm, nearly flat with temperature, narrower corners
 xr2 tail sink vss rsil w=2u l=13u $ about 45 ohm, rises with temperature where the transistors speed up
 
 * ramp receiver and nand
-xp3 z ramp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 2 to 1, 4/2 um stopped ckp at ss_1v14_125c
-xn3 z ramp vss vss sg13_lv_nmos w=3u l=0.13u $ 2 to 1, 4/2 um stopped ckp at ss_1v14_125c
-xp4 outb x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fast edge, fanout 1.5 into the output
-xp5 outb z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of x and z, recharge only
+xp3 z ramp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 2 to 1, a fast z into the nand, short slow edge
+xn3 z ramp vss vss sg13_lv_nmos w=3u l=0.13u $ 2 to 1, a fast z into the nand, short slow edge
+xp4 outb x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nand of x and z, the fast edge into 12 um
+xp5 outb z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of x and z
 xn4 outb x mid vss sg13_lv_nmos w=8u l=0.13u ng=4 $ nand stack, as strong as one 4 um nmos
 xn5 mid z vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ nand stack, z switches last
 
 * output
-xp6 out outb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 1.5 into the next stage, light load on outb
-xn6 out outb vss vss sg13_lv_nmos w=4u l=0.13u $ fanout 1.5 into the next stage, light load on outb
+xp6 out outb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 1.5 into the next stage, a light outb
+xn6 out outb vss vss sg13_lv_nmos w=4u l=0.13u $ fanout 1.5 into the next stage, a light outb
 .ends dcc_stage
 
 .subckt dcc_flop d clock clockd rst out vdd vss
