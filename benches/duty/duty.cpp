@@ -73,13 +73,14 @@ constexpr int path_restarts = 2;
 constexpr int shape_codes[2] = {0, 128};
 constexpr long max_cycles = 8192;
 
-// The pad circuit starts from its operating point at the code, from which the corrector's mean ckp less ckn
-// still drifts by 4 to 7 mV over the first ten periods at tt, so its first stretch starts about twelve periods in,
-// when the drift is under 0.3 mV a period. Each polarity's stretch is five periods, the fewest in which main shows
-// four even and four odd unit intervals. At tt the pad's even-odd read 1.22 ps over five periods and 1.13 ps over
-// six, and 0.89 and 0.98 ps in stretches started six periods earlier. The pad lags main by 470 ps at tt and
-// 680 ps at ss; pad_lag bounds that lag and is the transient's run after the second stretch.
-constexpr double pad_start = 9.6e-9;
+// The pad circuit starts from its operating point at the code. The code is in by the third period, and the
+// corrector's mean ckp less ckn then drifts by about 0.2 mV a period (-7.2 mV in the third period and -4.9 mV in
+// the fifteenth at tt and 45%). First stretches from 4.0 and 9.6 ns read 0.94 and 1.40 ps of even-odd at the pad
+// there, less than the 1.4 ps by which a 5 ps step moved it, so the first stretch starts from 4.8 ns. Each
+// polarity's stretch is five periods, the fewest in which main shows four even and four odd unit intervals. The
+// pad lags main by 470 ps at tt and 680 ps at ss; pad_lag bounds that lag and is the transient's run after the
+// second stretch.
+constexpr double pad_start = 4.8e-9;
 constexpr int pad_periods = 5;
 constexpr double pad_lag = 1.2e-9;
 constexpr double pad_step = 10e-12;
