@@ -73,14 +73,13 @@ constexpr int path_restarts = 2;
 constexpr int shape_codes[2] = {0, 128};
 constexpr long max_cycles = 8192;
 
-// The pad circuit starts from its operating point at the code. The code is in by the third period, and the
-// corrector's mean ckp less ckn then drifts by about 0.2 mV a period (-7.2 mV in the third period and -4.9 mV in
-// the fifteenth at tt and 45%). First stretches from 4.0 and 9.6 ns read 0.94 and 1.40 ps of even-odd at the pad
-// there, less than the 1.4 ps by which a 5 ps step moved it, so the first stretch starts from 4.8 ns. Each
-// polarity's stretch is five periods, the fewest in which main shows four even and four odd unit intervals. The
-// pad lags main by 470 ps at tt and 680 ps at ss; pad_lag bounds that lag and is the transient's run after the
-// second stretch.
-constexpr double pad_start = 4.8e-9;
+// The pad circuit starts from its operating point at the code, from which the corrector's mean ckp less ckn
+// still drifts by 4 to 7 mV over the first ten periods at tt, so its first stretch starts about twelve periods in,
+// when the drift is under 0.3 mV a period. Each polarity's stretch is five periods, the fewest in which main shows
+// four even and four odd unit intervals. At tt the pad's even-odd read 1.22 ps over five periods and 1.13 ps over
+// six, and 0.89 and 0.98 ps in stretches started six periods earlier. The pad lags main by 470 ps at tt and
+// 680 ps at ss; pad_lag bounds that lag and is the transient's run after the second stretch.
+constexpr double pad_start = 9.6e-9;
 constexpr int pad_periods = 5;
 constexpr double pad_lag = 1.2e-9;
 constexpr double pad_step = 10e-12;
@@ -856,7 +855,11 @@ std::vector<std::string> raw_nodesets(const std::string &path)
         if (!std::isfinite(voltage))
             throw std::runtime_error("the settled driver gives " + node + " = " + values[last + 1 + i]);
         centre = centre || node == "xdriver.ct";
-        nodesets.push_back(".nodeset v(" + node + ")=" + values[last + 1 + i]);
+        // The replica's dwell integrates how long its levels have stayed in their windows, so it is state that an
+        // operating point cannot know: in a tt mismatch sample the pad circuit's operating point cleared it, and
+        // bias_ok stayed low through the run. It starts where the settled driver left it.
+        std::string kind = node == "xdriver.xreplica.dwell" ? ".ic" : ".nodeset";
+        nodesets.push_back(kind + " v(" + node + ")=" + values[last + 1 + i]);
     }
     if (!centre)
         throw std::runtime_error("the settled driver in " + path + " holds no centre tap");
