@@ -291,10 +291,11 @@ def deemphasis_db(transition, steady):
 
 
 def deemphasis_range(values):
-    """Largest de-emphasis reached from code 0 while each step between neighbours is at most MAX_STEP_DB."""
+    """Largest de-emphasis reached from code 0 while each step between neighbours is at most MAX_STEP_DB. A code
+    whose amplitudes are not both positive (None) has no de-emphasis, so the range stops before it."""
     reached = [values[0]]
     for previous, value in zip(values, values[1:]):
-        if abs(value - previous) > MAX_STEP_DB:
+        if value is None or abs(value - previous) > MAX_STEP_DB:
             break
         reached.append(value)
     return max(reached)
@@ -302,9 +303,12 @@ def deemphasis_range(values):
 
 def deemphasis_step(values):
     """Largest step between neighbouring codes from code 0 up to the first code at or above RANGE_DB."""
-    last = next((code for code, value in enumerate(values) if value >= RANGE_DB), len(values) - 1)
+    last = next((code for code, value in enumerate(values) if value is not None and value >= RANGE_DB),
+                len(values) - 1)
     if last == 0:
         return 0.0
+    if any(value is None for value in values[:last + 1]):
+        return None
     return max(abs(value - previous) for previous, value in zip(values[:last], values[1:last + 1]))
 
 
@@ -494,6 +498,12 @@ def report(run, vdd, delay):
     values = []
     for code, (rise, fall) in zip(CODES, edges):
         transition, steady = amplitudes(differential, rise, fall, delay_data)
+        if code > 0 and (transition <= 0 or steady <= 0):
+            # no de-emphasis at this code; the range stops before it and the step is not measured
+            print(f"deemphasis_code{code}: not measured, transition {transition * 1e3:.2f} mV and steady "
+                  f"{steady * 1e3:.2f} mV, an amplitude that is not positive")
+            values.append(None)
+            continue
         values.append(deemphasis_db(transition, steady))
         if code == 0:
             figures["amplitude_mv"] = steady * 1e3
@@ -519,7 +529,11 @@ def report(run, vdd, delay):
     high, low = pulse_widths(differential, alternate_start + ALTERNATE_SKIP_BITS * UI, alternate_stop)
 
     print(f"deemphasis_max_db = {deemphasis_range(values):.4f}")
-    print(f"deemphasis_step_db = {deemphasis_step(values):.4f}")
+    step = deemphasis_step(values)
+    if step is None:
+        print("deemphasis_step_db: not measured, a code up to the range's end has no de-emphasis")
+    else:
+        print(f"deemphasis_step_db = {step:.4f}")
     print(f"deemphasis_min_db = {abs(values[0]):.4f}")
     print(f"deemphasis_zero_signed_db = {values[0]:.4f}")
     print(f"cm_v = {cm:.5f}")

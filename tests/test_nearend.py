@@ -101,6 +101,9 @@ def test_range_and_step():
     # a dip on the way counts as a step by its size, and the range is the largest value reached
     check_near(nearend.deemphasis_range([0.0, 1.9, 3.8, 3.0, 4.9, 6.8]), 6.8, 1e-9, "range through a dip")
     check_near(nearend.deemphasis_range([0.0, 1.9, 3.8, 1.5, 3.4]), 3.8, 1e-9, "range stops at a fall over 2 dB")
+    check_near(nearend.deemphasis_range([0.0, -0.5, -1.0, None, -2.0]), 0.0, 1e-9, "range stops before a code with no de-emphasis")
+    check_near(nearend.deemphasis_range([0.0, 1.5, 3.0, None, 4.5]), 3.0, 1e-9, "range up to a code with no de-emphasis")
+    check(nearend.deemphasis_step([0.0, -0.5, -1.0, None, -2.0]) is None, "no step where a code has no de-emphasis")
     # the ideal table from 31 units reaches past 9 dB at code 10 in steps under 2 dB
     ideal = [20 * math.log10(31 / (31 - 2 * code)) for code in range(16)]
     check_near(ideal[9], 7.55, 0.01, "ideal code 9")
