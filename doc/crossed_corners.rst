@@ -68,8 +68,8 @@ Two crossings are rows in CI. signoff/crossed.toml, a configuration of kind mode
 and the corners ss_1v14_m40c and ff_1v14_125c, judges the nearend bench's de-emphasis and common-mode figures at
 the specification's limits and bias_ok's rise within the sequencer's time-out, and CI runs it beside the lane's
 configuration. The corrector's rows are not in it: the lane's corrector fails at both corners (below), and the
-corrector designed to mend it fails at two locked corners (Design notes, Carry placed within each stage;
-signoff/pending: crossed_corrector_cold, crossed_corrector_fast_hot).
+correctors designed to mend it fail at locked corners (Design notes, Duty-cycle corrector; signoff/pending:
+crossed_corrector_cold, crossed_corrector_fast_hot).
 
 Serialiser
 ----------
@@ -164,10 +164,12 @@ most 2 dB, at most 0.5 dB at code 0) or common mode (0.54 to 0.66 V), where bias
 sequencer's time-out of 6.55 us, or where the pad's pulse-width distortion (pad_pwd_ps, the mean high UI less the
 mean low UI of the 1010 run at the near-end pad) reaches 10 ps. The de-emphasis rows bind only at the slow corner in
 the locked limits, and are applied here at every crossed corner. The figures come from the schematic of the lane's
-redesigned bridge last stage, predriver and replica (Design notes, Output stage and Replica). The rows at
-ss_1v14_m40c and ff_1v14_125c are from CI's run of signoff/crossed.toml on a clean clone of commit f6c6487. The
-other four are from ``make crossed``'s nearend line, ``signoff sim benches/crossed.toml nearend --corner
-ff_1v26_125c,ff_1v20_85c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs``, on the same commit.
+redesigned bridge last stage, predriver and replica and the re-sized segment select (Design notes, Output stage
+and Replica), with the code sweep and prbs at a 40 ps step and the 1010 run apart at 10 ps (Design notes, Levels
+and crossings of the nearend bench at their own steps). The rows at ss_1v14_m40c and ff_1v14_125c are from CI's run
+of signoff/crossed.toml on a clean clone of commit 3f3b87a. The other four are from ``signoff sim
+benches/crossed.toml nearend --corner CORNER``, as ``make crossed``'s nearend line runs it, on the same driver and
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -183,57 +185,57 @@ ff_1v26_125c,ff_1v20_85c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs``, on the same commit
      - Start-up (us)
      - Result
    * - ss_1v14_m40c
-     - 10.41
+     - 10.40
      - 1.75
-     - 0.33
-     - 0.574 to 0.585
-     - 7.4
-     - 11.7
+     - 0.36
+     - 0.574 to 0.584
+     - 4.4
+     - 11.5
      - 1.38
      - Pass
    * - ff_1v14_125c
      - 10.26
      - 1.76
-     - 0.43
-     - 0.547 to 0.576
-     - 13.5
-     - 24.5
+     - 0.44
+     - 0.553 to 0.577
+     - 7.3
+     - 24.8
      - 1.45
-     - Pass, but the PWD reaches 10 ps
+     - Pass
    * - ff_1v26_125c
-     - 10.30
+     - 10.28
      - 1.76
-     - 0.39
-     - 0.614 to 0.637
-     - 7.0
-     - 23.6
+     - 0.40
+     - 0.617 to 0.637
+     - 1.7
+     - 24.2
      - 0.80
      - Pass
    * - ff_1v20_85c
      - 10.38
      - 1.75
      - 0.28
-     - 0.585 to 0.607
-     - 7.3
-     - 21.4
+     - 0.588 to 0.607
+     - 2.4
+     - 21.7
      - 0.86
      - Pass
    * - ss_1v14_125c_bcs
-     - 10.36
+     - 10.35
      - 1.74
-     - 0.23
-     - 0.554 to 0.584
-     - 6.4
-     - 28.3
+     - 0.24
+     - 0.556 to 0.584
+     - 2.7
+     - 28.6
      - 1.14
      - Pass
    * - ff_1v26_m40c_wcs
-     - 10.48
+     - 10.46
      - 1.75
-     - 0.20
+     - 0.23
      - 0.630 to 0.640
-     - 2.2
-     - 10.8
+     - -1.4
+     - 10.9
      - 1.24
      - Pass
 
@@ -241,8 +243,9 @@ With the previous driver, the slow cold crossing reached only 6.84 dB with a 2.3
 at code 0 and a common mode of 0.500 to 0.575 V, because the gates that turn off are pulled by devices with little
 more than 0.65 V of gate drive, and bias_ok never rose at ff_1v14_125c, ff_1v20_85c or ff_1v26_125c, because the
 replica's von_n driver could not take its level low enough. With the redesign the common mode at ff_1v14_125c lies
-7 mV inside its limit, and the levels ripple by up to 24.5 mV under PRBS there. The pulse-width distortion reaches
-13.5 ps at ff_1v14_125c (signoff/pending: pad_pwd).
+13 mV inside its limit. Before the select was re-sized the pulse-width distortion reached 13.5 ps at
+ff_1v14_125c at the sweep's former 20 ps step and 11.3 ps in the 1010 run of its own (Design notes, Select's post
+path stretching the high unit interval).
 
 Clock receiver and duty-cycle corrector
 ---------------------------------------
@@ -300,8 +303,13 @@ within a stage, runs the corrector bench's short mode (codes 0 and 255 at 42 and
 design. It squares 42 to 58% at ss_1v14_m40c (57.02% at 42% and code 255, 42.74% at 58% and code 0), ff_1v14_125c
 (50.94%, 48.92%), ss_1v14_125c_bcs, ff_1v26_m40c_wcs, ff_1v26_125c (50.26%, 49.80%) and ff_1v20_85c, and ckp
 runs in every end case there, but it stops ckp at the locked corner ss_1v14_125c at 58% input and code 255 and
-misses its span at the locked corner ff_1v26_m40c (49.65%, 50.24%), so the lane keeps the corrector of the table
-above.
+misses its span at the locked corner ff_1v26_m40c (49.65%, 50.24%). A fourth, with its edge chain reordered so
+that no inner phase is narrower than ckp's, squares 42 to 58% with ckp running in every end case and recovers from
+the power-up case at all nine corners in its short mode, ss_1v14_m40c with 58.97% at 42% and code 255 and 40.99%
+at 58% and code 0, and ff_1v14_125c with 51.89% and 48.65% (CI's run of a configuration with those rows on a clean
+clone of commit 265a692, schematic). Its duty never settled at the locked corner ff_1v26_m40c after some code
+sequences in the duty bench and the lane's model (Design notes, Irregular duty at a code reached from below), so
+the lane keeps the corrector of the table above.
 
 Duty detector
 -------------
@@ -353,6 +361,7 @@ What was not run
 The lane's corrector bench's run at ss_1v14_m40c stopped in its duty table, so its step, its monotonic check and
 its code-step transient were not measured at that corner. The nearend bench ran with ten mismatch samples at
 ss_1v14_125c outside CI (Design notes, bias_ok cleared by a sag under a change of activity), but at no crossed
-corner. No run used an extracted layout. The duty bench, the model and the lane were not run at the crossed corners, so the even-odd
+corner. No run used an extracted layout. The duty bench, the model and the lane were not run at the crossed
+corners, so the even-odd
 difference at the pad after correction and the PRBS through the channel are not known there. The channel has no
 corner, and the logic is RTL.

@@ -225,6 +225,29 @@ Unloaded dummies put the small segments late
    but the four small segments then reached dp 6 to 8 ps after segment 16 at tt, so the dummies keep the real
    stage's load and the five segments lie within 0.2 ps. The levelling still switches 85 units of input stage.
 
+Select's post path stretching the high unit interval
+   The nearend bench's pulse-width distortion at the pad read +11.3 ps at the crossed corner ff_1v14_125c, over the
+   10 ps that the design review asks at every corner. A trace along one segment of each kind (the nearend deck with
+   every stage's output saved, and a cut-down deck of the selects, predrivers and bridge with the levels held, both
+   outside the benches, schematic) put the cause in the select's post path, which lengthened its segments' high UI
+   by 25 to 65 ps across corners while the main path shortened its own by 1 to 11 ps. Its single inverter's
+   0.27 um nmos let postb fall slowly into the delay-matching load, and at code 9 this offset the main path's error
+   at tt and ss but not at ff_1v14_125c. The bridge adds less than 1.5 ps and the predriver -3 to +7 ps. The post
+   inverter's nmos is now 0.4 um with a lighter load, and a stronger mux whose output pmos of 2.2 um sets the
+   select's rise against its stacked fall centres the pad between ss_1v14_125c and ff_1v14_125c. The nearend bench
+   (``signoff sim signoff/lane.toml nearend``, ``signoff sim signoff/crossed.toml nearend`` and ``signoff sim
+   benches/crossed.toml nearend``, schematic) reads -2.9 to +7.3 ps at all nine corners with every other row as
+   before.
+
+Spread of the pulse-width distortion over mismatch
+   Over the ten tt mismatch samples of the nearend bench the distortion reads -14.3 to +7.6 ps (``signoff sim
+   signoff/lane.toml nearend --corner tt_1v20_25c``, schematic). In the cut-down deck over ten seeds the largest
+   single source is segment 4's select, -16.7 to +18.5 ps alone: its small main inverters, the same in every
+   segment whatever its weight, turn the buffered data's edges of 86 to 121 ps, and that select carries 16 of the
+   31 units. Re-centring moved the mean and not the spread, and larger select inverters loaded the data nets, whose
+   own edges then slowed, so neither narrowed it (signoff/pending). A buffer ahead of the selects, which would give
+   their first inverters sharp edges without loading the 2:1 stage, is the next step.
+
 Replica
 -------
 
@@ -693,7 +716,54 @@ Carry placed within each stage
    because rsil lowers the ramp's resistance there. Four variants of the stage loads and the nand's input
    stopped as well, and a delayed fast edge that kept ckp running cut code 255 to 62% at 50% input. The likely mend
    is a fast-edge delay of about half a light stage's ramp delay, with less rsil and about 5% more gain. With
-   these two misses at locked corners the lane keeps the current-starved corrector (signoff/pending).
+   these two misses at locked corners the lane keeps the current-starved corrector.
+
+What stops the clock in the chain
+   Internal nodes of the carry-placed corrector at ss_1v14_125c, 58% input and code 255 showed the pulse lost at
+   the last stage: the node before stage 8 carried a high phase of 94 ps that reached only 1.10 V, and stage 8's
+   output dipped only to 0.91 V, so ckp stayed high and ckn, which clocks the register, stayed low. Inside the
+   chain a phase loses each stage's slow-less-fast delay where a stage delays its end and gains it where a stage
+   delays its start, and a stage drops a phase shorter than its own slow delay. In the order 1 to 8 the last stage
+   was a light one at code 255, so ckp ran only while its low phase, 208 ps there, exceeded that stage's slow
+   delay of 211 to 228 ps. That is why changing the base load alone or giving the nand its own inverter did not
+   help. A stronger nand pmos only moved the narrowing into the stage before, faster stages ran at ss_1v14_125c
+   but left the span at ff_1v26_m40c short (49.66 and 50.49%), and more gain on them stopped ckp again (each with
+   ``build/quick.py``, a probe script outside the repository, on the bench's own deck, schematic).
+
+Chain ordered so that no inner phase narrows
+   A fourth switched-capacitor corrector, held only in the repository's history (merge commit 8dde89e, reverted
+   by the commit after it), mends the stop. With an inverter in front of the chain and the stages in the order 2,
+   1, 4, 3, 6, 5, 8, 7, the last stage is a loaded one at code 255, where ckp's low phase is narrowest, so no inner phase there is narrower than ckp's. The
+   unit placement, the decoder and the register are unchanged, for two more transistors. The other end code then
+   carries the narrow inner phase, ckp's high phase less stage 7's delay at code 0 and 42% input, and cutting stage
+   7's base load from 8 to 2 units both shortens that delay and brings ckp from 0.7% above the input duty at code
+   128 back to it. Most of the ramp's resistance moved from rsil into rppd, whose corners are narrower and flatter
+   with temperature, so the cold fast corner gained the gain its span needed. In the bench's short mode at the
+   nine corners (``signoff sim`` of ``python3 benches/corrector.py --ends`` on that design, schematic) code 255
+   takes a 42% input to 50.82 to 58.97% and code 0 a 58% input to 40.99 to 49.39%, the least spare 0.61% at
+   ff_1v26_125c, ckp runs in every end case, and the power-up case recovers everywhere, 2.68 to 3.53 ns from rst's
+   fall to clk312's first edge. The largest step is 2.62 ps at ss_1v14_125c and 2.81 ps at
+   ss_1v14_m40c, over the plan's 2.5 ps, because the fast corners' span needs the gain and a unit on a light stage
+   now moves ckp more than one on a loaded stage. A probe period costs 5% more CPU than the
+   carry-placed design's at tt and 25% more at ss_1v14_125c, for the same time points.
+
+Settle figure and the divider's wobble
+   The corrector bench's settle figure reads 11 periods with this corrector at every corner that ran it, against 4
+   to 6 for the carry-placed design. The per-period means show a step of one code within about 1 mV by its third
+   or fourth period at tt, and then a wobble with a period of four cycles of ckp, the divider's, of 0.33 to 0.45
+   mV peak to peak, over the bench's 0.25 mV. The carry-placed design shows the same wobble at about 0.25 mV. Why it
+   is larger now was not traced.
+
+Irregular duty at a code reached from below
+   In the clean-clone CI run of commit 265a692, which held the fourth corrector, the duty bench at ff_1v26_m40c and
+   45% input stopped at code 204, reached from code 200, because its clocks did not settle within 30 periods, and
+   the lane bench's corrector session there stopped at code 202 within 40. The session alone at that corner
+   (schematic, a script outside the benches) reproduced it: reached through codes 0, 128, 192, 224, 208 and 200, code
+   204's mean ckp less ckn moved irregularly between 1.2 and 3.3 mV from period to period for 24 periods, while
+   the same code reached from 208 settled at 2.68 mV within 0.01 mV. A circuit whose duty at one code depends on
+   the path to it holds state that the code does not set. The likely holder is an open unit's lower plate, which
+   floats on its switch's junction and follows the ramp below ground, but no run has shown it. The lane keeps the
+   current-starved corrector (signoff/pending: corrector_reset).
 
 Duty detector
 -------------
@@ -848,6 +918,36 @@ libngspice
    loaded last, and a paused transient is lost once another circuit is loaded, so the detector's characterisation
    runs in forked copies of the session.
 
+Pad run as one circuit
+   The design review asks that the duty bench's pad run, a replay of main and post from ideal sources into the
+   selects and the driver, become one circuit from the clock input to the far end where the lane's own pad
+   even-odd differs from it by more than 1 ps, and the lane read 2.95 ps at tt at a 5 ps step against the replay's
+   0.65 ps. The pad run is now one circuit: the path's clock input, clocking, detector and both 2:1 stages with
+   the whole driver at select code 0, the 14 dB line and the far end, at the search's applied code, started from its
+   operating point with the driver's nodes from the driver settled from en low. At the current-starved corrector's
+   applied codes it read 0.57 ps more than the replay at tt, 0.10 ps less at ss and 0.89 ps more at ff at 45%
+   input (``signoff sim signoff/lane.toml duty --corner CORNER --at duty=0.45 --samples 0``, schematic), so the
+   replay was not what set the lane's figure apart, and no run has traced what did. It costs about 105 CPU s more
+   a run than the replay at tt and ss and 230 s more at ff, where its time steps are smallest.
+
+Operating point of the pad circuit
+   KLU refused the pad circuit's node sets, so it runs on ngspice's default solver. From the operating point the
+   corrector's code register sat at zero whatever its node sets, because gmin stepping ran and its master latches
+   hold while ckn is high, and the clocks then settled for ten periods from code 0. An initial condition on each
+   master latch now loads the code. In a tt mismatch sample of the clean-clone CI run of commit 265a692 the
+   operating point cleared the replica's dwell, whose charge is state that an operating point cannot know, and
+   bias_ok stayed low through the run, so the dwell now starts where the settled driver left it. The pad lags main by more
+   than a unit interval, 470 ps at tt and 680 ps at ss, so the lag is measured from the stream's first crossings.
+   Four periods a polarity give main too few crossings for four even and four odd unit intervals, so each polarity
+   takes five.
+
+Step error in the pad circuit
+   At tt and the current-starved corrector's applied code the pad circuit read 3.96, 1.22 and -0.18 ps of even-odd
+   at 20, 10 and 5 ps largest steps, with the corrector's mean ckp less ckn at -14, -3 and +1 mV, so at 10 ps the
+   figure carries about 1.4 ps of numerical error that follows ckp's high time. The search's own path circuit at
+   10 ps has an error of the same kind. The bench keeps 10 ps in both, as a 5 ps step would take about 30 to 40%
+   more CPU, and README gives the error beside the figure.
+
 Sign-off time
 -------------
 
@@ -929,3 +1029,13 @@ The corrector session at the duty bench's step
    6 ps, near the duty bench's error of up to 0.14% against 5 ps (Error of the 10 ps step), and code 161 read
    49.88% as in the duty bench's search at that corner. It took 268 CPU s against 403 s, so the session now runs at
    10 ps.
+
+The sign-off's time with the one pad circuit
+   The clean-clone CI run of commit 3f3b87a took 343.8 CPU minutes and 49.8 minutes against 415.4 and 64.7 for
+   commit f6c6487. Its duty runs took 8.4 to 14.0 minutes each, 199 in all, its lane runs 21.4 to 25.4, its nearend
+   runs 2.6 to 3.5 and its serialiser runs 2.3 to 2.7 (elapsed, single-threaded runs). The nearend bench's two
+   transients and the corrector session's larger step cut their runs, and the duty bench's pad circuit costs 100
+   to 230 CPU s a run more than the replay. The run with the fourth switched-capacitor corrector, commit 265a692,
+   took 285.1 CPU minutes, but its lane and duty runs at ff_1v26_m40c stopped early, so it does not show that
+   corrector's full cost.
+

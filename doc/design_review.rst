@@ -189,10 +189,11 @@ row says so, and the part stands in signoff/pending.
        ckp high, so ckn stops, no lower code can load, clk312 stops with it and the logic's time-outs never count.
      - Blocking
      - The code flops reset asynchronously to 128 with the clock path's rst, and no code may stop ckp at any input
-       duty from 42 to 58% at any corner, crossed ones included. Three switched-capacitor correctors with that
-       reset were designed beside the lane. The third recovers from the power-up case and keeps ckp running at
-       ss_1v14_m40c, but it stops ckp at the locked corner ss_1v14_125c in the same case and misses its span at
-       ff_1v26_m40c, so none is in the lane yet (design notes, Duty-cycle corrector).
+       duty from 42 to 58% at any corner, crossed ones included. Four switched-capacitor correctors with that
+       reset were designed beside the lane. The fourth, with its edge chain ordered so that no inner phase is
+       narrower than ckp's at code 255, keeps ckp running in every end case and recovers from the power-up case at
+       all nine corners, but at the locked corner ff_1v26_m40c its duty never settled after some code sequences,
+       so none is in the lane yet (design notes, Duty-cycle corrector).
      - Not covered yet: the corrector rows of the crossed configuration come with a corrector that meets them
        (signoff/pending: corrector_reset, crossed_corrector_cold).
    * - 24
@@ -204,7 +205,8 @@ row says so, and the part stands in signoff/pending.
        (one shared minimum input stage) and replica dwell, longer and asymmetric, meet the driver's rows at
        ss_1v14_m40c and hold bias_ok in every mismatch sample at tt and ss_1v14_125c. They are the lane's driver.
        The far-end eye at ss_1v14_125c falls from 64.2 to 51.0 mV with them, above its 40 mV row (design notes,
-       Output stage). The corrector is not mended.
+       Output stage). The corrector is not mended: the fourth switched-capacitor corrector squares 42 to 58% at
+       ff_1v14_125c but is not in the lane (finding 23).
      - The nearend rows of signoff/crossed.toml at ss_1v14_m40c in CI, and the ss mismatch run in the design
        notes. The corrector's span is not covered yet (signoff/pending: crossed_corrector_fast_hot).
    * - 25
@@ -223,9 +225,12 @@ row says so, and the part stands in signoff/pending.
      - The lane bench, one circuit from the clock input to the far end, prints the even-odd at the near-end pad from
        its PRBS crossings. With the previous driver it read 2.6 ps more than the duty bench at tt at its 15 ps step,
        and 0.89 ps against the duty bench's 0.86 ps at 5 ps, so the difference was the lane's step and the replay
-       stood. With the redesigned driver it reads 5.77 ps against 0.65 ps at the 15 ps step and 2.95 ps at 5 ps, so
-       the duty bench's pad run is to become one circuit (signoff/pending: pad_even_odd_replay).
-     - The lane bench's pad_even_odd_ps at every corner and ``make lane-fine`` at tt (README).
+       stood. With the redesigned driver it read 5.77 ps against 0.65 ps at the 15 ps step and 2.95 ps at 5 ps, so
+       the duty bench's pad run is now one circuit from the clock input to the far end at the applied code. At the
+       same codes it read within 0.9 ps of the replay at the three corners, so the replay was not what set the
+       lane's figure apart (design notes, Pad run as one circuit).
+     - The duty bench's even_odd rows, which read the one circuit, and the lane bench's pad_even_odd_ps beside them
+       (README).
    * - 27
      - The lane's energy rose from 3.90 to 4.75 pJ/bit at tt with no account of where, because every block draws
        from one supply source in the lane deck, and the predrivers' levelling dummies switch 85 first-stage units
@@ -239,17 +244,20 @@ row says so, and the part stands in signoff/pending.
      - The sign-off costs 304 CPU minutes, and a CI machine may have two cores, so CI would take about 150 minutes
        there against its limit of 120.
      - Blocking
-     - The separate model bench is gone, and .ci/run prints its own CPU minutes. A switched-capacitor corrector that
-       settles in 4 to 6 periods was designed beside the lane, but it misses two rows at locked corners, so the duty
-       bench's search and the lane's corrector table still cost what they did. The last clean-clone run took 415.4
-       CPU minutes.
+     - The separate model bench is gone, and .ci/run prints its own CPU minutes. The link model's corrector
+       session runs at the duty bench's 10 ps step, and the nearend bench's sweep runs at 40 ps with its 1010 run
+       apart at 10 ps, each cut with its accuracy in the design notes. The duty bench's pad run as one circuit adds
+       about 100 to 230 CPU s a run. The switched-capacitor corrector that holds a search code for 5 to 8 periods is
+       not in the lane. The clean-clone CI run of commit 3f3b87a took 343.8 CPU minutes and 49.8
+       minutes, against 415.4 and 64.7.
      - .ci/run's printed CPU minutes and README's table of each bench's minutes (signoff/pending: ci_cpu,
        corrector_settling).
    * - 29
      - The pad's high and low unit intervals differ by 26 ps at ss_1v14_125c, which the even-odd rows cancel by
        taking both polarities.
      - Margin
-     - The redesigned predriver's shared input stage and its pmos trim bring the pulse-width distortion at the pad
-       in the nearend bench under 10 ps at the locked corners and ss_1v14_m40c, but not at ff_1v14_125c or in the
-       mismatch samples at tt and ss.
-     - The lane bench's pad_pwd_ps at every corner (signoff/pending: pad_pwd).
+     - The select's post inverter and mux, re-sized, bring the pulse-width distortion at the pad within 10 ps at all
+       nine corners in the nearend bench's 1010 run (-2.9 to +7.3 ps), but not over the ten tt mismatch samples
+       (-14.3 to +7.6 ps, design notes, Output stage).
+     - The nearend bench's pad_pwd_ps at every corner and sample in CI, and the duty bench's pad_pwd_ps at the
+       locked corners (signoff/pending: pad_pwd).

@@ -27,7 +27,7 @@ found.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of `.ci/run`
-on a clean clone of commit f6c6487, unless its row or paragraph names another run. The lane bench makes the block
+on a clean clone of commit 3f3b87a, unless its row or paragraph names another run. The lane bench makes the block
 simulations that the link model needs at its corner, trains the Verilated logic on the model, makes the 1e-12
 estimate over the 18 dB line, and then runs the whole transistor lane at the de-emphasis and corrector codes that
 the logic found there, with the logic's PRBS7 bytes. The model's rows are the lane bench's figures.
@@ -35,24 +35,24 @@ the logic found there, with the logic's PRBS7 bytes. The model's rows are the la
 | Figure (bench) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors at the far end (lane) | 0 of 130 | 0 of 130 | 0 of 130 | 0, at least 127 bits |
-| Far-end eye height at eye centre (lane) | 69.4 mV | 51.0 mV | 84.1 mV | at least 40 mV at ss |
-| Far-end eye width at zero volts (lane) | 0.849 UI | 0.862 UI | 0.848 UI | at least 0.45 UI at ss |
-| Energy per bit, clock input to pad (lane) | 5.63 pJ/bit | 4.65 pJ/bit | 6.77 pJ/bit | at most 10 pJ/bit at tt |
-| Model against transistors, far-end eye height (lane) | 2.2% | 4.5% | 1.0% | at most 20% |
-| Codes found on the model, FFE and corrector (lane) | 10, 160 | 10, 166 | 10, 162 |  |
+| Far-end eye height at eye centre (lane) | 69.9 mV | 50.4 mV | 84.2 mV | at least 40 mV at ss |
+| Far-end eye width at zero volts (lane) | 0.864 UI | 0.877 UI | 0.853 UI | at least 0.45 UI at ss |
+| Energy per bit, clock input to pad (lane) | 5.65 pJ/bit | 4.67 pJ/bit | 6.79 pJ/bit | at most 10 pJ/bit at tt |
+| Model against transistors, far-end eye height (lane) | 2.4% | 2.4% | 1.1% | at most 20% |
+| Codes found on the model, FFE and corrector (lane) | 10, 162 | 10, 166 | 10, 162 |  |
 | Training failures, model (lane) | 0 | 0 | 0 | 0 |
-| Eye height at 1e-12 over the 18 dB line, model estimate (lane) | 31.6 mV | 21.6 mV | 40.2 mV | at least 20 mV, stretch |
-| De-emphasis reached in steps of at most 2 dB (nearend) | 10.46 dB | 10.25 dB | 10.54 dB | at least 9 dB at ss |
+| Eye height at 1e-12 over the 18 dB line, model estimate (lane) | 31.5 mV | 21.5 mV | 40.1 mV | at least 20 mV, stretch |
+| De-emphasis reached in steps of at most 2 dB (nearend) | 10.46 dB | 10.22 dB | 10.54 dB | at least 9 dB at ss |
 | Largest de-emphasis step (nearend) | 1.75 dB | 1.75 dB | 1.75 dB | at most 2 dB at ss |
-| De-emphasis at code 0 (nearend) | 0.19 dB | 0.37 dB | 0.13 dB | at most 0.5 dB at ss |
-| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.610 V | 0.562 V | 0.639 V | 0.54 to 0.66 V |
-| Common mode, 10 mismatch samples at tt (nearend) | 0.586 to 0.621 V |  |  | 0.54 to 0.66 V |
-| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.11, 0.65, 0.06 ps | 0.45, 0.42, 0.38 ps | 0.01, 2.10, 1.04 ps | at most 10 ps |
-| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.12 to 2.06 ps |  |  | at most 10 ps |
+| De-emphasis at code 0 (nearend) | 0.19 dB | 0.41 dB | 0.13 dB | at most 0.5 dB at ss |
+| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.610 V | 0.563 V | 0.641 V | 0.54 to 0.66 V |
+| Common mode, 10 mismatch samples at tt (nearend) | 0.585 to 0.613 V |  |  | 0.54 to 0.66 V |
+| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.61, 1.06, 0.67 ps | 0.58, 0.50, 0.48 ps | 0.59, 3.02, 1.79 ps | at most 10 ps |
+| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.32 to 4.30 ps in 8 samples, no figure in 2 |  |  | at most 10 ps (signoff/pending) |
 
-The far-end eye at ss_1v14_125c is 13 mV lower than with the previous bridge last stage (64.2 mV in the CI run of
+The far-end eye at ss_1v14_125c is 14 mV lower than with the previous bridge last stage (64.2 mV in the CI run of
 commit 8f073f3), because the wider OFF pulls and cancellers that the slow cold corner needs slow the pmos gates, and
-the estimate at 1e-12 there is 21.6 mV against its stretch of 20 mV (Design notes, Output stage).
+the estimate at 1e-12 there is 21.5 mV against its stretch of 20 mV (Design notes, Output stage).
 
 The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
 current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
@@ -64,7 +64,7 @@ crossed corners (Design notes, Output stage and Replica).
 | Bridge current, 31 units | 4.03 mA | 3.45 mA | 4.68 mA |
 | ON and OFF current of a unit | 129.9 and 0.99 uA | 111.1 and 0.84 uA | 150.9 and 1.18 uA |
 | Smallest vds less vdsat of an ON device | 203 mV | 156 mV | 241 mV |
-| Ripple of the four levels under PRBS, peak to peak | 16.1 mV | 24.0 mV | 13.1 mV |
+| Ripple of the four levels under PRBS, peak to peak | 16.2 mV | 24.1 mV | 13.4 mV |
 | bias_ok after en rises (time-out 6.55 us) | 0.99 us | 1.49 us | 0.89 us |
 
 The lane deck feeds each block group from its own supply source, so the energy from the clock input to the pad is
@@ -78,39 +78,43 @@ run of commit 8f073f3 (Design notes, Output stage).
 | Clock input (clk_in) | 0.02 | 0.02 | 0.02 |
 | Corrector (dcc) | 1.75 | 1.51 | 2.07 |
 | Divider and serialiser | 0.37 | 0.33 | 0.42 |
-| Segment selects and predrivers | 1.48 | 1.29 | 1.71 |
+| Segment selects and predrivers | 1.50 | 1.31 | 1.73 |
 | Bridge, its last stage, back termination and pads | 1.61 | 1.17 | 2.08 |
-| Replica | 0.38 | 0.32 | 0.44 |
+| Replica | 0.38 | 0.33 | 0.44 |
 | Duty detector, idle | 0.02 | 0.02 | 0.02 |
-| Total | 5.63 | 4.65 | 6.77 |
+| Total | 5.65 | 4.67 | 6.79 |
 
 The lane bench also times the near-end pad from its own PRBS crossings, in the one circuit from the clock input to
 the far end (finding 26), and reads the even-odd beside the high less low unit interval (finding 29). At its 15 ps
-largest step the even-odd reads 5.77, 5.55 and 5.57 ps at tt, ss and ff, against the duty bench's 0.65, 0.42 and
-2.10 ps at 45% input. With the previous driver the lane deck of the tt run, run again in ngspice with a 5 ps
-largest step (schematic, the deck of `signoff sim signoff/lane.toml lane --corner tt_1v20_25c` with its step
-changed, which `make lane-fine` repeats with its own training), gave 0.89 ps against the duty bench's 0.86 ps, so
-the difference was the lane's step and not the duty bench's replay. With the redesigned driver `make lane-fine` on
-commit f6c6487 (schematic, 40 minutes) trained to the same codes (10, 160) and gave 2.95 ps at the pad against the
-duty bench's 0.65 ps, more than 1 ps apart, so the duty bench's pad run is to become one circuit (signoff/pending:
-pad_even_odd_replay). The high less low unit interval at the pad reads 13.7, 17.8 and 13.5 ps at the 15 ps step,
-and 13.4 ps at tt at 5 ps (signoff/pending: pad_pwd).
+largest step the even-odd reads 1.75, 4.32 and 6.30 ps at tt, ss and ff, against the duty bench's 1.06, 0.50 and
+3.02 ps at 45% input. With the redesigned driver `make lane-fine` on commit f6c6487 (schematic, 40 minutes) gave
+2.95 ps at tt at a 5 ps step against 0.65 ps from the duty bench's replay of main and post into the driver, more
+than the 1 ps that the design review allows, so the duty bench's pad run is now one circuit as well: the clock
+path, both 2:1 stages, the whole driver at select code 0, the line and the far end, at the search's applied code.
+At the codes of that run it read within 0.9 ps of the replay at the three corners (Design notes, Pad run as one
+circuit), so the replay was not what set the lane's figure apart, and no run has traced what did. The high less
+low unit interval at the pad reads 20.1, 25.7 and 15.3 ps from the lane's PRBS crossings at its 15 ps step, 7.0,
+5.6 and 8.7 ps in the duty bench's one circuit at 45% input, and -2.7, -2.9 and 0.7 ps in the nearend bench's 1010
+run from buffered data (signoff/pending: pad_pwd). The segment select was re-sized for the last figure, which read
+up to 11.3 ps at ff_1v14_125c before (Design notes, Select's post path stretching the high unit interval).
 
 The driver's rows at the two crossed corners that the design finds hardest are rows of signoff/crossed.toml, which
 CI runs beside the lane's configuration (doc/crossed_corners.rst). It passed in the same run.
 
 | Figure (nearend, signoff/crossed.toml) | ss_1v14_m40c | ff_1v14_125c | Limit |
 |---|---|---|---|
-| De-emphasis reached in steps of at most 2 dB | 10.41 dB | 10.26 dB | at least 9 dB |
+| De-emphasis reached in steps of at most 2 dB | 10.40 dB | 10.26 dB | at least 9 dB |
 | Largest de-emphasis step | 1.75 dB | 1.76 dB | at most 2 dB |
-| De-emphasis at code 0 | 0.33 dB | 0.43 dB | at most 0.5 dB |
-| Common mode at the near-end pad, farthest from 0.6 V | 0.574 V | 0.547 V | 0.54 to 0.66 V |
+| De-emphasis at code 0 | 0.36 dB | 0.44 dB | at most 0.5 dB |
+| Common mode at the near-end pad, farthest from 0.6 V | 0.574 V | 0.552 V | 0.54 to 0.66 V |
 | bias_ok after en rises | 1.38 us | 1.45 us | within the time-out of 6.55 us |
-| Pulse-width distortion at the pad, high less low UI | 7.4 ps | 13.5 ps | under 10 ps, plan |
+| Pulse-width distortion at the pad, high less low UI | 4.4 ps | 7.3 ps | under 10 ps, plan |
 
 The other crossings of the driver, run by `make crossed` on the same commit, meet the same rows
 (doc/crossed_corners.rst). The corrector's rows at the crossed corners are not in the configuration, because the
-lane's corrector fails at both (signoff/pending: crossed_corrector_cold, crossed_corrector_fast_hot).
+lane's corrector fails at both (signoff/pending: crossed_corrector_cold, crossed_corrector_fast_hot). A fourth
+switched-capacitor corrector passed them in the CI run of commit 265a692 but did not settle at a locked corner, so it
+is not in the lane (below).
 
 The serialiser keeps 0 main and 0 post errors in 133 or more bits at 42, 50 and 58% clock duty at every corner,
 with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.2 to 123.7 ps at ff
@@ -125,40 +129,41 @@ in the lane bench ends in the bias time-out (model_training), after which the la
 
 The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn yet,
 so these rows are met on the schematic only. The duty bench measures the even-odd at the near-end pad as the mean of
-a 1010 and a 0101 stream: after the loop has applied its code, main and post from the clock path's circuit are
-replayed into the driver, the 14 dB line and the far end. The duty bench's clock path runs at a 10 ps largest time
-step, which puts up to about 0.9 ps of numerical error into its even-odd: with the clock path at 5 ps, the even-odd
-at tt and 45%, ss and 42% and ff and 58% read 0.08, 1.75 and 0.51 ps (`signoff sim` of the duty bench at each,
-schematic, doc/design_notes.rst). The corrector bench (`make corrector`, doc/corrector.rst) gives a span of 40 to
+a 1010 and a 0101 stream, in one circuit from the clock input to the far end at the code that the loop applied. Its
+circuits run at a 10 ps largest time step, which puts up to about 1.4 ps of numerical error into its even-odd: at
+tt and 45% the one circuit read 3.96, 1.22 and -0.18 ps at 20, 10 and 5 ps (`signoff sim` of the duty bench,
+schematic, Design notes, Step error in the pad circuit). In two of the ten tt mismatch samples the one circuit gives
+no figure, one whose operating point fails and one in which bias_ok stays low from its operating point, so the
+mismatch row is open (signoff/pending: lane:spec:even_odd_mismatch). The corrector bench (`make corrector`, doc/corrector.rst) gives a span of 40 to
 60% at every locked corner and a largest step of 2.12 ps at tt, 2.32 ps at ss and 1.81 ps at ff, monotonic, and ckn
 within 0.85 ps of the complement of ckp.
 
 signoff/pending lists every unmet row and unbuilt part. doc/crossed_corners.rst records the blocks' runs at crossed
 corners. Two still fail with the blocks in the lane, both in the corrector: it sticks at 58% input and code 255 at
-ss_1v14_m40c, and it squares only 43 to 58% at ff_1v14_125c. Three switched-capacitor correctors with a reset to
-code 128 were designed beside the lane and stay in the repository's history. The third squares 42 to 58% and keeps
-ckp running at both crossed corners and settles in 4 to 6 periods, but it stops ckp at ss_1v14_125c with a 58%
-input at code 255 and misses its span at ff_1v26_m40c (Design notes, Carry placed within each stage).
+ss_1v14_m40c, and it squares only 43 to 58% at ff_1v14_125c. Four switched-capacitor correctors with a reset to
+code 128 were designed beside the lane and stay in the repository's history. The fourth, its edge chain ordered so
+that no inner phase is narrower than ckp's, squares 42 to 58%, keeps ckp running in every end case and recovers
+from a power-up at code 255 at all nine corners, but at the locked corner ff_1v26_m40c its duty never settled after
+some code sequences (Design notes, from What stops the clock in the chain).
 
-The CI run on a clean clone of commit f6c6487 took 64.7 minutes on this machine's 8 cores and 415.4 CPU minutes,
+The CI run on a clean clone of commit 3f3b87a took 49.8 minutes on this machine's 8 cores and 343.8 CPU minutes,
 as `.ci/run` printed at its end, against the 30 minutes aimed at and the 240 CPU minutes that a 2-core CI machine
-allows in its 120 minutes (signoff/pending: ci_cpu). The crossed configuration took 4 minutes (261 s), the lane's
-bench runs 53 minutes (3150 s), its three planted faults 6 minutes (386 s) after them, and the build and `make
-test` the rest. Against the run of commit 8f073f3 (345.9 CPU minutes) the duty bench's clock path, which did not
-change, took 12 to 19% more CPU seconds at the three corners at 45% input, so part of the rise is the machine's
-speed in this run and part the redesigned driver: the settling run from en low that each driver deck now starts
-from, and the larger last stage in every deck that holds it. The duty bench's 19 runs still hold more than half
-the CPU minutes, and the corrector's slow settling, 8 to 13 periods a code near 50% against the four that the plan
-asks, is most of their cost (doc/design_notes.rst, Sign-off time; signoff/pending: corrector_settling). The minutes
-of each run in this CI run are below, as the elapsed time of each single-threaded run, which bounds its CPU time.
+allows in its 120 minutes (signoff/pending: ci_cpu). The crossed configuration took 163 s, the lane's bench
+runs 2543 s, its three planted faults 222 s after them, and the build and `make test` the rest. Against the
+run of commit f6c6487 (415.4 CPU minutes) the nearend bench's sweep and the link model's corrector session run at
+larger steps, and the duty bench's pad run as one circuit costs more than the replay did (doc/design_notes.rst,
+Sign-off time). The duty bench's 19 runs still hold the largest share, and the corrector's slow settling, 8 to 13
+periods a code near 50% against the four that the plan asks, is most of their cost (signoff/pending:
+corrector_settling). The minutes of each run in this CI run are below, as the elapsed time of each
+single-threaded run, which bounds its CPU time.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 32.3 to 33.0 |
-| lane, with the replica fault (stops after the model's training) | 3 corners | 2.9 to 3.5 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 9.7 to 15.5 (218 in all) |
-| nearend | 3 corners, 10 mismatch samples, 2 crossed corners, and the segment-select fault | 3.7 to 5.2 |
-| serialiser | 3 corners at 3 clock duties | 3.2 to 4.1 |
+| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 21.4 to 25.4 |
+| lane, with the replica fault (stops after the model's training) | 3 corners | 1.8 to 1.9 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 8.4 to 14.0 (199 in all) |
+| nearend | 3 corners, 10 mismatch samples, 2 crossed corners, and the segment-select fault | 2.6 to 3.5 |
+| serialiser | 3 corners at 3 clock duties | 2.3 to 2.7 |
 | logic | once, and the logic fault | under 0.1 |
 | channel | 3 corners | 0.1 |
 
