@@ -857,7 +857,8 @@ std::vector<std::string> raw_nodesets(const std::string &path)
         centre = centre || node == "xdriver.ct";
         // The replica's dwell integrates how long its levels have stayed in their windows, so it is state that an
         // operating point cannot know: in a tt mismatch sample the pad circuit's operating point cleared it, and
-        // bias_ok stayed low through the run. It starts where the settled driver left it.
+        // bias_ok stayed low through the run. It starts where the settled driver left it, though in another sample
+        // bias_ok still stayed low with it, for a cause not yet traced (signoff/pending).
         std::string kind = node == "xdriver.xreplica.dwell" ? ".ic" : ".nodeset";
         nodesets.push_back(kind + " v(" + node + ")=" + values[last + 1 + i]);
     }
