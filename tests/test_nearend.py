@@ -310,11 +310,11 @@ def test_sweep():
     check_near((stop - prbs_start) / UI, nearend.PRBS_BITS, 1e-9, "prbs bits after the sweep")
     check(bits[-nearend.PRBS_BITS:] == nearend.prbs7(nearend.PRBS_BITS), "the prbs follows the sweep and ends it")
 
-    # the 1010 run of its own: lead bits low, then the 1010 bits to its end
+    # the 1010 run of its own: the first bits low, then the 1010 bits to its end
     bits, alternate_start, stop = nearend.alternate_timing()
-    check_near((alternate_start - nearend.SWEEP_START) / UI, nearend.LEAD_BITS, 1e-9, "1010 bits after the lead bits")
+    check_near((alternate_start - nearend.SWEEP_START) / UI, nearend.LEAD_BITS, 1e-9, "1010 bits after the first low bits")
     check_near((stop - alternate_start) / UI, nearend.ALTERNATE_BITS, 1e-9, "1010 bits to the run's end")
-    check(bits == [0] * nearend.LEAD_BITS + [1, 0] * (nearend.ALTERNATE_BITS // 2), "lead bits low, then 1010")
+    check(bits == [0] * nearend.LEAD_BITS + [1, 0] * (nearend.ALTERNATE_BITS // 2), "the first bits low, then 1010")
     check(abs(starts[-1] - prbs_start - nearend.SELECT_BIT * UI) < 1e-15, "the prbs code set in its second bit")
 
     # the source's ramps start at each change and last one edge
