@@ -1039,3 +1039,14 @@ The sign-off's time with the one pad circuit
    took 285.1 CPU minutes, but its lane and duty runs at ff_1v26_m40c stopped early, so it does not show that
    corrector's full cost.
 
+
+Planted select fault that stopped the nearend bench
+   With the re-sized select the planted fault that feeds the post-cursor nand from post gave a transition amplitude
+   of -0.57 mV at code 15 at ss_1v14_125c, and the nearend bench stopped on it, so the de-emphasis row had no value
+   and the fault counted as not caught (clean-clone CI run of commit 265a692). A code whose amplitudes are not both
+   positive has no de-emphasis, so the range now stops before it and the step is printed as not measured; in the
+   CI run of commit 3f3b87a the fault fails deemphasis_range and is caught.
+
+KLU in the nearend deck
+   ``.option klu`` in the nearend deck, tried for its speed, stopped the operating point with "out of memory" at tt
+   (``signoff sim signoff/lane.toml nearend``, schematic), so the driver decks keep ngspice's default solver.
