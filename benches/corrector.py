@@ -17,18 +17,17 @@ START_CYCLES = 6
 TAIL_CYCLES = 4
 MEASURE_CYCLES = 2
 
-# After a step of one code at ss, the mid-scale carry included, even-odd comes within 0.1 ps of its final value
-# 10 cycles after the code pins change, 3 of them the chain's own delay.
-SETTLE_CYCLES = 10
+# The code register loads in the first cycle after the code pins change, and the code's capacitors act on the
+# next edge that passes them. The chain delays an edge by one to two periods, so ckp shows a new input duty about
+# three cycles after it changes, and a segment of the span sweep settles one cycle longer. A code step also moves
+# the open units' lower plates, which at ss_1v14_m40c shifted two edges by up to 100 ps across the carry from
+# 191 to 192, so a segment that steps the code settles one more cycle.
+SETTLE_CYCLES = 5
 DUTY_SETTLE_CYCLES = 4
+TABLE_SETTLE_CYCLES = 5
 
-# After a jump of 190 codes at ss, even-odd comes within 1 ps of its final value in 12 cycles, so the duty
-# table, the duty at the codes that the search asks for and the first code of each step pair settle longer.
-TABLE_SETTLE_CYCLES = 12
-
-# The code register starts in an unknown state, and a step from it across the whole range takes about 10 ns to
-# settle, so the first segment of every run is held this many cycles longer.
-FIRST_EXTRA_CYCLES = 12
+# rst holds the code register at code 128 until RESET_RELEASE, so the first segment needs no longer settle.
+FIRST_EXTRA_CYCLES = 0
 
 # the code pins change this far into a segment, a fixed phase of the input clock
 CODE_PHASE = 0.3
@@ -42,9 +41,8 @@ SPAN_HIGH = [0.50 + 0.01 * step for step in range(11)]
 TABLE_DUTIES = (0.42, 0.45, 0.58)
 TABLE_CODES = (0, 128, 255)
 
-# The delay of a current-starved stage goes as one over its current, so the gain is widest at code 0: every code
-# from 0 to 8 is taken there, which crosses the carries of bits 1 to 3. The pairs across the carries of bits 4 to
-# 7, a second carry of bit 6 and the top end find the largest step that the binary weights add.
+# Every code from 0 to 8 crosses the carries of bits 1 to 3. The pairs across the carries of bits 4 to 7, a
+# second carry of bit 6 and the top end cross every move of units from one stage of the chain to another.
 STEP_DUTY = 0.50
 STEP_PAIRS = ([(code, code + 1) for code in range(8)]
               + [(15, 16), (31, 32), (63, 64), (127, 128), (191, 192), (254, 255)])
@@ -53,7 +51,23 @@ STEP_PAIRS = ([(code, code + 1) for code in range(8)]
 GLITCH_DUTY = 0.45
 GLITCH_CODES = (127, 128, 127, 0, 255, 0, 255, 128)
 GLITCH_PHASES = (0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
-GLITCH_CYCLES = 5
+# Each code of the glitch run is held long enough that the settle figure, counted from the register's load, is
+# read against a final value seven or more periods later and is not bounded by the segment.
+GLITCH_CYCLES = 12
+
+# A code has settled in the first period of ckp after the register loads it from which the mean of ckp less ckn
+# stays within SETTLE_LEVEL of its value in the segment's last period.
+SETTLE_LEVEL = 0.25e-3
+
+# short mode: both end codes at both ends of the specified input duty in one transient, each measured over its
+# last cycles, and a power-up at code 255 with a 58% input that rst must clear
+END_CASES = ((0.42, 255), (0.58, 0), (0.42, 0), (0.58, 255))
+END_CYCLES = 8
+POWERUP_DUTY = 0.58
+POWERUP_CODE = 255
+POWERUP_HOLD_CYCLES = 8
+POWERUP_RESET_CYCLES = 6
+POWERUP_RUN_CYCLES = 10
 
 # The duty at the codes that the link model's search asks for comes from one paused transient, as the duty bench
 # takes it: each code is held until the mean of ckp less ckn moves by less than SESSION_STEP in each of two periods
@@ -72,8 +86,8 @@ SESSION_CODE_DELAY = 150e-12
 
 # Only the side of 50% matters to the search at a code whose clocks lie far from it, so such a code ends once its
 # response is in its tail: three steps of one sign, each no larger than the one before, after at least
-# CLEAR_MIN_PERIODS. The bias settles with about 2 ns, a ratio of 0.67 from one 800 ps period to the next, so at
-# most CLEAR_RATIO / (1 - CLEAR_RATIO) times the last step is still to come. The code ends if its mean lies further
+# CLEAR_MIN_PERIODS. A code settles within six periods of its load, so this rule rarely acts, and at most
+# CLEAR_RATIO / (1 - CLEAR_RATIO) times the last step is still to come. The code ends if its mean lies further
 # than that (or more, where the last two steps shrink more slowly) plus CLEAR_MARGIN from zero, which is 50 times
 # the comparator's offsets (0.13 mV at tt and 0.19 mV at ff in the duty bench's runs), and its duty is read with
 # the remainder that the last two steps' ratio gives added.
@@ -127,16 +141,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def deck(vdd, segments, name, divider=False, phases=None):
-    """One transient: each segment is (input duty, code, cycles)."""
+def deck(vdd, segments, name, divider=False, phases=None, reset=None):
+    """One transient: each segment is (input duty, code, cycles). reset gives rst's PWL points, by default high
+    until RESET_RELEASE."""
     clock, stop = clock_points(vdd, [(duty, cycles) for duty, _, cycles in segments])
+    if reset is None:
+        reset = [(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + EDGE, 0.0)]
     pins = code_points(vdd, segments, phases)
     code_pins = " ".join(f"code{bit}" for bit in range(7, -1, -1))
     load = DIVIDER_SIDE_LOAD if divider else CLOCK_LOAD
     if divider:
         loads = ["xdivider ckp ckn rst c625p c625n c312p c312n vdd 0 clk_div",
                  *[f"xload{net} {net} 0 cparasitic c=10f" for net in ("c625p", "c625n", "c312p", "c312n")]]
-        saved = "v(ckp) v(ckn) v(ck_pad) v(c625p) i(vsupply)"
+        saved = "v(ckp) v(ckn) v(ck_pad) v(c625p) i(vsupply) v(c312p) v(rst)"
     else:
         loads = []
         saved = "v(ckp) v(ckn) v(ck_pad) i(vsupply)"
@@ -154,11 +171,11 @@ def deck(vdd, segments, name, divider=False, phases=None):
         "* code pins and divider reset from logic cells",
         *[f"vcode{bit} code{bit}_source 0 {pwl(pins[bit])}" for bit in range(8)],
         *[f"xcode{bit} code{bit} code{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(8)],
-        f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + EDGE} 0)",
+        f"vreset reset_source 0 {pwl(reset)}",
         "xreset rst reset_source vdd_logic 0 sg13g2_buf_1",
         "",
         "xreceiver ck_pad ck vdd 0 clk_in",
-        f"xcorrector ck {code_pins} ckp ckn vdd 0 dcc",
+        f"xcorrector ck {code_pins} rst ckp ckn vdd 0 dcc",
         *loads,
         f"xloadp ckp 0 cparasitic c={load:.3g}",
         f"xloadn ckn 0 cparasitic c={load:.3g}",
@@ -257,7 +274,9 @@ class Session:
             *[f"vcode{bit} code{bit}_source 0 0" for bit in range(8)],
             *[f"xcode{bit} code{bit} code{bit}_source vdd_logic 0 sg13g2_buf_1" for bit in range(8)],
             "xreceiver ck_pad ck vdd 0 clk_in",
-            f"xcorrector ck {' '.join(f'code{bit}' for bit in range(7, -1, -1))} ckp ckn vdd 0 dcc",
+            f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + EDGE} 0)",
+            "xreset rst reset_source vdd_logic 0 sg13g2_buf_1",
+            f"xcorrector ck {' '.join(f'code{bit}' for bit in range(7, -1, -1))} rst ckp ckn vdd 0 dcc",
             f"xloadp ckp 0 cparasitic c={CLOCK_LOAD:.3g}",
             f"xloadn ckn 0 cparasitic c={CLOCK_LOAD:.3g}",
         ])
@@ -457,15 +476,53 @@ def irregular(edges, period):
     return len([1 for first, second in zip(edges, edges[1:]) if not 0.5 * period < second - first < 1.5 * period])
 
 
+def period_means(rows, edges):
+    """Mean of ckp less ckn over each period between neighbouring edges."""
+    times = numpy.array([row[0] for row in rows])
+    difference = numpy.array([row[1] - row[2] for row in rows])
+    means = []
+    for first, second in zip(edges, edges[1:]):
+        grid = numpy.linspace(first, second, 401)
+        values = numpy.interp(grid, times, difference)
+        means.append(float(numpy.mean(values[:-1] + values[1:]) / 2))
+    return means
+
+
+def settle_periods(rows, level, changes, ends):
+    """For each code change, the periods of ckp from the register's load (the first rising edge of ckn after the
+    pins change) to the first period from which the mean of ckp less ckn stays within SETTLE_LEVEL of its value in
+    the segment's last period; the loads are the falling edges of ckp."""
+    falling = crossings(signal(rows, 1), level, False)
+    found = []
+    for change, end in zip(changes, ends):
+        edges = [time for time in falling if change < time <= end]
+        means = period_means(rows, edges)
+        if len(means) < 3:
+            fail(f"too few periods after the code change at {change * 1e9:.3f} ns")
+        final = means[-1]
+        first = len(means)
+        for index in range(len(means) - 1, -1, -1):
+            if abs(means[index] - final) >= SETTLE_LEVEL:
+                break
+            first = index
+        found.append(first + 1)
+    return found
+
+
 def glitch_run(run, vdd):
     """Code steps across the carry and both ends at eight phases, with the divider on ckp and ckn: irregular
-    divider and ckp periods and the narrowest ckp pulse after the start."""
+    divider and ckp periods, the narrowest ckp pulse after the start and the periods each step takes to settle."""
     segments = [(GLITCH_DUTY, code, GLITCH_CYCLES) for code in GLITCH_CODES]
     simulate(run, "glitch", deck(vdd, segments, "glitch", divider=True, phases=GLITCH_PHASES))
-    rows = table(pathlib.Path(run) / "glitch.txt", 5)
+    rows = table(pathlib.Path(run) / "glitch.txt", 7)
     start = START_CYCLES * PERIOD
     level = vdd / 2
     ckp = signal(rows, 1)
+    starts = [end - GLITCH_CYCLES * PERIOD for end in segment_ends(segments)]
+    changes = [begin + phase * PERIOD for begin, phase in zip(starts, GLITCH_PHASES)]
+    settled = settle_periods(rows, level, changes[1:], segment_ends(segments)[1:])
+    for before, code, periods in zip(GLITCH_CODES, GLITCH_CODES[1:], settled):
+        print(f"code step {before} to {code}: settled {periods} periods after the load", file=sys.stderr)
     rising = [time for time in crossings(ckp, level, True) if time > start]
     divided = [time for time in crossings(signal(rows, 4), level, True) if time > start]
     edges = sorted(rising + [time for time in crossings(ckp, level, False) if time > start])
@@ -476,7 +533,94 @@ def glitch_run(run, vdd):
         "divider_edges_missing": irregular(divided, 2 * PERIOD),
         "ckp_edges_missing": irregular(rising, PERIOD),
         "min_pulse_ps": min(second - first for first, second in zip(edges, edges[1:])) * 1e12,
+        "settle_periods_max": max(settled),
     }
+
+
+def clock_runs(rows, level, start, stop):
+    """True when ckp switches through [start, stop) with one falling edge between neighbouring rising edges, every
+    period within half to one and a half periods, and no longer gap at either end: no pulse lost and no stop."""
+    rising = [time for time in crossings(rows, level, True) if start <= time < stop]
+    falling = [time for time in crossings(rows, level, False) if start <= time < stop]
+    if len(rising) < 2:
+        return False
+    edges = sorted([(time, True) for time in rising] + [(time, False) for time in falling])
+    alternate = all(first[1] != second[1] for first, second in zip(edges, edges[1:]))
+    regular = irregular(rising, PERIOD) == 0
+    ends = rising[0] - start < 1.5 * PERIOD and stop - rising[-1] < 1.5 * PERIOD
+    return alternate and regular and ends
+
+
+def end_cases(run, vdd):
+    """ckp's duty in each end case, from its last cycles, and the number of cases in which ckp stopped or lost a
+    pulse after the code had loaded; the cases run in one transient."""
+    segments = [(duty, code, END_CYCLES) for duty, code in END_CASES]
+    simulate(run, "ends", deck(vdd, segments, "ends"))
+    rows = table(pathlib.Path(run) / "ends.txt", 4)
+    ckp = signal(rows, 1)
+    level = vdd / 2
+    duties, stopped = {}, 0
+    for (duty, code, cycles), end in zip(segments, segment_ends(segments)):
+        loaded = end - cycles * PERIOD + (CODE_PHASE + 2) * PERIOD
+        runs = clock_runs(ckp, level, loaded, end)
+        start = end - (MEASURE_CYCLES + 1) * PERIOD
+        if runs:
+            duties[(duty, code)], _, _ = window_duty(ckp, level, start, end, MEASURE_CYCLES, last=True)
+        else:
+            stopped += 1
+            duties[(duty, code)] = high_share(ckp, level, start, end)
+        print(f"end case: {duty * 100:.0f}% input, code {code}: ckp duty {duties[(duty, code)] * 100:.3f}%"
+              f"{'' if runs else ', ckp stopped or lost a pulse'}", file=sys.stderr)
+    return duties, stopped
+
+
+def powerup(run, vdd):
+    """Code 255 loaded from the pins with a 58% input, then rst high and low again with the pins still at 255:
+    whether ckp and c312p run after rst falls, and the time from rst's fall to c312p's first edge."""
+    cycles = POWERUP_HOLD_CYCLES + POWERUP_RESET_CYCLES + POWERUP_RUN_CYCLES
+    rise = (START_CYCLES + POWERUP_HOLD_CYCLES) * PERIOD
+    release = rise + POWERUP_RESET_CYCLES * PERIOD
+    reset = [(0.0, 0.0), (rise, 0.0), (rise + EDGE, vdd), (release, vdd), (release + EDGE, 0.0)]
+    segments = [(POWERUP_DUTY, POWERUP_CODE, cycles)]
+    simulate(run, "powerup", deck(vdd, segments, "powerup", divider=True, reset=reset))
+    rows = table(pathlib.Path(run) / "powerup.txt", 7)
+    level = vdd / 2
+    ckp, divided, rst = signal(rows, 1), signal(rows, 6), signal(rows, 7)
+    falls = [time for time in crossings(rst, level, False) if time > rise]
+    if len(falls) != 1:
+        fail(f"rst falls {len(falls)} times after it rises in the power-up run")
+    fall = falls[0]
+    stop = rows[-1][0]
+    edges = sorted(time for rising in (True, False) for time in crossings(divided, level, rising) if time > fall)
+    periods = [time for time in crossings(divided, level, True) if time > fall]
+    divider_runs = len(periods) >= 2 and all(3.5 * PERIOD < second - first < 4.5 * PERIOD
+                                            for first, second in zip(periods, periods[1:]))
+    recovered = clock_runs(ckp, level, fall, stop) and divider_runs
+    for name, start, end in (("before rst", rise - (MEASURE_CYCLES + 1) * PERIOD, rise),
+                             ("while rst is high", release - (MEASURE_CYCLES + 1) * PERIOD, release),
+                             ("after rst", stop - (MEASURE_CYCLES + 2) * PERIOD, stop - PERIOD)):
+        print(f"power-up: ckp duty {high_share(ckp, level, start, end) * 100:.3f}% {name}", file=sys.stderr)
+    if not edges:
+        return recovered, None
+    return recovered, edges[0] - fall
+
+
+def short_mode(run, vdd):
+    """The figures of the short mode: the end cases and the power-up."""
+    duties, stopped = end_cases(run, vdd)
+    recovered, delay = powerup(run, vdd)
+    figures = {
+        "duty_code255_in42_pct": duties[(0.42, 255)] * 100,
+        "duty_code0_in58_pct": duties[(0.58, 0)] * 100,
+        "stopped_runs": stopped,
+        "powerup_recovered": 1 if recovered else 0,
+    }
+    if delay is None:
+        print("corrector: c312p has no edge after rst falls", file=sys.stderr)
+        figures["powerup_clk312_ns"] = float("nan")
+    else:
+        figures["powerup_clk312_ns"] = delay * 1e9
+    return figures
 
 
 def main():
@@ -485,6 +629,14 @@ def main():
             fail(f"{name} is not set")
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--ends"]):
+        fail(f"unknown arguments {' '.join(arguments)}, the only one is --ends")
+    if arguments == ["--ends"]:
+        figures = short_mode(run, vdd)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
     figures = {}
 
     # span at codes 0 and 255

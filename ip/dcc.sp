@@ -1,202 +1,362 @@
-.subckt dcc ck code7 code6 code5 code4 code3 code2 code1 code0 ckp ckn vdd vss
+.subckt dcc ck code7 code6 code5 code4 code3 code2 code1 code0 rst ckp ckn vdd vss
 
 * junction areas are left at zero, so the kit model derives them from w and ng (pre-layout estimate)
 
 * code register
-* The flops load on the rising edge of ckn, the falling edge of ckp, which the code never moves.
-xf7 code7 ckn q7 qn7 vdd vss dcc_flop
-xf6 code6 ckn q6 qn6 vdd vss dcc_flop
-xf5 code5 ckn q5 qn5 vdd vss dcc_flop
-xf4 code4 ckn q4 qn4 vdd vss dcc_flop
-xf3 code3 ckn q3 qn3 vdd vss dcc_flop
-xf2 code2 ckn q2 qn2 vdd vss dcc_flop
-xf1 code1 ckn q1 qn1 vdd vss dcc_flop
-xf0 code0 ckn q0 qn0 vdd vss dcc_flop
+* The flops load on the rising edge of ckn, the falling edge of ckp, which the code never moves. rst clears
+* them at once to code 128. Bit 7 is stored inverted, so that a cleared register holds code 128.
+xpc clock ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ one local clock for the eight flops, full pulses at ss
+xnc clock ckn vss vss sg13_lv_nmos w=2u l=0.13u $ one local clock for the eight flops, full pulses at ss
+xpd clockd clock vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 16 pass gates of the eight flops
+xnd clockd clock vss vss sg13_lv_nmos w=2u l=0.13u $ 16 pass gates of the eight flops
+xp7 d7 code7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ stores bit 7 inverted
+xn7 d7 code7 vss vss sg13_lv_nmos w=0.3u l=0.13u $ stores bit 7 inverted
+xf7 d7 clock clockd rst flop7 vdd vss dcc_flop
+xf6 code6 clock clockd rst flop6 vdd vss dcc_flop
+xf5 code5 clock clockd rst flop5 vdd vss dcc_flop
+xf4 code4 clock clockd rst flop4 vdd vss dcc_flop
+xf3 code3 clock clockd rst flop3 vdd vss dcc_flop
+xf2 code2 clock clockd rst clear2 vdd vss dcc_flop
+xf1 code1 clock clockd rst clear1 vdd vss dcc_flop
+xf0 code0 clock clockd rst clear0 vdd vss dcc_flop
 
-* reference current
-xr1 vdd refn vss rppd w=0.5u l=39.5u $ 20 kohm sets about 46 ua, 0.18 ua a reference unit, for a step of 2.3 ps at ss
-xmr refn refn vss vss sg13_lv_nmos w=0.3u l=2u m=256 $ 256 units of 0.17 ua, moderate gate area for matching
-xmf refp refn vss vss sg13_lv_nmos w=0.3u l=2u m=256 $ copies the reference to the pmos units
-xpr refp refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=256 $ pmos unit diode, 0.17 ua per unit
+* switch gates
+* setN is high while bit N is set and clearN while it is clear; flopN is the flop's own output, which feeds
+* only these inverters. Every stage carries bits 3 to 7 in binary
+* weights, 16 units for bit 7 down to 1 for bit 3. An open switch's drain swings with the ramp and lifts its gate
+* through the overlap, so every bank's gate net is held by a 4/2 um inverter: with 0.6/0.3 um inverters on bits
+* 3 to 6 their open units still loaded the ramps a little, and the carry from 127 to 128 gave 2.8 ps at
+* ss_1v14_125c where its neighbours gave 2.1.
+xpb7 clear7 flop7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 64 switch gates on the even stages
+xnb7 clear7 flop7 vss vss sg13_lv_nmos w=2u l=0.13u $ 64 switch gates on the even stages
+xpg7 set7 clear7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 64 switch gates on the odd stages
+xng7 set7 clear7 vss vss sg13_lv_nmos w=2u l=0.13u $ 64 switch gates on the odd stages
+xpg6 set6 flop6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 32 switch gates on the odd stages
+xng6 set6 flop6 vss vss sg13_lv_nmos w=2u l=0.13u $ 32 switch gates on the odd stages
+xpb6 clear6 set6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 32 switch gates on the even stages
+xnb6 clear6 set6 vss vss sg13_lv_nmos w=2u l=0.13u $ 32 switch gates on the even stages
+xpg5 set5 flop5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 16 switch gates on the odd stages
+xng5 set5 flop5 vss vss sg13_lv_nmos w=2u l=0.13u $ 16 switch gates on the odd stages
+xpb5 clear5 set5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 16 switch gates on the even stages
+xnb5 clear5 set5 vss vss sg13_lv_nmos w=2u l=0.13u $ 16 switch gates on the even stages
+xpg4 set4 flop4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 8 switch gates on the odd stages
+xng4 set4 flop4 vss vss sg13_lv_nmos w=2u l=0.13u $ 8 switch gates on the odd stages
+xpb4 clear4 set4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 8 switch gates on the even stages
+xnb4 clear4 set4 vss vss sg13_lv_nmos w=2u l=0.13u $ 8 switch gates on the even stages
+xpg3 set3 flop3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 4 switch gates on the odd stages
+xng3 set3 flop3 vss vss sg13_lv_nmos w=2u l=0.13u $ 4 switch gates on the odd stages
+xpb3 clear3 set3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 4 switch gates on the even stages
+xnb3 clear3 set3 vss vss sg13_lv_nmos w=2u l=0.13u $ 4 switch gates on the even stages
+xpg2 set2 clear2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ decoder inputs
+xng2 set2 clear2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ decoder inputs
+xpg1 set1 clear1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ decoder inputs
+xng1 set1 clear1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ decoder inputs
 
-* code current
-* Each bit steers its units between vbnv and dump instead of switching them off, and dump carries the
-* same base current as vbnv, so the steering nodes keep their voltage across a carry and a code step
-* injects almost no charge into vbnv. The half-size dummies cancel the switch gate charge. The switches are
-* narrow and the base current reaches vbnv without a switch, because every junction on vbnv slows its settling
-* after a code step and lengthens the glitch at a carry.
-xu7 b7 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=128 $ 128 units for bit 7
-xs7 vbnv qn7 b7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ to vbnv when bit 7 is set, narrow for less junction on vbnv
-xt7 dump q7 b7 vdd sg13_lv_pmos w=0.3u l=0.13u m=128 $ to dump when bit 7 is clear
-xcs7 vbnv q7 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=128 $ half of xs7, opposite gate
-xct7 dump qn7 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=128 $ half of xt7, opposite gate
-xu6 b6 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=64 $ 64 units for bit 6
-xs6 vbnv qn6 b6 vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ to vbnv when bit 6 is set, narrow for less junction on vbnv
-xt6 dump q6 b6 vdd sg13_lv_pmos w=0.3u l=0.13u m=64 $ to dump when bit 6 is clear
-xcs6 vbnv q6 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=64 $ half of xs6, opposite gate
-xct6 dump qn6 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=64 $ half of xt6, opposite gate
-xu5 b5 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=32 $ 32 units for bit 5
-xs5 vbnv qn5 b5 vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ to vbnv when bit 5 is set, narrow for less junction on vbnv
-xt5 dump q5 b5 vdd sg13_lv_pmos w=0.3u l=0.13u m=32 $ to dump when bit 5 is clear
-xcs5 vbnv q5 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=32 $ half of xs5, opposite gate
-xct5 dump qn5 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=32 $ half of xt5, opposite gate
-xu4 b4 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=16 $ 16 units for bit 4
-xs4 vbnv qn4 b4 vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ to vbnv when bit 4 is set, narrow for less junction on vbnv
-xt4 dump q4 b4 vdd sg13_lv_pmos w=0.3u l=0.13u m=16 $ to dump when bit 4 is clear
-xcs4 vbnv q4 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ half of xs4, opposite gate
-xct4 dump qn4 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ half of xt4, opposite gate
-xu3 b3 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=8 $ 8 units for bit 3
-xs3 vbnv qn3 b3 vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ to vbnv when bit 3 is set, narrow for less junction on vbnv
-xt3 dump q3 b3 vdd sg13_lv_pmos w=0.3u l=0.13u m=8 $ to dump when bit 3 is clear
-xcs3 vbnv q3 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ half of xs3, opposite gate
-xct3 dump qn3 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ half of xt3, opposite gate
-xu2 b2 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=4 $ 4 units for bit 2
-xs2 vbnv qn2 b2 vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ to vbnv when bit 2 is set, narrow for less junction on vbnv
-xt2 dump q2 b2 vdd sg13_lv_pmos w=0.3u l=0.13u m=4 $ to dump when bit 2 is clear
-xcs2 vbnv q2 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ half of xs2, opposite gate
-xct2 dump qn2 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ half of xt2, opposite gate
-xu1 b1 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=2 $ 2 units for bit 1
-xs1 vbnv qn1 b1 vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ to vbnv when bit 1 is set, narrow for less junction on vbnv
-xt1 dump q1 b1 vdd sg13_lv_pmos w=0.3u l=0.13u m=2 $ to dump when bit 1 is clear
-xcs1 vbnv q1 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ half of xs1, opposite gate
-xct1 dump qn1 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ half of xt1, opposite gate
-xu0 b0 refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=1 $ 1 unit for bit 0
-xs0 vbnv qn0 b0 vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ to vbnv when bit 0 is set, narrow for less junction on vbnv
-xt0 dump q0 b0 vdd sg13_lv_pmos w=0.3u l=0.13u m=1 $ to dump when bit 0 is clear
-xcs0 vbnv q0 vbnv vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ half of xs0, opposite gate
-xct0 dump qn0 dump vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ half of xt0, opposite gate
-xub vbnv refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ base current, code 255 adds 36 percent, so the gain varies by about 1.4 to 1
-xue dump refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=708 $ same base current into dump
+* step units of bits 0 to 2
+* Bits 0 to 2 count in thermometer code over stages 1 to 7, one unit on each: the unit of stage N turns
+* over once the three bits reach N. A code step therefore moves one unit on one stage, and every stage's
+* capacitance follows the code monotonically, because a carry into bit 3 or above takes off a stage's
+* lower units where the same stage gains the higher bit's. stepN is the gate of stage N's unit, on while
+* the unit counts on an odd stage and off while it counts on an even one.
+* step1, nand of the three clear bits
+xpt1a step1 clear0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one switch gate
+xpt1b step1 clear1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one switch gate
+xpt1c step1 clear2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one switch gate
+xnt1a step1 clear0 step1_a vss sg13_lv_nmos w=0.6u l=0.13u $ stack of three
+xnt1b step1_a clear1 step1_b vss sg13_lv_nmos w=0.6u l=0.13u $ stack of three
+xnt1c step1_b clear2 vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of three
+* step2, nor of set1 and set2
+xpt2a step2_a set1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xpt2b step2 set2 step2_a vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xnt2a step2 set1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xnt2b step2 set2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+* step3, clear2 and either of clear0 and clear1, inverted
+xpt3a step3_a clear0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xpt3b step3 clear1 step3_a vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xpt3c step3 clear2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one switch gate
+xnt3a step3_b clear0 vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+xnt3b step3_b clear1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+xnt3c step3 clear2 step3_b vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+* step4 is clear2
+* step5, clear2 or both of clear0 and clear1, inverted
+xpt5a step5_a clear0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xpt5b step5_a clear1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xpt5c step5 clear2 step5_a vdd sg13_lv_pmos w=1.2u l=0.13u $ stack of two
+xnt5a step5 clear0 step5_b vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+xnt5b step5_b clear1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+xnt5c step5 clear2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+* step6, nand of set1 and set2
+xpt6a step6 set1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one switch gate
+xpt6b step6 set2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one switch gate
+xnt6a step6 set1 step6_a vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+xnt6b step6_a set2 vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two
+* step7, nor of the three clear bits
+xpt7a step7_a clear0 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ stack of three
+xpt7b step7_b clear1 step7_a vdd sg13_lv_pmos w=1.8u l=0.13u $ stack of three
+xpt7c step7 clear2 step7_b vdd sg13_lv_pmos w=1.8u l=0.13u $ stack of three
+xnt7a step7 clear0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xnt7b step7 clear1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xnt7c step7 clear2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
 
-* fixed-edge current
-* The falling edge goes through the same nmos-starved stages as the rising edge, with a fixed current near that
-* of mid-code, so the two edges track at every corner and zero correction stays near the same code.
-xuf bf refp vdd vdd sg13_lv_pmos w=0.6u l=2u m=804 $ the current of code 96, which centres the span at ff
-xsf vbnf vss bf vdd sg13_lv_pmos w=0.6u l=0.13u m=810 $ always on, matches the bit switches
-xnv vbnv vbnv vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ 7 to 8 against a stage source, 137 to 188 ua in a stage
-xnd dump dump vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ same as xnv, keeps dump at the vbnv level
-xnf vbnf vbnf vss vss sg13_lv_nmos w=0.5u l=0.3u m=7 $ same as xnv
+* edge chain
+* Each stage delays one edge on a ramp and passes the other at once. The odd stages delay the falling
+* edge of ckp and the even stages its rising edge, so that every stage's fixed delay cancels against a
+* stage like it. A code step adds a unit to an odd stage or takes one from an even stage, and both
+* widen ckp's high phase. At code 128 every stage carries the same load, apart from the centre trim.
+* Inside the chain a phase is narrowed by each stage that delays its end and widened by each that delays
+* its start, so the node before the last stage carries the output's phase less the last stage's
+* slow-less-fast delay. A stage that gets a phase shorter than its own slow delay drops the pulse, and ckp
+* stops. The chain therefore runs after an inverter from stage 2 to stage 7 in pairs, so that at code 255,
+* where ckp's low phase is narrowest, the last stage is a loaded one and no inner phase is narrower than
+* ckp's. At code 0 the phase before stage 7 is ckp's high phase less stage 7's delay, which its small base
+* load keeps short. Ending on stage 8 stopped ckp at ss_1v14_125c with a 58% input at code 255.
+xp0 ckb ck vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ as a stage's output, into the first stage
+xn0 ckb ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ as a stage's output, into the first stage
+xs2 ckb e2 r2 vdd vss dcc_stage
+xs1 e2 e1 r1 vdd vss dcc_stage
+xs4 e1 e4 r4 vdd vss dcc_stage
+xs3 e4 e3 r3 vdd vss dcc_stage
+xs6 e3 e6 r6 vdd vss dcc_stage
+xs5 e6 e5 r5 vdd vss dcc_stage
+xs8 e5 e8 r8 vdd vss dcc_stage
+xs7 e8 e7 r7 vdd vss dcc_stage
 
-* delay chain
-* Each dcc_fall stage delays the rising edge with the code current, and each dcc_late stage the falling
-* edge with the fixed current, so only the rising edge of ckp moves with the code.
-xd1 ck d1 vbnf vdd vss dcc_late
-xd2 d1 d2 vbnv vdd vss dcc_fall
-xd3 d2 d3 vbnf vdd vss dcc_late
-xd4 d3 d4 vbnv vdd vss dcc_fall
-xd5 d4 d5 vbnf vdd vss dcc_late
-xd6 d5 d6 vbnv vdd vss dcc_fall
-xd7 d6 d7 vbnf vdd vss dcc_late
-xd8 d7 d8 vbnv vdd vss dcc_fall
-xd9 d8 d9 vbnf vdd vss dcc_late
-xd10 d9 d10 vbnv vdd vss dcc_fall
-xd11 d10 d11 vbnf vdd vss dcc_late
-xd12 d11 d12 vbnv vdd vss dcc_fall
-xd13 d12 d13 vbnf vdd vss dcc_late
-xd14 d13 d14 vbnv vdd vss dcc_fall
-xd15 d14 d15 vbnf vdd vss dcc_late
-xd16 d15 d16 vbnv vdd vss dcc_fall
-xd17 d16 d17 vbnf vdd vss dcc_late
-xd18 d17 d18 vbnv vdd vss dcc_fall
-xd19 d18 d19 vbnf vdd vss dcc_late
-xd20 d19 d20 vbnv vdd vss dcc_fall
-xd21 d20 d21 vbnf vdd vss dcc_late
-xd22 d21 d22 vbnv vdd vss dcc_fall
-xd23 d22 d23 vbnf vdd vss dcc_late
-xd24 d23 d24 vbnv vdd vss dcc_fall
+* ramp capacitors
+* A unit is the smallest mim capacitor, 2.2 fF, and its switch a 0.5 um nmos, whose few kohm leave a time
+* constant far below the ramp's. The switch sits on the ground side, so that an open unit hangs on the ramp only
+* through the switch's junction. Every stage carries a base load of 8 units but stage 7, the last, which
+* carries 2. Those 6 units fewer take ckp from 0.7% above the input duty at code 128 back to it, and shorten
+* the slow edge of the last stage where it is light, at code 0.
+
+* stage 1, units on while a bit is set
+xc7s1 r1 b7s1 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s1 b7s1 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s1 r1 b6s1 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s1 b6s1 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s1 r1 b5s1 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s1 b5s1 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s1 r1 b4s1 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s1 b4s1 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s1 r1 b3s1 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s1 b3s1 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts1 r1 bts1 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts1 bts1 step1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs1 r1 bbs1 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs1 bbs1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
+
+* stage 2, units on while a bit is clear
+xc7s2 r2 b7s2 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s2 b7s2 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s2 r2 b6s2 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s2 b6s2 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s2 r2 b5s2 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s2 b5s2 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s2 r2 b4s2 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s2 b4s2 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s2 r2 b3s2 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s2 b3s2 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts2 r2 bts2 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts2 bts2 step2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs2 r2 bbs2 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs2 bbs2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
+
+* stage 3, units on while a bit is set
+xc7s3 r3 b7s3 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s3 b7s3 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s3 r3 b6s3 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s3 b6s3 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s3 r3 b5s3 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s3 b5s3 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s3 r3 b4s3 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s3 b4s3 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s3 r3 b3s3 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s3 b3s3 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts3 r3 bts3 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts3 bts3 step3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs3 r3 bbs3 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs3 bbs3 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
+
+* stage 4, units on while a bit is clear
+xc7s4 r4 b7s4 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s4 b7s4 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s4 r4 b6s4 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s4 b6s4 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s4 r4 b5s4 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s4 b5s4 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s4 r4 b4s4 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s4 b4s4 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s4 r4 b3s4 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s4 b3s4 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts4 r4 bts4 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts4 bts4 clear2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs4 r4 bbs4 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs4 bbs4 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
+
+* stage 5, units on while a bit is set
+xc7s5 r5 b7s5 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s5 b7s5 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s5 r5 b6s5 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s5 b6s5 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s5 r5 b5s5 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s5 b5s5 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s5 r5 b4s5 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s5 b4s5 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s5 r5 b3s5 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s5 b3s5 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts5 r5 bts5 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts5 bts5 step5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs5 r5 bbs5 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs5 bbs5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
+
+* stage 6, units on while a bit is clear
+xc7s6 r6 b7s6 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s6 b7s6 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s6 r6 b6s6 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s6 b6s6 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s6 r6 b5s6 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s6 b5s6 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s6 r6 b4s6 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s6 b4s6 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s6 r6 b3s6 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s6 b3s6 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts6 r6 bts6 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts6 bts6 step6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs6 r6 bbs6 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs6 bbs6 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
+
+* stage 7, units on while a bit is set
+xc7s7 r7 b7s7 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s7 b7s7 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s7 r7 b6s7 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s7 b6s7 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s7 r7 b5s7 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s7 b5s7 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s7 r7 b4s7 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s7 b4s7 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s7 r7 b3s7 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s7 b3s7 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts7 r7 bts7 cap_cmim w=1.2u l=1.2u m=1 $ step unit
+xwts7 bts7 step7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcbs7 r7 bbs7 cap_cmim w=1.2u l=1.2u m=2 $ base load less the centre trim
+xwbs7 bbs7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch, always on
+
+* stage 8, units on while a bit is clear
+xc7s8 r8 b7s8 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
+xw7s8 b7s8 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xc6s8 r8 b6s8 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
+xw6s8 b6s8 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xc5s8 r8 b5s8 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
+xw5s8 b5s8 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xc4s8 r8 b4s8 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
+xw4s8 b4s8 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xc3s8 r8 b3s8 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
+xw3s8 b3s8 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xcts8 r8 bts8 cap_cmim w=1.2u l=1.2u m=1 $ as the even stages' step units at code 128
+xwts8 bts8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, always on
+xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=8 $ base load
+xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * buffer and complement
-* The inverter and the pass gate split r1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
+* The inverter and the pass gate split q1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
 * and bn and on ckp and ckn are strong enough that neither side of a pair moves far before the other, so each edge
 * of ckn is made together with the opposite edge of ckp. The output pmos is sized so that the pair crosses at
 * vdd/2, where the 2:1 stages switch and the complement is measured.
-xp8 r0 d24 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
-xn8 r0 d24 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
-xp9 r1 r0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2.5, full swing in 100 ps pulses at ss
-xn9 r1 r0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2.5, full swing in 100 ps pulses at ss
-xp10 an r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp
-xn10 an r1 vss vss sg13_lv_nmos w=3u l=0.13u $ drives bp
-xp11 ap vss r1 vdd sg13_lv_pmos w=3u l=0.13u $ pass gate matching the inverter delay of xp10 and xn10
-xn11 ap vdd r1 vss sg13_lv_nmos w=3u l=0.13u $ pass gate matching the inverter delay of xp10 and xn10
+xp9 q0 e7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
+xn9 q0 e7 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
+xp10 q1 q0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2.5, full swing in 100 ps pulses at ss
+xn10 q1 q0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2.5, full swing in 100 ps pulses at ss
+xp11 an q1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp
+xn11 an q1 vss vss sg13_lv_nmos w=3u l=0.13u $ drives bp
+xp12 ap vss q1 vdd sg13_lv_pmos w=3u l=0.13u $ pass gate matching the inverter delay of xp11 and xn11
+xn12 ap vdd q1 vss sg13_lv_nmos w=3u l=0.13u $ pass gate matching the inverter delay of xp11 and xn11
 
 * predrivers
-xp12 bp an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
-xn12 bp an vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
-xp13 bn ap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
-xn13 bn ap vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
-xp14 bp bn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp12, holds bp until bn moves too
-xn14 bp bn vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn12, holds bp until bn moves too
-xp15 bn bp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp13, holds bn until bp moves too
-xn15 bn bp vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn13, holds bn until bp moves too
+xp13 bp an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
+xn13 bp an vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
+xp14 bn ap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2 into the output stage
+xn14 bn ap vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2 into the output stage
+xp15 bp bn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp13, holds bp until bn moves too
+xn15 bp bn vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn13, holds bp until bn moves too
+xp16 bn bp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two thirds of xp14, holds bn until bp moves too
+xn16 bn bp vss vss sg13_lv_nmos w=4u l=0.13u $ two thirds of xn14, holds bn until bp moves too
 
 * output stage
-xp16 ckp bn vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ 80 ff load, puts the crossing of ckp and ckn at vdd/2
-xn16 ckp bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
-xp17 ckn bp vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ same as xp16
-xn17 ckn bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
-xp18 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp16, holds ckp until ckn moves too
-xn18 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn16, holds ckp until ckn moves too
+xp17 ckn bn vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ 80 ff load, puts the crossing of ckp and ckn at vdd/2
+xn17 ckn bn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
+xp18 ckp bp vdd vdd sg13_lv_pmos w=25.5u l=0.13u ng=8 $ same as xp17
+xn18 ckp bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 80 ff load, edges under 40 ps at tt
 xp19 ckn ckp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp17, holds ckn until ckp moves too
 xn19 ckn ckp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn17, holds ckn until ckp moves too
+xp20 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp18, holds ckp until ckn moves too
+xn20 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn18, holds ckp until ckn moves too
 
 * flop clock
-* The flops take ckn itself, so they see the same full pulse as the loads, and ckp carries a matching dummy.
-xw1 ckn vss cparasitic c=4f $ 40 um clock line along the eight flops
-xw2 ckp vss cparasitic c=4f $ matches xw1
-xp20 dummy ckp vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ same gate area as the eight flop clock inputs
-xn20 dummy ckp vss vss sg13_lv_nmos w=2.4u l=0.13u $ same gate area as the eight flop clock inputs
+* ckn drives the flops' local clock, and ckp carries a matching dummy.
+xl1 ckn vss cparasitic c=4f $ 40 um clock line along the eight flops
+xl2 ckp vss cparasitic c=4f $ matches xl1
+xp21 dummy ckp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the local clock input
+xn21 dummy ckp vss vss sg13_lv_nmos w=2u l=0.13u $ same as the local clock input
 .ends dcc
 
-.subckt dcc_late in out bias vdd vss
-xp1 inb in vdd vdd sg13_lv_pmos w=2u l=0.13u $ same load as a stage input
-xn1 inb in vss vss sg13_lv_nmos w=1u l=0.13u $ same load as a stage input
-xd inb outb bias vdd vss dcc_fall
-xp2 out outb vdd vdd sg13_lv_pmos w=2u l=0.13u $ fanout 1.3 into the next stage
-xn2 out outb vss vss sg13_lv_nmos w=1u l=0.13u $ fanout 1.3 into the next stage
-.ends dcc_late
+.subckt dcc_stage in out ramp vdd vss
+* The ramp falls through xn2, xr1 and xr2 into the stage's capacitors once in falls, and out rises when the
+* ramp crosses the threshold of the inverter xp3 and xn3. A rising in takes out low through the nand and
+* recharges the ramp, so the capacitors move only the edge that out makes rising. The nand takes x itself, so
+* that z arrives well after x even on a lightly loaded stage: with x delayed by two inverters the two inputs
+* arrived together there, and a unit on a light stage moved ckp by a third less than one on a loaded stage.
+* The receiver, the nand and the output are sized for a short slow edge, which sets the narrowest phase the
+* chain carries (see the edge chain). rppd carries four fifths of the ramp's resistance: with more rsil the
+* cold fast corner had too little gain.
 
-.subckt dcc_fall in out bias vdd vss
-xn2 ns bias vss vss sg13_lv_nmos w=0.5u l=0.3u m=8 $ current source, 8 to 7 against xnv, ramps short enough for 120 ps pulses at ss
-xn1 slow in ns vss sg13_lv_nmos w=2u l=0.13u $ switch, wide so that xn2 sets the current up to code 255
-xp1 slow in vdd vdd sg13_lv_pmos w=2u l=0.13u $ fast rising edge
-xn3 slow out vss vss sg13_lv_nmos w=0.15u l=0.2u $ keeper, finishes the ramp after out rises
-xp4 out slow vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the ramp, full swing in 100 ps pulses at ss
-xn4 out slow vss vss sg13_lv_nmos w=2u l=0.13u $ restores the ramp, full swing in 100 ps pulses at ss
-.ends dcc_fall
+* input
+xp1 x in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 3.5 into the ramp driver and the nand
+xn1 x in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 3.5 into the ramp driver and the nand
 
-.subckt dcc_flop d clk q qn vdd vss
-xp1 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ local clock, small
-xn1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ local clock, small
-xp2 clkd clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ local clock, small
-xn2 clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ local clock, small
+* ramp
+xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units in the shortest phase, 24 um changed no step
+xn2 sink x vss vss sg13_lv_nmos w=24u l=0.13u ng=8 $ wide, so that the resistors carry most of the ramp's resistance
+xr1 ramp tail vss rppd w=4u l=2.9u $ about 190 ohm, nearly flat with temperature, narrower corners
+xr2 tail sink vss rsil w=2u l=13u $ about 45 ohm, rises with temperature where the transistors speed up
 
-* master, open while clk is low
-xp3 m clkd d vdd sg13_lv_pmos w=0.6u l=0.13u $ input pass gate
-xn3 m clkb d vss sg13_lv_nmos w=0.3u l=0.13u $ input pass gate
-xp4 mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the slave
-xn4 mb m vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the slave
-xp5 mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak feedback
-xn5 mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak feedback
-xp6 m clkb mf vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback pass gate
-xn6 m clkd mf vss sg13_lv_nmos w=0.3u l=0.13u $ feedback pass gate
-xp7 mt mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ true copy for the slave
-xn7 mt mb vss vss sg13_lv_nmos w=0.3u l=0.13u $ true copy for the slave
+* ramp receiver and nand
+xp3 z ramp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 2 to 1, a fast z into the nand, short slow edge
+xn3 z ramp vss vss sg13_lv_nmos w=3u l=0.13u $ 2 to 1, a fast z into the nand, short slow edge
+xp4 outb x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nand of x and z, the fast edge into 12 um
+xp5 outb z vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ nand of x and z
+xn4 outb x mid vss sg13_lv_nmos w=8u l=0.13u ng=4 $ nand stack, as strong as one 4 um nmos
+xn5 mid z vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ nand stack, z switches last
 
-* slave, open while clk is high
-* Both slave nodes are written at once, so q and qn switch together and the dummies in the
-* code current cancel the switch gate charge.
-xp8 s clkb mb vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
-xn8 s clkd mb vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
-xp9 st clkb mt vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
-xn9 st clkd mt vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
-xp10 st s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
-xn10 st s vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
-xp11 s st vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
-xn11 s st vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper
+* output
+xp6 out outb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fanout 1.5 into the next stage, a light outb
+xn6 out outb vss vss sg13_lv_nmos w=4u l=0.13u $ fanout 1.5 into the next stage, a light outb
+.ends dcc_stage
 
-* outputs
-xp12 q s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 256 switch and dummy gates of bit 7
-xn12 q s vss vss sg13_lv_nmos w=2u l=0.13u $ drives the 256 switch and dummy gates of bit 7
-xp13 qn st vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 256 switch and dummy gates of bit 7
-xn13 qn st vss vss sg13_lv_nmos w=2u l=0.13u $ drives the 256 switch and dummy gates of bit 7
+.subckt dcc_flop d clock clockd rst out vdd vss
+* master, open while clock is high (ckn low)
+xp1 m clockd d vdd sg13_lv_pmos w=0.6u l=0.13u $ input pass gate
+xn1 m clock d vss sg13_lv_nmos w=0.3u l=0.13u $ input pass gate
+xp2 mn_p rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ nor with rst, two in series
+xp3 mn m mn_p vdd sg13_lv_pmos w=1.2u l=0.13u $ nor with rst, two in series
+xn2 mn m vss vss sg13_lv_nmos w=0.3u l=0.13u $ nor with rst
+xn3 mn rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ nor with rst
+xp4 mf mn vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak feedback
+xn4 mf mn vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak feedback
+xp5 m clock mf vdd sg13_lv_pmos w=0.3u l=0.13u $ feedback pass gate
+xn5 m clockd mf vss sg13_lv_nmos w=0.15u l=0.13u $ feedback pass gate
+
+* slave, open while clock is low (ckn high)
+xp6 s clock mn vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
+xn6 s clockd mn vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
+xp7 q_p rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ nor with rst, two in series
+xp8 q s q_p vdd sg13_lv_pmos w=1.2u l=0.13u $ nor with rst, two in series
+xn7 q s vss vss sg13_lv_nmos w=0.3u l=0.13u $ nor with rst
+xn8 q rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ nor with rst
+xp9 sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak feedback
+xn9 sf q vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak feedback
+xp10 s clockd sf vdd sg13_lv_pmos w=0.3u l=0.13u $ feedback pass gate
+xn10 s clock sf vss sg13_lv_nmos w=0.15u l=0.13u $ feedback pass gate
+
+* output, high while the stored bit is clear, so that it switches the bit's units on
+xp11 out q vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the 64 switch gates of bit 6
+xn11 out q vss vss sg13_lv_nmos w=1u l=0.13u $ drives the 64 switch gates of bit 6
 .ends dcc_flop

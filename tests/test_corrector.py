@@ -180,6 +180,48 @@ def test_stimulus():
     check_fails(lambda: corrector.code_levels(256, 1.2), "a code above 255")
 
 
+def step_clock(highs, stop_after=None):
+    """(time, ckp, ckn) rows of an 800 ps clock falling at 500 ps of each period, rising the given high times
+    before, with 30 ps ramps on a 5 ps grid, ckp held low from stop_after on. The falling edges stay put, so each
+    period between them holds one high time."""
+    grid = numpy.arange(len(highs) * 160) * 5e-12
+    periods = (grid // PERIOD).astype(int)
+    phase = grid - periods * PERIOD
+    high = numpy.array(highs)[periods]
+    ckp = 1.2 * numpy.clip((phase - (500e-12 - high) + 15e-12) / 30e-12, 0, 1) * numpy.clip(
+        (500e-12 + 15e-12 - phase) / 30e-12, 0, 1)
+    if stop_after is not None:
+        ckp[grid > stop_after] = 0.0
+    return [(time, value, 1.2 - value) for time, value in zip(grid, ckp)]
+
+
+def test_settle_periods():
+    # the high time steps by 10 ps over three periods after the pins change at 3.3 periods; 0.25 mV of mean is
+    # 0.083 ps of high time, so the third period after the load is the first within it
+    highs = [320e-12] * 4 + [326e-12, 329e-12] + [330e-12] * 6
+    rows = step_clock(highs)
+    found = corrector.settle_periods(rows, 0.6, [3.3 * PERIOD], [12 * PERIOD])
+    check(found == [3], f"settle: three periods after the load ({found})")
+    found = corrector.settle_periods(step_clock([320e-12] * 12), 0.6, [3.3 * PERIOD], [12 * PERIOD])
+    check(found == [1], f"settle: a code that moves nothing settles in its first period ({found})")
+    highs = [320e-12] * 4 + [326e-12, 329e-12, 329.8e-12] + [330e-12] * 5
+    found = corrector.settle_periods(step_clock(highs), 0.6, [3.3 * PERIOD], [12 * PERIOD])
+    check(found == [4], f"settle: 0.2 ps short of the end counts as unsettled ({found})")
+    check_fails(lambda: corrector.settle_periods(rows, 0.6, [10.5 * PERIOD], [12 * PERIOD]),
+                "settle: too few periods after the change")
+    means = corrector.period_means(step_clock([400e-12] * 4), [500e-12 + k * PERIOD for k in range(4)])
+    check(all(abs(mean) < 1e-3 for mean in means), f"settle: a 50% clock has a mean of zero ({means})")
+
+
+def test_clock_runs():
+    ckp = [(time, value) for time, value, _ in step_clock([320e-12] * 10)]
+    check(corrector.clock_runs(ckp, 0.6, 1e-9, 7e-9), "runs: a regular clock")
+    stopped = [(time, value) for time, value, _ in step_clock([320e-12] * 10, stop_after=4e-9)]
+    check(not corrector.clock_runs(stopped, 0.6, 1e-9, 7e-9), "runs: a clock that stops")
+    lost = [(time, 0.0 if 3.2e-9 < time < 4e-9 else value) for time, value in ckp]
+    check(not corrector.clock_runs(lost, 0.6, 1e-9, 7e-9), "runs: a lost pulse")
+
+
 class SettlingClock:
     """Stands in for the corrector in ngspice's shared library: ckp of 800 ps whose high time moves from its value
     at the last code towards 320 ps plus 0.5 ps a code with a 2 ns time constant, a period after the pins change,
@@ -291,7 +333,7 @@ def test_session():
 
 for test in (test_session, test_clear_remainder, test_known_duty, test_cycle_count, test_stuck, test_garbled,
              test_largest_step, test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement,
-             test_worst_complement, test_irregular, test_stimulus):
+             test_worst_complement, test_irregular, test_stimulus, test_settle_periods, test_clock_runs):
     try:
         with contextlib.redirect_stderr(io.StringIO()):
             test()
