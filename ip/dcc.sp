@@ -127,132 +127,189 @@ xs7 e8 e7 r7 vdd vss dcc_stage
 * through the switch's junction. Every stage carries a base load of 8 units but stage 7, the last, which
 * carries 2. Those 6 units fewer take ckp from 0.7% above the input duty at code 128 back to it, and shorten
 * the slow edge of the last stage where it is light, at code 0.
+* Each switched unit has a pmos across it, from the ramp to its lower plate, whose gate is the unit's switch gate.
+* While the unit is open the pmos conducts whenever the ramp is above its threshold, so the unit's charge is
+* cleared at the top of every ramp and its lower plate follows the ramp, never below ground. Without it an open
+* plate floated on the switch's junction: a unit that opened while its ramp was high was pumped to -0.66 V at
+* ff_1v26_m40c, where the switch conducts backwards, and crept back up over hundreds of periods, so the plate's
+* level and the duty depended on the codes before. While the unit is closed the pmos's gate is high and it is off.
+* The pmos is the kit's least, 0.15/0.13 um: its plate side and channel add to an open unit's load and its ramp
+* side loads every unit alike, so one a unit keeps the banks binary. They cut a unit's step by about a tenth, and
+* with rppd at 2.9 um code 0 left a 58% input at 50.41% at ff_1v26_125c, so xr1 is now 3.5 um (see dcc_stage).
 
 * stage 1, units on while a bit is set
 xc7s1 r1 b7s1 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s1 b7s1 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s1 b7s1 set7 r1 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s1 r1 b6s1 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s1 b6s1 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s1 b6s1 set6 r1 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s1 r1 b5s1 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s1 b5s1 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s1 b5s1 set5 r1 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s1 r1 b4s1 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s1 b4s1 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s1 b4s1 set4 r1 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s1 r1 b3s1 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s1 b3s1 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s1 b3s1 set3 r1 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts1 r1 bts1 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts1 bts1 step1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts1 bts1 step1 r1 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs1 r1 bbs1 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs1 bbs1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 2, units on while a bit is clear
 xc7s2 r2 b7s2 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s2 b7s2 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s2 b7s2 clear7 r2 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s2 r2 b6s2 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s2 b6s2 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s2 b6s2 clear6 r2 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s2 r2 b5s2 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s2 b5s2 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s2 b5s2 clear5 r2 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s2 r2 b4s2 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s2 b4s2 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s2 b4s2 clear4 r2 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s2 r2 b3s2 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s2 b3s2 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s2 b3s2 clear3 r2 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts2 r2 bts2 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts2 bts2 step2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts2 bts2 step2 r2 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs2 r2 bbs2 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs2 bbs2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 3, units on while a bit is set
 xc7s3 r3 b7s3 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s3 b7s3 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s3 b7s3 set7 r3 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s3 r3 b6s3 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s3 b6s3 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s3 b6s3 set6 r3 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s3 r3 b5s3 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s3 b5s3 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s3 b5s3 set5 r3 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s3 r3 b4s3 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s3 b4s3 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s3 b4s3 set4 r3 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s3 r3 b3s3 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s3 b3s3 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s3 b3s3 set3 r3 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts3 r3 bts3 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts3 bts3 step3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts3 bts3 step3 r3 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs3 r3 bbs3 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs3 bbs3 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 4, units on while a bit is clear
 xc7s4 r4 b7s4 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s4 b7s4 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s4 b7s4 clear7 r4 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s4 r4 b6s4 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s4 b6s4 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s4 b6s4 clear6 r4 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s4 r4 b5s4 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s4 b5s4 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s4 b5s4 clear5 r4 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s4 r4 b4s4 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s4 b4s4 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s4 b4s4 clear4 r4 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s4 r4 b3s4 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s4 b3s4 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s4 b3s4 clear3 r4 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts4 r4 bts4 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts4 bts4 clear2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts4 bts4 clear2 r4 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs4 r4 bbs4 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs4 bbs4 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 5, units on while a bit is set
 xc7s5 r5 b7s5 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s5 b7s5 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s5 b7s5 set7 r5 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s5 r5 b6s5 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s5 b6s5 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s5 b6s5 set6 r5 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s5 r5 b5s5 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s5 b5s5 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s5 b5s5 set5 r5 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s5 r5 b4s5 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s5 b4s5 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s5 b4s5 set4 r5 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s5 r5 b3s5 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s5 b3s5 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s5 b3s5 set3 r5 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts5 r5 bts5 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts5 bts5 step5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts5 bts5 step5 r5 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs5 r5 bbs5 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs5 bbs5 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 6, units on while a bit is clear
 xc7s6 r6 b7s6 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s6 b7s6 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s6 b7s6 clear7 r6 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s6 r6 b6s6 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s6 b6s6 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s6 b6s6 clear6 r6 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s6 r6 b5s6 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s6 b5s6 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s6 b5s6 clear5 r6 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s6 r6 b4s6 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s6 b4s6 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s6 b4s6 clear4 r6 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s6 r6 b3s6 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s6 b3s6 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s6 b3s6 clear3 r6 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts6 r6 bts6 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts6 bts6 step6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts6 bts6 step6 r6 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs6 r6 bbs6 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs6 bbs6 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
 * stage 7, units on while a bit is set
 xc7s7 r7 b7s7 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s7 b7s7 set7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s7 b7s7 set7 r7 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s7 r7 b6s7 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s7 b6s7 set6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s7 b6s7 set6 r7 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s7 r7 b5s7 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s7 b5s7 set5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s7 b5s7 set5 r7 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s7 r7 b4s7 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s7 b4s7 set4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s7 b4s7 set4 r7 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s7 r7 b3s7 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s7 b3s7 set3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s7 b3s7 set3 r7 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts7 r7 bts7 cap_cmim w=1.2u l=1.2u m=1 $ step unit
 xwts7 bts7 step7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xkts7 bts7 step7 r7 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcbs7 r7 bbs7 cap_cmim w=1.2u l=1.2u m=2 $ base load less the centre trim
 xwbs7 bbs7 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch, always on
 
 * stage 8, units on while a bit is clear
 xc7s8 r8 b7s8 cap_cmim w=1.2u l=1.2u m=16 $ bit 7
 xw7s8 b7s8 clear7 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 $ switch
+xk7s8 b7s8 clear7 r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=16 $ short, one a unit
 xc6s8 r8 b6s8 cap_cmim w=1.2u l=1.2u m=8 $ bit 6
 xw6s8 b6s8 clear6 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch
+xk6s8 b6s8 clear6 r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=8 $ short, one a unit
 xc5s8 r8 b5s8 cap_cmim w=1.2u l=1.2u m=4 $ bit 5
 xw5s8 b5s8 clear5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 $ switch
+xk5s8 b5s8 clear5 r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=4 $ short, one a unit
 xc4s8 r8 b4s8 cap_cmim w=1.2u l=1.2u m=2 $ bit 4
 xw4s8 b4s8 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 $ switch
+xk4s8 b4s8 clear4 r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=2 $ short, one a unit
 xc3s8 r8 b3s8 cap_cmim w=1.2u l=1.2u m=1 $ bit 3
 xw3s8 b3s8 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
+xk3s8 b3s8 clear3 r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts8 r8 bts8 cap_cmim w=1.2u l=1.2u m=1 $ as the even stages' step units at code 128
 xwts8 bts8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, always on
+xkts8 bts8 vdd r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ always off, the ramp's load of the other stages' step-unit shorts
 xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
@@ -315,7 +372,7 @@ xn1 x in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 3.5 into the ramp drive
 * ramp
 xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units in the shortest phase, 24 um changed no step
 xn2 sink x vss vss sg13_lv_nmos w=24u l=0.13u ng=8 $ wide, so that the resistors carry most of the ramp's resistance
-xr1 ramp tail vss rppd w=4u l=2.9u $ about 190 ohm, nearly flat with temperature, narrower corners
+xr1 ramp tail vss rppd w=4u l=3.5u $ about 230 ohm, flat with temperature, narrower corners; 2.9u left ff_1v26_125c short with the unit shorts
 xr2 tail sink vss rsil w=2u l=13u $ about 45 ohm, rises with temperature where the transistors speed up
 
 * ramp receiver and nand
