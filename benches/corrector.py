@@ -1,5 +1,6 @@
 """Duty-cycle corrector: ckp duty against code and input duty, its span and step, and its response to code steps."""
 
+import math
 import os
 import pathlib
 import resource
@@ -19,9 +20,8 @@ MEASURE_CYCLES = 2
 
 # The code register loads in the first cycle after the code pins change, and the code's capacitors act on the
 # next edge that passes them. The chain delays an edge by one to two periods, so ckp shows a new input duty about
-# three cycles after it changes, and a segment of the span sweep settles one cycle longer. A code step also moves
-# the open units' lower plates, which at ss_1v14_m40c shifted two edges by up to 100 ps across the carry from
-# 191 to 192, so a segment that steps the code settles one more cycle.
+# three cycles after it changes, and a segment of the span sweep settles one cycle longer. A segment that steps
+# the code settles one more cycle.
 SETTLE_CYCLES = 5
 DUTY_SETTLE_CYCLES = 4
 TABLE_SETTLE_CYCLES = 5
@@ -47,16 +47,18 @@ STEP_DUTY = 0.50
 STEP_PAIRS = ([(code, code + 1) for code in range(8)]
               + [(15, 16), (31, 32), (63, 64), (127, 128), (191, 192), (254, 255)])
 
-# code steps across the mid-scale carry and both ends, each landing at another phase of the cycle
+# code steps across the mid-scale carry and both ends, each landing at another phase of the cycle, with a step of
+# one code away from a carry and the jump from 0 to 128 whose settling the session's hold is chosen from
 GLITCH_DUTY = 0.45
-GLITCH_CODES = (127, 128, 127, 0, 255, 0, 255, 128)
+GLITCH_CODES = (127, 128, 129, 0, 128, 255, 0, 255)
 GLITCH_PHASES = (0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
-# Each code of the glitch run is held long enough that the settle figure, counted from the register's load, is
-# read against a final value seven or more periods later and is not bounded by the segment.
+# Each code of the glitch run is held long enough that the settle figure is read against a final divider cycle
+# that ends seven or more periods after the code has settled, and is not bounded by the segment.
 GLITCH_CYCLES = 12
 
-# A code has settled in the first period of ckp after the register loads it from which the mean of ckp less ckn
-# stays within SETTLE_LEVEL of its value in the segment's last period.
+# A code has settled at the end of the first divider cycle (DIVIDER_PERIODS periods of ckp) after the pins change
+# from which the mean of ckp less ckn over a divider cycle stays within SETTLE_LEVEL of its value over the segment's
+# last divider cycle; the figure counts the periods from the pins' change to the end of that cycle.
 SETTLE_LEVEL = 0.25e-3
 
 # short mode: both end codes at both ends of the specified input duty in one transient, each measured over its
@@ -70,31 +72,35 @@ POWERUP_RESET_CYCLES = 6
 POWERUP_RUN_CYCLES = 10
 
 # The duty at the codes that the link model's search asks for comes from one paused transient, as the duty bench
-# takes it: each code is held until the mean of ckp less ckn moves by less than SESSION_STEP in each of two periods
-# (about 0.1 ps of ckp's high time), then ckp's duty is read over the last two cycles. The code pins change 150 ps
-# after a falling edge of ckp, so the register loads each code one period later.
+# takes it, with the divider on ckp and ckn as in the lane. Each code is held a fixed SESSION_HOLD periods of ckp
+# after its pins change, and its duty and mean of ckp less ckn are read over the last whole cycle of the divider,
+# the last DIVIDER_PERIODS periods, so that the divider's four-period wobble cancels. No code waits for two
+# periods to agree and none ends early. The code pins change 150 ps after a falling edge of ckp, so the register
+# loads each code one period later. A code whose clocks are returned is held its periods longer, so that the
+# clocks returned are all settled.
 #
-# The session takes the duty bench's largest step of 10 ps. At tt and 45% input the eleven codes of a lane's
-# session read 0.11 to 0.20% lower than at 6 ps, near the duty bench's error of up to 0.14% against 5 ps, code
-# 161 read 49.88% as in the duty bench's search, and the session took a third less CPU.
+# SESSION_HOLD is the largest settle figure of the glitch run at ss_1v14_125c and at ss_1v14_m40c, the slowest
+# corners (doc/corrector.rst): the mean of ckp less ckn over a divider cycle came within 0.25 mV of its final value
+# 8 periods after the pins change for steps of one code (the carry from 127 to 128 among them) and for the jump
+# from 0 to 128, and 9 periods for jumps between the end codes and mid-scale.
+#
+# The session takes the duty bench's largest step of 10 ps. At ff_1v26_m40c code 204 read 4.11 and 4.23 mV of
+# ckp less ckn in the path case at 10 ps and 3.88 mV both ways at 4 ps, so the step costs about 0.3 mV (0.1 ps
+# of high time) and a tenth of a millivolt from one visit to the next.
 SESSION_START = 3.2e-9
 SESSION_TRANSIENT = "tran 1p 4u 0 10p"
-SESSION_MIN_PERIODS = 4
-SESSION_MAX_PERIODS = 40
-SESSION_STEP = 0.25e-3
+SESSION_HOLD = 9
+# ckp must run within this many periods of the session's start
+SESSION_START_PERIODS = 40
+DIVIDER_PERIODS = 4
 SESSION_CODE_DELAY = 150e-12
-
-# Only the side of 50% matters to the search at a code whose clocks lie far from it, so such a code ends once its
-# response is in its tail: three steps of one sign, each no larger than the one before, after at least
-# CLEAR_MIN_PERIODS. A code settles within six periods of its load, so this rule rarely acts, and at most
-# CLEAR_RATIO / (1 - CLEAR_RATIO) times the last step is still to come. The code ends if its mean lies further
-# than that (or more, where the last two steps shrink more slowly) plus CLEAR_MARGIN from zero, which is 50 times
-# the comparator's offsets (0.13 mV at tt and 0.19 mV at ff in the duty bench's runs), and its duty is read with
-# the remainder that the last two steps' ratio gives added.
-CLEAR_MIN_PERIODS = 5
-CLEAR_RATIO = 0.75
-CLEAR_MARGIN = 10e-3
 sessions = {}
+
+# path case: code 204 at a 45% input reached from 200 and from 208 in the session, along the duty bench's search
+# at ff_1v26_m40c that met an irregular duty there while the open units' lower plates floated
+PATH_DUTY = 0.45
+PATH_TARGET = 204
+PATH_CODES = (0, 128, 192, 224, 208, 200, 204, 208, 204)
 
 
 def code_levels(code, vdd):
@@ -141,9 +147,9 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def deck(vdd, segments, name, divider=False, phases=None, reset=None):
+def deck(vdd, segments, name, divider=False, phases=None, reset=None, probes=(), step=6e-12):
     """One transient: each segment is (input duty, code, cycles). reset gives rst's PWL points, by default high
-    until RESET_RELEASE."""
+    until RESET_RELEASE. probes are further vectors to save after the bench's own, step the largest time step."""
     clock, stop = clock_points(vdd, [(duty, cycles) for duty, _, cycles in segments])
     if reset is None:
         reset = [(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + EDGE, 0.0)]
@@ -157,6 +163,7 @@ def deck(vdd, segments, name, divider=False, phases=None, reset=None):
     else:
         loads = []
         saved = "v(ckp) v(ckn) v(ck_pad) i(vsupply)"
+    saved = " ".join([saved, *probes])
     return "\n".join([
         f"* corrector at {os.environ.get('SIGNOFF_CORNER', 'the given corner')}",
         *includes(stdcells=True),
@@ -180,7 +187,7 @@ def deck(vdd, segments, name, divider=False, phases=None, reset=None):
         f"xloadp ckp 0 cparasitic c={load:.3g}",
         f"xloadn ckn 0 cparasitic c={load:.3g}",
         "",
-        f".tran 1p {stop:.6e} 0 6p",
+        f".tran 1p {stop:.6e} 0 {step:.3g}",
         ".control",
         "run",
         f"wrdata {name}.txt {saved}",
@@ -258,7 +265,8 @@ def sweep(run, name, vdd, segments, stuck=False):
 
 
 class Session:
-    """The clock receiver and the corrector in one transient of ngspice's shared library, paused between codes."""
+    """The clock receiver, the corrector and the divider in one transient of ngspice's shared library, paused
+    between codes."""
 
     def __init__(self, run, vdd, input_duty):
         self.vdd = vdd
@@ -277,8 +285,10 @@ class Session:
             f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE} {vdd} {RESET_RELEASE + EDGE} 0)",
             "xreset rst reset_source vdd_logic 0 sg13g2_buf_1",
             f"xcorrector ck {' '.join(f'code{bit}' for bit in range(7, -1, -1))} rst ckp ckn vdd 0 dcc",
-            f"xloadp ckp 0 cparasitic c={CLOCK_LOAD:.3g}",
-            f"xloadn ckn 0 cparasitic c={CLOCK_LOAD:.3g}",
+            "xdivider ckp ckn rst c625p c625n c312p c312n vdd 0 clk_div",
+            *[f"xload{net} {net} 0 cparasitic c=10f" for net in ("c625p", "c625n", "c312p", "c312n")],
+            f"xloadp ckp 0 cparasitic c={DIVIDER_SIDE_LOAD:.3g}",
+            f"xloadn ckn 0 cparasitic c={DIVIDER_SIDE_LOAD:.3g}",
         ])
         self.boundary = None
 
@@ -293,7 +303,7 @@ class Session:
         self.spice.command("save ckp ckn")
         self.spice.run_to(SESSION_START, SESSION_TRANSIENT)
         reached = SESSION_START
-        for _ in range(SESSION_MAX_PERIODS):
+        for _ in range(SESSION_START_PERIODS):
             falling = crossings([row[:2] for row in self.rows(0.0)], self.vdd / 2, False)
             if len(falling) >= 2:
                 break
@@ -304,45 +314,29 @@ class Session:
         self.boundary = falling[-1] + SESSION_CODE_DELAY + PERIOD
         self.spice.run_to(self.boundary)
 
-    def mean_difference(self):
-        """Mean of ckp less ckn over the period before the boundary."""
-        rows = self.rows(self.boundary - 1.5 * PERIOD)
-        times = numpy.linspace(self.boundary - PERIOD, self.boundary, 401)
+    def mean_difference(self, periods=DIVIDER_PERIODS):
+        """Mean of ckp less ckn over the given whole periods before the boundary."""
+        rows = self.rows(self.boundary - (periods + 0.5) * PERIOD)
+        times = numpy.linspace(self.boundary - periods * PERIOD, self.boundary, 400 * periods + 1)
         difference = numpy.interp(times, [row[0] for row in rows], [row[1] - row[2] for row in rows])
         return float(numpy.mean(difference[:-1] + difference[1:]) / 2)
 
-    def settle(self, code, may_end_early=False):
-        """ckp's duty at code once settled, or with may_end_early once clear of 50% (see CLEAR_MARGIN), the number
-        of periods held, and the mean of ckp less ckn still to come where it ended early (None where it settled)."""
+    def settle(self, code, hold=SESSION_HOLD):
+        """Holds code for hold periods of ckp from its pins' change; ckp's duty and the mean of ckp less ckn, both
+        over the last whole divider cycle."""
+        if hold < DIVIDER_PERIODS:
+            fail(f"a hold of {hold} periods is shorter than a divider cycle")
         for bit, level in enumerate(code_levels(code, self.vdd)):
             self.spice.command(f"alter vcode{bit} dc = {level:g}")
         if self.boundary is None:
             self.start()
-        means, remainder = [], None
-        while len(means) < SESSION_MAX_PERIODS:
-            self.boundary += PERIOD
-            self.spice.run_to(self.boundary)
-            means.append(self.mean_difference())
-            if len(means) >= SESSION_MIN_PERIODS and all(abs(later - earlier) < SESSION_STEP
-                                                         for earlier, later in zip(means[-3:], means[-2:])):
-                break
-            if may_end_early and len(means) >= CLEAR_MIN_PERIODS:
-                remainder = clear_remainder(means)
-                if remainder is not None:
-                    break
-        else:
-            fail(f"ckp did not settle within {SESSION_MAX_PERIODS} periods at code {code}")
-        ckp = [row[:2] for row in self.rows(self.boundary - (MEASURE_CYCLES + 2) * PERIOD)]
-        if remainder is not None:
-            # ckp's share of the last period above half the supply, the window of the last mean, and the rest
-            # of the response as the mean of ckp less ckn, (2 duty - 1) vdd, moves it
-            high = high_share(ckp, self.vdd / 2, self.boundary - PERIOD, self.boundary)
-            return high + remainder / (2 * self.vdd), len(means), remainder
-        rising = crossings(ckp, self.vdd / 2, True)
-        if len(rising) < MEASURE_CYCLES + 1:
-            fail(f"too few cycles of ckp at code {code}")
-        duty, _, _ = window_duty(ckp, self.vdd / 2, rising[-MEASURE_CYCLES - 1], rising[-1], MEASURE_CYCLES)
-        return duty, len(means), remainder
+        self.boundary += hold * PERIOD
+        self.spice.run_to(self.boundary)
+        start = self.boundary - DIVIDER_PERIODS * PERIOD
+        ckp = [row[:2] for row in self.rows(start - PERIOD)]
+        if not clock_runs(ckp, self.vdd / 2, start, self.boundary):
+            fail(f"ckp stops or loses a pulse at code {code} in the corrector session")
+        return high_share(ckp, self.vdd / 2, start, self.boundary), self.mean_difference()
 
 
 def high_share(rows, level, start, stop):
@@ -356,25 +350,11 @@ def high_share(rows, level, start, stop):
     return high / (stop - start)
 
 
-def clear_remainder(means):
-    """The mean of ckp less ckn still to come, from the ratio of the last two steps, once the last three steps are
-    of one sign and none larger than the one before and the last mean lies further from zero than CLEAR_MARGIN plus
-    what is still to come at the larger of that ratio and CLEAR_RATIO; else None."""
-    steps = [later - earlier for earlier, later in zip(means[-4:], means[-3:])]
-    if not (steps[0] * steps[1] > 0 and steps[1] * steps[2] > 0
-            and abs(steps[2]) <= abs(steps[1]) <= abs(steps[0])):
-        return None
-    ratio = steps[2] / steps[1]
-    bound = max(ratio, CLEAR_RATIO)
-    if ratio >= 1 or abs(means[-1]) <= abs(steps[2]) * bound / (1 - bound) + CLEAR_MARGIN:
-        return None
-    return steps[2] * ratio / (1 - ratio)
-
-
 def clocks_at_codes(run, vdd, input_duty, codes, periods, settled=None):
     """ckp duty as a fraction at each code in the given order, input duty held, in the run's one corrector session
-    at the environment's corner, and the (time, ckp, ckn) rows of the last periods of each code. With settled, the
-    codes not in it may end once clear of 50%, and only the clocks of those in it are returned."""
+    at the environment's corner, and the (time, ckp, ckn) rows of the last periods of each code. Each code is held
+    SESSION_HOLD periods; with settled, only the clocks of the codes in it are returned, and only those codes are
+    held the given periods longer."""
     codes = list(codes)
     if not codes:
         fail("no codes were asked for")
@@ -384,14 +364,14 @@ def clocks_at_codes(run, vdd, input_duty, codes, periods, settled=None):
     session = sessions[key]
     duties, clocks = {}, {}
     for code in codes:
-        early = settled is not None and code not in settled
-        duty, held, remainder = session.settle(code, early)
+        kept = settled is None or code in settled
+        hold = SESSION_HOLD + (periods if kept else 0)
+        duty, mean = session.settle(code, hold)
         duties[code] = float(duty)
-        if not early:
+        if kept:
             clocks[code] = session.rows(session.boundary - periods * PERIOD)
-        ended = "" if remainder is None else f", clear of 50% with {remainder * 1e3:.2f} mV estimated to come"
-        print(f"corrector session: code {code}, ckp duty {duties[code] * 100:.4f}% after {held} periods{ended}",
-              file=sys.stderr)
+        print(f"corrector session: code {code}, ckp duty {duties[code] * 100:.4f}%, ckp less ckn {mean * 1e3:.3f} mV"
+              f" after {hold} periods", file=sys.stderr)
     return duties, clocks
 
 
@@ -489,23 +469,25 @@ def period_means(rows, edges):
 
 
 def settle_periods(rows, level, changes, ends):
-    """For each code change, the periods of ckp from the register's load (the first rising edge of ckn after the
-    pins change) to the first period from which the mean of ckp less ckn stays within SETTLE_LEVEL of its value in
-    the segment's last period; the loads are the falling edges of ckp."""
+    """For each code change, the periods of ckp from the pins' change to the end of the first divider cycle, a
+    window of DIVIDER_PERIODS periods between falling edges of ckp sliding by one period, whose mean of ckp less ckn
+    and every later window's lie within SETTLE_LEVEL of the last window's before the segment ends."""
     falling = crossings(signal(rows, 1), level, False)
     found = []
     for change, end in zip(changes, ends):
         edges = [time for time in falling if change < time <= end]
         means = period_means(rows, edges)
-        if len(means) < 3:
+        windows = [sum(means[index:index + DIVIDER_PERIODS]) / DIVIDER_PERIODS
+                   for index in range(len(means) - DIVIDER_PERIODS + 1)]
+        if len(windows) < 2:
             fail(f"too few periods after the code change at {change * 1e9:.3f} ns")
-        final = means[-1]
-        first = len(means)
-        for index in range(len(means) - 1, -1, -1):
-            if abs(means[index] - final) >= SETTLE_LEVEL:
+        final = windows[-1]
+        first = len(windows) - 1
+        for index in range(len(windows) - 1, -1, -1):
+            if abs(windows[index] - final) >= SETTLE_LEVEL:
                 break
             first = index
-        found.append(first + 1)
+        found.append(math.ceil((edges[first + DIVIDER_PERIODS] - change) / PERIOD - 1e-6))
     return found
 
 
@@ -522,7 +504,7 @@ def glitch_run(run, vdd):
     changes = [begin + phase * PERIOD for begin, phase in zip(starts, GLITCH_PHASES)]
     settled = settle_periods(rows, level, changes[1:], segment_ends(segments)[1:])
     for before, code, periods in zip(GLITCH_CODES, GLITCH_CODES[1:], settled):
-        print(f"code step {before} to {code}: settled {periods} periods after the load", file=sys.stderr)
+        print(f"code step {before} to {code}: settled {periods} periods after the pins change", file=sys.stderr)
     rising = [time for time in crossings(ckp, level, True) if time > start]
     divided = [time for time in crossings(signal(rows, 4), level, True) if time > start]
     edges = sorted(rising + [time for time in crossings(ckp, level, False) if time > start])
@@ -534,6 +516,37 @@ def glitch_run(run, vdd):
         "ckp_edges_missing": irregular(rising, PERIOD),
         "min_pulse_ps": min(second - first for first, second in zip(edges, edges[1:])) * 1e12,
         "settle_periods_max": max(settled),
+    }
+
+
+def divider_means(rows, level, start, stop):
+    """Mean of ckp less ckn over each whole cycle of the divider, four periods of ckp between rising edges of
+    c312p, that lies within [start, stop); rows are the divider run's (time, ckp, ckn, ck_pad, c625p, supply,
+    c312p, rst)."""
+    edges = [time for time in crossings(signal(rows, 6), level, True) if start <= time <= stop]
+    return period_means(rows, edges)
+
+
+def path_case(run, vdd):
+    """The mean of ckp less ckn at PATH_TARGET reached from each of its neighbours in PATH_CODES, in one corrector
+    session as the lane's, each code held SESSION_HOLD periods and read over its last whole divider cycle."""
+    session = Session(run, vdd, PATH_DUTY)
+    found, before = {}, None
+    for code in PATH_CODES:
+        duty, mean = session.settle(code)
+        print(f"path: code {code}{'' if before is None else f' from {before}'}: ckp duty {duty * 100:.4f}%, "
+              f"ckp less ckn {mean * 1e3:.3f} mV", file=sys.stderr)
+        if code == PATH_TARGET:
+            found[before] = mean
+        before = code
+    if len(found) != 2:
+        fail(f"code {PATH_TARGET} is reached from {len(found)} codes, not two")
+    low, high = sorted(found)
+    return {
+        f"path_from{low}_mv": found[low] * 1e3,
+        f"path_from{high}_mv": found[high] * 1e3,
+        "path_difference_mv": abs(found[high] - found[low]) * 1e3,
+        "path_difference_signed_mv": (found[high] - found[low]) * 1e3,
     }
 
 
@@ -630,10 +643,10 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     arguments = sys.argv[1:]
-    if arguments not in ([], ["--ends"]):
-        fail(f"unknown arguments {' '.join(arguments)}, the only one is --ends")
-    if arguments == ["--ends"]:
-        figures = short_mode(run, vdd)
+    if arguments not in ([], ["--ends"], ["--path"]):
+        fail(f"unknown arguments {' '.join(arguments)}, the only ones are --ends and --path")
+    if arguments in (["--ends"], ["--path"]):
+        figures = short_mode(run, vdd) if arguments == ["--ends"] else path_case(run, vdd)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return

@@ -196,18 +196,25 @@ def step_clock(highs, stop_after=None):
 
 
 def test_settle_periods():
-    # the high time steps by 10 ps over three periods after the pins change at 3.3 periods; 0.25 mV of mean is
-    # 0.083 ps of high time, so the third period after the load is the first within it
-    highs = [320e-12] * 4 + [326e-12, 329e-12] + [330e-12] * 6
-    rows = step_clock(highs)
-    found = corrector.settle_periods(rows, 0.6, [3.3 * PERIOD], [12 * PERIOD])
-    check(found == [3], f"settle: three periods after the load ({found})")
-    found = corrector.settle_periods(step_clock([320e-12] * 12), 0.6, [3.3 * PERIOD], [12 * PERIOD])
-    check(found == [1], f"settle: a code that moves nothing settles in its first period ({found})")
-    highs = [320e-12] * 4 + [326e-12, 329e-12, 329.8e-12] + [330e-12] * 5
-    found = corrector.settle_periods(step_clock(highs), 0.6, [3.3 * PERIOD], [12 * PERIOD])
-    check(found == [4], f"settle: 0.2 ps short of the end counts as unsettled ({found})")
-    check_fails(lambda: corrector.settle_periods(rows, 0.6, [10.5 * PERIOD], [12 * PERIOD]),
+    # The high time steps by 10 ps over three periods after the pins change at 3.3 periods; a picosecond of high
+    # time is 3 mV of mean, so 0.25 mV is 0.083 ps. The divider cycles are four periods between falling edges,
+    # which lie at 500 ps of each period, the first 0.325 periods after the change.
+    highs = [320e-12] * 4 + [326e-12, 329e-12] + [330e-12] * 10
+    found = corrector.settle_periods(step_clock(highs), 0.6, [3.3 * PERIOD], [16 * PERIOD])
+    # the cycle holding 329 ps is 0.75 mV short, the next is the first within; it ends 6.325 periods on
+    check(found == [7], f"settle: the first whole cycle at the final duty ends 7 periods after the change ({found})")
+    found = corrector.settle_periods(step_clock([320e-12] * 16), 0.6, [3.3 * PERIOD], [16 * PERIOD])
+    check(found == [5], f"settle: a code that moves nothing settles with its first whole cycle ({found})")
+    highs = [320e-12] * 4 + [326e-12, 329e-12, 329.6e-12] + [330e-12] * 9
+    found = corrector.settle_periods(step_clock(highs), 0.6, [3.3 * PERIOD], [16 * PERIOD])
+    check(found == [8], f"settle: 0.4 ps short in one period keeps its cycle out, 0.3 mV of mean ({found})")
+    highs = [320e-12] * 4 + [326e-12, 329e-12, 329.7e-12] + [330e-12] * 9
+    found = corrector.settle_periods(step_clock(highs), 0.6, [3.3 * PERIOD], [16 * PERIOD])
+    check(found == [7], f"settle: 0.3 ps short in one period is 0.225 mV over the cycle, within ({found})")
+    highs = [320e-12, 322e-12] * 8
+    found = corrector.settle_periods(step_clock(highs), 0.6, [3.3 * PERIOD], [16 * PERIOD])
+    check(found == [5], f"settle: a two-period wobble of 2 ps cancels over a divider cycle ({found})")
+    check_fails(lambda: corrector.settle_periods(step_clock([320e-12] * 12), 0.6, [10.5 * PERIOD], [12 * PERIOD]),
                 "settle: too few periods after the change")
     means = corrector.period_means(step_clock([400e-12] * 4), [500e-12 + k * PERIOD for k in range(4)])
     check(all(abs(mean) < 1e-3 for mean in means), f"settle: a 50% clock has a mean of zero ({means})")
@@ -224,12 +231,13 @@ def test_clock_runs():
 
 class SettlingClock:
     """Stands in for the corrector in ngspice's shared library: ckp of 800 ps whose high time moves from its value
-    at the last code towards 320 ps plus 0.5 ps a code with a 2 ns time constant, a period after the pins change,
-    and ckn its complement, on a 5 ps grid. still makes the high time swing by 2 ps from period to period, and
-    stopped holds ckp low."""
+    at the last code towards 320 ps plus 0.5 ps a code with a time constant tau, a period after the pins change,
+    and ckn its complement, on a 5 ps grid. still makes the high time 320 and 322 ps in turn, and stopped holds ckp
+    low."""
 
-    def __init__(self, log_path, lines, still=False, stopped=False):
-        self.still, self.stopped = still, stopped
+    def __init__(self, log_path, lines, still=False, stopped=False, tau=0.2e-9):
+        self.still, self.stopped, self.tau = still, stopped, tau
+        self.lines = lines
         self.pins = [0.0] * 8
         self.code, self.loaded, self.start_high, self.high = 0, 0.0, 320e-12, 320e-12
         self.time = numpy.array([0.0])
@@ -243,19 +251,19 @@ class SettlingClock:
             self.alters.append(self.time[-1])
 
     def high_time(self, start):
-        if start < self.loaded:
-            return self.start_high
         if self.still:
             return 320e-12 + (2e-12 if round(start / PERIOD) % 2 else 0.0)
+        if start < self.loaded:
+            return self.start_high
         target = 320e-12 + 0.5e-12 * self.code
-        return target + (self.start_high - target) * numpy.exp(-(start - self.loaded) / 2e-9)
+        return target + (self.start_high - target) * numpy.exp(-(start - self.loaded) / self.tau)
 
     def run_to(self, time, start=None):
         code = sum(1 << bit for bit, level in enumerate(self.pins) if level > 0.6)
         if code != self.code:
             self.start_high = self.high_time(self.time[-1])
             self.code, self.loaded = code, self.time[-1] + PERIOD
-        grid = numpy.arange(self.time[-1] + 5e-12, time + 5e-12, 5e-12)
+        grid = numpy.arange(self.time[-1] + 5e-12, time + 2.5e-12, 5e-12)
         phase = grid % PERIOD
         starts = grid - phase
         highs = numpy.array([self.high_time(start) for start in starts])
@@ -272,16 +280,7 @@ class SettlingClock:
         return "tran1"
 
 
-def test_clear_remainder():
-    # a tail of ratio 0.5 from 100 mV towards 60 mV, 40 mV still to come after the first step
-    means = [100e-3, 80e-3, 70e-3, 65e-3]
-    check_near(corrector.clear_remainder(means), -5e-3, 1e-9, "remainder from a ratio of 0.5")
-    check(corrector.clear_remainder([-m for m in means]) is not None, "the same tail below zero")
-    check(corrector.clear_remainder([100e-3, 80e-3, 70e-3, 71e-3]) is None, "a step of the other sign")
-    check(corrector.clear_remainder([100e-3, 90e-3, 70e-3, 65e-3]) is None, "a step larger than the one before")
-    check(corrector.clear_remainder([40e-3, 30e-3, 22e-3, 16e-3]) is None,
-          "a tail that may still reach within the margin of zero")
-    check(corrector.clear_remainder([-20e-3, -10e-3, -3e-3, 2e-3]) is None, "a mean that crosses zero")
+def test_high_share():
     wave = [(0.0, 0.0), (1.0, 0.0), (1.2, 1.0), (3.0, 1.0), (3.2, 0.0), (5.0, 0.0), (5.2, 1.0), (6.0, 1.0)]
     check_near(corrector.high_share(wave, 0.5, 0.0, 4.0), 0.5, 1e-9, "share above half: one pulse in the window")
     check_near(corrector.high_share(wave, 0.5, 2.0, 6.0), 0.5, 1e-9, "share above half: the window starts high")
@@ -291,37 +290,41 @@ def test_session():
     saved = corrector.SharedSpice
     os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
     os.environ.setdefault("SIGNOFF_NETLIST", "cells.spice")
+    hold = corrector.SESSION_HOLD
     try:
         with tempfile.TemporaryDirectory() as folder:
             corrector.SharedSpice = SettlingClock
             corrector.sessions.clear()
             duties, clocks = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7)
-            # a change of 0.25 mV a period leaves about 0.3 ps of a 2 ns settling to come
-            check_near(duties[160], (320e-12 + 80e-12) / PERIOD, 4e-4, "session: duty at code 160, settled")
-            check_near(duties[40], (320e-12 + 20e-12) / PERIOD, 4e-4, "session: duty at code 40 after a step down")
+            check_near(duties[160], (320e-12 + 80e-12) / PERIOD, 1e-4, "session: duty at code 160")
+            check_near(duties[40], (320e-12 + 20e-12) / PERIOD, 1e-4, "session: duty at code 40 after a step down")
             check(len(clocks[40]) > 6 * PERIOD / 5e-12 and clocks[40][-1][0] - clocks[40][0][0] < 7 * PERIOD,
                   "session: the last seven periods of clocks")
+            session = corrector.sessions[(str(folder), 1.2, 0.45)]
+            before = session.boundary
             found, _ = corrector.clocks_at_codes(folder, 1.2, 0.45, [100], 7)
-            check_near(found[100], (320e-12 + 50e-12) / PERIOD, 4e-4, "session: a later call goes on in the same run")
+            check_near(found[100], (320e-12 + 50e-12) / PERIOD, 1e-4, "session: a later call goes on in the same run")
             check(len(corrector.sessions) == 1, "session: one run for every call at one corner and input duty")
+            check_near(session.boundary - before, (hold + 7) * PERIOD, 1e-15,
+                       "session: a code whose clocks are returned is held its periods longer")
 
-            # far from 50% a code may end once clear of it, with the remainder estimated from its tail
+            # every code is held a fixed count of periods, whether or not it has settled
             corrector.sessions.clear()
-            full, _ = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7)
-            full_end = corrector.sessions[(str(folder), 1.2, 0.45)].spice.time[-1]
-            corrector.sessions.clear()
-            early, clocks = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7, settled=(160,))
+            corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, tau=20e-9)
+            slow, clocks = corrector.clocks_at_codes(folder, 1.2, 0.45, [160, 40], 7, settled=(160,))
             session = corrector.sessions[(str(folder), 1.2, 0.45)]
             check(set(clocks) == {160}, "session: clocks of the settled codes only")
-            check_near(early[160], full[160], 1e-9, "session: a settled code as before")
-            check_near(early[40], full[40], 2e-3, f"session: duty of a code ended early ({early[40]:.4f} against "
-                                                  f"{full[40]:.4f})")
-            check(session.spice.time[-1] < full_end - 2 * PERIOD, f"session: a code ended early, "
-                  f"{(full_end - session.spice.time[-1]) / PERIOD:.0f} periods sooner")
+            check(slow[160] < 0.49, f"session: a slow code is read where it is after its hold ({slow[160]:.4f})")
+            check_near(session.spice.time[-1] - session.spice.alters[-1], hold * PERIOD, 3e-12,
+                       "session: a code whose clocks are not returned is held the fixed count, no longer")
+            check_fails(lambda: session.settle(40, corrector.DIVIDER_PERIODS - 1),
+                        "session: a hold shorter than a divider cycle")
+
+            # a wobble of two periods cancels over a divider cycle
             corrector.sessions.clear()
             corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, still=True)
-            check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7),
-                        "session: a duty that never settles")
+            found, _ = corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7)
+            check_near(found[160], 321e-12 / PERIOD, 1e-4, "session: the mean of 320 and 322 ps over four periods")
             corrector.sessions.clear()
             corrector.SharedSpice = lambda log_path, lines: SettlingClock(log_path, lines, stopped=True)
             check_fails(lambda: corrector.clocks_at_codes(folder, 1.2, 0.45, [160], 7), "session: ckp that never runs")
@@ -331,7 +334,7 @@ def test_session():
         corrector.sessions.clear()
 
 
-for test in (test_session, test_clear_remainder, test_known_duty, test_cycle_count, test_stuck, test_garbled,
+for test in (test_session, test_high_share, test_known_duty, test_cycle_count, test_stuck, test_garbled,
              test_largest_step, test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement,
              test_worst_complement, test_irregular, test_stimulus, test_settle_periods, test_clock_runs):
     try:
