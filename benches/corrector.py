@@ -647,6 +647,9 @@ def main():
         fail(f"unknown arguments {' '.join(arguments)}, the only ones are --ends and --path")
     if arguments in (["--ends"], ["--path"]):
         figures = short_mode(run, vdd) if arguments == ["--ends"] else path_case(run, vdd)
+        # the short mode's decks run as child processes, the path case's session in this one
+        figures["cpu_s"] = sum(resource.getrusage(who).ru_utime
+                               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return

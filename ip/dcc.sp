@@ -309,7 +309,7 @@ xw3s8 b3s8 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch
 xk3s8 b3s8 clear3 r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ short, one a unit
 xcts8 r8 bts8 cap_cmim w=1.2u l=1.2u m=1 $ as the even stages' step units at code 128
 xwts8 bts8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 $ switch, always on
-xkts8 bts8 vdd r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ always off, the ramp's load of the other stages' step-unit shorts
+xkts8 bts8 vdd r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ always off, loads the ramp as the other step units do
 xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
@@ -372,7 +372,7 @@ xn1 x in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 3.5 into the ramp drive
 * ramp
 xp2 ramp x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ recharges 64 units in the shortest phase, 24 um changed no step
 xn2 sink x vss vss sg13_lv_nmos w=24u l=0.13u ng=8 $ wide, so that the resistors carry most of the ramp's resistance
-xr1 ramp tail vss rppd w=4u l=3.5u $ about 230 ohm, flat with temperature, narrower corners; 2.9u left ff_1v26_125c short with the unit shorts
+xr1 ramp tail vss rppd w=4u l=3.5u $ about 230 ohm, flat with temperature, narrower corners; 3.5u for the unit shorts
 xr2 tail sink vss rsil w=2u l=13u $ about 45 ohm, rises with temperature where the transistors speed up
 
 * ramp receiver and nand
