@@ -285,6 +285,73 @@ int main(int argc, char **argv)
     check_near(duty::even_odd_of_widths(known, false, true).even_odd * 1e12, 40, 1e-6, "even low, path inverting");
     check(!duty::even_odd_of_widths(known, false, true).even_high, "the 2:1's polarity kept");
 
+    // a code's reading: per-period means of ckp less ckn, and their mean over the last four, one whole cycle of
+    // the divider, which takes out a wobble of four periods whatever its phase
+    {
+        const double period = 800e-12;
+        duty::Trace plus, minus;
+        // ckp's high time 360 ps plus a wobble of +3, -1, -3, +1 ps over four periods, 10 periods in all; ckn
+        // held at 0.5 V
+        for (int k = 0; k < 10; ++k) {
+            double start = k * period;
+            double high = 360e-12 + (k % 4 == 0 ? 3e-12 : k % 4 == 1 ? -1e-12 : k % 4 == 2 ? -3e-12 : 1e-12);
+            plus.time.push_back(start + 1e-12);
+            plus.value.push_back(1.2);
+            plus.time.push_back(start + high - 1e-12);
+            plus.value.push_back(1.2);
+            plus.time.push_back(start + high + 1e-12);
+            plus.value.push_back(0);
+            plus.time.push_back(start + period - 1e-12);
+            plus.value.push_back(0);
+        }
+        plus.time.insert(plus.time.begin(), 0);
+        plus.value.insert(plus.value.begin(), 0.6);
+        minus.time = {0, 10 * period};
+        minus.value = {0.5, 0.5};
+        auto means = duty::period_means(plus, minus, 9 * period + 0.5e-12, period, 8);
+        check(means.size() == 8, "eight period means");
+        check_near(means[0] * 1e3, (1.2 * 359e-12 / period - 0.5) * 1e3, 0.2, "first period holds the second's wobble");
+        for (int start = 0; start + 4 <= 8; ++start) {
+            std::vector<double> window(means.begin(), means.begin() + start + 4);
+            check_near(duty::hold_reading(window, 4) * 1e3, (1.2 * 360e-12 / period - 0.5) * 1e3, 0.2,
+                       "four periods at offset " + std::to_string(start) + " read the mean without the wobble");
+        }
+        check_near(duty::hold_reading({1, 2, 3, 4, 5, 6}, 4), 4.5, 1e-12, "the last four of six means");
+        check_throws([&] { duty::hold_reading({1, 2, 3}, 4); }, "a reading over more periods than held");
+        check_throws([&] { duty::hold_reading({1, 2, 3}, 0); }, "a reading over no period");
+        check_throws([&] { duty::period_means(plus, minus, 9 * period, period, 12); }, "periods before the trace");
+    }
+
+    // stretches on the path's phase: the first at least five periods after the clock's start at 0.2 ns
+    {
+        auto timing = duty::stretch_timing(0.44e-9, 0.8e-9, 0.2e-9, 5, 5, 2, 1.2e-9);
+        check_near(timing.first * 1e9, 4.44, 1e-9, "first stretch on the phase after 4.2 ns");
+        check_near(timing.swap * 1e9, 8.44, 1e-9, "swap five periods later");
+        check_near(timing.second * 1e9, 10.04, 1e-9, "second stretch two periods after the swap");
+        check_near(timing.end * 1e9, 14.04, 1e-9, "end five periods later");
+        check_near(timing.stop * 1e9, 15.24, 1e-9, "stop one lag after the end");
+        auto exact = duty::stretch_timing(0.2e-9, 0.8e-9, 0.2e-9, 5, 5, 2, 1.2e-9);
+        check_near(exact.first * 1e9, 4.2, 1e-9, "a phase on the earliest start keeps it");
+        check_throws([&] { duty::stretch_timing(0.44e-9, 0.8e-9, 0.2e-9, 0, 5, 2, 1.2e-9); }, "no settling period");
+        check_throws([&] { duty::stretch_timing(0.44e-9, 0.8e-9, 0.2e-9, 5, 5, 2, 0); }, "no lag");
+    }
+
+    // the settled run's last point as start lines: node sets, the dwell as an initial condition, no currents and
+    // no internal nodes
+    {
+        auto lines = duty::settled_start(cases + "/duty_settled.raw", {"xdriver.xreplica.dwell"}, {"xdriver.ct", "padp"});
+        std::vector<std::string> expected = {".nodeset v(bias_ok)=1.2", ".nodeset v(xdriver.ct)=0.6",
+                                             ".ic v(xdriver.xreplica.dwell)=1.19", ".nodeset v(padp)=0.71"};
+        check(lines == expected, "start lines from the last point");
+        check_throws([&] { duty::settled_start(cases + "/duty_settled.raw", {"xdriver.xreplica.dwell"}, {"main"}); },
+                     "a needed node that the run does not hold");
+        check_throws([&] { duty::settled_start(cases + "/duty_settled.raw", {"dwell"}, {}); },
+                     "a held node that the run does not hold");
+        check_throws([&] { duty::settled_start(cases + "/duty_settled_cut.raw", {}, {}); }, "a raw file cut in its last point");
+        check_throws([&] { duty::settled_start(cases + "/duty_settled_nan.raw", {}, {}); }, "a node that is not finite");
+        check_throws([&] { duty::settled_start(cases + "/duty_settled_missing.raw", {}, {}); }, "a missing raw file");
+    }
+
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

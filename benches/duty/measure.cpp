@@ -97,6 +97,104 @@ std::vector<double> crossings(const Trace &trace, double level, bool rising)
     return found;
 }
 
+std::vector<double> period_means(const Trace &plus, const Trace &minus, double end, double period, int count)
+{
+    if (count < 1 || !(period > 0))
+        throw std::invalid_argument("period means need a count of one or more and a positive period");
+    std::vector<double> means;
+    for (int k = count; k >= 1; --k) {
+        double from = end - k * period;
+        means.push_back(mean_between(plus, from, from + period) - mean_between(minus, from, from + period));
+    }
+    return means;
+}
+
+double hold_reading(const std::vector<double> &means, int count)
+{
+    if (count < 1 || int(means.size()) < count)
+        throw std::invalid_argument("a reading over " + std::to_string(count) + " periods of " +
+                                    std::to_string(means.size()));
+    double sum = 0;
+    for (std::size_t k = means.size() - count; k < means.size(); ++k)
+        sum += means[k];
+    return sum / count;
+}
+
+StretchTiming stretch_timing(double phase, double period, double clock_start, int settle_periods, int stretch_periods,
+                             int swap_periods, double lag)
+{
+    if (settle_periods < 1 || stretch_periods < 1 || swap_periods < 1 || !(period > 0) || !(lag > 0))
+        throw std::invalid_argument("stretch timing needs counts of one or more and a positive period and lag");
+    double earliest = clock_start + settle_periods * period;
+    StretchTiming timing;
+    timing.first = phase + std::ceil((earliest - phase) / period - 1e-9) * period;
+    timing.swap = timing.first + stretch_periods * period;
+    timing.second = timing.swap + swap_periods * period;
+    timing.end = timing.second + stretch_periods * period;
+    timing.stop = timing.end + lag;
+    return timing;
+}
+
+std::vector<std::string> settled_start(const std::string &path, const std::vector<std::string> &held,
+                                       const std::vector<std::string> &needed)
+{
+    std::ifstream raw(path);
+    if (!raw)
+        throw std::runtime_error("cannot read " + path);
+    std::string line;
+    int count = -1;
+    std::vector<std::string> names;
+    while (std::getline(raw, line)) {
+        if (line.rfind("No. Variables:", 0) == 0)
+            count = std::stoi(line.substr(14));
+        if (line == "Variables:")
+            break;
+    }
+    for (int i = 0; i < count && std::getline(raw, line); ++i) {
+        std::istringstream words(line);
+        std::string index, name;
+        words >> index >> name;
+        names.push_back(name);
+    }
+    while (std::getline(raw, line) && line != "Values:") {
+    }
+    std::vector<std::string> values;
+    std::string word;
+    while (raw >> word)
+        values.push_back(word);
+    if (count < 2 || int(names.size()) != count || values.empty() || values.size() % (count + 1) != 0)
+        throw std::runtime_error("the settled run's raw file " + path + " holds no whole point");
+    std::size_t last = values.size() - (count + 1);
+    std::vector<std::string> lines;
+    std::vector<std::string> found;
+    for (int i = 1; i < count; ++i) {
+        const std::string &name = names[i];
+        if (name.size() < 4 || name.rfind("v(", 0) != 0 || name.back() != ')' || name.find('#') != std::string::npos)
+            continue;
+        std::string node = name.substr(2, name.size() - 3);
+        const std::string &text = values[last + 1 + i];
+        double voltage = 0;
+        try {
+            std::size_t used = 0;
+            voltage = std::stod(text, &used);
+            if (used != text.size())
+                throw std::invalid_argument(text);
+        } catch (const std::exception &) {
+            throw std::runtime_error("the settled run gives " + node + " = " + text);
+        }
+        if (!std::isfinite(voltage))
+            throw std::runtime_error("the settled run gives " + node + " = " + text);
+        bool hold = std::find(held.begin(), held.end(), node) != held.end();
+        lines.push_back(std::string(hold ? ".ic" : ".nodeset") + " v(" + node + ")=" + text);
+        found.push_back(node);
+    }
+    for (const auto *list : {&held, &needed})
+        for (const auto &node : *list)
+            if (std::find(found.begin(), found.end(), node) == found.end())
+                throw std::runtime_error("the settled run in " + path + " holds no " + node);
+    return lines;
+}
+
 double duty_cycle(const Trace &trace, double level, double from, int count)
 {
     std::vector<double> rising, falling;

@@ -25,6 +25,14 @@ double mean_between(const Trace &trace, double from, double to);
 
 std::vector<double> crossings(const Trace &trace, double level, bool rising);
 
+// the mean of plus less minus in each of count whole periods that end at end, earliest first; throws
+// std::runtime_error where a period lies outside either trace
+std::vector<double> period_means(const Trace &plus, const Trace &minus, double end, double period, int count);
+
+// the mean of the last count of a code's per-period means, which over four periods of ckp spans one whole cycle
+// of the divider; throws std::invalid_argument for fewer means than count or a count under one
+double hold_reading(const std::vector<double> &means, int count);
+
 // mean high share over count whole periods, from the first rising crossing at or after from;
 // throws std::runtime_error when the trace holds fewer
 double duty_cycle(const Trace &trace, double level, double from, int count);
@@ -67,6 +75,25 @@ Widths level_widths(const Trace &data, double level, double from, double to);
 // the even-odd of a 1010 stretch after a path from a 2:1 output, from its widths: the 2:1's even intervals
 // were high when even_high, and the path inverts when inverted
 Stretch even_odd_of_widths(const Widths &widths, bool even_high, bool inverted);
+
+// When a circuit's first stretch starts and its inputs swap: the first stretch starts at the first time of the
+// form phase + k period that lies at least settle_periods periods after the clock input's start, each stretch
+// holds stretch_periods periods, swap_periods separate them, and the transient runs lag past the second's end.
+// Throws std::invalid_argument for a count under one or a period or lag that is not positive.
+struct StretchTiming {
+    double first = 0, swap = 0, second = 0, end = 0, stop = 0;
+};
+
+StretchTiming stretch_timing(double phase, double period, double clock_start, int settle_periods, int stretch_periods,
+                             int swap_periods, double lag);
+
+// Start lines for a circuit from the last point of an ngspice ascii raw file of a settled run of the same circuit:
+// a .nodeset for every node voltage, but an .ic for each node in held, which holds state that an operating point
+// cannot know. Branch currents and ngspice's internal nodes (names with #) are left out. Throws
+// std::runtime_error for a missing file, no whole last point, a value that is not finite, or a node of held or
+// of needed that the file does not hold.
+std::vector<std::string> settled_start(const std::string &path, const std::vector<std::string> &held,
+                                       const std::vector<std::string> &needed);
 
 // the averaged difference at the first strobe whose decision differs from the one before, and
 // the new decision; difference and decision are sampled at each strobe and valid_delay after it
