@@ -28,7 +28,7 @@ constexpr double strobe_period = 4 * period;
 constexpr double strobe_phase = 200e-12;
 constexpr double settle_band = 1e-3;
 constexpr int final_strobes = 10;
-constexpr double min_step = 0.1;
+constexpr double filter_preset = 0.3;
 constexpr double replay_start = 0.5e-9;
 constexpr double replay_stop = 300e-9;
 constexpr double replay_step = 0.2e-9;
@@ -53,33 +53,33 @@ constexpr double ramp_tail = 40e-9;
 constexpr double ramp_step = 0.05e-9;
 constexpr int ramp_attempts = 3;
 
-// each code holds until the mean of ckp less ckn moves by less than settle_step in each of two
-// periods; the corrector's bias settles with a time constant of about 2 ns at tt
-constexpr int min_settle_periods = 4;
-constexpr int max_settle_periods = 30;
-constexpr double settle_step = 0.25e-3;
-constexpr double settle_ratio = 0.75;
-constexpr double clear_margin = 6e-3;
-constexpr int min_clear_periods = 5;
+// Each code that the path circuit runs is held hold_periods periods of ckp after its pins change, and its figure is
+// the mean of ckp less ckn over the last read_periods of them, one whole cycle of the divider, whose four-period
+// wobble of 0.33 to 0.45 mV that mean takes out. No code waits for periods to agree, and no code ends early: every
+// code, the search's first, the applied one and the filter step's, holds the same count. hold_periods is
+// PROVISIONAL: 8 until the corrector's fixed hold count is known. In the duty runs before it, a step of the search
+// came within 0.6 mV by the fourth period after the pins changed and within 0.4 mV by the fifth (the register loads
+// the code a period after the change), so the reading over periods 5 to 8 lies clear of the step.
+constexpr int hold_periods = 8;
+constexpr int read_periods = 4;
 
-// The first shape code starts from its own operating point, so its bias needs no settling, and the filter
-// step's start moves the fitted poles and the settling time by far less than their resolution. The second
-// code's shape is taken before it settles, then the search goes on from it.
-constexpr int shape_settle_periods[2] = {min_settle_periods, 12};
+// The path circuit starts from its operating point at the search's first code, the logic's reset code, whose
+// clocks also shape the filter step; first_stop is where the path looks for ckp's first edges.
+constexpr int start_code = 128;
 constexpr double first_stop = 3.2e-9;
 constexpr int shape_periods = 2;
 constexpr int swap_periods = 2;
 constexpr int path_restarts = 2;
-constexpr int shape_codes[2] = {0, 128};
 constexpr long max_cycles = 8192;
 
-// The pad circuit starts from its operating point at the code, from which the corrector's mean ckp less ckn
-// still drifts by 4 to 7 mV over the first ten periods at tt, so its first stretch starts about twelve periods in,
-// when the drift is under 0.3 mV a period. Each polarity's stretch is five periods, the fewest in which main shows
-// four even and four odd unit intervals. At tt the pad's even-odd read 1.22 ps over five periods and 1.13 ps over
-// six, and 0.89 and 0.98 ps in stretches started six periods earlier. The pad lags main by 470 ps at tt and
-// 680 ps at ss; pad_lag bounds that lag and is the transient's run after the second stretch.
-constexpr double pad_start = 9.6e-9;
+// The pad circuit starts from its operating point at the code, with every node where the same circuit's settled
+// run left it, and the clock input starts at clock_start. Its first stretch starts on the path's phase at least
+// pad_settle_periods periods later: from the operating point ckp and ckn first come within about 0.5 mV of their
+// later mean in the fifth period of the clock input (duty run at tt and 45% input, schematic). Each polarity's
+// stretch is five periods, the fewest in which main shows four even and four odd unit intervals. The pad lags main
+// by 470 ps at tt and 680 ps at ss; pad_lag bounds that lag and is the transient's run after the second stretch.
+constexpr double clock_start = 0.2e-9;
+constexpr int pad_settle_periods = 5;
 constexpr int pad_periods = 5;
 constexpr double pad_lag = 1.2e-9;
 constexpr double pad_step = 10e-12;
@@ -90,10 +90,13 @@ constexpr int pad_attempts = 2;
 constexpr int pad_select_code = 0;
 
 // The driver's operating point with en high failed gmin and source stepping in decks with the redesigned
-// replica's level drivers and the line's T elements, at tt and ff and in mismatch samples. The pad circuit's
-// search therefore starts from the driver settled from en low under main's and post's starting levels, with the
-// line stood in by its resistance and capacitance, and runs at the line's gmin of 100 pS, as the benches in
-// Python do (the settled driver in benches/common.py).
+// replica's level drivers and the line's T elements, at tt and ff and in mismatch samples. The pad circuit
+// therefore starts from a settled run of itself: the same lines in the same order, so that in a mismatch sample
+// every device takes the same draw from the header's seed, with the clock input held low, main's and post's
+// inputs static, en rising at driver_settle_enable, and the line stood in by its resistance and capacitance,
+// which draw nothing. Its last point gives every node of the pad circuit a node set, and the replica's dwell, the
+// charge that an operating point cannot know, an initial condition. The pad circuit runs at the line's gmin of
+// 100 pS, as the benches in Python do (the settled driver in benches/common.py).
 constexpr double driver_settle_line_resistance = 8.4;
 constexpr double driver_settle_line_capacitance = 121e-12;
 constexpr double driver_settle_enable = 20e-9;
@@ -101,6 +104,8 @@ constexpr double driver_settle_stop = 2.5e-6;
 constexpr double driver_settle_step = 10e-9;
 constexpr double driver_settle_span = 30e-9;
 constexpr double line_gmin = 1e-10;
+const std::vector<std::string> settled_held = {"xdriver.xreplica.dwell"};
+const std::vector<std::string> settled_needed = {"xdriver.ct", "bias_ok", "padp", "padn", "main", "post"};
 
 std::string environment(const char *name)
 {
@@ -131,7 +136,7 @@ struct Settings {
 std::vector<std::string> clock_path(const Settings &settings, const std::string &title,
                                     const std::vector<std::string> &levels, int code, const std::string &even,
                                     const std::string &odd, const std::vector<std::string> &feed,
-                                    const std::vector<std::string> &loads)
+                                    const std::vector<std::string> &loads, double start = clock_start)
 {
     std::string vdd = number(settings.vdd);
     double high = settings.input_duty * period - edge;
@@ -144,7 +149,7 @@ std::vector<std::string> clock_path(const Settings &settings, const std::string 
         lines.push_back(".include \"" + level + "\"");
     for (const std::string &line : {
              "vsupply vdd 0 " + vdd,
-             "vclock clock_source 0 pulse(0 " + vdd + " 0.2n " + number(edge) + " " + number(edge) + " " +
+             "vclock clock_source 0 pulse(0 " + vdd + " " + number(start) + " " + number(edge) + " " + number(edge) + " " +
                  number(high) + " " + number(period) + ")",
              std::string("rclock clock_source ck_pad 50"),
              std::string("cclock ck_pad 0 150f"),
@@ -182,7 +187,7 @@ std::vector<std::string> clock_path(const Settings &settings, const std::string 
 // the search's circuit, the driver stood in by one segment select and the others' gate load
 std::vector<std::string> path_circuit(const Settings &settings)
 {
-    auto lines = clock_path(settings, "duty path", {settings.root + "/ip/clocking.sp"}, 0, number(settings.vdd), "0",
+    auto lines = clock_path(settings, "duty path", {settings.root + "/ip/clocking.sp"}, start_code, number(settings.vdd), "0",
                             {"rselect low select 1k"},
                             {"xwiremain main 0 cparasitic c=15f", "xwirepost post 0 cparasitic c=15f"});
 
@@ -278,8 +283,6 @@ double shape_mean(const Shape &shape, double vdd) { return vdd * shape.high / pe
 struct Setting {
     double difference = 0;
     double ckp_duty = 0;
-    int periods = 0;
-    bool settled = false;
     std::vector<double> means;
 };
 
@@ -288,35 +291,29 @@ class Path {
 public:
     Path(duty::Spice &spice_in, int circuit_in, double vdd_in) : spice(spice_in), circuit(circuit_in), vdd(vdd_in) {}
 
-    // holds code until the clocks' mean difference settles, period by period; a code whose
-    // difference lies well clear of both comparator thresholds ends early, because only its side
-    // of the threshold matters to the search
-    Setting settle_at(int code, int most = max_settle_periods, bool may_end_early = true)
+    // holds code for hold_periods periods of ckp after its pins change and reads its mean ckp less ckn over the
+    // last read_periods of them
+    Setting hold(int code)
     {
         for (int attempt = 0;; ++attempt) {
             try {
-                return settle_once(code, most, may_end_early);
+                return hold_once(code);
             } catch (const duty::SpiceError &error) {
                 recover(error, attempt);
             }
         }
     }
 
-    // the averaged differences at which the comparator flips, once known
-    std::vector<double> thresholds;
-
     // ckp and ckn of the code just run
     std::pair<duty::Trace, duty::Trace> clocks() { return {trace("ckp"), trace("ckn")}; }
 
     double boundary = 0;
     int codes_run = 0;
+    int periods_run = 0;
     int restarts = 0;
 
-    // the phase within a period of ckp at which the path's codes change, which the pad circuit's swap keeps
+    // the phase within a period of ckp at which the path's codes change, which the pad circuit's stretches keep
     double phase() const { return std::fmod(boundary, period); }
-
-    // main and post at the transient's start, the operating point under the static inputs
-    std::pair<double, double> start_levels() { return {trace("main").value.front(), trace("post").value.front()}; }
 
 private:
     duty::Spice &spice;
@@ -327,45 +324,18 @@ private:
     std::string plot;
     int current_code = -1;
 
-    Setting settle_once(int code, int most, bool may_end_early)
+    Setting hold_once(int code)
     {
-        start_code(code);
-        std::vector<double> means;
-        for (int k = 0; k < most; ++k) {
-            run_to(boundary + period);
-            auto ckp = trace("ckp"), ckn = trace("ckn");
-            means.push_back(duty::mean_between(ckp, boundary - period, boundary) -
-                            duty::mean_between(ckn, boundary - period, boundary));
-            int n = int(means.size());
-            if (n < min_settle_periods)
-                continue;
-            double step = means[n - 1] - means[n - 2];
-            double before = means[n - 2] - means[n - 3];
-            double earlier = means[n - 3] - means[n - 4];
-            bool settled = std::fabs(step) < settle_step && std::fabs(before) < settle_step;
-
-            // The response to a code is S-shaped: the previous code's trend runs on for a period or two, so
-            // two shrinking steps can still belong to it. Three steps of one sign, each no larger than the
-            // one before, mark the tail.
-            double left = std::fabs(step) * settle_ratio / (1 - settle_ratio);
-            bool clear = may_end_early && !thresholds.empty() && n >= min_clear_periods && step * before > 0 && before * earlier > 0 &&
-                         std::fabs(step) <= std::fabs(before) && std::fabs(before) <= std::fabs(earlier);
-            for (double threshold : thresholds)
-                clear = clear && std::fabs(means[n - 1] - threshold) > left + clear_margin;
-            if (settled || clear || k == most - 1) {
-                if (!settled && !clear && most == max_settle_periods)
-                    break;
-                Setting setting;
-                setting.difference = settled ? (means[n - 1] + means[n - 2]) / 2 : means[n - 1] + step * settle_ratio / (1 - settle_ratio);
-                setting.ckp_duty = duty::duty_cycle(ckp, vdd / 2, boundary - 2.9 * period, 2);
-                setting.periods = n;
-                setting.settled = settled;
-                setting.means = means;
-                return setting;
-            }
-        }
-        throw std::runtime_error("the clocks did not settle within " + std::to_string(most) + " periods at code " +
-                                 std::to_string(code));
+        begin_code(code);
+        double change = boundary;
+        run_to(change + hold_periods * period);
+        periods_run += hold_periods;
+        auto ckp = trace("ckp"), ckn = trace("ckn");
+        Setting setting;
+        setting.means = duty::period_means(ckp, ckn, boundary, period, hold_periods);
+        setting.difference = duty::hold_reading(setting.means, read_periods);
+        setting.ckp_duty = duty::duty_cycle(ckp, vdd / 2, boundary - (read_periods + 0.9) * period, read_periods - 1);
+        return setting;
     }
 
     // A failed transient starts again from the operating point at the current code, and one that failed
@@ -406,7 +376,7 @@ private:
 
     // codes change just after a falling edge of ckp, which the code does not move, so the
     // flops load each new code a whole period later
-    void start_code(int code)
+    void begin_code(int code)
     {
         spice.select(circuit);
         for (int bit = 0; bit < 8; ++bit)
@@ -420,7 +390,7 @@ private:
         // came out up to 18 ps off and jittered by 15 ps from period to period
         // delete all also drops save entries, so the vectors to keep are named after it
         spice.command("delete all");
-        spice.command("save ckp ckn main post");
+        spice.command("save ckp ckn");
         spice.command("stop when time > " + number(first_stop));
         spice.command("tran 10p 4u");
         plot = spice.current_plot();
@@ -448,8 +418,8 @@ double cpu_seconds()
 void report(int code, const Setting &setting)
 {
     std::cerr << "code " << code << ": ckp duty " << setting.ckp_duty * 100 << "%, mean ckp less ckn "
-              << setting.difference * 1e3 << " mV after " << setting.periods << " periods"
-              << (setting.settled ? "" : ", not settled") << ", " << cpu_seconds() << " CPU s, means";
+              << setting.difference * 1e3 << " mV over the last " << read_periods << " of " << setting.means.size()
+              << " periods, " << cpu_seconds() << " CPU s, means";
     for (double mean : setting.means)
         std::cerr << ' ' << std::round(mean * 1e5) / 1e2;
     std::cerr << " mV\n";
@@ -496,32 +466,24 @@ void run_until(duty::Spice &spice, const std::string &saved, const std::string &
     }
 }
 
-// the detector filter stepped from the mean of one code's clocks to the other's
-Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], double vdd, int &reruns)
+// The detector's filter stepped to the clocks of the path's first code from averages preset filter_preset below
+// their difference, about the step from code 0 to code 128. The filter is passive, so the step's size barely
+// moves its poles; only the loop model reads them, and after the logic's 64 settling cycles of clk312 (205 ns)
+// a step's residue is microvolts. The ripple is read at the clocks of that code.
+Filter filter_step(duty::Spice &spice, int circuit, const Shape shape[2], double vdd, int &reruns)
 {
     spice.select(circuit);
 
     Filter filter;
-    double ripple_worst = 0;
-    int runs = 0;
-    for (int direction = 0; direction < 2; ++direction) {
-        const auto &before = shapes[direction];
-        const auto &after = shapes[1 - direction];
-        // the filter settles on the first code's means, then the second code's clocks start
+    {
+        // the filter settles on the preset averages, then the code's clocks start
         double wave_start = replay_start + period / 2;
-        double start_p = shape_mean(before[0], vdd), start_n = shape_mean(before[1], vdd);
-
-        // a corrector that has lost control gives the same clocks at both codes, so the filter
-        // then starts from the second code's difference negated
-        double step = (shape_mean(after[0], vdd) - shape_mean(after[1], vdd)) - (start_p - start_n);
-        if (std::fabs(step) < min_step) {
-            start_p = shape_mean(after[1], vdd);
-            start_n = shape_mean(after[0], vdd);
-        }
+        double start_p = shape_mean(shape[0], vdd) - filter_preset / 2;
+        double start_n = shape_mean(shape[1], vdd) + filter_preset / 2;
         spice.select(circuit);
         spice.command("alter vswap dc = 0");
-        spice.command("alter @vckpwave[pulse] = [ " + pulse(after[0], vdd, wave_start) + " ]");
-        spice.command("alter @vcknwave[pulse] = [ " + pulse(after[1], vdd, wave_start) + " ]");
+        spice.command("alter @vckpwave[pulse] = [ " + pulse(shape[0], vdd, wave_start) + " ]");
+        spice.command("alter @vcknwave[pulse] = [ " + pulse(shape[1], vdd, wave_start) + " ]");
         spice.command("alter @vckplevel[pwl] = [ 0 " + number(start_p) + " " + number(replay_start) + " " +
                       number(start_p) + " " + number(replay_start + 1e-12) + " 0 ]");
         spice.command("alter @vcknlevel[pwl] = [ 0 " + number(start_n) + " " + number(replay_start) + " " +
@@ -576,7 +538,7 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
             }
         }
         duty::Trace difference = read_difference();
-        std::cerr << "filter step " << direction << " ended at " << difference.time.back() * 1e9 << " ns\n";
+        std::cerr << "filter step ended at " << difference.time.back() * 1e9 << " ns\n";
         auto samples = duty::strobe_samples(difference, wave_start + strobe_phase, strobe_period);
         if (int(samples.size()) < 2 * final_strobes)
             throw std::runtime_error("too few strobes in the filter step");
@@ -584,10 +546,10 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
         for (int k = int(samples.size()) - final_strobes; k < int(samples.size()); ++k)
             final_value += samples[k].second / final_strobes;
         double initial = difference.value.front();
-        filter.settling = std::max(filter.settling, duty::settling_time(samples, replay_start, final_value, settle_band, final_strobes));
+        filter.settling = duty::settling_time(samples, replay_start, final_value, settle_band, final_strobes);
         auto [tau1, tau2] = duty::fit_poles(samples, replay_start, initial, final_value);
-        filter.tau1 += tau1 / 2;
-        filter.tau2 += tau2 / 2;
+        filter.tau1 = tau1;
+        filter.tau2 = tau2;
 
         // ripple: the strobed value against the mean over whole periods of the same window
         double from = samples[samples.size() - final_strobes].first - strobe_phase;
@@ -596,13 +558,9 @@ Filter filter_steps(duty::Spice &spice, int circuit, const Shape shapes[2][2], d
         int points = 64 * int(std::round((to - from) / period));
         for (int k = 0; k < points; ++k)
             mean += duty::value_at(difference, from + (to - from) * (k + 0.5) / points) / points;
-        double ripple = final_value - mean;
-        if (runs == 0 || std::fabs(ripple) > std::fabs(ripple_worst))
-            ripple_worst = ripple;
-        ++runs;
+        filter.ripple = final_value - mean;
         spice.command("destroy " + spice.current_plot());
     }
-    filter.ripple = ripple_worst;
     return filter;
 }
 
@@ -686,8 +644,8 @@ struct Figures {
 
 // The detector's own circuit runs in a forked copy of the session, because loading a second circuit
 // ends the path's paused transient, and restarting that one costs its operating point and about 20
-// periods of the corrector's bias settling. With no shapes only the comparator's offsets are found.
-Figures characterise(duty::Spice &spice, const Settings &settings, const Shape (*shapes)[2])
+// periods of the corrector's settling. With no shape only the comparator's offsets are found.
+Figures characterise(duty::Spice &spice, const Settings &settings, const Shape *shape)
 {
     std::fflush(nullptr);
     std::cerr.flush();
@@ -703,8 +661,8 @@ Figures characterise(duty::Spice &spice, const Settings &settings, const Shape (
         try {
             Figures figures;
             int circuit = spice.load(detector_circuit(settings));
-            if (shapes) {
-                figures.filter = filter_steps(spice, circuit, shapes, settings.vdd, figures.reruns);
+            if (shape) {
+                figures.filter = filter_step(spice, circuit, shape, settings.vdd, figures.reruns);
             } else {
                 auto [low, high] = offsets(spice, circuit, settings.vdd, figures.reruns);
                 figures.offset[0] = low;
@@ -759,167 +717,82 @@ bool run_batch(const Settings &settings, const std::string &name, const std::vec
     return status == 0 && clean;
 }
 
-std::vector<std::string> raw_nodesets(const std::string &path);
-
-// The driver settled from en low with main and post held at the pad circuit's starting levels and the pad
-// circuit's selects, as node sets for the driver's nodes and the near-end pads, read from the last point of the
-// run's ascii raw file.
-std::vector<std::string> settled_driver(const Settings &settings, double main, double post)
-{
-    std::string vdd = number(settings.vdd);
-    std::string half = number(driver_settle_line_capacitance / 2);
-    std::string name = "pad_settled";
-    std::vector<std::string> lines = {
-        "* driver settled from en low for the pad circuit",
-        ".include \"" + settings.header + "\"",
-        ".include \"" + settings.netlist + "\"",
-        ".include \"" + settings.root + "/ip/driver.sp\"",
-        ".include \"" + kit_stdcells() + "\"",
-        "vdriver vdd 0 " + vdd,
-        "vlogic vdd_logic 0 " + vdd,
-        "vfar vdd_far 0 " + vdd,
-        "vmain main 0 " + number(main),
-        "vpost post 0 " + number(post),
-    };
-    for (int bit = 0; bit < 5; ++bit)
-        lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
-                        ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
-    lines.push_back("venable enable_source 0 pwl(0 0 " + number(driver_settle_enable) + " 0 " + number(driver_settle_enable + edge) +
-                    " " + vdd + ")");
-    for (const std::string &line : {
-             std::string("xenable en enable_source vdd_logic 0 sg13g2_buf_1"),
-             std::string("xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver"),
-             std::string("xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1"),
-             "rlinep padp farp " + number(driver_settle_line_resistance),
-             "rlinen padn farn " + number(driver_settle_line_resistance),
-             "clinep padp 0 " + half,
-             "clinen padn 0 " + half,
-             "cfarp farp 0 " + half,
-             "cfarn farn 0 " + half,
-             std::string("xfarp farp farp_core vdd_far 0 pad"),
-             std::string("xfarn farn farn_core vdd_far 0 pad"),
-             std::string("rterm farp_core farn_core 100"),
-             std::string(".control"),
-             "tran 1n " + number(driver_settle_stop) + " 0 " + number(driver_settle_step),
-             "let cut-tstart = time[length(time) - 1] - " + number(driver_settle_span),
-             std::string("cutout"),
-             std::string("set filetype=ascii"),
-             "write " + name + ".raw",
-             std::string(".endc"),
-             std::string(".end"),
-         })
-        lines.push_back(line);
-    if (!run_batch(settings, name, lines))
-        throw std::runtime_error("ngspice failed on the settled driver, see " + settings.run + "/" + name + ".log");
-    return raw_nodesets(settings.run + "/" + name + ".raw");
-}
-
-// Node sets for the driver's nodes and the near-end pads from the last point of an ascii raw file.
-std::vector<std::string> raw_nodesets(const std::string &path)
-{
-    std::ifstream raw(path);
-    std::string line;
-    int count = -1;
-    std::vector<std::string> names;
-    while (std::getline(raw, line)) {
-        if (line.rfind("No. Variables:", 0) == 0)
-            count = std::stoi(line.substr(14));
-        if (line == "Variables:")
-            break;
-    }
-    for (int i = 0; i < count && std::getline(raw, line); ++i) {
-        std::istringstream words(line);
-        std::string index, name;
-        words >> index >> name;
-        names.push_back(name);
-    }
-    while (std::getline(raw, line) && line != "Values:") {
-    }
-    std::vector<std::string> values;
-    std::string word;
-    while (raw >> word)
-        values.push_back(word);
-    if (count < 2 || int(names.size()) != count || values.empty() || values.size() % (count + 1) != 0)
-        throw std::runtime_error("the settled driver's raw file " + path + " holds no whole point");
-    std::size_t last = values.size() - (count + 1);
-    std::vector<std::string> nodesets;
-    bool centre = false;
-    for (int i = 1; i < count; ++i) {
-        const std::string &name = names[i];
-        if (name.size() < 4 || name.rfind("v(", 0) != 0 || name.find('#') != std::string::npos)
-            continue;
-        std::string node = name.substr(2, name.size() - 3);
-        if (node.rfind("xdriver.", 0) != 0 && node != "padp" && node != "padn")
-            continue;
-        double voltage = std::stod(values[last + 1 + i]);
-        if (!std::isfinite(voltage))
-            throw std::runtime_error("the settled driver gives " + node + " = " + values[last + 1 + i]);
-        centre = centre || node == "xdriver.ct";
-        // The replica's dwell integrates how long its levels have stayed in their windows, so it is state that an
-        // operating point cannot know: in a tt mismatch sample the pad circuit's operating point cleared it, and
-        // bias_ok stayed low through the run. It starts where the settled driver left it, though in another sample
-        // bias_ok still stayed low with it, for a cause not yet traced (signoff/pending).
-        std::string kind = node == "xdriver.xreplica.dwell" ? ".ic" : ".nodeset";
-        nodesets.push_back(kind + " v(" + node + ")=" + values[last + 1 + i]);
-    }
-    if (!centre)
-        throw std::runtime_error("the settled driver in " + path + " holds no centre tap");
-    return nodesets;
-}
-
-// when the pad circuit's stretches start and its inputs swap, from the path's phase
-struct PadTiming {
-    double first = 0, swap = 0, second = 0, end = 0, stop = 0;
-};
-
-PadTiming pad_timing(double phase)
-{
-    PadTiming timing;
-    timing.first = phase + std::ceil((pad_start - phase) / period) * period;
-    timing.swap = timing.first + pad_periods * period;
-    timing.second = timing.swap + swap_periods * period;
-    timing.end = timing.second + pad_periods * period;
-    timing.stop = timing.end + pad_lag;
-    return timing;
-}
-
 // The one circuit from the clock input to the far end at code: the path circuit's clock path and 2:1 stages,
 // the driver with its five segment selects at pad_select_code, predrivers, bridge and replica, the 14 dB line
 // and the far end's pads and termination, as the lane wires them. Even and odd swap at the timing's swap as the
 // path circuit's static inputs did, one edge long behind their 1k. Its operating point's search starts from
-// nodesets.
-std::vector<std::string> pad_circuit(const Settings &settings, int code, const PadTiming &timing,
-                                     const std::vector<std::string> &nodesets, int attempt)
+// start, the settled run's last point.
+//
+// With settle set it is the settled run of the same circuit instead: the clock input held low, even and odd
+// static at their starting levels, en rising at driver_settle_enable, and the line stood in by its resistance
+// and capacitance, for driver_settle_stop at steps of up to driver_settle_step, whose last point it writes to
+// pad_settled.raw. Both take their devices in the same order, so a mismatch sample draws the same devices.
+std::vector<std::string> pad_circuit(const Settings &settings, int code, const duty::StretchTiming &timing,
+                                     const std::vector<std::string> &start, bool settle, int attempt)
 {
     std::string vdd = number(settings.vdd);
     std::string swap = number(timing.swap), swapped = number(timing.swap + edge);
-    auto lines = clock_path(settings, "clock input to far end",
+    std::string even = settle ? vdd : "pwl(0 " + vdd + " " + swap + " " + vdd + " " + swapped + " 0)";
+    std::string odd = settle ? std::string("0") : "pwl(0 0 " + swap + " 0 " + swapped + " " + vdd + ")";
+    auto lines = clock_path(settings, settle ? "clock input to far end, settled from en low" : "clock input to far end",
                             {settings.root + "/ip/clocking.sp", settings.root + "/ip/driver.sp",
                              settings.root + "/channel/line_14db.sp", kit_stdcells()},
-                            code, "pwl(0 " + vdd + " " + swap + " " + vdd + " " + swapped + " 0)",
-                            "pwl(0 0 " + swap + " 0 " + swapped + " " + vdd + ")", {}, {});
+                            code, even, odd, {}, {}, settle ? 1.0 : clock_start);
     lines.push_back("vlogic vdd_logic 0 " + vdd);
     lines.push_back("vfar vdd_far 0 " + vdd);
     for (int bit = 0; bit < 5; ++bit)
         lines.push_back("vselect" + std::to_string(bit) + " sel" + std::to_string(bit) + " 0 " +
                         ((pad_select_code >> bit) & 1 ? vdd : std::string("0")));
+    lines.push_back(settle ? "venable enable_source 0 pwl(0 0 " + number(driver_settle_enable) + " 0 " +
+                                 number(driver_settle_enable + edge) + " " + vdd + ")"
+                           : "venable enable_source 0 " + vdd);
     for (const char *line : {
-             "xenable en vdd_logic vdd_logic 0 sg13g2_buf_1",
+             "xenable en enable_source vdd_logic 0 sg13g2_buf_1",
              "xdriver main post sel0 sel1 sel2 sel3 sel4 en padp padn bias_ok vdd vdd vdd 0 driver",
              "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
-             "xline padp padn farp farn line_14db",
+         })
+        lines.push_back(line);
+    if (settle) {
+        std::string half = number(driver_settle_line_capacitance / 2);
+        for (const std::string &line : {
+                 "rlinep padp farp " + number(driver_settle_line_resistance),
+                 "rlinen padn farn " + number(driver_settle_line_resistance),
+                 "clinep padp 0 " + half,
+                 "clinen padn 0 " + half,
+                 "cfarp farp 0 " + half,
+                 "cfarn farn 0 " + half,
+             })
+            lines.push_back(line);
+    } else {
+        lines.push_back("xline padp padn farp farn line_14db");
+    }
+    for (const char *line : {
              "xfarp farp farp_core vdd_far 0 pad",
              "xfarn farn farn_core vdd_far 0 pad",
              "rterm farp_core farn_core 100",
          })
         lines.push_back(line);
-    lines.insert(lines.end(), nodesets.begin(), nodesets.end());
+    lines.insert(lines.end(), start.begin(), start.end());
 
     // The code register holds its state while ckn is high, as it is at the operating point, where gmin stepping
     // left it at zero whatever its node sets. An initial condition on each master latch loads the code, so the
-    // corrector's bias starts where the code sets it.
+    // corrector starts where the code sets it.
     for (int bit = 0; bit < 8; ++bit)
         lines.push_back(".ic v(xclocking.xcorrector.xf" + std::to_string(bit) + ".m)=" + ((code >> bit) & 1 ? vdd : "0"));
+    if (settle) {
+        for (const std::string &line : {
+                 std::string(".control"),
+                 "tran 1n " + number(driver_settle_stop) + " 0 " + number(driver_settle_step),
+                 "let cut-tstart = time[length(time) - 1] - " + number(driver_settle_span),
+                 std::string("cutout"),
+                 std::string("set filetype=ascii"),
+                 std::string("write pad_settled.raw"),
+                 std::string(".endc"),
+                 std::string(".end"),
+             })
+            lines.push_back(line);
+        return lines;
+    }
     double step = pad_step / (1 << attempt);
     for (const std::string &line : {
              std::string(".control"),
@@ -989,15 +862,19 @@ double pad_delay(const duty::Trace &main, const duty::Trace &pad, double vdd)
 }
 
 // the pad circuit at code after the settled driver; a run that stops runs again at half the time steps
-PadRun pad_run(const Settings &settings, int code, double phase, double main_level, double post_level, int &reruns)
+PadRun pad_run(const Settings &settings, int code, double phase, int &reruns, double &settled_seconds)
 {
     double vdd = settings.vdd;
-    PadTiming timing = pad_timing(phase);
-    auto nodesets = settled_driver(settings, main_level, post_level);
+    auto timing = duty::stretch_timing(phase, period, clock_start, pad_settle_periods, pad_periods, swap_periods, pad_lag);
+    double before = cpu_seconds();
+    if (!run_batch(settings, "pad_settled", pad_circuit(settings, code, timing, {}, true, 0)))
+        throw std::runtime_error("ngspice failed on the pad circuit's settled run, see " + settings.run + "/pad_settled.log");
+    auto start = duty::settled_start(settings.run + "/pad_settled.raw", settled_held, settled_needed);
+    settled_seconds = cpu_seconds() - before;
     std::string name = "pad_circuit";
     for (int attempt = 0;; ++attempt) {
         std::string file = name + (attempt ? "_rerun" : "");
-        if (run_batch(settings, file, pad_circuit(settings, code, timing, nodesets, attempt)))
+        if (run_batch(settings, file, pad_circuit(settings, code, timing, start, false, attempt)))
             break;
         if (attempt + 1 == pad_attempts)
             throw std::runtime_error("ngspice failed on the pad circuit, see " + settings.run + "/" + file + ".log");
@@ -1069,35 +946,33 @@ int main(int argc, char **)
         if (!(settings.input_duty > 0.2 && settings.input_duty < 0.8))
             throw std::runtime_error("SIGNOFF_DUTY outside 0.2 to 0.8");
 
-        // the comparator's offsets first, so the corrector's codes far from both thresholds can end early
+        // the comparator's offsets, then the path from its first code, which also shapes the filter step
         duty::Spice spice(settings.run + "/duty_spice.log");
         Figures figures = characterise(spice, settings, nullptr);
-        std::cerr << "offsets " << figures.offset[0] * 1e3 << " and " << figures.offset[1] * 1e3 << " mV, " << cpu_seconds()
+        double after_offsets = cpu_seconds();
+        std::cerr << "offsets " << figures.offset[0] * 1e3 << " and " << figures.offset[1] * 1e3 << " mV, " << after_offsets
                   << " CPU s\n";
 
         int path_number = spice.load(path_circuit(settings));
         Path path(spice, path_number, settings.vdd);
-        path.thresholds = {figures.offset[0], figures.offset[1]};
-
-        // the corrector at the codes that shape the filter step; the second is the search's first code
         std::map<int, Setting> settings_at;
-        Shape shapes[2][2];
-        for (int k = 0; k < 2; ++k) {
-            int code = shape_codes[k];
-            Setting setting = path.settle_at(code, shape_settle_periods[k], false);
-            report(code, setting);
-            if (setting.settled)
-                settings_at[code] = setting;
+        Shape shape[2];
+        {
+            Setting setting = path.hold(start_code);
+            report(start_code, setting);
+            settings_at[start_code] = setting;
             auto [ckp, ckn] = path.clocks();
             double from = path.boundary - (shape_periods + 0.9) * period;
-            shapes[k][0] = clock_shape(ckp, ckp, settings.vdd, from, shape_periods);
-            shapes[k][1] = clock_shape(ckn, ckp, settings.vdd, from, shape_periods);
+            shape[0] = clock_shape(ckp, ckp, settings.vdd, from, shape_periods);
+            shape[1] = clock_shape(ckn, ckp, settings.vdd, from, shape_periods);
         }
-        Figures filter_figures = characterise(spice, settings, shapes);
+        double after_start = cpu_seconds();
+        Figures filter_figures = characterise(spice, settings, shape);
         figures.filter = filter_figures.filter;
+        double after_filter = cpu_seconds();
         std::cerr << "filter " << figures.filter.tau1 * 1e9 << " and " << figures.filter.tau2 * 1e9 << " ns, settling "
                   << figures.filter.settling * 1e9 << " ns, ripple " << figures.filter.ripple * 1e3 << " mV, "
-                  << cpu_seconds() << " CPU s\n";
+                  << after_filter << " CPU s\n";
 
         model::Detector detector;
         detector.tau1_s = figures.filter.tau1;
@@ -1114,7 +989,7 @@ int main(int argc, char **)
         auto duty_of = [&](int code) {
             auto found = settings_at.find(code);
             if (found == settings_at.end()) {
-                found = settings_at.emplace(code, path.settle_at(code)).first;
+                found = settings_at.emplace(code, path.hold(code)).first;
                 report(code, found->second);
             }
             return 0.5 + found->second.difference / (2 * settings.vdd);
@@ -1126,15 +1001,14 @@ int main(int argc, char **)
 
         // the search's applied code is the midpoint of its two flips, which it may never have strobed
         if (!settings_at.count(search.applied_code)) {
-            settings_at[search.applied_code] = path.settle_at(search.applied_code, max_settle_periods, false);
+            settings_at[search.applied_code] = path.hold(search.applied_code);
             report(search.applied_code, settings_at[search.applied_code]);
         }
-        auto [main_level, post_level] = path.start_levels();
-        std::cerr << "pad circuit from the path's phase " << path.phase() * 1e12 << " ps, main " << main_level
-                  << " V and post " << post_level << " V at the start\n";
-        double before_pad = cpu_seconds();
+        double after_search = cpu_seconds();
+        std::cerr << "pad circuit from the path's phase " << path.phase() * 1e12 << " ps\n";
         int pad_reruns = 0;
-        PadRun pad = pad_run(settings, search.applied_code, path.phase(), main_level, post_level, pad_reruns);
+        double settled_seconds = 0;
+        PadRun pad = pad_run(settings, search.applied_code, path.phase(), pad_reruns, settled_seconds);
         double seconds = cpu_seconds();
 
         std::printf("offset_mv_swap0 = %.4g\n", figures.offset[0] * 1e3);
@@ -1145,6 +1019,7 @@ int main(int argc, char **)
         std::printf("ripple_mv = %.4g\n", figures.filter.ripple * 1e3);
         std::printf("ripple_abs_mv = %.4g\n", std::fabs(figures.filter.ripple) * 1e3);
         std::printf("codes_simulated = %d\n", path.codes_run);
+        std::printf("periods_simulated = %d\n", path.periods_run);
         std::printf("flip_code_swap0 = %d\n", search.flip_code[0]);
         std::printf("flip_code_swap1 = %d\n", search.flip_code[1]);
         std::printf("applied_code = %d\n", search.applied_code);
@@ -1160,7 +1035,12 @@ int main(int argc, char **)
         std::printf("reruns = %d\n", figures.reruns + filter_figures.reruns + path.restarts + pad_reruns);
         std::printf("cpu_s = %.4g\n", seconds);
         std::printf("cpu_path_s = %.4g\n", double(std::clock()) / CLOCKS_PER_SEC);
-        std::printf("cpu_pad_s = %.4g\n", seconds - before_pad);
+        std::printf("cpu_pad_s = %.4g\n", seconds - after_search);
+        std::printf("cpu_offsets_s = %.4g\n", after_offsets);
+        std::printf("cpu_start_s = %.4g\n", after_start - after_offsets);
+        std::printf("cpu_filter_s = %.4g\n", after_filter - after_start);
+        std::printf("cpu_search_s = %.4g\n", after_search - after_filter);
+        std::printf("cpu_settled_s = %.4g\n", settled_seconds);
         return search.timeout ? 1 : 0;
     } catch (const std::exception &error) {
         std::cerr << "duty: " << error.what() << '\n';
