@@ -55,13 +55,23 @@ constexpr int ramp_attempts = 3;
 
 // Each code that the path circuit runs is held hold_periods periods of ckp after its pins change, and its figure is
 // the mean of ckp less ckn over the last read_periods of them, one whole cycle of the divider, whose four-period
-// wobble of 0.33 to 0.45 mV that mean takes out. No code waits for periods to agree, and no code ends early: every
-// code, the search's first, the applied one and the filter step's, holds the same count. hold_periods is
-// PROVISIONAL: 8 until the corrector's fixed hold count is known. In the duty runs before it, a step of the search
-// came within 0.6 mV by the fourth period after the pins changed and within 0.4 mV by the fifth (the register loads
-// the code a period after the change), so the reading over periods 5 to 8 lies clear of the step.
-constexpr int hold_periods = 8;
+// wobble of 0.33 to 0.45 mV that mean takes out. No code waits for periods to agree. hold_periods is the
+// corrector's settle count: in its bench's glitch run at ss_1v14_125c (schematic, the corrector with its open
+// units' plates held), the mean of ckp less ckn over every divider cycle ending 8 periods after the pins changed
+// lay within 0.25 mV of the settled one for steps of one code and 0 to 128, and 9 periods after for every
+// jump across the range.
+constexpr int hold_periods = 9;
 constexpr int read_periods = 4;
+
+// A search code whose reading after clear_periods lies clear of both comparator thresholds ends there, a fixed
+// count too, because only its side of each threshold reaches the loop. Read over periods 4 to 7 against periods 5
+// to 8, the search's codes moved by up to 3.3% of their step from the code before at ss_1v14_125c and 42% input,
+// 2.4% at ff_1v26_m40c and 0.5% at tt (duty runs, schematic), so a code is clear where each threshold lies more than
+// clear_share of that step plus clear_margin from its reading. The search's first code and the applied one hold
+// the whole count.
+constexpr int clear_periods = 7;
+constexpr double clear_share = 0.08;
+constexpr double clear_margin = 1e-3;
 
 // The path circuit starts from its operating point at the search's first code, the logic's reset code, whose
 // clocks also shape the filter step; first_stop is where the path looks for ckp's first edges.
@@ -283,6 +293,7 @@ double shape_mean(const Shape &shape, double vdd) { return vdd * shape.high / pe
 struct Setting {
     double difference = 0;
     double ckp_duty = 0;
+    bool early = false;
     std::vector<double> means;
 };
 
@@ -293,16 +304,19 @@ public:
 
     // holds code for hold_periods periods of ckp after its pins change and reads its mean ckp less ckn over the
     // last read_periods of them
-    Setting hold(int code)
+    Setting hold(int code, bool may_end_early = false)
     {
         for (int attempt = 0;; ++attempt) {
             try {
-                return hold_once(code);
+                return hold_once(code, may_end_early);
             } catch (const duty::SpiceError &error) {
                 recover(error, attempt);
             }
         }
     }
+
+    // the differences at which the comparator's decision changes in each order, once known
+    std::vector<double> thresholds;
 
     // ckp and ckn of the code just run
     std::pair<duty::Trace, duty::Trace> clocks() { return {trace("ckp"), trace("ckn")}; }
@@ -324,15 +338,37 @@ private:
     std::string plot;
     int current_code = -1;
 
-    Setting hold_once(int code)
+    bool has_last = false;
+    double last_difference = 0;
+
+    Setting hold_once(int code, bool may_end_early)
     {
         begin_code(code);
         double change = boundary;
-        run_to(change + hold_periods * period);
-        periods_run += hold_periods;
+        Setting setting;
+        if (may_end_early && has_last && !thresholds.empty()) {
+            run_to(change + clear_periods * period);
+            setting = read(clear_periods);
+            double bound = clear_share * std::fabs(setting.difference - last_difference) + clear_margin;
+            setting.early = true;
+            for (double threshold : thresholds)
+                setting.early = setting.early && std::fabs(setting.difference - threshold) > bound;
+        }
+        if (!setting.early) {
+            run_to(change + hold_periods * period);
+            setting = read(hold_periods);
+        }
+        periods_run += int(setting.means.size());
+        has_last = true;
+        last_difference = setting.difference;
+        return setting;
+    }
+
+    Setting read(int periods)
+    {
         auto ckp = trace("ckp"), ckn = trace("ckn");
         Setting setting;
-        setting.means = duty::period_means(ckp, ckn, boundary, period, hold_periods);
+        setting.means = duty::period_means(ckp, ckn, boundary, period, periods);
         setting.difference = duty::hold_reading(setting.means, read_periods);
         setting.ckp_duty = duty::duty_cycle(ckp, vdd / 2, boundary - (read_periods + 0.9) * period, read_periods - 1);
         return setting;
@@ -419,7 +455,7 @@ void report(int code, const Setting &setting)
 {
     std::cerr << "code " << code << ": ckp duty " << setting.ckp_duty * 100 << "%, mean ckp less ckn "
               << setting.difference * 1e3 << " mV over the last " << read_periods << " of " << setting.means.size()
-              << " periods, " << cpu_seconds() << " CPU s, means";
+              << " periods" << (setting.early ? ", clear of both thresholds" : "") << ", " << cpu_seconds() << " CPU s, means";
     for (double mean : setting.means)
         std::cerr << ' ' << std::round(mean * 1e5) / 1e2;
     std::cerr << " mV\n";
@@ -983,13 +1019,14 @@ int main(int argc, char **)
         detector.vdd = settings.vdd;
         model::Startup startup;
         startup.delay_s = 1e-6;
+        path.thresholds = {figures.offset[0] - figures.filter.ripple, figures.offset[1] - figures.filter.ripple};
 
         // the loop's detector sees the mean of ckp less ckn, so the duty it is given is the one whose
         // (2 duty - 1) vdd is that mean
         auto duty_of = [&](int code) {
             auto found = settings_at.find(code);
             if (found == settings_at.end()) {
-                found = settings_at.emplace(code, path.hold(code)).first;
+                found = settings_at.emplace(code, path.hold(code, true)).first;
                 report(code, found->second);
             }
             return 0.5 + found->second.difference / (2 * settings.vdd);
@@ -999,8 +1036,10 @@ int main(int argc, char **)
         if (!search.done && !search.timeout)
             throw std::runtime_error("the calibration did not end");
 
-        // the search's applied code is the midpoint of its two flips, which it may never have strobed
-        if (!settings_at.count(search.applied_code)) {
+        // the search's applied code is the midpoint of its two flips, which it may never have strobed, or one that
+        // ended clear of the thresholds, which holds the whole count again
+        auto applied = settings_at.find(search.applied_code);
+        if (applied == settings_at.end() || applied->second.early) {
             settings_at[search.applied_code] = path.hold(search.applied_code);
             report(search.applied_code, settings_at[search.applied_code]);
         }
@@ -1020,6 +1059,10 @@ int main(int argc, char **)
         std::printf("ripple_abs_mv = %.4g\n", std::fabs(figures.filter.ripple) * 1e3);
         std::printf("codes_simulated = %d\n", path.codes_run);
         std::printf("periods_simulated = %d\n", path.periods_run);
+        int early = 0;
+        for (const auto &entry : settings_at)
+            early += entry.second.early ? 1 : 0;
+        std::printf("codes_clear = %d\n", early);
         std::printf("flip_code_swap0 = %d\n", search.flip_code[0]);
         std::printf("flip_code_swap1 = %d\n", search.flip_code[1]);
         std::printf("applied_code = %d\n", search.applied_code);
