@@ -4,6 +4,7 @@ import ctypes
 import math
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -19,6 +20,28 @@ def fail(message):
     sys.exit(1)
 
 
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child process that it has waited for, so the
+    ngspice runs of simulate and the shared library's sessions alike."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class phase:
+    """Prints to stderr the CPU seconds that a phase of a bench took, as 'phase NAME: S CPU s'."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        self.start = cpu_seconds()
+        return self
+
+    def __exit__(self, *_):
+        print(f"phase {self.name}: {cpu_seconds() - self.start:.1f} CPU s", file=sys.stderr)
+        return False
+
+
 def includes(levels=(), stdcells=False):
     """The corner's header and the signoff netlist, then the levels above the leaf blocks."""
     found = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
@@ -32,8 +55,10 @@ def simulate(run, name, text):
     """Writes NAME.sp in run, runs it in batch mode and fails on any ngspice error; returns the log."""
     run = pathlib.Path(run)
     (run / f"{name}.sp").write_text(text)
+    start = cpu_seconds()
     with open(run / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    print(f"deck {name}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
     log = (run / f"{name}.log").read_text(errors="replace")
     if done.returncode or "Error" in log or "error:" in log or "aborted" in log:
         fail(f"ngspice failed, see {run / name}.log")

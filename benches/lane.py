@@ -9,8 +9,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import (LINE_GMIN, ROOT, columns, driver_settled, fail, falling_edges, includes,  # noqa: E402
-                    nodeset_lines, prbs7, rising_edges, simulate, solution, table, unit_interval_errors)
+from common import (LINE_GMIN, ROOT, columns, cpu_seconds, driver_settled, fail, falling_edges,  # noqa: E402
+                    includes, nodeset_lines, phase, prbs7, rising_edges, simulate, solution, table,
+                    unit_interval_errors)
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -372,24 +373,29 @@ def main():
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     model = load_model() if arguments.model else None
     count = MEASURE_BYTES + math.ceil(LATENCY_MARGIN / WORD_PERIOD) + 1
-    ffe_code, dcc_code, bytes_sent, trained = lane_inputs(run, corner, vdd, count, model)
+    with phase("model"):
+        ffe_code, dcc_code, bytes_sent, trained = lane_inputs(run, corner, vdd, count, model)
     if trained is not None:
         for line in model.report(run, corner, vdd):
             print(line)
     if ffe_code is None:
         print("lane: not run, because the model's training ended in the bias time-out and the logic never starts "
               "the link")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return
 
     # operating points of the blocks that converge alone, then the lane from them
-    first_edge, clock_held = clock_path(run, corner, vdd, dcc_code)
+    with phase("lane clock path"):
+        first_edge, clock_held = clock_path(run, corner, vdd, dcc_code)
     stop = float(f"{first_edge + MEASURE_BYTES * WORD_PERIOD + LATENCY_MARGIN:.4e}")
     bits = [bit for byte in bytes_sent for bit in byte]
     covered = math.floor((stop - first_edge) / UI) - 1
     (run / "sent.txt").write_text("".join(map(str, bits[:covered])) + "\n")
-    driver_held = driver_path(run, corner, vdd, ffe_code, clock_held["xlane.main"], clock_held["xlane.post"])
-    simulate(run, "lane", deck(corner, vdd, (ffe_code, dcc_code), bytes_sent, first_edge, stop,
-                               {**clock_held, **driver_held}, arguments.largest_step))
+    with phase("lane driver"):
+        driver_held = driver_path(run, corner, vdd, ffe_code, clock_held["xlane.main"], clock_held["xlane.post"])
+    with phase("lane transistors"):
+        simulate(run, "lane", deck(corner, vdd, (ffe_code, dcc_code), bytes_sent, first_edge, stop,
+                                   {**clock_held, **driver_held}, arguments.largest_step))
 
     # the 8:4 stage captures on the falling edge of c312p, which must lie clear of every change of the bytes
     launch = columns(run / "launch.txt")
@@ -429,12 +435,14 @@ def main():
     print(f"dcc_code = {dcc_code}")
 
     if model is not None:
-        predicted = model.predict(run, corner, vdd, bits[:covered], ffe_code, dcc_code, edges[0])
+        with phase("lane prediction"):
+            predicted = model.predict(run, corner, vdd, bits[:covered], ffe_code, dcc_code, edges[0])
         lane_height = float(figures["eye_height_mv"])
         if not lane_height > 0:
             fail(f"the lane's eye height is {lane_height} mV, so the model can't be compared with it")
         print(f"model_eye_height_mv = {predicted['height_mv']}")
         print(f"model_error_pct = {100 * abs(float(predicted['height_mv']) - lane_height) / lane_height:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

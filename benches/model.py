@@ -6,15 +6,14 @@ import importlib
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import (LINE_GMIN, ROOT, crossings, driver_settled, fail, includes, nodeset_lines, prbs7,  # noqa: E402
-                    simulate, solution, table)
+from common import (LINE_GMIN, ROOT, cpu_seconds, crossings, driver_settled, fail, includes,  # noqa: E402
+                    nodeset_lines, phase, prbs7, simulate, solution, table)
 
 UI = 400e-12
 EDGE = 40e-12
@@ -705,8 +704,10 @@ def simulated(run, corner, vdd, provisional, estimate=True):
     """Every block simulation of the model at this corner; the 18 dB line's responses only with estimate. Where
     bias_ok never rises the driver's levels are not set, so the PRBS fit and the 18 dB line are left out and the
     edge responses are taken as they are, for a training that ends in the bias time-out."""
-    driver = driver_responses(run, corner, vdd, "line_14db")
-    delay = startup_delay(run, vdd, provisional)
+    with phase("model edges through line_14db"):
+        driver = driver_responses(run, corner, vdd, "line_14db")
+    with phase("model start-up"):
+        delay = startup_delay(run, vdd, provisional)
     low_runs = [("edge run through line_14db", driver["bias_ok_low"])]
     notes = []
     if delay is None:
@@ -714,12 +715,14 @@ def simulated(run, corner, vdd, provisional, estimate=True):
         notes.append("PRBS fit and 18 dB line: not simulated, because bias_ok never rises and the driver's levels "
                      "are not set")
     else:
-        gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
+        with phase("model PRBS fit"):
+            gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
         low_runs.append(("PRBS run", activity_low))
     write_responses(run / "responses_line_14db.txt", driver, gain, offset)
     far_step_18db = None
     if estimate and delay is not None:
-        driver_18db = driver_responses(run, corner, vdd, "line_18db")
+        with phase("model edges through line_18db"):
+            driver_18db = driver_responses(run, corner, vdd, "line_18db")
         shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
         write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
         low_runs.append(("edge run through line_18db", driver_18db["bias_ok_low"]))
@@ -731,16 +734,20 @@ def simulated(run, corner, vdd, provisional, estimate=True):
         provisional.append("corrector")
         notes.append("corrector: not simulated, because bias_ok never rises and the logic holds its reset code "
                      "without strobing the detector")
-    first, clocks = corrector_start(run, vdd, provisional, start)
-    detector, found = detector_parameters(run, vdd, provisional, delay, clocks)
+    with phase("model corrector session, start codes"):
+        first, clocks = corrector_start(run, vdd, provisional, start)
+    with phase("model detector"):
+        detector, found = detector_parameters(run, vdd, provisional, delay, clocks)
     notes += found
     if delay is None:
         path, path_figures = 0.0, {}
         provisional.append("path_even_odd")
         notes.append("path even-odd: not simulated, because bias_ok never rises and the driver's levels are not set")
     else:
-        path, path_figures = path_even_odd(run, corner, vdd)
-    corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start, first)
+        with phase("model path after the 2:1"):
+            path, path_figures = path_even_odd(run, corner, vdd)
+    with phase("model corrector session, searched codes"):
+        corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start, first)
     return {"far_step_mv": driver["far_step_mv"], "far_step_18db_mv": far_step_18db, "activity": fit,
             "detector": detector, "startup_s": delay, "path_even_odd_s": path, "path": path_figures,
             "corrector": corrector, "corrector_runs": runs, "provisional": provisional, "notes": notes}
@@ -758,7 +765,8 @@ def train(run, corner, vdd, provisional=(), estimate=True):
             fail("the 18 dB line's responses were not simulated in this run, so the estimate can't be made")
         arguments += ["--responses-18db", str(found["responses_18db"])]
         expected += ["eye_height_1e12_mv", "rj_ps", "noise_mv"]
-    figures, notes = link(run, "train", arguments)
+    with phase("model training"):
+        figures, notes = link(run, "train", arguments)
     for name in expected:
         if name not in figures:
             fail(f"the link model did not print {name}")
@@ -824,6 +832,5 @@ def report(run, corner, vdd):
     lines.append(f"startup_us = {-1 if found['startup_s'] is None else found['startup_s'] * 1e6:.4f}")
     lines += [f"detector_{name} = {found['detector'][name]:.4f}"
               for name in ("tau1_ns", "tau2_ns", "ripple_mv", "offset_mv_swap0", "offset_mv_swap1")]
-    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lines.append(f"model_cpu_s = {used:.1f}")
+    lines.append(f"model_cpu_s = {cpu_seconds():.1f}")
     return lines

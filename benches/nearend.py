@@ -8,7 +8,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import ROOT, columns, crossings, fail, includes, measured, prbs7, simulate, table  # noqa: E402
+from common import (ROOT, columns, cpu_seconds, crossings, fail, includes, measured, phase, prbs7,  # noqa: E402
+                    simulate, table)
 
 UI = 400e-12
 EDGE = 40e-12
@@ -445,7 +446,8 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
 
-    delay = startup(run, vdd)
+    with phase("nearend start-up"):
+        delay = startup(run, vdd)
     if delay is None:
         fail(f"bias_ok did not rise within {BIAS_TIMEOUT * 1e6:.2f} us of en and stay high")
 
@@ -462,8 +464,9 @@ def main():
         "wrdata bias.txt v(bias_ok)",
     ]
     hints = settled_hints(run)
-    simulate(run, "nearend", deck(f"driver into the 14 dB line at {corner}", vdd, main_source, post_source,
-                                  selects, str(vdd), control, hints=hints))
+    with phase("nearend sweep and prbs"):
+        simulate(run, "nearend", deck(f"driver into the 14 dB line at {corner}", vdd, main_source, post_source,
+                                      selects, str(vdd), control, hints=hints))
 
     # the 1010 run at the prbs's code
     bits, _, stop = alternate_timing()
@@ -475,9 +478,11 @@ def main():
         "wrdata alternate.txt v(padp) v(padn)",
         "wrdata alternate_bias.txt v(bias_ok)",
     ]
-    simulate(run, "alternate", deck(f"driver into the 14 dB line at {corner}, 1010", vdd, main_source, post_source,
-                                    selects, str(vdd), control, hints=hints))
+    with phase("nearend 1010"):
+        simulate(run, "alternate", deck(f"driver into the 14 dB line at {corner}, 1010", vdd, main_source,
+                                        post_source, selects, str(vdd), control, hints=hints))
     report(run, vdd, delay)
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def report(run, vdd, delay):

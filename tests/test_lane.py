@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
+import contextlib
+import io
 import pathlib
+import re
+import subprocess
 import sys
 import tempfile
 
@@ -246,6 +250,22 @@ def test_block_energies():
                 "block energies from a file with too few currents")
 
 
+def test_cpu_seconds():
+    # a child that spins for 0.3 CPU s of its own counts once it has been waited for, and a phase prints its share
+    spin = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3:\n    pass\n"
+    before = common.cpu_seconds()
+    printed = io.StringIO()
+    with contextlib.redirect_stderr(printed):
+        with common.phase("spin"):
+            subprocess.run([sys.executable, "-c", spin], check=True)
+    used = common.cpu_seconds() - before
+    check(0.3 <= used < 2.0, f"cpu seconds: a child that spins 0.3 CPU s counts ({used:.2f} s)")
+    found = re.fullmatch(r"phase spin: ([0-9.]+) CPU s\n", printed.getvalue())
+    check(found is not None, f"phase: one line in its own form ({printed.getvalue().strip()!r})")
+    if found:
+        check(0.3 <= float(found.group(1)) <= used + 0.05, f"phase: the spin's CPU seconds ({found.group(1)})")
+
+
 def main():
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
@@ -258,6 +278,7 @@ def main():
         guarded("lane inputs", lambda: test_lane_inputs(folder))
         guarded("pad timing", test_pad_timing)
         guarded("block energies", test_block_energies)
+        guarded("cpu seconds", test_cpu_seconds)
     return summary()
 
 
