@@ -46,7 +46,11 @@ CORRECTOR_START = (0, 128, 160, 176, 192, 255)
 CORRECTOR_ROUNDS = 8
 
 # The detector's filter steps run between the clocks of codes 0 and 255, taken from the last periods of those
-# codes in the corrector's first run, which settles each code longer than the filter steps need.
+# codes in the corrector's session. The session ends a code once two periods agree, after 5 or 6 periods at tt,
+# and the register loads a code one period after its pins change, so the last CLOCK_PERIODS periods reached back
+# into the code before; the detector then found them unsettled and ran a clock path of its own at each code, 34
+# of the model's 176 CPU s at tt. Each of the two codes is therefore held a second time, at least the session's
+# least count of periods, and its clocks are taken from there; its duty stays the first hold's.
 CLOCK_PERIODS = 7
 CLOCK_CODES = (0, 255)
 
@@ -620,8 +624,9 @@ def strobed_codes(notes):
 
 def corrector_measure(provisional):
     """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): the codes in
-    falling order in the run's corrector session, with the clocks of the last periods of codes 0 and 255, which
-    settle in full while the others may end once clear of 50%, or the provisional line with no clocks. Going down
+    falling order in the run's corrector session, with the clocks of the last periods of codes 0 and 255 from a
+    second hold of each, which settle in full while the others may end once clear of 50%, or the provisional line
+    with no clocks. Going down
     from 255, codes 128 to 192, where the search starts, each follow a step of at most 64 codes, and the codes near
     50% that later calls add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
@@ -635,8 +640,21 @@ def corrector_measure(provisional):
     except ModuleNotFoundError:
         provisional.append("corrector")
         return provisional_duties
-    return lambda run, vdd, input_duty, codes: clocks_at_codes(run, vdd, input_duty, sorted(codes, reverse=True),
-                                                               CLOCK_PERIODS, settled=CLOCK_CODES)
+
+    def measure(run, vdd, input_duty, codes):
+        duties, clocks, group = {}, {}, []
+        for code in sorted(codes, reverse=True):
+            group.append(code)
+            if code in CLOCK_CODES or code == min(codes):
+                found, _ = clocks_at_codes(run, vdd, input_duty, group, CLOCK_PERIODS, settled=CLOCK_CODES)
+                duties.update(found)
+                if code in CLOCK_CODES:
+                    _, held = clocks_at_codes(run, vdd, input_duty, [code], CLOCK_PERIODS, settled=CLOCK_CODES)
+                    clocks[code] = held[code]
+                group = []
+        return duties, clocks
+
+    return measure
 
 
 def searched(run, vdd, table_now, detector, delay, path_even_odd, name):

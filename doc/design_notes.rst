@@ -589,6 +589,18 @@ Path even-odd read at the window's mean
    between the two polarities' windows did not cancel (1.6 ps at tt). The crossings are now read halfway between the
    window's high and low levels.
 
+Detector clocks taken from the session again
+   With the switched-capacitor corrector the session ends codes 0 and 255 after 5 or 6 periods, and the register
+   loads a code a period after its pins change, so the seven periods of clocks that the detector's filter steps take
+   reached back into the code before. The detector found them unsettled and ran a 14.4 ns clock path of its own at
+   each code: in ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` (run p-lane-tt, schematic) those two
+   runs took 34 of the model's 176 CPU s. Each of the two codes is now held a second time, at least four periods,
+   and its clocks come from there, while its duty stays the first hold's. The same training alone on that run's
+   netlist (run m-clocks-tt, schematic) took 145 CPU s: the session's start codes 4 s more, the detector 35 s less.
+   The codes stayed 10 and 180, the model's eye 69.430 against 69.429 mV, the estimate 31.541 mV, training_failures
+   0; the detector's first pole moved from 7.69 to 7.81 ns and its ripple from -0.181 to -0.180 mV, since its clocks
+   now carry the session's 80 fF loads, and the duties of the codes after 255 by at most 0.002%.
+
 Logic
 -----
 

@@ -278,8 +278,10 @@ def test_corrector_measure(folder):
         @staticmethod
         def clocks_at_codes(run, vdd, input_duty, codes, periods, settled=None):
             asked.append((list(codes), periods, settled))
-            return ({code: 0.4 + code / 1000 for code in codes},
-                    {code: [(0.0, 0.0, VDD)] for code in codes if code in settled})
+            # a code asked for again reads 0.1% higher and its clocks start later, so that each can be told apart
+            again = sum(code in earlier for code in codes for earlier, _, _ in asked[:-1])
+            return ({code: 0.4 + code / 1000 + 0.001 * again for code in codes},
+                    {code: [(float(len(asked)), 0.0, VDD)] for code in codes if code in settled})
 
     saved = sys.modules.get("corrector")
     sys.modules["corrector"] = Corrector
@@ -297,13 +299,18 @@ def test_corrector_measure(folder):
     asked.clear()
     sys.modules["corrector"] = Corrector
     try:
-        _, clocks = model.corrector_measure([])(folder, VDD, 0.45, {255, 160, 0})
+        found_ends, clocks = model.corrector_measure([])(folder, VDD, 0.45, {255, 160, 0})
     finally:
         if saved is None:
             del sys.modules["corrector"]
         else:
             sys.modules["corrector"] = saved
-    check(asked[0][0] == [255, 160, 0] and set(clocks) == {0, 255}, "the clocks of codes 0 and 255 from the same run")
+    check([codes for codes, _, _ in asked] == [[255], [255], [160, 0], [0]],
+          f"codes 0 and 255 each held twice in one falling run ({asked})")
+    check(set(clocks) == {0, 255} and clocks[255][0][0] == 2.0 and clocks[0][0][0] == 4.0,
+          "the clocks of codes 0 and 255 from their second holds")
+    check_near(found_ends[255], 0.655, 1e-12, "code 255's duty from its first hold")
+    check_near(found_ends[0], 0.400, 1e-12, "code 0's duty from its first hold")
     provisional = ["corrector"]
     line, none = model.corrector_measure(provisional)(folder, VDD, 0.45, [0, 255, 51])
     check_near(line[0], 0.30, 1e-12, "provisional duty at code 0")
