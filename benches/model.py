@@ -373,11 +373,11 @@ def write_responses(path, responses, gain, offset):
 
 
 def startup_delay(run, vdd, provisional):
-    """The start-up delay from the nearend bench's function, or the provisional one, whose name then goes into
-    provisional; None where bias_ok never rises."""
+    """The start-up delay from the nearend bench's function with the line stood in, or the provisional one, whose
+    name then goes into provisional; None where bias_ok never rises."""
     try:
         if "startup" not in provisional:
-            return importlib.import_module("nearend").startup(run, vdd)
+            return importlib.import_module("nearend").startup(run, vdd, stand_in=True)
     except ModuleNotFoundError:
         provisional.append("startup")
     return PROVISIONAL["startup_s"]

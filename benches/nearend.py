@@ -8,8 +8,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import (ROOT, columns, cpu_seconds, crossings, fail, includes, measured, phase, prbs7,  # noqa: E402
-                    simulate, table)
+from common import (ROOT, SETTLE_LINE_CAPACITANCE, SETTLE_LINE_RESISTANCE, SETTLE_STEP, columns,  # noqa: E402
+                    cpu_seconds, crossings, fail, includes, measured, phase, prbs7, simulate, table)
 
 UI = 400e-12
 EDGE = 40e-12
@@ -34,6 +34,19 @@ SETTLE_TIME = 1.5e-6
 STARTUP_STOP = ENABLE_TIME + BIAS_TIMEOUT + 0.45e-6
 STEP_MARGIN = 0.99
 SETTLED_SPAN = 5e-9
+
+# The lane bench's model reads only the delay from en to bias_ok, for the sequencer's bias wait, so its start-up
+# stands the line in by its resistance and half its capacitance at each end, as the driver's settling runs do, and
+# takes their 10 ns largest step. At tt (schematic) bias_ok then rose 976.6 ns after en against 988.9 ns through
+# the line, the run took 5.4 CPU s against 12.2, and the training on the lane's parameters gave the same codes,
+# eye, estimate and calibration time. The nearend bench's own start-up keeps the line and its short step, since
+# it is the one that holds bias_ok's rise and any later fall.
+STAND_IN_LINE = [
+    f"rlinep padp farp {SETTLE_LINE_RESISTANCE}",
+    f"rlinen padn farn {SETTLE_LINE_RESISTANCE}",
+    *[f"c{name} {node} 0 {SETTLE_LINE_CAPACITANCE / 2:.4e}"
+      for name, node in (("linep", "padp"), ("linen", "padn"), ("farp", "farp"), ("farn", "farn"))],
+]
 
 # In DC ngspice makes each T element a short of gmin times its impedance, and the three coupled T elements
 # of a section close a loop of such shorts. With the default gmin of 1 pS the operating point with en low
@@ -101,8 +114,9 @@ def select_sources(codes, starts, vdd):
     return sources
 
 
-def deck(title, vdd, main, post, selects, enable, control, hints=()):
-    """The same devices in every deck, so that a mismatch sample draws the same values in each."""
+def deck(title, vdd, main, post, selects, enable, control, hints=(), line=("xline padp padn farp farn line_14db",)):
+    """The same devices in every deck, so that a mismatch sample draws the same values in each; line may stand in
+    for the 14 dB line between the pads."""
     return "\n".join([
         f"* {title}",
         *includes(LEVELS, stdcells=True),
@@ -126,7 +140,7 @@ def deck(title, vdd, main, post, selects, enable, control, hints=()):
         "xbiasload bias_ok_logic bias_ok vdd_logic 0 sg13g2_buf_1",
         "",
         "* line, far-end pads and termination",
-        "xline padp padn farp farn line_14db",
+        *line,
         "xfarp farp farp_core vdd_far 0 pad",
         "xfarn farn farn_core vdd_far 0 pad",
         "rterm farp_core farn_core 100",
@@ -141,18 +155,19 @@ def deck(title, vdd, main, post, selects, enable, control, hints=()):
 
 # start-up
 
-def startup(run, vdd):
+def startup(run, vdd, stand_in=False):
     """Delay from en to bias_ok in seconds, or None unless bias_ok rises within BIAS_TIMEOUT and stays high.
 
     en rises from low with the supply up, through a kit buffer, data held low at code 0. The run stops
     SETTLE_TIME after bias_ok rises, or a little past the time-out without a rise, and a fall of bias_ok
-    after its rise counts as no start-up. Its last few nanoseconds go to settled.raw for settled_hints."""
+    after its rise counts as no start-up. Its last few nanoseconds go to settled.raw for settled_hints, except
+    with stand_in, where STAND_IN_LINE takes the line's place and the step is SETTLE_STEP."""
     run = pathlib.Path(run)
     enable = bit_source([0, 1], ENABLE_TIME - UI, vdd)
     control = [
         f"option gmin={STARTUP_GMIN:g}",
         f"stop when v(bias_ok) > {vdd / 2:g}",
-        f"tran 1n {STARTUP_STOP:.5e} 0 {startup_step():.5e}",
+        f"tran 1n {STARTUP_STOP:.5e} 0 {SETTLE_STEP if stand_in else startup_step():.5e}",
         "let last = time[length(time) - 1]",
         f"if last < {STARTUP_STOP - 1e-9:.5e}",
         f"let until = last + {SETTLE_TIME:.5e}",
@@ -161,12 +176,19 @@ def startup(run, vdd):
         "resume",
         "end",
         "wrdata startup.txt v(en) v(bias_ok)",
-        f"let cut-tstart = time[length(time) - 1] - {SETTLED_SPAN:.5e}",
-        "cutout",
-        "set filetype=ascii",
-        "write settled.raw",
     ]
-    simulate(run, "startup", deck("replica start-up from en low", vdd, "0", "0", ["0"] * 5, enable, control))
+    if stand_in:
+        line = STAND_IN_LINE
+    else:
+        line = ("xline padp padn farp farn line_14db",)
+        control += [
+            f"let cut-tstart = time[length(time) - 1] - {SETTLED_SPAN:.5e}",
+            "cutout",
+            "set filetype=ascii",
+            "write settled.raw",
+        ]
+    title = "replica start-up from en low" + (", the line stood in by its resistance and capacitance" if stand_in else "")
+    simulate(run, "startup", deck(title, vdd, "0", "0", ["0"] * 5, enable, control, line=line))
     rows = table(run / "startup.txt", 2)
     return startup_delay(rows, vdd)
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import pathlib
 import shutil
 import sys
@@ -231,6 +232,42 @@ def test_startup():
     check_fails(lambda: nearend.startup_delay(startup_rows(rise=6.9e-6, stop=6.5e-6), 1.2), "a run that stops before a late rise")
 
 
+def test_startup_decks():
+    # the deck that each start-up sends to ngspice, and the delay read back from a waveform put in its place
+    sent = {}
+
+    def simulate(run, name, text):
+        sent[name] = text
+        rows = startup_rows(rise=1.203e-6, stop=2.71e-6)
+        (pathlib.Path(run) / "startup.txt").write_text("".join(f"{t:.6e} {e:.6e} {t:.6e} {b:.6e}\n" for t, e, b in rows))
+        return ""
+
+    saved = nearend.simulate
+    nearend.simulate = simulate
+    saved_environment = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    os.environ.update(SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice")
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            for stand_in in (False, True):
+                delay = nearend.startup(folder, 1.2, stand_in=stand_in)
+                text = sent.pop("startup")
+                label = "stand-in" if stand_in else "line"
+                check_near(delay * 1e9, 1180, 1e-6, f"start-up delay through the {label}")
+                check(("xline padp padn farp farn line_14db" in text) != stand_in, f"{label}: the 14 dB line instanced")
+                check(("rlinep padp farp 8.4" in text and "cfarn farn 0 6.0500e-11" in text) == stand_in,
+                      f"{label}: the line's resistance and half its capacitance at each end")
+                step = f"0 {nearend.SETTLE_STEP if stand_in else nearend.startup_step():.5e}"
+                check(f"tran 1n {nearend.STARTUP_STOP:.5e} {step}" in text, f"{label}: its largest step")
+                check(("write settled.raw" in text) != stand_in, f"{label}: the settled state written for hints")
+    finally:
+        nearend.simulate = saved
+        for name, value in saved_environment.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
 # time step of the run from en low
 
 def test_line_delays():
@@ -356,7 +393,7 @@ def test_files():
     check(len(rows) == 4 and rows[2][1] == 0.7, "a good near-end file reads as time, padp, padn")
 
 
-for test in (test_amplitudes, test_range_and_step, test_sweep, test_nodesets, test_common_mode, test_pulse_widths, test_startup,
+for test in (test_amplitudes, test_range_and_step, test_sweep, test_nodesets, test_common_mode, test_pulse_widths, test_startup, test_startup_decks,
              test_line_delays,
              test_bridge_figures, test_files):
     guarded(test.__name__, test)
