@@ -37,10 +37,12 @@ SETTLED_SPAN = 5e-9
 
 # The lane bench's model reads only the delay from en to bias_ok, for the sequencer's bias wait, so its start-up
 # stands the line in by its resistance and half its capacitance at each end, as the driver's settling runs do, and
-# takes their 10 ns largest step. At tt (schematic) bias_ok then rose 976.6 ns after en against 988.9 ns through
-# the line, the run took 5.4 CPU s against 12.2, and the training on the lane's parameters gave the same codes,
-# eye, estimate and calibration time. The nearend bench's own start-up keeps the line and its short step, since
-# it is the one that holds bias_ok's rise and any later fall.
+# takes their 10 ns largest step. bias_ok then rose 976.6, 1368.5 and 876.2 ns after en at tt, ss and ff against
+# 988.9, 1489.1 and 894.3 ns through the line (schematic), 2 to 8% early and still well inside the 6.55 us
+# time-out, and at tt the run took 5.0 CPU s against 12.2 and the training on the lane's parameters gave the same
+# codes, eye, estimate and calibration time. With the planted replica fault, where bias_ok never rises, it took
+# 6.7 CPU s against 23.5. The nearend bench's own start-up keeps the line and its short step, since it is the one
+# that holds bias_ok's rise and any later fall.
 STAND_IN_LINE = [
     f"rlinep padp farp {SETTLE_LINE_RESISTANCE}",
     f"rlinen padn farn {SETTLE_LINE_RESISTANCE}",

@@ -69,6 +69,25 @@ Even-odd at the pad read through the lane's time step
    the 15 ps step in the CI run of commit f6c6487 and the duty bench's 0.65 ps, so with this driver the step does not
    account for the whole difference (signoff/pending: pad_even_odd_replay).
 
+Fewer skipped bits weighed
+   The lane compares 127 bits after 24 skipped ones, and the bytes are whole, so the transient covers 152 bits and
+   the latency. The far-end waveform of ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` (run p-lane-tt,
+   schematic), cut where a shorter run would stop and measured again, gave an eye of 69.512 mV and 0.865 UI after
+   24 skipped bits, 66.56 mV and 0.838 UI after 20 or 16, and 66.54 mV and 0.799 UI after 12: the first bits after
+   the all-low start still carry that long run's tail. Only 16 skipped bits would save a byte, 3.2 ns of the 82.6 ns
+   transient, so the 24 stay.
+
+Clock source without breakpoints weighed
+   ngspice cuts its step at each corner of a pulse or pwl source, so the lane's clock, four corners a period, sets
+   about a quarter of the deck's 7967 time points (82.6 ns at a 15 ps largest step would need 5507). The same
+   trapezoid written as a behavioural source of time, which sets no breakpoints, ran the tt lane deck of run
+   p-lane-tt in 181 CPU s against 230 s (6242 points), but the eye moved from 69.512 to 70.008 mV and 0.8648 to
+   0.8624 UI, and the pad's even-odd from -7.58 to -4.35 ps, more than the 0.2 mV and 0.005 UI that the 15 ps step
+   is held to, since the step now lands anywhere on the input's 40 ps edges (schematic, deck run outside the bench).
+   The clock keeps its pulse source. The same change to the nearend sweep's data and select sources took its
+   transient from 24.2 to 20.6 CPU s and moved the de-emphasis at code 2 by 0.05 dB and the range by 0.036 dB,
+   more than the 0.03 dB of its step study, so it was not taken either.
+
 Serialiser
 ----------
 
@@ -600,6 +619,19 @@ Detector clocks taken from the session again
    The codes stayed 10 and 180, the model's eye 69.430 against 69.429 mV, the estimate 31.541 mV, training_failures
    0; the detector's first pole moved from 7.69 to 7.81 ns and its ripple from -0.181 to -0.180 mV, since its clocks
    now carry the session's 80 fF loads, and the duties of the codes after 255 by at most 0.002%.
+
+Start-up delay through a stand-in line
+   The model reads only the delay from en to bias_ok, for the sequencer's bias wait, yet its start-up ran the
+   nearend bench's run through the 14 dB line, whose shortest T element holds the step below 1.22 ns for 2.5 us, or
+   for 7 us where bias_ok never rises. The lane's start-up now stands the line in by its resistance and half its
+   capacitance at each end, as the driver's settling runs do, at their 10 ns largest step; the nearend bench keeps
+   the line for its own start-up, which holds bias_ok's rise and any later fall. Run alone on the netlist of
+   ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` (run p-lane-tt, schematic, headers of the other two
+   locked corners written by hand), bias_ok rose 976.6, 1368.5 and 876.2 ns after en at tt, ss and ff against
+   988.9, 1489.1 and 894.3 ns through the line, 2 to 8% early and at most a quarter of the 6.55 us time-out. The
+   training on that run's parameters with the tt delay so changed gave the same codes (10 and 180), eye (69.429 mV),
+   estimate (31.541 mV) and calibration time (4.646 us). The run took 5.0 CPU s against 12.2 in the lane bench at
+   tt (run a-lane-tt), and with the planted replica fault, where bias_ok never rises, 6.7 CPU s against 23.5.
 
 Logic
 -----
