@@ -39,6 +39,12 @@ TAIL_SOURCE = 50
 ACTIVITY_BITS = 100
 ACTIVITY_SKIP = 30
 
+# The edge runs' largest step is 10 ps, since the responses' timing sets the model's eye. The PRBS run gives only a
+# gain and an offset, and at 20 ps they moved from 0.9112 and -4.108 mV to 0.9108 and -4.158 mV at tt, the trained
+# eye from 69.429 to 69.397 mV and the estimate from 31.541 to 31.524 mV with the same codes, for 16 CPU s against 24.
+EDGE_RUN_STEP = "10p"
+ACTIVITY_STEP = "20p"
+
 # The corrector's table starts from both ends and the codes that the search strobes first while code 128 gives
 # less than 50% from the 45% input, and grows by the codes that the search strobes. Code 64, where the search
 # would go instead, is left out and added like any other code if the search asks for it.
@@ -121,7 +127,7 @@ def probe_hints(run, vdd):
     return settled_probe[key]
 
 
-def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints):
+def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints, step=EDGE_RUN_STEP):
     selects = [vdd if (PROBE_CODE >> bit) & 1 else 0 for bit in range(5)]
     return "\n".join([
         f"* driver through {line} at {corner}",
@@ -148,7 +154,7 @@ def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints):
         "",
         ".control",
         f"option gmin={LINE_GMIN:g}",
-        f"tran 1p {stop:.5e} 0 10p",
+        f"tran 1p {stop:.5e} 0 {step}",
         f"wrdata {name}.txt v(farp_core)-v(farn_core) v(main) v(post) v(bias_ok)",
         ".endc",
         ".end",
@@ -327,7 +333,8 @@ def activity(run, corner, vdd, responses):
     bits = prbs7(ACTIVITY_BITS)
     stop = EDGE_START + ACTIVITY_BITS * UI + line_delay(line) + UI
     simulate(run, "activity", driver_deck(corner, vdd, line, "activity", toggles(bits, EDGE_START),
-                                          toggles([0] + bits, EDGE_START), stop, probe_hints(run, vdd)))
+                                          toggles([0] + bits, EDGE_START), stop, probe_hints(run, vdd),
+                                          ACTIVITY_STEP))
     rows = table(run / "activity.txt", 4)
     main_edges = input_crossings(rows, 2, vdd)
     post_edges = input_crossings(rows, 3, vdd)

@@ -633,6 +633,16 @@ Start-up delay through a stand-in line
    estimate (31.541 mV) and calibration time (4.646 us). The run took 5.0 CPU s against 12.2 in the lane bench at
    tt (run a-lane-tt), and with the planted replica fault, where bias_ok never rises, 6.7 CPU s against 23.5.
 
+PRBS fit at a longer step
+   The PRBS run gives the model only a gain and an offset, fitted over 70 UI of the far end behind the 14 dB line.
+   Its deck from the training of ``signoff sim signoff/lane.toml lane --corner tt_1v20_25c`` (run m-clocks-tt,
+   schematic) run again at a 20 ps largest step instead of 10 ps took 16 CPU s against 24, and gave 0.9108 and
+   -4.158 mV against 0.9112 and -4.108 mV; training on each gave the same codes (10 and 180), an eye of 69.397
+   against 69.429 mV and 0.8647 against 0.8638 UI, and an estimate of 31.524 against 31.541 mV. The PRBS run now
+   takes 20 ps; the edge runs keep 10 ps, since the responses' timing sets the eye. Fewer PRBS bits were weighed
+   too: fits over the first 60, 70, 80 and 90 of the same run's 100 bits moved the trained eye by -0.34, +0.02,
+   +0.07 and -0.08 mV, the spread of the fit itself, for at most a fifth of the run, and were not taken.
+
 Logic
 -----
 

@@ -127,13 +127,24 @@ def write_activity_run(folder, gain, offset, bias=VDD):
 
 
 def test_activity(folder):
-    model.simulate = lambda run, name, text: ""
+    sent = {}
+
+    def simulate(run, name, text):
+        sent[name] = text
+        return ""
+
+    model.simulate = simulate
     stub_settled()
     model.line_delay = lambda line: DELAY
     write_edge_run(folder, "line_test")
     responses = model.driver_responses(folder, "test", VDD, "line_test")
     write_activity_run(folder, 0.9, -0.005)
     gain, offset, figures, low = model.activity(folder, "test", VDD, responses)
+    tran = lambda name: [line for line in sent[name].split("\n") if line.startswith("tran ")]
+    check(len(tran("edges_line_test")) == 1 and tran("edges_line_test")[0].endswith(" 0 10p"),
+          f"edge run at a 10 ps largest step ({tran('edges_line_test')})")
+    check(len(tran("activity")) == 1 and tran("activity")[0].endswith(" 0 20p"),
+          f"PRBS run at a 20 ps largest step ({tran('activity')})")
     check_near(gain, 0.9, 1e-4, "gain under PRBS")
     check_near(offset, -0.005, 2e-5, "offset under PRBS")
     check(figures["activity_rms_after_mv"] < 0.05, f"fit residual ({figures['activity_rms_after_mv']:.4f} mV)")
