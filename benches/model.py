@@ -6,15 +6,14 @@ import importlib
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import (LINE_GMIN, ROOT, crossings, driver_settled, fail, includes, nodeset_lines, prbs7,  # noqa: E402
-                    simulate, solution, table)
+from common import (LINE_GMIN, ROOT, cpu_seconds, crossings, driver_settled, fail, includes,  # noqa: E402
+                    nodeset_lines, phase, prbs7, simulate, solution, table)
 
 UI = 400e-12
 EDGE = 40e-12
@@ -40,6 +39,12 @@ TAIL_SOURCE = 50
 ACTIVITY_BITS = 100
 ACTIVITY_SKIP = 30
 
+# The edge runs' largest step is 10 ps, since the responses' timing sets the model's eye. The PRBS run gives only a
+# gain and an offset, and at 20 ps they moved from 0.9112 and -4.108 mV to 0.9108 and -4.158 mV at tt, the trained
+# eye from 69.429 to 69.397 mV and the estimate from 31.541 to 31.524 mV with the same codes, for 16 CPU s against 24.
+EDGE_RUN_STEP = "10p"
+ACTIVITY_STEP = "20p"
+
 # The corrector's table starts from both ends and the codes that the search strobes first while code 128 gives
 # less than 50% from the 45% input, and grows by the codes that the search strobes. Code 64, where the search
 # would go instead, is left out and added like any other code if the search asks for it.
@@ -47,7 +52,11 @@ CORRECTOR_START = (0, 128, 160, 176, 192, 255)
 CORRECTOR_ROUNDS = 8
 
 # The detector's filter steps run between the clocks of codes 0 and 255, taken from the last periods of those
-# codes in the corrector's first run, which settles each code longer than the filter steps need.
+# codes in the corrector's session. The session ends a code once two periods agree, after 5 or 6 periods at tt,
+# and the register loads a code one period after its pins change, so the last CLOCK_PERIODS periods reached back
+# into the code before; the detector then found them unsettled and ran a clock path of its own at each code, 34
+# of the model's 176 CPU s at tt. Each of the two codes is therefore held a second time, at least the session's
+# least count of periods, and its clocks are taken from there; its duty stays the first hold's.
 CLOCK_PERIODS = 7
 CLOCK_CODES = (0, 255)
 
@@ -118,7 +127,7 @@ def probe_hints(run, vdd):
     return settled_probe[key]
 
 
-def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints):
+def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints, step=EDGE_RUN_STEP):
     selects = [vdd if (PROBE_CODE >> bit) & 1 else 0 for bit in range(5)]
     return "\n".join([
         f"* driver through {line} at {corner}",
@@ -145,7 +154,7 @@ def driver_deck(corner, vdd, line, name, main_times, post_times, stop, hints):
         "",
         ".control",
         f"option gmin={LINE_GMIN:g}",
-        f"tran 1p {stop:.5e} 0 10p",
+        f"tran 1p {stop:.5e} 0 {step}",
         f"wrdata {name}.txt v(farp_core)-v(farn_core) v(main) v(post) v(bias_ok)",
         ".endc",
         ".end",
@@ -324,7 +333,8 @@ def activity(run, corner, vdd, responses):
     bits = prbs7(ACTIVITY_BITS)
     stop = EDGE_START + ACTIVITY_BITS * UI + line_delay(line) + UI
     simulate(run, "activity", driver_deck(corner, vdd, line, "activity", toggles(bits, EDGE_START),
-                                          toggles([0] + bits, EDGE_START), stop, probe_hints(run, vdd)))
+                                          toggles([0] + bits, EDGE_START), stop, probe_hints(run, vdd),
+                                          ACTIVITY_STEP))
     rows = table(run / "activity.txt", 4)
     main_edges = input_crossings(rows, 2, vdd)
     post_edges = input_crossings(rows, 3, vdd)
@@ -370,11 +380,11 @@ def write_responses(path, responses, gain, offset):
 
 
 def startup_delay(run, vdd, provisional):
-    """The start-up delay from the nearend bench's function, or the provisional one, whose name then goes into
-    provisional; None where bias_ok never rises."""
+    """The start-up delay from the nearend bench's function with the line stood in, or the provisional one, whose
+    name then goes into provisional; None where bias_ok never rises."""
     try:
         if "startup" not in provisional:
-            return importlib.import_module("nearend").startup(run, vdd)
+            return importlib.import_module("nearend").startup(run, vdd, stand_in=True)
     except ModuleNotFoundError:
         provisional.append("startup")
     return PROVISIONAL["startup_s"]
@@ -621,8 +631,9 @@ def strobed_codes(notes):
 
 def corrector_measure(provisional):
     """A function (run, vdd, input duty, codes) -> ({code: ckp duty}, {code: (time, ckp, ckn) rows}): the codes in
-    falling order in the run's corrector session, with the clocks of the last periods of codes 0 and 255, which
-    settle in full while the others may end once clear of 50%, or the provisional line with no clocks. Going down
+    falling order in the run's corrector session, with the clocks of the last periods of codes 0 and 255 from a
+    second hold of each, which settle in full while the others may end once clear of 50%, or the provisional line
+    with no clocks. Going down
     from 255, codes 128 to 192, where the search starts, each follow a step of at most 64 codes, and the codes near
     50% that later calls add follow steps of a few codes."""
     def provisional_duties(run, vdd, input_duty, codes):
@@ -636,8 +647,21 @@ def corrector_measure(provisional):
     except ModuleNotFoundError:
         provisional.append("corrector")
         return provisional_duties
-    return lambda run, vdd, input_duty, codes: clocks_at_codes(run, vdd, input_duty, sorted(codes, reverse=True),
-                                                               CLOCK_PERIODS, settled=CLOCK_CODES)
+
+    def measure(run, vdd, input_duty, codes):
+        duties, clocks, group = {}, {}, []
+        for code in sorted(codes, reverse=True):
+            group.append(code)
+            if code in CLOCK_CODES or code == min(codes):
+                found, _ = clocks_at_codes(run, vdd, input_duty, group, CLOCK_PERIODS, settled=CLOCK_CODES)
+                duties.update(found)
+                if code in CLOCK_CODES:
+                    _, held = clocks_at_codes(run, vdd, input_duty, [code], CLOCK_PERIODS, settled=CLOCK_CODES)
+                    clocks[code] = held[code]
+                group = []
+        return duties, clocks
+
+    return measure
 
 
 def searched(run, vdd, table_now, detector, delay, path_even_odd, name):
@@ -705,8 +729,10 @@ def simulated(run, corner, vdd, provisional, estimate=True):
     """Every block simulation of the model at this corner; the 18 dB line's responses only with estimate. Where
     bias_ok never rises the driver's levels are not set, so the PRBS fit and the 18 dB line are left out and the
     edge responses are taken as they are, for a training that ends in the bias time-out."""
-    driver = driver_responses(run, corner, vdd, "line_14db")
-    delay = startup_delay(run, vdd, provisional)
+    with phase("model edges through line_14db"):
+        driver = driver_responses(run, corner, vdd, "line_14db")
+    with phase("model start-up"):
+        delay = startup_delay(run, vdd, provisional)
     low_runs = [("edge run through line_14db", driver["bias_ok_low"])]
     notes = []
     if delay is None:
@@ -714,12 +740,14 @@ def simulated(run, corner, vdd, provisional, estimate=True):
         notes.append("PRBS fit and 18 dB line: not simulated, because bias_ok never rises and the driver's levels "
                      "are not set")
     else:
-        gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
+        with phase("model PRBS fit"):
+            gain, offset, fit, activity_low = activity(run, corner, vdd, driver)
         low_runs.append(("PRBS run", activity_low))
     write_responses(run / "responses_line_14db.txt", driver, gain, offset)
     far_step_18db = None
     if estimate and delay is not None:
-        driver_18db = driver_responses(run, corner, vdd, "line_18db")
+        with phase("model edges through line_18db"):
+            driver_18db = driver_responses(run, corner, vdd, "line_18db")
         shifted = offset * driver_18db["far_step_mv"] / driver["far_step_mv"]
         write_responses(run / "responses_line_18db.txt", driver_18db, gain, shifted)
         low_runs.append(("edge run through line_18db", driver_18db["bias_ok_low"]))
@@ -731,16 +759,20 @@ def simulated(run, corner, vdd, provisional, estimate=True):
         provisional.append("corrector")
         notes.append("corrector: not simulated, because bias_ok never rises and the logic holds its reset code "
                      "without strobing the detector")
-    first, clocks = corrector_start(run, vdd, provisional, start)
-    detector, found = detector_parameters(run, vdd, provisional, delay, clocks)
+    with phase("model corrector session, start codes"):
+        first, clocks = corrector_start(run, vdd, provisional, start)
+    with phase("model detector"):
+        detector, found = detector_parameters(run, vdd, provisional, delay, clocks)
     notes += found
     if delay is None:
         path, path_figures = 0.0, {}
         provisional.append("path_even_odd")
         notes.append("path even-odd: not simulated, because bias_ok never rises and the driver's levels are not set")
     else:
-        path, path_figures = path_even_odd(run, corner, vdd)
-    corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start, first)
+        with phase("model path after the 2:1"):
+            path, path_figures = path_even_odd(run, corner, vdd)
+    with phase("model corrector session, searched codes"):
+        corrector, _, _, runs = corrector_table(run, vdd, detector, delay, path, provisional, start, first)
     return {"far_step_mv": driver["far_step_mv"], "far_step_18db_mv": far_step_18db, "activity": fit,
             "detector": detector, "startup_s": delay, "path_even_odd_s": path, "path": path_figures,
             "corrector": corrector, "corrector_runs": runs, "provisional": provisional, "notes": notes}
@@ -758,7 +790,8 @@ def train(run, corner, vdd, provisional=(), estimate=True):
             fail("the 18 dB line's responses were not simulated in this run, so the estimate can't be made")
         arguments += ["--responses-18db", str(found["responses_18db"])]
         expected += ["eye_height_1e12_mv", "rj_ps", "noise_mv"]
-    figures, notes = link(run, "train", arguments)
+    with phase("model training"):
+        figures, notes = link(run, "train", arguments)
     for name in expected:
         if name not in figures:
             fail(f"the link model did not print {name}")
@@ -824,6 +857,5 @@ def report(run, corner, vdd):
     lines.append(f"startup_us = {-1 if found['startup_s'] is None else found['startup_s'] * 1e6:.4f}")
     lines += [f"detector_{name} = {found['detector'][name]:.4f}"
               for name in ("tau1_ns", "tau2_ns", "ripple_mv", "offset_mv_swap0", "offset_mv_swap1")]
-    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lines.append(f"model_cpu_s = {used:.1f}")
+    lines.append(f"model_cpu_s = {cpu_seconds():.1f}")
     return lines

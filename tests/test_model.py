@@ -127,13 +127,24 @@ def write_activity_run(folder, gain, offset, bias=VDD):
 
 
 def test_activity(folder):
-    model.simulate = lambda run, name, text: ""
+    sent = {}
+
+    def simulate(run, name, text):
+        sent[name] = text
+        return ""
+
+    model.simulate = simulate
     stub_settled()
     model.line_delay = lambda line: DELAY
     write_edge_run(folder, "line_test")
     responses = model.driver_responses(folder, "test", VDD, "line_test")
     write_activity_run(folder, 0.9, -0.005)
     gain, offset, figures, low = model.activity(folder, "test", VDD, responses)
+    tran = lambda name: [line for line in sent[name].split("\n") if line.startswith("tran ")]
+    check(len(tran("edges_line_test")) == 1 and tran("edges_line_test")[0].endswith(" 0 10p"),
+          f"edge run at a 10 ps largest step ({tran('edges_line_test')})")
+    check(len(tran("activity")) == 1 and tran("activity")[0].endswith(" 0 20p"),
+          f"PRBS run at a 20 ps largest step ({tran('activity')})")
     check_near(gain, 0.9, 1e-4, "gain under PRBS")
     check_near(offset, -0.005, 2e-5, "offset under PRBS")
     check(figures["activity_rms_after_mv"] < 0.05, f"fit residual ({figures['activity_rms_after_mv']:.4f} mV)")
@@ -278,8 +289,10 @@ def test_corrector_measure(folder):
         @staticmethod
         def clocks_at_codes(run, vdd, input_duty, codes, periods, settled=None):
             asked.append((list(codes), periods, settled))
-            return ({code: 0.4 + code / 1000 for code in codes},
-                    {code: [(0.0, 0.0, VDD)] for code in codes if code in settled})
+            # a code asked for again reads 0.1% higher and its clocks start later, so that each can be told apart
+            again = sum(code in earlier for code in codes for earlier, _, _ in asked[:-1])
+            return ({code: 0.4 + code / 1000 + 0.001 * again for code in codes},
+                    {code: [(float(len(asked)), 0.0, VDD)] for code in codes if code in settled})
 
     saved = sys.modules.get("corrector")
     sys.modules["corrector"] = Corrector
@@ -297,13 +310,18 @@ def test_corrector_measure(folder):
     asked.clear()
     sys.modules["corrector"] = Corrector
     try:
-        _, clocks = model.corrector_measure([])(folder, VDD, 0.45, {255, 160, 0})
+        found_ends, clocks = model.corrector_measure([])(folder, VDD, 0.45, {255, 160, 0})
     finally:
         if saved is None:
             del sys.modules["corrector"]
         else:
             sys.modules["corrector"] = saved
-    check(asked[0][0] == [255, 160, 0] and set(clocks) == {0, 255}, "the clocks of codes 0 and 255 from the same run")
+    check([codes for codes, _, _ in asked] == [[255], [255], [160, 0], [0]],
+          f"codes 0 and 255 each held twice in one falling run ({asked})")
+    check(set(clocks) == {0, 255} and clocks[255][0][0] == 2.0 and clocks[0][0][0] == 4.0,
+          "the clocks of codes 0 and 255 from their second holds")
+    check_near(found_ends[255], 0.655, 1e-12, "code 255's duty from its first hold")
+    check_near(found_ends[0], 0.400, 1e-12, "code 0's duty from its first hold")
     provisional = ["corrector"]
     line, none = model.corrector_measure(provisional)(folder, VDD, 0.45, [0, 255, 51])
     check_near(line[0], 0.30, 1e-12, "provisional duty at code 0")
