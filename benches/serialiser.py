@@ -5,7 +5,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from common import crossings, fail, includes, measured, prbs7, simulate, table  # noqa: E402
+from common import cpu_seconds, crossings, fail, includes, measured, prbs7, simulate, table  # noqa: E402
 
 UI = 400e-12
 PERIOD = 2 * UI
@@ -556,6 +556,8 @@ def main():
     for name, values in slacks.items():
         print(f"{name} = {numpy.min(values) * 1e12:.1f}")
     print(f"slack_min_ps = {min(numpy.min(values) for values in slacks.values()) * 1e12:.1f}")
+    # the bench's own CPU seconds, its ngspice run included
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
