@@ -32,7 +32,7 @@ run python3 tests/test_serialiser.py
 run python3 tests/test_nearend.py
 run python3 tests/test_corrector.py
 run build/logic/test_plant
-run build/duty/test_duty tests/cases
+run build/duty/test_duty tests/cases build/model/scratch
 run python3 tests/test_detector.py
 
 echo "$passed passed, $failed failed"

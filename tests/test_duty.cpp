@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <string>
 #include <utility>
@@ -119,10 +120,24 @@ std::pair<duty::Trace, duty::Trace> stream(double even, double odd, double rise_
     return {edges_at(data, boundary + 200e-12), edges_at(clock, boundary + 200e-12)};
 }
 
+// A settled run's last two points as ngspice writes an ascii raw file; centre is the centre tap's last value, and
+// whole=false cuts the file within its last point.
+void write_settled_raw(const std::string &path, const std::string &centre, bool whole) {
+    std::ofstream out(path);
+    out << "Title: * settled run written by tests/test_duty.cpp\nDate: written by the test\n"
+           "Plotname: Transient Analysis (cut out)\nFlags: real\nNo. Variables: 7\nNo. Points: 2\nVariables:\n"
+           "\t0\ttime\ttime\n\t1\tv(bias_ok)\tvoltage\n\t2\tv(xdriver.ct)\tvoltage\n"
+           "\t3\tv(xdriver.xreplica.dwell)\tvoltage\n\t4\tv(n.xdriver.xm1.nsg13_lv_nmos#gp)\tvoltage\n"
+           "\t5\ti(vsupply)\tcurrent\n\t6\tv(padp)\tvoltage\nValues:\n"
+           " 0\t2.47e-06\n\t1.1\n\t0.59\n\t0.9\n\t0.3\n\t-0.004\n\t0.7\n\n"
+           " 1\t2.5e-06\n\t1.2\n\t" << centre << "\n\t1.19\n\t0.31\n";
+    out << (whole ? "\t-0.005\n\t0.71\n\n" : "\t");
+}
+
 int main(int argc, char **argv)
 {
-    if (argc != 2) {
-        std::printf("usage: test_duty CASES\n");
+    if (argc != 3) {
+        std::printf("usage: test_duty CASES SCRATCH\n");
         return 2;
     }
     std::string cases = argv[1];
@@ -337,19 +352,24 @@ int main(int argc, char **argv)
     }
 
     // the settled run's last point as start lines: node sets, the dwell as an initial condition, no currents and
-    // no internal nodes
+    // no internal nodes; the two-point ngspice ascii raw files are written here, a good one with a branch current
+    // and an internal node among its node voltages, one cut within its last point and one whose node reads nan
     {
-        auto lines = duty::settled_start(cases + "/duty_settled.raw", {"xdriver.xreplica.dwell"}, {"xdriver.ct", "padp"});
+        std::string scratch = argv[2];
+        write_settled_raw(scratch + "/duty_settled.raw", "0.6", true);
+        write_settled_raw(scratch + "/duty_settled_cut.raw", "0.6", false);
+        write_settled_raw(scratch + "/duty_settled_nan.raw", "nan", true);
+        auto lines = duty::settled_start(scratch + "/duty_settled.raw", {"xdriver.xreplica.dwell"}, {"xdriver.ct", "padp"});
         std::vector<std::string> expected = {".nodeset v(bias_ok)=1.2", ".nodeset v(xdriver.ct)=0.6",
                                              ".ic v(xdriver.xreplica.dwell)=1.19", ".nodeset v(padp)=0.71"};
         check(lines == expected, "start lines from the last point");
-        check_throws([&] { duty::settled_start(cases + "/duty_settled.raw", {"xdriver.xreplica.dwell"}, {"main"}); },
+        check_throws([&] { duty::settled_start(scratch + "/duty_settled.raw", {"xdriver.xreplica.dwell"}, {"main"}); },
                      "a needed node that the run does not hold");
-        check_throws([&] { duty::settled_start(cases + "/duty_settled.raw", {"dwell"}, {}); },
+        check_throws([&] { duty::settled_start(scratch + "/duty_settled.raw", {"dwell"}, {}); },
                      "a held node that the run does not hold");
-        check_throws([&] { duty::settled_start(cases + "/duty_settled_cut.raw", {}, {}); }, "a raw file cut in its last point");
-        check_throws([&] { duty::settled_start(cases + "/duty_settled_nan.raw", {}, {}); }, "a node that is not finite");
-        check_throws([&] { duty::settled_start(cases + "/duty_settled_missing.raw", {}, {}); }, "a missing raw file");
+        check_throws([&] { duty::settled_start(scratch + "/duty_settled_cut.raw", {}, {}); }, "a raw file cut in its last point");
+        check_throws([&] { duty::settled_start(scratch + "/duty_settled_nan.raw", {}, {}); }, "a node that is not finite");
+        check_throws([&] { duty::settled_start(scratch + "/duty_settled_missing.raw", {}, {}); }, "a missing raw file");
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);
