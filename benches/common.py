@@ -51,8 +51,9 @@ def includes(levels=(), stdcells=False):
     return found
 
 
-def simulate(run, name, text):
-    """Writes NAME.sp in run, runs it in batch mode and fails on any ngspice error; returns the log."""
+def simulate(run, name, text, retry_on=None):
+    """Writes NAME.sp in run, runs it in batch mode and fails on any ngspice error; returns the log. With retry_on,
+    a failed run whose log holds that text returns None instead, for the caller to run again otherwise."""
     run = pathlib.Path(run)
     (run / f"{name}.sp").write_text(text)
     start = cpu_seconds()
@@ -61,6 +62,8 @@ def simulate(run, name, text):
     print(f"deck {name}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
     log = (run / f"{name}.log").read_text(errors="replace")
     if done.returncode or "Error" in log or "error:" in log or "aborted" in log:
+        if retry_on and retry_on in log:
+            return None
         fail(f"ngspice failed, see {run / name}.log")
     return log
 

@@ -23,6 +23,10 @@ REPLAY_POINTS = 400
 SHAPE_PERIODS = 4
 REPLAY_START = 0.5e-9
 REPLAY_STOP = 300e-9
+# The replay's largest steps, the next taken when ngspice stops with a time step too small: at ss_1v14_125c the
+# pulse sources of code 0's clocks from the corrector session stopped a 0.2 ns run at 10.44 ns on ckp, where a
+# 0.1 ns run went through (design notes, Detector replay stopped on a clock edge).
+REPLAY_STEPS = (0.2e-9, 0.1e-9)
 SETTLE_BAND = 1e-3
 MIN_STEP = 0.1
 FINAL_STROBES = 10
@@ -176,7 +180,7 @@ def strobe_source(vdd, delay=STROBE_DELAY):
             "rstrobe strobe_source strobe 50"]
 
 
-def replay_deck(vdd, start_waves, final_waves):
+def replay_deck(vdd, start_waves, final_waves, step=REPLAY_STEPS[0]):
     """The detector alone, its filter settled at the means of one clock waveform, then fed the other one."""
     lines = ["* detector filter step", *includes(), f"vsupply vdd 0 {vdd}"]
     means = [[sum(row[column] for wave in waves for row in wave) / sum(len(wave) for wave in waves) for column in (1, 2)]
@@ -196,7 +200,7 @@ def replay_deck(vdd, start_waves, final_waves):
         *strobe_source(vdd, REPLAY_START + STROBE_PHASE),
         "xdetector ckp ckn swap strobe det_out vdd 0 duty_detector",
         ".control",
-        f"tran 0.2n {REPLAY_STOP:.4e}",
+        f"tran {step:.4e} {REPLAY_STOP:.4e}",
         "wrdata filter.txt v(xdetector.inp)-v(xdetector.inn)",
         ".endc",
         ".end",
@@ -346,7 +350,13 @@ def characterise(run, vdd, clocks=None):
     first = start + STROBE_PHASE
     settling, taus, ripples = [], [], []
     for name, (before, after) in (("up", waves), ("down", waves[::-1])):
-        simulate(run, f"filter_{name}", replay_deck(vdd, before, after))
+        for step in REPLAY_STEPS:
+            last = step == REPLAY_STEPS[-1]
+            if simulate(run, f"filter_{name}", replay_deck(vdd, before, after, step),
+                        None if last else "Timestep too small") is not None:
+                break
+            print(f"detector: filter_{name} stopped with a time step too small at a {step * 1e9:g} ns largest step",
+                  file=sys.stderr)
         rows = table(run / "filter.txt", 1)
         (run / f"filter_{name}.txt").write_text((run / "filter.txt").read_text())
         samples = strobe_samples(rows, first)
