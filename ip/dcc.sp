@@ -5,20 +5,16 @@
 * code register
 * The flops load on the rising edge of ckn, the falling edge of ckp, which the code never moves. rst clears
 * them at once to code 128. Bit 7 is stored inverted, so that a cleared register holds code 128.
-xpc clock ckn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ one local clock for the eight flops, full pulses at ss
-xnc clock ckn vss vss sg13_lv_nmos w=2u l=0.13u $ one local clock for the eight flops, full pulses at ss
-xpd clockd clock vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 16 pass gates of the eight flops
-xnd clockd clock vss vss sg13_lv_nmos w=2u l=0.13u $ 16 pass gates of the eight flops
 xp7 d7 code7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ stores bit 7 inverted
 xn7 d7 code7 vss vss sg13_lv_nmos w=0.3u l=0.13u $ stores bit 7 inverted
-xf7 d7 clock clockd rst flop7 vdd vss dcc_flop
-xf6 code6 clock clockd rst flop6 vdd vss dcc_flop
-xf5 code5 clock clockd rst flop5 vdd vss dcc_flop
-xf4 code4 clock clockd rst flop4 vdd vss dcc_flop
-xf3 code3 clock clockd rst flop3 vdd vss dcc_flop
-xf2 code2 clock clockd rst clear2 vdd vss dcc_flop
-xf1 code1 clock clockd rst clear1 vdd vss dcc_flop
-xf0 code0 clock clockd rst clear0 vdd vss dcc_flop
+xf7 d7 ckp ckn rst flop7 vdd vss dcc_flop
+xf6 code6 ckp ckn rst flop6 vdd vss dcc_flop
+xf5 code5 ckp ckn rst flop5 vdd vss dcc_flop
+xf4 code4 ckp ckn rst flop4 vdd vss dcc_flop
+xf3 code3 ckp ckn rst flop3 vdd vss dcc_flop
+xf2 code2 ckp ckn rst clear2 vdd vss dcc_flop
+xf1 code1 ckp ckn rst clear1 vdd vss dcc_flop
+xf0 code0 ckp ckn rst clear0 vdd vss dcc_flop
 
 * switch gates
 * setN is high while bit N is set and clearN while it is clear; flopN is the flop's own output, which feeds
@@ -348,11 +344,12 @@ xp20 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp18, holds ckp u
 xn20 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn18, holds ckp until ckn moves too
 
 * flop clock
-* ckn drives the flops' local clock, and ckp carries a matching dummy.
+* ckp and ckn clock the flops' pass gates themselves, each 1.35 um of gate a flop, so both carry the same load.
+* A local clock of two inverters from ckn, as before, let a master open only while its clock was high and its
+* delayed complement low, and at ss_1v14_125c with a 42% input code 0's ckp high phase of 131 ps left no time to
+* load another code: the register stayed at 0 (corrector bench, design notes).
 xl1 ckn vss cparasitic c=4f $ 40 um clock line along the eight flops
 xl2 ckp vss cparasitic c=4f $ matches xl1
-xp21 dummy ckp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the local clock input
-xn21 dummy ckp vss vss sg13_lv_nmos w=2u l=0.13u $ same as the local clock input
 .ends dcc
 
 .subckt dcc_stage in out ramp vdd vss
@@ -389,7 +386,7 @@ xn6 out outb vss vss sg13_lv_nmos w=4u l=0.13u $ fanout 1.5 into the next stage,
 .ends dcc_stage
 
 .subckt dcc_flop d clock clockd rst out vdd vss
-* master, open while clock is high (ckn low)
+* master, open while clock (ckp) is high and clockd (ckn) low
 xp1 m clockd d vdd sg13_lv_pmos w=0.6u l=0.13u $ input pass gate
 xn1 m clock d vss sg13_lv_nmos w=0.3u l=0.13u $ input pass gate
 xp2 mn_p rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ nor with rst, two in series
@@ -401,7 +398,7 @@ xn4 mf mn vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak feedback
 xp5 m clock mf vdd sg13_lv_pmos w=0.3u l=0.13u $ feedback pass gate
 xn5 m clockd mf vss sg13_lv_nmos w=0.15u l=0.13u $ feedback pass gate
 
-* slave, open while clock is low (ckn high)
+* slave, open while clock (ckp) is low and clockd (ckn) high
 xp6 s clock mn vdd sg13_lv_pmos w=0.6u l=0.13u $ pass gate
 xn6 s clockd mn vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate
 xp7 q_p rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ nor with rst, two in series
