@@ -1,4 +1,5 @@
-"""Duty-cycle corrector: ckp duty against code and input duty, its span and step, and its response to code steps."""
+"""Duty-cycle corrector: ckp duty against code and input duty, its span and step, its response to code steps, and the
+divider and register at code 0 with the narrowest input high phase."""
 
 import math
 import os
@@ -70,6 +71,13 @@ POWERUP_CODE = 255
 POWERUP_HOLD_CYCLES = 8
 POWERUP_RESET_CYCLES = 6
 POWERUP_RUN_CYCLES = 10
+
+# code 0 case: at the narrowest high phase of ckp, code 0 with a 42% input, the divider must keep counting and the
+# register must load the next code, since the logic that writes the code runs on the divider's c312p. Code 0 is
+# held CODE0_HOLD periods with the divider on ckp and ckn, then code 255, whose duty is read over its last divider
+# cycle.
+CODE0_DUTY = 0.42
+CODE0_SEGMENTS = ((128, 8), (0, 16), (255, 12))
 
 # The duty at the codes that the link model's search asks for comes from one paused transient, as the duty bench
 # takes it, with the divider on ckp and ckn as in the lane. Each code is held a fixed SESSION_HOLD periods of ckp
@@ -618,6 +626,37 @@ def powerup(run, vdd):
     return recovered, edges[0] - fall
 
 
+def divider_gaps(rising, start, stop):
+    """Periods of c312p, from its rising edges, outside 3.5 to 4.5 periods of ckp in [start, stop), a gap of 4.5
+    periods or more at either end counted as one more: each is a count of the divider lost or stopped."""
+    edges = [time for time in rising if start <= time < stop]
+    if not edges:
+        return 1
+    gaps = len([1 for first, second in zip(edges, edges[1:]) if not 3.5 * PERIOD < second - first < 4.5 * PERIOD])
+    return gaps + (edges[0] - start >= 4.5 * PERIOD) + (stop - edges[-1] >= 4.5 * PERIOD)
+
+
+def code0_case(run, vdd):
+    """Codes 128, 0 and 255 in turn at a 42% input with the divider on ckp and ckn: the divider's lost counts from
+    code 0's pins to the end, and ckp's duty over the last divider cycle of code 0 and of code 255."""
+    segments = [(CODE0_DUTY, code, cycles) for code, cycles in CODE0_SEGMENTS]
+    simulate(run, "code0", deck(vdd, segments, "code0", divider=True))
+    rows = table(pathlib.Path(run) / "code0.txt", 7)
+    level = vdd / 2
+    ckp = signal(rows, 1)
+    ends = segment_ends(segments)
+    change = ends[0] + CODE_PHASE * PERIOD
+    rising = crossings(signal(rows, 6), level, True)
+    figures = {"divider_gaps": divider_gaps(rising, change, ends[-1])}
+    for (_, code, _), end in zip(segments[1:], ends[1:]):
+        start = end - DIVIDER_PERIODS * PERIOD
+        figures[f"duty_code{code}_pct"] = high_share(ckp, level, start, end) * 100
+        print(f"code 0 case: code {code} at {CODE0_DUTY * 100:.0f}% input: ckp duty "
+              f"{figures[f'duty_code{code}_pct']:.3f}%, {len([t for t in rising if start <= t < end])} c312p edges "
+              f"in its last {DIVIDER_PERIODS} periods", file=sys.stderr)
+    return figures
+
+
 def short_mode(run, vdd):
     """The figures of the short mode: the end cases and the power-up."""
     duties, stopped = end_cases(run, vdd)
@@ -643,11 +682,12 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     arguments = sys.argv[1:]
-    if arguments not in ([], ["--ends"], ["--path"]):
-        fail(f"unknown arguments {' '.join(arguments)}, the only ones are --ends and --path")
-    if arguments in (["--ends"], ["--path"]):
-        figures = short_mode(run, vdd) if arguments == ["--ends"] else path_case(run, vdd)
-        # the short mode's decks run as child processes, the path case's session in this one
+    modes = {"--ends": short_mode, "--path": path_case, "--code0": code0_case}
+    if len(arguments) > 1 or arguments and arguments[0] not in modes:
+        fail(f"unknown arguments {' '.join(arguments)}, the only ones are {', '.join(modes)}")
+    if arguments:
+        figures = modes[arguments[0]](run, vdd)
+        # the short mode's and code 0 case's decks run as child processes, the path case's session in this one
         figures["cpu_s"] = sum(resource.getrusage(who).ru_utime
                                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
         for name, value in figures.items():
