@@ -309,13 +309,41 @@ xkts8 bts8 vdd r8 vdd sg13_lv_pmos w=0.15u l=0.13u m=1 $ always off, loads the r
 xcbs8 r8 bbs8 cap_cmim w=1.2u l=1.2u m=8 $ base load
 xwbs8 bbs8 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 $ switch, always on
 
+* high-phase extender
+* The chain's gain follows its ramps' RC and its gates' speed, so at ss_1v14_125c, where both are slowest, code 0
+* takes a 42% input to a ckp high phase of 132 ps with a 1.10 V peak, which the divider's and the register's flops
+* do not count, while the fast corners need the whole range to square 42 and 58%. q0, ckp's phase, is the nand of e7
+* and hold. hold is low from e7's fall until floor_a falls, two gates after e7 rises, or floor_d falls, three least
+* inverters after e7 falls, whichever comes first. A high phase longer than the three inverters ends on e7's rise as
+* before; a shorter one ends on hold's rise, up to about 70 ps later at ss_1v14_125c. There code 0 with a 42% input
+* gives ckp 203 ps in place of 132 ps. The release is gradual, so at 50% input code 0's high phase of about 262 ps
+* gains 1 ps at ss_1v14_125c and 2 ps at ss_1v14_m40c, and the steps from code 0 to 8 there are 6 to 8% smaller than
+* with the inverter. At tt_1v20_25c and ff_1v26_m40c, whose gates are faster and gain lower, codes 0, 128 and 255 at
+* 42, 50 and 58% input read within 1 ps of it. The extender cannot restore a phase that the chain loses: at
+* ss_1v14_125c and code 0 ckp runs at a 41.5% input and stops at 41%, where stage 7 no longer passes e8's 97 ps high
+* phase (design notes).
+xp9 q0 e7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3, as the inverter it replaced
+xp9h q0 hold vdd vdd sg13_lv_pmos w=1u l=0.13u $ only holds q0 high while the nmos stack is open
+xn9 q0 e7 q0_n vss sg13_lv_nmos w=3.6u l=0.13u ng=2 $ stack; at 4 um every ckp duty fell by 1% at ss_1v14_125c
+xn9h q0_n hold vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2 $ stack; at 3.6 um duties read as with the 2 um inverter
+xpf1 floor_a e7 vdd vdd sg13_lv_pmos w=1u l=0.13u $ a fast copy of q0 for hold, small on e7
+xnf1 floor_a e7 vss vss sg13_lv_nmos w=0.5u l=0.13u $ a fast copy of q0 for hold, small on e7
+xpf2 floor_b floor_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ least inverters set the extended phase, three in all
+xnf2 floor_b floor_a vss vss sg13_lv_nmos w=0.15u l=0.13u $ least inverters set the extended phase
+xpf3 floor_c floor_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ least inverters set the extended phase
+xnf3 floor_c floor_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ least inverters set the extended phase
+xpf4 floor_d floor_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ least inverters set the extended phase
+xnf4 floor_d floor_c vss vss sg13_lv_nmos w=0.15u l=0.13u $ least inverters set the extended phase
+xpf5 hold floor_a vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand of floor_a and floor_d
+xpf6 hold floor_d vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand of floor_a and floor_d
+xnf5 hold floor_a hold_n vss sg13_lv_nmos w=0.7u l=0.13u $ nand stack; at 1 um code 0 at 50% input gained 10 ps
+xnf6 hold_n floor_d vss vss sg13_lv_nmos w=0.7u l=0.13u $ nand stack
+
 * buffer and complement
 * The inverter and the pass gate split q1 into two phases a few picoseconds apart. The cross-coupled pairs on bp
 * and bn and on ckp and ckn are strong enough that neither side of a pair moves far before the other, so each edge
 * of ckn is made together with the opposite edge of ckp. The output pmos is sized so that the pair crosses at
 * vdd/2, where the 2:1 stages switch and the complement is measured.
-xp9 q0 e7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ fanout 3
-xn9 q0 e7 vss vss sg13_lv_nmos w=2u l=0.13u $ fanout 3
 xp10 q1 q0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ fanout 2.5, full swing in 100 ps pulses at ss
 xn10 q1 q0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout 2.5, full swing in 100 ps pulses at ss
 xp11 an q1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ drives bp
@@ -344,10 +372,8 @@ xp20 ckp ckn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ half of xp18, holds ckp u
 xn20 ckp ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half of xn18, holds ckp until ckn moves too
 
 * flop clock
-* ckp and ckn clock the flops' pass gates themselves, each 1.35 um of gate a flop, so both carry the same load.
-* A local clock of two inverters from ckn, as before, let a master open only while its clock was high and its
-* delayed complement low, and at ss_1v14_125c with a 42% input code 0's ckp high phase of 131 ps left no time to
-* load another code: the register stayed at 0 (corrector bench, design notes).
+* ckp and ckn clock the flops' pass gates themselves, each 1.35 um of gate a flop, so both carry the same load and
+* a master is open for the whole of ckp's high phase, 203 ps or more at ss_1v14_125c with the extender above.
 xl1 ckn vss cparasitic c=4f $ 40 um clock line along the eight flops
 xl2 ckp vss cparasitic c=4f $ matches xl1
 .ends dcc
