@@ -229,6 +229,21 @@ def test_clock_runs():
     check(not corrector.clock_runs(lost, 0.6, 1e-9, 7e-9), "runs: a lost pulse")
 
 
+def test_divider_gaps():
+    divided = 4 * PERIOD
+    edges = [1e-9 + index * divided for index in range(8)]
+    check(corrector.divider_gaps(edges, 0.5e-9, 1e-9 + 7.5 * divided) == 0, "divider gaps: a divider that runs")
+    check(corrector.divider_gaps(edges[:3] + edges[5:], 0.5e-9, 1e-9 + 7.5 * divided) == 1,
+          "divider gaps: two counts lost make one long period")
+    check(corrector.divider_gaps(edges[:3], 0.5e-9, 1e-9 + 7.5 * divided) == 1,
+          "divider gaps: a divider that stops leaves a gap at the end")
+    check(corrector.divider_gaps(edges[4:], 0.5e-9, 1e-9 + 7.5 * divided) == 1,
+          "divider gaps: a divider that starts late leaves a gap at the start")
+    check(corrector.divider_gaps([], 0.5e-9, 1e-9 + 7.5 * divided) == 1, "divider gaps: no edge at all")
+    check(corrector.divider_gaps(sorted(edges + [1e-9 + 2.5 * divided]), 0.5e-9, 1e-9 + 7.5 * divided) == 2,
+          "divider gaps: an added edge splits a period in two short ones")
+
+
 class SettlingClock:
     """Stands in for the corrector in ngspice's shared library: ckp of 800 ps whose high time moves from its value
     at the last code towards 320 ps plus 0.5 ps a code with a time constant tau, a period after the pins change,
@@ -336,7 +351,8 @@ def test_session():
 
 for test in (test_session, test_high_share, test_known_duty, test_cycle_count, test_stuck, test_garbled,
              test_largest_step, test_step_pairs, test_span, test_monotonic, test_crossing_skew, test_complement,
-             test_worst_complement, test_irregular, test_stimulus, test_settle_periods, test_clock_runs):
+             test_worst_complement, test_irregular, test_stimulus, test_settle_periods, test_clock_runs,
+             test_divider_gaps):
     try:
         with contextlib.redirect_stderr(io.StringIO()):
             test()
