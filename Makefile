@@ -29,7 +29,7 @@ crossed:
 	-signoff sim benches/crossed.toml nearend --corner ff_1v26_125c,ff_1v20_85c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs
 	-signoff sim benches/crossed.toml corrector --corner ss_1v14_m40c,ff_1v14_125c,ff_1v26_125c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs
 	-signoff sim benches/crossed.toml corrector_ends --corner ss_1v14_125c_bcs,ff_1v26_m40c_wcs,ff_1v26_125c,ff_1v20_85c
-	-signoff sim benches/crossed.toml corrector_code0 --corner ss_1v14_m40c,ff_1v14_125c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs,ff_1v26_125c
+	-signoff sim benches/crossed.toml corrector_code0 --corner ss_1v14_m40c,ff_1v14_125c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs,ff_1v26_125c,ff_1v20_85c
 	-signoff sim benches/crossed.toml detector --corner ss_1v14_m40c,ff_1v14_125c,ss_1v14_125c_bcs,ff_1v26_m40c_wcs --at duty=0.5
 
 channel:

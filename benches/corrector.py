@@ -91,10 +91,12 @@ CODE0_SEGMENTS = ((128, 8), (0, 16), (255, 12))
 # corners (doc/corrector.rst): the mean of ckp less ckn over a divider cycle came within 0.25 mV of its final value
 # 8 periods after the pins change for steps of one code (the carry from 127 to 128 among them) and for the jump
 # from 0 to 128, and 9 periods for jumps between the end codes and mid-scale.
+# With the flops clocked by ckp and ckn the jump from 255 to 0 took 10 at ss_1v14_125c; the session takes no such
+# jump, since it reaches code 0 from 128 and holds codes 0 and 255 again for their clocks (doc/design_notes.rst).
 #
-# The session takes the duty bench's largest step of 10 ps. At ff_1v26_m40c code 204 read 4.11 and 4.23 mV of
-# ckp less ckn in the path case at 10 ps and 3.88 mV both ways at 4 ps, so the step costs about 0.3 mV (0.1 ps
-# of high time) and a tenth of a millivolt from one visit to the next.
+# The session takes the duty bench's largest step of 10 ps. With the corrector before its high-phase extender, code
+# 204 at ff_1v26_m40c read 4.11 and 4.23 mV of ckp less ckn in the path case at 10 ps and 3.88 mV both ways at 4 ps,
+# so the step costs about 0.3 mV (0.1 ps of high time) and a tenth of a millivolt from one visit to the next.
 SESSION_START = 3.2e-9
 SESSION_TRANSIENT = "tran 1p 4u 0 10p"
 SESSION_HOLD = 9

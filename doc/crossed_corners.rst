@@ -61,15 +61,14 @@ apart.
 The crossed corners are held in benches/crossed.toml, a configuration of kind models with these corners, the
 lane's leaf cells and the benches of the blocks. It includes no locked limits, so it judges nothing, and it lies
 outside signoff/, so CI never runs it. The shortest bench of each block was run at each crossed corner with
-``signoff sim``, on the schematic, except the corrector bench, which was run at one crossed corner only. The
+``signoff sim``, on the schematic, except the corrector bench, which was run at the two crossings of CI only. The
 figures are printed by the benches and judged here against the bounds stated for each block.
 
 Two crossings are rows in CI. signoff/crossed.toml, a configuration of kind models with the driver's leaf cells
 and the corners ss_1v14_m40c and ff_1v14_125c, judges the nearend bench's de-emphasis and common-mode figures at
 the specification's limits and bias_ok's rise within the sequencer's time-out, and CI runs it beside the lane's
-configuration. The corrector's rows are not in it: the lane's corrector fails at both corners (below), and the
-correctors designed to mend it fail at locked corners (Design notes, Duty-cycle corrector; signoff/pending:
-crossed_corrector_cold, crossed_corrector_fast_hot).
+configuration, with the corrector's end codes and power-up case from its short mode at the same two corners
+(below).
 
 Serialiser
 ----------
@@ -250,66 +249,48 @@ path stretching the high unit interval).
 Clock receiver and duty-cycle corrector
 ---------------------------------------
 
-The corrector bench (clk_in, dcc and clk_div) finds the span of input duty that codes 0 and 255 square, the duty at
-three input duties and three codes, the largest even-odd step between neighbouring codes, the complement skew of
-ckn against ckp, and the code-step transient with the divider of the design review's finding 9. A crossing fails
-if the span does not cover the specification's 42 to 58% or the step exceeds 2.5 ps. After the corrector's repair
-it was run at every crossed corner with ``signoff sim benches/crossed.toml corrector --corner CORNER``, on the
-schematic (about 25 CPU minutes a corner).
+The corrector in the lane is the switched-capacitor one with its reset to code 128 and the high-phase extender after
+its chain (doc/corrector.rst). Its short mode holds code 255 at 42% and code 0 at 58% input, both codes at the other
+end, and a power-up at code 255 with a 58% input that rst must clear; at ss_1v14_m40c and ff_1v14_125c its figures
+are rows of signoff/crossed.toml, and CI runs them. Its code 0 mode holds code 0 at a 42% input for 16 periods with
+the divider on ckp and ckn and then code 255, and counts the divider's lost periods. Its full bench was run at the
+two crossings of CI (``signoff sim benches/crossed.toml corrector --corner ss_1v14_m40c,ff_1v14_125c``, schematic,
+about 15 CPU minutes a corner). A crossing fails if the span does not cover the specification's 42 to 58%, ckp
+stops, or the divider loses a count.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 12 10 14 28
+   :widths: 18 14 14 14 14 26
 
    * - Corner
-     - Span of input duty
-     - Step
-     - Monotonic
-     - Complement skew
+     - Code 255 at 42%, code 0 at 58% (short mode)
+     - Span, full bench
+     - Largest step
+     - Power-up, rst to clk312
      - Result
    * - ss_1v14_m40c
+     - 59.44%, 40.52%
      - 40 to 60%
-     - Not measured
-     - Not measured
-     - 0.70 ps or less
-     - Fail, ckp sticks high at 58% input and code 255
+     - 2.49 ps, monotonic
+     - 3.54 ns
+     - Pass
    * - ff_1v14_125c
-     - 43 to 58%
-     - 1.32 ps
-     - Yes
-     - 3.15 ps
-     - Fail, code 255 gives 49.1% at 42% input
-   * - ss_1v14_125c_bcs
-     - 41 to 60%
-     - 1.86 ps
-     - Yes
-     - 0.21 ps
-     - Pass
-   * - ff_1v26_m40c_wcs
-     - 40 to 60%
-     - 2.20 ps
-     - Yes
-     - 1.00 ps
+     - 51.76%, 48.99%
+     - 41 to 58%
+     - 2.18 ps, monotonic
+     - 2.95 ns
      - Pass
 
-The code-step transient found no missing edge of ckp or of the divider at the three corners where the bench ran
-through. At ff_1v14_125c the code's range is narrowest, because the current-starved stages are fastest there at
-the low supply, and code 0 to 255 moves a 45% input only from 37.0 to 52.1%.
-
-Three switched-capacitor correctors were designed to mend both failures and are held in the repository's history
-(Design notes, from Switched-capacitor corrector, not taken into the lane). The third, with each carry placed
-within a stage, runs the corrector bench's short mode (codes 0 and 255 at 42 and 58% input, and a power-up at code
-255 with a 58% input followed by rst) through at every corner, each with ``signoff sim`` on the schematic of that
-design. It squares 42 to 58% at ss_1v14_m40c (57.02% at 42% and code 255, 42.74% at 58% and code 0), ff_1v14_125c
-(50.94%, 48.92%), ss_1v14_125c_bcs, ff_1v26_m40c_wcs, ff_1v26_125c (50.26%, 49.80%) and ff_1v20_85c, and ckp
-runs in every end case there, but it stops ckp at the locked corner ss_1v14_125c at 58% input and code 255 and
-misses its span at the locked corner ff_1v26_m40c (49.65%, 50.24%). A fourth, with its edge chain reordered so
-that no inner phase is narrower than ckp's, squares 42 to 58% with ckp running in every end case and recovers from
-the power-up case at all nine corners in its short mode, ss_1v14_m40c with 58.97% at 42% and code 255 and 40.99%
-at 58% and code 0, and ff_1v14_125c with 51.89% and 48.65% (CI's run of a configuration with those rows on a clean
-clone of commit 265a692, schematic). Its duty never settled at the locked corner ff_1v26_m40c after some code
-sequences in the duty bench and the lane's model (Design notes, Irregular duty at a code reached from below), so
-the lane keeps the corrector of the table above.
+All figures here are from the corrector of commit 7a9de27, on the schematic: the short mode at the two crossings
+of CI from ``signoff sim signoff/crossed.toml corrector_ends``, which the clean-clone CI run judges as rows
+(README), and at the other four from ``signoff sim benches/crossed.toml corrector_ends``. No glitch run of the full
+bench lost an edge of ckp or of the divider at either crossing. Code 255 at 42% and code 0 at 58% give 54.23% and
+45.98% at ss_1v14_125c_bcs, 54.22% and 45.55% at ff_1v26_m40c_wcs, 50.87% and 49.63% at ff_1v26_125c and 51.23% and
+49.14% at ff_1v20_85c, with no stopped run and clk312 running again 2.74 to 2.84 ns after rst in the power-up case;
+the full bench was not run there. The code 0 mode (``signoff sim benches/crossed.toml corrector_code0``) loses no
+count of the divider at any of the six crossings, with code 0 at 26.68, 33.04, 29.80, 29.55, 33.55 and 33.12% and
+code 255 after it at 59.47, 51.77, 54.26, 54.23, 50.88 and 51.24% at ss_1v14_m40c, ff_1v14_125c, ss_1v14_125c_bcs,
+ff_1v26_m40c_wcs, ff_1v26_125c and ff_1v20_85c.
 
 Duty detector
 -------------
@@ -358,8 +339,8 @@ duty=0.5``, on the schematic, run with the shorter offset ramp (about 5.5 CPU mi
 What was not run
 ----------------
 
-The lane's corrector bench's run at ss_1v14_m40c stopped in its duty table, so its step, its monotonic check and
-its code-step transient were not measured at that corner. The nearend bench ran with ten mismatch samples at
+The corrector's full bench with the switched-capacitor corrector ran at two crossed corners only, its short mode
+at all six. The nearend bench ran with ten mismatch samples at
 ss_1v14_125c outside CI (Design notes, bias_ok cleared by a sag under a change of activity), but at no crossed
 corner. No run used an extracted layout. The duty bench, the model and the lane were not run at the crossed
 corners, so the even-odd

@@ -67,7 +67,7 @@ Even-odd at the pad read through the lane's time step
    lane at 5 ps.
    With the redesigned driver the same target on commit f6c6487 gave 2.95 ps at tt (schematic), against 5.77 ps at
    the 15 ps step in the CI run of commit f6c6487 and the duty bench's 0.65 ps, so with this driver the step does not
-   account for the whole difference (signoff/pending: pad_even_odd_replay).
+   account for the whole difference; the duty bench's pad run then became one circuit (Pad run as one circuit).
 
 Fewer skipped bits weighed
    The lane compares 127 bits after 24 skipped ones, and the bytes are whole, so the transient covers 152 bits and
@@ -817,7 +817,71 @@ Irregular duty at a code reached from below
    the same code reached from 208 settled at 2.68 mV within 0.01 mV. A circuit whose duty at one code depends on
    the path to it holds state that the code does not set. The likely holder is an open unit's lower plate, which
    floats on its switch's junction and follows the ramp below ground, but no run has shown it. The lane keeps the
-   current-starved corrector (signoff/pending: corrector_reset).
+   current-starved corrector then; the plates were held next (Open plates held by a least pmos).
+
+Open plates held by a least pmos
+   The fourth switched-capacitor corrector's duty at a code depended on the codes before it (above). A probe of the
+   session at ff_1v26_m40c (schematic, a script outside the benches) showed the cause: a unit that opened while its
+   ramp was high kept its charge on its lower plate, which the ramp then pumped to -0.66 V, where the switch conducts
+   backwards, and which crept back over hundreds of periods. Each switched unit now has the kit's least pmos,
+   0.15/0.13 um, from the ramp to its lower plate, gated with the unit's switch, so an open plate follows the ramp
+   and is cleared at each ramp's top. The pmos cut a unit's step by about a tenth, so the rppd of each stage's ramp
+   went from 2.9 to 3.5 um to keep the fast hot corner's span. Code 204 at ff_1v26_m40c and 45% input, reached from
+   200 and from 208 with each code held 9 periods, reads 4.113 and 4.228 mV of mean ckp less ckn, 0.115 mV apart, at
+   the session's 10 ps step (``signoff sim signoff/lane.toml corrector_path``, run s-path, schematic), and 3.88 mV
+   both ways at a 4 ps step, so what is left is the step's. With it the corrector went into the lane with its reset
+   to code 128, and its short mode meets the crossed rows (README).
+
+Settle count for the fixed holds
+   The benches now hold each code a fixed count of periods instead of waiting for two periods to agree. The corrector
+   bench's glitch run at ss_1v14_125c and ss_1v14_m40c (schematic, the plate mend in) put the mean of ckp less ckn
+   over a divider cycle within 0.25 mV of its settled value 8 periods after the pins change for steps of one code,
+   the carry from 127 to 128 among them, and from 0 to 128, and 9 periods for jumps between the end codes and
+   mid-scale. The duty bench's search and the link model's corrector session hold 9 and read the last whole
+   divider cycle, which takes out the divider's four-period wobble. After the register's clock change below, the
+   full-range jump from 255 to 0 took 10 periods at ss_1v14_125c and every other step at most 9 (``signoff sim
+   benches/design.toml corrector``, run s-corr2, schematic); neither bench takes that jump, since the session
+   reaches code 0 from 128 and holds codes 0 and 255 a second time for the detector's clocks, so the hold stays 9.
+
+Register stuck at code 0 at the narrowest high phase
+   The corrector bench at ss_1v14_125c (``signoff sim benches/design.toml corrector``, run s-corr, schematic) read
+   16.4% at both code 0 and code 128 with a 42% input: after code 0, whose ckp high phase there is 131 ps, the
+   register never loaded code 128. The flops took a local clock of two inverters from ckn, so a master was open only
+   while the first inverter's output was high and the second's low, a window that a 131 ps phase at ss closed
+   before the master flipped (its node rose to 0.49 V and fell back). Held at code 0 the lane's logic could never
+   leave it, a stuck code inside the specified range. The flops' pass gates now take ckp and ckn themselves, 1.35 um
+   of gate each a flop on both, and the local clock and ckp's dummy are gone. The same deck with that change loaded
+   code 128 in the next period (334 ps high), and the full bench then read 41.71% at code 128 and 42% input at
+   ss_1v14_125c (run s-corr2) and 41.88% at ss_1v14_m40c (``signoff sim benches/crossed.toml corrector``, run
+   s-corr-x), both schematic.
+
+Divider stopped at code 0
+   The flops' clock change above did not cover the divider. With a 42% input at ss_1v14_125c code 0 still gave a
+   ckp high phase of 132 ps with a 1.10 V peak, the divider's slave latches, open only in that phase, stopped
+   counting, and c312p, on which the logic writes every code, stopped with them: one gap of c312p in the code 0 case
+   (``signoff sim signoff/lane.toml corrector_code0 --corner ss_1v14_125c``, schematic, commit 8bce0a7), and code
+   255 loaded after it only because the bench drives the pins itself. The chain's gain follows its ramps' RC and its
+   gates' speed, both slowest there: from code 128 to code 0 at 50% input ckp's high phase falls by 138 ps at
+   ss_1v14_125c and by 71 ps at ff_1v26_m40c, and ff_1v26_m40c needs all of its range to square 58%. Below about 45%
+   the inner phases shrink faster than the code alone explains: at 42% e8's high phase is 111 ps, and at 41% its 97
+   ps no longer passes stage 7 (probe decks of the clock path outside the benches, schematic).
+
+   Left out after probe runs at ss_1v14_125c (schematic): a floor inside every stage, holding z or x through a
+   one-shot from z, in three sizings each, which set every stage's phase to 250 to 375 ps at every code because the
+   one-shot's own gates are that slow there; a nand output stage in every stage with its second input tied high,
+   which alone stopped ckp at code 0 and 42%; and a one-shot latched in a nand pair on q0, which either never set or
+   held ckp high for 430 to 640 ps.
+
+   The inverter after the chain became the nand of e7 and a one-shot from e7's fall (doc/corrector.rst, High-phase
+   extender). With its nand stack at 4 um every duty fell by 1% at ss_1v14_125c, so the stack is 3.6 um; with the
+   one-shot's nand at 1 um code 0 at 50% input gained 10 ps there, so it is 0.7 um. Code 0 at 42% then gives 203 ps
+   and the code 0 case reads no gap, 25.31% at code 0 and 58.48% at code 255 (``signoff sim signoff/lane.toml
+   corrector_code0``, schematic, commit 7a9de27); it reads no gap at tt_1v20_25c, ff_1v26_m40c and five crossings as
+   well (doc/corrector.rst). The one-shot also lengthens phases a little longer than itself: code 0 at 50% input
+   gains 1 ps of high phase at ss_1v14_125c and 2 ps at ss_1v14_m40c, and the steps from code 0 to 8 there are 6 to
+   8% smaller, so the largest step at ss_1v14_125c, at codes 0 to 1, reads 2.44 ps where the inverter gave 2.69 ps
+   (the step sweep of the corrector bench run on both netlists, schematic). The margin left is the chain's own: the
+   divider runs at a 41.5% input at ss_1v14_125c and code 0 and stops at 41%.
 
 Duty detector
 -------------
@@ -856,6 +920,15 @@ Swap switch lag at ss and -40 C
    lag, not offset. The minimum-size swap switches barely conduct at the 0.57 V common mode there, and inp and inn
    trailed avgp and avgn by about 0.3 mV on the 40 mV/us offset ramp. Switches of 1 um (nmos) and 2 um (pmos) bring
    the flip to 0.09 mV.
+
+Detector replay stopped on a clock edge
+   In the clean-clone CI run of commit 24dbb4c the lane bench at ss_1v14_125c stopped in the link model's detector
+   filter step down: ngspice gave a time step too small on ckp at 10.44 ns with a 0.2 ns largest step, where the
+   trapezoid sources built from the corrector session's code 0 clocks put a falling edge of ckp and a rising edge of
+   ckn within a rounding of each other. The same deck ran at 0.1 ns, with ``.option method=gear`` and with trtol=1
+   (schematic, the deck run again by hand). The replay now runs again at 0.1 ns when ngspice stops so, and the bench
+   says so on stderr; the lane at ss_1v14_125c then ran through with the same eye of 50.36 mV (``signoff sim
+   signoff/lane.toml lane --corner ss_1v14_125c``, run s-lane-ss, schematic).
 
 Duty bench
 ----------
@@ -1002,6 +1075,19 @@ Step error in the pad circuit
    10 ps has an error of the same kind. The bench keeps 10 ps in both, as a 5 ps step would take about 30 to 40%
    more CPU, and README gives the error beside the figure.
 
+Fixed holds and the shortened pad circuit
+   The search holds each code 9 periods, and a code whose reading after 7 lies clear of both comparator thresholds
+   by 8% of its step plus 1 mV ends there. The pad circuit starts from the operating point with every node where a
+   settled run of the same circuit left it, the replica's dwell as an initial condition, and its first stretch
+   starts five periods after the clock input, where it started 9.6 ns in before. At tt and 45% input, the applied
+   code 180 in both, a build with twelve periods before the first stretch (a copy outside the repository, run
+   long-pad, schematic) read 0.657 ps of even-odd at the pad, main's 1.511 ps and a high less low unit interval of
+   6.87 ps, against 0.082, 1.880 and 6.55 ps with five periods (``signoff sim signoff/lane.toml duty --corner
+   tt_1v20_25c --samples 0``, run s-duty-tt, schematic), 236 against 212 CPU s. The shortening therefore moves the
+   even-odd by about 0.6 ps, under the 10 ps step's own error of about 1.4 ps (Step error in the pad circuit).
+   Samples 2 and 9 of the tt mismatch runs, which gave no figure before, start from their own settled runs and
+   read 0.47 and 1.04 ps (clean-clone CI run of commit 7b8cbf7, schematic).
+
 Sign-off time
 -------------
 
@@ -1104,3 +1190,15 @@ Planted select fault that stopped the nearend bench
 KLU in the nearend deck
    ``.option klu`` in the nearend deck, tried for its speed, stopped the operating point with "out of memory" at tt
    (``signoff sim signoff/lane.toml nearend``, schematic), so the driver decks keep ngspice's default solver.
+
+The sign-off on two cores
+   The clean-clone CI run of commit 7b8cbf7, with the switched-capacitor corrector, the fixed holds and the model's
+   cuts, took 151.6 CPU minutes and 23.9 minutes on 8 cores, against 363.0 for commit c9ea864, so on two cores it
+   needs about 76 of CI's 120 minutes. Its duty runs took 185 to 262 CPU s each (4187 in all, against 515 to 776
+   each before), its lane runs 683 to 916 s (about 22 minutes each before), its nearend runs 73 to 92 s and its
+   serialiser runs 65 to 80 s (each bench's cpu_s). The corrector's settling, three to four periods within about 1
+   mV against 8 to 13 for the current-starved corrector, and the fixed holds made most of the cut; the model's
+   start-up through a stand-in line, its detector clocks from the session and its PRBS fit at 20 ps took about 50
+   CPU s more off each lane run. The run of commit 63722d1 before it, beside other runs on the same cores, took
+   179.1 CPU minutes, and the run of commit 24dbb4c stopped the lane at ss_1v14_125c (Detector replay stopped on a
+   clock edge) at 148.9.

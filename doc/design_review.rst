@@ -3,10 +3,11 @@ Design review
 
 The plan of the lane was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below is a failing case that they worked through by hand, with the fix that
-went into the plan and the test or run that covers it. A second reading of the plan and the specification added
-rows 12 and 13, a review of the first transistor lane rows 14 to 21, a review of the model and the corners rows 22
-to 27, and a review of the sign-off's cost rows 28 and 29. Where the covering part is not built or not met yet, the
-row says so, and the part stands in signoff/pending.
+went into the plan and the test or run that covers it. A second reading of the plan and the specification added rows
+12 and 13, a review of the first transistor lane rows 14 to 21, a review of the model and the corners rows 22 to 27,
+a review of the sign-off's cost rows 28 and 29, and a review of the range work rows 30 to 37. Row 38 is a fault
+found in the built lane. Where the covering part is not built or not met yet, the row says so, and the part stands
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +193,10 @@ row says so, and the part stands in signoff/pending.
        duty from 42 to 58% at any corner, crossed ones included. Four switched-capacitor correctors with that
        reset were designed beside the lane. The fourth, with its edge chain ordered so that no inner phase is
        narrower than ckp's at code 255, keeps ckp running in every end case and recovers from the power-up case at
-       all nine corners, but at the locked corner ff_1v26_m40c its duty never settled after some code sequences,
-       so none is in the lane yet (design notes, Duty-cycle corrector).
-     - Not covered yet: the corrector rows of the crossed configuration come with a corrector that meets them
-       (signoff/pending: corrector_reset, crossed_corrector_cold).
+       all nine corners; with its open plates held and its flops clocked by ckp and ckn it is the lane's corrector
+       (finding 32, design notes, Duty-cycle corrector).
+     - The corrector rows of signoff/crossed.toml at ss_1v14_m40c and ff_1v14_125c in CI, and the lane's
+       corrector_path row.
    * - 24
      - At ss_1v14_m40c the de-emphasis reaches 6.84 dB with a 2.31 dB step, code 0 gives 5.71 dB and the common
        mode falls to 0.50 V. At ff_1v14_125c the corrector squares only 43 to 58%. bias_ok drops once 126 ns after
@@ -205,10 +206,10 @@ row says so, and the part stands in signoff/pending.
        (one shared minimum input stage) and replica dwell, longer and asymmetric, meet the driver's rows at
        ss_1v14_m40c and hold bias_ok in every mismatch sample at tt and ss_1v14_125c. They are the lane's driver.
        The far-end eye at ss_1v14_125c falls from 64.2 to 51.0 mV with them, above its 40 mV row (design notes,
-       Output stage). The corrector is not mended: the fourth switched-capacitor corrector squares 42 to 58% at
-       ff_1v14_125c but is not in the lane (finding 23).
+       Output stage). The switched-capacitor corrector in the lane squares 42 to 58% at ff_1v14_125c (finding
+       32).
      - The nearend rows of signoff/crossed.toml at ss_1v14_m40c in CI, and the ss mismatch run in the design
-       notes. The corrector's span is not covered yet (signoff/pending: crossed_corrector_fast_hot).
+       notes. The corrector's span at ff_1v14_125c is the crossed configuration's corrector row (finding 32).
    * - 25
      - The model bench took the lane bench's block simulations from a cache under a digest of the files they read,
        which missed the model files that the corner's .lib files include and the simulator, so a kit or ngspice
@@ -247,11 +248,10 @@ row says so, and the part stands in signoff/pending.
      - The separate model bench is gone, and .ci/run prints its own CPU minutes. The link model's corrector
        session runs at the duty bench's 10 ps step, and the nearend bench's sweep runs at 40 ps with its 1010 run
        apart at 10 ps, each cut with its accuracy in the design notes. The duty bench's pad run as one circuit adds
-       about 100 to 230 CPU s a run. The switched-capacitor corrector that holds a search code for 5 to 8 periods is
-       not in the lane. The clean-clone CI run of commit 3f3b87a took 343.8 CPU minutes and 49.8
-       minutes, against 415.4 and 64.7.
-     - .ci/run's printed CPU minutes and README's table of each bench's minutes (signoff/pending: ci_cpu,
-       corrector_settling).
+       about 100 to 230 CPU s a run. The clean-clone CI run of commit 3f3b87a took 343.8 CPU minutes and 49.8
+       minutes, against 415.4 and 64.7; the switched-capacitor corrector and the fixed holds came later (finding
+       31).
+     - .ci/run's printed CPU minutes and README's table of each bench's CPU seconds (finding 31).
    * - 29
      - The pad's high and low unit intervals differ by 26 ps at ss_1v14_125c, which the even-odd rows cancel by
        taking both polarities.
@@ -261,3 +261,67 @@ row says so, and the part stands in signoff/pending.
        (-14.3 to +7.6 ps, design notes, Output stage).
      - The nearend bench's pad_pwd_ps at every corner and sample in CI, and the duty bench's pad_pwd_ps at the
        locked corners (signoff/pending: pad_pwd).
+   * - 30
+     - even_odd_mismatch, met before, gave no figure in two of the ten tt samples once the duty bench's pad run
+       became one circuit: in sample 2 the operating point failed, in sample 9 bias_ok stayed low from it.
+     - Blocking
+     - The pad circuit starts from a settled run of its own sample, the replica's dwell set as an initial
+       condition and bias_ok, the centre tap and the pads as node sets. ``signoff sim signoff/lane.toml duty
+       --corner tt_1v20_25c --samples 10`` (run s-mm, schematic) gave a figure in all ten samples, 0.03 to 1.03 ps,
+       and the clean-clone CI run of commit 6feca38 0.23 to 1.49 ps.
+     - even_odd_mismatch in CI.
+   * - 31
+     - The sign-off took 363.0 CPU minutes in the clean-clone CI run of commit c9ea864, and on two cores CI has
+       120 minutes.
+     - Blocking
+     - Each code of the duty bench's search and of the link model's corrector session is held a fixed 9 periods and
+       read over the last divider cycle; the pad circuit starts from its settled state five periods before its
+       first stretch; the link model's start-up runs through a stand-in line, its detector takes its clocks from
+       the session and its PRBS fit runs at 20 ps (design notes). The clean-clone CI run of commit 6feca38 took
+       207.8 CPU minutes and 37.6 minutes on 8 cores, part of it other simulations' load on the same cores.
+     - .ci/run's printed CPU minutes and README's table of each bench's CPU seconds a run.
+   * - 32
+     - The switched-capacitor corrector that holds the range was kept out of the lane because its duty at code 204
+       at ff_1v26_m40c depended on the codes before it: an open unit's lower plate floated and was pumped below
+       ground by the ramp.
+     - Blocking
+     - A least pmos across every switched unit, gated with its switch, holds an open unit's lower plate at its ramp,
+       and the corrector is in the lane with its reset to code 128. In the clean-clone CI run of commit 6feca38
+       code 204 reached from 200 and from 208 reads 6.184 and 6.182 mV of ckp less ckn; at ss_1v14_m40c and
+       ff_1v14_125c code 255 takes a 42% input to 59.44 and 51.76% and code 0 a 58% input to 40.52 and 48.99%, ckp
+       runs in every end case and clk312 runs again after rst from code 255. Its largest step, 2.63 ps at tt, is over
+       the plan's 2.5 ps (signoff/pending: corrector_step).
+     - The crossed configuration's corrector rows and the lane's corrector_path row, in CI.
+   * - 33
+     - The centre tap's target and bias_ok's window follow the supply, so bias_ok can rise with the common mode
+       below 0.54 V at 1.14 V.
+     - Risk
+     - Not built yet: the window placed inside 0.54 to 0.66 V at both supply ends, and the traffic's pull found.
+     - Not covered yet (signoff/pending: cm_window); the crossed configuration's common-mode row holds the present
+       design.
+   * - 34
+     - The replica's start-up under traffic is never simulated, while the gearbox sends data in every state.
+     - Risk
+     - Not built yet: the data held at a constant until bias_ok, or a start-up run under PRBS7.
+     - Not covered yet (signoff/pending: startup_traffic).
+   * - 35
+     - The bridge carries a fifth less current under PRBS7 than at rest.
+     - Risk
+     - Not built yet: the probe of one unit's gates and the levels, then the last stage or the levels mended so
+       that the current under PRBS stays within 5% of its value at rest.
+     - Not covered yet (signoff/pending: bridge_traffic_current).
+   * - 36
+     - The slow-cold mend cost a fifth of the far-end eye at ss and a fifth more energy.
+     - Margin
+     - None now; the drawn bridge comes first.
+     - The lane's eye and energy rows in CI (README).
+   * - 37
+     - The p levels are decoupled to ground, so a bounce of the bridge supply moves every ON pmos current.
+     - Margin
+     - Not built yet: the capacitors on von_p and voff_p to the bridge supply.
+     - Not covered yet (signoff/pending: p_level_decoupling).
+   * - 38
+     - At ss_1v14_125c code 0 with a 42% input left ckp a 132 ps runt; c312p stopped.
+     - Blocking
+     - A one-shot lengthens q0's short high phases.
+     - corrector_code0 in CI.

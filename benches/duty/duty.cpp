@@ -59,7 +59,8 @@ constexpr int ramp_attempts = 3;
 // corrector's settle count: in its bench's glitch run at ss_1v14_125c (schematic, the corrector with its open
 // units' plates held), the mean of ckp less ckn over every divider cycle ending 8 periods after the pins changed
 // lay within 0.25 mV of the settled one for steps of one code and 0 to 128, and 9 periods after for every
-// jump across the range.
+// jump across the range but the one from 255 to 0, which took 10 once the flops took ckp and ckn and which the
+// search never makes.
 constexpr int hold_periods = 9;
 constexpr int read_periods = 4;
 

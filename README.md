@@ -27,7 +27,7 @@ found.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of `.ci/run`
-on a clean clone of commit 3f3b87a, unless its row or paragraph names another run. The lane bench makes the block
+on a clean clone of commit 6feca38, unless its row or paragraph names another run. The lane bench makes the block
 simulations that the link model needs at its corner, trains the Verilated logic on the model, makes the 1e-12
 estimate over the 18 dB line, and then runs the whole transistor lane at the de-emphasis and corrector codes that
 the logic found there, with the logic's PRBS7 bytes. The model's rows are the lane bench's figures.
@@ -35,29 +35,33 @@ the logic found there, with the logic's PRBS7 bytes. The model's rows are the la
 | Figure (bench) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors at the far end (lane) | 0 of 130 | 0 of 130 | 0 of 130 | 0, at least 127 bits |
-| Far-end eye height at eye centre (lane) | 69.9 mV | 50.4 mV | 84.2 mV | at least 40 mV at ss |
-| Far-end eye width at zero volts (lane) | 0.864 UI | 0.877 UI | 0.853 UI | at least 0.45 UI at ss |
-| Energy per bit, clock input to pad (lane) | 5.65 pJ/bit | 4.67 pJ/bit | 6.79 pJ/bit | at most 10 pJ/bit at tt |
-| Model against transistors, far-end eye height (lane) | 2.4% | 2.4% | 1.1% | at most 20% |
-| Codes found on the model, FFE and corrector (lane) | 10, 162 | 10, 166 | 10, 162 |  |
+| Far-end eye height at eye centre (lane) | 70.5 mV | 50.4 mV | 84.5 mV | at least 40 mV at ss |
+| Far-end eye width at zero volts (lane) | 0.869 UI | 0.882 UI | 0.860 UI | at least 0.45 UI at ss |
+| Energy per bit, clock input to pad (lane) | 6.57 pJ/bit | 5.54 pJ/bit | 7.74 pJ/bit | at most 10 pJ/bit at tt |
+| Model against transistors, far-end eye height (lane) | 3.3% | 2.8% | 1.6% | at most 20% |
+| Codes found on the model, FFE and corrector (lane) | 10, 181 | 10, 167 | 10, 200 |  |
 | Training failures, model (lane) | 0 | 0 | 0 | 0 |
-| Eye height at 1e-12 over the 18 dB line, model estimate (lane) | 31.5 mV | 21.5 mV | 40.1 mV | at least 20 mV, stretch |
+| Eye height at 1e-12 over the 18 dB line, model estimate (lane) | 31.5 mV | 21.2 mV | 40.0 mV | at least 20 mV, stretch |
 | De-emphasis reached in steps of at most 2 dB (nearend) | 10.46 dB | 10.22 dB | 10.54 dB | at least 9 dB at ss |
 | Largest de-emphasis step (nearend) | 1.75 dB | 1.75 dB | 1.75 dB | at most 2 dB at ss |
 | De-emphasis at code 0 (nearend) | 0.19 dB | 0.41 dB | 0.13 dB | at most 0.5 dB at ss |
 | Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.610 V | 0.563 V | 0.641 V | 0.54 to 0.66 V |
 | Common mode, 10 mismatch samples at tt (nearend) | 0.585 to 0.613 V |  |  | 0.54 to 0.66 V |
-| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.61, 1.06, 0.67 ps | 0.58, 0.50, 0.48 ps | 0.59, 3.02, 1.79 ps | at most 10 ps |
-| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.32 to 4.30 ps in 8 samples, no figure in 2 |  |  | at most 10 ps (signoff/pending) |
+| Even-odd after correction at the near-end pad, 42, 45 and 58% input (duty) | 0.18, 0.19, 0.05 ps | 0.52, 0.78, 0.21 ps | 0.60, 0.49, 0.45 ps | at most 10 ps |
+| Even-odd at the near-end pad, 10 mismatch samples at tt and 45% (duty) | 0.23 to 1.49 ps |  |  | at most 10 ps |
+| Code 204 reached from 200 and from 208, difference of mean ckp less ckn (corrector_path) |  |  | 0.002 mV | at most 0.5 mV, plan |
+| c312p periods lost with code 0 held at a 42% input, and code 255's duty after it (corrector_code0) |  | 0, 58.48% |  | 0, above 50% |
 
-The far-end eye at ss_1v14_125c is 14 mV lower than with the previous bridge last stage (64.2 mV in the CI run of
-commit 8f073f3), because the wider OFF pulls and cancellers that the slow cold corner needs slow the pmos gates, and
-the estimate at 1e-12 there is 21.5 mV against its stretch of 20 mV (Design notes, Output stage).
+The corrector is the switched-capacitor one with its code register reset to 128 and a high-phase extender after its
+chain, so that at the corners run no code narrows ckp's high phase below what the divider counts at a 42 to 58%
+input (doc/corrector.rst). It takes 2.66 of the 6.57 pJ/bit at tt. The far-end eye at ss_1v14_125c is 14 mV lower
+than with the bridge's previous last stage (64.2 mV in the CI run of commit 8f073f3), because the wider OFF pulls
+and cancellers that the slow cold corner needs slow the pmos gates, and the estimate at 1e-12 there is 21.2 mV
+against its stretch of 20 mV (Design notes, Output stage).
 
 The bridge's own figures come from the nearend bench in the same run (finding 19 of the design review). The ON
 current follows the supply and the rppd spread, because the replica holds its unit's load voltage across an rppd
-resistor. The bridge's last stage, the predriver and the replica's level drivers are the ones redesigned for the
-crossed corners (Design notes, Output stage and Replica).
+resistor.
 
 | Bridge figure (nearend) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
@@ -69,52 +73,47 @@ crossed corners (Design notes, Output stage and Replica).
 
 The lane deck feeds each block group from its own supply source, so the energy from the clock input to the pad is
 split by block (finding 27). The duty detector sits in the lane on the clock path with its strobe and swap idle,
-as after calibration. The predriver's levelling dummies were not taken back, and the redesigned last stage's wider
-gates nearly triple the selects' and predrivers' share, from 0.55 pJ/bit at tt with the previous driver in the CI
-run of commit 8f073f3 (Design notes, Output stage).
+as after calibration.
 
 | Energy by block, pJ/bit (lane) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| Clock input (clk_in) | 0.02 | 0.02 | 0.02 |
-| Corrector (dcc) | 1.75 | 1.51 | 2.07 |
+| Clock input (clk_in) | 0.04 | 0.03 | 0.04 |
+| Corrector (dcc) | 2.66 | 2.35 | 3.00 |
 | Divider and serialiser | 0.37 | 0.33 | 0.42 |
 | Segment selects and predrivers | 1.50 | 1.31 | 1.73 |
 | Bridge, its last stage, back termination and pads | 1.61 | 1.17 | 2.08 |
 | Replica | 0.38 | 0.33 | 0.44 |
 | Duty detector, idle | 0.02 | 0.02 | 0.02 |
-| Total | 5.65 | 4.67 | 6.79 |
+| Total | 6.57 | 5.54 | 7.74 |
 
 The lane bench also times the near-end pad from its own PRBS crossings, in the one circuit from the clock input to
-the far end (finding 26), and reads the even-odd beside the high less low unit interval (finding 29). At its 15 ps
-largest step the even-odd reads 1.75, 4.32 and 6.30 ps at tt, ss and ff, against the duty bench's 1.06, 0.50 and
-3.02 ps at 45% input. With the redesigned driver `make lane-fine` on commit f6c6487 (schematic, 40 minutes) gave
-2.95 ps at tt at a 5 ps step against 0.65 ps from the duty bench's replay of main and post into the driver, more
-than the 1 ps that the design review allows, so the duty bench's pad run is now one circuit as well: the clock
-path, both 2:1 stages, the whole driver at select code 0, the line and the far end, at the search's applied code.
-At the codes of that run it read within 0.9 ps of the replay at the three corners (Design notes, Pad run as one
-circuit), so the replay was not what set the lane's figure apart, and no run has traced what did. The high less
-low unit interval at the pad reads 20.1, 25.7 and 15.3 ps from the lane's PRBS crossings at its 15 ps step, 7.0,
-5.6 and 8.7 ps in the duty bench's one circuit at 45% input, and -2.7, -2.9 and 0.7 ps in the nearend bench's 1010
-run from buffered data (signoff/pending: pad_pwd). The segment select was re-sized for the last figure, which read
-up to 11.3 ps at ff_1v14_125c before (Design notes, Select's post path stretching the high unit interval).
+the far end (finding 26). At its 15 ps largest step the even-odd reads 1.43, 5.32 and 0.94 ps at tt, ss and ff,
+against the duty bench's 0.19, 0.78 and 0.49 ps at 45% input, and the high less low unit interval 19.5, 26.3 and
+15.7 ps, against 6.4, 5.5 and 8.9 ps in the duty bench's one circuit and -2.7, -2.9 and 0.7 ps in the nearend
+bench's 1010 run from buffered data (signoff/pending: pad_pwd).
 
-The driver's rows at the two crossed corners that the design finds hardest are rows of signoff/crossed.toml, which
-CI runs beside the lane's configuration (doc/crossed_corners.rst). It passed in the same run.
+The driver's and the corrector's rows at the two crossed corners that the design finds hardest are rows of
+signoff/crossed.toml, which CI runs beside the lane's configuration (doc/crossed_corners.rst). It passed in the same
+run.
 
-| Figure (nearend, signoff/crossed.toml) | ss_1v14_m40c | ff_1v14_125c | Limit |
+| Figure (bench, signoff/crossed.toml) | ss_1v14_m40c | ff_1v14_125c | Limit |
 |---|---|---|---|
-| De-emphasis reached in steps of at most 2 dB | 10.40 dB | 10.26 dB | at least 9 dB |
-| Largest de-emphasis step | 1.75 dB | 1.76 dB | at most 2 dB |
-| De-emphasis at code 0 | 0.36 dB | 0.44 dB | at most 0.5 dB |
-| Common mode at the near-end pad, farthest from 0.6 V | 0.574 V | 0.552 V | 0.54 to 0.66 V |
-| bias_ok after en rises | 1.38 us | 1.45 us | within the time-out of 6.55 us |
-| Pulse-width distortion at the pad, high less low UI | 4.4 ps | 7.3 ps | under 10 ps, plan |
+| De-emphasis reached in steps of at most 2 dB (nearend) | 10.40 dB | 10.26 dB | at least 9 dB |
+| Largest de-emphasis step (nearend) | 1.75 dB | 1.76 dB | at most 2 dB |
+| De-emphasis at code 0 (nearend) | 0.36 dB | 0.44 dB | at most 0.5 dB |
+| Common mode at the near-end pad, farthest from 0.6 V (nearend) | 0.574 V | 0.553 V | 0.54 to 0.66 V |
+| bias_ok after en rises (nearend) | 1.38 us | 1.45 us | within the time-out of 6.55 us |
+| Pulse-width distortion at the pad, high less low UI (nearend) | 4.4 ps | 7.3 ps | under 10 ps, plan |
+| ckp duty at code 255 with a 42% input (corrector_ends) | 59.44% | 51.76% | at least 50% |
+| ckp duty at code 0 with a 58% input (corrector_ends) | 40.52% | 48.99% | at most 50% |
+| End cases in which ckp stopped (corrector_ends) | 0 | 0 | 0 |
+| clk312 runs again after rst from code 255 at 58% input (corrector_ends) | yes, 3.54 ns | yes, 2.95 ns | yes |
 
-The other crossings of the driver, run by `make crossed` on the same commit, meet the same rows
-(doc/crossed_corners.rst). The corrector's rows at the crossed corners are not in the configuration, because the
-lane's corrector fails at both (signoff/pending: crossed_corrector_cold, crossed_corrector_fast_hot). A fourth
-switched-capacitor corrector passed them in the CI run of commit 265a692 but did not settle at a locked corner, so it
-is not in the lane (below).
+The other crossings, run by `make crossed` or by `signoff sim` of one bench, meet the same rows, and the corrector's
+code 0 case loses no count of the divider at any of the six crossings (doc/crossed_corners.rst). The corrector's
+full bench at the locked corners, run on commit 7a9de27 (`make corrector`, schematic), gives a span of 40 to 60% at
+tt and ss and 42 to 58% at ff, monotonic, with its largest step at 2.63 ps at tt, over the plan's 2.5 ps
+(signoff/pending: corrector_step), and 2.44 and 1.51 ps at ss and ff (doc/corrector.rst).
 
 The serialiser keeps 0 main and 0 post errors in 133 or more bits at 42, 50 and 58% clock duty at every corner,
 with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.2 to 123.7 ps at ff
@@ -122,55 +121,46 @@ with its smallest slack 153.8 to 165.1 ps at tt, 84.4 to 148.4 ps at ss and 123.
 failures and 0 unknown outputs after reset. The channel's loss at 1.25 GHz is 14.15 dB (18.15 dB for the 18 dB
 line), and its pulse is within 0.59% of the inverse FFT of S21.
 
-The same run plants three faults, each in a copy of the project, and each is caught by its row: a carry slip in
-the logic's midpoint (logic_bench), a segment select with the post-cursor's polarity reversed (deemphasis_range),
-and the replica's window comparator with its inputs swapped, so that bias_ok never rises and the model's training
-in the lane bench ends in the bias time-out (model_training), after which the lane bench stops.
+The same run plants four faults, each in a copy of the project, and each is caught by its row: a carry slip in the
+logic's midpoint (logic_bench), a segment select with the post-cursor's polarity reversed (deemphasis_range), the
+replica's window comparator with its inputs swapped, so that bias_ok never rises and the model's training in the
+lane bench ends in the bias time-out (model_training), after which the lane bench stops, and the corrector's
+high-phase extender cut from q0's nand, so that code 0 at a 42% input stops the divider at ss_1v14_125c
+(corrector_code0_divider; it also left code 255 at 15.0%, the register still at code 0).
 
 The specification asks for the PRBS and far-end eye figures with the extracted bridge. The bridge is not drawn yet,
 so these rows are met on the schematic only. The duty bench measures the even-odd at the near-end pad as the mean of
-a 1010 and a 0101 stream, in one circuit from the clock input to the far end at the code that the loop applied. Its
-circuits run at a 10 ps largest time step, which puts up to about 1.4 ps of numerical error into its even-odd: at
-tt and 45% the one circuit read 3.96, 1.22 and -0.18 ps at 20, 10 and 5 ps (`signoff sim` of the duty bench,
-schematic, Design notes, Step error in the pad circuit). In two of the ten tt mismatch samples the one circuit gives
-no figure, one whose operating point fails and one in which bias_ok stays low from its operating point, so the
-mismatch row is open (signoff/pending: lane:spec:even_odd_mismatch). The corrector bench (`make corrector`, doc/corrector.rst) gives a span of 40 to
-60% at every locked corner and a largest step of 2.12 ps at tt, 2.32 ps at ss and 1.81 ps at ff, monotonic, and ckn
-within 0.85 ps of the complement of ckp.
+a 1010 and a 0101 stream, in one circuit from the clock input to the far end at the code that the loop applied,
+started from a settled run of the same circuit. Its circuits run at a 10 ps largest time step, which puts up to
+about 1.4 ps of numerical error into its even-odd (Design notes, Step error in the pad circuit), and starting the
+pad's stretches five periods in rather than twelve moved it by about 0.6 ps at tt (Design notes, Fixed holds and
+the shortened pad circuit). Its search holds each code a fixed 9 periods, the corrector's settle count at its
+slowest corner, and reads the mean of ckp less ckn over the last whole cycle of the divider.
 
-signoff/pending lists every unmet row and unbuilt part. doc/crossed_corners.rst records the blocks' runs at crossed
-corners. Two still fail with the blocks in the lane, both in the corrector: it sticks at 58% input and code 255 at
-ss_1v14_m40c, and it squares only 43 to 58% at ff_1v14_125c. Four switched-capacitor correctors with a reset to
-code 128 were designed beside the lane and stay in the repository's history. The fourth, its edge chain ordered so
-that no inner phase is narrower than ckp's, squares 42 to 58%, keeps ckp running in every end case and recovers
-from a power-up at code 255 at all nine corners, but at the locked corner ff_1v26_m40c its duty never settled after
-some code sequences (Design notes, from What stops the clock in the chain).
+The CI run on a clean clone of commit 6feca38 took 207.8 CPU minutes and 37.6 minutes on this machine's 8 cores, as
+`.ci/run` printed at its end, under the 240 CPU minutes that a 2-core CI machine allows in its 120 minutes. Other
+simulations shared the same cores through its first 25 minutes; run alone afterwards, the serialiser bench at tt and
+50% clock duty took 100 CPU s against 116 s in this run, so part of the figure is the machine's load. The benches'
+own CPU seconds, which each prints as cpu_s, add up to 205.6 minutes of it; the build, the logic and channel
+benches, the logic fault and `make test`, which print none, take the other 2.2. The duty bench's 19 runs hold the
+largest share.
 
-The CI run on a clean clone of commit 3f3b87a took 49.8 minutes on this machine's 8 cores and 343.8 CPU minutes,
-as `.ci/run` printed at its end, against the 30 minutes aimed at and the 240 CPU minutes that a 2-core CI machine
-allows in its 120 minutes (signoff/pending: ci_cpu). The crossed configuration took 163 s, the lane's bench
-runs 2543 s, its three planted faults 222 s after them, and the build and `make test` the rest. Against the
-run of commit f6c6487 (415.4 CPU minutes) the nearend bench's sweep and the link model's corrector session run at
-larger steps, and the duty bench's pad run as one circuit costs more than the replay did (doc/design_notes.rst,
-Sign-off time). The duty bench's 19 runs still hold the largest share, and the corrector's slow settling, 8 to 13
-periods a code near 50% against the four that the plan asks, is most of their cost (signoff/pending:
-corrector_settling). The minutes of each run in this CI run are below, as the elapsed time of each
-single-threaded run, which bounds its CPU time.
-
-| Bench | Runs in CI | Minutes a run |
-|---|---|---|
-| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 21.4 to 25.4 |
-| lane, with the replica fault (stops after the model's training) | 3 corners | 1.8 to 1.9 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 8.4 to 14.0 (199 in all) |
-| nearend | 3 corners, 10 mismatch samples, 2 crossed corners, and the segment-select fault | 2.6 to 3.5 |
-| serialiser | 3 corners at 3 clock duties | 2.3 to 2.7 |
-| logic | once, and the logic fault | under 0.1 |
-| channel | 3 corners | 0.1 |
+| Bench | Runs in CI | CPU s a run | CPU s in all |
+|---|---|---|---|
+| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 874 to 1172, the model 395 to 485 of them | 3017 |
+| lane, with the replica fault (stops after the model's training) | 3 corners | 48 to 58 | 162 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 212 to 284; 256 to 367 | 5593 |
+| nearend | 3 corners and 10 mismatch samples; 2 crossed corners; the segment-select fault | 81 to 135; 92 and 96; 105 | 1436; 188; 105 |
+| serialiser | 3 corners at 3 clock duties | 97 to 149 | 1087 |
+| corrector_ends (crossed) | 2 crossed corners | 144 and 157 | 301 |
+| corrector_path | ff_1v26_m40c | 188 | 188 |
+| corrector_code0 | ss_1v14_125c; the extender fault | 132; 128 | 260 |
+| logic, channel, the logic fault | once each | not printed |  |
 
 ## Commands
 
 Run the lane at the typical corner (the model's block simulations, training and estimate, then the transistor
-lane) and print its figures, about 30 CPU minutes:
+lane) and print its figures, about 13 CPU minutes:
 
     make lane
 
@@ -181,8 +171,8 @@ Run the tests (the command that CI calls after the sign-off runs):
 `make signoff` runs the whole lane configuration. `make lane-fine` runs the lane at tt with the transistor lane's
 largest time step at 5 ps instead of 15 ps, about 40 CPU minutes, for the even-odd at the pad. `make serialiser`
 runs the serialiser bench at the three corners and at 42, 50 and 58% clock duty. `make corrector` and `make
-detector` run the corrector and detector benches of benches/design.toml at the three corners, outside CI (about 25
-to 27 and 3 to 6 CPU minutes a corner). `make replica` runs the replica's load-step bench on its four levels
+detector` run the corrector and detector benches of benches/design.toml at the three corners, outside CI (14 to 16
+CPU minutes a corner for the corrector on commit 7a9de27, and 3 to 6 for the detector). `make replica` runs the replica's load-step bench on its four levels
 at ff_1v26_125c, ss_1v14_m40c and tt_1v20_25c, outside CI. `make crossed` runs each block's shortest bench at the
 crossed corners of benches/crossed.toml that CI leaves out. `.ci/run` builds everything, runs `signoff run` on
 each configuration in signoff/ and then `make test`, and prints its own CPU minutes at its end.
@@ -192,8 +182,8 @@ each configuration in signoff/ and then `make test`, and prints its own CPU minu
 The project needs `signoff`, the workplace's sign-off command, on the PATH, with ngspice 45 (and its shared
 library, for the duty bench and the corrector's table in the lane bench), Verilator, Icarus Verilog, Yosys and the
 ihp-sg13g2 kit under `$PDK_ROOT`. Its configurations are signoff/lane.toml, which includes the locked limits in
-signoff/lane.limits.toml and adds the serialiser's own rows, and signoff/crossed.toml, which holds the driver's rows
-at two crossed corners at the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+signoff/lane.limits.toml and adds the serialiser's own rows and the corrector's path and code 0 cases, and signoff/crossed.toml,
+which holds the driver's and the corrector's rows at two crossed corners at the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, which CI prints. signoff/bridge.limits.toml holds the locked limits of
 the drawn bridge, which no configuration includes until the bridge is drawn.
 
