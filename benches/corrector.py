@@ -73,9 +73,9 @@ POWERUP_RESET_CYCLES = 6
 POWERUP_RUN_CYCLES = 10
 
 # code 0 case: at the narrowest high phase of ckp, code 0 with a 42% input, the divider must keep counting and the
-# register must load the next code, since the logic that writes the code runs on the divider's c312p. Code 0 is
-# held CODE0_HOLD periods with the divider on ckp and ckn, then code 255, whose duty is read over its last divider
-# cycle.
+# register must load the next code, since the logic that writes the code runs on the divider's c312p. After 8
+# periods of code 128, code 0 is held 16 periods with the divider on ckp and ckn, then code 255 for 12, whose duty
+# is read over its last divider cycle.
 CODE0_DUTY = 0.42
 CODE0_SEGMENTS = ((128, 8), (0, 16), (255, 12))
 
