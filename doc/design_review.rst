@@ -268,7 +268,7 @@ in signoff/pending.
      - The pad circuit starts from a settled run of its own sample, the replica's dwell set as an initial
        condition and bias_ok, the centre tap and the pads as node sets. ``signoff sim signoff/lane.toml duty
        --corner tt_1v20_25c --samples 10`` (run s-mm, schematic) gave a figure in all ten samples, 0.03 to 1.03 ps,
-       and the clean-clone CI run of commit 6feca38 0.23 to 1.49 ps.
+       and the clean-clone CI run of commit ea15bd6 0.23 to 1.49 ps.
      - even_odd_mismatch in CI.
    * - 31
      - The sign-off took 363.0 CPU minutes in the clean-clone CI run of commit c9ea864, and on two cores CI has
@@ -277,8 +277,8 @@ in signoff/pending.
      - Each code of the duty bench's search and of the link model's corrector session is held a fixed 9 periods and
        read over the last divider cycle; the pad circuit starts from its settled state five periods before its
        first stretch; the link model's start-up runs through a stand-in line, its detector takes its clocks from
-       the session and its PRBS fit runs at 20 ps (design notes). The clean-clone CI run of commit 6feca38 took
-       207.8 CPU minutes and 37.6 minutes on 8 cores, part of it other simulations' load on the same cores.
+       the session and its PRBS fit runs at 20 ps (design notes). The clean-clone CI run of commit ea15bd6 took
+       222.3 CPU minutes and 33.2 minutes on 8 cores.
      - .ci/run's printed CPU minutes and README's table of each bench's CPU seconds a run.
    * - 32
      - The switched-capacitor corrector that holds the range was kept out of the lane because its duty at code 204
@@ -286,7 +286,7 @@ in signoff/pending.
        ground by the ramp.
      - Blocking
      - A least pmos across every switched unit, gated with its switch, holds an open unit's lower plate at its ramp,
-       and the corrector is in the lane with its reset to code 128. In the clean-clone CI run of commit 6feca38
+       and the corrector is in the lane with its reset to code 128. In the clean-clone CI run of commit ea15bd6
        code 204 reached from 200 and from 208 reads 6.184 and 6.182 mV of ckp less ckn; at ss_1v14_m40c and
        ff_1v14_125c code 255 takes a 42% input to 59.44 and 51.76% and code 0 a 58% input to 40.52 and 48.99%, ckp
        runs in every end case and clk312 runs again after rst from code 255. Its largest step, 2.63 ps at tt, is over

@@ -27,7 +27,7 @@ found.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 by CI's run of `.ci/run`
-on a clean clone of commit 6feca38, unless its row or paragraph names another run. The lane bench makes the block
+on a clean clone of commit ea15bd6, unless its row or paragraph names another run. The lane bench makes the block
 simulations that the link model needs at its corner, trains the Verilated logic on the model, makes the 1e-12
 estimate over the 18 dB line, and then runs the whole transistor lane at the de-emphasis and corrector codes that
 the logic found there, with the logic's PRBS7 bytes. The model's rows are the lane bench's figures.
@@ -137,24 +137,23 @@ pad's stretches five periods in rather than twelve moved it by about 0.6 ps at t
 the shortened pad circuit). Its search holds each code a fixed 9 periods, the corrector's settle count at its
 slowest corner, and reads the mean of ckp less ckn over the last whole cycle of the divider.
 
-The CI run on a clean clone of commit 6feca38 took 207.8 CPU minutes and 37.6 minutes on this machine's 8 cores, as
-`.ci/run` printed at its end, under the 240 CPU minutes that a 2-core CI machine allows in its 120 minutes. Other
-simulations shared the same cores through its first 25 minutes; run alone afterwards, the serialiser bench at tt and
-50% clock duty took 100 CPU s against 116 s in this run, so part of the figure is the machine's load. The benches'
-own CPU seconds, which each prints as cpu_s, add up to 205.6 minutes of it; the build, the logic and channel
-benches, the logic fault and `make test`, which print none, take the other 2.2. The duty bench's 19 runs hold the
-largest share.
+The CI run on a clean clone of commit ea15bd6 took 222.3 CPU minutes and 33.2 minutes on this machine's 8 cores,
+with nothing else running, as `.ci/run` printed at its end, under the 240 CPU minutes that a 2-core CI machine
+allows in its 120 minutes. A run of commit 6feca38, whose circuits and benches print the same figures, took 207.8
+CPU minutes beside other simulations, so the figure moves by several percent from run to run. The benches' own CPU
+seconds, which each prints as cpu_s, add up to 219.8 minutes of it; the build, the logic and channel benches, the
+logic fault and `make test`, which print none, take the other 2.5. The duty bench's 19 runs hold the largest share.
 
 | Bench | Runs in CI | CPU s a run | CPU s in all |
 |---|---|---|---|
-| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 874 to 1172, the model 395 to 485 of them | 3017 |
-| lane, with the replica fault (stops after the model's training) | 3 corners | 48 to 58 | 162 |
-| duty | 3 corners at 3 input duties, 10 mismatch samples | 212 to 284; 256 to 367 | 5593 |
-| nearend | 3 corners and 10 mismatch samples; 2 crossed corners; the segment-select fault | 81 to 135; 92 and 96; 105 | 1436; 188; 105 |
-| serialiser | 3 corners at 3 clock duties | 97 to 149 | 1087 |
-| corrector_ends (crossed) | 2 crossed corners | 144 and 157 | 301 |
-| corrector_path | ff_1v26_m40c | 188 | 188 |
-| corrector_code0 | ss_1v14_125c; the extender fault | 132; 128 | 260 |
+| lane (the model's block simulations, training and 1e-12 estimate, then the transistor lane) | 3 corners | 901 to 1255, the model 458 to 526 of them | 3224 |
+| lane, with the replica fault (stops after the model's training) | 3 corners | 39 to 48 | 130 |
+| duty | 3 corners at 3 input duties, 10 mismatch samples | 258 to 315; 320 to 443 | 6213 |
+| nearend | 3 corners and 10 mismatch samples; 2 crossed corners; the segment-select fault | 106 to 140; 110 and 123; 99 | 1621; 233; 99 |
+| serialiser | 3 corners at 3 clock duties | 84 to 116 | 902 |
+| corrector_ends (crossed) | 2 crossed corners | 166 and 205 | 371 |
+| corrector_path | ff_1v26_m40c | 171 | 171 |
+| corrector_code0 | ss_1v14_125c; the extender fault | 117; 106 | 223 |
 | logic, channel, the logic fault | once each | not printed |  |
 
 ## Commands
